@@ -1,0 +1,1 @@
+"""Nooktrim IDAC: trim, measurement and bench helpers."""

@@ -1,0 +1,204 @@
+"""Full-scale benches: one-point trim, untrimmed spread and drift, on the converter and the core as transistors.
+
+Full scale is the code-255 current out of outp while an ammeter holds outp at 0 V, as a production tester
+measures it. Dividing the outp voltage by a nominal 2 kOhm would cancel the very resistor error being trimmed."""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+from . import design, ngspice, trim
+
+VRES_RANGE = (0.4, 0.6)
+DRIFT_TEMPS = (-40.0, -15.0, 0.0, 27.0, 50.0, 85.0, 105.0, 125.0)
+KIT_TC_NAME = "kit_tc_res_xhigh_po"
+
+DECK = """* Full-scale measurement of the converter and core
+.include {header}
+.include {netlist}
+{levels}
+{kit_tc}
+.param {trim_params}
+
+* supply and reference, 10 kOhm source
+vsupply vdd 0 {{vdd}}
+vreference reference 0 0.5
+rreference reference vref 10k
+
+* trim pins, static, through 1 kOhm
+{trim_pins}
+
+* converter, core and load
+xconverter vdd 0 vref trim0 trim1 trim2 trim3 trim4 iref vi_converter
+xcore vdd 0 iref {gates} outp outn vbp vbc dac_core
+xwires 0 iref outp outn vbp vbc dac_core_wires
+xload outp outn 0 output_load
+
+* code 255, switch gates through 1 kOhm
+vgate_on gate_on 0 0
+vgate_off gate_off 0 {{vdd}}
+{gate_drive}
+
+* ammeter holding outp at 0 V
+vammeter outp 0 0
+
+.control
+{steps}
+.endc
+.end
+"""
+
+
+def trim_bits(code):
+    return [(code >> bit) & 1 for bit in range(design.TRIM_BITS)]
+
+
+def deck(environment, steps, kit_tc=False, first_code=design.TRIM_MEASURE_CODE):
+    """A deck whose circuit text does not depend on the steps, so a seed draws the same sample in every run."""
+    gates = " ".join([f"swp{k}" for k in range(19)] + [f"swn{k}" for k in range(19)])
+    drive = "\n".join([f"rgate_p{k} gate_on swp{k} 1k" for k in range(19)] + [f"rgate_n{k} gate_off swn{k} 1k" for k in range(19)])
+    pins = "\n".join(f"vtrim{bit} trim{bit}_source 0 {{t{bit}*vdd}}\nrtrim{bit} trim{bit}_source trim{bit} 1k"
+                     for bit in range(design.TRIM_BITS))
+    params = " ".join(f"t{bit}={value}" for bit, value in enumerate(trim_bits(first_code)))
+    netlist = environment.netlist
+    kit_text = ""
+    if kit_tc:
+        netlist = environment.folder / "cells_kit_tc.spice"
+        netlist.write_text(re.sub(r"(?i)\bsky130_fd_pr__res_xhigh_po\b", KIT_TC_NAME, environment.netlist.read_text()))
+        kit_text = kit_tc_resistor(environment.header)
+    return DECK.format(header=environment.header, netlist=netlist, levels=ngspice.level_files(["dac_core.spice", "dac_core_wires.spice"]),
+                       kit_tc=kit_text, trim_params=params, trim_pins=pins, gates=gates, gate_drive=drive, steps=steps)
+
+
+def kit_tc_resistor(header):
+    """The kit's res_xhigh_po with its body's tc1 and tc2 applied in the expression, which ngspice otherwise drops."""
+    text = Path(header).read_text()
+    found = re.findall(r"(?m)^\.include\s+(\S*models_resistors\.spice)", text)
+    if not found:
+        raise ngspice.SimulationError(f"{header} includes no models_resistors.spice to take res_xhigh_po from")
+    models = Path(found[0].strip("\"'")).read_text()
+    body = re.search(r"(?ms)^\.subckt\s+sky130_fd_pr__res_xhigh_po\b.*?^\.ends sky130_fd_pr__res_xhigh_po", models)
+    if not body:
+        raise ngspice.SimulationError(f"{found[0]} has no res_xhigh_po")
+    sub = body[0]
+    model = re.search(r"\.model resbody r tc1 = \{([^}]*)\} tc2 = (\S+) tnom = (\S+)", sub)
+    if not model:
+        raise ngspice.SimulationError("the kit's res_xhigh_po body model is not in the expected form")
+    tc1, tc2, tnom = model[1], model[2], model[3]
+    factor = f"(1+({tc1})*(temper-{tnom})+({tc2})*(temper-{tnom})**2)"
+    sub, count = re.subn(r"(?m)^(rbody t1 t2 resbody r = \{)rbody\*", rf"\1rbody*{factor}*", sub)
+    if count != 1:
+        raise ngspice.SimulationError("the kit's res_xhigh_po body line is not in the expected form")
+    sub = sub.replace("sky130_fd_pr__res_xhigh_po", KIT_TC_NAME)
+    return "* kit res_xhigh_po with its body temperature coefficients restored\n" + sub
+
+
+def step_lines(points):
+    """Control lines that measure full scale at (label, vdd, temp, trim code) points in one run."""
+    lines = []
+    for label, vdd, temp, code in points:
+        params = " ".join(f"t{bit}={value}" for bit, value in enumerate(trim_bits(code)))
+        lines += [f"alterparam vdd={vdd}", *(f"alterparam {part}" for part in params.split()), "reset",
+                  f"option temp={temp}", "op",
+                  f"let ifs_{label} = i(vammeter)*1e6", f"let vres_{label} = v(xconverter.vres)",
+                  f"print ifs_{label} vres_{label}"]
+    return "\n".join(lines)
+
+
+def measure(environment, name, points, kit_tc=False):
+    """{label: full scale in uA} at each point, after checking the resistor node at each."""
+    values = ngspice.run(deck(environment, step_lines(points), kit_tc), environment.folder / f"{name}.sp")
+    found = {}
+    for label, vdd, temp, code in points:
+        vres = ngspice.need(values, f"vres_{label}", name)
+        if not VRES_RANGE[0] <= vres <= VRES_RANGE[1]:
+            raise ngspice.SimulationError(f"{name}: resistor node at {vres:.4f} V at {vdd} V, {temp} C, trim {code}, "
+                                          f"outside {VRES_RANGE[0]} to {VRES_RANGE[1]} V (false operating point)")
+        found[label] = ngspice.need(values, f"ifs_{label}", name)
+        print(f"{name}: {vdd} V, {temp:g} C, trim {code}: full scale {found[label]:.3f} uA, vres {vres:.4f} V", flush=True)
+    return found
+
+
+def trimmed(environment, name, kit_tc):
+    """Measure at the trim point, trim, and measure again at the bench's own supply and temperature.
+
+    A mismatch sample must be the same die at both measurements, so with a seed one run measures the trim
+    point and every trim code at the bench's conditions, and the trim script picks among them afterwards."""
+    trim_point = ("m", design.TRIM_MEASURE_VDD, design.TRIM_MEASURE_TEMP, design.TRIM_MEASURE_CODE)
+    if environment.seed:
+        every = [(f"c{code}", environment.vdd, environment.temp, code) for code in range(design.TRIM_CODES)]
+        found = measure(environment, name, [trim_point, *every], kit_tc)
+        code = trim.trim_code(found["m"])
+        return found["m"], code, found[f"c{code}"]
+    first = measure(environment, f"{name}_measure", [trim_point], kit_tc)["m"]
+    code = trim.trim_code(first)
+    after = measure(environment, f"{name}_check", [("c", environment.vdd, environment.temp, code)], kit_tc)["c"]
+    return first, code, after
+
+
+def fs_trimmed(environment):
+    for kit_tc, suffix in ((False, ""), (True, "_kit")):
+        first, code, after = trimmed(environment, "fs_trimmed" + suffix, kit_tc)
+        print(f"measured{suffix}_ua = {first:.4f}")
+        print(f"trim_code{suffix} = {code}")
+        print(f"ifs{suffix}_ua = {after:.4f}")
+        print(f"error{suffix}_pct = {100 * (after / design.FULL_SCALE_UA - 1):.4f}")
+
+
+def fs_untrimmed(environment):
+    points = [(f"k{code}", environment.vdd, environment.temp, code) for code in range(design.TRIM_CODES)]
+    found = measure(environment, "fs_untrimmed", points)
+    currents = [found[f"k{code}"] for code in range(design.TRIM_CODES)]
+    code = real_code_from_sweep(currents)
+    print(f"ifs17_ua = {currents[design.TRIM_MEASURE_CODE]:.4f}")
+    print(f"code_real = {code:.4f}")
+    print(f"spare_steps = {min(code, design.TRIM_CODES - 1 - code):.4f}")
+
+
+def real_code_from_sweep(currents, target=design.FULL_SCALE_UA):
+    """Real-valued code where the measured full scale reaches the target, interpolated in 1/I between codes."""
+    if len(currents) != design.TRIM_CODES or any(not value > 0 for value in currents):
+        raise ngspice.SimulationError("the trim sweep needs a positive current at every code")
+    if any(later <= earlier for earlier, later in zip(currents, currents[1:])):
+        raise ngspice.SimulationError("full scale does not rise with every trim code")
+    inverse = [1 / value for value in currents]
+    goal = 1 / target
+    if goal > inverse[0]:
+        return (goal - inverse[0]) / (inverse[0] - inverse[1])
+    if goal < inverse[-1]:
+        return design.TRIM_CODES - 1 + (inverse[-1] - goal) / (inverse[-2] - inverse[-1])
+    for code in range(design.TRIM_CODES - 1):
+        if inverse[code] >= goal >= inverse[code + 1]:
+            return code + (inverse[code] - goal) / (inverse[code] - inverse[code + 1])
+    raise ngspice.SimulationError("no trim code brackets the target")
+
+
+def drift(environment):
+    for kit_tc, suffix in ((False, ""), (True, "_kit")):
+        first = measure(environment, f"drift{suffix}_measure",
+                        [("m", design.TRIM_MEASURE_VDD, design.TRIM_MEASURE_TEMP, design.TRIM_MEASURE_CODE)], kit_tc)["m"]
+        code = trim.trim_code(first)
+        points = [(f"t{index}", environment.vdd, temp, code) for index, temp in enumerate(DRIFT_TEMPS)]
+        found = measure(environment, f"drift{suffix}", points, kit_tc)
+        currents = [found[f"t{index}"] for index in range(len(DRIFT_TEMPS))]
+        mean = sum(currents) / len(currents)
+        ppm = (max(currents) - min(currents)) / mean / (max(DRIFT_TEMPS) - min(DRIFT_TEMPS)) * 1e6
+        print(f"ppm_per_c{suffix} = {ppm:.3f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m nooktrim.fullscale")
+    parser.add_argument("bench", choices=["fs_trimmed", "fs_untrimmed", "drift"])
+    args = parser.parse_args(argv)
+    try:
+        environment = ngspice.Environment()
+        {"fs_trimmed": fs_trimmed, "fs_untrimmed": fs_untrimmed, "drift": drift}[args.bench](environment)
+    except (ngspice.SimulationError, trim.TrimError) as error:
+        print(f"{args.bench}: failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,72 @@
+"""Decks for the command benches: written from signoff's header and netlist, run in batch, read back."""
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small|no such vector|Unable to open", re.M)
+
+
+class SimulationError(RuntimeError):
+    """ngspice failed, or did not print a figure that the bench needs."""
+
+
+class Environment:
+    """What signoff hands a command bench, from the SIGNOFF_ variables."""
+
+    def __init__(self, environ=None):
+        environ = os.environ if environ is None else environ
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+                   if not environ.get(name)]
+        if missing:
+            raise SimulationError(f"{', '.join(missing)} not set: run this bench through signoff")
+        self.header = Path(environ["SIGNOFF_HEADER"])
+        self.netlist = Path(environ["SIGNOFF_NETLIST"])
+        self.folder = Path(environ["SIGNOFF_DIR"])
+        self.vdd = float(environ["SIGNOFF_VDD"])
+        self.temp = float(environ["SIGNOFF_TEMP"])
+        self.corner = environ.get("SIGNOFF_CORNER", "")
+        self.seed = environ.get("SIGNOFF_SEED", "")
+
+
+def level_files(names):
+    """The project's hierarchy files above the listed leaf cells, which signoff's netlist does not hold."""
+    return "\n".join(f".include {ROOT / 'cells' / name}" for name in names)
+
+
+def run(deck_text, path, minutes=20):
+    """Run one deck in batch mode; return {name: value} of every 'name = number' line, last value kept."""
+    path = Path(path)
+    path.write_text(deck_text)
+    log = path.with_suffix(".log")
+    print(f"running ngspice on {path.name}", flush=True)
+    try:
+        done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=path.parent,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"ngspice did not finish {path.name} in {minutes} minutes") from None
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    if done.returncode != 0 or ERROR.search(text):
+        first = next((line.strip() for line in text.split("\n") if ERROR.search(line)), f"exit code {done.returncode}")
+        raise SimulationError(f"ngspice failed on {path.name}: {first}; see {log}")
+    values = {}
+    for line in text.split("\n"):
+        match = VALUE.match(line)
+        if match:
+            try:
+                values[match[1].lower()] = float(match[2].rstrip(","))
+            except ValueError:
+                continue
+    return values
+
+
+def need(values, name, deck):
+    value = values.get(name.lower())
+    if value is None or not math.isfinite(value):
+        raise SimulationError(f"{deck} printed no finite {name}")
+    return value

@@ -1,0 +1,69 @@
+"""Whole-macro figures from logs with known answers."""
+
+import pytest
+
+from nooktrim import linearity, post
+
+LSB = 4e-3
+
+
+def log(codes, errors=None):
+    errors = errors or {}
+    return "\n".join(f"level_{index:03d}_c{code:03d}         =  {(code - 127.5 + errors.get(index, 0.0)) * LSB:.9e}"
+                     for index, code in enumerate(codes))
+
+
+def figures(capsys):
+    found = {}
+    for line in capsys.readouterr().out.split("\n"):
+        if " = " in line:
+            name, value = line.split(" = ")
+            found[name.strip()] = float(value)
+    return found
+
+
+def test_whole_reports_worst_code_error(capsys):
+    post.whole(log([0, 255, 16, 32, 128, 127], {3: -0.3, 4: 0.2}), ".")
+    assert figures(capsys)["code_error_lsb"] == pytest.approx(0.3)
+
+
+def test_whole_catches_a_code_one_period_late(capsys):
+    codes = [0, 255, 16, 32, 48, 64]
+    late = [0, 0, 255, 16, 32, 48, 64][:len(codes)]
+    text = "\n".join(f"level_{index:03d}_c{code:03d} = {(shown - 127.5) * LSB:.9e}"
+                     for index, (code, shown) in enumerate(zip(codes, late)))
+    with pytest.raises(linearity.LevelError):
+        post.whole(text, ".")
+    text = "\n".join(f"level_{index:03d}_c{code:03d} = {(shown - 127.5) * LSB:.9e}"
+                     for index, (code, shown) in enumerate(zip(codes + [255, 0], late + [64, 255])))
+    post.whole(text, ".")
+    assert figures(capsys)["code_error_lsb"] > 10
+
+
+def test_dnl_mid_known_step(capsys):
+    codes = [0, 0, 127, 127, 128, 128, 255, 255, 0, 0]
+    post.dnl_mid(log(codes, {5: 0.4}), ".")
+    found = figures(capsys)
+    assert found["dnl_lsb"] == pytest.approx(0.4)
+    assert found["zero_shift_lsb"] == pytest.approx(0.0)
+
+
+def test_dnl_mid_negative_step_is_a_magnitude(capsys):
+    post.dnl_mid(log([0, 127, 128, 255, 0], {2: 0.3}), ".")
+    assert figures(capsys)["dnl_lsb"] == pytest.approx(0.3)
+
+
+def test_dnl_mid_fails_when_zero_moves():
+    with pytest.raises(post.PostError, match="code-0 levels"):
+        post.dnl_mid(log([0, 127, 128, 255, 0], {4: 0.06}), ".")
+
+
+def test_wrong_sequence_or_garbled_log_fails():
+    with pytest.raises(post.PostError):
+        post.dnl_mid(log([0, 127, 255, 0]), ".")
+    with pytest.raises(post.PostError):
+        post.levels("level_000_c000 = failed\n")
+    with pytest.raises(post.PostError):
+        post.levels("nothing here\n")
+    with pytest.raises(post.PostError):
+        post.levels("level_000_c000 = 1.0\nlevel_002_c255 = 2.0\n")
