@@ -1,15 +1,17 @@
-Mid-scale DNL of the whole macro
+Mid-scale DNL of the core
 
-.include macro.inc
+.include core.inc
 .include stimulus/dnl_mid.inc
 
-.tran 0.2n {last_time} 0 0.5n
-.save v(outp) v(outn) v(xdut.xconverter.vres) i(vsupply)
-.meas tran vres find v(xdut.xconverter.vres) at={last_time-1e-9}
+.tran 0.2n {last_time} 0 1n
+.save v(outdiff) v(xconverter.vres)
 
 .control
 run
+let vres = v(xconverter.vres)[length(v(xconverter.vres)) - 1]
+echo "vres = $&vres"
 if vres < 0.4 or vres > 0.6
   echo "Error: resistor node out of range"
 end
+quit
 .endc

@@ -1,13 +1,7 @@
-* Whole macro: every block as transistors
+* Whole macro: every block as transistors, the leaf cells from signoff's netlist
 
-.include ../cells/vi_converter.spice
-.include ../cells/bias_mirror.spice
-.include ../cells/cell_array.spice
 .include ../cells/dac_core.spice
 .include ../cells/dac_core_wires.spice
-.include ../cells/switch_driver.spice
-.include ../cells/output_load.spice
-.include ../build/decoder/thermometer_decoder.spice
 .include ../cells/nooktrim_idac.spice
 
 * supply and reference, 10 kOhm source
@@ -23,6 +17,9 @@ rtrim1 trim_low trim1 1k
 rtrim2 trim_low trim2 1k
 rtrim3 trim_low trim3 1k
 rtrim4 trim_high trim4 1k
+
+* differential output, a probe of the bench only
+boutdiff outdiff 0 v=v(outp)-v(outn)
 
 xdut vdd 0 vref clk rst_n code0 code1 code2 code3 code4 code5 code6 code7
 + trim0 trim1 trim2 trim3 trim4 outp outn nooktrim_idac

@@ -45,6 +45,7 @@ vammeter outp 0 0
 
 .control
 {steps}
+quit
 .endc
 .end
 """
@@ -90,7 +91,7 @@ def kit_tc_resistor(header):
     sub, count = re.subn(r"(?m)^(rbody t1 t2 resbody r = \{)rbody\*", rf"\1rbody*{factor}*", sub)
     if count != 1:
         raise ngspice.SimulationError("the kit's res_xhigh_po body line is not in the expected form")
-    sub = sub.replace("sky130_fd_pr__res_xhigh_po", KIT_TC_NAME)
+    sub = re.sub(r"(?m)^(\.subckt\s+|\.ends\s+)sky130_fd_pr__res_xhigh_po\b", rf"\g<1>{KIT_TC_NAME}", sub)
     return "* kit res_xhigh_po with its body temperature coefficients restored\n" + sub
 
 

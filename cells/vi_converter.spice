@@ -1,0 +1,107 @@
+* V-to-I converter
+
+* Composite resistor unit, 1601 Ohm at 27 C
+* Mix from scripts/composite_mix.py for least box drift with the kit's coefficients:
+* 3 x res_high_po w=1.41 l=0.81 (731 Ohm body, 663 Ohm TC-free heads) in series with
+* res_xhigh_po w=5.73 l=0.50 (155 Ohm body, 53 Ohm heads). Kit box drift 22 ppm/C
+* (33 ppm/C at res high). ngspice drops the res_xhigh_po body TC, so it simulates
+* near +219 ppm/C.
+.subckt composite_unit r0 r1 sub
+xhigh1 r0 a sub sky130_fd_pr__res_high_po w=1.41 l=0.81
+xhigh2 a b sub sky130_fd_pr__res_high_po w=1.41 l=0.81
+xhigh3 b c sub sky130_fd_pr__res_high_po w=1.41 l=0.81
+xxhigh c r1 sub sky130_fd_pr__res_xhigh_po w=5.73 l=0.50
+.ends composite_unit
+
+.subckt vi_converter vdd vss vref trim0 trim1 trim2 trim3 trim4 iout
+* input pair, lvt with n-well on vdd, 64 um2 each for 1.3% 3-sigma offset
+* vres drives the diode side, so the PMOS pass stage closes a negative loop
+xinres mirror vres tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xinref gate vref tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* NMOS mirror load, low overdrive for a low output floor
+xloaddiode mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xloadout gate mirror vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* tail, 1/16 copy of the pass device (1.4 uA)
+* It is not cascoded, because a cascode between vdd and the tail finds no headroom above 0.5 V plus Vsg.
+xtail tail gate vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=4 ad=0.36 as=0.36 pd=3.08 ps=3.08
+
+* pass device, W/L 5 keeps the gate 0.12 V under the OTA ceiling at ff, 125 C, code 0
+xpass pdrain gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* pass cascode, gate on vres, so pass and copy see equal Vsd
+xpasscasc vres vres pdrain pdrain sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* output copy and its cascode, matched to the pass pair
+xcopy cdrain gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcopycasc iout vres cdrain cdrain sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* compensation, 4 x 1.5 pF MIM from the pass gate to vdd
+xcomp1 gate vdd sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+xcomp2 gate vdd sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+xcomp3 gate vdd sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+xcomp4 gate vdd sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+
+* start-up sense, small copy of the pass current (1.2 uA)
+xsense sense gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsensediode sense sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* release, 4x the sense current against the pull-up
+xrelease kick sense vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* weak pull-up, 0.15 to 0.43 uA over corners
+xpullup1 pullmid vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpullup2 kick vss pullmid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* start-up leg on the pass gate, off once kick is low
+xkick gate kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* fixed part, 16 units from vres
+xfixed1 vres f1 vss composite_unit
+xfixed2 f1 f2 vss composite_unit
+xfixed3 f2 f3 vss composite_unit
+xfixed4 f3 f4 vss composite_unit
+xfixed5 f4 f5 vss composite_unit
+xfixed6 f5 f6 vss composite_unit
+xfixed7 f6 f7 vss composite_unit
+xfixed8 f7 f8 vss composite_unit
+xfixed9 f8 f9 vss composite_unit
+xfixed10 f9 f10 vss composite_unit
+xfixed11 f10 f11 vss composite_unit
+xfixed12 f11 f12 vss composite_unit
+xfixed13 f12 f13 vss composite_unit
+xfixed14 f13 f14 vss composite_unit
+xfixed15 f14 f15 vss composite_unit
+xfixed16 f15 top4 vss composite_unit
+
+* segment 4, 4 units in series
+xseg4a top4 s4a vss composite_unit
+xseg4b s4a s4b vss composite_unit
+xseg4c s4b s4c vss composite_unit
+xseg4d s4c top3 vss composite_unit
+
+* segment 3, 2 units in series
+xseg3a top3 s3a vss composite_unit
+xseg3b s3a top2 vss composite_unit
+
+* segment 2, 1 unit
+xseg2 top2 top1 vss composite_unit
+
+* segment 1, 2 units in parallel
+xseg1a top1 top0 vss composite_unit
+xseg1b top1 top0 vss composite_unit
+
+* segment 0, 4 units in parallel, next to vss where its switch has the most gate drive
+xseg0a top0 vss vss composite_unit
+xseg0b top0 vss vss composite_unit
+xseg0c top0 vss vss composite_unit
+xseg0d top0 vss vss composite_unit
+
+* trim switches, on-resistance under 1% of each segment
+xswitch4 top4 trim4 top3 vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xswitch3 top3 trim3 top2 vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xswitch2 top2 trim2 top1 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xswitch1 top1 trim1 top0 vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 ad=34.8 as=34.8 pd=240.58 ps=240.58
+xswitch0 top0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 ad=69.6 as=69.6 pd=480.58 ps=480.58
+.ends vi_converter
