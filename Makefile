@@ -2,12 +2,21 @@
 
 PYTHON ?= python3
 YOSYS ?= yosys
+SIGNOFF ?= signoff
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
+CONFIG = signoff/nooktrim.toml
 DECODER = build/decoder
+CORNER ?= tt
 
-.PHONY: decoder clean
+.PHONY: all build decoder generated test check signoff bench times clean
+
+# Run the whole macro at typical and print its figures.
+all: build
+	$(SIGNOFF) sim $(CONFIG) whole --corner tt
+
+build: decoder
 
 decoder: $(DECODER)/thermometer_decoder.v $(DECODER)/thermometer_decoder.spice
 
@@ -19,5 +28,27 @@ $(DECODER)/thermometer_decoder.v: rtl/thermometer_decoder.sv scripts/synth_decod
 $(DECODER)/thermometer_decoder.spice: $(DECODER)/thermometer_decoder.v scripts/decoder_to_spice.py
 	$(PYTHON) scripts/decoder_to_spice.py $< $@
 
+# Type out the committed generated netlist and stimulus again.
+generated:
+	$(PYTHON) scripts/write_cell_array.py
+	$(PYTHON) -m nooktrim.stimulus
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# Tests, the pending list, then the whole sign-off run.
+check: build test
+	@echo "signoff/pending:"
+	@cat signoff/pending
+	$(SIGNOFF) run $(CONFIG)
+
+# One bench at one corner, as in: make bench BENCH=settle CORNER=ss_cold
+bench: build
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Wall time of each bench at ss_cold, for the README's table.
+times: build
+	$(PYTHON) scripts/bench_times.py --corner ss_cold
+
 clean:
-	rm -rf build/decoder
+	rm -rf build

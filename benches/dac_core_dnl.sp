@@ -82,5 +82,6 @@ let lsb = current_255 / 255
 let step_lsb = (current_128 - current_127) / lsb
 let dnl_lsb = abs(step_lsb - 1)
 print step_lsb dnl_lsb
+quit
 .endc
 .end

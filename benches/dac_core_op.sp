@@ -103,5 +103,6 @@ print margin_source_v margin_cascode_v margin_switch_v
 let unit_vsd_v = v(vdd)[last] - v(xdut.xarray.mid_0_0)[last]
 let reference_vsd_v = v(vdd)[last] - v(xdut.xbias.ref_mid_0)[last]
 print unit_vsd_v reference_vsd_v
+quit
 .endc
 .end

@@ -39,6 +39,8 @@ echo "margin_low_0_v = $&margin_low_0_v"
 echo "margin_low_31_v = $&margin_low_31_v"
 echo "margin_high_0_v = $&margin_high_0_v"
 echo "margin_high_31_v = $&margin_high_31_v"
+let window_margin_v = min(min(margin_low_0_v, margin_low_31_v), min(margin_high_0_v, margin_high_31_v))
+echo "window_margin_v = $&window_margin_v"
 
 * report trim switches, on at code 31 and off at code 0
 let unit_ohm = v(xdut0.vres) / (23.75 * abs(@m.xdut0.xpass.msky130_fd_pr__pfet_01v8[id]))
@@ -88,5 +90,6 @@ echo "phase_margin_deg = $&phase_margin_deg"
 echo "ugf_mhz = $&ugf_mhz"
 echo "loop_gain_0_db = $&loop_gain_0_db"
 echo "loop_gain_31_db = $&loop_gain_31_db"
+quit
 .endc
 .end

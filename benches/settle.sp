@@ -3,7 +3,7 @@ Full-scale settling at 10 MS/s
 .include macro.inc
 .include stimulus/settle.inc
 
-.tran 0.05n {last_time} 0 0.1n
+.tran 0.1n {last_time} 0 0.2n
 .save v(outdiff) v(xdut.xconverter.vres)
 
 .control

@@ -30,19 +30,23 @@ meas tran vres find v(xdut.vres) at=60u
 meas tran final_a avg i(viout) from=58u to=60u
 meas tran leg_a find @m.xdut.xkick.msky130_fd_pr__nfet_01v8[id] at=60u
 
-if vres < 0.4 or vres > 0.6
-  echo "Error: resistor node out of range"
-end
-
-* find the last entry into the 1% band
-let band = abs(abs(i(viout)) - abs(final_a)) - 0.01 * abs(final_a)
-meas tran entry_s when band=0 cross=last
-
-let t_start_us = entry_s * 1e6
 let final_ua = abs(final_a) * 1e6
 let leg_na = abs(leg_a) * 1e9
+
+* A resistor node off its range at the end means no start, so the run's whole length is printed.
+if vres < 0.4 or vres > 0.6
+  echo "startup: the resistor node ends at $&vres V, so the converter did not start"
+  let t_start_us = 60
+else
+  let band = abs(abs(i(viout)) - abs(final_a)) - 0.01 * abs(final_a)
+  meas tran entry_s when band=0 cross=last
+  let t_start_us = entry_s * 1e6
+end
+
+echo "vres = $&vres"
 echo "t_start_us = $&t_start_us"
 echo "final_ua = $&final_ua"
 echo "leg_na = $&leg_na"
+quit
 .endc
 .end

@@ -54,5 +54,6 @@ echo "margin_low_v = $&margin_low_v"
 echo "margin_high_v = $&margin_high_v"
 echo "leg_na = $&leg_na"
 echo "r_kohm = $&r_kohm"
+quit
 .endc
 .end

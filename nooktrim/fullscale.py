@@ -43,6 +43,11 @@ vgate_off gate_off 0 {{vdd}}
 * ammeter holding outp at 0 V
 vammeter outp 0 0
 
+* Start from gmin stepping near the resistor's operating point, because res_xhigh_po's voltage
+* coefficient overflows in a plain Newton start from zero at some corners.
+.option noopiter
+.nodeset v(xconverter.vres)=0.5
+
 .control
 {steps}
 quit

@@ -74,7 +74,8 @@ def settle(text, folder):
     times, values = waveform.read_columns(Path(folder) / "settle_wave.txt")
     lsb = abs(linearity.endpoint_lsb(held[0][1], held[1][1], design.CODES - 1))
     found = []
-    for name, (code, final), start_index in (("rise", held[1], 3), ("fall", held[2], 7)):
+    starts = [index for index, (code, _) in enumerate(samples) if index and code != samples[index - 1][0]]
+    for name, (code, final), start_index in (("rise", held[1], starts[0]), ("fall", held[2], starts[1])):
         count = sum(1 for sampled, _ in samples[start_index:] if sampled == code)
         start = stimulus.falling_edge(start_index)
         stop = start + count * stimulus.PERIOD - 3e-9

@@ -1,0 +1,81 @@
+Design notes
+============
+
+Each design failure met so far, with its cause and fix. The runs named are ``signoff sim`` runs of the bench
+at the corner given, on the schematic.
+
+V-to-I converter
+----------------
+
+Pass gate above the OTA ceiling
+   With the pass device at W = 64 um, L = 4 um, its gate at ff_hot sat 0.011 V above the OTA ceiling, where
+   the output-side input device leaves saturation. The low overdrive of a wide device needs a gate near vdd
+   minus Vth, which a PMOS-input OTA can't reach at 0.5 V plus its Vth. The pass device was narrowed to
+   W/L = 5, which raises its overdrive and lowers its gate.
+
+Output window judged at one trim code only
+   At W/L = 8 the window looked wide enough at code 17, but code 0 at ff_hot had 0.044 V of margin and 22 dB of
+   loop gain. The window moves with the resistor current. ``loop`` now prints both margins at codes 0 and 31
+   and the row ``ota_window`` holds the least of them.
+
+Low loop gain at the window edges
+   A five-transistor OTA loses gain near either output limit, so loop gain is only 34 to 43 dB at the corners
+   (``loop`` at ff_hot and ss_cold). Longer loads with a wider input pair cut the ss_cold margin to 0.063 V and
+   the phase margin to 75 degrees, so they were taken out again. The full-scale error from finite loop gain is
+   -0.8% at ss_cold and code 31 and +0.5% at ff_hot and code 0, over the 0.3% budgeted for it. fs_trimmed
+   still holds 6%. A cascoded mirror load, a folded cascode or a second stage would recover it.
+
+Trim switch on-resistance
+   The first switch sizes gave 1.39% of the segment resistance at ff_hot. The switches were made 1.5 times
+   wider (240, 120, 60, 30 and 15 um at L = 0.15 um for segments 0 to 4).
+
+Start-up fault hidden at ff_hot
+   With the start-up leg's gate tied to vss, the converter still starts at ff_hot on junction leakage alone
+   (13 us). The fault is caught at tt and ss_cold, where it never starts. ``startup`` prints the whole run
+   length (60 us) when the resistor node ends off its 0.4 to 0.6 V range, so a dead converter misses the
+   startup row rather than voiding the run.
+
+Full-scale operating point from zero
+   At ff_hot and -40 C the first plain Newton step from zero drove a res_xhigh_po body voltage so high that
+   the kit's voltage-coefficient expression overflowed (``out of range for ^``), although the operating point
+   converged afterwards. The full-scale decks now start with gmin stepping (``.option noopiter``) and a
+   nodeset of 0.5 V on the resistor node.
+
+Bias mirror and cell array
+--------------------------
+
+Full scale low while vbp settles
+   ``dac_core_op`` read 216 uA at 4 us after a 1 us supply ramp. About 70 pF of unit-source gates on vbp take
+   roughly 7 us to settle. The bench runs 10 us and prints the drift of vbp over its last microsecond.
+
+Reference cascode in triode at ff_hot
+   With a 4 x 1 um cascode and a 2 x 4 um triode top device in the vbc branch, the reference cascode margin
+   was -0.07 V at ff_hot, since the unit Vsg there is only 0.57 V and must cover both the source and the
+   cascode. The cascode was widened to 8 x 1 um and the top device shortened to 2 x 2.4 um.
+
+Single NMOS sink moved with supply
+   A single long NMOS sink under vbp moved about 2.1%/V with its drain voltage, 0.85% of full scale over the
+   supply range. It was replaced by a low-voltage cascode mirror, which leaves 0.12%.
+
+Decoder and switch driver
+-------------------------
+
+Gate netlist without pin directions
+   Yosys ``check -assert`` found 19 undriven wires, because the mapped kit cells had no known pin directions.
+   The Liberty file is now read with ``read_liberty -lib`` before synthesis.
+
+Transient run twice in batch mode
+   In ``ngspice -b`` a ``.control`` block that holds ``run`` was followed by a second batch run of the same
+   analysis, which doubled the run time and left ``param`` measures failing. Every deck now ends its control
+   block with ``quit``.
+
+Benches
+-------
+
+Measures of a differential voltage
+   ``.meas find v(outp,outn)`` fails when ``.save`` lists only single nodes. The macro benches form the
+   difference in a behavioral source of the bench (``outdiff``) and save that node.
+
+Measure results read in a control block
+   A ``.meas`` result is not a vector inside ``.control``, so the resistor-node check warned and voided the
+   run. The decks take the last point of the saved node vector instead.
