@@ -1,0 +1,130 @@
+# Nooktrim IDAC
+
+Nooktrim IDAC is an 8-bit current-steering DAC hard macro for a SKY130 microcontroller, built on the kit's 1.8 V
+devices. It sources a 255 uA full scale (1 uA LSB) into a differential on-chip load. Full scale is set by a 0.5 V
+reference across an on-chip composite poly resistor, and one production trim at 27 C holds it within 6% from
+1.6 to 2.0 V and -40 to 125 C.
+
+The composite resistor is a series mix of res_high_po and res_xhigh_po, whose temperature coefficients have
+opposite signs, proportioned from the kit's own coefficients for the least box drift. Every section of the
+resistor, the fixed part and the five trim segments alike, is built from one composite unit, so trimming leaves
+the temperature coefficient alone.
+
+```
+ vref (0.5 V)                                   code[7:0], clk, rst_n
+      |                                                |
+ +----v-----------------+                  +-----------v-------------+
+ | vi_converter         |<-- trim[4:0]     | thermometer_decoder     |
+ | OTA, PMOS pass,      |                  | one 19-bit register     |
+ | composite resistor,  |                  +-----------+-------------+
+ | start-up leg         |                              | 15 therm + 4 bin
+ +----+-----------------+                  +-----------v-------------+
+      | iref 16 uA                         | switch_driver x 19      |
+ +----v-----------------+   vbp, vbc       +-----------+-------------+
+ | bias_mirror          |--------------+               | gate pairs
+ +----------------------+       +------v---------------v----+
+                                | cell_array                |
+  dac_core = bias_mirror        | 255 cascoded lvt units    |
+             + cell_array       | 15 x 16 unary, 8 4 2 1    |
+                                +------+-------------+------+
+                                       outp          outn
+                                +------v-------------v------+
+                                | output_load: 2 kOhm, 2 pF |
+                                +---------------------------+
+```
+
+## Results
+
+Every figure below comes from `signoff run signoff/nooktrim.toml` as `.ci/run` ran it on a clean clone
+(2026-12-25), on the schematic with estimated wiring, since dac_core is not drawn yet. RESULTS_TABLE
+
+Only a run whose last line is SIGNOFF PASS is signed off. This run ends SIGNOFF OPEN: every miss and every part
+not built yet stands in `signoff/pending`, which CI prints.
+
+## Pins
+
+| Pin | Direction | Range | Function |
+|---|---|---|---|
+| vdd | supply | 1.6 to 2.0 V | analog and logic supply |
+| vss | supply | 0 V | ground |
+| vref | input | 0.5 V | full-scale reference, temperature-flat, up to 10 kOhm source |
+| clk | input | 10 MS/s | sample clock, code sampled on the rising edge |
+| rst_n | input | logic | asynchronous reset to code 0, active low |
+| code[7:0] | input | logic | input code, 255 puts full scale on outp |
+| trim[4:0] | input | logic, static | full-scale trim, code 0 lowest current and code 31 highest |
+| outp, outn | output | 0 to 0.6 V | differential current output into the on-chip 2 kOhm and 2 pF loads |
+
+A code sampled at a rising clock edge reaches the switches at the next falling edge, half a period later.
+
+## Trim
+
+Full scale is the code-255 current out of outp while an ammeter holds outp at 0 V. Never divide the outp voltage
+by the nominal 2 kOhm, because the load moves with the same resistor corner as the composite resistor and
+cancels the very error that the trim must correct. Measure full scale at 27 C and 1.8 V with trim code 17, then
+run
+
+```
+python3 -m nooktrim.trim MEASURED_UA
+```
+
+It prints `trim_code`. Full scale follows the 1/R law and the resistor falls by a quarter unit a code, so one
+measurement fixes the code. The script rejects a missing or non-finite reading and any reading whose code would
+fall outside -0.5 to 31.5, such as a reading scaled by 2. It never clamps.
+
+## Set-up and use
+
+The project needs these tools on the machine:
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off command, which runs every bench at every corner and holds each figure to the specification |
+| ngspice | every simulation |
+| Yosys | synthesis of the decoder to sky130_fd_sc_hd |
+| Python 3 with pytest | trim script, bench helpers and their tests |
+| the SKY130 kit in `$PDK_ROOT` | device models and standard cells |
+
+Two commands do all the work on a fresh machine:
+
+| Command | What it does |
+|---|---|
+| `make` | builds the decoder netlist from source and runs the whole macro at typical, printing its figures |
+| `make check` | the test command: the unit tests, then `signoff run signoff/nooktrim.toml` in full |
+
+`make bench BENCH=settle CORNER=ss_cold` runs one bench at one corner, and `make generated` types out the
+generated cell array netlist and the benches' code stimulus again.
+
+## Benches
+
+| Bench | Kind | Rows | What it runs |
+|---|---|---|---|
+| whole | deck | function_typical, function, supply_current | whole macro at 10 MS/s through 32 codes that light every segment, each code compared with the endpoint line one switch period after its sampling edge |
+| settle | deck | settling | steps 0 to 255 and back, time from the falling clock edge to the last exit from a 0.5 LSB band |
+| dnl_mid | deck | dnl_mid | converter and core with codes 0, 127, 128, 255 and 0 stepped in one transient, failing when the two code-0 levels differ by more than 0.05 LSB |
+| fs_trimmed | command | fs_trimmed, fs_trimmed_kit_tc, fs_trimmed_mismatch | measures at 27 C and 1.8 V, trims, and measures at the row's supply and temperature, as simulated and with the kit's res_xhigh_po body coefficients restored |
+| fs_untrimmed | command | trim_range | every trim code, and the real-valued code that gives 255 uA |
+| drift | command | drift_stretch, drift_kit_tc_stretch | box drift after trim over -40 to 125 C |
+| startup | deck | startup, startup_leg | converter power-up on a 10 us supply ramp |
+| loop | deck | stability, ota_window | loop gain at trim codes 0 and 31, and the OTA output window |
+| dac_core_op | deck | unit_source_headroom, unit_cascode_headroom | core at code 255, bias levels and unit-path margins |
+| vi_converter_op, dac_core_dnl, switch_driver, decoder_tran | deck | none | block benches for design work |
+
+Every bench that holds the composite resistor prints the resistor node voltage (`vres`) and fails outside 0.4 to
+0.6 V, because res_xhigh_po can settle at a false operating point. ngspice drops the temperature coefficient of
+the res_xhigh_po body, so temperature figures are reported as simulated, and the `_kit` figures add the kit's
+stated body tc1 and tc2 back in a bench-side copy of that resistor.
+
+Wall time of one run of each bench at ss_cold on this machine, from `make times`:
+
+BENCH_TIMES
+
+## Files
+
+| Path | Contents |
+|---|---|
+| `cells/` | one hand-written SPICE subcircuit a block; `cell_array.spice` is typed out by `scripts/write_cell_array.py` |
+| `rtl/` | the decoder in SystemVerilog |
+| `benches/` | ngspice decks; `benches/stimulus/` is typed out by `python3 -m nooktrim.stimulus` |
+| `nooktrim/` | trim script, linearity and settling extractors, full-scale command benches |
+| `signoff/` | the configuration, the locked limits (copied, never edited) and the pending list |
+| `doc/` | design review and design notes |
+| `tests/` | unit tests; `tests/faults/` holds the planted faults |
