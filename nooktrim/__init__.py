@@ -1,1 +1,1 @@
-"""Nooktrim IDAC: trim, measurement and bench helpers."""
+"""Nooktrim IDAC support code."""

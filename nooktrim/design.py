@@ -1,4 +1,4 @@
-"""Design constants shared by the trim script, the benches and the model."""
+"""Design constants."""
 
 # Code and segments
 BITS = 8

@@ -1,7 +1,4 @@
-"""Full-scale benches: one-point trim, untrimmed spread and drift, on the converter and the core as transistors.
-
-Full scale is the code-255 current out of outp while an ammeter holds outp at 0 V, as a production tester
-measures it. Dividing the outp voltage by a nominal 2 kOhm would cancel the very resistor error being trimmed."""
+"""Full-scale benches."""
 
 import argparse
 import re
@@ -40,7 +37,8 @@ vgate_on gate_on 0 0
 vgate_off gate_off 0 {{vdd}}
 {gate_drive}
 
-* ammeter holding outp at 0 V
+* Hold outp at 0 V with an ammeter, as a production tester does, because dividing the outp voltage by a
+* nominal 2 kOhm would cancel the very resistor error that the trim corrects.
 vammeter outp 0 0
 
 * Start from gmin stepping near the resistor's operating point, because res_xhigh_po's voltage

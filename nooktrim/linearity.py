@@ -1,4 +1,4 @@
-"""Static linearity from output levels, against the endpoint line."""
+"""Linearity against the endpoint line."""
 
 import math
 

@@ -1,4 +1,4 @@
-"""Decks for the command benches: written from signoff's header and netlist, run in batch, read back."""
+"""ngspice runs of the command benches."""
 
 import math
 import os

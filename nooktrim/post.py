@@ -1,4 +1,4 @@
-"""Figures of the whole-macro decks, read from the run's log and files."""
+"""Figures of the macro decks."""
 
 import argparse
 import os

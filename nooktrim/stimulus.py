@@ -1,4 +1,4 @@
-"""Code stimulus for the whole-macro benches, typed out into benches/stimulus/ by python3 -m nooktrim.stimulus."""
+"""Code stimulus of the macro benches."""
 
 import argparse
 from pathlib import Path
@@ -97,7 +97,7 @@ def held(pairs):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Type out the benches' code stimulus.")
     parser.add_argument("--out", default="benches/stimulus")
     args = parser.parse_args()
     folder = Path(args.out)

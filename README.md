@@ -113,9 +113,24 @@ Every bench that holds the composite resistor prints the resistor node voltage (
 the res_xhigh_po body, so temperature figures are reported as simulated, and the `_kit` figures add the kit's
 stated body tc1 and tc2 back in a bench-side copy of that resistor.
 
-Wall time of one run of each bench at ss_cold on this machine, from `make times`:
+Wall time of one run of each bench at ss_cold without mismatch, from `make times` on an 8-core machine
+(2026-12-25). signoff runs a bench's conditions in parallel, so fs_trimmed's nine supply and temperature points
+take the time of about one.
 
-BENCH_TIMES
+| Bench | Wall time at ss_cold (s) | Result |
+|---|---|---|
+| whole | 217 | ran |
+| settle | 206 | ran |
+| dnl_mid | 9 | ran |
+| fs_trimmed | 15 | ran |
+| fs_untrimmed | 24 | ran |
+| drift | 16 | ran |
+| startup | 5 | ran |
+| loop | 1 | ran |
+| vi_converter_op | 2 | ran |
+| dac_core_op | 8 | ran |
+| switch_driver | 2 | ran |
+| decoder_tran | 50 | ran |
 
 ## Files
 
