@@ -82,7 +82,8 @@ not built yet is marked pending and stands in ``signoff/pending``.
        Phase margin was estimated at 31 kOhm, not the 43 kOhm of code 0 with res high.
      - minor
      - Capacitor from pass gate to vdd, sized at ss_cold and code 0.
-     - ``loop`` at codes 0 and 31 (stability); the start-up fault is pending.
+     - ``loop`` at codes 0 and 31 (stability); the planted fault ``tests/faults/startup_leg_tied.patch`` fails
+       startup.
    * - R13
      - CI was estimated below what fault runs, extraction and the flow add.
      - minor

@@ -36,7 +36,38 @@ the temperature coefficient alone.
 ## Results
 
 Every figure below comes from `signoff run signoff/nooktrim.toml` as `.ci/run` ran it on a clean clone
-(2026-12-25), on the schematic with estimated wiring, since dac_core is not drawn yet. RESULTS_TABLE
+(2026-12-25). "On the schematic" means the hand-written netlists with estimated wiring, since dac_core is not
+drawn yet. The rows for DNL and settling are meant for the extracted array and stand on the schematic until then.
+The last seven rows are the project's own, added for cases from the design review.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Full-scale error from 255 uA after one-point trim at 27 C and 1.8 V (transistors) | at least -6, at most 6 | -2.5072 | % | tt temp=125 vdd=1.6 | -2.5072 | 1.5936 | met on the schematic |
+| Trim steps to spare beyond the code that the untrimmed full scale needs, under mismatch (transistors) | at least 1 | 4.301 | steps | ff_hot temp=27 vdd=1.8 sample 4 | 4.301 | 14.407 | met on the schematic |
+| Magnitude of DNL at the 127-to-128 transition, fixed-seed mismatch (extracted array) | at most 0.5 | 0.0733 | LSB | ss_cold sample 6 | 0.0001 | 0.0733 | met on the schematic |
+| INL over all codes, endpoint line, with mismatch-derived cell currents (model) | at most 1 |  | LSB |  |  |  | not measured |
+| INL over all codes, stretch limit (model) | at most 0.5 |  | LSB |  |  |  | not measured (stretch) |
+| Full-scale step settles to 0.5 LSB at 10 MS/s (extracted transistors) | at most 50 | 32.736 | ns | ss_cold | 24.894 | 32.736 | met on the schematic |
+| Converter current within 1% of its final value, from the start of a 10 us supply ramp (transistors) | at most 20 | 10.292 | us | ss_cold | 8.379 | 10.292 | met on the schematic |
+| Phase margin of the V-to-I loop, worst over trim codes (transistors) | at least 60 | 83.124 | deg | ss_cold | 83.124 | 85.071 | met on the schematic |
+| Whole circuit, decoder to load, at 10 MS/s: worst settled code error from the endpoint line (transistors) | at most 0.5 | 0.00923 | LSB | tt | 0.00923 | 0.00923 | met on the schematic |
+| Whole circuit, decoder to load, at 10 MS/s: worst settled code error from the endpoint line, every corner (transistors) | at most 0.5 | 0.01675 | LSB | ff_hot | 0.00688 | 0.01675 | met on the schematic |
+| Supply current at 10 MS/s (transistors) | at most 650 | 313.77 | uA | tt | 313.77 | 313.77 | met on the schematic |
+| Model full scale against the transistors at the same corner | at least -1, at most 1 |  | % |  |  |  | not measured |
+| Self-checking bench of the decoder around the model: failed checks | at most 0 |  |  |  |  |  | not measured |
+| Self-checking bench of the decoder around the model: input codes checked | at least 256 |  |  |  |  |  | not measured |
+| Decoder outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack of the routed decoder, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack of the routed decoder, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Routing, DRC and antenna violations of the routed decoder | at most 0 |  |  |  |  |  | not measured |
+| Full-scale drift after trim, box method, -40 to 125 C (transistors) | at most 150 | 192.96 | ppm/C | tt | 175.26 | 192.96 | missed on the schematic (stretch) |
+| Full-scale error after trim with the kit's res_xhigh_po body tc1 and tc2 restored, which ngspice drops (transistors) | at least -6, at most 6 | -1.1787 | % | ss_cold temp=-40 vdd=1.6 | -1.1787 | 0.589 | met on the schematic |
+| Full-scale error after trim on mismatch samples, each measured, trimmed and remeasured as one die (transistors) | at least -6, at most 6 | -2.8589 | % | tt temp=125 vdd=1.6 sample 1 | -2.8589 | 1.3865 | met on the schematic |
+| Least margin of the pass gate to either OTA output limit, trim codes 0 and 31 (transistors) | at least 0.05 | 0.087756 | V | ss_cold | 0.087756 | 0.32777 | met on the schematic |
+| Start-up leg current once the loop runs, under 0.05% of the 16 uA reference (transistors) | at most 8 | 0.011981 | nA | ff_hot | 2.0129e-08 | 0.011981 | met on the schematic |
+| Unit source Vsd above its Vdsat at code 255 (transistors) | at least 0.05 | 0.086042 | V | ff_hot | 0.086042 | 0.095354 | met on the schematic |
+| Least cascode Vsd above its Vdsat, array and reference units, at code 255 (transistors) | at least 0.02 | 0.050835 | V | ff_hot | 0.050835 | 0.44975 | met on the schematic |
+| Full-scale drift after trim, box method, with the kit's res_xhigh_po body tc1 and tc2 restored (transistors) | at most 150 | 63.007 | ppm/C | ss_cold | 32.956 | 63.007 | met on the schematic (stretch) |
 
 Only a run whose last line is SIGNOFF PASS is signed off. This run ends SIGNOFF OPEN: every miss and every part
 not built yet stands in `signoff/pending`, which CI prints.
