@@ -4,8 +4,6 @@
 BITS = 8
 CODES = 1 << BITS
 UNARY_SEGMENTS = 15
-UNITS_PER_UNARY = 16
-BINARY_UNITS = (8, 4, 2, 1)
 FULL_SCALE_UA = 255.0
 
 # Composite resistor, in composite units
@@ -16,7 +14,6 @@ TRIM_CODES = 1 << TRIM_BITS
 TRIM_MEASURE_CODE = 17
 TRIM_MEASURE_VDD = 1.8
 TRIM_MEASURE_TEMP = 27.0
-VREF = 0.5
 
 
 def resistor_units(trim_code):
@@ -25,16 +22,6 @@ def resistor_units(trim_code):
         raise ValueError(f"trim code {trim_code!r} is not a whole number from 0 to {TRIM_CODES - 1}")
     shorted = [(int(trim_code) >> bit) & 1 for bit in range(TRIM_BITS)]
     return FIXED_UNITS + sum(weight for weight, on in zip(TRIM_WEIGHTS, shorted) if not on)
-
-
-def resistor_units_real(code):
-    """The same law for a real-valued code, which the binary weights make a straight line."""
-    return FIXED_UNITS + sum(TRIM_WEIGHTS) - code * TRIM_WEIGHTS[0]
-
-
-def segment_units():
-    """Units in each of the 19 array segments, in segment order."""
-    return [UNITS_PER_UNARY] * UNARY_SEGMENTS + list(BINARY_UNITS)
 
 
 def segment_bits(code):
