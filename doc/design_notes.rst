@@ -79,3 +79,13 @@ Measures of a differential voltage
 Measure results read in a control block
    A ``.meas`` result is not a vector inside ``.control``, so the resistor-node check warned and voided the
    run. The decks take the last point of the saved node vector instead.
+
+Kit-coefficient copy of res_xhigh_po
+   The first bench-side copy renamed every occurrence of the kit's subcircuit name, which also renamed the
+   sheet-resistance parameter ``sw_sky130_fd_pr__res_xhigh_po_rs`` inside it, so ngspice stopped on an
+   undefined parameter. Only the ``.subckt`` and ``.ends`` lines are renamed now.
+
+Settling bench run time
+   The first settle deck spent 600 ns before its first clock edge at a 0.1 ns step and had not finished after
+   nine processor minutes at tt. The lead was cut to 300 ns, the code holds to two and three periods, and the
+   step to 0.2 ns, which brought one run to about 200 s (``make times``, ss_cold).
