@@ -8,14 +8,18 @@ vsupply vdd 0 {vdd}
 vreference reference 0 0.5
 rreference reference vref 10k
 
-* trim pins at code 17, static through 1 kOhm
-vtrim_high trim_high 0 {vdd}
-vtrim_low trim_low 0 0
-rtrim0 trim_high trim0 1k
-rtrim1 trim_low trim1 1k
-rtrim2 trim_low trim2 1k
-rtrim3 trim_low trim3 1k
-rtrim4 trim_high trim4 1k
+* trim pins, static through 1 kOhm, code 17 unless a deck sets t0 to t4
+.param t0=1 t1=0 t2=0 t3=0 t4=1
+vtrim0 trim0_source 0 {t0*vdd}
+rtrim0 trim0_source trim0 1k
+vtrim1 trim1_source 0 {t1*vdd}
+rtrim1 trim1_source trim1 1k
+vtrim2 trim2_source 0 {t2*vdd}
+rtrim2 trim2_source trim2 1k
+vtrim3 trim3_source 0 {t3*vdd}
+rtrim3 trim3_source trim3 1k
+vtrim4 trim4_source 0 {t4*vdd}
+rtrim4 trim4_source trim4 1k
 
 * differential output, a probe of the bench only
 boutdiff outdiff 0 v=v(outp)-v(outn)

@@ -11,26 +11,14 @@ VRES_RANGE = (0.4, 0.6)
 DRIFT_TEMPS = (-40.0, -15.0, 0.0, 27.0, 50.0, 85.0, 105.0, 125.0)
 KIT_TC_NAME = "kit_tc_res_xhigh_po"
 
+CORE = ngspice.ROOT / "benches" / "core.inc"
+
 DECK = """* Full-scale measurement of the converter and core
 .include {header}
 .include {netlist}
-{levels}
 {kit_tc}
+.include {core}
 .param {trim_params}
-
-* supply and reference, 10 kOhm source
-vsupply vdd 0 {{vdd}}
-vreference reference 0 0.5
-rreference reference vref 10k
-
-* trim pins, static, through 1 kOhm
-{trim_pins}
-
-* converter, core and load
-xconverter vdd 0 vref trim0 trim1 trim2 trim3 trim4 iref vi_converter
-xcore vdd 0 iref {gates} outp outn vbp vbc dac_core
-xwires 0 iref outp outn vbp vbc dac_core_wires
-xload outp outn 0 output_load
 
 * code 255, switch gates through 1 kOhm
 vgate_on gate_on 0 0
@@ -60,10 +48,7 @@ def trim_bits(code):
 
 def deck(environment, steps, kit_tc=False, first_code=design.TRIM_MEASURE_CODE):
     """A deck whose circuit text does not depend on the steps, so a seed draws the same sample in every run."""
-    gates = " ".join([f"swp{k}" for k in range(19)] + [f"swn{k}" for k in range(19)])
     drive = "\n".join([f"rgate_p{k} gate_on swp{k} 1k" for k in range(19)] + [f"rgate_n{k} gate_off swn{k} 1k" for k in range(19)])
-    pins = "\n".join(f"vtrim{bit} trim{bit}_source 0 {{t{bit}*vdd}}\nrtrim{bit} trim{bit}_source trim{bit} 1k"
-                     for bit in range(design.TRIM_BITS))
     params = " ".join(f"t{bit}={value}" for bit, value in enumerate(trim_bits(first_code)))
     netlist = environment.netlist
     kit_text = ""
@@ -71,8 +56,8 @@ def deck(environment, steps, kit_tc=False, first_code=design.TRIM_MEASURE_CODE):
         netlist = environment.folder / "cells_kit_tc.spice"
         netlist.write_text(re.sub(r"(?i)\bsky130_fd_pr__res_xhigh_po\b", KIT_TC_NAME, environment.netlist.read_text()))
         kit_text = kit_tc_resistor(environment.header)
-    return DECK.format(header=environment.header, netlist=netlist, levels=ngspice.level_files(["dac_core.spice", "dac_core_wires.spice"]),
-                       kit_tc=kit_text, trim_params=params, trim_pins=pins, gates=gates, gate_drive=drive, steps=steps)
+    return DECK.format(header=environment.header, netlist=netlist, kit_tc=kit_text, core=CORE, trim_params=params,
+                       gate_drive=drive, steps=steps)
 
 
 def kit_tc_resistor(header):

@@ -33,11 +33,6 @@ class Environment:
         self.seed = environ.get("SIGNOFF_SEED", "")
 
 
-def level_files(names):
-    """The project's hierarchy files above the listed leaf cells, which signoff's netlist does not hold."""
-    return "\n".join(f".include {ROOT / 'cells' / name}" for name in names)
-
-
 def run(deck_text, path, minutes=20):
     """Run one deck in batch mode; return {name: value} of every 'name = number' line, last value kept."""
     path = Path(path)

@@ -67,10 +67,10 @@ def dnl_mid(text, folder):
 
 
 def settle(text, folder):
-    held = runs(levels(text))
+    samples = levels(text)
+    held = runs(samples)
     if [code for code, _ in held] != [0, 255, 0]:
         raise PostError(f"settle expects codes 0, 255, 0, got {[code for code, _ in held]}")
-    samples = levels(text)
     times, values = waveform.read_columns(Path(folder) / "settle_wave.txt")
     lsb = abs(linearity.endpoint_lsb(held[0][1], held[1][1], design.CODES - 1))
     found = []
