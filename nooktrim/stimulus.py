@@ -25,6 +25,7 @@ DNL_MID = [0, 127, 128, 255, 0]
 GATE_HOLD_NS = 250.0
 GATE_START_NS = 200.0
 GATE_OHMS = 100
+CORE_GATE_OHMS = 1000
 SETTLE = [(0, 2), (255, 3), (0, 3)]
 
 
@@ -65,7 +66,7 @@ def stimulus(codes, title):
     return "\n".join(lines)
 
 
-def gate_stimulus(codes, title):
+def gate_stimulus(codes, title, ohms=GATE_OHMS):
     """Switch gates of the core stepped straight through a list of codes, each held GATE_HOLD_NS."""
     from .design import segment_bits
 
@@ -83,7 +84,7 @@ def gate_stimulus(codes, title):
                     points += [(change, f"{{{current}*vdd}}"), (change + EDGE_NS, f"{{{level_of(on)}*vdd}}")]
                     current = level_of(on)
             name = f"{side}{segment}"
-            lines += [f"v{name} {name}_source 0 pwl({pwl(points)})", f"r{name} {name}_source {name} {GATE_OHMS}"]
+            lines += [f"v{name} {name}_source 0 pwl({pwl(points)})", f"r{name} {name}_source {name} {ohms}"]
     lines += ["", "* settled levels at the end of each code"]
     for index, code in enumerate(codes):
         sample = GATE_START_NS + (index + 1) * GATE_HOLD_NS - SAMPLE_BEFORE_NS
@@ -104,6 +105,8 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     for name, text, count in (("whole", stimulus(WHOLE, "Whole-macro code sequence"), len(WHOLE)),
                               ("dnl_mid", gate_stimulus(DNL_MID, "Mid-scale DNL codes on the core"), len(DNL_MID)),
+                              ("dnl_core", gate_stimulus(DNL_MID, "Mid-scale DNL codes on the drawn core",
+                                                         CORE_GATE_OHMS), len(DNL_MID)),
                               ("settle", stimulus(held(SETTLE), "Full-scale steps"), len(held(SETTLE)))):
         path = folder / f"{name}.inc"
         path.write_text(text)
