@@ -1,6 +1,8 @@
 # Nooktrim IDAC build
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
+MAGIC ?= magic
 YOSYS ?= yosys
 SIGNOFF ?= signoff
 PDK_ROOT ?= /opt/pdk
@@ -8,9 +10,11 @@ export PDK_ROOT
 
 CONFIG = signoff/nooktrim.toml
 DECODER = build/decoder
+LAYOUT = build/layout
+DEVICES = $(LAYOUT)/devices
 CORNER ?= tt
 
-.PHONY: all build decoder generated test check signoff bench times clean
+.PHONY: all build decoder layout plot generated test check signoff bench times clean
 
 # Run the whole macro at typical and print its figures.
 all: build
@@ -27,6 +31,15 @@ $(DECODER)/thermometer_decoder.v: rtl/thermometer_decoder.sv scripts/synth_decod
 
 $(DECODER)/thermometer_decoder.spice: $(DECODER)/thermometer_decoder.v scripts/decoder_to_spice.py
 	$(PYTHON) scripts/decoder_to_spice.py $< $@
+
+# Draw the core from the kit's generated devices; the GDS is always redrawn, since a fault
+# patch may change the script without changing its time stamp.
+layout: $(DEVICES)/unit_source.gds
+	$(PYTHON_EXE) layout/dac_core.py
+
+$(DEVICES)/unit_source.gds: layout/devices.tcl
+	@mkdir -p $(DEVICES)
+	cd $(DEVICES) && $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../../layout/devices.tcl </dev/null
 
 # Type out the committed generated netlist and stimulus again.
 generated:

@@ -1,12 +1,18 @@
 """Cell array netlist writer."""
 
 import pathlib
+import sys
 
-OUTPUT = pathlib.Path(__file__).resolve().parent.parent / "cells" / "cell_array.spice"
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "layout"))
+
+import segment_table  # noqa: E402
+
+OUTPUT = ROOT / "cells" / "cell_array.spice"
 DEVICE = "sky130_fd_pr__pfet_01v8_lvt"
 
-# Segment sizes, thermometer then binary
-SEGMENT_UNITS = [16] * 15 + [8, 4, 2, 1]
+# Segment sizes from the layout's segment table, thermometer then binary
+SEGMENT_UNITS = segment_table.segment_units()
 
 # Unit source: 5 x 10 um gives 0.25 V Vdsat at 1 uA and 1.0% sigma with Avt 10.9 mV um
 SOURCE_W, SOURCE_L = 5.0, 10.0

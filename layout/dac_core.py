@@ -1,0 +1,490 @@
+"""Drawn DAC core"""
+
+import pathlib
+import sys
+
+import klayout.db as db
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "layout"))
+
+import segment_table as table  # noqa: E402
+
+DEVICES = ROOT / "build" / "layout" / "devices"
+OUTPUT = ROOT / "build" / "layout" / "dac_core.gds"
+
+NWELL = (64, 20)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+
+# Unit cell pitch, devices 0.27 um apart so that their n-implant rings stay 0.38 um apart
+PITCH_X = 15.46
+PITCH_Y = 10.46
+CASCODE_X = 7.73
+GRID_COLUMNS = table.COLUMNS + 2
+GRID_ROWS = table.ROWS + 2
+
+# Row tracks on metal 2, from the unit's centre line
+VBC_Y = 4.32
+VBP_Y = 2.82
+VDD_Y = 0.75
+TRACK_Y = {"even": -1.0, "odd": -2.0, "centre": -3.0}
+
+# Unit features
+SOURCE_LEFT = -5.145
+SOURCE_RING = -5.715
+CASCODE_LEFT = CASCODE_X - 0.645
+CASCODE_RIGHT = CASCODE_X + 0.645
+
+# Metal 3 vdd strap over each column, and the binary spines over the centre column
+STRAP = (-4.6, -1.8)
+CENTRE_SPINES = [-0.5, 0.4, 1.3, 2.2]
+SPINE_PITCH = 1.0
+
+# Switch pair, second device 2.58 um to the right of the first
+SWITCH_X = 3.0
+SWITCH_STEP = 2.58
+SWITCH_TAP = 4.0
+
+# Bias mirror rows
+FINGER_PITCH = 10.23
+CASCODE_ROW = 14.5
+BIAS_ORDER = "DISISBSISID"
+
+SHEET_OHMS = {MET2: 0.125, MET3: 0.047}
+
+
+class Drawing:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("dac_core")
+        self.devices = {}
+        self.wires = {}
+
+    def layer(self, spec):
+        return self.layout.layer(*spec)
+
+    def box(self, spec, x1, y1, x2, y2, cell=None):
+        cell = cell or self.top
+        cell.shapes(self.layer(spec)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def square(self, spec, x, y, size, cell=None):
+        self.box(spec, x - size / 2, y - size / 2, x + size / 2, y + size / 2, cell)
+
+    def label(self, spec, text, x, y):
+        self.top.shapes(self.layer(LABEL[spec])).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+
+    def wire(self, net, spec, x1, y1, x2, y2, width):
+        """A straight run on one layer, recorded against its net."""
+        half = width / 2
+        if x1 == x2:
+            self.box(spec, x1 - half, min(y1, y2) - half, x1 + half, max(y1, y2) + half)
+        else:
+            self.box(spec, min(x1, x2) - half, y1 - half, max(x1, x2) + half, y1 + half)
+        self.wires.setdefault(net, []).append((spec, abs(x2 - x1) + abs(y2 - y1), width))
+
+    def mcon(self, x, y, cell=None):
+        self.square(MCON, x, y, 0.17, cell)
+        self.square(MET1, x, y, 0.32, cell)
+
+    def via1(self, x, y, cell=None):
+        self.square(VIA1, x, y, 0.15, cell)
+        self.square(MET1, x, y, 0.32, cell)
+        self.square(MET2, x, y, 0.32, cell)
+
+    def via2(self, x, y, cell=None):
+        self.square(VIA2, x, y, 0.2, cell)
+        self.square(MET2, x, y, 0.37, cell)
+        self.square(MET3, x, y, 0.4, cell)
+
+    def via3(self, x, y):
+        self.square(VIA3, x, y, 0.2)
+        self.square(MET3, x, y, 0.4)
+        self.square(MET4, x, y, 0.4)
+
+    def stack(self, x, y, top=MET3):
+        self.via1(x, y)
+        self.via2(x, y)
+        if top == MET4:
+            self.via3(x, y)
+
+    def device(self, name):
+        """The generated device cell, centred on its origin."""
+        if name not in self.devices:
+            source = db.Layout()
+            source.read(str(DEVICES / f"{name}.gds"))
+            top = source.top_cell()
+            children = [inst.cell for inst in top.each_inst()]
+            origin = top if not children else children[0]
+            cell = self.layout.create_cell(name)
+            cell.copy_tree(origin)
+            self.devices[name] = cell
+        return self.devices[name]
+
+    def place(self, name, x, y, cell=None):
+        cell = cell or self.top
+        cell.insert(db.DCellInstArray(self.device(name).cell_index(), db.DTrans(db.DVector(x, y))))
+
+    def place_cell(self, child, x, y):
+        self.top.insert(db.DCellInstArray(child.cell_index(), db.DTrans(db.DVector(x, y))))
+
+
+def unit_cell(drawing, dummy):
+    """Source and cascode side by side, joined at their inner node and tied to the n-well."""
+    cell = drawing.layout.create_cell("unit_dummy" if dummy else "unit")
+    drawing.place("unit_source", 0, 0, cell)
+    drawing.place("unit_cascode", CASCODE_X, 0, cell)
+
+    # Join the source drain to the cascode source
+    drawing.box(MET1, 5.03, -0.15, CASCODE_LEFT + 0.115, 0.15, cell)
+
+    # Tie both guard rings and the source to vdd
+    drawing.box(LI, 5.63, 1.5, CASCODE_X - 1.13, 1.67, cell)
+    drawing.square(MCON, SOURCE_RING, VDD_Y, 0.17, cell)
+    drawing.box(MET1, SOURCE_RING - 0.145, VDD_Y - 0.15, SOURCE_LEFT + 0.115, VDD_Y + 0.15, cell)
+    drawing.via1(SOURCE_LEFT, VDD_Y, cell)
+
+    # Short every terminal of a dummy to its source
+    if dummy:
+        drawing.box(MET1, -5.26, 2.4, -4.9, 2.935, cell)
+        drawing.box(MET1, 4.9, 2.4, 5.26, 2.935, cell)
+        drawing.box(MET1, CASCODE_LEFT - 0.115, 3.9, CASCODE_LEFT + 0.215, 4.435, cell)
+        drawing.box(MET1, CASCODE_RIGHT - 0.215, 3.9, CASCODE_RIGHT + 0.115, 4.435, cell)
+    return cell
+
+
+class Core:
+    def __init__(self):
+        self.drawing = Drawing()
+        self.places = table.places()
+        self.owner = {place: group for group, units in self.places.items() for place in units}
+        self.left = [groups[0] for groups in table.ROW_PAIRS if groups[0] != "ref"]
+        self.right = [groups[1] for groups in table.ROW_PAIRS]
+        self.binary = [group for group, _ in table.BINARY]
+        self.array_left = -6.115
+        self.array_right = (GRID_COLUMNS - 1) * PITCH_X + 9.345
+        self.spine_x = {}
+        for index, group in enumerate(self.left + ["vbp"]):
+            self.spine_x[group] = self.array_left - 1.0 - index * SPINE_PITCH
+        for index, group in enumerate(self.right + ["vbc"]):
+            self.spine_x[group] = self.array_right + 1.0 + index * SPINE_PITCH
+        centre = self.x(table.CENTRE_COLUMN + 1)
+        for group, offset in zip(sorted(self.binary, key=lambda g: int(g[3:])), CENTRE_SPINES):
+            self.spine_x[group] = centre + offset
+        self.channel_top = -5.23 - 1.5
+        self.switch_y = self.channel_top - 8 * 1.0 - 3.0
+        self.bias_y = self.switch_y - 38.0
+        self.bias_x = self.x(table.CENTRE_COLUMN + 1) - 5 * FINGER_PITCH
+        self.top_row_y = self.y(GRID_ROWS)
+
+    @staticmethod
+    def x(column):
+        return column * PITCH_X
+
+    @staticmethod
+    def y(row):
+        return row * PITCH_Y
+
+    def group_rows(self, group):
+        return sorted({r for _, r in self.places[group]})
+
+    def slot(self, group):
+        if group in self.binary:
+            return "centre"
+        return "even" if group in self.left or group == "ref" else "odd"
+
+    def draw(self):
+        self.draw_array()
+        self.draw_tracks()
+        self.draw_switches()
+        self.draw_channel()
+        self.draw_bias_pmos()
+        self.draw_bias_mirror()
+        self.draw_supply()
+        return self.drawing
+
+    def draw_array(self):
+        d = self.drawing
+        active = unit_cell(d, dummy=False)
+        dummy = unit_cell(d, dummy=True)
+
+        # Cover the array and the bias PMOS row with one n-well
+        d.box(NWELL, self.array_left + 0.135, -5.095, self.array_right - 0.135, self.top_row_y + 5.095)
+
+        # Place units, dummies and the dummy ring
+        for j in range(GRID_COLUMNS):
+            for i in range(GRID_ROWS):
+                group = self.owner.get((j - 1, i - 1))
+                live = group is not None and group != table.SPARE
+                d.place_cell(active if live else dummy, self.x(j), self.y(i))
+                if not live:
+                    continue
+                x, y = self.x(j), self.y(i)
+                d.via1(0 + x, VBP_Y + y)
+                d.via1(CASCODE_X + x, VBC_Y + y)
+                if group == "ref":
+                    d.via1(CASCODE_RIGHT + x, VBP_Y + y)
+                else:
+                    d.via1(CASCODE_RIGHT + x, TRACK_Y[self.slot(group)] + y)
+
+    def draw_tracks(self):
+        d = self.drawing
+        for i in range(GRID_ROWS):
+            y = self.y(i)
+
+            # Run vdd along every row
+            d.wire("vdd", MET2, self.array_left, y + VDD_Y, self.array_right, y + VDD_Y, 1.1)
+            if i in (0, GRID_ROWS - 1):
+                continue
+
+            # Run the gate lines from their spines
+            d.wire("vbp", MET2, self.spine_x["vbp"], y + VBP_Y, self.x(GRID_COLUMNS - 2) + CASCODE_RIGHT, y + VBP_Y, 0.2)
+            d.via2(self.spine_x["vbp"], y + VBP_Y)
+            d.wire("vbc", MET2, self.x(1) + CASCODE_X - 0.16, y + VBC_Y, self.spine_x["vbc"], y + VBC_Y, 0.2)
+            d.via2(self.spine_x["vbc"], y + VBC_Y)
+
+            # Run each group's track from its spine to its farthest unit
+            groups = {self.owner[(c, i - 1)] for c in range(table.COLUMNS)} - {table.SPARE, "ref"}
+            for group in sorted(groups):
+                columns = [c + 1 for c in range(table.COLUMNS) if self.owner[(c, i - 1)] == group]
+                track = y + TRACK_Y[self.slot(group)]
+                spine = self.spine_x[group]
+                drains = [self.x(j) + CASCODE_RIGHT for j in columns]
+                d.wire(group, MET2, min(drains + [spine]), track, max(drains + [spine]), track, 0.2)
+                d.via2(spine, track)
+
+        # Straps
+        for j in range(GRID_COLUMNS):
+            x = self.x(j)
+            d.box(MET3, x + STRAP[0], -4.0, x + STRAP[1], self.top_row_y + 8.0)
+            for i in range(GRID_ROWS):
+                for offset in (0.6, 1.4, 2.2):
+                    d.square(VIA2, x + STRAP[0] + offset, self.y(i) + VDD_Y, 0.2)
+
+    def switch_place(self):
+        """Switch column of each segment: left spines, then the centre spines, then right spines."""
+        order = self.left + sorted(self.binary, key=lambda g: int(g[3:])) + self.right
+        return {group: j for j, group in enumerate(order)}
+
+    def draw_switches(self):
+        d = self.drawing
+        ys = self.switch_y
+        for group, j in self.switch_place().items():
+            index = int(group[3:])
+            xp = self.x(j) + SWITCH_X
+            xn = xp + SWITCH_STEP
+
+            # Draw the pair in one n-well on the segment node
+            d.box(NWELL, xp - 1.155, ys - 2.095, xn + 1.155, ys + 2.095)
+            for x in (xp, xn):
+                d.place("switch", x, ys)
+                d.mcon(x - 0.89, ys)
+                d.box(MET1, x - 1.035, ys - 0.15, x - 0.205, ys + 0.15)
+                d.via1(x - 0.32, ys - 0.6)
+            d.wire(group, MET2, xp - 0.32, ys - 0.6, xn - 0.32, ys - 0.6, 0.2)
+            d.via2(self.x(j) + SWITCH_TAP, ys - 0.6)
+
+            # Take the drains to the output buses
+            d.stack(xp + 0.32, ys + 0.6, MET4)
+            d.stack(xn + 0.32, ys - 0.4, MET4)
+
+            # Bring the gates out as pins
+            for x, name in ((xp, f"swp{index}"), (xn, f"swn{index}")):
+                d.via1(x, ys - 1.32)
+                d.box(MET2, x - 0.1, ys - 4.0, x + 0.1, ys - 1.32)
+                d.label(MET2, name, x, ys - 3.8)
+
+        # Output buses
+        right = self.x(GRID_COLUMNS - 1) + SWITCH_X + SWITCH_STEP + 1.0
+        d.wire("outp", MET4, self.x(0), ys + 0.6, right, ys + 0.6, 0.6)
+        d.wire("outn", MET4, self.x(0), ys - 0.4, right, ys - 0.4, 0.6)
+        d.label(MET4, "outp", self.x(0) + 0.5, ys + 0.6)
+        d.label(MET4, "outn", self.x(0) + 0.5, ys - 0.4)
+
+    def channel_track(self, group):
+        """Channel track of a segment, distinct within each of the three spine groups."""
+        for groups in (self.left, sorted(self.binary, key=lambda g: int(g[3:])), self.right):
+            if group in groups:
+                return groups.index(group)
+        raise KeyError(group)
+
+    def draw_channel(self):
+        d = self.drawing
+        for group, j in self.switch_place().items():
+            spine = self.spine_x[group]
+            top = self.y(max(self.group_rows(group)) + 1) + TRACK_Y[self.slot(group)]
+            track = self.channel_top - self.channel_track(group) * 1.0
+            tap = self.x(j) + SWITCH_TAP
+
+            # Take the spine down, across the channel and down to the switch pair
+            d.wire(group, MET3, spine, top, spine, track, 0.3)
+            d.via2(spine, track)
+            d.wire(group, MET2, spine, track, tap, track, 0.2)
+            d.via2(tap, track)
+            d.wire(group, MET3, tap, track, tap, self.switch_y - 0.6, 0.3)
+
+    def draw_bias_pmos(self):
+        d = self.drawing
+        y = self.top_row_y
+        xt = self.x(GRID_COLUMNS - 3)
+        diodes = [xt + 3.93 + m * 3.23 for m in range(4)]
+
+        # Wide-swing top device
+        d.place("bias_top", xt, y - 3.0)
+        d.mcon(xt - 1.915, y - 3.0)
+        d.box(MET1, xt - 2.06, y - 3.15, xt - 1.23, y - 2.85)
+        d.via1(xt + 1.345, y - 3.3)
+        d.via1(xt, y - 1.68)
+
+        # Wide-swing diodes, gate tied to drain
+        for x in diodes:
+            d.place("unit_cascode", x, y)
+            d.box(MET1, x + 0.43, y + 3.9, x + 0.76, y + 4.435)
+            d.via1(x - 0.645, y - 3.3)
+            d.via1(x + 0.645, y - 1.68)
+
+        # Tie every ring to vdd and run the row's tracks
+        for x in [xt] + diodes:
+            d.mcon(x, y - 4.83)
+            d.via1(x, y - 4.83)
+        d.wire("vdd", MET2, self.x(GRID_COLUMNS - 4), y - 4.83, diodes[-1] + 0.5, y - 4.83, 0.4)
+        d.wire("bias_mid", MET2, xt + 1.345, y - 3.3, diodes[-1] - 0.645, y - 3.3, 0.2)
+        d.wire("vbc", MET2, xt, y - 1.68, self.spine_x["vbc"], y - 1.68, 0.2)
+        d.via2(self.spine_x["vbc"], y - 1.68)
+        for j in (GRID_COLUMNS - 3, GRID_COLUMNS - 2):
+            for offset in (0.6, 1.4, 2.2):
+                d.square(VIA2, self.x(j) + STRAP[0] + offset, y - 4.83, 0.2)
+
+    def draw_bias_mirror(self):
+        d = self.drawing
+        x0, y0 = self.bias_x, self.bias_y
+        yc = y0 + CASCODE_ROW
+        xs = [x0 + m * FINGER_PITCH for m in range(len(BIAS_ORDER))]
+        foot = {"I": ("foot_in", 3.0), "S": ("foot_ref", 4.0), "B": ("foot_bias", 5.0)}
+        drain = {"I": ("gate", 6.0), "S": ("vbp", 7.0), "B": ("vbc", 8.0)}
+        xr = xs[-1] + 6.6
+        yr = y0 + 7.0
+
+        for x, kind in zip(xs, BIAS_ORDER):
+            d.place("nmos_finger", x, y0)
+            d.place("nmos_cascode", x, yc)
+
+            # Tie the finger's source and ring to vss, and the cascode ring to the finger ring
+            d.mcon(x - 4.715, y0 - 6.0)
+            d.box(MET1, x - 4.86, y0 - 6.15, x - 4.03, y0 - 5.85)
+            d.via1(x - 4.145, y0 - 6.0)
+            d.box(LI, x + 0.9, y0 + 8.7, x + 1.1, yc - 4.7)
+
+            # Short a dummy's terminals to vss
+            if kind == "D":
+                d.box(MET1, x - 4.26, y0 + 7.9, x - 3.9, y0 + 8.39)
+                d.box(MET1, x + 3.9, y0 + 7.9, x + 4.26, y0 + 8.39)
+                d.box(MET1, x - 0.76, yc + 3.9, x - 0.43, yc + 4.435)
+                d.box(MET1, x + 0.43, yc + 3.9, x + 0.76, yc + 4.435)
+                d.stack(x - 0.645, yc - 3.0)
+                d.wire("vss", MET3, x - 0.645, yc - 3.0, x - 0.645, y0 - 6.0, 0.3)
+                d.via2(x - 0.645, y0 - 6.0)
+                continue
+
+            # Finger gate, drain to its foot, cascode source down to the same foot
+            net, offset = foot[kind]
+            d.via1(x, y0 - 8.275)
+            d.via1(x + 4.145, y0 + offset)
+            d.stack(x - 0.645, yc - 3.0)
+            d.wire(net, MET3, x - 0.645, yc - 3.0, x - 0.645, y0 + offset, 0.3)
+            d.via2(x - 0.645, y0 + offset)
+
+            # Cascode gate on iin, drain up to its bus
+            net, offset = drain[kind]
+            d.via1(x, yc + 4.275)
+            d.stack(x + 0.645, yc + 3.0)
+            d.wire(net, MET3, x + 0.645, yc + 3.0, x + 0.645, yc + offset, 0.3)
+            d.via2(x + 0.645, yc + offset)
+
+        # Buses
+        live = [x for x, kind in zip(xs, BIAS_ORDER) if kind != "D"]
+        for kind, (net, offset) in foot.items():
+            spots = [x for x, k in zip(xs, BIAS_ORDER) if k == kind]
+            d.wire(net, MET2, spots[0] - 0.645, y0 + offset, spots[-1] + 4.145, y0 + offset, 0.3)
+        d.wire("vss", MET2, xs[0] - 4.8, y0 - 6.0, xr + 0.5, y0 - 6.0, 1.0)
+        d.wire("gate", MET2, xs[0] - 6.0, y0 - 8.275, xr, y0 - 8.275, 0.3)
+        d.wire("gate", MET2, xs[0] - 6.0, yc + 6.0, live[-1] + 0.645, yc + 6.0, 0.3)
+        d.wire("gate", MET3, xs[0] - 6.0, yc + 6.0, xs[0] - 6.0, y0 - 8.275, 0.3)
+        d.via2(xs[0] - 6.0, yc + 6.0)
+        d.via2(xs[0] - 6.0, y0 - 8.275)
+        d.wire("iin", MET2, live[0], yc + 4.275, xr, yc + 4.275, 0.3)
+        d.wire("vbp", MET2, self.spine_x["vbp"], yc + 7.0, live[-1] + 0.645, yc + 7.0, 0.3)
+        d.via2(self.spine_x["vbp"], yc + 7.0)
+        d.wire("vbc", MET2, live[0] + 0.645, yc + 8.0, self.spine_x["vbc"], yc + 8.0, 0.3)
+        d.via2(self.spine_x["vbc"], yc + 8.0)
+
+        # Level shift from iin down to the gate, its ring on vss
+        d.place("level_shift", xr, yr)
+        d.stack(xr, yr + 23.0)
+        d.wire("iin", MET3, xr, yr + 23.0, xr, yc + 4.275, 0.3)
+        d.via2(xr, yc + 4.275)
+        d.stack(xr, yr - 23.0)
+        d.wire("gate", MET3, xr, yr - 23.0, xr, y0 - 8.275, 0.3)
+        d.via2(xr, y0 - 8.275)
+        d.mcon(xr - 1.065, y0 - 6.0)
+        d.via1(xr - 1.065, y0 - 6.0)
+
+        # Bias spines
+        d.wire("vbp", MET3, self.spine_x["vbp"], self.y(GRID_ROWS - 2) + VBP_Y, self.spine_x["vbp"], yc + 7.0, 0.3)
+        d.wire("vbc", MET3, self.spine_x["vbc"], self.top_row_y - 1.68, self.spine_x["vbc"], yc + 8.0, 0.3)
+
+        # Pins
+        d.label(MET2, "vss", xs[0] - 4.0, y0 - 6.0)
+        d.label(MET2, "iin", live[0], yc + 4.275)
+        d.label(MET3, "vbp", self.spine_x["vbp"], self.y(GRID_ROWS // 2))
+        d.label(MET3, "vbc", self.spine_x["vbc"], self.y(GRID_ROWS // 2))
+
+    def draw_supply(self):
+        d = self.drawing
+        bottom = self.top_row_y + 6.0
+        d.wire("vdd", MET3, self.array_left, bottom + 5.0, self.array_right, bottom + 5.0, 10.0)
+        d.label(MET3, "vdd", (self.array_left + self.array_right) / 2, bottom + 5.0)
+
+    def report(self):
+        # Print each group's centroid offset in unit pitches
+        for group in ["ref"] + [f"seg{index}" for index in range(table.SEGMENTS)]:
+            units = self.places[group]
+            dx = sum(c - table.CENTRE_COLUMN for c, _ in units) / len(units)
+            dy = sum(r - (table.ROWS - 1) / 2 for _, r in units) / len(units)
+            print(f"dac_core: {group:5s} units {len(units):2d} centroid offset {dx:+.3f} {dy:+.3f} pitches")
+
+        # Print each segment net's wiring length
+        for index in range(table.SEGMENTS):
+            runs = self.drawing.wires.get(f"seg{index}", [])
+            length = sum(run for _, run, _ in runs)
+            print(f"dac_core: seg{index} wiring {length:.1f} um")
+
+        # Estimate the vdd drop from the pin to the far corner of the array
+        current = 272e-6 + 8e-6
+        strap = SHEET_OHMS[MET3] * (self.top_row_y + 10.0) / (STRAP[1] - STRAP[0])
+        bus = SHEET_OHMS[MET3] * (self.array_right - self.array_left) / 2 / 10.0
+        drop = current / GRID_COLUMNS * strap / 2 + current * bus / 2
+        print(f"dac_core: vdd drop estimate {drop * 1e3:.3f} mV")
+
+
+def main():
+    core = Core()
+    drawing = core.draw()
+    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    drawing.layout.write(str(OUTPUT))
+    core.report()
+    box = drawing.top.dbbox()
+    print(f"dac_core: wrote {OUTPUT.relative_to(ROOT)}, {box.width():.1f} x {box.height():.1f} um")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,36 @@
+# Device cells of the drawn core
+
+proc device {name type args} {
+    load $name -silent
+    box 0um 0um 0um 0um
+    eval magic::gencell sky130::$type device $args
+    select top cell
+    expand
+    gds write $name.gds
+    puts "devices: wrote $name.gds"
+}
+
+# Array unit and bias PMOS
+device unit_source sky130_fd_pr__pfet_01v8_lvt w 5 l 10 nf 1 m 1 guard 1 full_metal 1
+device unit_cascode sky130_fd_pr__pfet_01v8_lvt w 8 l 1 nf 1 m 1 guard 1 full_metal 1
+device bias_top sky130_fd_pr__pfet_01v8_lvt w 2 l 2.4 nf 1 m 1 guard 1 full_metal 1
+
+# Switch
+device switch sky130_fd_pr__pfet_01v8_lvt w 2 l 0.35 nf 1 m 1 guard 1 full_metal 1
+
+# Bias mirror NMOS
+device nmos_finger sky130_fd_pr__nfet_01v8 w 16 l 8 nf 1 m 1 guard 1 full_metal 1
+device nmos_cascode sky130_fd_pr__nfet_01v8 w 8 l 1 nf 1 m 1 guard 1 full_metal 1
+
+# Level shift resistor
+# Draw it through the 1.41 um cell's procedure, since the kit has no generator for a 1 um
+# res_high_po and gencell's check refuses the width; Magic extracts it as the generic model.
+load level_shift -silent
+box 0um 0um 0um 0um
+set parameters [dict merge [sky130::sky130_fd_pr__res_high_po_1p41_defaults] {w 1.0 l 44 guard 1}]
+sky130::sky130_fd_pr__res_high_po_1p41_draw $parameters
+select top cell
+gds write level_shift.gds
+puts "devices: wrote level_shift.gds"
+
+quit -noprompt

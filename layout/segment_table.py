@@ -1,0 +1,64 @@
+"""Segment table of the drawn core"""
+
+COLUMNS = 17
+ROWS = 16
+CENTRE_COLUMN = COLUMNS // 2
+
+# Unary groups by row pair (rows k and 15 - k), even columns first, then odd columns
+# The thermometer order was picked by a swap search over these sixteen slots that keeps the
+# running sum of each group's mean squared distance from the centre, less the average, as
+# small as it goes (a peak of 0.24 of the widest group spread), so a bowl-shaped gradient
+# bends the thermometer staircase as little as this arrangement allows.
+ROW_PAIRS = [
+    ("ref", "seg1"),
+    ("seg6", "seg4"),
+    ("seg8", "seg9"),
+    ("seg14", "seg12"),
+    ("seg3", "seg0"),
+    ("seg10", "seg2"),
+    ("seg11", "seg5"),
+    ("seg13", "seg7"),
+]
+
+# Binary groups in the centre column, filled from the centre row pair outwards
+BINARY = [("seg18", 1), ("seg17", 2), ("seg16", 4), ("seg15", 8)]
+
+SEGMENTS = 19
+SPARE = "spare"
+
+
+def row_pair_columns(parity):
+    """Columns of one unary group in its lower row, the partners mirroring through the centre."""
+    return [c for c in range(COLUMNS) if c != CENTRE_COLUMN and c % 2 == parity]
+
+
+def places():
+    """Every group's places (column, row); unassigned array places are dummies."""
+    table = {}
+
+    # Fill the unary groups pair by pair
+    for k, groups in enumerate(ROW_PAIRS):
+        for parity, group in enumerate(groups):
+            units = table.setdefault(group, [])
+            for c in row_pair_columns(parity):
+                units.append((c, k))
+                units.append((COLUMNS - 1 - c, ROWS - 1 - k))
+
+    # Fill the centre column pair by pair from the middle outwards
+    # An odd group leaves the upper place of its last pair to the spare dummy.
+    pairs = [((CENTRE_COLUMN, k), (CENTRE_COLUMN, ROWS - 1 - k)) for k in reversed(range(ROWS // 2))]
+    table[SPARE] = []
+    for group, units in BINARY:
+        taken = pairs[:(units + 1) // 2]
+        pairs = pairs[len(taken):]
+        table[group] = [place for pair in taken for place in pair][:units]
+        if units % 2:
+            table[SPARE].append(taken[-1][1])
+    table[SPARE] += [place for pair in pairs for place in pair]
+    return table
+
+
+def segment_units():
+    """Unit count of each of the 19 segments, in segment order."""
+    table = places()
+    return [len(table.get(f"seg{index}", [])) for index in range(SEGMENTS)]
