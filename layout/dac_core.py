@@ -114,8 +114,11 @@ class Drawing:
     def stack(self, x, y, top=MET3):
         self.via1(x, y)
         self.via2(x, y)
+
+        # Stretch a lone metal 3 landing to its 0.24 um2 minimum area
         if top == MET4:
             self.via3(x, y)
+            self.box(MET3, x - 0.2, y - 0.325, x + 0.2, y + 0.325)
 
     def device(self, name):
         """The generated device cell, centred on its origin."""
@@ -287,6 +290,9 @@ class Core:
             d.box(NWELL, xp - 1.155, ys - 2.095, xn + 1.155, ys + 2.095)
             for x in (xp, xn):
                 d.place("switch", x, ys)
+
+                # Widen the unused top gate strip, which the generator draws under the metal 1 minimum area
+                d.square(MET1, x, ys + 1.32, 0.32)
                 d.mcon(x - 0.89, ys)
                 d.box(MET1, x - 1.035, ys - 0.15, x - 0.205, ys + 0.15)
                 d.via1(x - 0.32, ys - 0.6)
