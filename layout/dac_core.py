@@ -32,11 +32,13 @@ CASCODE_X = 7.73
 GRID_COLUMNS = table.COLUMNS + 2
 GRID_ROWS = table.ROWS + 2
 
-# Row tracks on metal 2, from the unit's centre line
+# Row tracks from the unit's centre line, gate lines and vdd on metal 2
+# Segment tracks run on metal 4 and well apart, since coupling to the n-well, the vdd track and
+# each other set most of a segment node's capacitance.
 VBC_Y = 4.32
 VBP_Y = 2.82
 VDD_Y = 0.75
-TRACK_Y = {"even": -1.0, "odd": -2.0, "centre": -3.0}
+TRACK_Y = {"even": -0.8, "odd": -3.7, "centre": -2.25}
 
 # Unit features
 SOURCE_LEFT = -5.145
@@ -47,7 +49,8 @@ CASCODE_RIGHT = CASCODE_X + 0.645
 # Metal 3 vdd strap over each column, and the binary spines over the centre column
 STRAP = (-4.6, -1.8)
 CENTRE_SPINES = [-0.5, 0.4, 1.3, 2.2]
-SPINE_PITCH = 1.0
+SPINE_PITCH = 2.0
+CHANNEL_PITCH = 2.0
 
 # Switch pair, second device 2.58 um to the right of the first
 SWITCH_X = 3.0
@@ -60,6 +63,8 @@ CASCODE_ROW = 14.5
 BIAS_ORDER = "DISISBSISID"
 
 SHEET_OHMS = {MET2: 0.125, MET3: 0.047}
+VDD_BUS = 16.0
+VDD_TRACK = 0.6
 
 
 class Drawing:
@@ -184,7 +189,7 @@ class Core:
         for group, offset in zip(sorted(self.binary, key=lambda g: int(g[3:])), CENTRE_SPINES):
             self.spine_x[group] = centre + offset
         self.channel_top = -5.23 - 1.5
-        self.switch_y = self.channel_top - 8 * 1.0 - 3.0
+        self.switch_y = self.channel_top - 8 * CHANNEL_PITCH - 3.0
         self.bias_y = self.switch_y - 38.0
         self.bias_x = self.x(table.CENTRE_COLUMN + 1) - 5 * FINGER_PITCH
         self.top_row_y = self.y(GRID_ROWS)
@@ -237,7 +242,7 @@ class Core:
                 if group == "ref":
                     d.via1(CASCODE_RIGHT + x, VBP_Y + y)
                 else:
-                    d.via1(CASCODE_RIGHT + x, TRACK_Y[self.slot(group)] + y)
+                    d.stack(CASCODE_RIGHT + x, TRACK_Y[self.slot(group)] + y, MET4)
 
     def draw_tracks(self):
         d = self.drawing
@@ -245,7 +250,7 @@ class Core:
             y = self.y(i)
 
             # Run vdd along every row
-            d.wire("vdd", MET2, self.array_left, y + VDD_Y, self.array_right, y + VDD_Y, 1.1)
+            d.wire("vdd", MET2, self.array_left, y + VDD_Y, self.array_right, y + VDD_Y, VDD_TRACK)
             if i in (0, GRID_ROWS - 1):
                 continue
 
@@ -262,8 +267,8 @@ class Core:
                 track = y + TRACK_Y[self.slot(group)]
                 spine = self.spine_x[group]
                 drains = [self.x(j) + CASCODE_RIGHT for j in columns]
-                d.wire(group, MET2, min(drains + [spine]), track, max(drains + [spine]), track, 0.2)
-                d.via2(spine, track)
+                d.wire(group, MET4, min(drains + [spine]), track, max(drains + [spine]), track, 0.3)
+                d.via3(spine, track)
 
         # Straps
         for j in range(GRID_COLUMNS):
@@ -328,14 +333,14 @@ class Core:
         for group, j in self.switch_place().items():
             spine = self.spine_x[group]
             top = self.y(max(self.group_rows(group)) + 1) + TRACK_Y[self.slot(group)]
-            track = self.channel_top - self.channel_track(group) * 1.0
+            track = self.channel_top - self.channel_track(group) * CHANNEL_PITCH
             tap = self.x(j) + SWITCH_TAP
 
             # Take the spine down, across the channel and down to the switch pair
             d.wire(group, MET3, spine, top, spine, track, 0.3)
-            d.via2(spine, track)
-            d.wire(group, MET2, spine, track, tap, track, 0.2)
-            d.via2(tap, track)
+            d.via3(spine, track)
+            d.wire(group, MET4, spine, track, tap, track, 0.3)
+            d.via3(tap, track)
             d.wire(group, MET3, tap, track, tap, self.switch_y - 0.6, 0.3)
 
     def draw_bias_pmos(self):
@@ -457,8 +462,8 @@ class Core:
     def draw_supply(self):
         d = self.drawing
         bottom = self.top_row_y + 6.0
-        d.wire("vdd", MET3, self.array_left, bottom + 5.0, self.array_right, bottom + 5.0, 10.0)
-        d.label(MET3, "vdd", (self.array_left + self.array_right) / 2, bottom + 5.0)
+        d.wire("vdd", MET3, self.array_left, bottom + VDD_BUS / 2, self.array_right, bottom + VDD_BUS / 2, VDD_BUS)
+        d.label(MET3, "vdd", (self.array_left + self.array_right) / 2, bottom + VDD_BUS / 2)
 
     def report(self):
         # Print each group's centroid offset in unit pitches
@@ -474,11 +479,12 @@ class Core:
             length = sum(run for _, run, _ in runs)
             print(f"dac_core: seg{index} wiring {length:.1f} um")
 
-        # Estimate the vdd drop from the pin to the far corner of the array
+        # Estimate the vdd drop from the mid-bus pin to the unit farthest from it
         current = 272e-6 + 8e-6
-        strap = SHEET_OHMS[MET3] * (self.top_row_y + 10.0) / (STRAP[1] - STRAP[0])
-        bus = SHEET_OHMS[MET3] * (self.array_right - self.array_left) / 2 / 10.0
-        drop = current / GRID_COLUMNS * strap / 2 + current * bus / 2
+        row = SHEET_OHMS[MET2] * PITCH_X / VDD_TRACK * 1e-6
+        strap = SHEET_OHMS[MET3] * (self.top_row_y + 8.0) / (STRAP[1] - STRAP[0])
+        bus = SHEET_OHMS[MET3] * (self.array_right - self.array_left) / 2 / VDD_BUS
+        drop = row + current / GRID_COLUMNS * strap / 2 + current * bus / 4
         print(f"dac_core: vdd drop estimate {drop * 1e3:.3f} mV")
 
 
