@@ -41,6 +41,10 @@ $(DEVICES)/unit_source.gds: layout/devices.tcl
 	@mkdir -p $(DEVICES)
 	cd $(DEVICES) && $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../../layout/devices.tcl </dev/null
 
+# Plot the built layout for the documents.
+plot: layout
+	klayout -zz -r layout/plot.py
+
 # Type out the committed generated netlist and stimulus again.
 generated:
 	$(PYTHON) scripts/write_cell_array.py
