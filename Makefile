@@ -14,7 +14,7 @@ LAYOUT = build/layout
 DEVICES = $(LAYOUT)/devices
 CORNER ?= tt
 
-.PHONY: all build decoder layout plot generated test check signoff bench times clean
+.PHONY: all build decoder layout plot caps generated test check signoff bench times clean
 
 # Run the whole macro at typical and print its figures.
 all: build
@@ -44,6 +44,10 @@ $(DEVICES)/unit_source.gds: layout/devices.tcl
 # Plot the built layout for the documents.
 plot: layout
 	klayout -zz -r layout/plot.py
+
+# Segment net capacitance of the last extraction, from signoff extract signoff/dac_core.toml dac_core.
+caps:
+	$(PYTHON) layout/segment_caps.py
 
 # Type out the committed generated netlist and stimulus again.
 generated:

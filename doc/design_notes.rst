@@ -69,6 +69,32 @@ Transient run twice in batch mode
    analysis, which doubled the run time and left ``param`` measures failing. Every deck now ends its control
    block with ``quit``.
 
+Drawn core
+----------
+
+Generated gate strips under the metal 1 minimum area
+   The kit's generator draws the gate contact strip of a W 2, L 0.35 um switch as 0.31 x 0.23 um of metal 1,
+   which is 0.071 um2 against the 0.083 um2 minimum. Both kit decks flagged the unused top strip of all 38
+   switches. The layout script lays a 0.32 um square of metal 1 over each one.
+
+Metal 3 landings of the output stacks
+   The drain stacks from the switches up to the metal 4 output buses left a lone 0.4 um square of metal 3,
+   0.16 um2 against the 0.24 um2 minimum. The landing is now 0.4 x 0.65 um, stretched along the bus so that
+   it keeps 0.3 um from the segment drop beside it.
+
+No generator for a 1 um res_high_po
+   The kit's Magic generators draw res_high_po only at the five standard widths, and ``gencell`` refuses
+   w = 1 um. The level shift is drawn by the 1.41 um generator's own procedure with w = 1 um, which passes
+   both decks. Magic extracts it as the generic sky130_fd_pr__res_high_po, the model the schematic names.
+
+Segment net capacitance over its budget
+   With the segment tracks on metal 2 beside the vdd track, Magic extracted 123 to 143 fF on each unary
+   segment net. About a third of it was coupling to vdd through the n-well under the tracks, and a sixth
+   was coupling between the two groups of a row pair. The tracks and channel jogs were moved to metal 4, and
+   tracks, spines and jogs spread to 2 um, which brought the unary nets to 108 to 125 fF. Each unary net
+   still runs two full rows of about 290 um, its spine and a channel jog, some 690 to 820 um in all. That is
+   about 2.4 times the 0.05 pF budget, so a further cut needs a narrower array rather than other wiring.
+
 Benches
 -------
 

@@ -1,0 +1,61 @@
+"""Segment net capacitance of the extracted core"""
+
+import argparse
+import pathlib
+import re
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+SEGMENTS = 19
+SCALE = {"a": 1e-3, "f": 1.0, "p": 1e3, "n": 1e6, "u": 1e9, "": 1e15}
+VALUE = re.compile(r"^([-+0-9.eE]+)([afpnu]?)$")
+
+
+class CapacitanceError(RuntimeError):
+    """The netlist can't give every segment net's capacitance."""
+
+
+def femtofarads(text):
+    match = VALUE.match(text.lower())
+    if not match:
+        raise CapacitanceError(f"capacitor value {text!r} is not a number")
+    return float(match.group(1)) * SCALE[match.group(2)]
+
+
+def segment_capacitance(netlist):
+    """Total capacitance on each segment net, in fF, from every capacitor that touches it."""
+    totals = {f"xarray_seg{index}": 0.0 for index in range(SEGMENTS)}
+    found = set()
+    for line in netlist.splitlines():
+        fields = line.split()
+        if not fields or not fields[0].upper().startswith("C"):
+            continue
+        if len(fields) < 4:
+            raise CapacitanceError(f"capacitor line {line!r} has no value")
+        value = femtofarads(fields[3])
+        for net in fields[1:3]:
+            if net in totals:
+                totals[net] += value
+                found.add(net)
+    missing = sorted(set(totals) - found, key=lambda net: int(net[10:]))
+    if missing:
+        raise CapacitanceError(f"no capacitance on {', '.join(missing)}")
+    return [totals[f"xarray_seg{index}"] for index in range(SEGMENTS)]
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Print each segment net's extracted capacitance.")
+    parser.add_argument("netlist", nargs="?", default=str(ROOT / "build" / "extracted" / "dac_core.spice"))
+    args = parser.parse_args()
+    path = pathlib.Path(args.netlist)
+    if not path.is_file():
+        sys.exit(f"segment_caps: {path} is missing; run signoff extract signoff/dac_core.toml dac_core first")
+    print(f"segment_caps: reading {path}")
+    values = segment_capacitance(path.read_text())
+    for index, value in enumerate(values):
+        print(f"seg{index}_ff = {value:.1f}")
+    print(f"worst_segment_ff = {max(values):.1f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,36 @@
+"""Segment net capacitance from an extracted netlist with known values."""
+
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "layout"))
+
+import segment_caps  # noqa: E402
+
+CASE = pathlib.Path(__file__).resolve().parent / "cases" / "segment_caps.spice"
+
+
+def test_every_capacitor_on_a_net_counts():
+    values = segment_caps.segment_capacitance(CASE.read_text())
+    assert values[0] == pytest.approx(10 + 2.5 + 1)
+    assert values[1] == pytest.approx(20 + 2.5 + 1)
+    assert values[18] == pytest.approx(190 + 2.5)
+
+
+def test_units_are_read():
+    assert segment_caps.femtofarads("1.5e-15") == pytest.approx(1.5)
+    assert segment_caps.femtofarads("0.2p") == pytest.approx(200)
+    assert segment_caps.femtofarads("30f") == pytest.approx(30)
+
+
+def test_a_missing_segment_fails():
+    text = "\n".join(line for line in CASE.read_text().splitlines() if "xarray_seg7 " not in line)
+    with pytest.raises(segment_caps.CapacitanceError, match="xarray_seg7"):
+        segment_caps.segment_capacitance(text)
+
+
+def test_a_garbled_value_fails():
+    with pytest.raises(segment_caps.CapacitanceError):
+        segment_caps.segment_capacitance("Cw0 xarray_seg0 vdd twelve\n")
