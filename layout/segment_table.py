@@ -5,10 +5,9 @@ ROWS = 16
 CENTRE_COLUMN = COLUMNS // 2
 
 # Unary groups by row pair (rows k and 15 - k), even columns first, then odd columns
-# The thermometer order was picked by a swap search over these sixteen slots that keeps the
-# running sum of each group's mean squared distance from the centre, less the average, as
-# small as it goes (a peak of 0.24 of the widest group spread), so a bowl-shaped gradient
-# bends the thermometer staircase as little as this arrangement allows.
+# The thermometer order comes from a pairwise swap search over these sixteen slots, which held the
+# running sum of each group's mean squared distance from the centre, less the average, to a peak of
+# 0.23 of the spread between slots, so that a bowl-shaped gradient bends the staircase little.
 ROW_PAIRS = [
     ("ref", "seg1"),
     ("seg6", "seg4"),

@@ -1,0 +1,105 @@
+Drawn core
+==========
+
+.. image:: dac_core_layout.png
+
+The drawn core ``dac_core`` holds the bias mirror and the cell array in one layout of 326 x 292 um. Every
+device comes from the kit's Magic generator with its own tap ring, and ``layout/dac_core.py`` places the
+devices on a grid and draws the wiring between them with klayout.db.
+
+Array
+-----
+
+A unit is one source (pfet_01v8_lvt, W 5, L 10) and its cascode (W 8, L 1) side by side in a cell of
+15.46 x 10.46 um. The 272 places of the 16-row, 17-column array and the ring of dummies round it share one
+n-well on vdd. A dummy is the unit cell with every strip, its inner node included, shorted to vdd, so LVS
+drops it.
+
+The segment table ``layout/segment_table.py`` gives every group its places, and both the netlist writer
+``scripts/write_cell_array.py`` and the layout script read it. Place (c, r) pairs with (16 - c, 15 - r).
+Each unary segment and the reference group take eight such pairs in one row pair, one group on the even
+columns and one on the odd columns, so every group has its centroid on the centre and units in all four
+quadrants. The centre column holds the binary segments, filled pair by pair from the middle outwards, and
+the spare dummy shares the middle pair with the 1-unit segment. A group given fewer units in the table
+leaves its places to dummies, and the drawing stays valid.
+
+The thermometer order in the table keeps the running sum of each group's mean squared distance from the
+centre, less the average, within 0.23 of the spread between slots, which holds the INL from a bowl-shaped
+gradient small.
+
+Wiring
+------
+
+Each row carries vdd, vbp and vbc on metal 2 and a metal 4 track for each group whose units it holds. Each
+unit's cascode drain drops a via stack onto its own group's track, and a reference unit's drain lands on
+vbp. Metal 3 spines at the left edge serve the even-column groups and vbp, those at the right edge serve
+the odd-column groups and vbc, and four spines over the centre column serve the binary segments. Below the
+array, a channel of metal 4 jogs takes each spine to its switch pair.
+
+vdd is a grid of the metal 2 row tracks, a 2.8 um metal 3 strap over every column and a 16 um metal 3 bus
+above the array, which carries the vdd pin.
+
+Switches and bias
+-----------------
+
+The 19 switch pairs (pfet_01v8_lvt, W 2, L 0.35) sit in a row below the array, one pair under each column,
+each pair in its own n-well on its segment node. outp and outn run along the row on metal 4.
+
+The bias mirror's NMOS fingers (W 16, L 8) sit in one row below the switches in the order dummy, input,
+sink, input, sink, bias sink, sink, input, sink, input, dummy, with their cascodes (W 8, L 1) above in the
+same order and the 44 um res_high_po level shift beside them. The reference units sit in the array itself.
+The wide-swing top device and its four diodes sit above the array in the array's n-well.
+
+Ports
+-----
+
+Every port is a text label on metal in the top cell.
+
+======================= ====== ======================================================
+Port                    Layer  Place
+======================= ====== ======================================================
+vdd                     met3   middle of the bus above the array
+vss                     met2   bias mirror's vss bus, left end
+iin                     met2   bias mirror's iin bus over the cascode gates
+vbp, vbc                met3   left and right bias spines, halfway up the array
+outp, outn              met4   left end of the output buses
+swp0 to swp18           met2   gate stub below each segment's first switch
+swn0 to swn18           met2   gate stub below each segment's second switch
+======================= ====== ======================================================
+
+Building and checking
+---------------------
+
+============================================== =================================================================
+Command                                        What it does
+============================================== =================================================================
+``make layout``                                generates the devices into build/layout/devices and draws build/layout/dac_core.gds
+``make plot``                                  redraws doc/dac_core_layout.png from the built layout
+``signoff extract signoff/dac_core.toml``      runs the LVS match and writes build/extracted/dac_core.spice
+``make caps``                                  prints each segment net's extracted capacitance
+``signoff run signoff/dac_core.toml``          DRC in both kit decks, LVS, extraction, the dnl_mid row and the missing-via fault
+============================================== =================================================================
+
+``make layout`` prints every group's centroid offset in unit pitches, each segment net's drawn wiring
+length and an estimate of the vdd drop. Change a group's units in the table, then run ``make layout
+generated``, so that the netlist and the drawing agree.
+
+Results
+-------
+
+=============================================================== ===================== ==================
+Figure                                                          Value                 Budget
+=============================================================== ===================== ==================
+Area                                                            95,189 um2
+DRC, KLayout and Magic decks                                    0 errors              0
+LVS against cells/dac_core.spice                                match                 match
+Extracted capacitance of a unary segment net                    108 to 125 fF         near 50 fF
+Extracted capacitance of the 8, 4, 2 and 1-unit segment nets    65, 46, 35 and 27 fF  near 50 fF
+Drawn wiring of a unary segment net                             690 to 820 um
+vdd drop, estimated from sheet resistance                       0.058 mV              under 0.1 mV
+dnl_mid on the extracted core, tt, 10 samples                   0.144 LSB             at most 0.5 LSB
+=============================================================== ===================== ==================
+
+The unary segment nets are over their budget because each one runs two full rows of the array. The vdd
+drop is worked out from the strap and bus widths with 0.047 ohm per square on metal 3 and 0.125 on metal 2,
+and was not extracted.
