@@ -26,9 +26,12 @@ MET4 = (71, 20)
 LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 
 # Unit cell pitch, devices 0.27 um apart so that their n-implant rings stay 0.38 um apart
-PITCH_X = 15.46
-PITCH_Y = 10.46
-CASCODE_X = 7.73
+# The source is turned a quarter turn, its 10 um gate length upright, which narrows each row.
+PITCH_X = 10.69
+PITCH_Y = 12.23
+CASCODE_X = 5.345
+CELL_LEFT = -3.73
+CELL_RIGHT = 6.96
 GRID_COLUMNS = table.COLUMNS + 2
 GRID_ROWS = table.ROWS + 2
 
@@ -36,26 +39,27 @@ GRID_ROWS = table.ROWS + 2
 # Segment tracks run on metal 4 and well apart, since coupling to the n-well, the vdd track and
 # each other set most of a segment node's capacitance.
 VBC_Y = 4.32
-VBP_Y = 2.82
-VDD_Y = 0.75
-TRACK_Y = {"even": -0.8, "odd": -3.7, "centre": -2.25}
+VBP_Y = 2.5
+VDD_Y = -5.15
+TRACK_Y = {"even": 1.0, "odd": -2.8, "centre": -0.9}
 
 # Unit features
-SOURCE_LEFT = -5.145
+SOURCE_BOTTOM = -5.145
 SOURCE_RING = -5.715
+SOURCE_GATE_X = -2.82
 CASCODE_LEFT = CASCODE_X - 0.645
 CASCODE_RIGHT = CASCODE_X + 0.645
 
 # Metal 3 vdd strap over each column, and the binary spines over the centre column
-STRAP = (-4.6, -1.8)
-CENTRE_SPINES = [-0.5, 0.4, 1.3, 2.2]
+STRAP = (-3.2, -0.8)
+CENTRE_SPINES = [0.4, 1.3, 3.0, 3.9]
 SPINE_PITCH = 2.0
 CHANNEL_PITCH = 2.0
 
 # Switch pair, second device 2.58 um to the right of the first
-SWITCH_X = 3.0
+SWITCH_X = 1.0
 SWITCH_STEP = 2.58
-SWITCH_TAP = 4.0
+SWITCH_TAP = 2.0
 
 # Bias mirror rows
 FINGER_PITCH = 10.23
@@ -139,9 +143,10 @@ class Drawing:
             self.devices[name] = cell
         return self.devices[name]
 
-    def place(self, name, x, y, cell=None):
+    def place(self, name, x, y, cell=None, turn=0):
         cell = cell or self.top
-        cell.insert(db.DCellInstArray(self.device(name).cell_index(), db.DTrans(db.DVector(x, y))))
+        transform = db.DTrans(turn, False, db.DVector(x, y))
+        cell.insert(db.DCellInstArray(self.device(name).cell_index(), transform))
 
     def place_cell(self, child, x, y):
         self.top.insert(db.DCellInstArray(child.cell_index(), db.DTrans(db.DVector(x, y))))
@@ -150,24 +155,25 @@ class Drawing:
 def unit_cell(drawing, dummy):
     """Source and cascode side by side, joined at their inner node and tied to the n-well."""
     cell = drawing.layout.create_cell("unit_dummy" if dummy else "unit")
-    drawing.place("unit_source", 0, 0, cell)
+    drawing.place("unit_source", 0, 0, cell, turn=1)
     drawing.place("unit_cascode", CASCODE_X, 0, cell)
 
-    # Join the source drain to the cascode source
-    drawing.box(MET1, 5.03, -0.15, CASCODE_LEFT + 0.115, 0.15, cell)
+    # Join the source drain to the cascode source, clear of both gate strip ends
+    drawing.box(MET1, 2.4, 5.15, CASCODE_LEFT + 0.025, 5.45, cell)
+    drawing.box(MET1, CASCODE_LEFT - 0.235, 3.8, CASCODE_LEFT + 0.025, 5.45, cell)
 
     # Tie both guard rings and the source to vdd
-    drawing.box(LI, 5.63, 1.5, CASCODE_X - 1.13, 1.67, cell)
-    drawing.square(MCON, SOURCE_RING, VDD_Y, 0.17, cell)
-    drawing.box(MET1, SOURCE_RING - 0.145, VDD_Y - 0.15, SOURCE_LEFT + 0.115, VDD_Y + 0.15, cell)
-    drawing.via1(SOURCE_LEFT, VDD_Y, cell)
+    drawing.box(LI, 3.245, -3.085, CASCODE_X - 1.13, -2.915, cell)
+    drawing.square(MCON, 0, SOURCE_RING, 0.17, cell)
+    drawing.box(MET1, -0.15, SOURCE_RING - 0.145, 0.15, SOURCE_BOTTOM, cell)
+    drawing.via1(-1.5, VDD_Y, cell)
 
     # Short every terminal of a dummy to its source
     if dummy:
-        drawing.box(MET1, -5.26, 2.4, -4.9, 2.935, cell)
-        drawing.box(MET1, 4.9, 2.4, 5.26, 2.935, cell)
-        drawing.box(MET1, CASCODE_LEFT - 0.115, 3.9, CASCODE_LEFT + 0.215, 4.435, cell)
-        drawing.box(MET1, CASCODE_RIGHT - 0.215, 3.9, CASCODE_RIGHT + 0.115, 4.435, cell)
+        drawing.box(MET1, -2.935, -5.26, -2.4, -4.9, cell)
+        drawing.box(MET1, 2.4, 4.9, 2.935, 5.26, cell)
+        drawing.box(MET1, CASCODE_LEFT - 0.115, 3.9, CASCODE_LEFT + 0.265, 4.435, cell)
+        drawing.box(MET1, CASCODE_RIGHT - 0.265, 3.9, CASCODE_RIGHT + 0.115, 4.435, cell)
     return cell
 
 
@@ -179,8 +185,8 @@ class Core:
         self.left = [groups[0] for groups in table.ROW_PAIRS if groups[0] != "ref"]
         self.right = [groups[1] for groups in table.ROW_PAIRS]
         self.binary = [group for group, _ in table.BINARY]
-        self.array_left = -6.115
-        self.array_right = (GRID_COLUMNS - 1) * PITCH_X + 9.345
+        self.array_left = CELL_LEFT
+        self.array_right = (GRID_COLUMNS - 1) * PITCH_X + CELL_RIGHT
         self.spine_x = {}
         for index, group in enumerate(self.left + ["vbp"]):
             self.spine_x[group] = self.array_left - 1.0 - index * SPINE_PITCH
@@ -189,7 +195,7 @@ class Core:
         centre = self.x(table.CENTRE_COLUMN + 1)
         for group, offset in zip(sorted(self.binary, key=lambda g: int(g[3:])), CENTRE_SPINES):
             self.spine_x[group] = centre + offset
-        self.channel_top = -5.23 - 1.5
+        self.channel_top = -PITCH_Y / 2 - 1.5
         self.switch_y = self.channel_top - 8 * CHANNEL_PITCH - 3.0
         self.bias_y = self.switch_y - 38.0
         self.bias_x = self.x(table.CENTRE_COLUMN + 1) - 5 * FINGER_PITCH
@@ -227,7 +233,7 @@ class Core:
         dummy = unit_cell(d, dummy=True)
 
         # Cover the array and the bias PMOS row with one n-well
-        d.box(NWELL, self.array_left + 0.135, -5.095, self.array_right - 0.135, self.top_row_y + 5.095)
+        d.box(NWELL, self.array_left + 0.135, 0.135 - PITCH_Y / 2, self.array_right - 0.135, self.top_row_y + 5.095)
 
         # Place units, dummies and the dummy ring
         for j in range(GRID_COLUMNS):
@@ -238,7 +244,7 @@ class Core:
                 if not live:
                     continue
                 x, y = self.x(j), self.y(i)
-                d.via1(0 + x, VBP_Y + y)
+                d.via1(SOURCE_GATE_X + x, VBP_Y + y)
                 d.via1(CASCODE_X + x, VBC_Y + y)
                 if group == "ref":
                     d.via1(CASCODE_RIGHT + x, VBP_Y + y)
@@ -274,7 +280,7 @@ class Core:
         # Straps
         for j in range(GRID_COLUMNS):
             x = self.x(j)
-            d.box(MET3, x + STRAP[0], -4.0, x + STRAP[1], self.top_row_y + 8.0)
+            d.box(MET3, x + STRAP[0], VDD_Y - 0.45, x + STRAP[1], self.top_row_y + 8.0)
             for i in range(GRID_ROWS):
                 for offset in (0.6, 1.4, 2.2):
                     d.square(VIA2, x + STRAP[0] + offset, self.y(i) + VDD_Y, 0.2)
