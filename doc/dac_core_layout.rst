@@ -3,7 +3,7 @@ Drawn core
 
 .. image:: dac_core_layout.png
 
-The drawn core ``dac_core`` holds the bias mirror and the cell array in one layout of 326 x 292 um. Every
+The drawn core ``dac_core`` holds the bias mirror and the cell array in one layout of 236 x 325 um. Every
 device comes from the kit's Magic generator with its own tap ring, and ``layout/dac_core.py`` places the
 devices on a grid and draws the wiring between them with klayout.db.
 
@@ -11,7 +11,7 @@ Array
 -----
 
 A unit is one source (pfet_01v8_lvt, W 5, L 10) and its cascode (W 8, L 1) side by side in a cell of
-15.46 x 10.46 um. The 272 places of the 16-row, 17-column array and the ring of dummies round it share one
+10.69 x 12.23 um, the source turned so that its gate length runs up the column. The 272 places of the 16-row, 17-column array and the ring of dummies round it share one
 n-well on vdd. A dummy is the unit cell with every strip, its inner node included, shorted to vdd, so LVS
 drops it.
 
@@ -36,7 +36,7 @@ vbp. Metal 3 spines at the left edge serve the even-column groups and vbp, those
 the odd-column groups and vbc, and four spines over the centre column serve the binary segments. Below the
 array, a channel of metal 4 jogs takes each spine to its switch pair.
 
-vdd is a grid of the metal 2 row tracks, a 2.8 um metal 3 strap over every column and a 16 um metal 3 bus
+vdd is a grid of the metal 2 row tracks, a 2.4 um metal 3 strap over every column and a 16 um metal 3 bus
 above the array, which carries the vdd pin.
 
 Switches and bias
@@ -90,14 +90,14 @@ Results
 =============================================================== ===================== ==================
 Figure                                                          Value                 Budget
 =============================================================== ===================== ==================
-Area                                                            95,189 um2
+Area                                                            76,449 um2
 DRC, KLayout and Magic decks                                    0 errors              0
 LVS against cells/dac_core.spice                                match                 match
-Extracted capacitance of a unary segment net                    108 to 125 fF         near 50 fF
-Extracted capacitance of the 8, 4, 2 and 1-unit segment nets    65, 46, 35 and 27 fF  near 50 fF
-Drawn wiring of a unary segment net                             690 to 820 um
-vdd drop, estimated from sheet resistance                       0.058 mV              under 0.1 mV
-dnl_mid on the extracted core, tt, 10 samples                   0.144 LSB             at most 0.5 LSB
+Extracted capacitance of a unary segment net                    95 to 108 fF          near 50 fF
+Extracted capacitance of the 8, 4, 2 and 1-unit segment nets    66, 45, 34 and 27 fF  near 50 fF
+Drawn wiring of a unary segment net                             530 to 650 um
+vdd drop, estimated from sheet resistance                       0.056 mV              under 0.1 mV
+dnl_mid on the extracted core, tt, 10 samples                   0.099 LSB             at most 0.5 LSB
 =============================================================== ===================== ==================
 
 The unary segment nets are over their budget because each one runs two full rows of the array. The vdd

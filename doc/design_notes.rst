@@ -91,9 +91,10 @@ Segment net capacitance over its budget
    With the segment tracks on metal 2 beside the vdd track, Magic extracted 123 to 143 fF on each unary
    segment net. About a third of it was coupling to vdd through the n-well under the tracks, and a sixth
    was coupling between the two groups of a row pair. The tracks and channel jogs were moved to metal 4, and
-   tracks, spines and jogs spread to 2 um, which brought the unary nets to 108 to 125 fF. Each unary net
-   still runs two full rows of about 290 um, its spine and a channel jog, some 690 to 820 um in all. That is
-   about 2.4 times the 0.05 pF budget, so a further cut needs a narrower array rather than other wiring.
+   tracks, spines and jogs spread to 2 um, which brought the unary nets to 108 to 125 fF. Turning the unit
+   source upright narrowed the cell from 15.46 to 10.69 um and the nets to 95 to 108 fF. Each unary net
+   still runs two full rows of about 200 um, its spine and a channel jog, some 530 to 650 um in all, about
+   twice the 0.05 pF budget.
 
 Benches
 -------
