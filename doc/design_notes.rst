@@ -96,6 +96,14 @@ Segment net capacitance over its budget
    still runs two full rows of about 200 um, its spine and a channel jog, some 530 to 650 um in all, about
    twice the 0.05 pF budget.
 
+Code-0 levels apart at ff_hot on the extracted core
+   ``dnl_core`` at ff_hot voids every run, because the code-0 level after code 255 sits 0.067 LSB above the
+   first one, against the bench's 0.05 LSB agreement check. A run held 4 us showed vbc 1.1 mV off at
+   1.44 us and back within 0.01 mV by 3.99 us, with the output level following it. Magic puts 152 fF
+   between the segment nets and vbc and 170 fF between them and vbp, so a full-scale step kicks the
+   high-impedance cascode bias, which then recovers over about a microsecond. tt and ss_cold stay under
+   0.024 LSB. This is not mended yet.
+
 Benches
 -------
 
