@@ -101,8 +101,9 @@ Code-0 levels apart at ff_hot on the extracted core
    first one, against the bench's 0.05 LSB agreement check. A run held 4 us showed vbc 1.1 mV off at
    1.44 us and back within 0.01 mV by 3.99 us, with the output level following it. Magic puts 152 fF
    between the segment nets and vbc and 170 fF between them and vbp, so a full-scale step kicks the
-   high-impedance cascode bias, which then recovers over about a microsecond. tt and ss_cold stay under
-   0.024 LSB. This is not mended yet.
+   high-impedance cascode bias, which then recovers over about a microsecond. The same shift is 0.038 to
+   0.044 LSB at tt and 0.014 to 0.024 LSB at ss_cold over 10 samples, so tt passes with little room. This
+   is not mended yet.
 
 Benches
 -------
