@@ -69,6 +69,42 @@ Transient run twice in batch mode
    analysis, which doubled the run time and left ``param`` measures failing. Every deck now ends its control
    block with ``quit``.
 
+Drawn core
+----------
+
+Generated gate strips under the metal 1 minimum area
+   The kit's generator draws the gate contact strip of a W 2, L 0.35 um switch as 0.31 x 0.23 um of metal 1,
+   which is 0.071 um2 against the 0.083 um2 minimum. Both kit decks flagged the unused top strip of all 38
+   switches. The layout script lays a 0.32 um square of metal 1 over each one.
+
+Metal 3 landings of the output stacks
+   The drain stacks from the switches up to the metal 4 output buses left a lone 0.4 um square of metal 3,
+   0.16 um2 against the 0.24 um2 minimum. The landing is now 0.4 x 0.65 um, stretched along the bus so that
+   it keeps 0.3 um from the segment drop beside it.
+
+No generator for a 1 um res_high_po
+   The kit's Magic generators draw res_high_po only at the five standard widths, and ``gencell`` refuses
+   w = 1 um. The level shift is drawn by the 1.41 um generator's own procedure with w = 1 um, which passes
+   both decks. Magic extracts it as the generic sky130_fd_pr__res_high_po, the model the schematic names.
+
+Segment net capacitance over its budget
+   With the segment tracks on metal 2 beside the vdd track, Magic extracted 123 to 143 fF on each unary
+   segment net. About a third of it was coupling to vdd through the n-well under the tracks, and a sixth
+   was coupling between the two groups of a row pair. The tracks and channel jogs were moved to metal 4, and
+   tracks, spines and jogs spread to 2 um, which brought the unary nets to 108 to 125 fF. Turning the unit
+   source upright narrowed the cell from 15.46 to 10.69 um and the nets to 95 to 108 fF. Each unary net
+   still runs two full rows of about 200 um, its spine and a channel jog, some 530 to 650 um in all, about
+   twice the 0.05 pF budget.
+
+Code-0 levels apart at ff_hot on the extracted core
+   ``dnl_core`` at ff_hot voids every run, because the code-0 level after code 255 sits 0.067 LSB above the
+   first one, against the bench's 0.05 LSB agreement check. A run held 4 us showed vbc 1.1 mV off at
+   1.44 us and back within 0.01 mV by 3.99 us, with the output level following it. Magic puts 152 fF
+   between the segment nets and vbc and 170 fF between them and vbp, so a full-scale step kicks the
+   high-impedance cascode bias, which then recovers over about a microsecond. The same shift is 0.038 to
+   0.044 LSB at tt and 0.014 to 0.024 LSB at ss_cold over 10 samples, so tt passes with little room. This
+   is not mended yet.
+
 Benches
 -------
 
