@@ -9,6 +9,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
 CONFIG = signoff/nooktrim.toml
+CORE_CONFIG = signoff/dac_core.toml
 DECODER = build/decoder
 LAYOUT = build/layout
 DEVICES = $(LAYOUT)/devices
@@ -20,7 +21,7 @@ CORNER ?= tt
 all: build
 	$(SIGNOFF) sim $(CONFIG) whole --corner tt
 
-build: decoder
+build: decoder layout
 
 decoder: $(DECODER)/thermometer_decoder.v $(DECODER)/thermometer_decoder.spice
 
@@ -57,10 +58,11 @@ generated:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Tests, the pending list, then the whole sign-off run.
+# Tests, the pending list, then the whole sign-off run of the drawn core and of the macro.
 check: build test
 	@echo "signoff/pending:"
 	@cat signoff/pending
+	$(SIGNOFF) run $(CORE_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 
 # One bench at one corner, as in: make bench BENCH=settle CORNER=ss_cold
