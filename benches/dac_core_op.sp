@@ -1,108 +1,137 @@
 DAC core operating point at code 255
 
-.include cells/dac_core.spice
-.include cells/dac_core_wires.spice
-.include cells/output_load.spice
+.include core.inc
 
-* supply, 1 us ramp
-vsupply vdd 0 pwl(0 0 1u {vdd})
+* code 255, switch gates through 1 kOhm
+vgate_on gate_on 0 0
+vgate_off gate_off 0 {vdd}
+rgate_p0 gate_on swp0 1k
+rgate_p1 gate_on swp1 1k
+rgate_p2 gate_on swp2 1k
+rgate_p3 gate_on swp3 1k
+rgate_p4 gate_on swp4 1k
+rgate_p5 gate_on swp5 1k
+rgate_p6 gate_on swp6 1k
+rgate_p7 gate_on swp7 1k
+rgate_p8 gate_on swp8 1k
+rgate_p9 gate_on swp9 1k
+rgate_p10 gate_on swp10 1k
+rgate_p11 gate_on swp11 1k
+rgate_p12 gate_on swp12 1k
+rgate_p13 gate_on swp13 1k
+rgate_p14 gate_on swp14 1k
+rgate_p15 gate_on swp15 1k
+rgate_p16 gate_on swp16 1k
+rgate_p17 gate_on swp17 1k
+rgate_p18 gate_on swp18 1k
+rgate_n0 gate_off swn0 1k
+rgate_n1 gate_off swn1 1k
+rgate_n2 gate_off swn2 1k
+rgate_n3 gate_off swn3 1k
+rgate_n4 gate_off swn4 1k
+rgate_n5 gate_off swn5 1k
+rgate_n6 gate_off swn6 1k
+rgate_n7 gate_off swn7 1k
+rgate_n8 gate_off swn8 1k
+rgate_n9 gate_off swn9 1k
+rgate_n10 gate_off swn10 1k
+rgate_n11 gate_off swn11 1k
+rgate_n12 gate_off swn12 1k
+rgate_n13 gate_off swn13 1k
+rgate_n14 gate_off swn14 1k
+rgate_n15 gate_off swn15 1k
+rgate_n16 gate_off swn16 1k
+rgate_n17 gate_off swn17 1k
+rgate_n18 gate_off swn18 1k
 
-* input, 16 uA source behind 10 kOhm standing in for the converter's copy
-iinput 0 feed pwl(0 0 0.5u 0 1.5u 16u)
-rfeed feed iin 10k
+* replica units, sized and drawn as the array's, for the Vdsat that extraction hides
+* Each replica's drain follows the node that its real unit drains into, through an ideal buffer of the
+* bench, so the replica draws nothing from the core.
+xreplica_source_first replica_mid_first vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xreplica_cascode_first replica_drain_first vbc replica_mid_first vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xreplica_source_last replica_mid_last vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xreplica_cascode_last replica_drain_last vbc replica_mid_last vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xreplica_source_reference replica_mid_reference vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xreplica_cascode_reference replica_drain_reference vbc replica_mid_reference vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+ereplica_reference replica_drain_reference 0 vbp 0 1
 
-* switch gates at code 255 through 1 kOhm
-rswp0 swp0 0 1k
-rswp1 swp1 0 1k
-rswp2 swp2 0 1k
-rswp3 swp3 0 1k
-rswp4 swp4 0 1k
-rswp5 swp5 0 1k
-rswp6 swp6 0 1k
-rswp7 swp7 0 1k
-rswp8 swp8 0 1k
-rswp9 swp9 0 1k
-rswp10 swp10 0 1k
-rswp11 swp11 0 1k
-rswp12 swp12 0 1k
-rswp13 swp13 0 1k
-rswp14 swp14 0 1k
-rswp15 swp15 0 1k
-rswp16 swp16 0 1k
-rswp17 swp17 0 1k
-rswp18 swp18 0 1k
-rswn0 swn0 vdd 1k
-rswn1 swn1 vdd 1k
-rswn2 swn2 vdd 1k
-rswn3 swn3 vdd 1k
-rswn4 swn4 vdd 1k
-rswn5 swn5 vdd 1k
-rswn6 swn6 vdd 1k
-rswn7 swn7 vdd 1k
-rswn8 swn8 vdd 1k
-rswn9 swn9 vdd 1k
-rswn10 swn10 vdd 1k
-rswn11 swn11 vdd 1k
-rswn12 swn12 vdd 1k
-rswn13 swn13 vdd 1k
-rswn14 swn14 vdd 1k
-rswn15 swn15 vdd 1k
-rswn16 swn16 vdd 1k
-rswn17 swn17 vdd 1k
-rswn18 swn18 vdd 1k
+* inner nets of the core, segment 0 (16 units) and segment 18 (1 unit)
+* On the extracted core these names flatten to xcore.xarray_seg0 and so on.
+ereplica_first replica_drain_first 0 xcore.xarray.seg0 0 1
+ereplica_last replica_drain_last 0 xcore.xarray.seg18 0 1
+.save v(xcore.xarray.mid_0_0) v(xcore.xarray.seg0) v(xcore.xarray.mid_18_0) v(xcore.xarray.seg18) v(xcore.xbias.ref_mid_0)
 
-* core and its wiring
-xdut vdd 0 iin
-+ swp0 swp1 swp2 swp3 swp4 swp5 swp6 swp7 swp8 swp9 swp10 swp11 swp12 swp13 swp14 swp15 swp16 swp17 swp18
-+ swn0 swn1 swn2 swn3 swn4 swn5 swn6 swn7 swn8 swn9 swn10 swn11 swn12 swn13 swn14 swn15 swn16 swn17 swn18
-+ outp outn vbp vbc dac_core
-xwires 0 iin outp outn vbp vbc dac_core_wires
+.save v(vdd) v(vbp) v(vbc) v(outp) v(outn) v(iref) v(xconverter.vres) i(vload_p) i(vload_n)
+.save @m.xreplica_source_first.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xreplica_cascode_first.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+.save @m.xreplica_source_last.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xreplica_cascode_last.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+.save @m.xreplica_source_reference.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xreplica_cascode_reference.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 
-* outp held at 0 V by the full-scale ammeter, outn into its load through a sense source
-vfullscale outp 0 0
-vsense outn load_n 0
-xload outp load_n 0 output_load
+* Start from gmin stepping near the resistor's operating point, because res_xhigh_po's voltage
+* coefficient can overflow in a plain Newton start from zero.
+.option noopiter
+.nodeset v(xconverter.vres)=0.5
 
 .control
-save v(vdd) v(iin) v(vbp) v(vbc) v(xdut.xarray.mid_0_0) v(xdut.xbias.ref_mid_0)
-save i(vsupply) i(vfullscale) i(vsense)
-save @m.xdut.xarray.xsource_0_0.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xarray.xsource_0_0.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xarray.xcascode_0_0.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xarray.xcascode_0_0.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xarray.xswitchp_0.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xarray.xswitchp_0.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xbias.xref_source_0.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xbias.xref_source_0.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xbias.xref_cascode_0.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xbias.xref_cascode_0.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-
-* Run 10 us, because about 70 pF of source gates on vbp needs some 7 us to settle after the ramp.
-tran 10n 10u
-
-* check that vbp has settled over the last 1 us
-meas tran vbp_early find v(vbp) at=9u
-meas tran vbp_late find v(vbp) at=10u
-let vbp_drift_mv = abs(vbp_late - vbp_early) * 1e3
-
-* average bias and currents over the last 0.5 us
-* Measure vbp and vbc last, because a measure's name hides the node of that name.
-meas tran ifs avg i(vfullscale) from=9.5u to=10u
-meas tran ioff avg i(vsense) from=9.5u to=10u
-meas tran isupply avg i(vsupply) from=9.5u to=10u
-meas tran iin_v avg v(iin) from=9.5u to=10u
-meas tran vbp avg v(vbp) from=9.5u to=10u
-meas tran vbc avg v(vbc) from=9.5u to=10u
-let ifs_ua = ifs * 1e6
-let imirror_ua = (-isupply - ifs - ioff) * 1e6
-print ifs_ua imirror_ua vbp_drift_mv
-
-* take Vsd less Vdsat at the last point
+* Run 3 us from the operating point and judge the last 0.5 us, with vbp's drift as the settling check.
+tran 10n 3u
 let last = length(time) - 1
-let unit_source = @m.xdut.xarray.xsource_0_0.msky130_fd_pr__pfet_01v8_lvt[vds][last] - @m.xdut.xarray.xsource_0_0.msky130_fd_pr__pfet_01v8_lvt[vdsat][last]
-let unit_cascode = @m.xdut.xarray.xcascode_0_0.msky130_fd_pr__pfet_01v8_lvt[vds][last] - @m.xdut.xarray.xcascode_0_0.msky130_fd_pr__pfet_01v8_lvt[vdsat][last]
-let reference_source = @m.xdut.xbias.xref_source_0.msky130_fd_pr__pfet_01v8_lvt[vds][last] - @m.xdut.xbias.xref_source_0.msky130_fd_pr__pfet_01v8_lvt[vdsat][last]
-let reference_cascode = @m.xdut.xbias.xref_cascode_0.msky130_fd_pr__pfet_01v8_lvt[vds][last] - @m.xdut.xbias.xref_cascode_0.msky130_fd_pr__pfet_01v8_lvt[vdsat][last]
-let margin_source_v = 0.5 * (unit_source + reference_source - abs(unit_source - reference_source))
-let margin_cascode_v = 0.5 * (unit_cascode + reference_cascode - abs(unit_cascode - reference_cascode))
-let margin_switch_v = @m.xdut.xarray.xswitchp_0.msky130_fd_pr__pfet_01v8_lvt[vds][last] - @m.xdut.xarray.xswitchp_0.msky130_fd_pr__pfet_01v8_lvt[vdsat][last]
-print margin_source_v margin_cascode_v margin_switch_v
 
-* cross-check the source Vsd from the nodes
-let unit_vsd_v = v(vdd)[last] - v(xdut.xarray.mid_0_0)[last]
-let reference_vsd_v = v(vdd)[last] - v(xdut.xbias.ref_mid_0)[last]
-print unit_vsd_v reference_vsd_v
+* check the resistor node
+let vres = v(xconverter.vres)[last]
+echo "vres = $&vres"
+if vres < 0.4 or vres > 0.6
+  echo "Error: resistor node out of range"
+end
+
+* inner nets of the core
+let unit_mid_first = v(xcore.xarray.mid_0_0)
+let unit_drain_first = v(xcore.xarray.seg0)
+let unit_mid_last = v(xcore.xarray.mid_18_0)
+let unit_drain_last = v(xcore.xarray.seg18)
+let reference_mid = v(xcore.xbias.ref_mid_0)
+
+* bias and output at the last point
+meas tran vbp_early find v(vbp) at=2u
+meas tran vbp_late find v(vbp) at=3u
+meas tran iload_p avg i(vload_p) from=2.5u to=3u
+meas tran iload_n avg i(vload_n) from=2.5u to=3u
+meas tran vout_p avg v(outp) from=2.5u to=3u
+meas tran iref_v avg v(iref) from=2.5u to=3u
+let vbp_drift_mv = abs(vbp_late - vbp_early) * 1e3
+let iload_ua = iload_p * 1e6
+let ioff_na = abs(iload_n) * 1e9
+let vbp_v = v(vbp)[last]
+let vbc_v = v(vbc)[last]
+print vbp_drift_mv iload_ua ioff_na vout_p iref_v vbp_v vbc_v
+
+* Vsd from nodes, Vdsat from the replicas
+let vdd_last = v(vdd)[last]
+let source_first = vdd_last - unit_mid_first[last] - abs(@m.xreplica_source_first.msky130_fd_pr__pfet_01v8_lvt[vdsat][last])
+let cascode_first = unit_mid_first[last] - unit_drain_first[last] - abs(@m.xreplica_cascode_first.msky130_fd_pr__pfet_01v8_lvt[vdsat][last])
+let source_last = vdd_last - unit_mid_last[last] - abs(@m.xreplica_source_last.msky130_fd_pr__pfet_01v8_lvt[vdsat][last])
+let cascode_last = unit_mid_last[last] - unit_drain_last[last] - abs(@m.xreplica_cascode_last.msky130_fd_pr__pfet_01v8_lvt[vdsat][last])
+let source_reference = vdd_last - reference_mid[last] - abs(@m.xreplica_source_reference.msky130_fd_pr__pfet_01v8_lvt[vdsat][last])
+let cascode_reference = reference_mid[last] - vbp_v - abs(@m.xreplica_cascode_reference.msky130_fd_pr__pfet_01v8_lvt[vdsat][last])
+let segment_first_v = unit_drain_first[last]
+let segment_last_v = unit_drain_last[last]
+print source_first cascode_first source_last cascode_last source_reference cascode_reference segment_first_v segment_last_v
+
+* least margins over array and reference units
+let margin_source_v = source_first
+if source_last < margin_source_v
+  let margin_source_v = source_last
+end
+if source_reference < margin_source_v
+  let margin_source_v = source_reference
+end
+let margin_cascode_v = cascode_first
+if cascode_last < margin_cascode_v
+  let margin_cascode_v = cascode_last
+end
+if cascode_reference < margin_cascode_v
+  let margin_cascode_v = cascode_reference
+end
+print margin_source_v margin_cascode_v
 quit
 .endc
 .end
