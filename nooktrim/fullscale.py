@@ -1,6 +1,7 @@
 """Full-scale benches."""
 
 import argparse
+import math
 import re
 import sys
 from pathlib import Path
@@ -8,6 +9,8 @@ from pathlib import Path
 from . import design, ngspice, trim
 
 VRES_RANGE = (0.4, 0.6)
+AMMETER_OHMS = 1e-3
+OPEN_OHMS = 1e12
 DRIFT_TEMPS = (-40.0, -15.0, 0.0, 27.0, 50.0, 85.0, 105.0, 125.0)
 KIT_TC_NAME = "kit_tc_res_xhigh_po"
 
@@ -19,6 +22,7 @@ DECK = """* Full-scale measurement of the converter and core
 {kit_tc}
 .include {core}
 .param {trim_params}
+.param meter_ohms={meter_ohms}
 
 * code 255, switch gates through 1 kOhm
 vgate_on gate_on 0 0
@@ -27,7 +31,10 @@ vgate_off gate_off 0 {{vdd}}
 
 * Hold outp at 0 V with an ammeter, as a production tester does, because dividing the outp voltage by a
 * nominal 2 kOhm would cancel the very resistor error that the trim corrects.
-vammeter outp 0 0
+* The loaded reading raises the ammeter's shunt to 1 TOhm instead of removing it, so that the circuit text,
+* and with it a mismatch sample, stays the same.
+vammeter outp ammeter 0
+rammeter ammeter 0 {{meter_ohms}}
 
 * Start from gmin stepping near the resistor's operating point, because res_xhigh_po's voltage
 * coefficient overflows in a plain Newton start from zero at some corners.
@@ -57,7 +64,7 @@ def deck(environment, steps, kit_tc=False, first_code=design.TRIM_MEASURE_CODE):
         netlist.write_text(re.sub(r"(?i)\bsky130_fd_pr__res_xhigh_po\b", KIT_TC_NAME, environment.netlist.read_text()))
         kit_text = kit_tc_resistor(environment.header)
     return DECK.format(header=environment.header, netlist=netlist, kit_tc=kit_text, core=CORE, trim_params=params,
-                       gate_drive=drive, steps=steps)
+                       meter_ohms=AMMETER_OHMS, gate_drive=drive, steps=steps)
 
 
 def kit_tc_resistor(header):
@@ -83,56 +90,90 @@ def kit_tc_resistor(header):
     return "* kit res_xhigh_po with its body temperature coefficients restored\n" + sub
 
 
-def step_lines(points):
-    """Control lines that measure full scale at (label, vdd, temp, trim code) points in one run."""
+def step_lines(points, loaded=False):
+    """Control lines that measure full scale at (label, vdd, temp, trim code) points in one run.
+
+    With loaded set, each point is measured a second time with the ammeter open, as the current that the
+    output load takes at its own voltage."""
     lines = []
     for label, vdd, temp, code in points:
         params = " ".join(f"t{bit}={value}" for bit, value in enumerate(trim_bits(code)))
-        lines += [f"alterparam vdd={vdd}", *(f"alterparam {part}" for part in params.split()), "reset",
-                  f"option temp={temp}", "op",
+        lines += [f"alterparam vdd={vdd}", *(f"alterparam {part}" for part in params.split()),
+                  f"alterparam meter_ohms={AMMETER_OHMS:g}", "reset", f"option temp={temp}", "op",
                   f"let ifs_{label} = i(vammeter)*1e6", f"let vres_{label} = v(xconverter.vres)",
                   f"print ifs_{label} vres_{label}"]
+        if loaded:
+            lines += [f"alterparam meter_ohms={OPEN_OHMS:g}", "reset", f"option temp={temp}", "op",
+                      f"let iload_{label} = i(vload_p)*1e6", f"let vout_{label} = v(outp)",
+                      f"let vresload_{label} = v(xconverter.vres)", f"print iload_{label} vout_{label} vresload_{label}"]
     return "\n".join(lines)
 
 
-def measure(environment, name, points, kit_tc=False):
-    """{label: full scale in uA} at each point, after checking the resistor node at each."""
-    values = ngspice.run(deck(environment, step_lines(points), kit_tc), environment.folder / f"{name}.sp")
-    found = {}
+def check_vres(vres, name, vdd, temp, code):
+    if not VRES_RANGE[0] <= vres <= VRES_RANGE[1]:
+        raise ngspice.SimulationError(f"{name}: resistor node at {vres:.4f} V at {vdd} V, {temp} C, trim {code}, "
+                                      f"outside {VRES_RANGE[0]} to {VRES_RANGE[1]} V (false operating point)")
+
+
+def readings(values, name, points, loaded=False):
+    """{label: full scale in uA} and, when loaded, {label: load current in uA}, from one run's printed values."""
+    found, into_load = {}, {}
     for label, vdd, temp, code in points:
+        check_vres(ngspice.need(values, f"vres_{label}", name), name, vdd, temp, code)
         vres = ngspice.need(values, f"vres_{label}", name)
-        if not VRES_RANGE[0] <= vres <= VRES_RANGE[1]:
-            raise ngspice.SimulationError(f"{name}: resistor node at {vres:.4f} V at {vdd} V, {temp} C, trim {code}, "
-                                          f"outside {VRES_RANGE[0]} to {VRES_RANGE[1]} V (false operating point)")
         found[label] = ngspice.need(values, f"ifs_{label}", name)
         print(f"{name}: {vdd} V, {temp:g} C, trim {code}: full scale {found[label]:.3f} uA, vres {vres:.4f} V", flush=True)
-    return found
+        if loaded:
+            check_vres(ngspice.need(values, f"vresload_{label}", name), name, vdd, temp, code)
+            into_load[label] = ngspice.need(values, f"iload_{label}", name)
+            vout = ngspice.need(values, f"vout_{label}", name)
+            print(f"{name}: {vdd} V, {temp:g} C, trim {code}: into the load {into_load[label]:.3f} uA at {vout:.4f} V",
+                  flush=True)
+    return found, into_load
+
+
+def measure(environment, name, points, kit_tc=False, loaded=False):
+    """Full scale in uA at each point, and the load current too when loaded, after checking the resistor node."""
+    values = ngspice.run(deck(environment, step_lines(points, loaded), kit_tc), environment.folder / f"{name}.sp")
+    found, into_load = readings(values, name, points, loaded)
+    return (found, into_load) if loaded else found
+
+
+def error_pct(current_ua):
+    """Error of a full-scale current from 255 uA, in percent."""
+    if not math.isfinite(current_ua) or current_ua <= 0:
+        raise ngspice.SimulationError(f"full scale of {current_ua} uA is not a positive current")
+    return 100 * (current_ua / design.FULL_SCALE_UA - 1)
 
 
 def trimmed(environment, name, kit_tc):
-    """Measure at the trim point, trim, and measure again at the bench's own supply and temperature.
+    """Measure at the trim point, trim, and measure again at the bench's own supply and temperature, into the
+    ammeter and into the load.
 
     A mismatch sample must be the same die at both measurements, so with a seed one run measures the trim
     point and every trim code at the bench's conditions, and the trim script picks among them afterwards."""
     trim_point = ("m", design.TRIM_MEASURE_VDD, design.TRIM_MEASURE_TEMP, design.TRIM_MEASURE_CODE)
     if environment.seed:
         every = [(f"c{code}", environment.vdd, environment.temp, code) for code in range(design.TRIM_CODES)]
-        found = measure(environment, name, [trim_point, *every], kit_tc)
+        found, into_load = measure(environment, name, [trim_point, *every], kit_tc, loaded=True)
         code = trim.trim_code(found["m"])
-        return found["m"], code, found[f"c{code}"]
+        return found["m"], code, found[f"c{code}"], into_load[f"c{code}"]
     first = measure(environment, f"{name}_measure", [trim_point], kit_tc)["m"]
     code = trim.trim_code(first)
-    after = measure(environment, f"{name}_check", [("c", environment.vdd, environment.temp, code)], kit_tc)["c"]
-    return first, code, after
+    found, into_load = measure(environment, f"{name}_check", [("c", environment.vdd, environment.temp, code)], kit_tc,
+                               loaded=True)
+    return first, code, found["c"], into_load["c"]
 
 
 def fs_trimmed(environment):
     for kit_tc, suffix in ((False, ""), (True, "_kit")):
-        first, code, after = trimmed(environment, "fs_trimmed" + suffix, kit_tc)
+        first, code, after, loaded = trimmed(environment, "fs_trimmed" + suffix, kit_tc)
         print(f"measured{suffix}_ua = {first:.4f}")
         print(f"trim_code{suffix} = {code}")
         print(f"ifs{suffix}_ua = {after:.4f}")
-        print(f"error{suffix}_pct = {100 * (after / design.FULL_SCALE_UA - 1):.4f}")
+        print(f"error{suffix}_pct = {error_pct(after):.4f}")
+        print(f"ifs_loaded{suffix}_ua = {loaded:.4f}")
+        print(f"error_loaded{suffix}_pct = {error_pct(loaded):.4f}")
 
 
 def fs_untrimmed(environment):

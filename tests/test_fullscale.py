@@ -1,0 +1,123 @@
+"""Full-scale command benches: loaded readings on printed values with known answers."""
+
+import math
+
+import pytest
+
+from nooktrim import fullscale, ngspice
+
+POINT = [("c", 1.6, 125.0, 17)]
+
+
+def printed(ifs=250.0, iload=247.35, vres=0.5, vresload=0.5, vout=0.58):
+    return {"ifs_c": ifs, "vres_c": vres, "iload_c": iload, "vout_c": vout, "vresload_c": vresload}
+
+
+def test_error_is_signed_percent_from_full_scale():
+    assert fullscale.error_pct(255.0) == pytest.approx(0.0)
+    assert fullscale.error_pct(270.3) == pytest.approx(6.0)
+    assert fullscale.error_pct(239.7) == pytest.approx(-6.0)
+
+
+@pytest.mark.parametrize("current", [0.0, -255.0, math.nan, math.inf])
+def test_error_rejects_a_current_that_is_no_reading(current):
+    with pytest.raises(ngspice.SimulationError):
+        fullscale.error_pct(current)
+
+
+def test_loaded_reading_is_kept_apart_from_the_ammeter():
+    found, into_load = fullscale.readings(printed(), "fs", POINT, loaded=True)
+    assert found == {"c": pytest.approx(250.0)}
+    assert into_load == {"c": pytest.approx(247.35)}
+    found, into_load = fullscale.readings(printed(ifs=247.35, iload=250.0), "fs", POINT, loaded=True)
+    assert found["c"] == pytest.approx(247.35)
+    assert into_load["c"] == pytest.approx(250.0)
+
+
+def test_ammeter_only_reading_needs_no_load_figures():
+    values = {"ifs_c": 250.0, "vres_c": 0.5}
+    found, into_load = fullscale.readings(values, "fs", POINT)
+    assert found["c"] == pytest.approx(250.0)
+    assert into_load == {}
+
+
+@pytest.mark.parametrize("missing", ["iload_c", "vout_c", "vresload_c", "ifs_c"])
+def test_missing_loaded_figure_fails(missing):
+    values = printed()
+    del values[missing]
+    with pytest.raises(ngspice.SimulationError, match=missing):
+        fullscale.readings(values, "fs", POINT, loaded=True)
+
+
+@pytest.mark.parametrize("vresload", [0.39, 0.61, 120.0])
+def test_false_operating_point_in_the_loaded_run_fails(vresload):
+    with pytest.raises(ngspice.SimulationError, match="false operating point"):
+        fullscale.readings(printed(vresload=vresload), "fs", POINT, loaded=True)
+
+
+def test_loaded_steps_open_the_ammeter_and_close_it_again_at_the_next_point():
+    lines = fullscale.step_lines([("a", 1.8, 27.0, 17), ("b", 1.6, 125.0, 20)], loaded=True).split("\n")
+    opens = [index for index, line in enumerate(lines) if line == f"alterparam meter_ohms={fullscale.OPEN_OHMS:g}"]
+    closes = [index for index, line in enumerate(lines) if line == f"alterparam meter_ohms={fullscale.AMMETER_OHMS:g}"]
+    assert len(opens) == 2 and len(closes) == 2
+    assert closes[0] < opens[0] < closes[1] < opens[1]
+    assert lines.index("let iload_a = i(vload_p)*1e6") > opens[0]
+    assert "let iload_a" not in fullscale.step_lines([("a", 1.8, 27.0, 17)])
+
+
+@pytest.fixture
+def environment(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    monkeypatch.setattr(fullscale, "kit_tc_resistor", lambda header: "* kit copy\n")
+    return ngspice.Environment({"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(netlist),
+                                "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.6", "SIGNOFF_TEMP": "125"})
+
+
+def figures(text):
+    found = {}
+    for line in text.split("\n"):
+        if " = " in line:
+            name, value = line.split(" = ")
+            found[name.strip()] = float(value)
+    return found
+
+
+def fake_runs(check_values):
+    def run(deck_text, path, minutes=20):
+        if path.stem.endswith("_measure"):
+            return {"ifs_m": 255.0, "vres_m": 0.5}
+        return dict(check_values)
+    return run
+
+
+def test_fs_trimmed_prints_the_loaded_error(environment, monkeypatch, capsys):
+    monkeypatch.setattr(fullscale.ngspice, "run", fake_runs(printed()))
+    fullscale.fs_trimmed(environment)
+    found = figures(capsys.readouterr().out)
+    assert found["error_pct"] == pytest.approx(100 * (250.0 / 255 - 1), abs=1e-4)
+    assert found["error_loaded_pct"] == pytest.approx(-3.0, abs=1e-4)
+    assert found["error_loaded_kit_pct"] == pytest.approx(-3.0, abs=1e-4)
+    assert found["ifs_loaded_ua"] == pytest.approx(247.35)
+
+
+def test_fs_trimmed_fails_without_the_loaded_reading(environment, monkeypatch):
+    values = printed()
+    del values["iload_c"]
+    monkeypatch.setattr(fullscale.ngspice, "run", fake_runs(values))
+    monkeypatch.setattr(fullscale.ngspice, "Environment", lambda: environment)
+    assert fullscale.main(["fs_trimmed"]) == 1
+
+
+def test_mismatch_sample_takes_the_loaded_reading_of_its_trimmed_code(environment, monkeypatch, capsys):
+    values = {"ifs_m": 255.0, "vres_m": 0.5, "iload_m": 254.0, "vout_m": 0.5, "vresload_m": 0.5}
+    for code in range(32):
+        values.update({f"ifs_c{code}": 200.0 + code, f"vres_c{code}": 0.5, f"iload_c{code}": 100.0 + code,
+                       f"vout_c{code}": 0.5, f"vresload_c{code}": 0.5})
+    monkeypatch.setattr(fullscale.ngspice, "run", lambda deck_text, path, minutes=20: dict(values))
+    environment.seed = "3"
+    fullscale.fs_trimmed(environment)
+    found = figures(capsys.readouterr().out)
+    assert found["trim_code"] == 17
+    assert found["ifs_ua"] == pytest.approx(217.0)
+    assert found["ifs_loaded_ua"] == pytest.approx(117.0)
