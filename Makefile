@@ -10,7 +10,7 @@ CONFIG = signoff/nooktrim.toml
 DECODER = build/decoder
 CORNER ?= tt
 
-.PHONY: all build decoder generated test check signoff bench times clean
+.PHONY: all build decoder generated test check signoff bench times crossings clean
 
 # Run the whole macro at typical and print its figures.
 all: build
@@ -49,6 +49,10 @@ bench: build
 # Wall time of each bench at ss_cold, for the README's table.
 times: build
 	$(PYTHON) scripts/bench_times.py --corner ss_cold
+
+# Each block's shortest bench at the corner crossings, outside CI, into build/crossings/table.md.
+crossings: build
+	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build

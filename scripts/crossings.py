@@ -1,0 +1,151 @@
+"""Block benches at the corner crossings."""
+
+import argparse
+import datetime
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+OUT = ROOT / "build" / "crossings"
+PROJECT = "signoff/nooktrim.toml"
+PASSIVES = "crossings/nooktrim_crossings.toml"
+
+# Supply and temperature crossings reach the project's corners through --at, and the passive crossings use
+# the corners of the crossing configuration.
+CROSSINGS = [
+    ("slow cold, 1.6 V, -40 C", PROJECT, "ss_cold", {}),
+    ("slow hot, 1.6 V, 125 C", PROJECT, "ss_cold", {"temp": 125}),
+    ("fast hot, 1.6 V, 125 C", PROJECT, "ff_hot", {"vdd": 1.6}),
+    ("fast hot, 2.0 V, 125 C", PROJECT, "ff_hot", {}),
+    ("fast cold, 2.0 V, -40 C", PROJECT, "ff_hot", {"temp": -40}),
+    ("ss, res and cap low, 1.6 V, -40 C", PASSIVES, "ss_res_low", {}),
+    ("ss, res and cap low, 2.0 V, -40 C", PASSIVES, "ss_res_low", {"vdd": 2.0}),
+    ("ff, res and cap high, 1.6 V, 125 C", PASSIVES, "ff_res_high", {"vdd": 1.6}),
+    ("ff, res and cap high, 2.0 V, 125 C", PASSIVES, "ff_res_high", {}),
+]
+BENCHES = ["vi_converter_op", "loop", "startup", "dac_core_op", "switch_driver", "decoder_tran", "dnl_mid"]
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+PAIRS = re.compile(r"^[A-Za-z_]\w*=\S")
+
+
+def rows(config=ROOT / PROJECT):
+    """{figure: [(row, min, max)]} of the project's rows that hold at every supply and temperature."""
+    found = {}
+    text = tomllib.loads(Path(config).read_text())
+    included = text.get("include", [])
+    for included in [included] if isinstance(included, str) else included:
+        for figure, entries in rows(ROOT / included).items():
+            found.setdefault(figure, []).extend(entries)
+    for spec in text.get("spec", []):
+        if spec.get("at") or spec.get("stretch"):
+            continue
+        found.setdefault(spec["figure"], []).append((spec["name"], spec.get("min"), spec.get("max")))
+    return found
+
+
+def figures(folder):
+    """Every 'name = number' line of the run's ngspice log and post-processing log, last value kept."""
+    logs = sorted(folder.glob("spec/*/*/run.log")) + sorted(folder.glob("spec/*/*/post.log"))
+    found = {}
+    for log in logs:
+        for line in log.read_text(errors="replace").split("\n"):
+            match = VALUE.match(line)
+            if match:
+                try:
+                    found[match[1].lower()] = float(match[2].rstrip(","))
+                except ValueError:
+                    continue
+    return found
+
+
+def verdict(stdout, bench, corner):
+    """None for a run that signoff reports as done, else the reason that it gives."""
+    for line in stdout.split("\n"):
+        match = re.match(rf"^{re.escape(bench)} {re.escape(corner)}\b[^:]*: (.*)$", line)
+        if match:
+            return None if PAIRS.match(match[1]) else match[1].strip()
+    return "signoff printed no result for the bench"
+
+
+def misses(bench, found, bounds):
+    """Rows of this bench that its figures miss, as text."""
+    missed = []
+    for name, value in found.items():
+        for row, low, high in bounds.get(f"{bench}.{name}", []):
+            if (low is not None and value < low) or (high is not None and value > high):
+                limit = f"at least {low}" if low is not None and value < low else f"at most {high}"
+                missed.append(f"misses {row} ({value:.5g} against {limit})")
+    return missed
+
+
+def run_one(label, config, corner, at, bench, bounds):
+    folder = OUT / "runs" / re.sub(r"\W+", "_", label).strip("_") / bench
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "--out", str(folder)]
+    for name, value in at.items():
+        command += ["--at", f"{name}={value}"]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    reason = verdict(done.stdout, bench, corner)
+    if reason is None and done.returncode:
+        reason = f"signoff exited with {done.returncode}"
+    found = figures(folder) if folder.exists() else {}
+    if reason is None and not found:
+        reason = "the run printed no figure"
+    result = f"failed: {reason}" if reason else "; ".join(["ran", *misses(bench, found, bounds)])
+    return {"crossing": label, "bench": bench, "result": result, "figures": found, "command": " ".join(command)}
+
+
+def figure_text(found):
+    return ", ".join(f"{name} {value:.5g}" for name, value in found.items())
+
+
+def markdown(results, heading):
+    lines = [heading, "", "| Crossing | Bench | Result | Figures |", "|---|---|---|---|"]
+    for entry in results:
+        lines.append(f"| {entry['crossing']} | {entry['bench']} | {entry['result']} | {figure_text(entry['figures'])} |")
+    return "\n".join(lines) + "\n"
+
+
+def restructured(results, heading):
+    lines = [heading, "", ".. list-table::", "   :header-rows: 1", "", "   * - Crossing", "     - Bench",
+             "     - Result", "     - Figures"]
+    for entry in results:
+        lines += [f"   * - {entry['crossing']}", f"     - {entry['bench']}", f"     - {entry['result']}",
+                  f"     - {figure_text(entry['figures']) or 'none'}"]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 scripts/crossings.py")
+    parser.add_argument("--bench", action="append", choices=BENCHES, help="run only these benches")
+    args = parser.parse_args(argv)
+    benches = args.bench or BENCHES
+    bounds = rows()
+    OUT.mkdir(parents=True, exist_ok=True)
+    results = []
+    total = len(CROSSINGS) * len(benches)
+
+    # Run one bench at one crossing at a time
+    for label, config, corner, at in CROSSINGS:
+        for bench in benches:
+            print(f"[{len(results) + 1}/{total}] {bench} at {label}", flush=True)
+            entry = run_one(label, config, corner, at, bench, bounds)
+            print(f"    {entry['result']}", flush=True)
+            results.append(entry)
+
+    # Write and print the table
+    heading = f"Made by `make crossings` on {datetime.date.today().isoformat()}, one run a bench without mismatch."
+    table = markdown(results, heading)
+    (OUT / "table.md").write_text(table)
+    (OUT / "table.rst").write_text(restructured(results, heading.replace("`", "``")))
+    print(table)
+    failed = sum(entry["result"].startswith("failed") for entry in results)
+    missed = sum("misses" in entry["result"] for entry in results)
+    print(f"crossings: {len(results)} runs, {failed} failed, {missed} missed a row; table in {OUT / 'table.md'}")
+    return 1 if failed or missed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
