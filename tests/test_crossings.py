@@ -1,0 +1,51 @@
+"""Crossing script: run verdicts, figures and row misses on known text."""
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+SCRIPT = Path(__file__).resolve().parent.parent / "scripts" / "crossings.py"
+spec = importlib.util.spec_from_file_location("crossings", SCRIPT)
+crossings = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(crossings)
+
+
+def test_a_run_with_figures_is_done():
+    text = "loop ss_res_low vdd=2.0: vres=0.49949, window_margin_v=0.43822\nNot a sign-off."
+    assert crossings.verdict(text, "loop", "ss_res_low") is None
+
+
+def test_a_voided_run_gives_its_reason():
+    text = "vi_converter_op tt vdd=0.6: ngspice: Error: resistor node out of range; see run.log\n"
+    assert crossings.verdict(text, "vi_converter_op", "tt").startswith("ngspice: Error: resistor node")
+
+
+def test_a_run_that_printed_nothing_fails():
+    assert crossings.verdict("Not a sign-off.\n", "loop", "tt") is not None
+    assert crossings.verdict("loop_long tt: a=1\n", "loop", "tt") is not None
+
+
+def test_figures_come_from_both_logs(tmp_path):
+    run = tmp_path / "spec" / "dnl_mid" / "tt"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text("Doing analysis at TEMP = 27.000000\nvres = 0.495441\nlevel_000_c000 = -5.1e-01\n")
+    (run / "post.log").write_text("dnl_lsb = 0.0543\nzero_shift_lsb = not_a_number\n")
+    assert crossings.figures(tmp_path) == {"vres": pytest.approx(0.495441), "level_000_c000": pytest.approx(-0.51),
+                                           "dnl_lsb": pytest.approx(0.0543)}
+
+
+def test_misses_name_the_row_and_its_side():
+    bounds = {"loop.window_margin_v": [("ota_window", 0.05, None)], "startup.leg_na": [("startup_leg", None, 8)]}
+    assert crossings.misses("loop", {"window_margin_v": 0.036}, bounds) == [
+        "misses ota_window (0.036 against at least 0.05)"]
+    assert crossings.misses("loop", {"window_margin_v": 0.064}, bounds) == []
+    assert crossings.misses("startup", {"leg_na": 12.0}, bounds) == ["misses startup_leg (12 against at most 8)"]
+    assert crossings.misses("startup", {"leg_na": 4.0}, bounds) == []
+
+
+def test_project_rows_include_the_locked_ones():
+    bounds = crossings.rows()
+    assert ("stability", 60, None) in bounds["loop.phase_margin_deg"]
+    assert ("unit_source_headroom", 0.05, None) in bounds["dac_core_op.margin_source_v"]
+    assert "fs_trimmed.error_pct" not in bounds
