@@ -71,9 +71,11 @@ def verdict(stdout, bench, corner):
 
 
 def misses(bench, found, bounds):
-    """Rows of this bench that its figures miss, as text."""
+    """Rows of this bench that its figures miss, and its own error counts that are not zero, as text."""
     missed = []
     for name, value in found.items():
+        if name.endswith("errors") and value != 0:
+            missed.append(f"fails its own check ({name} = {value:g})")
         for row, low, high in bounds.get(f"{bench}.{name}", []):
             if (low is not None and value < low) or (high is not None and value > high):
                 limit = f"at least {low}" if low is not None and value < low else f"at most {high}"
@@ -142,8 +144,9 @@ def main(argv=None):
     (OUT / "table.rst").write_text(restructured(results, heading.replace("`", "``")))
     print(table)
     failed = sum(entry["result"].startswith("failed") for entry in results)
-    missed = sum("misses" in entry["result"] for entry in results)
-    print(f"crossings: {len(results)} runs, {failed} failed, {missed} missed a row; table in {OUT / 'table.md'}")
+    missed = sum("misses" in entry["result"] or "fails" in entry["result"] for entry in results)
+    print(f"crossings: {len(results)} runs, {failed} failed, {missed} missed a row or failed its own check; "
+          f"table in {OUT / 'table.md'}")
     return 1 if failed or missed else 0
 
 

@@ -49,3 +49,9 @@ def test_project_rows_include_the_locked_ones():
     assert ("stability", 60, None) in bounds["loop.phase_margin_deg"]
     assert ("unit_source_headroom", 0.05, None) in bounds["dac_core_op.margin_source_v"]
     assert "fs_trimmed.error_pct" not in bounds
+
+
+def test_a_bench_error_count_that_is_not_zero_is_a_miss():
+    assert crossings.misses("decoder_tran", {"decoder_errors": 1.0, "decoder_checks": 304.0}, {}) == [
+        "fails its own check (decoder_errors = 1)"]
+    assert crossings.misses("decoder_tran", {"decoder_errors": 0.0}, {}) == []
