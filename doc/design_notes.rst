@@ -89,3 +89,329 @@ Settling bench run time
    The first settle deck spent 600 ns before its first clock edge at a 0.1 ns step and had not finished after
    nine processor minutes at tt. The lead was cut to 300 ns, the code holds to two and three periods, and the
    step to 0.2 ns, which brought one run to about 200 s (``make times``, ss_cold).
+
+Core benches and crossings
+--------------------------
+
+Headroom judged away from the operating point
+   ``dac_core_op`` fed the mirror from an ideal 16 uA source and held outp at 0 V with an ammeter, so the
+   headroom rows saw neither the converter nor the output swing. The bench now includes ``benches/core.inc``,
+   so the converter at trim code 17 feeds the mirror and outp sits on its load at code 255, at 0.50 V at
+   ss_cold, 0.51 V at tt and 0.53 V at the slow-hot crossing. The least cascode margin belongs to the
+   reference unit at ff_hot (0.050 V), and the least source margin to an array unit at ss_cold (0.087 V).
+
+Device probes lost on the extracted core
+   Extraction renumbers devices, so the ``@m`` probes of the array would end in 'no such vector'. Each Vsd now
+   comes from node voltages and each Vdsat from a replica source and cascode in the deck, biased from vbp and
+   vbc, whose drain a buffer of the bench holds at the node that its real unit sees (seg0, seg18 or vbp). At
+   tt, ss_cold and ff_hot the replicas' Vdsat matched the real devices' probes to every printed digit. The
+   inner-net names sit on two groups of lines marked "inner nets of the core". On the extracted core you
+   change them to the flattened form, such as ``xcore.xarray_seg0``.
+
+Full scale never held into the load
+   ``fs_trimmed`` measured the trimmed full scale only into the ammeter. The deck now measures each check
+   point a second time with the ammeter's shunt raised to 1 TOhm, so that the load sets outp and the circuit
+   text, and with it a mismatch sample, is unchanged. It prints ``error_loaded_pct``, which the row
+   ``fs_trimmed_loaded`` holds within 6%. At tt, 1.8 V and 27 C the load takes 254.44 uA against 254.50 uA
+   into the ammeter.
+
+Segment-net wiring out of reach
+   The segment nets lie inside cell_array and are no ports of it or of dac_core, so ``dac_core_wires`` could
+   not carry their planned capacitance. A second subcircuit in the same file, ``dac_core_segment_wires``,
+   puts 0.05 pF on each of seg0 to seg18. ``core.inc`` and ``macro.inc`` join it to the core by the flattened
+   names (``xcore.xarray.seg0``, and ``xdut.xcore.xarray.seg0`` in the macro), which ngspice connects to
+   the inner nets. A misspelled name would make a new floating net with only a 'singular matrix' warning, so
+   ``tests/test_wiring.py`` resolves every such name through the cells' netlists. Drop the instance together
+   with ``dac_core_wires`` once the core is extracted.
+
+   With this wiring, ``settle`` gives 34.0 ns at ss_cold (32.7 ns before) and 44.3 ns at the slow-hot
+   crossing (``--corner ss_cold --at temp=125``), within the 50 ns limit. The waveform's time constant at the
+   slow-hot crossing grows from 6.5 ns just after the step to 8.1 ns in the tail, as outp rises and the on
+   switch enters triode. At ss_cold it stays near 5.5 ns.
+
+OTA window at the passive crossing
+   At ss with res and cap low, 1.6 V and -40 C, ``loop`` gives a window margin of 0.036 V at trim code 31,
+   against the 0.05 V of ``ota_window``, with 27.9 dB of loop gain there. The low resistor raises the
+   current, so the pass gate falls towards the OTA's output floor. The converter is not mended here, and
+   the case needs a row or a fix from its owner.
+
+Decoder output missed at 2.0 V and -40 C
+   ``decoder_tran`` counts one failed output check at 2.0 V and -40 C, both at ff and at ss. A rerun of the
+   fast case with each check echoed showed therm10 staying low at code 255 after code 0, in the stretch
+   that toggles every bit. The decoder is not mended here either.
+
+Crossing runs
+-------------
+
+``make crossings`` runs each block's shortest bench once at every crossing, one run at a time and without
+mismatch, and writes ``build/crossings/table.md``. Supply and temperature crossings use the corners of
+``signoff/nooktrim.toml`` with ``--at``. The passive crossings use ``crossings/nooktrim_crossings.toml``,
+which lists the same cells and benches with two corners of its own, ss with res and cap low at -40 C and ff
+with res and cap high at 125 C. It holds no rows and lies outside ``signoff/``, so CI never runs it. The
+script judges each figure against the rows of ``signoff/nooktrim.toml`` and its limits, which hold at every
+supply and temperature, and counts any non-zero error count that a bench prints as a miss. It exits non-zero
+when a run fails or misses.
+
+The table below is from ``make crossings`` on this branch on 2026-12-25. Every run completed. Three runs
+miss, ``loop`` at ss with res and cap low at 1.6 V, and ``decoder_tran`` at 2.0 V and -40 C at ff and at ss.
+
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Bench
+     - Result
+     - Figures
+   * - slow cold, 1.6 V, -40 C
+     - vi_converter_op
+     - ran
+     - vres 0.49654, gate_v 0.18786, iout_a 1.4323e-05, pass_a 1.429e-05, leg_a 2.0124e-17, vdsat_v 0.068597, vth_v 0.74817, vref_v 0.5, iout_ua 14.323, i_res_ua 14.29, margin_low_v 0.11927, margin_high_v 1.0603, leg_na 2.0124e-08, r_kohm 34.747
+   * - slow cold, 1.6 V, -40 C
+     - loop
+     - ran
+     - vres 0.49687, vres_31 0.49603, margin_low_0_v 0.14753, margin_low_31_v 0.087756, margin_high_0_v 1.0372, margin_high_31_v 1.0865, window_margin_v 0.087756, unit_kohm 1.779, switch_ron_pct 0.58228, switch_leak_na 3.5356e-07, ugf0_hz 5.7586e+05, ugf31_hz 4.9051e+05, phase0_deg -96.877, phase31_deg -94.623, dc_gain0 322.51, dc_gain31 134.96, phase_margin_0_deg 83.124, phase_margin_31_deg 85.377, phase_margin_deg 83.124, ugf_mhz 0.57586, loop_gain_0_db 50.171, loop_gain_31_db 42.604
+   * - slow cold, 1.6 V, -40 C
+     - startup
+     - ran
+     - vres 0.49654, leg_a 2.0129e-17, entry_s 1.0292e-05, t_start_us 10.292, final_ua 14.28, leg_na 2.0129e-08
+   * - slow cold, 1.6 V, -40 C
+     - dac_core_op
+     - ran
+     - vres 0.49654, vbp_early 0.6904, vbp_late 0.6904, vbp_drift_mv 0, iload_ua 227.42, ioff_na 0.015129, vout_p 0.5004, iref_v 0.9221, vbp_v 0.6904, vbc_v 0.56954, source_first 0.087325, cascode_first 0.4341, source_last 0.090664, cascode_last 0.6619, source_reference 0.089389, cascode_reference 0.5729, segment_first_v 0.8303, segment_last_v 0.6007, margin_source_v 0.087325, margin_cascode_v 0.4341
+   * - slow cold, 1.6 V, -40 C
+     - switch_driver
+     - ran
+     - tclk_set 3e-07, tx_set 3.0063e-07, tclk_clear 4e-07, tx_clear 4.0055e-07, t_delay_ns 0.62994, vx_set 0.0085942, vx_clear 0.0030361, v_cross 0.0085942, swp_off 1.6, swn_on 8.99e-10, swp_on 8.9899e-10, swn_off 1.6, swing_v 1.6, level_errors 0, kick_mv 112.96, both_off_ns 0, seg_rest 0.82339, seg_rise_mv 8.8966, hold_droop_mv 1.7114e-05, idd_ua 0.19307
+   * - slow cold, 1.6 V, -40 C
+     - decoder_tran
+     - ran
+     - decoder_idd_ua 4.6517, drivers_idd_ua 3.0743, decoder_errors 0, decoder_checks 304
+   * - slow cold, 1.6 V, -40 C
+     - dnl_mid
+     - ran
+     - level_000_c000 -0.5004, level_001_c127 -0.001949, level_002_c128 0.001949, level_003_c255 0.50039, level_004_c000 -0.5004, vres 0.49654, zero_shift_lsb 0.00033, dnl_lsb 0.00679, lsb_mv 3.9246
+   * - slow hot, 1.6 V, 125 C
+     - vi_converter_op
+     - ran
+     - vres 0.4989, gate_v 0.38511, iout_a 1.3843e-05, pass_a 1.3837e-05, leg_a 3.5336e-12, vdsat_v 0.11245, vth_v 0.48566, vref_v 0.5, iout_ua 13.843, i_res_ua 13.837, margin_low_v 0.27266, margin_high_v 0.60055, leg_na 0.0035336, r_kohm 36.056
+   * - slow hot, 1.6 V, 125 C
+     - loop
+     - ran
+     - vres 0.4992, vres_31 0.49856, margin_low_0_v 0.31116, margin_low_31_v 0.2303, margin_high_0_v 0.57167, margin_high_31_v 0.63247, window_margin_v 0.2303, unit_kohm 1.8445, switch_ron_pct 0.94732, switch_leak_na 0.10657, ugf0_hz 3.1685e+05, ugf31_hz 3.2473e+05, phase0_deg -95.296, phase31_deg -94.262, dc_gain0 363.54, dc_gain31 274.59, phase_margin_0_deg 84.704, phase_margin_31_deg 85.738, phase_margin_deg 84.704, ugf_mhz 0.32473, loop_gain_0_db 51.211, loop_gain_31_db 48.774
+   * - slow hot, 1.6 V, 125 C
+     - startup
+     - ran
+     - vres 0.4989, leg_a 3.5338e-12, entry_s 1.0189e-05, t_start_us 10.189, final_ua 13.834, leg_na 0.0035338
+   * - slow hot, 1.6 V, 125 C
+     - dac_core_op
+     - ran
+     - vres 0.4989, vbp_early 0.91004, vbp_late 0.91004, vbp_drift_mv 0, iload_ua 220.64, ioff_na 0.079418, vout_p 0.52678, iref_v 0.85293, vbp_v 0.91004, vbc_v 0.74541, source_first 0.097132, cascode_first 0.40607, source_last 0.099655, cascode_last 0.58205, source_reference 0.093987, cascode_reference 0.21926, segment_first_v 0.7216, segment_last_v 0.5443, margin_source_v 0.093987, margin_cascode_v 0.21926
+   * - slow hot, 1.6 V, 125 C
+     - switch_driver
+     - ran
+     - tclk_set 3e-07, tx_set 3.0046e-07, tclk_clear 4e-07, tx_clear 4.0039e-07, t_delay_ns 0.46158, vx_set 0.0095862, vx_clear 0.021775, v_cross 0.021775, swp_off 1.6, swn_on 6.3376e-09, swp_on 6.2986e-09, swn_off 1.6, swing_v 1.6, level_errors 0, kick_mv 102.75, both_off_ns 0, seg_rest 0.65648, seg_rise_mv 4.5131, hold_droop_mv 5.2529e-06, idd_ua 0.22768
+   * - slow hot, 1.6 V, 125 C
+     - decoder_tran
+     - ran
+     - decoder_idd_ua 5.0742, drivers_idd_ua 3.8441, decoder_errors 0, decoder_checks 304
+   * - slow hot, 1.6 V, 125 C
+     - dnl_mid
+     - ran
+     - level_000_c000 -0.52678, level_001_c127 -0.0020551, level_002_c128 0.002055, level_003_c255 0.52673, level_004_c000 -0.52676, vres 0.4989, zero_shift_lsb 0.00419, dnl_lsb 0.00516, lsb_mv 4.1314
+   * - fast hot, 1.6 V, 125 C
+     - vi_converter_op
+     - ran
+     - vres 0.49866, gate_v 0.3608, iout_a 1.7938e-05, pass_a 1.795e-05, leg_a 9.7741e-12, vdsat_v 0.12411, vth_v 0.33187, vref_v 0.5, iout_ua 17.938, i_res_ua 17.95, margin_low_v 0.23669, margin_high_v 0.47107, leg_na 0.0097741, r_kohm 27.781
+   * - fast hot, 1.6 V, 125 C
+     - loop
+     - ran
+     - vres 0.49904, vres_31 0.49819, margin_low_0_v 0.2801, margin_low_31_v 0.18879, margin_high_0_v 0.43886, margin_high_31_v 0.50671, window_margin_v 0.18879, unit_kohm 1.4206, switch_ron_pct 1.0887, switch_leak_na 0.044604, ugf0_hz 4.0343e+05, ugf31_hz 4.0903e+05, phase0_deg -95.681, phase31_deg -94.572, dc_gain0 323.05, dc_gain31 214, phase_margin_0_deg 84.319, phase_margin_31_deg 85.428, phase_margin_deg 84.319, ugf_mhz 0.40903, loop_gain_0_db 50.185, loop_gain_31_db 46.608
+   * - fast hot, 1.6 V, 125 C
+     - startup
+     - ran
+     - vres 0.49866, leg_a 9.7741e-12, entry_s 9.7049e-06, t_start_us 9.705, final_ua 17.938, leg_na 0.0097741
+   * - fast hot, 1.6 V, 125 C
+     - dac_core_op
+     - ran
+     - vres 0.49866, vbp_early 1.0055, vbp_late 1.0055, vbp_drift_mv 0, iload_ua 286.3, ioff_na 0.081204, vout_p 0.51888, iref_v 0.84335, vbp_v 1.0055, vbc_v 0.82565, source_first 0.09727, cascode_first 0.36324, source_last 0.099523, cascode_last 0.51932, source_reference 0.08842, cascode_reference 0.050493, segment_first_v 0.68918, segment_last_v 0.53214, margin_source_v 0.08842, margin_cascode_v 0.050493
+   * - fast hot, 1.6 V, 125 C
+     - switch_driver
+     - ran
+     - tclk_set 3e-07, tx_set 3.0029e-07, tclk_clear 4e-07, tx_clear 4.0025e-07, t_delay_ns 0.28657, vx_set 0.060642, vx_clear 0.087806, v_cross 0.087806, swp_off 1.6, swn_on 2.1578e-06, swp_on 2.1939e-06, swn_off 1.6, swing_v 1.6, level_errors 0, kick_mv 53.295, both_off_ns 0, seg_rest 0.54023, seg_rise_mv 5.354, hold_droop_mv 3.8547e-05, idd_ua 0.37476
+   * - fast hot, 1.6 V, 125 C
+     - decoder_tran
+     - ran
+     - decoder_idd_ua 5.9219, drivers_idd_ua 6.8713, decoder_errors 0, decoder_checks 304
+   * - fast hot, 1.6 V, 125 C
+     - dnl_mid
+     - ran
+     - level_000_c000 -0.51888, level_001_c127 -0.0020264, level_002_c128 0.0020262, level_003_c255 0.51881, level_004_c000 -0.51886, vres 0.49866, zero_shift_lsb 0.00366, dnl_lsb 0.00413, lsb_mv 4.0694
+   * - fast hot, 2.0 V, 125 C
+     - vi_converter_op
+     - ran
+     - vres 0.50191, gate_v 0.76023, iout_a 1.807e-05, pass_a 1.8074e-05, leg_a 1.1981e-11, vdsat_v 0.1241, vth_v 0.40936, vref_v 0.5, iout_ua 18.07, i_res_ua 18.075, margin_low_v 0.63613, margin_high_v 0.14914, leg_na 0.011981, r_kohm 27.769
+   * - fast hot, 2.0 V, 125 C
+     - loop
+     - ran
+     - vres 0.50258, vres_31 0.50136, margin_low_0_v 0.67954, margin_low_31_v 0.58819, margin_high_0_v 0.11637, margin_high_31_v 0.18534, window_margin_v 0.11637, unit_kohm 1.4206, switch_ron_pct 0.92932, switch_leak_na 0.044906, ugf0_hz 4.2645e+05, ugf31_hz 4.3985e+05, phase0_deg -94.929, phase31_deg -94.538, dc_gain0 51.165, dc_gain31 118.55, phase_margin_0_deg 85.071, phase_margin_31_deg 85.462, phase_margin_deg 85.071, ugf_mhz 0.43985, loop_gain_0_db 34.179, loop_gain_31_db 41.478
+   * - fast hot, 2.0 V, 125 C
+     - startup
+     - ran
+     - vres 0.50191, leg_a 1.1981e-11, entry_s 8.379e-06, t_start_us 8.379, final_ua 18.07, leg_na 0.011981
+   * - fast hot, 2.0 V, 125 C
+     - dac_core_op
+     - ran
+     - vres 0.50191, vbp_early 1.404, vbp_late 1.404, vbp_drift_mv 0, iload_ua 288.79, ioff_na 0.078876, vout_p 0.5234, iref_v 0.84583, vbp_v 1.404, vbc_v 1.2235, source_first 0.10284, cascode_first 0.75502, source_last 0.10484, cascode_last 0.91101, source_reference 0.088594, cascode_reference 0.050448, segment_first_v 0.6935, segment_last_v 0.53662, margin_source_v 0.088594, margin_cascode_v 0.050448
+   * - fast hot, 2.0 V, 125 C
+     - switch_driver
+     - ran
+     - tclk_set 3e-07, tx_set 3.0022e-07, tclk_clear 4e-07, tx_clear 4.0021e-07, t_delay_ns 0.21907, vx_set 0.11131, vx_clear 0.16721, v_cross 0.16721, swp_off 2, swn_on 1.8905e-06, swp_on 1.9802e-06, swn_off 2, swing_v 2, level_errors 0, kick_mv 77.938, both_off_ns 0, seg_rest 0.54023, seg_rise_mv 11.601, hold_droop_mv 6.9047e-05, idd_ua 0.67264
+   * - fast hot, 2.0 V, 125 C
+     - decoder_tran
+     - ran
+     - decoder_idd_ua 9.8882, drivers_idd_ua 12.675, decoder_errors 0, decoder_checks 304
+   * - fast hot, 2.0 V, 125 C
+     - dnl_mid
+     - ran
+     - level_000_c000 -0.5234, level_001_c127 -0.0020452, level_002_c128 0.002045, level_003_c255 0.52334, level_004_c000 -0.52339, vres 0.50191, zero_shift_lsb 0.00287, dnl_lsb 0.00358, lsb_mv 4.1049
+   * - fast cold, 2.0 V, -40 C
+     - vi_converter_op
+     - ran
+     - vres 0.49958, gate_v 0.57448, iout_a 1.8665e-05, pass_a 1.8666e-05, leg_a 1.5187e-16, vdsat_v 0.076926, vth_v 0.66963, vref_v 0.5, iout_ua 18.665, i_res_ua 18.666, margin_low_v 0.49755, margin_high_v 0.59515, leg_na 1.5187e-07, r_kohm 26.764
+   * - fast cold, 2.0 V, -40 C
+     - loop
+     - ran
+     - vres 0.49981, vres_31 0.49932, margin_low_0_v 0.52986, margin_low_31_v 0.46178, margin_high_0_v 0.5695, margin_high_31_v 0.62358, window_margin_v 0.46178, unit_kohm 1.371, switch_ron_pct 0.34609, switch_leak_na 9.1463e-08, ugf0_hz 8.4408e+05, ugf31_hz 8.5196e+05, phase0_deg -97.924, phase31_deg -96.476, dc_gain0 431.56, dc_gain31 357.55, phase_margin_0_deg 82.076, phase_margin_31_deg 83.524, phase_margin_deg 82.076, ugf_mhz 0.85196, loop_gain_0_db 52.701, loop_gain_31_db 51.067
+   * - fast cold, 2.0 V, -40 C
+     - startup
+     - ran
+     - vres 0.49958, leg_a 1.5187e-16, entry_s 8.2312e-06, t_start_us 8.2312, final_ua 18.665, leg_na 1.5187e-07
+   * - fast cold, 2.0 V, -40 C
+     - dac_core_op
+     - ran
+     - vres 0.49958, vbp_early 1.198, vbp_late 1.198, vbp_drift_mv 0, iload_ua 297.93, ioff_na 0.013217, vout_p 0.49776, iref_v 0.90862, vbp_v 1.198, vbc_v 1.0624, source_first 0.098476, cascode_first 0.86713, source_last 0.10101, cascode_last 1.0688, source_reference 0.092157, cascode_reference 0.39958, segment_first_v 0.72778, segment_last_v 0.52494, margin_source_v 0.092157, margin_cascode_v 0.39958
+   * - fast cold, 2.0 V, -40 C
+     - switch_driver
+     - ran
+     - tclk_set 3e-07, tx_set 3.0025e-07, tclk_clear 4e-07, tx_clear 4.0026e-07, t_delay_ns 0.25595, vx_set 0.079585, vx_clear 0.055414, v_cross 0.079585, swp_off 2, swn_on 1.0648e-09, swp_on 1.0648e-09, swn_off 2, swing_v 2, level_errors 0, kick_mv 163.35, both_off_ns 0, seg_rest 0.65178, seg_rise_mv 13.954, hold_droop_mv 1.6011e-05, idd_ua 0.33682
+   * - fast cold, 2.0 V, -40 C
+     - decoder_tran
+     - ran; fails its own check (decoder_errors = 1)
+     - decoder_idd_ua 7.1302, drivers_idd_ua 5.8644, decoder_errors 1, decoder_checks 304
+   * - fast cold, 2.0 V, -40 C
+     - dnl_mid
+     - ran
+     - level_000_c000 -0.49776, level_001_c127 -0.0019425, level_002_c128 0.0019426, level_003_c255 0.49774, level_004_c000 -0.49776, vres 0.49958, zero_shift_lsb 0.00013, dnl_lsb 0.00482, lsb_mv 3.9039
+   * - ss, res and cap low, 1.6 V, -40 C
+     - vi_converter_op
+     - ran
+     - vres 0.49572, gate_v 0.14764, iout_a 1.8605e-05, pass_a 1.8743e-05, leg_a 1.9539e-17, vdsat_v 0.07332, vth_v 0.7455, vref_v 0.5, iout_ua 18.605, i_res_ua 18.743, margin_low_v 0.074318, margin_high_v 1.0979, leg_na 1.9539e-08, r_kohm 26.448
+   * - ss, res and cap low, 1.6 V, -40 C
+     - loop
+     - ran; misses ota_window (0.036266 against at least 0.05)
+     - vres 0.49637, vres_31 0.49404, margin_low_0_v 0.10718, margin_low_31_v 0.036266, margin_high_0_v 1.0703, margin_high_31_v 1.1303, window_margin_v 0.036266, unit_kohm 1.3534, switch_ron_pct 0.76584, switch_leak_na 3.5323e-07, ugf0_hz 6.4395e+05, ugf31_hz 4.1807e+05, phase0_deg -96.628, phase31_deg -91.552, dc_gain0 196.74, dc_gain31 24.788, phase_margin_0_deg 83.372, phase_margin_31_deg 88.448, phase_margin_deg 83.372, ugf_mhz 0.64395, loop_gain_0_db 45.878, loop_gain_31_db 27.885
+   * - ss, res and cap low, 1.6 V, -40 C
+     - startup
+     - ran
+     - vres 0.49572, leg_a 1.9531e-17, entry_s 1.0235e-05, t_start_us 10.235, final_ua 18.706, leg_na 1.9531e-08
+   * - ss, res and cap low, 1.6 V, -40 C
+     - dac_core_op
+     - ran
+     - vres 0.49572, vbp_early 0.65744, vbp_late 0.65744, vbp_drift_mv 0, iload_ua 297.76, ioff_na 0.015771, vout_p 0.49207, iref_v 0.93438, vbp_v 0.65744, vbc_v 0.52012, source_first 0.092779, cascode_first 0.36209, source_last 0.096438, cascode_last 0.616, source_reference 0.095818, cascode_reference 0.57126, segment_first_v 0.86804, segment_last_v 0.6124, margin_source_v 0.092779, margin_cascode_v 0.36209
+   * - ss, res and cap low, 1.6 V, -40 C
+     - switch_driver
+     - ran
+     - tclk_set 3e-07, tx_set 3.0063e-07, tclk_clear 4e-07, tx_clear 4.0055e-07, t_delay_ns 0.62994, vx_set 0.0085942, vx_clear 0.0030361, v_cross 0.0085942, swp_off 1.6, swn_on 8.99e-10, swp_on 8.9899e-10, swn_off 1.6, swing_v 1.6, level_errors 0, kick_mv 112.96, both_off_ns 0, seg_rest 0.82339, seg_rise_mv 8.8966, hold_droop_mv 1.7114e-05, idd_ua 0.19307
+   * - ss, res and cap low, 1.6 V, -40 C
+     - decoder_tran
+     - ran
+     - decoder_idd_ua 4.6517, drivers_idd_ua 3.0743, decoder_errors 0, decoder_checks 304
+   * - ss, res and cap low, 1.6 V, -40 C
+     - dnl_mid
+     - ran
+     - level_000_c000 -0.49207, level_001_c127 -0.0019173, level_002_c128 0.0019174, level_003_c255 0.49206, level_004_c000 -0.49207, vres 0.49572, zero_shift_lsb 0.00013, dnl_lsb 0.00638, lsb_mv 3.8593
+   * - ss, res and cap low, 2.0 V, -40 C
+     - vi_converter_op
+     - ran
+     - vres 0.49926, gate_v 0.55021, iout_a 1.8884e-05, pass_a 1.8886e-05, leg_a 2.5976e-17, vdsat_v 0.075934, vth_v 0.82216, vref_v 0.5, iout_ua 18.884, i_res_ua 18.886, margin_low_v 0.47428, margin_high_v 0.77195, leg_na 2.5976e-08, r_kohm 26.436
+   * - ss, res and cap low, 2.0 V, -40 C
+     - loop
+     - ran
+     - vres 0.49949, vres_31 0.49902, margin_low_0_v 0.50684, margin_low_31_v 0.43822, margin_high_0_v 0.74587, margin_high_31_v 0.80085, window_margin_v 0.43822, unit_kohm 1.3534, switch_ron_pct 0.60213, switch_leak_na 3.5527e-07, ugf0_hz 8.4223e+05, ugf31_hz 8.506e+05, phase0_deg -97.932, phase31_deg -96.461, dc_gain0 445.95, dc_gain31 366.38, phase_margin_0_deg 82.068, phase_margin_31_deg 83.539, phase_margin_deg 82.068, ugf_mhz 0.8506, loop_gain_0_db 52.986, loop_gain_31_db 51.279
+   * - ss, res and cap low, 2.0 V, -40 C
+     - startup
+     - ran
+     - vres 0.49926, leg_a 2.5976e-17, entry_s 8.607e-06, t_start_us 8.607, final_ua 18.884, leg_na 2.5976e-08
+   * - ss, res and cap low, 2.0 V, -40 C
+     - dac_core_op
+     - ran
+     - vres 0.49926, vbp_early 1.0561, vbp_late 1.0561, vbp_drift_mv 0, iload_ua 301.2, ioff_na 0.015818, vout_p 0.49774, iref_v 0.93728, vbp_v 1.0561, vbc_v 0.91812, source_first 0.098605, cascode_first 0.75541, source_last 0.10191, cascode_last 1.0099, source_reference 0.0961, cascode_reference 0.57117, segment_first_v 0.87065, segment_last_v 0.61446, margin_source_v 0.0961, margin_cascode_v 0.57117
+   * - ss, res and cap low, 2.0 V, -40 C
+     - switch_driver
+     - ran
+     - tclk_set 3e-07, tx_set 3.0036e-07, tclk_clear 4e-07, tx_clear 4.0034e-07, t_delay_ns 0.36073, vx_set 0.030674, vx_clear 0.074446, v_cross 0.074446, swp_off 2, swn_on 3.2186e-09, swp_on 3.2186e-09, swn_off 2, swing_v 2, level_errors 0, kick_mv 48.256, both_off_ns 0, seg_rest 0.82339, seg_rise_mv 18.67, hold_droop_mv 2.737e-05, idd_ua 0.26119
+   * - ss, res and cap low, 2.0 V, -40 C
+     - decoder_tran
+     - ran; fails its own check (decoder_errors = 1)
+     - decoder_idd_ua 6.0288, drivers_idd_ua 4.5832, decoder_errors 1, decoder_checks 304
+   * - ss, res and cap low, 2.0 V, -40 C
+     - dnl_mid
+     - ran
+     - level_000_c000 -0.49774, level_001_c127 -0.0019416, level_002_c128 0.0019416, level_003_c255 0.49773, level_004_c000 -0.49774, vres 0.49926, zero_shift_lsb 0.0002, dnl_lsb 0.00528, lsb_mv 3.9038
+   * - ff, res and cap high, 1.6 V, 125 C
+     - vi_converter_op
+     - ran
+     - vres 0.49918, gate_v 0.41057, iout_a 1.3664e-05, pass_a 1.3669e-05, leg_a 1.003e-11, vdsat_v 0.11393, vth_v 0.33717, vref_v 0.5, iout_ua 13.664, i_res_ua 13.669, margin_low_v 0.29664, margin_high_v 0.4266, leg_na 0.01003, r_kohm 36.519
+   * - ff, res and cap high, 1.6 V, 125 C
+     - loop
+     - ran
+     - vres 0.4995, vres_31 0.49882, margin_low_0_v 0.33485, margin_low_31_v 0.25461, margin_high_0_v 0.39829, margin_high_31_v 0.45777, window_margin_v 0.25461, unit_kohm 1.8687, switch_ron_pct 0.82717, switch_leak_na 0.044641, ugf0_hz 3.2197e+05, ugf31_hz 3.3211e+05, phase0_deg -95.368, phase31_deg -94.378, dc_gain0 358.61, dc_gain31 298.11, phase_margin_0_deg 84.632, phase_margin_31_deg 85.622, phase_margin_deg 84.632, ugf_mhz 0.33211, loop_gain_0_db 51.093, loop_gain_31_db 49.487
+   * - ff, res and cap high, 1.6 V, 125 C
+     - startup
+     - ran
+     - vres 0.49918, leg_a 1.003e-11, entry_s 1.0047e-05, t_start_us 10.047, final_ua 13.664, leg_na 0.01003
+   * - ff, res and cap high, 1.6 V, 125 C
+     - dac_core_op
+     - ran
+     - vres 0.49918, vbp_early 1.0556, vbp_late 1.0556, vbp_drift_mv 0, iload_ua 218.17, ioff_na 0.079745, vout_p 0.52661, iref_v 0.82394, vbp_v 1.0556, vbc_v 0.89543, source_first 0.09324, cascode_first 0.44161, source_last 0.094999, cascode_last 0.56457, source_reference 0.083141, cascode_reference 0.05112, segment_first_v 0.66039, segment_last_v 0.53657, margin_source_v 0.083141, margin_cascode_v 0.05112
+   * - ff, res and cap high, 1.6 V, 125 C
+     - switch_driver
+     - ran
+     - tclk_set 3e-07, tx_set 3.0029e-07, tclk_clear 4e-07, tx_clear 4.0025e-07, t_delay_ns 0.28657, vx_set 0.060642, vx_clear 0.087806, v_cross 0.087806, swp_off 1.6, swn_on 2.1578e-06, swp_on 2.1939e-06, swn_off 1.6, swing_v 1.6, level_errors 0, kick_mv 53.295, both_off_ns 0, seg_rest 0.54023, seg_rise_mv 5.354, hold_droop_mv 3.8547e-05, idd_ua 0.37476
+   * - ff, res and cap high, 1.6 V, 125 C
+     - decoder_tran
+     - ran
+     - decoder_idd_ua 5.9219, drivers_idd_ua 6.8713, decoder_errors 0, decoder_checks 304
+   * - ff, res and cap high, 1.6 V, 125 C
+     - dnl_mid
+     - ran
+     - level_000_c000 -0.52661, level_001_c127 -0.002057, level_002_c128 0.0020568, level_003_c255 0.52652, level_004_c000 -0.52658, vres 0.49918, zero_shift_lsb 0.00818, dnl_lsb 0.00389, lsb_mv 4.1299
+   * - ff, res and cap high, 2.0 V, 125 C
+     - vi_converter_op
+     - ran
+     - vres 0.50291, gate_v 0.80984, iout_a 1.3773e-05, pass_a 1.3776e-05, leg_a 1.2466e-11, vdsat_v 0.1139, vth_v 0.41382, vref_v 0.5, iout_ua 13.774, i_res_ua 13.776, margin_low_v 0.69594, margin_high_v 0.10398, leg_na 0.012466, r_kohm 36.507
+   * - ff, res and cap high, 2.0 V, 125 C
+     - loop
+     - ran
+     - vres 0.50402, vres_31 0.50216, margin_low_0_v 0.73396, margin_low_31_v 0.65399, margin_high_0_v 0.075207, margin_high_31_v 0.13566, window_margin_v 0.075207, unit_kohm 1.8687, switch_ron_pct 0.70626, switch_leak_na 0.045027, ugf0_hz 3.3402e+05, ugf31_hz 3.5294e+05, phase0_deg -93.037, phase31_deg -93.894, dc_gain0 21.857, dc_gain31 69.074, phase_margin_0_deg 86.963, phase_margin_31_deg 86.106, phase_margin_deg 86.106, ugf_mhz 0.35294, loop_gain_0_db 26.792, loop_gain_31_db 36.786
+   * - ff, res and cap high, 2.0 V, 125 C
+     - startup
+     - ran
+     - vres 0.50291, leg_a 1.2466e-11, entry_s 8.7873e-06, t_start_us 8.7873, final_ua 13.774, leg_na 0.012466
+   * - ff, res and cap high, 2.0 V, 125 C
+     - dac_core_op
+     - ran
+     - vres 0.50291, vbp_early 1.4541, vbp_late 1.4541, vbp_drift_mv 0, iload_ua 220.21, ioff_na 0.078438, vout_p 0.53155, iref_v 0.82661, vbp_v 1.4541, vbc_v 1.2933, source_first 0.098764, cascode_first 0.83276, source_last 0.10035, cascode_last 0.95558, source_reference 0.083296, cascode_reference 0.051114, segment_first_v 0.66511, segment_last_v 0.54148, margin_source_v 0.083296, margin_cascode_v 0.051114
+   * - ff, res and cap high, 2.0 V, 125 C
+     - switch_driver
+     - ran
+     - tclk_set 3e-07, tx_set 3.0022e-07, tclk_clear 4e-07, tx_clear 4.0021e-07, t_delay_ns 0.21907, vx_set 0.11131, vx_clear 0.16721, v_cross 0.16721, swp_off 2, swn_on 1.8905e-06, swp_on 1.9802e-06, swn_off 2, swing_v 2, level_errors 0, kick_mv 77.938, both_off_ns 0, seg_rest 0.54023, seg_rise_mv 11.601, hold_droop_mv 6.9047e-05, idd_ua 0.67264
+   * - ff, res and cap high, 2.0 V, 125 C
+     - decoder_tran
+     - ran
+     - decoder_idd_ua 9.8882, drivers_idd_ua 12.675, decoder_errors 0, decoder_checks 304
+   * - ff, res and cap high, 2.0 V, 125 C
+     - dnl_mid
+     - ran
+     - level_000_c000 -0.53155, level_001_c127 -0.0020774, level_002_c128 0.0020772, level_003_c255 0.53147, level_004_c000 -0.53153, vres 0.50291, zero_shift_lsb 0.00684, dnl_lsb 0.0034, lsb_mv 4.1687

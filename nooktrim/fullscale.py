@@ -119,8 +119,8 @@ def readings(values, name, points, loaded=False):
     """{label: full scale in uA} and, when loaded, {label: load current in uA}, from one run's printed values."""
     found, into_load = {}, {}
     for label, vdd, temp, code in points:
-        check_vres(ngspice.need(values, f"vres_{label}", name), name, vdd, temp, code)
         vres = ngspice.need(values, f"vres_{label}", name)
+        check_vres(vres, name, vdd, temp, code)
         found[label] = ngspice.need(values, f"ifs_{label}", name)
         print(f"{name}: {vdd} V, {temp:g} C, trim {code}: full scale {found[label]:.3f} uA, vres {vres:.4f} V", flush=True)
         if loaded:
