@@ -72,6 +72,30 @@ ereplica_last replica_drain_last 0 xcore.xarray.seg18 0 1
 .nodeset v(xconverter.vres)=0.5
 
 .control
+* trim to 255 uA at this corner
+* The headroom is judged at full scale, so the code comes from the 1/R law and the code-17 current into
+* the load (19.5 units at code 17, 23.75 at code 0, a quarter unit less a code).
+op
+let untrimmed_ua = i(vload_p) * 1e6
+let trim_code = floor((23.75 - 19.5 * untrimmed_ua / 255) / 0.25 + 0.5)
+echo "untrimmed_ua = $&untrimmed_ua"
+echo "trim_code = $&trim_code"
+if trim_code < 0 or trim_code > 31
+  echo "Error: full scale out of the trim range"
+  quit
+end
+let bit0 = trim_code % 2
+let bit1 = floor(trim_code / 2) % 2
+let bit2 = floor(trim_code / 4) % 2
+let bit3 = floor(trim_code / 8) % 2
+let bit4 = floor(trim_code / 16) % 2
+alterparam t0 = $&bit0
+alterparam t1 = $&bit1
+alterparam t2 = $&bit2
+alterparam t3 = $&bit3
+alterparam t4 = $&bit4
+reset
+
 * Run 3 us from the operating point and judge the last 0.5 us, with vbp's drift as the settling check.
 tran 10n 3u
 let last = length(time) - 1
