@@ -96,9 +96,12 @@ Core benches and crossings
 Headroom judged away from the operating point
    ``dac_core_op`` fed the mirror from an ideal 16 uA source and held outp at 0 V with an ammeter, so the
    headroom rows saw neither the converter nor the output swing. The bench now includes ``benches/core.inc``,
-   so the converter at trim code 17 feeds the mirror and outp sits on its load at code 255, at 0.50 V at
-   ss_cold, 0.51 V at tt and 0.53 V at the slow-hot crossing. The least cascode margin belongs to the
-   reference unit at ff_hot (0.050 V), and the least source margin to an array unit at ss_cold (0.087 V).
+   so the converter feeds the mirror and outp sits on its load at code 255. An operating point at trim code
+   17 first gives the untrimmed current, and the deck picks the code that brings it to 255 uA by the 1/R law,
+   since at code 17 the ss_cold output would sit at 0.50 V instead of near full scale. outp then sits at
+   0.556 V at ss_cold (code 25), 0.508 V at tt (code 17), 0.465 V at ff_hot (code 7) and 0.611 V at the
+   slow-hot crossing (code 28). Both least margins belong to the reference unit at ff_hot, 0.086 V for the
+   source and 0.051 V for the cascode.
 
 Device probes lost on the extracted core
    Extraction renumbers devices, so the ``@m`` probes of the array would end in 'no such vector'. Each Vsd now
@@ -178,7 +181,7 @@ miss, ``loop`` at ss with res and cap low at 1.6 V, and ``decoder_tran`` at 2.0 
    * - slow cold, 1.6 V, -40 C
      - dac_core_op
      - ran
-     - vres 0.49654, vbp_early 0.6904, vbp_late 0.6904, vbp_drift_mv 0, iload_ua 227.42, ioff_na 0.015129, vout_p 0.5004, iref_v 0.9221, vbp_v 0.6904, vbc_v 0.56954, source_first 0.087325, cascode_first 0.4341, source_last 0.090664, cascode_last 0.6619, source_reference 0.089389, cascode_reference 0.5729, segment_first_v 0.8303, segment_last_v 0.6007, margin_source_v 0.087325, margin_cascode_v 0.4341
+     - untrimmed_ua 227.41, trim_code 25, vres 0.4963, vbp_early 0.67781, vbp_late 0.67781, vbp_drift_mv 0, iload_ua 252.88, ioff_na 0.015591, vout_p 0.55644, iref_v 0.95398, vbp_v 0.67781, vbc_v 0.55068, source_first 0.089157, cascode_first 0.39661, source_last 0.092479, cascode_last 0.62379, source_reference 0.091751, cascode_reference 0.57243, segment_first_v 0.85495, segment_last_v 0.62607, margin_source_v 0.089157, margin_cascode_v 0.39661
    * - slow cold, 1.6 V, -40 C
      - switch_driver
      - ran
@@ -206,7 +209,7 @@ miss, ``loop`` at ss with res and cap low at 1.6 V, and ``decoder_tran`` at 2.0 
    * - slow hot, 1.6 V, 125 C
      - dac_core_op
      - ran
-     - vres 0.4989, vbp_early 0.91004, vbp_late 0.91004, vbp_drift_mv 0, iload_ua 220.64, ioff_na 0.079418, vout_p 0.52678, iref_v 0.85293, vbp_v 0.91004, vbc_v 0.74541, source_first 0.097132, cascode_first 0.40607, source_last 0.099655, cascode_last 0.58205, source_reference 0.093987, cascode_reference 0.21926, segment_first_v 0.7216, segment_last_v 0.5443, margin_source_v 0.093987, margin_cascode_v 0.21926
+     - untrimmed_ua 220.64, trim_code 28, vres 0.49865, vbp_early 0.88489, vbp_late 0.88489, vbp_drift_mv 0, iload_ua 256.02, ioff_na 0.080992, vout_p 0.61125, iref_v 0.90408, vbp_v 0.88489, vbc_v 0.70896, source_first 0.099086, cascode_first 0.30999, source_last 0.10158, cascode_last 0.47534, source_reference 0.097451, cascode_reference 0.21872, segment_first_v 0.79284, segment_last_v 0.62626, margin_source_v 0.097451, margin_cascode_v 0.21872
    * - slow hot, 1.6 V, 125 C
      - switch_driver
      - ran
@@ -234,7 +237,7 @@ miss, ``loop`` at ss with res and cap low at 1.6 V, and ``decoder_tran`` at 2.0 
    * - fast hot, 1.6 V, 125 C
      - dac_core_op
      - ran
-     - vres 0.49866, vbp_early 1.0055, vbp_late 1.0055, vbp_drift_mv 0, iload_ua 286.3, ioff_na 0.081204, vout_p 0.51888, iref_v 0.84335, vbp_v 1.0055, vbc_v 0.82565, source_first 0.09727, cascode_first 0.36324, source_last 0.099523, cascode_last 0.51932, source_reference 0.08842, cascode_reference 0.050493, segment_first_v 0.68918, segment_last_v 0.53214, margin_source_v 0.08842, margin_cascode_v 0.050493
+     - untrimmed_ua 286.3, trim_code 7, vres 0.4989, vbp_early 1.0278, vbp_late 1.0278, vbp_drift_mv 0, iload_ua 254.58, ioff_na 0.078564, vout_p 0.4614, iref_v 0.8067, vbp_v 1.0278, vbc_v 0.85665, source_first 0.096024, cascode_first 0.4403, source_last 0.098237, cascode_last 0.59819, source_reference 0.086012, cascode_reference 0.050932, segment_first_v 0.63407, segment_last_v 0.47517, margin_source_v 0.086012, margin_cascode_v 0.050932
    * - fast hot, 1.6 V, 125 C
      - switch_driver
      - ran
@@ -262,7 +265,7 @@ miss, ``loop`` at ss with res and cap low at 1.6 V, and ``decoder_tran`` at 2.0 
    * - fast hot, 2.0 V, 125 C
      - dac_core_op
      - ran
-     - vres 0.50191, vbp_early 1.404, vbp_late 1.404, vbp_drift_mv 0, iload_ua 288.79, ioff_na 0.078876, vout_p 0.5234, iref_v 0.84583, vbp_v 1.404, vbc_v 1.2235, source_first 0.10284, cascode_first 0.75502, source_last 0.10484, cascode_last 0.91101, source_reference 0.088594, cascode_reference 0.050448, segment_first_v 0.6935, segment_last_v 0.53662, margin_source_v 0.088594, margin_cascode_v 0.050448
+     - untrimmed_ua 288.79, trim_code 7, vres 0.5023, vbp_early 1.4263, vbp_late 1.4263, vbp_drift_mv 0, iload_ua 256.78, ioff_na 0.077813, vout_p 0.46538, iref_v 0.80887, vbp_v 1.4263, vbc_v 1.2546, source_first 0.1015, cascode_first 0.83255, source_last 0.10351, cascode_last 0.99038, source_reference 0.086175, cascode_reference 0.050902, segment_first_v 0.6379, segment_last_v 0.47911, margin_source_v 0.086175, margin_cascode_v 0.050902
    * - fast hot, 2.0 V, 125 C
      - switch_driver
      - ran
@@ -290,7 +293,7 @@ miss, ``loop`` at ss with res and cap low at 1.6 V, and ``decoder_tran`` at 2.0 
    * - fast cold, 2.0 V, -40 C
      - dac_core_op
      - ran
-     - vres 0.49958, vbp_early 1.198, vbp_late 1.198, vbp_drift_mv 0, iload_ua 297.93, ioff_na 0.013217, vout_p 0.49776, iref_v 0.90862, vbp_v 1.198, vbc_v 1.0624, source_first 0.098476, cascode_first 0.86713, source_last 0.10101, cascode_last 1.0688, source_reference 0.092157, cascode_reference 0.39958, segment_first_v 0.72778, segment_last_v 0.52494, margin_source_v 0.092157, margin_cascode_v 0.39958
+     - untrimmed_ua 297.93, trim_code 4, vres 0.49976, vbp_early 1.2189, vbp_late 1.2189, vbp_drift_mv 0, iload_ua 255.83, ioff_na 0.012314, vout_p 0.42741, iref_v 0.86684, vbp_v 1.2189, vbc_v 1.0922, source_first 0.096136, cascode_first 0.93425, source_last 0.098846, cascode_last 1.1491, source_reference 0.088826, cascode_reference 0.40036, segment_first_v 0.68159, segment_last_v 0.46539, margin_source_v 0.088826, margin_cascode_v 0.40036
    * - fast cold, 2.0 V, -40 C
      - switch_driver
      - ran
@@ -318,7 +321,7 @@ miss, ``loop`` at ss with res and cap low at 1.6 V, and ``decoder_tran`` at 2.0 
    * - ss, res and cap low, 1.6 V, -40 C
      - dac_core_op
      - ran
-     - vres 0.49572, vbp_early 0.65744, vbp_late 0.65744, vbp_drift_mv 0, iload_ua 297.76, ioff_na 0.015771, vout_p 0.49207, iref_v 0.93438, vbp_v 0.65744, vbc_v 0.52012, source_first 0.092779, cascode_first 0.36209, source_last 0.096438, cascode_last 0.616, source_reference 0.095818, cascode_reference 0.57126, segment_first_v 0.86804, segment_last_v 0.6124, margin_source_v 0.092779, margin_cascode_v 0.36209
+     - untrimmed_ua 297.76, trim_code 4, vres 0.49626, vbp_early 0.67619, vbp_late 0.67619, vbp_drift_mv 0, iload_ua 256.3, ioff_na 0.015208, vout_p 0.42354, iref_v 0.89392, vbp_v 0.67619, vbc_v 0.54827, source_first 0.089714, cascode_first 0.41307, source_last 0.09325, cascode_last 0.65758, source_reference 0.09205, cascode_reference 0.57237, segment_first_v 0.83668, segment_last_v 0.59036, margin_source_v 0.089714, margin_cascode_v 0.41307
    * - ss, res and cap low, 1.6 V, -40 C
      - switch_driver
      - ran
@@ -346,7 +349,7 @@ miss, ``loop`` at ss with res and cap low at 1.6 V, and ``decoder_tran`` at 2.0 
    * - ss, res and cap low, 2.0 V, -40 C
      - dac_core_op
      - ran
-     - vres 0.49926, vbp_early 1.0561, vbp_late 1.0561, vbp_drift_mv 0, iload_ua 301.2, ioff_na 0.015818, vout_p 0.49774, iref_v 0.93728, vbp_v 1.0561, vbc_v 0.91812, source_first 0.098605, cascode_first 0.75541, source_last 0.10191, cascode_last 1.0099, source_reference 0.0961, cascode_reference 0.57117, segment_first_v 0.87065, segment_last_v 0.61446, margin_source_v 0.0961, margin_cascode_v 0.57117
+     - untrimmed_ua 301.2, trim_code 3, vres 0.49945, vbp_early 1.0765, vbp_late 1.0765, vbp_drift_mv 0, iload_ua 255.94, ioff_na 0.015203, vout_p 0.42295, iref_v 0.89314, vbp_v 1.0765, vbc_v 0.94875, source_first 0.095289, cascode_first 0.81076, source_last 0.098497, cascode_last 1.0553, source_reference 0.091992, cascode_reference 0.57238, segment_first_v 0.83641, segment_last_v 0.59018, margin_source_v 0.091992, margin_cascode_v 0.57238
    * - ss, res and cap low, 2.0 V, -40 C
      - switch_driver
      - ran
@@ -374,7 +377,7 @@ miss, ``loop`` at ss with res and cap low at 1.6 V, and ``decoder_tran`` at 2.0 
    * - ff, res and cap high, 1.6 V, 125 C
      - dac_core_op
      - ran
-     - vres 0.49918, vbp_early 1.0556, vbp_late 1.0556, vbp_drift_mv 0, iload_ua 218.17, ioff_na 0.079745, vout_p 0.52661, iref_v 0.82394, vbp_v 1.0556, vbc_v 0.89543, source_first 0.09324, cascode_first 0.44161, source_last 0.094999, cascode_last 0.56457, source_reference 0.083141, cascode_reference 0.05112, segment_first_v 0.66039, segment_last_v 0.53657, margin_source_v 0.083141, margin_cascode_v 0.05112
+     - untrimmed_ua 218.17, trim_code 28, vres 0.49891, vbp_early 1.0288, vbp_late 1.0288, vbp_drift_mv 0, iload_ua 253.11, ioff_na 0.08658, vout_p 0.61097, iref_v 0.87539, vbp_v 1.0288, vbc_v 0.85804, source_first 0.094363, cascode_first 0.33519, source_last 0.096164, cascode_last 0.45486, source_reference 0.085936, cascode_reference 0.050912, segment_first_v 0.74089, segment_last_v 0.62041, margin_source_v 0.085936, margin_cascode_v 0.050912
    * - ff, res and cap high, 1.6 V, 125 C
      - switch_driver
      - ran
@@ -402,7 +405,7 @@ miss, ``loop`` at ss with res and cap low at 1.6 V, and ``decoder_tran`` at 2.0 
    * - ff, res and cap high, 2.0 V, 125 C
      - dac_core_op
      - ran
-     - vres 0.50291, vbp_early 1.4541, vbp_late 1.4541, vbp_drift_mv 0, iload_ua 220.21, ioff_na 0.078438, vout_p 0.53155, iref_v 0.82661, vbp_v 1.4541, vbc_v 1.2933, source_first 0.098764, cascode_first 0.83276, source_last 0.10035, cascode_last 0.95558, source_reference 0.083296, cascode_reference 0.051114, segment_first_v 0.66511, segment_last_v 0.54148, margin_source_v 0.083296, margin_cascode_v 0.051114
+     - untrimmed_ua 220.21, trim_code 28, vres 0.50231, vbp_early 1.4273, vbp_late 1.4273, vbp_drift_mv 0, iload_ua 255.43, ioff_na 0.079993, vout_p 0.61655, iref_v 0.87838, vbp_v 1.4273, vbc_v 1.2559, source_first 0.10004, cascode_first 0.72579, source_last 0.1016, cascode_last 0.84532, source_reference 0.086102, cascode_reference 0.050887, segment_first_v 0.74622, segment_last_v 0.62597, margin_source_v 0.086102, margin_cascode_v 0.050887
    * - ff, res and cap high, 2.0 V, 125 C
      - switch_driver
      - ran
