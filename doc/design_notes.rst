@@ -139,9 +139,9 @@ OTA window at the passive crossing
    the case needs a row or a fix from its owner.
 
 Decoder output missed at 2.0 V and -40 C
-   ``decoder_tran`` counts one failed output check at 2.0 V and -40 C, both at ff and at ss. A rerun of the
-   fast case with each check echoed showed therm10 staying low at code 255 after code 0, in the stretch
-   that toggles every bit. The decoder is not mended here either.
+   ``decoder_tran`` counts one failed output check at 2.0 V and -40 C, both at ff and at ss. The fast case's
+   deck, rerun in ngspice outside signoff with each check echoed, counted two, both therm10 staying low at
+   code 255 after code 0 in the stretch that toggles every bit. The decoder is not mended here either.
 
 Crossing runs
 -------------
