@@ -15,7 +15,7 @@ LAYOUT = build/layout
 DEVICES = $(LAYOUT)/devices
 CORNER ?= tt
 
-.PHONY: all build decoder layout plot caps generated test check signoff bench times clean
+.PHONY: all build decoder layout plot caps generated test check signoff bench times crossings clean
 
 # Run the whole macro at typical and print its figures.
 all: build
@@ -72,6 +72,10 @@ bench: build
 # Wall time of each bench at ss_cold, for the README's table.
 times: build
 	$(PYTHON) scripts/bench_times.py --corner ss_cold
+
+# Each block's shortest bench at the corner crossings, outside CI, into build/crossings/table.md.
+crossings: build
+	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build
