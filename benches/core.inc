@@ -1,7 +1,6 @@
 * Converter, core and load as transistors, switch gates from the bench
 
 .include ../cells/dac_core.spice
-.include ../cells/dac_core_wires.spice
 
 * supply and reference, 10 kOhm source
 vsupply vdd 0 {vdd}
@@ -28,12 +27,6 @@ xconverter vdd 0 vref trim0 trim1 trim2 trim3 trim4 iref vi_converter
 xcore vdd 0 iref swp0 swp1 swp2 swp3 swp4 swp5 swp6 swp7 swp8 swp9 swp10 swp11 swp12 swp13 swp14 swp15 swp16 swp17 swp18
 + swn0 swn1 swn2 swn3 swn4 swn5 swn6 swn7 swn8 swn9 swn10 swn11 swn12 swn13 swn14 swn15 swn16 swn17 swn18
 + outp outn vbp vbc dac_core
-xwires 0 iref outp outn vbp vbc dac_core_wires
-
-* segment-net wiring, joined by the core's inner net names
-xsegment_wires 0
-+ xcore.xarray.seg0 xcore.xarray.seg1 xcore.xarray.seg2 xcore.xarray.seg3 xcore.xarray.seg4 xcore.xarray.seg5 xcore.xarray.seg6 xcore.xarray.seg7 xcore.xarray.seg8 xcore.xarray.seg9 xcore.xarray.seg10 xcore.xarray.seg11 xcore.xarray.seg12 xcore.xarray.seg13 xcore.xarray.seg14 xcore.xarray.seg15 xcore.xarray.seg16 xcore.xarray.seg17 xcore.xarray.seg18
-+ dac_core_segment_wires
 
 * output load behind sense sources, so a bench can read the current it takes
 vload_p outp load_p 0

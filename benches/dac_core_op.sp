@@ -55,11 +55,12 @@ xreplica_source_reference replica_mid_reference vbp vdd vdd sky130_fd_pr__pfet_0
 xreplica_cascode_reference replica_drain_reference vbc replica_mid_reference vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 ereplica_reference replica_drain_reference 0 vbp 0 1
 
-* inner nets of the core, segment 0 (16 units) and segment 18 (1 unit)
-* On the extracted core these names flatten to xcore.xarray_seg0 and so on.
-ereplica_first replica_drain_first 0 xcore.xarray.seg0 0 1
-ereplica_last replica_drain_last 0 xcore.xarray.seg18 0 1
-.save v(xcore.xarray.mid_0_0) v(xcore.xarray.seg0) v(xcore.xarray.mid_18_0) v(xcore.xarray.seg18) v(xcore.xbias.ref_mid_0)
+* inner nets of the extracted core, segment 0 (16 units) and segment 18 (1 unit)
+* Extraction names an inner node only where it is unique, so the inner nodes of segment 0's units and of
+* the reference units, 16 alike in each, are read from their replicas, which see the same bias and drain.
+ereplica_first replica_drain_first 0 xcore.xarray_seg0 0 1
+ereplica_last replica_drain_last 0 xcore.xarray_seg18 0 1
+.save v(replica_mid_first) v(xcore.xarray_seg0) v(xcore.xarray_mid_18_0) v(xcore.xarray_seg18) v(replica_mid_reference)
 
 .save v(vdd) v(vbp) v(vbc) v(outp) v(outn) v(iref) v(xconverter.vres) i(vload_p) i(vload_n)
 .save @m.xreplica_source_first.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xreplica_cascode_first.msky130_fd_pr__pfet_01v8_lvt[vdsat]
@@ -108,11 +109,11 @@ if vres < 0.4 or vres > 0.6
 end
 
 * inner nets of the core
-let unit_mid_first = v(xcore.xarray.mid_0_0)
-let unit_drain_first = v(xcore.xarray.seg0)
-let unit_mid_last = v(xcore.xarray.mid_18_0)
-let unit_drain_last = v(xcore.xarray.seg18)
-let reference_mid = v(xcore.xbias.ref_mid_0)
+let unit_mid_first = v(replica_mid_first)
+let unit_drain_first = v(xcore.xarray_seg0)
+let unit_mid_last = v(xcore.xarray_mid_18_0)
+let unit_drain_last = v(xcore.xarray_seg18)
+let reference_mid = v(replica_mid_reference)
 
 * bias and output at the last point
 meas tran vbp_early find v(vbp) at=2u

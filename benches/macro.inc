@@ -1,7 +1,6 @@
 * Whole macro: every block as transistors, the leaf cells from signoff's netlist
 
 .include ../cells/dac_core.spice
-.include ../cells/dac_core_wires.spice
 .include ../cells/nooktrim_idac.spice
 
 * supply and reference, 10 kOhm source
@@ -24,7 +23,3 @@ boutdiff outdiff 0 v=v(outp)-v(outn)
 xdut vdd 0 vref clk rst_n code0 code1 code2 code3 code4 code5 code6 code7
 + trim0 trim1 trim2 trim3 trim4 outp outn nooktrim_idac
 
-* segment-net wiring, joined by the core's inner net names
-xsegment_wires 0
-+ xdut.xcore.xarray.seg0 xdut.xcore.xarray.seg1 xdut.xcore.xarray.seg2 xdut.xcore.xarray.seg3 xdut.xcore.xarray.seg4 xdut.xcore.xarray.seg5 xdut.xcore.xarray.seg6 xdut.xcore.xarray.seg7 xdut.xcore.xarray.seg8 xdut.xcore.xarray.seg9 xdut.xcore.xarray.seg10 xdut.xcore.xarray.seg11 xdut.xcore.xarray.seg12 xdut.xcore.xarray.seg13 xdut.xcore.xarray.seg14 xdut.xcore.xarray.seg15 xdut.xcore.xarray.seg16 xdut.xcore.xarray.seg17 xdut.xcore.xarray.seg18
-+ dac_core_segment_wires

@@ -9,9 +9,6 @@ xcore vdd vss iref swp0 swp1 swp2 swp3 swp4 swp5 swp6 swp7 swp8 swp9 swp10 swp11
 + swn0 swn1 swn2 swn3 swn4 swn5 swn6 swn7 swn8 swn9 swn10 swn11 swn12 swn13 swn14 swn15 swn16 swn17 swn18
 + outp outn vbp vbc dac_core
 
-* estimated wiring of the core, dropped once dac_core is extracted
-xwires vss iref outp outn vbp vbc dac_core_wires
-
 * decoder, one register stage
 xdecoder vdd vss clk rst_n code0 code1 code2 code3 code4 code5 code6 code7
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14
