@@ -1,5 +1,6 @@
 """Drawn DAC core"""
 
+import math
 import pathlib
 import sys
 
@@ -46,15 +47,24 @@ TRACK_Y = {"even": 1.0, "odd": -2.8, "centre": -0.9}
 # Unit features
 SOURCE_BOTTOM = -5.145
 SOURCE_RING = -5.715
-SOURCE_GATE_X = -2.82
+SOURCE_GATE_X = 2.64
 CASCODE_LEFT = CASCODE_X - 0.645
 CASCODE_RIGHT = CASCODE_X + 0.645
+CASCODE_STRIP = 1.045
 
 # Metal 3 vdd strap over each column, and the binary spines over the centre column
 STRAP = (-3.2, -0.8)
 CENTRE_SPINES = [0.4, 1.3, 3.0, 3.9]
 SPINE_PITCH = 2.0
 CHANNEL_PITCH = 2.0
+
+# Metal 3 vdd shield bands across each row, from the unit's centre line
+SHIELD_BANDS = [(2.0, 4.9)]
+SHIELD_SPACE = 0.4
+
+# Metal 2 vdd plate under the tracks in each live unit, joined to the row's vdd track
+PLATE_X = (-3.25, 5.5)
+PLATE_TOP = 2.0
 
 # Switch pair, second device 2.58 um to the right of the first
 SWITCH_X = 1.0
@@ -156,24 +166,24 @@ def unit_cell(drawing, dummy):
     """Source and cascode side by side, joined at their inner node and tied to the n-well."""
     cell = drawing.layout.create_cell("unit_dummy" if dummy else "unit")
     drawing.place("unit_source", 0, 0, cell, turn=1)
-    drawing.place("unit_cascode", CASCODE_X, 0, cell)
+    drawing.place("array_cascode", CASCODE_X, 0, cell)
 
     # Join the source drain to the cascode source, clear of both gate strip ends
-    drawing.box(MET1, 2.4, 5.15, CASCODE_LEFT + 0.025, 5.45, cell)
-    drawing.box(MET1, CASCODE_LEFT - 0.235, 3.8, CASCODE_LEFT + 0.025, 5.45, cell)
+    drawing.box(MET1, 2.2, 5.15, CASCODE_LEFT + 0.025, 5.45, cell)
+    drawing.box(MET1, CASCODE_LEFT - 0.235, CASCODE_STRIP - 0.2, CASCODE_LEFT + 0.025, 5.45, cell)
 
     # Tie both guard rings and the source to vdd
-    drawing.box(LI, 3.245, -3.085, CASCODE_X - 1.13, -2.915, cell)
+    drawing.box(LI, 3.07, -3.085, CASCODE_X - 1.13, -2.915, cell)
     drawing.square(MCON, 0, SOURCE_RING, 0.17, cell)
     drawing.box(MET1, -0.15, SOURCE_RING - 0.145, 0.15, SOURCE_BOTTOM, cell)
     drawing.via1(-1.5, VDD_Y, cell)
 
     # Short every terminal of a dummy to its source
     if dummy:
-        drawing.box(MET1, -2.935, -5.26, -2.4, -4.9, cell)
-        drawing.box(MET1, 2.4, 4.9, 2.935, 5.26, cell)
-        drawing.box(MET1, CASCODE_LEFT - 0.115, 3.9, CASCODE_LEFT + 0.265, 4.435, cell)
-        drawing.box(MET1, CASCODE_RIGHT - 0.265, 3.9, CASCODE_RIGHT + 0.115, 4.435, cell)
+        drawing.box(MET1, 2.2, -5.26, 2.755, -4.9, cell)
+        drawing.box(MET1, 2.2, 4.9, 2.755, 5.26, cell)
+        drawing.box(MET1, CASCODE_LEFT - 0.115, CASCODE_STRIP - 0.2, CASCODE_LEFT + 0.265, 4.435, cell)
+        drawing.box(MET1, CASCODE_RIGHT - 0.265, CASCODE_STRIP - 0.2, CASCODE_RIGHT + 0.115, 4.435, cell)
     return cell
 
 
@@ -225,6 +235,7 @@ class Core:
         self.draw_bias_pmos()
         self.draw_bias_mirror()
         self.draw_supply()
+        self.draw_shield()
         return self.drawing
 
     def draw_array(self):
@@ -244,12 +255,19 @@ class Core:
                 if not live:
                     continue
                 x, y = self.x(j), self.y(i)
+                d.box(MET2, x + PLATE_X[0], y + VDD_Y, x + PLATE_X[1], y + PLATE_TOP)
                 d.via1(SOURCE_GATE_X + x, VBP_Y + y)
                 d.via1(CASCODE_X + x, VBC_Y + y)
+                drop = VBP_Y if group == "ref" else TRACK_Y[self.slot(group)]
                 if group == "ref":
                     d.via1(CASCODE_RIGHT + x, VBP_Y + y)
                 else:
-                    d.stack(CASCODE_RIGHT + x, TRACK_Y[self.slot(group)] + y, MET4)
+                    d.stack(CASCODE_RIGHT + x, drop + y, MET4)
+
+                # Reach the short drain strip from a drop beyond it
+                if abs(drop) > CASCODE_STRIP - 0.16:
+                    low, high = sorted((drop, math.copysign(CASCODE_STRIP - 0.2, drop)))
+                    d.box(MET1, CASCODE_RIGHT + x - 0.115, low + y - 0.16, CASCODE_RIGHT + x + 0.115, high + y + 0.16)
 
     def draw_tracks(self):
         d = self.drawing
@@ -471,6 +489,32 @@ class Core:
         bottom = self.top_row_y + 6.0
         d.wire("vdd", MET3, self.array_left, bottom + VDD_BUS / 2, self.array_right, bottom + VDD_BUS / 2, VDD_BUS)
         d.label(MET3, "vdd", (self.array_left + self.array_right) / 2, bottom + VDD_BUS / 2)
+
+    def draw_shield(self):
+        d = self.drawing
+        dbu = d.layout.dbu
+        metal3 = d.layer(MET3)
+
+        # Collect the bands over the live rows
+        bands = db.Region()
+        for i in range(1, GRID_ROWS - 1):
+            for low, high in SHIELD_BANDS:
+                box = db.DBox(self.array_left, self.y(i) + low, self.array_right, self.y(i) + high)
+                bands.insert(box.to_itype(dbu))
+
+        # Keep clear of every metal 3 shape that is not a strap
+        straps = db.Region()
+        for j in range(GRID_COLUMNS):
+            box = db.DBox(self.x(j) + STRAP[0], VDD_Y - 0.45, self.x(j) + STRAP[1], self.top_row_y + 8.0)
+            straps.insert(box.to_itype(dbu))
+        others = db.Region(self.drawing.top.begin_shapes_rec(metal3)) - straps
+        keep_out = others.sized(int(round(SHIELD_SPACE / dbu)))
+        shield = (bands - keep_out).merged()
+
+        # Drop slivers under the metal 3 minimum width
+        half = int(round(0.15 / dbu))
+        shield = shield.sized(-half).sized(half) & shield
+        d.top.shapes(metal3).insert(shield)
 
     def report(self):
         # Print each group's centroid offset in unit pitches

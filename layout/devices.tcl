@@ -11,8 +11,14 @@ proc device {name type args} {
 }
 
 # Array unit and bias PMOS
-device unit_source sky130_fd_pr__pfet_01v8_lvt w 5 l 10 nf 1 m 1 guard 1 full_metal 1
+# Keep only the unit source's gate contact on the cascode side, since the other strip ran
+# beside the next column's cascode drain and coupled every segment net to vbp.
+device unit_source sky130_fd_pr__pfet_01v8_lvt w 5 l 10 nf 1 m 1 guard 1 full_metal 1 topc 0
 device unit_cascode sky130_fd_pr__pfet_01v8_lvt w 8 l 1 nf 1 m 1 guard 1 full_metal 1
+
+# Contact the array cascode over a quarter of its width, so that its drain strip runs only 2 um
+# beside the vbc gate. The uncontacted diffusion adds some series resistance at the unit's 1 uA.
+device array_cascode sky130_fd_pr__pfet_01v8_lvt w 8 l 1 nf 1 m 1 guard 1 full_metal 1 diffcov 25 viasrc 25 viadrn 25
 device bias_top sky130_fd_pr__pfet_01v8_lvt w 2 l 2.4 nf 1 m 1 guard 1 full_metal 1
 
 # Switch
