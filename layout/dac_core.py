@@ -58,6 +58,11 @@ CENTRE_SPINES = [0.4, 1.3, 3.0, 3.9]
 SPINE_PITCH = 2.0
 CHANNEL_PITCH = 2.0
 
+# Bias risers over the dummy end columns, and their foot below the array
+# The risers stay inside the array so that no gate line passes under a segment spine.
+RISER_X = 1.0
+RISER_FOOT = -6.6
+
 # Metal 3 vdd shield bands across each row, from the unit's centre line
 SHIELD_BANDS = [(2.0, 4.9)]
 SHIELD_SPACE = 0.4
@@ -198,10 +203,13 @@ class Core:
         self.array_left = CELL_LEFT
         self.array_right = (GRID_COLUMNS - 1) * PITCH_X + CELL_RIGHT
         self.spine_x = {}
-        for index, group in enumerate(self.left + ["vbp"]):
+        for index, group in enumerate(self.left):
             self.spine_x[group] = self.array_left - 1.0 - index * SPINE_PITCH
-        for index, group in enumerate(self.right + ["vbc"]):
+        for index, group in enumerate(self.right):
             self.spine_x[group] = self.array_right + 1.0 + index * SPINE_PITCH
+        self.riser_x = {"vbp": self.x(0) + RISER_X, "vbc": self.x(GRID_COLUMNS - 1) + RISER_X}
+        self.spine_x["vbp"] = self.array_left + 1.7
+        self.spine_x["vbc"] = self.array_right - 0.5
         centre = self.x(table.CENTRE_COLUMN + 1)
         for group, offset in zip(sorted(self.binary, key=lambda g: int(g[3:])), CENTRE_SPINES):
             self.spine_x[group] = centre + offset
@@ -280,10 +288,10 @@ class Core:
                 continue
 
             # Run the gate lines from their spines
-            d.wire("vbp", MET2, self.spine_x["vbp"], y + VBP_Y, self.x(GRID_COLUMNS - 2) + CASCODE_RIGHT, y + VBP_Y, 0.2)
-            d.via2(self.spine_x["vbp"], y + VBP_Y)
-            d.wire("vbc", MET2, self.x(1) + CASCODE_X - 0.16, y + VBC_Y, self.spine_x["vbc"], y + VBC_Y, 0.2)
-            d.via2(self.spine_x["vbc"], y + VBC_Y)
+            d.wire("vbp", MET2, self.riser_x["vbp"], y + VBP_Y, self.x(GRID_COLUMNS - 2) + CASCODE_RIGHT, y + VBP_Y, 0.2)
+            d.via2(self.riser_x["vbp"], y + VBP_Y)
+            d.wire("vbc", MET2, self.x(1) + CASCODE_X - 0.16, y + VBC_Y, self.riser_x["vbc"], y + VBC_Y, 0.2)
+            d.via2(self.riser_x["vbc"], y + VBC_Y)
 
             # Run each group's track from its spine to its farthest unit
             groups = {self.owner[(c, i - 1)] for c in range(table.COLUMNS)} - {table.SPARE, "ref"}
@@ -394,8 +402,8 @@ class Core:
             d.via1(x, y - 4.83)
         d.wire("vdd", MET2, self.x(GRID_COLUMNS - 4), y - 4.83, diodes[-1] + 0.5, y - 4.83, 0.4)
         d.wire("bias_mid", MET2, xt + 1.345, y - 3.3, diodes[-1] - 0.645, y - 3.3, 0.2)
-        d.wire("vbc", MET2, xt, y - 1.68, self.spine_x["vbc"], y - 1.68, 0.2)
-        d.via2(self.spine_x["vbc"], y - 1.68)
+        d.wire("vbc", MET2, xt, y - 1.68, self.riser_x["vbc"], y - 1.68, 0.2)
+        d.via2(self.riser_x["vbc"], y - 1.68)
         for j in (GRID_COLUMNS - 3, GRID_COLUMNS - 2):
             for offset in (0.6, 1.4, 2.2):
                 d.square(VIA2, self.x(j) + STRAP[0] + offset, y - 4.83, 0.2)
@@ -474,15 +482,20 @@ class Core:
         d.mcon(xr - 1.065, y0 - 6.0)
         d.via1(xr - 1.065, y0 - 6.0)
 
-        # Bias spines
-        d.wire("vbp", MET3, self.spine_x["vbp"], self.y(GRID_ROWS - 2) + VBP_Y, self.spine_x["vbp"], yc + 7.0, 0.3)
-        d.wire("vbc", MET3, self.spine_x["vbc"], self.top_row_y - 1.68, self.spine_x["vbc"], yc + 8.0, 0.3)
+        # Bias risers, jogged at their foot onto the spines down to the mirror
+        tops = {"vbp": self.y(GRID_ROWS - 2) + VBP_Y, "vbc": self.top_row_y - 1.68}
+        ends = {"vbp": yc + 7.0, "vbc": yc + 8.0}
+        for net in ("vbp", "vbc"):
+            riser, spine = self.riser_x[net], self.spine_x[net]
+            d.wire(net, MET3, riser, tops[net], riser, RISER_FOOT, 0.3)
+            d.wire(net, MET3, riser, RISER_FOOT, spine, RISER_FOOT, 0.3)
+            d.wire(net, MET3, spine, RISER_FOOT, spine, ends[net], 0.3)
 
         # Pins
         d.label(MET2, "vss", xs[0] - 4.0, y0 - 6.0)
         d.label(MET2, "iin", live[0], yc + 4.275)
-        d.label(MET3, "vbp", self.spine_x["vbp"], self.y(GRID_ROWS // 2))
-        d.label(MET3, "vbc", self.spine_x["vbc"], self.y(GRID_ROWS // 2))
+        d.label(MET3, "vbp", self.riser_x["vbp"], self.y(GRID_ROWS // 2))
+        d.label(MET3, "vbc", self.riser_x["vbc"], self.y(GRID_ROWS // 2))
 
     def draw_supply(self):
         d = self.drawing
