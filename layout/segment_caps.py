@@ -7,6 +7,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SEGMENTS = 19
+BIAS_NETS = ("vbp", "vbc")
 SCALE = {"a": 1e-3, "f": 1.0, "p": 1e3, "n": 1e6, "u": 1e9, "": 1e15}
 VALUE = re.compile(r"^([-+0-9.eE]+)([afpnu]?)$")
 
@@ -22,18 +23,23 @@ def femtofarads(text):
     return float(match.group(1)) * SCALE[match.group(2)]
 
 
-def segment_capacitance(netlist):
-    """Total capacitance on each segment net, in fF, from every capacitor that touches it."""
-    totals = {f"xarray_seg{index}": 0.0 for index in range(SEGMENTS)}
-    found = set()
+def capacitors(netlist):
+    """Each capacitor of the netlist as its two nets and its value in fF."""
     for line in netlist.splitlines():
         fields = line.split()
         if not fields or not fields[0].upper().startswith("C"):
             continue
         if len(fields) < 4:
             raise CapacitanceError(f"capacitor line {line!r} has no value")
-        value = femtofarads(fields[3])
-        for net in fields[1:3]:
+        yield fields[1], fields[2], femtofarads(fields[3])
+
+
+def segment_capacitance(netlist):
+    """Total capacitance on each segment net, in fF, from every capacitor that touches it."""
+    totals = {f"xarray_seg{index}": 0.0 for index in range(SEGMENTS)}
+    found = set()
+    for first, second, value in capacitors(netlist):
+        for net in (first, second):
             if net in totals:
                 totals[net] += value
                 found.add(net)
@@ -41,6 +47,23 @@ def segment_capacitance(netlist):
     if missing:
         raise CapacitanceError(f"no capacitance on {', '.join(missing)}")
     return [totals[f"xarray_seg{index}"] for index in range(SEGMENTS)]
+
+
+def bias_coupling(netlist):
+    """Capacitance between all the segment nets together and each bias net, in fF."""
+    segments = {f"xarray_seg{index}" for index in range(SEGMENTS)}
+    totals = dict.fromkeys(BIAS_NETS, 0.0)
+    seen = set()
+    for first, second, value in capacitors(netlist):
+        for bias, other in ((first, second), (second, first)):
+            if bias in totals:
+                seen.add(bias)
+                if other in segments:
+                    totals[bias] += value
+    missing = [net for net in BIAS_NETS if net not in seen]
+    if missing:
+        raise CapacitanceError(f"no capacitor on {', '.join(missing)}")
+    return totals
 
 
 def main():
@@ -51,10 +74,15 @@ def main():
     if not path.is_file():
         sys.exit(f"segment_caps: {path} is missing; run signoff extract signoff/dac_core.toml dac_core first")
     print(f"segment_caps: reading {path}")
-    values = segment_capacitance(path.read_text())
+    netlist = path.read_text()
+    values = segment_capacitance(netlist)
     for index, value in enumerate(values):
         print(f"seg{index}_ff = {value:.1f}")
     print(f"worst_segment_ff = {max(values):.1f}")
+
+    # Sum the coupling of all segment nets to each bias line
+    for net, value in bias_coupling(netlist).items():
+        print(f"{net}_coupling_ff = {value:.1f}")
 
 
 if __name__ == "__main__":

@@ -14,9 +14,10 @@ CASE = pathlib.Path(__file__).resolve().parent / "cases" / "segment_caps.spice"
 
 def test_every_capacitor_on_a_net_counts():
     values = segment_caps.segment_capacitance(CASE.read_text())
-    assert values[0] == pytest.approx(10 + 2.5 + 1)
+    assert values[0] == pytest.approx(10 + 2.5 + 1 + 1.5)
     assert values[1] == pytest.approx(20 + 2.5 + 1)
-    assert values[18] == pytest.approx(190 + 2.5)
+    assert values[3] == pytest.approx(40 + 2.5 + 0.5)
+    assert values[18] == pytest.approx(190 + 2.5 + 3)
 
 
 def test_units_are_read():
@@ -34,3 +35,15 @@ def test_a_missing_segment_fails():
 def test_a_garbled_value_fails():
     with pytest.raises(segment_caps.CapacitanceError):
         segment_caps.segment_capacitance("Cw0 xarray_seg0 vdd twelve\n")
+
+
+def test_bias_coupling_counts_only_segment_nets():
+    coupling = segment_caps.bias_coupling(CASE.read_text())
+    assert coupling["vbp"] == pytest.approx(1.5 + 0.5)
+    assert coupling["vbc"] == pytest.approx(3)
+
+
+def test_a_missing_bias_net_fails():
+    text = "\n".join(line for line in CASE.read_text().splitlines() if "vbc" not in line)
+    with pytest.raises(segment_caps.CapacitanceError, match="vbc"):
+        segment_caps.bias_coupling(text)

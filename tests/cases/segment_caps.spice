@@ -39,4 +39,9 @@ Cw35 vss xarray_seg17 2.5e-15
 Cw36 xarray_seg18 vdd 190f
 Cw37 vss xarray_seg18 2.5e-15
 Cw99 xarray_seg0 xarray_seg1 1e-15
+Cw100 xarray_seg0 vbp 1.5f
+Cw101 vbp xarray_seg3 0.5f
+Cw102 vbc xarray_seg18 3f
+Cw103 vbp vdd 100f
+Cw104 vbc vbp 7f
 .ends
