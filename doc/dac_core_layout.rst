@@ -3,7 +3,7 @@ Drawn core
 
 .. image:: dac_core_layout.png
 
-The drawn core ``dac_core`` holds the bias mirror and the cell array in one layout of 236 x 325 um. Every
+The drawn core ``dac_core`` holds the bias mirror and the cell array in one layout of 232 x 325 um. Every
 device comes from the kit's Magic generator with its own tap ring, and ``layout/dac_core.py`` places the
 devices on a grid and draws the wiring between them with klayout.db.
 
@@ -11,7 +11,10 @@ Array
 -----
 
 A unit is one source (pfet_01v8_lvt, W 5, L 10) and its cascode (W 8, L 1) side by side in a cell of
-10.69 x 12.23 um, the source turned so that its gate length runs up the column. The 272 places of the 16-row, 17-column array and the ring of dummies round it share one
+10.69 x 12.23 um, the source turned so that its gate length runs up the column. The source has its gate
+contact only on the side towards its cascode, and the cascode (``array_cascode`` in ``layout/devices.tcl``)
+is contacted over the middle quarter of its width, so that its drain strip runs only 2 um beside the vbc
+gate. The bias diodes above the array keep the fully contacted ``unit_cascode``. The 272 places of the 16-row, 17-column array and the ring of dummies round it share one
 n-well on vdd. A dummy is the unit cell with every strip, its inner node included, shorted to vdd, so LVS
 drops it.
 
@@ -32,9 +35,18 @@ Wiring
 
 Each row carries vdd, vbp and vbc on metal 2 and a metal 4 track for each group whose units it holds. Each
 unit's cascode drain drops a via stack onto its own group's track, and a reference unit's drain lands on
-vbp. Metal 3 spines at the left edge serve the even-column groups and vbp, those at the right edge serve
-the odd-column groups and vbc, and four spines over the centre column serve the binary segments. Below the
-array, a channel of metal 4 jogs takes each spine to its switch pair.
+vbp. Metal 3 spines at the left edge serve the even-column groups, those at the right edge serve the
+odd-column groups, and four spines over the centre column serve the binary segments. Below the array, a
+channel of metal 4 jogs takes each spine to its switch pair.
+
+vbp and vbc rise on metal 3 over the dummy columns at the two ends of the array, where every row's gate
+line joins them, and step out at the foot of the array onto spines down to the bias mirror. No gate line
+passes under a segment spine, and no bias spine runs beside one.
+
+Two vdd shields keep the segment nets off the bias lines. A metal 2 plate under the tracks in every live
+unit covers the source gate and the cascode gate and joins the row's vdd track, and a metal 3 band over
+the vbp and vbc lines of every row joins the column straps, with a 0.4 um gap round every other metal 3
+shape.
 
 vdd is a grid of the metal 2 row tracks, a 2.4 um metal 3 strap over every column and a 16 um metal 3 bus
 above the array, which carries the vdd pin.
@@ -61,7 +73,7 @@ Port                    Layer  Place
 vdd                     met3   middle of the bus above the array
 vss                     met2   bias mirror's vss bus, left end
 iin                     met2   bias mirror's iin bus over the cascode gates
-vbp, vbc                met3   left and right bias spines, halfway up the array
+vbp, vbc                met3   left and right bias risers, halfway up the array
 outp, outn              met4   left end of the output buses
 swp0 to swp18           met2   gate stub below each segment's first switch
 swn0 to swn18           met2   gate stub below each segment's second switch
@@ -76,7 +88,7 @@ Command                                        What it does
 ``make layout``                                generates the devices into build/layout/devices and draws build/layout/dac_core.gds
 ``make plot``                                  redraws doc/dac_core_layout.png from the built layout
 ``signoff extract signoff/dac_core.toml``      runs the LVS match and writes build/extracted/dac_core.spice
-``make caps``                                  prints each segment net's extracted capacitance
+``make caps``                                  prints each segment net's extracted capacitance and their coupling to vbp and vbc
 ``signoff run signoff/dac_core.toml``          DRC in both kit decks, LVS, extraction, the dnl_mid row and the missing-via fault
 ============================================== =================================================================
 
@@ -90,11 +102,13 @@ Results
 =============================================================== ===================== ==================
 Figure                                                          Value                 Budget
 =============================================================== ===================== ==================
-Area                                                            76,449 um2
+Area                                                            75,150 um2
 DRC, KLayout and Magic decks                                    0 errors              0
 LVS against cells/dac_core.spice                                match                 match
-Extracted capacitance of a unary segment net                    95 to 108 fF          near 50 fF
-Extracted capacitance of the 8, 4, 2 and 1-unit segment nets    66, 45, 34 and 27 fF  near 50 fF
+Extracted capacitance of a unary segment net                    83 to 96 fF           near 50 fF
+Extracted capacitance of the 8, 4, 2 and 1-unit segment nets    68, 47, 37 and 31 fF  near 50 fF
+Coupling of all segment nets to vbp                             32.2 fF               under 40 fF
+Coupling of all segment nets to vbc                             49.5 fF               under 60 fF
 Drawn wiring of a unary segment net                             530 to 650 um
 vdd drop, estimated from sheet resistance                       0.056 mV              under 0.1 mV
 dnl_mid on the extracted core, tt, 10 samples                   0.099 LSB             at most 0.5 LSB

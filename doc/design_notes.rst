@@ -102,8 +102,23 @@ Code-0 levels apart at ff_hot on the extracted core
    1.44 us and back within 0.01 mV by 3.99 us, with the output level following it. Magic puts 152 fF
    between the segment nets and vbc and 170 fF between them and vbp, so a full-scale step kicks the
    high-impedance cascode bias, which then recovers over about a microsecond. The same shift is 0.038 to
-   0.044 LSB at tt and 0.014 to 0.024 LSB at ss_cold over 10 samples, so tt passes with little room. This
-   is not mended yet.
+   0.044 LSB at tt and 0.014 to 0.024 LSB at ss_cold over 10 samples, so tt passes with little room. The
+   next entry gives the fix.
+
+Segment nets coupled to the bias lines
+   Extractions of single units, of unit pairs and of the array edges put the 170 fF to vbp and 152 fF to
+   vbc in four places. The cascode drain strip ran 8 um beside the cascode's own vbc gate, some 0.45 fF a
+   unit. Each metal 4 track crossed the source gates and ran 1.5 um from the vbp line, some 0.15 fF a unit
+   it passed. The outer gate contact strip of every source faced the cascode drain of the column beside it,
+   and each gate line passed under all the segment spines on its side, whose outermost one ran 2 um from
+   the bias spine for its whole length.
+
+   The array cascode is now contacted over a quarter of its width and the source only on its inner side. A
+   metal 2 vdd plate lies under the tracks in every live unit, a metal 3 vdd band covers the gate lines,
+   and vbp and vbc rise over the dummy end columns instead of the outer spines. The coupling fell to
+   32.2 fF to vbp and 49.5 fF to vbc, and the unary segment nets fell to 83 to 96 fF. The binary nets
+   rose by 3 to 15%, the 1-unit net most, because their spines now run over the plates. The ff_hot code-0
+   shift without mismatch fell from 0.069 to 0.018 LSB.
 
 Benches
 -------

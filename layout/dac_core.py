@@ -524,9 +524,9 @@ class Core:
         keep_out = others.sized(int(round(SHIELD_SPACE / dbu)))
         shield = (bands - keep_out).merged()
 
-        # Drop slivers under the metal 3 minimum width
+        # Drop slivers under the metal 3 minimum width, and pieces that no strap ties to vdd
         half = int(round(0.15 / dbu))
-        shield = shield.sized(-half).sized(half) & shield
+        shield = (shield.sized(-half).sized(half) & shield).interacting(straps)
         d.top.shapes(metal3).insert(shield)
 
     def report(self):
