@@ -10,13 +10,13 @@ devices on a grid and draws the wiring between them with klayout.db.
 Array
 -----
 
-A unit is one source (pfet_01v8_lvt, W 5, L 10) and its cascode (W 8, L 1) side by side in a cell of
-10.69 x 12.23 um, the source turned so that its gate length runs up the column. The source has its gate
-contact only on the side towards its cascode, and the cascode (``array_cascode`` in ``layout/devices.tcl``)
-is contacted over the middle quarter of its width, so that its drain strip runs only 2 um beside the vbc
-gate. The bias diodes above the array keep the fully contacted ``unit_cascode``. The 272 places of the 16-row, 17-column array and the ring of dummies round it share one
-n-well on vdd. A dummy is the unit cell with every strip, its inner node included, shorted to vdd, so LVS
-drops it.
+A unit is one source (pfet_01v8_lvt, W 5, L 10) and its cascode (W 8, L 1) side by side in a cell of 10.69 x
+12.23 um, the source turned so that its gate length runs up the column. The source has its gate contact only
+on the side towards its cascode, and the cascode (``array_cascode`` in ``layout/devices.tcl``) is contacted
+over the middle quarter of its width, so that its drain strip runs only 2 um beside the vbc gate. The bias
+diodes above the array keep the fully contacted ``unit_cascode``. The 272 places of the 16-row, 17-column
+array and the ring of dummies round it share one n-well on vdd. A dummy is the unit cell with every strip,
+its inner node included, shorted to vdd, so LVS drops it.
 
 The segment table ``layout/segment_table.py`` gives every group its places, and both the netlist writer
 ``scripts/write_cell_array.py`` and the layout script read it. Place (c, r) pairs with (16 - c, 15 - r).
@@ -117,3 +117,15 @@ dnl_mid on the extracted core, tt, 10 samples                   0.099 LSB       
 The unary segment nets are over their budget because each one runs two full rows of the array. The vdd
 drop is worked out from the strap and bus widths with 0.047 ohm per square on metal 3 and 0.125 on metal 2,
 and was not extracted.
+
+``signoff sim signoff/dac_core.toml dnl_core --samples 0`` gave these figures on the extracted core without
+mismatch. The code-0 shift is the difference between the first code-0 level and the one after codes 127, 128
+and 255.
+
+========== ================ ========== ====================
+Corner     zero_shift_lsb   dnl_lsb    Limit on the shift
+========== ================ ========== ====================
+ff_hot     0.018            0.0032     under 0.05 LSB
+tt         0.010            0.0049     under 0.05 LSB
+ss_cold    0.004            0.0067     under 0.05 LSB
+========== ================ ========== ====================
