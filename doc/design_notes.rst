@@ -118,7 +118,8 @@ Segment nets coupled to the bias lines
    and vbp and vbc rise over the dummy end columns instead of the outer spines. The coupling fell to
    32.2 fF to vbp and 49.5 fF to vbc, and the unary segment nets fell to 83 to 96 fF. The binary nets
    rose by 3 to 15%, the 1-unit net most, because their spines now run over the plates. The ff_hot code-0
-   shift without mismatch fell from 0.069 to 0.018 LSB.
+   shift without mismatch fell from 0.069 to 0.018 LSB, and over 10 samples it is now 0.017 to 0.019 LSB
+   at ff_hot, 0.009 to 0.011 LSB at tt and 0.003 to 0.006 LSB at ss_cold.
 
 Benches
 -------
