@@ -1,5 +1,6 @@
 """Drawn DAC core"""
 
+import math
 import pathlib
 import sys
 
@@ -46,15 +47,29 @@ TRACK_Y = {"even": 1.0, "odd": -2.8, "centre": -0.9}
 # Unit features
 SOURCE_BOTTOM = -5.145
 SOURCE_RING = -5.715
-SOURCE_GATE_X = -2.82
+SOURCE_GATE_X = 2.64
 CASCODE_LEFT = CASCODE_X - 0.645
 CASCODE_RIGHT = CASCODE_X + 0.645
+CASCODE_STRIP = 1.045
 
 # Metal 3 vdd strap over each column, and the binary spines over the centre column
 STRAP = (-3.2, -0.8)
 CENTRE_SPINES = [0.4, 1.3, 3.0, 3.9]
 SPINE_PITCH = 2.0
 CHANNEL_PITCH = 2.0
+
+# Bias risers over the dummy end columns, and their foot below the array
+# The risers stay inside the array so that no gate line passes under a segment spine.
+RISER_X = 1.0
+RISER_FOOT = -6.6
+
+# Metal 3 vdd shield bands across each row, from the unit's centre line
+SHIELD_BANDS = [(2.0, 4.9)]
+SHIELD_SPACE = 0.4
+
+# Metal 2 vdd plate under the tracks in each live unit, joined to the row's vdd track
+PLATE_X = (-3.25, 5.5)
+PLATE_TOP = 2.0
 
 # Switch pair, second device 2.58 um to the right of the first
 SWITCH_X = 1.0
@@ -156,24 +171,24 @@ def unit_cell(drawing, dummy):
     """Source and cascode side by side, joined at their inner node and tied to the n-well."""
     cell = drawing.layout.create_cell("unit_dummy" if dummy else "unit")
     drawing.place("unit_source", 0, 0, cell, turn=1)
-    drawing.place("unit_cascode", CASCODE_X, 0, cell)
+    drawing.place("array_cascode", CASCODE_X, 0, cell)
 
     # Join the source drain to the cascode source, clear of both gate strip ends
-    drawing.box(MET1, 2.4, 5.15, CASCODE_LEFT + 0.025, 5.45, cell)
-    drawing.box(MET1, CASCODE_LEFT - 0.235, 3.8, CASCODE_LEFT + 0.025, 5.45, cell)
+    drawing.box(MET1, 2.2, 5.15, CASCODE_LEFT + 0.025, 5.45, cell)
+    drawing.box(MET1, CASCODE_LEFT - 0.235, CASCODE_STRIP - 0.2, CASCODE_LEFT + 0.025, 5.45, cell)
 
     # Tie both guard rings and the source to vdd
-    drawing.box(LI, 3.245, -3.085, CASCODE_X - 1.13, -2.915, cell)
+    drawing.box(LI, 3.07, -3.085, CASCODE_X - 1.13, -2.915, cell)
     drawing.square(MCON, 0, SOURCE_RING, 0.17, cell)
     drawing.box(MET1, -0.15, SOURCE_RING - 0.145, 0.15, SOURCE_BOTTOM, cell)
     drawing.via1(-1.5, VDD_Y, cell)
 
     # Short every terminal of a dummy to its source
     if dummy:
-        drawing.box(MET1, -2.935, -5.26, -2.4, -4.9, cell)
-        drawing.box(MET1, 2.4, 4.9, 2.935, 5.26, cell)
-        drawing.box(MET1, CASCODE_LEFT - 0.115, 3.9, CASCODE_LEFT + 0.265, 4.435, cell)
-        drawing.box(MET1, CASCODE_RIGHT - 0.265, 3.9, CASCODE_RIGHT + 0.115, 4.435, cell)
+        drawing.box(MET1, 2.2, -5.26, 2.755, -4.9, cell)
+        drawing.box(MET1, 2.2, 4.9, 2.755, 5.26, cell)
+        drawing.box(MET1, CASCODE_LEFT - 0.115, CASCODE_STRIP - 0.2, CASCODE_LEFT + 0.265, 4.435, cell)
+        drawing.box(MET1, CASCODE_RIGHT - 0.265, CASCODE_STRIP - 0.2, CASCODE_RIGHT + 0.115, 4.435, cell)
     return cell
 
 
@@ -188,10 +203,13 @@ class Core:
         self.array_left = CELL_LEFT
         self.array_right = (GRID_COLUMNS - 1) * PITCH_X + CELL_RIGHT
         self.spine_x = {}
-        for index, group in enumerate(self.left + ["vbp"]):
+        for index, group in enumerate(self.left):
             self.spine_x[group] = self.array_left - 1.0 - index * SPINE_PITCH
-        for index, group in enumerate(self.right + ["vbc"]):
+        for index, group in enumerate(self.right):
             self.spine_x[group] = self.array_right + 1.0 + index * SPINE_PITCH
+        self.riser_x = {"vbp": self.x(0) + RISER_X, "vbc": self.x(GRID_COLUMNS - 1) + RISER_X}
+        self.spine_x["vbp"] = self.array_left + 1.7
+        self.spine_x["vbc"] = self.array_right - 0.5
         centre = self.x(table.CENTRE_COLUMN + 1)
         for group, offset in zip(sorted(self.binary, key=lambda g: int(g[3:])), CENTRE_SPINES):
             self.spine_x[group] = centre + offset
@@ -225,6 +243,7 @@ class Core:
         self.draw_bias_pmos()
         self.draw_bias_mirror()
         self.draw_supply()
+        self.draw_shield()
         return self.drawing
 
     def draw_array(self):
@@ -244,12 +263,19 @@ class Core:
                 if not live:
                     continue
                 x, y = self.x(j), self.y(i)
+                d.box(MET2, x + PLATE_X[0], y + VDD_Y, x + PLATE_X[1], y + PLATE_TOP)
                 d.via1(SOURCE_GATE_X + x, VBP_Y + y)
                 d.via1(CASCODE_X + x, VBC_Y + y)
+                drop = VBP_Y if group == "ref" else TRACK_Y[self.slot(group)]
                 if group == "ref":
                     d.via1(CASCODE_RIGHT + x, VBP_Y + y)
                 else:
-                    d.stack(CASCODE_RIGHT + x, TRACK_Y[self.slot(group)] + y, MET4)
+                    d.stack(CASCODE_RIGHT + x, drop + y, MET4)
+
+                # Reach the short drain strip from a drop beyond it
+                if abs(drop) > CASCODE_STRIP - 0.16:
+                    low, high = sorted((drop, math.copysign(CASCODE_STRIP - 0.2, drop)))
+                    d.box(MET1, CASCODE_RIGHT + x - 0.115, low + y - 0.16, CASCODE_RIGHT + x + 0.115, high + y + 0.16)
 
     def draw_tracks(self):
         d = self.drawing
@@ -262,10 +288,10 @@ class Core:
                 continue
 
             # Run the gate lines from their spines
-            d.wire("vbp", MET2, self.spine_x["vbp"], y + VBP_Y, self.x(GRID_COLUMNS - 2) + CASCODE_RIGHT, y + VBP_Y, 0.2)
-            d.via2(self.spine_x["vbp"], y + VBP_Y)
-            d.wire("vbc", MET2, self.x(1) + CASCODE_X - 0.16, y + VBC_Y, self.spine_x["vbc"], y + VBC_Y, 0.2)
-            d.via2(self.spine_x["vbc"], y + VBC_Y)
+            d.wire("vbp", MET2, self.riser_x["vbp"], y + VBP_Y, self.x(GRID_COLUMNS - 2) + CASCODE_RIGHT, y + VBP_Y, 0.2)
+            d.via2(self.riser_x["vbp"], y + VBP_Y)
+            d.wire("vbc", MET2, self.x(1) + CASCODE_X - 0.16, y + VBC_Y, self.riser_x["vbc"], y + VBC_Y, 0.2)
+            d.via2(self.riser_x["vbc"], y + VBC_Y)
 
             # Run each group's track from its spine to its farthest unit
             groups = {self.owner[(c, i - 1)] for c in range(table.COLUMNS)} - {table.SPARE, "ref"}
@@ -376,8 +402,8 @@ class Core:
             d.via1(x, y - 4.83)
         d.wire("vdd", MET2, self.x(GRID_COLUMNS - 4), y - 4.83, diodes[-1] + 0.5, y - 4.83, 0.4)
         d.wire("bias_mid", MET2, xt + 1.345, y - 3.3, diodes[-1] - 0.645, y - 3.3, 0.2)
-        d.wire("vbc", MET2, xt, y - 1.68, self.spine_x["vbc"], y - 1.68, 0.2)
-        d.via2(self.spine_x["vbc"], y - 1.68)
+        d.wire("vbc", MET2, xt, y - 1.68, self.riser_x["vbc"], y - 1.68, 0.2)
+        d.via2(self.riser_x["vbc"], y - 1.68)
         for j in (GRID_COLUMNS - 3, GRID_COLUMNS - 2):
             for offset in (0.6, 1.4, 2.2):
                 d.square(VIA2, self.x(j) + STRAP[0] + offset, y - 4.83, 0.2)
@@ -456,21 +482,52 @@ class Core:
         d.mcon(xr - 1.065, y0 - 6.0)
         d.via1(xr - 1.065, y0 - 6.0)
 
-        # Bias spines
-        d.wire("vbp", MET3, self.spine_x["vbp"], self.y(GRID_ROWS - 2) + VBP_Y, self.spine_x["vbp"], yc + 7.0, 0.3)
-        d.wire("vbc", MET3, self.spine_x["vbc"], self.top_row_y - 1.68, self.spine_x["vbc"], yc + 8.0, 0.3)
+        # Bias risers, jogged at their foot onto the spines down to the mirror
+        tops = {"vbp": self.y(GRID_ROWS - 2) + VBP_Y, "vbc": self.top_row_y - 1.68}
+        ends = {"vbp": yc + 7.0, "vbc": yc + 8.0}
+        for net in ("vbp", "vbc"):
+            riser, spine = self.riser_x[net], self.spine_x[net]
+            d.wire(net, MET3, riser, tops[net], riser, RISER_FOOT, 0.3)
+            d.wire(net, MET3, riser, RISER_FOOT, spine, RISER_FOOT, 0.3)
+            d.wire(net, MET3, spine, RISER_FOOT, spine, ends[net], 0.3)
 
         # Pins
         d.label(MET2, "vss", xs[0] - 4.0, y0 - 6.0)
         d.label(MET2, "iin", live[0], yc + 4.275)
-        d.label(MET3, "vbp", self.spine_x["vbp"], self.y(GRID_ROWS // 2))
-        d.label(MET3, "vbc", self.spine_x["vbc"], self.y(GRID_ROWS // 2))
+        d.label(MET3, "vbp", self.riser_x["vbp"], self.y(GRID_ROWS // 2))
+        d.label(MET3, "vbc", self.riser_x["vbc"], self.y(GRID_ROWS // 2))
 
     def draw_supply(self):
         d = self.drawing
         bottom = self.top_row_y + 6.0
         d.wire("vdd", MET3, self.array_left, bottom + VDD_BUS / 2, self.array_right, bottom + VDD_BUS / 2, VDD_BUS)
         d.label(MET3, "vdd", (self.array_left + self.array_right) / 2, bottom + VDD_BUS / 2)
+
+    def draw_shield(self):
+        d = self.drawing
+        dbu = d.layout.dbu
+        metal3 = d.layer(MET3)
+
+        # Collect the bands over the live rows
+        bands = db.Region()
+        for i in range(1, GRID_ROWS - 1):
+            for low, high in SHIELD_BANDS:
+                box = db.DBox(self.array_left, self.y(i) + low, self.array_right, self.y(i) + high)
+                bands.insert(box.to_itype(dbu))
+
+        # Keep clear of every metal 3 shape that is not a strap
+        straps = db.Region()
+        for j in range(GRID_COLUMNS):
+            box = db.DBox(self.x(j) + STRAP[0], VDD_Y - 0.45, self.x(j) + STRAP[1], self.top_row_y + 8.0)
+            straps.insert(box.to_itype(dbu))
+        others = db.Region(self.drawing.top.begin_shapes_rec(metal3)) - straps
+        keep_out = others.sized(int(round(SHIELD_SPACE / dbu)))
+        shield = (bands - keep_out).merged()
+
+        # Drop slivers under the metal 3 minimum width, and pieces that no strap ties to vdd
+        half = int(round(0.15 / dbu))
+        shield = (shield.sized(-half).sized(half) & shield).interacting(straps)
+        d.top.shapes(metal3).insert(shield)
 
     def report(self):
         # Print each group's centroid offset in unit pitches
