@@ -16,35 +16,54 @@ rtrim4 vdd trim4 1k
 
 xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 iout vi_converter
 
-* bias mirror input, nfet_01v8 diode W=4 L=2
-viout iout load dc 0
-xload load load 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* bias mirror as the load, its input held by an ammeter
+viout iout iin dc 0
+xmirror vdd 0 iin vbp vbc bias_mirror
 
-.save v(xdut.vres) v(xdut.gate) v(vref) i(viout)
+* Integrate with Gear, because trapezoidal ringing moves the ammeter current by several percent at ss_cold.
+.option method=gear
+
+.save v(xdut.vres) v(xdut.gate) v(vref) v(iin) v(vdd) i(viout)
+.save v(xdut.pdrain) v(xdut.cdrain) v(xdut.vcasc) v(xdut.cascmid)
 .save @m.xdut.xpass.msky130_fd_pr__pfet_01v8[id]
 .save @m.xdut.xkick.msky130_fd_pr__nfet_01v8[id]
 .save @m.xdut.xloadout.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xdut.xinref.msky130_fd_pr__pfet_01v8_lvt[vth]
+.save @m.xdut.xpass.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcopy.msky130_fd_pr__pfet_01v8[vdsat]
+.save @m.xdut.xpasscasc.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcopycasc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 
 .control
 tran 20n 40u
-meas tran vres find v(xdut.vres) at=39u
-meas tran gate_v find v(xdut.gate) at=39u
-meas tran iout_a find i(viout) at=39u
-meas tran pass_a find @m.xdut.xpass.msky130_fd_pr__pfet_01v8[id] at=39u
-meas tran leg_a find @m.xdut.xkick.msky130_fd_pr__nfet_01v8[id] at=39u
-meas tran vdsat_v find @m.xdut.xloadout.msky130_fd_pr__nfet_01v8[vdsat] at=39u
-meas tran vth_v find @m.xdut.xinref.msky130_fd_pr__pfet_01v8_lvt[vth] at=39u
-meas tran vref_v find v(vref) at=39u
+
+* take every figure at the last point
+let last = length(time) - 1
+let vres = v(xdut.vres)[last]
+let gate_v = v(xdut.gate)[last]
+let iin_v = v(iin)[last]
+let vdd_v = v(vdd)[last]
+let pdrain_v = v(xdut.pdrain)[last]
+let cdrain_v = v(xdut.cdrain)[last]
+let pass_a = @m.xdut.xpass.msky130_fd_pr__pfet_01v8[id][last]
+let iout_a = i(viout)[last]
+let leg_a = @m.xdut.xkick.msky130_fd_pr__nfet_01v8[id][last]
+let vdsat_load_v = @m.xdut.xloadout.msky130_fd_pr__nfet_01v8[vdsat][last]
+let vth_v = @m.xdut.xinref.msky130_fd_pr__pfet_01v8_lvt[vth][last]
+let vref_v = v(vref)[last]
+let vdsat_pass = abs(@m.xdut.xpass.msky130_fd_pr__pfet_01v8[vdsat][last])
+let vdsat_copy = abs(@m.xdut.xcopy.msky130_fd_pr__pfet_01v8[vdsat][last])
+let vdsat_passcasc = abs(@m.xdut.xpasscasc.msky130_fd_pr__pfet_01v8_lvt[vdsat][last])
+let vdsat_copycasc = abs(@m.xdut.xcopycasc.msky130_fd_pr__pfet_01v8_lvt[vdsat][last])
 
 * check the resistor node before any figure is trusted
+echo "vres = $&vres"
 if vres < 0.4 or vres > 0.6
   echo "Error: resistor node out of range"
 end
 
+* print currents and the OTA window
 let iout_ua = abs(iout_a) * 1e6
 let i_res_ua = abs(pass_a) * 1e6
-let margin_low_v = gate_v - abs(vdsat_v)
+let margin_low_v = gate_v - abs(vdsat_load_v)
 let margin_high_v = vref_v + abs(vth_v) - gate_v
 let leg_na = abs(leg_a) * 1e9
 let r_kohm = vres / abs(pass_a) / 1000
@@ -54,6 +73,19 @@ echo "margin_low_v = $&margin_low_v"
 echo "margin_high_v = $&margin_high_v"
 echo "leg_na = $&leg_na"
 echo "r_kohm = $&r_kohm"
+
+* print Vsd less Vdsat along the reference path, Vsd from the nodes
+let pass_margin_v = vdd_v - pdrain_v - vdsat_pass
+let passcasc_margin_v = pdrain_v - vres - vdsat_passcasc
+let copy_margin_v = vdd_v - cdrain_v - vdsat_copy
+let copycasc_margin_v = cdrain_v - iin_v - vdsat_copycasc
+let copy_headroom_v = min(copy_margin_v, copycasc_margin_v)
+echo "iin_v = $&iin_v"
+echo "pass_margin_v = $&pass_margin_v"
+echo "passcasc_margin_v = $&passcasc_margin_v"
+echo "copy_margin_v = $&copy_margin_v"
+echo "copycasc_margin_v = $&copycasc_margin_v"
+echo "copy_headroom_v = $&copy_headroom_v"
 quit
 .endc
 .end

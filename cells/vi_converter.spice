@@ -30,12 +30,18 @@ xtail tail gate vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=4 ad=0.36 as=0.36 pd=3.
 * pass device, W/L 5 keeps the gate 0.12 V under the OTA ceiling at ff, 125 C, code 0
 xpass pdrain gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* pass cascode, gate on vres, so pass and copy see equal Vsd
-xpasscasc vres vres pdrain pdrain sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* pass cascode, gate on vcasc like the copy's, so pass and copy see equal Vsd
+xpasscasc vres vcasc pdrain pdrain sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * output copy and its cascode, matched to the pass pair
 xcopy cdrain gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcopycasc iout vres cdrain cdrain sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcopycasc iout vcasc cdrain cdrain sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* cascode bias, a triode top over an lvt diode at the cascodes' current density
+* vcasc follows vdd, so the copy's drain sits a fixed step under vdd and clears the mirror input at every corner.
+xcasctop cascmid vcasc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcascdiode vcasc vcasc cascmid cascmid sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xcascsink vcasc sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * compensation, 4 x 1.5 pF MIM from the pass gate to vdd
 xcomp1 gate vdd sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
