@@ -1,0 +1,278 @@
+"""Converter loop gain by double injection."""
+
+import argparse
+import cmath
+import math
+import re
+import sys
+
+from . import ngspice
+
+VRES_RANGE = (0.4, 0.6)
+CODES = (0, 31)
+PROBED = "vi_converter_probed"
+
+DECK = """* Converter loop gain at trim codes 0 and 31
+.include {header}
+.include {netlist}
+
+vsupply vdd 0 dc {{vdd}}
+{converters}
+.control
+op
+{op_lines}
+
+* closed loop, reference driven
+{closed_on}
+ac dec {points} {start} {stop}
+{closed_write}
+
+* voltage injection at the OTA input
+{closed_off}
+{voltage_on}
+ac dec {points} {start} {stop}
+{voltage_write}
+
+* current injection at the OTA input
+{voltage_off}
+{current_on}
+ac dec {points} {start} {stop}
+{current_write}
+quit
+.endc
+.end
+"""
+
+CONVERTER = """
+* code {code}, reference 0.5 V through 10 kOhm, pins through 1 kOhm
+vreference{code} refsrc{code} 0 dc 0.5 ac 0
+rreference{code} refsrc{code} vref{code} 10k
+rtrim{code} {pin} trim{code} 1k
+xdut{code} vdd 0 vref{code} trim{code} trim{code} trim{code} trim{code} trim{code} iout{code} vres{code} input{code} {probed}
+
+* probe between the resistor node and the OTA input, both off for the operating point
+vinject{code} input{code} vres{code} dc 0 ac 0
+iinject{code} 0 input{code} dc 0 ac 0
+
+* bias mirror as the load
+xmirror{code} vdd 0 iout{code} vbp{code} vbc{code} bias_mirror
+"""
+
+POINTS_PER_DECADE = 50
+START_HZ = 0.1
+STOP_HZ = 1e9
+
+
+class LoopError(ValueError):
+    """The response can't give a loop gain or a phase margin."""
+
+
+def probed_netlist(text):
+    """A copy of the converter whose OTA input leaves through a port, with the resistor node beside it.
+
+    Only the input device on the resistor side is rewired, so the loop breaks at that gate alone."""
+    body = re.search(r"(?ms)^\.subckt\s+vi_converter\s+([^\n]*)\n(.*?)^\.ends\b[^\n]*", text)
+    if not body:
+        raise ngspice.SimulationError("the netlist holds no vi_converter subcircuit")
+    lines, count = re.subn(r"(?m)^(xinres\s+\S+\s+)vres(\s)", r"\1ota_input\2", body[2])
+    if count != 1:
+        raise ngspice.SimulationError(f"vi_converter has {count} OTA input devices on vres, where one was expected")
+    ports = body[1].split()
+    if "vres" in ports or "ota_input" in ports:
+        raise ngspice.SimulationError("vi_converter already has a port named vres or ota_input")
+    copy = f".subckt {PROBED} {' '.join(ports)} vres ota_input\n{lines}.ends {PROBED}\n"
+    return text + "\n* converter with its OTA input on a port\n" + copy
+
+
+def deck(environment, netlist):
+    converters = "".join(CONVERTER.format(code=code, pin="0" if code == 0 else "vdd", probed=PROBED) for code in CODES)
+    op_lines = []
+    for code in CODES:
+        op_lines += [
+            f"let vres_{code} = v(vres{code})",
+            f"let gate_{code} = v(xdut{code}.gate)",
+            f"let floor_{code} = abs(@m.xdut{code}.xloadout.msky130_fd_pr__nfet_01v8[vdsat])",
+            f"let ceiling_{code} = v(vref{code}) + abs(@m.xdut{code}.xinref.msky130_fd_pr__pfet_01v8_lvt[vth])",
+            f"print vres_{code} gate_{code} floor_{code} ceiling_{code}",
+        ]
+
+    def write(run, vectors):
+        return "\n".join(f"wrdata {run}_{name}.txt {vector}" for name, vector in vectors)
+
+    closed = [(f"h{code}", f"v(vres{code})") for code in CODES]
+    voltage = [item for code in CODES for item in ((f"r{code}", f"v(vres{code})"), (f"f{code}", f"v(input{code})"))]
+    current = [(f"i{code}", f"i(vinject{code})") for code in CODES]
+    return DECK.format(
+        header=environment.header, netlist=netlist, converters=converters, op_lines="\n".join(op_lines),
+        points=POINTS_PER_DECADE, start=START_HZ, stop=STOP_HZ,
+        closed_on="\n".join(f"alter vreference{code} acmag=1" for code in CODES),
+        closed_off="\n".join(f"alter vreference{code} acmag=0" for code in CODES),
+        voltage_on="\n".join(f"alter vinject{code} acmag=1" for code in CODES),
+        voltage_off="\n".join(f"alter vinject{code} acmag=0" for code in CODES),
+        current_on="\n".join(f"alter iinject{code} acmag=1" for code in CODES),
+        closed_write=write("closed", closed), voltage_write=write("voltage", voltage),
+        current_write=write("current", current))
+
+
+def read_complex(path):
+    """(frequencies, complex values) from an ngspice wrdata file of one complex vector."""
+    frequencies, values = [], []
+    try:
+        stream = open(path)
+    except OSError as error:
+        raise LoopError(f"{path}: {error.strerror}") from None
+    with stream:
+        for number, line in enumerate(stream, start=1):
+            words = line.split()
+            if not words:
+                continue
+            if len(words) != 3:
+                raise LoopError(f"{path}:{number}: expected frequency, real and imaginary parts, got {line.strip()!r}")
+            try:
+                frequency, real, imaginary = (float(word) for word in words)
+            except ValueError:
+                raise LoopError(f"{path}:{number}: not numbers: {line.strip()!r}") from None
+            if not all(math.isfinite(value) for value in (frequency, real, imaginary)):
+                raise LoopError(f"{path}:{number}: not finite")
+            if frequencies and frequency <= frequencies[-1]:
+                raise LoopError(f"{path}:{number}: frequency does not rise")
+            frequencies.append(frequency)
+            values.append(complex(real, imaginary))
+    if len(frequencies) < 2:
+        raise LoopError(f"{path} holds {len(frequencies)} points")
+    return frequencies, values
+
+
+def middlebrook(voltage_gain, current_gain):
+    """Loop gain from the voltage and current injection ratios, T = (Tv Ti - 1) / (Tv + Ti + 2)."""
+    return (voltage_gain * current_gain - 1) / (voltage_gain + current_gain + 2)
+
+
+def injected_loop_gain(returned, forward, injected_current):
+    """Loop gain at each frequency from the two injection runs.
+
+    returned and forward are the resistor-node and OTA-input voltages under a 1 V series injection, and
+    injected_current is the current that a 1 A injection into the OTA input sends back into the resistor node."""
+    gains = []
+    for v_return, v_forward, i_return in zip(returned, forward, injected_current):
+        if v_forward == 0 or i_return == 1:
+            raise LoopError("an injection run left the OTA input without signal")
+        voltage_gain = -v_return / v_forward
+        current_gain = i_return / (1 - i_return)
+        gains.append(middlebrook(voltage_gain, current_gain))
+    return gains
+
+
+def closed_loop_gain(response):
+    """Loop gain of a unity-feedback loop from its closed-loop response H, A = H / (1 - H)."""
+    if any(value == 1 for value in response):
+        raise LoopError("the closed-loop response reaches 1 exactly")
+    return [value / (1 - value) for value in response]
+
+
+def unwrapped_phases(gains):
+    """Phase in degrees at each point, continuous from the first."""
+    phases, previous = [], None
+    for gain in gains:
+        phase = math.degrees(cmath.phase(gain))
+        if previous is not None:
+            phase += 360 * round((previous - phase) / 360)
+        phases.append(phase)
+        previous = phase
+    return phases
+
+
+def phase_margin(frequencies, gains):
+    """(phase margin in degrees, unity-gain frequency in Hz) at the first fall of |T| through 1.
+
+    A loop whose gain never falls through 1, or starts below it, has no margin to give."""
+    if len(frequencies) != len(gains) or len(gains) < 2:
+        raise LoopError("frequencies and gains differ in length or hold under two points")
+    magnitudes = [abs(gain) for gain in gains]
+    if magnitudes[0] <= 1:
+        raise LoopError(f"the loop gain starts at {magnitudes[0]:.3g}, below 1")
+    phases = unwrapped_phases(gains)
+    if abs(phases[0]) > 90:
+        raise LoopError(f"the loop gain starts at {phases[0]:.1f} degrees, so the feedback is not negative")
+    for index in range(len(gains) - 1):
+        if magnitudes[index] > 1 >= magnitudes[index + 1]:
+            share = math.log(magnitudes[index]) / (math.log(magnitudes[index]) - math.log(magnitudes[index + 1]))
+            log_frequency = math.log(frequencies[index]) + share * (math.log(frequencies[index + 1]) - math.log(frequencies[index]))
+            phase = phases[index] + share * (phases[index + 1] - phases[index])
+            return 180 + phase, math.exp(log_frequency)
+    raise LoopError("the loop gain never falls through 1")
+
+
+def low_frequency_gain_db(gains):
+    return 20 * math.log10(abs(gains[0]))
+
+
+def same_frequencies(*sweeps):
+    first = sweeps[0]
+    for other in sweeps[1:]:
+        if len(other) != len(first) or any(abs(a - b) > 1e-9 * a for a, b in zip(first, other)):
+            raise LoopError("the analyses were written on different frequency points")
+    return first
+
+
+def loop(environment):
+    netlist = environment.folder / "cells_probed.spice"
+    netlist.write_text(probed_netlist(environment.netlist.read_text()))
+    values = ngspice.run(deck(environment, netlist), environment.folder / "loop.sp")
+    folder = environment.folder
+
+    # check the resistor nodes and the OTA window
+    margins = []
+    for code in CODES:
+        vres = ngspice.need(values, f"vres_{code}", "loop")
+        print(f"vres{'' if code == 0 else '_' + str(code)} = {vres:.5f}")
+        if not VRES_RANGE[0] <= vres <= VRES_RANGE[1]:
+            raise ngspice.SimulationError(f"loop: resistor node at {vres:.4f} V at trim {code}, outside "
+                                          f"{VRES_RANGE[0]} to {VRES_RANGE[1]} V (false operating point)")
+        gate = ngspice.need(values, f"gate_{code}", "loop")
+        low = gate - ngspice.need(values, f"floor_{code}", "loop")
+        high = ngspice.need(values, f"ceiling_{code}", "loop") - gate
+        print(f"margin_low_{code}_v = {low:.5f}")
+        print(f"margin_high_{code}_v = {high:.5f}")
+        margins += [low, high]
+    print(f"window_margin_v = {min(margins):.5f}")
+
+    # form both loop gains at each code
+    injected, closed, gains_db = [], [], []
+    for code in CODES:
+        frequencies, response = read_complex(folder / f"closed_h{code}.txt")
+        voltage_f, returned = read_complex(folder / f"voltage_r{code}.txt")
+        _, forward = read_complex(folder / f"voltage_f{code}.txt")
+        current_f, sent_back = read_complex(folder / f"current_i{code}.txt")
+        same_frequencies(frequencies, voltage_f, current_f)
+        gains = injected_loop_gain(returned, forward, sent_back)
+        margin, unity = phase_margin(frequencies, gains)
+        closed_gains = closed_loop_gain(response)
+        closed_margin, _ = phase_margin(frequencies, closed_gains)
+        gain_db = low_frequency_gain_db(gains)
+        print(f"phase_margin_{code}_deg = {margin:.3f}")
+        print(f"phase_margin_closed_{code}_deg = {closed_margin:.3f}")
+        print(f"ugf_{code}_mhz = {unity / 1e6:.4f}")
+        print(f"loop_gain_{code}_db = {gain_db:.3f}")
+        print(f"loop_gain_closed_{code}_db = {low_frequency_gain_db(closed_gains):.3f}")
+        injected.append(margin)
+        closed.append(closed_margin)
+        gains_db.append(gain_db)
+    print(f"phase_margin_deg = {min(injected):.3f}")
+    print(f"phase_margin_closed_deg = {min(closed):.3f}")
+    print(f"loop_gain_db = {min(gains_db):.3f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m nooktrim.loopgain")
+    parser.parse_args(argv)
+    try:
+        loop(ngspice.Environment())
+    except (ngspice.SimulationError, LoopError) as error:
+        print(f"loop: failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
