@@ -207,6 +207,13 @@ def low_frequency_gain_db(gains):
     return 20 * math.log10(abs(gains[0]))
 
 
+def least_over_codes(results):
+    """The least of each figure over the codes' results, which must all hold the same figures."""
+    if not results or any(set(result) != set(results[0]) for result in results):
+        raise LoopError("the codes' results are missing or hold different figures")
+    return {name: min(result[name] for result in results) for name in results[0]}
+
+
 def same_frequencies(*sweeps):
     first = sweeps[0]
     for other in sweeps[1:]:
@@ -238,7 +245,7 @@ def loop(environment):
     print(f"window_margin_v = {min(margins):.5f}")
 
     # form both loop gains at each code
-    injected, closed, gains_db = [], [], []
+    results = []
     for code in CODES:
         frequencies, response = read_complex(folder / f"closed_h{code}.txt")
         voltage_f, returned = read_complex(folder / f"voltage_r{code}.txt")
@@ -255,12 +262,9 @@ def loop(environment):
         print(f"ugf_{code}_mhz = {unity / 1e6:.4f}")
         print(f"loop_gain_{code}_db = {gain_db:.3f}")
         print(f"loop_gain_closed_{code}_db = {low_frequency_gain_db(closed_gains):.3f}")
-        injected.append(margin)
-        closed.append(closed_margin)
-        gains_db.append(gain_db)
-    print(f"phase_margin_deg = {min(injected):.3f}")
-    print(f"phase_margin_closed_deg = {min(closed):.3f}")
-    print(f"loop_gain_db = {min(gains_db):.3f}")
+        results.append({"phase_margin_deg": margin, "phase_margin_closed_deg": closed_margin, "loop_gain_db": gain_db})
+    for name, value in least_over_codes(results).items():
+        print(f"{name} = {value:.3f}")
 
 
 def main(argv=None):

@@ -1,0 +1,154 @@
+"""Loop gain by double injection, against loops with known answers."""
+
+import cmath
+import math
+
+import pytest
+
+from nooktrim import loopgain, ngspice
+
+FREQUENCIES = [10 ** (exponent / 50) for exponent in range(-50, 451)]
+
+
+def two_pole(frequency, dc_gain=1000.0, first_hz=10.0, second_hz=1e6):
+    s = 2j * math.pi * frequency
+    return dc_gain / ((1 + s / (2 * math.pi * first_hz)) * (1 + s / (2 * math.pi * second_hz)))
+
+
+def injections(forward_gain, return_impedance, forward_impedance):
+    """Node voltages and returned current of the two injection runs on a loop with loading on both sides."""
+    ratio = return_impedance / forward_impedance
+    v_forward = 1 / (1 + forward_gain + ratio)
+    v_return = -(forward_gain + ratio) * v_forward
+    v_node = 1 / (1 / forward_impedance + (1 + forward_gain) / return_impedance)
+    i_return = v_node * (1 + forward_gain) / return_impedance
+    return v_return, v_forward, i_return
+
+
+def test_double_injection_recovers_a_loaded_loop():
+    for frequency in (1.0, 1e3, 1e5, 3e6):
+        gain = two_pole(frequency)
+        return_impedance = 2e3 + 1e-6j * frequency
+        forward_impedance = 5e3 / (1 + 1e-6j * frequency)
+        v_return, v_forward, i_return = injections(gain, return_impedance, forward_impedance)
+        found = loopgain.injected_loop_gain([v_return], [v_forward], [i_return])[0]
+        exact = gain * forward_impedance / (forward_impedance + return_impedance)
+        assert abs(found - exact) <= 1e-9 * abs(exact)
+
+
+def test_voltage_injection_alone_is_wrong_under_loading():
+    gain = two_pole(1.0)
+    v_return, v_forward, i_return = injections(gain, 5e3, 5e3)
+    found = loopgain.injected_loop_gain([v_return], [v_forward], [i_return])[0]
+    assert found == pytest.approx(gain / 2, rel=1e-9)
+    assert abs(-v_return / v_forward - (gain + 1)) <= 1e-9 * abs(gain)
+
+
+def test_ideal_source_makes_voltage_and_loop_gain_equal():
+    assert loopgain.middlebrook(400.0, 1e12) == pytest.approx(400.0, rel=1e-9)
+    assert loopgain.middlebrook(1e12, 250.0) == pytest.approx(250.0, rel=1e-9)
+
+
+def exact_margin(dc_gain=1000.0, first_hz=10.0, second_hz=1e6):
+    low, high = first_hz, 1e9
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if abs(two_pole(middle, dc_gain, first_hz, second_hz)) > 1 else (low, middle)
+    unity = math.sqrt(low * high)
+    return 180 - math.degrees(math.atan(unity / first_hz) + math.atan(unity / second_hz)), unity
+
+
+@pytest.mark.parametrize("second_hz", [1e6, 2e4])
+def test_phase_margin_of_two_poles(second_hz):
+    gains = [two_pole(frequency, second_hz=second_hz) for frequency in FREQUENCIES]
+    margin, unity = loopgain.phase_margin(FREQUENCIES, gains)
+    expected_margin, expected_unity = exact_margin(second_hz=second_hz)
+    assert margin == pytest.approx(expected_margin, abs=0.1)
+    assert unity == pytest.approx(expected_unity, rel=0.01)
+
+
+def test_phase_unwraps_past_minus_180():
+    frequencies = [frequency for frequency in FREQUENCIES if frequency <= 3e8]
+    gains = [two_pole(frequency) * cmath.exp(-1j * frequency / 3e7) for frequency in frequencies]
+    phases = loopgain.unwrapped_phases(gains)
+    assert phases[-1] < -360
+    assert all(abs(later - earlier) < 90 for earlier, later in zip(phases, phases[1:]))
+
+
+def test_positive_feedback_and_missing_crossings_fail():
+    with pytest.raises(loopgain.LoopError, match="not negative"):
+        loopgain.phase_margin(FREQUENCIES, [-two_pole(frequency) for frequency in FREQUENCIES])
+    with pytest.raises(loopgain.LoopError, match="below 1"):
+        loopgain.phase_margin(FREQUENCIES, [two_pole(frequency, dc_gain=0.5) for frequency in FREQUENCIES])
+    with pytest.raises(loopgain.LoopError, match="never falls"):
+        loopgain.phase_margin(FREQUENCIES[:100], [two_pole(frequency) for frequency in FREQUENCIES[:100]])
+
+
+def test_closed_loop_gain_inverts_unity_feedback():
+    for frequency in (1.0, 1e4, 1e6):
+        gain = two_pole(frequency)
+        assert loopgain.closed_loop_gain([gain / (1 + gain)])[0] == pytest.approx(gain, rel=1e-9)
+
+
+def test_least_over_codes_in_both_orders():
+    low = {"phase_margin_deg": 62.0, "loop_gain_db": 48.0}
+    high = {"phase_margin_deg": 81.0, "loop_gain_db": 41.0}
+    for results in ([low, high], [high, low]):
+        assert loopgain.least_over_codes(results) == {"phase_margin_deg": 62.0, "loop_gain_db": 41.0}
+    with pytest.raises(loopgain.LoopError):
+        loopgain.least_over_codes([low, {"phase_margin_deg": 70.0}])
+    with pytest.raises(loopgain.LoopError):
+        loopgain.least_over_codes([])
+
+
+def test_read_complex(tmp_path):
+    path = tmp_path / "h.txt"
+    path.write_text(" 1.0e+00 2.0e-01 -3.0e-01\n 1.0e+01 4.0e-01 5.0e-01\n")
+    frequencies, values = loopgain.read_complex(path)
+    assert frequencies == [1.0, 10.0]
+    assert values == [complex(0.2, -0.3), complex(0.4, 0.5)]
+
+
+@pytest.mark.parametrize("text", ["", "1.0 2.0\n10.0 3.0\n", "1.0 2.0 x\n10.0 1.0 1.0\n", "10.0 1 1\n1.0 1 1\n",
+                                  "1.0 nan 1\n10.0 1 1\n"])
+def test_read_complex_rejects_garbled_files(tmp_path, text):
+    path = tmp_path / "h.txt"
+    path.write_text(text)
+    with pytest.raises(loopgain.LoopError):
+        loopgain.read_complex(path)
+
+
+def test_read_complex_rejects_a_missing_file(tmp_path):
+    with pytest.raises(loopgain.LoopError):
+        loopgain.read_complex(tmp_path / "absent.txt")
+
+
+NETLIST = """.subckt composite_unit r0 r1 sub
+xhigh1 r0 r1 sub sky130_fd_pr__res_high_po w=1.41 l=0.81
+.ends composite_unit
+.subckt vi_converter vdd vss vref iout
+xinres mirror vres tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8
+xinref gate vref tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8
+xpasscasc vres vcasc pdrain pdrain sky130_fd_pr__pfet_01v8_lvt w=20 l=1
+.ends vi_converter
+"""
+
+
+def test_probed_netlist_moves_only_the_ota_input():
+    text = loopgain.probed_netlist(NETLIST)
+    assert text.startswith(NETLIST)
+    copy = text[len(NETLIST):]
+    assert f".subckt {loopgain.PROBED} vdd vss vref iout vres ota_input" in copy
+    assert "xinres mirror ota_input tail vdd" in copy
+    assert "xpasscasc vres vcasc pdrain pdrain" in copy
+    assert "xinref gate vref tail vdd" in copy
+
+
+def test_probed_netlist_fails_without_one_input_device():
+    with pytest.raises(ngspice.SimulationError):
+        loopgain.probed_netlist(NETLIST.replace("vi_converter", "other"))
+    with pytest.raises(ngspice.SimulationError):
+        loopgain.probed_netlist(NETLIST.replace("xinres mirror vres", "xinres mirror vref"))
+    doubled = NETLIST.replace("xinref gate vref", "xinres gate vres")
+    with pytest.raises(ngspice.SimulationError):
+        loopgain.probed_netlist(doubled)
