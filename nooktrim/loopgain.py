@@ -18,6 +18,11 @@ DECK = """* Converter loop gain at trim codes 0 and 31
 
 vsupply vdd 0 dc {{vdd}}
 {converters}
+* Start from gmin stepping near the resistor's operating point, because res_xhigh_po's voltage
+* coefficient overflows in a plain Newton start from zero on some mismatch samples.
+.option noopiter
+.nodeset {nodesets}
+
 .control
 op
 {op_lines}
@@ -90,10 +95,11 @@ def deck(environment, netlist):
     for code in CODES:
         op_lines += [
             f"let vres_{code} = v(vres{code})",
+            f"let vref_{code} = v(vref{code})",
             f"let gate_{code} = v(xdut{code}.gate)",
             f"let floor_{code} = abs(@m.xdut{code}.xloadout.msky130_fd_pr__nfet_01v8[vdsat])",
             f"let ceiling_{code} = v(vref{code}) + abs(@m.xdut{code}.xinref.msky130_fd_pr__pfet_01v8_lvt[vth])",
-            f"print vres_{code} gate_{code} floor_{code} ceiling_{code}",
+            f"print vres_{code} vref_{code} gate_{code} floor_{code} ceiling_{code}",
         ]
 
     def write(run, vectors):
@@ -104,6 +110,7 @@ def deck(environment, netlist):
     current = [(f"i{code}", f"i(vinject{code})") for code in CODES]
     return DECK.format(
         header=environment.header, netlist=netlist, converters=converters, op_lines="\n".join(op_lines),
+        nodesets=" ".join(f"v(vres{code})=0.5" for code in CODES),
         points=POINTS_PER_DECADE, start=START_HZ, stop=STOP_HZ,
         closed_on="\n".join(f"alter vreference{code} acmag=1" for code in CODES),
         closed_off="\n".join(f"alter vreference{code} acmag=0" for code in CODES),
@@ -229,13 +236,16 @@ def loop(environment):
     folder = environment.folder
 
     # check the resistor nodes and the OTA window
-    margins = []
+    margins, errors = [], []
     for code in CODES:
         vres = ngspice.need(values, f"vres_{code}", "loop")
         print(f"vres{'' if code == 0 else '_' + str(code)} = {vres:.5f}")
         if not VRES_RANGE[0] <= vres <= VRES_RANGE[1]:
             raise ngspice.SimulationError(f"loop: resistor node at {vres:.4f} V at trim {code}, outside "
                                           f"{VRES_RANGE[0]} to {VRES_RANGE[1]} V (false operating point)")
+        error = 100 * abs(vres / ngspice.need(values, f"vref_{code}", "loop") - 1)
+        print(f"ota_error_{code}_pct = {error:.4f}")
+        errors.append(error)
         gate = ngspice.need(values, f"gate_{code}", "loop")
         low = gate - ngspice.need(values, f"floor_{code}", "loop")
         high = ngspice.need(values, f"ceiling_{code}", "loop") - gate
@@ -243,6 +253,7 @@ def loop(environment):
         print(f"margin_high_{code}_v = {high:.5f}")
         margins += [low, high]
     print(f"window_margin_v = {min(margins):.5f}")
+    print(f"ota_error_pct = {max(errors):.4f}")
 
     # form both loop gains at each code
     results = []
