@@ -41,6 +41,112 @@ Full-scale operating point from zero
    converged afterwards. The full-scale decks now start with gmin stepping (``.option noopiter``) and a
    nodeset of 0.5 V on the resistor node.
 
+V-to-I converter repairs
+------------------------
+
+The converter's benches now load it with the bias mirror, and ``startup`` powers the converter, the core at code
+255 and the output load together on the 10 us ramp. Each failure met while making those changes follows, with
+the runs that showed it.
+
+Ammeter current ringing in the transient benches
+   With the bias mirror as the load, ``vi_converter_op`` at ss_cold read 15.37 uA through the ammeter while the
+   copy device carried 14.29 uA. The ammeter current swung between 13.1 and 15.4 uA from one time step to the
+   next with every node voltage steady to 1 uV, which is trapezoidal ringing. The transient benches of the
+   converter integrate with Gear (``.option method=gear``), which reads 14.285 uA at every step.
+
+Copy cascode in triode into the bias mirror
+   Both cascodes had their gates on vres, so the copy's drain sat one lvt Vsg above 0.5 V. That Vsg spans
+   0.3 V at ff and 125 C to 0.8 V at ss and -40 C, while the mirror input sits at 0.84 to 0.92 V, so the copy
+   cascode had -0.14 V of margin at ff_hot. No fixed step above vres fits both ends, because the step that ff
+   needs puts the copy itself in triode at ss and 1.6 V. The cascode gates now come from ``vcasc``, a branch of
+   its own that holds the copy's drain a fixed step under vdd. A pfet_01v8 top device with its gate on vcasc
+   sits over an lvt diode at the cascodes' current density, and a 1.1 uA copy of the sense current sinks it. The
+   step is the top device's Vth less the diode's Vsg, which track over the corners. A first top device of
+   W 1, L 4 dropped 0.63 V at ss_cold and left the copy cascode at -0.04 V, so it was widened to W 4, L 1.
+   The row ``copy_headroom`` holds the least Vsd - Vdsat of the copy and its cascode at 1.6 and 2.0 V and
+   -40 and 125 C at each corner.
+
+   ==========  =============================  ===============================
+   Corner      Least margin over crossings    Where
+   ==========  =============================  ===============================
+   tt          0.109 V                        copy cascode, 1.6 V, -40 C
+   ss_cold     0.066 V                        copy, 1.6 V, 125 C
+   ff_hot      0.036 V                        copy cascode, 1.6 V, -40 C
+   ==========  =============================  ===============================
+
+Loop gain read from the closed-loop response
+   ``loop`` took the loop gain as H / (1 - H) of the reference-to-vres response, which holds for one
+   unity-feedback loop only. It is now the command bench ``nooktrim.loopgain``, which copies the product
+   netlist, moves the gate of the resistor-side input device (xinres) to a port of the copy, and injects a
+   series voltage and a shunt current there in two AC runs. The loop gain is Middlebrook's
+   (Tv Ti - 1) / (Tv + Ti + 2). The closed-loop figures are printed beside it. The phase margins agree within
+   1.2 degrees, but the closed-loop method reads the low-frequency gain 8 dB low at ff_hot and code 0.
+
+   ========  ===================  ==================  ===================  ==================
+   Corner    Margin, injected     Margin, closed      Gain, injected       Gain, closed
+   ========  ===================  ==================  ===================  ==================
+   tt        82.6 deg             83.2 deg            50.2 dB              50.3 dB
+   ss_cold   81.6 deg             82.3 deg            43.8 dB              44.5 dB
+   ff_hot    83.6 deg             84.8 deg            42.1 dB              34.4 dB
+   ========  ===================  ==================  ===================  ==================
+
+Operating point of the loop bench on mismatch samples
+   On about one mismatch sample in ten, the loop bench's plain Newton start from zero overflowed the
+   res_xhigh_po voltage-coefficient expression (``out of range for ^``) and ngspice reported an error. The deck
+   now starts with gmin stepping and a nodeset of 0.5 V on both resistor nodes, as the full-scale decks do.
+
+Loop gain at the window edges, not raised
+   The loop gain is 42.1 dB at ff_hot and code 0 and 43.8 dB at ss_cold and code 31, and the OTA's share of
+   the full-scale error (``loop.ota_error_pct``, vres against vref) is 0.79% at ss_cold against the 0.3%
+   budgeted for offset drift and finite gain. The error is the pass gate's distance from the mirror diode
+   voltage divided by the OTA gain. At ff_hot and code 0 the pass gate sits 0.10 V above the output-side input
+   device's Vdsat, and at ss_cold and code 31 the NMOS load sits 0.09 V above its own, so at each edge the
+   device nearest triode sets the gain. None of the sizes below moves the least gain by more than 1 dB, so the
+   first-cut sizes stand. A second stage, which centres the OTA output on an NMOS Vgs at every corner, is the
+   change that would meet the budget, and it goes back to review.
+
+   ===============================================  ==============  ===============  ============
+   Sizes tried (input pair, load, pass width)       Least gain      Worst error      Least margin
+   ===============================================  ==============  ===============  ============
+   8/8, 6/8, 20 (first cut, kept)                   42.1 dB         0.79%            81.6 deg
+   16/16, 12/16, 20                                 42.3 dB         not measured      65.4 deg
+   16/8, 6/8, 20                                    41.4 dB         0.69%            78.6 deg
+   32/8, 6/8, 20                                    39.7 dB         0.64%            73.9 deg
+   32/8, 12/8, 20                                   39.5 dB         not measured      71.0 deg
+   16/4, 6/8, 20                                    34.6 dB         not measured      80.6 deg
+   16/8, 12/8, 18                                   42.8 dB         0.76%            76.1 deg
+   16/8, 24/8, 16                                   42.1 dB         not measured      72.7 deg
+   ===============================================  ==============  ===============  ============
+
+   Doubling every OTA length and width gained only 0.2 dB and cost 16 degrees of phase margin.
+
+Unit spread under mismatch
+   The bench ``unit_spread`` turns on segment 18, the one-unit segment, alone into an ammeter on outp, with the
+   other 254 units on outn, and runs 30 mismatch samples at tt. A replica unit of the bench on vbp and vbc gives
+   the unit's gm/Id for Pelgrom's law with the kit's coefficient for pfet_01v8_lvt of 10.89 mV um.
+
+   ==================================================  ============
+   Figure over 30 samples at tt                        Value
+   ==================================================  ============
+   Unit current, sigma over mean (row unit_spread)     1.00%
+   Unit over the mean of the other 254, sigma          0.79%
+   Mean of the other 254, sigma over mean              0.90%
+   Unit gm/Id at its operating point                   6.5 /V
+   Pelgrom figure, gm/Id x 10.89 mV um / sqrt(50 um2)  1.01%
+   ==================================================  ============
+
+   The unit's own draw, once the shared bias is divided out, is 0.79% with about 13% statistical uncertainty
+   from 30 samples, and it is in line with the Pelgrom figure of 1.0%. Each instance therefore draws its own
+   mismatch. The plan's 1.2% assumed a gm/Id of 8 /V from 0.25 V of overdrive, but the unit runs at 6.5 /V.
+   The unit current's spread of 1.0% also holds the converter's and mirror's 0.9%, which moves every unit
+   together and leaves DNL alone.
+
+   With 31 units switching at 127 to 128, the DNL sigma is about 0.79% x sqrt(31) = 0.044 LSB, not the plan's
+   0.067 LSB. The dnl_mid row also runs seeds 1 to 10 at each of its three corners, and a seed draws the same
+   mismatch at every corner, so its 30 runs are ten dies. The expected worst of ten draws is 1.9 sigma, or
+   0.083 LSB, against the 0.073 LSB seen. Thirty independent draws at the plan's 0.067 LSB would have given a
+   worst near 0.16 LSB.
+
 Bias mirror and cell array
 --------------------------
 
