@@ -25,7 +25,8 @@ xmirror vdd 0 iin vbp vbc bias_mirror
 
 .save v(xdut.vres) v(xdut.gate) v(vref) v(iin) v(vdd) i(viout)
 .save v(xdut.pdrain) v(xdut.cdrain) v(xdut.vcasc) v(xdut.cascmid)
-.save @m.xdut.xpass.msky130_fd_pr__pfet_01v8[id]
+.save @m.xdut.xpass.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcopy.msky130_fd_pr__pfet_01v8[id] @m.xdut.xtail.msky130_fd_pr__pfet_01v8[id]
+.save @m.xdut.xsense.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcasctop.msky130_fd_pr__pfet_01v8[id] @m.xdut.xpullup1.msky130_fd_pr__pfet_01v8[id]
 .save @m.xdut.xkick.msky130_fd_pr__nfet_01v8[id]
 .save @m.xdut.xloadout.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xdut.xinref.msky130_fd_pr__pfet_01v8_lvt[vth]
@@ -73,6 +74,17 @@ echo "margin_low_v = $&margin_low_v"
 echo "margin_high_v = $&margin_high_v"
 echo "leg_na = $&leg_na"
 echo "r_kohm = $&r_kohm"
+
+* print the converter's supply current, its budgeted branches and the bias branches
+let copy_a = @m.xdut.xcopy.msky130_fd_pr__pfet_01v8[id][last]
+let tail_a = @m.xdut.xtail.msky130_fd_pr__pfet_01v8[id][last]
+let sense_a = @m.xdut.xsense.msky130_fd_pr__pfet_01v8[id][last]
+let casc_a = @m.xdut.xcasctop.msky130_fd_pr__pfet_01v8[id][last]
+let pullup_a = @m.xdut.xpullup1.msky130_fd_pr__pfet_01v8[id][last]
+let budget_ua = 1e6 * (abs(pass_a) + abs(copy_a) + abs(tail_a))
+let converter_ua = budget_ua + 1e6 * (abs(sense_a) + abs(casc_a) + abs(pullup_a))
+echo "budget_ua = $&budget_ua"
+echo "converter_ua = $&converter_ua"
 
 * print Vsd less Vdsat along the reference path, Vsd from the nodes
 let pass_margin_v = vdd_v - pdrain_v - vdsat_pass

@@ -37,11 +37,15 @@ xpasscasc vres vcasc pdrain pdrain sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 a
 xcopy cdrain gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcopycasc iout vcasc cdrain cdrain sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* cascode bias, a triode top over an lvt diode at the cascodes' current density
-* vcasc follows vdd, so the copy's drain sits a fixed step under vdd and clears the mirror input at every corner.
-xcasctop cascmid vcasc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcascdiode vcasc vcasc cascmid cascmid sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xcascsink vcasc sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* cascode bias, referred to vdd
+* The copy's drain sits the top device's Vth less the lvt diode's Vsg under vdd. Both fall together with
+* temperature and process, so the copy clears the 0.84 to 0.92 V mirror input at every corner.
+* top device, wide so that its overdrive adds little to the step
+xcasctop cascmid vcasc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* diode at the cascodes' current density for 0.55 uA
+xcascdiode vcasc vcasc cascmid cascmid sky130_fd_pr__pfet_01v8_lvt w=0.75 l=1 ad=0.22 as=0.22 pd=2.08 ps=2.08
+* sink, the sense diode's width at twice its length for half its current
+xcascsink vcasc sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * compensation, 4 x 1.5 pF MIM from the pass gate to vdd
 xcomp1 gate vdd sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
