@@ -60,19 +60,23 @@ Copy cascode in triode into the bias mirror
    cascode had -0.14 V of margin at ff_hot. No fixed step above vres fits both ends, because the step that ff
    needs puts the copy itself in triode at ss and 1.6 V. The cascode gates now come from ``vcasc``, a branch of
    its own that holds the copy's drain a fixed step under vdd. A pfet_01v8 top device with its gate on vcasc
-   sits over an lvt diode at the cascodes' current density, and a 1.1 uA copy of the sense current sinks it. The
-   step is the top device's Vth less the diode's Vsg, which track over the corners. A first top device of
-   W 1, L 4 dropped 0.63 V at ss_cold and left the copy cascode at -0.04 V, so it was widened to W 4, L 1.
-   The row ``copy_headroom`` holds the least Vsd - Vdsat of the copy and its cascode at 1.6 and 2.0 V and
-   -40 and 125 C at each corner.
+   sits over an lvt diode at the cascodes' current density, and a 0.55 uA copy of the sense current sinks it.
+   The step is the top device's Vth less the diode's Vsg, which track over the corners. A first top device of
+   W 1, L 4 dropped 0.63 V at ss_cold and left the copy cascode at -0.04 V, so it was widened. At 1.1 uA with a
+   W 4, L 1 top device the branch brought the converter to 36.3 uA at tt, 1.6 V and -40 C, so it was halved to
+   0.55 uA with W 2, L 1 on top. The row ``copy_headroom`` holds the least Vsd - Vdsat of the copy and its
+   cascode at 1.6 and 2.0 V and -40 and 125 C at each corner.
 
    ==========  =============================  ===============================
    Corner      Least margin over crossings    Where
    ==========  =============================  ===============================
-   tt          0.109 V                        copy cascode, 1.6 V, -40 C
-   ss_cold     0.066 V                        copy, 1.6 V, 125 C
-   ff_hot      0.036 V                        copy cascode, 1.6 V, -40 C
+   tt          0.095 V                        1.6 V, 125 C
+   ss_cold     0.046 V                        1.6 V, 125 C
+   ff_hot      0.049 V                        1.6 V, -40 C
    ==========  =============================  ===============================
+
+   The resistor branch, the OTA tail and the copy draw 33.6 uA at tt, 1.6 V and -40 C, and the whole converter
+   draws 35.7 uA there with its sense, bias and pull-up branches.
 
 Loop gain read from the closed-loop response
    ``loop`` took the loop gain as H / (1 - H) of the reference-to-vres response, which holds for one
@@ -86,7 +90,7 @@ Loop gain read from the closed-loop response
    Corner    Margin, injected     Margin, closed      Gain, injected       Gain, closed
    ========  ===================  ==================  ===================  ==================
    tt        82.6 deg             83.2 deg            50.2 dB              50.3 dB
-   ss_cold   81.6 deg             82.3 deg            43.8 dB              44.5 dB
+   ss_cold   81.6 deg             82.3 deg            43.7 dB              44.4 dB
    ff_hot    83.6 deg             84.8 deg            42.1 dB              34.4 dB
    ========  ===================  ==================  ===================  ==================
 
@@ -96,7 +100,7 @@ Operating point of the loop bench on mismatch samples
    now starts with gmin stepping and a nodeset of 0.5 V on both resistor nodes, as the full-scale decks do.
 
 Loop gain at the window edges, not raised
-   The loop gain is 42.1 dB at ff_hot and code 0 and 43.8 dB at ss_cold and code 31, and the OTA's share of
+   The loop gain is 42.1 dB at ff_hot and code 0 and 43.7 dB at ss_cold and code 31, and the OTA's share of
    the full-scale error (``loop.ota_error_pct``, vres against vref) is 0.79% at ss_cold against the 0.3%
    budgeted for offset drift and finite gain. The error is the pass gate's distance from the mirror diode
    voltage divided by the OTA gain. At ff_hot and code 0 the pass gate sits 0.10 V above the output-side input
