@@ -148,7 +148,7 @@ Unit spread under mismatch
    With 31 units switching at 127 to 128, the DNL sigma is about 0.79% x sqrt(31) = 0.044 LSB at tt, not the
    plan's 0.067 LSB. The dnl_mid row also runs seeds 1 to 10 at each of its three corners, and a seed draws the
    same mismatch at every corner, so its 30 runs are ten dies. Run at tt and at ss_cold, every sample's DNL at
-   ss_cold came out 1.3 to 1.4 times its DNL at tt, with the same sample worst at both (sample 10, 0.050 and
+   ss_cold came out 1.26 to 1.35 times its DNL at tt, with the same sample worst at both (sample 10, 0.050 and
    0.068 LSB). The rms DNL of the ten samples is 0.034 LSB at tt and 0.045 LSB at ss_cold. The expected worst
    of ten draws is 1.9 sigma, which agrees with the worst seen. Thirty independent draws at the plan's
    0.067 LSB would have given a worst near 0.16 LSB.
