@@ -94,6 +94,16 @@ Loop gain read from the closed-loop response
    ff_hot    83.6 deg             84.8 deg            42.1 dB              34.4 dB
    ========  ===================  ==================  ===================  ==================
 
+Full-scale operating points after the cascode bias change, open
+   With the vdd-referenced cascode bias in place, ``fs_trimmed`` at tt, ss_cold and ff_hot gave no value on
+   one of its 27 supply and temperature points (tt, 2.0 V, 125 C, kit-coefficient remeasure, vres at 5.59 V)
+   and on 6 of its 60 mismatch runs (vres at 4.6 to 4.9 V, or ``out of range for ^``). These are
+   res_xhigh_po false operating points reached from the deck's gmin-stepping start with one nodeset on vres.
+   The first-cut netlist converges at the same tt point. In that deck, widening the top device to W 4, L 2,
+   moving a cascode body to vdd or lengthening the sink each brought vres back to 0.50 V, so the start is
+   fragile rather than tied to one device. The start belongs to ``nooktrim/fullscale.py``, which retries
+   nothing after a false point.
+
 Operating point of the loop bench on mismatch samples
    On about one mismatch sample in ten, the loop bench's plain Newton start from zero overflowed the
    res_xhigh_po voltage-coefficient expression (``out of range for ^``) and ngspice reported an error. The deck
