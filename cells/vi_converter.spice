@@ -30,12 +30,22 @@ xtail tail gate vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=4 ad=0.36 as=0.36 pd=3.
 * pass device, W/L 5 keeps the gate 0.12 V under the OTA ceiling at ff, 125 C, code 0
 xpass pdrain gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* pass cascode, gate on vres, so pass and copy see equal Vsd
-xpasscasc vres vres pdrain pdrain sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* pass cascode, gate on vcasc like the copy's, so pass and copy see equal Vsd
+xpasscasc vres vcasc pdrain pdrain sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * output copy and its cascode, matched to the pass pair
 xcopy cdrain gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcopycasc iout vres cdrain cdrain sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcopycasc iout vcasc cdrain cdrain sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* cascode bias, referred to vdd
+* The copy's drain sits the top device's Vth less the lvt diode's Vsg under vdd. Both fall together with
+* temperature and process, so the copy clears the 0.84 to 0.92 V mirror input at every corner.
+* top device, wide so that its overdrive adds little to the step
+xcasctop cascmid vcasc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* diode at the cascodes' current density for 0.55 uA
+xcascdiode vcasc vcasc cascmid cascmid sky130_fd_pr__pfet_01v8_lvt w=0.75 l=1 ad=0.22 as=0.22 pd=2.08 ps=2.08
+* sink, the sense diode's width at twice its length for half its current
+xcascsink vcasc sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * compensation, 4 x 1.5 pF MIM from the pass gate to vdd
 xcomp1 gate vdd sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
