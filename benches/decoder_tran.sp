@@ -81,6 +81,11 @@ xload18 vdddrv vss clk bin0 swp18 swn18 switch_driver
 + v(bin0) v(bin1) v(bin2) v(bin3) vdec#branch vdrv#branch
 .tran 1n 1800n
 
+* Tighten reltol so that the solver takes each clock edge in several steps. At the default it crossed the
+* falling edge at 2.0 V and -40 C in one 0.4 ns step, in which a flip-flop's clock, master and slave all
+* switched together and the slave came out flipped.
+.option reltol=1e-4
+
 * supply current over four periods with every bit toggling
 .meas tran idec avg i(vdec) from=1310n to=1710n
 .meas tran decoder_idd_ua param='-idec * 1e6'
