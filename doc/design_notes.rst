@@ -69,6 +69,80 @@ Transient run twice in batch mode
    analysis, which doubled the run time and left ``param`` measures failing. Every deck now ends its control
    block with ``quit``.
 
+Flip-flop slave flipped in one solver step
+   ``decoder_tran`` counted one failed check at 2.0 V and -40 C, at ff and at ss, and the failing output moved
+   from run to run (therm10 at code 255 after code 0 in one, therm14 at code 255 after code 128 in another).
+   The code bits change in the same nanosecond as the falling clock edge, and at the default reltol of 1e-3
+   ngspice crossed that edge in one 0.4 ns step. Within the step the flip-flop's clock inverters, master and
+   slave all switched, and the slave came out flipped, so the output fell back to the previous code as the
+   drivers opened. This was a fault of the bench, not of the decoder or the drivers. The deck now sets reltol
+   to 1e-4, which takes each edge in steps of 10 to 30 ps for about a fifth more time points. In the resolved
+   run at ff, 2.0 V and -40 C every slave closes at least 35 ps before its master output crosses mid-supply.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - reltol
+        - decoder_errors
+        - decoder_idd_ua
+        - drivers_idd_ua
+      * - ff, 2.0 V, -40 C
+        - 1e-3
+        - 1
+        - 7.1302
+        - 5.8644
+      * - ss, 2.0 V, -40 C
+        - 1e-3
+        - 1
+        - 6.0288
+        - 4.5832
+      * - tt, 1.8 V, 27 C
+        - 1e-4
+        - 0
+        - 5.669
+        - 4.1758
+      * - ss, 1.6 V, -40 C
+        - 1e-4
+        - 0
+        - 4.4546
+        - 3.0177
+      * - ss, 1.6 V, 125 C
+        - 1e-4
+        - 0
+        - 4.9385
+        - 3.7246
+      * - ss, 2.0 V, -40 C
+        - 1e-4
+        - 0
+        - 5.8463
+        - 4.1182
+      * - ss, 2.0 V, 125 C
+        - 1e-4
+        - 0
+        - 7.179
+        - 6.0296
+      * - ff, 1.6 V, -40 C
+        - 1e-4
+        - 0
+        - 4.7262
+        - 3.0671
+      * - ff, 1.6 V, 125 C
+        - 1e-4
+        - 0
+        - 6.1676
+        - 6.5624
+      * - ff, 2.0 V, -40 C
+        - 1e-4
+        - 0
+        - 6.9061
+        - 5.5596
+      * - ff, 2.0 V, 125 C
+        - 1e-4
+        - 0
+        - 10.26
+        - 12.297
+
 Drawn core
 ----------
 
