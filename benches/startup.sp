@@ -1,7 +1,6 @@
 * Converter and core power-up at trim code 17 and code 255
 
 .include cells/dac_core.spice
-.include cells/dac_core_wires.spice
 
 * supply, 0 to vdd in 10 us from t = 0
 vsupply vdd 0 pwl(0 0 10u {vdd})
@@ -65,7 +64,6 @@ xcore vdd 0 iin
 + swp0 swp1 swp2 swp3 swp4 swp5 swp6 swp7 swp8 swp9 swp10 swp11 swp12 swp13 swp14 swp15 swp16 swp17 swp18
 + swn0 swn1 swn2 swn3 swn4 swn5 swn6 swn7 swn8 swn9 swn10 swn11 swn12 swn13 swn14 swn15 swn16 swn17 swn18
 + outp outn vbp vbc dac_core
-xwires 0 iin outp outn vbp vbc dac_core_wires
 
 * outp into its load through an ammeter
 voutp outp loadp dc 0

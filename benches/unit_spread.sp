@@ -1,7 +1,6 @@
 * One unit source of the core under mismatch
 
 .include cells/dac_core.spice
-.include cells/dac_core_wires.spice
 
 * supply, 1 us ramp
 vsupply vdd 0 pwl(0 0 1u {vdd})
@@ -62,7 +61,6 @@ xcore vdd 0 iref
 + swp0 swp1 swp2 swp3 swp4 swp5 swp6 swp7 swp8 swp9 swp10 swp11 swp12 swp13 swp14 swp15 swp16 swp17 swp18
 + swn0 swn1 swn2 swn3 swn4 swn5 swn6 swn7 swn8 swn9 swn10 swn11 swn12 swn13 swn14 swn15 swn16 swn17 swn18
 + outp outn vbp vbc dac_core
-xwires 0 iref outp outn vbp vbc dac_core_wires
 
 * outp held at 0 V by an ammeter, outn into its load through another
 voutp outp 0 dc 0

@@ -17,6 +17,8 @@ rtrim4 vdd trim4 1k
 xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 iout vi_converter
 
 * bias mirror as the load, its input held by an ammeter
+* The drawn core is listed whole, so its bias mirror comes from the schematic.
+.include ../cells/bias_mirror.spice
 viout iout iin dc 0
 xmirror vdd 0 iin vbp vbc bias_mirror
 

@@ -109,3 +109,113 @@ not built yet is marked pending and stands in ``signoff/pending``.
      - Each sample is measured, trimmed and remeasured in one ngspice run, so its draw is the same at both
        measurements. The trim script has no fitted constants, so every seed is unseen by it.
      - The row ``fs_trimmed_mismatch`` at -40 and 125 C.
+
+Review of the first cut and of the drawn-core plan
+--------------------------------------------------
+
+The first cut was read as netlists and its benches were run at the three corners and at supply and temperature
+crossings, which added cases C1 to C7. A reading of the drawn-core, model and logic plan against the first
+cut's netlists added L1 to L5. Figures below name the bench and corner of the ``signoff sim`` run that gave
+them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - ``startup``, ``loop`` and ``vi_converter_op`` loaded the converter with an NMOS diode instead of the bias
+       mirror, so the benches were not the product.
+     - minor
+     - The converter benches load it with the bias mirror, and ``startup`` powers the converter, the core at
+       code 255 and the output load on one 10 us ramp.
+     - ``startup`` prints the converter's 1% time (row startup) and the outp current's (``t_outp_us``).
+   * - C2
+     - With the real mirror input at 0.84 to 0.92 V, the converter's copy cascode had Vsd - Vdsat of -0.14 V at
+       ff_hot and 0.01 V at ss, 1.6 V, 125 C.
+     - serious
+     - The cascode gates come from a vdd-referenced branch (``vcasc``) that holds the copy's drain a fixed
+       step under vdd, instead of from vres.
+     - The row ``copy_headroom`` at 1.6 and 2.0 V and -40 and 125 C at each corner; least 0.046 V at ss_cold,
+       1.6 V, 125 C (``vi_converter_op``).
+   * - C3
+     - ``dac_core_op`` fed the mirror from an ideal 16 uA source and held outp at 0 V, so the headroom rows were
+       judged away from the operating point.
+     - minor
+     - The bench drives the core from the converter, trims to 255 uA at its corner by the 1/R law, and puts
+       outp on its load at code 255.
+     - The rows ``unit_source_headroom`` and ``unit_cascode_headroom`` at every corner, on the extracted core.
+   * - C4
+     - ``fs_trimmed`` remeasured only into the ammeter, so the current delivered into the load was never held.
+     - minor
+     - Each check point is measured a second time into the load, with the circuit text unchanged so that a
+       mismatch sample is the same die.
+     - The row ``fs_trimmed_loaded`` at every supply and temperature.
+   * - C5
+     - ``loop`` took the loop gain as H / (1 - H) of the closed-loop response, which assumes one unity-feedback
+       loop, while the tail is self-biased from the pass gate.
+     - minor
+     - ``nooktrim.loopgain`` breaks the loop at the OTA input that vres drives, in a copy of the product
+       netlist, with Middlebrook's voltage and current injection.
+     - The row stability on the injected figure; the closed-loop figure is printed beside it and read the
+       loop gain 8 dB low at ff_hot, code 0.
+   * - C6
+     - Mismatch was run on neither loop nor startup, and the DNL spread came out below the plan's estimate.
+     - minor
+     - Mismatch rows on start-up and the OTA window, and a unit-spread bench against Pelgrom's law.
+     - The rows ``startup_mismatch``, ``startup_leg_mismatch`` and ``ota_window_mismatch`` (10 samples at each
+       corner) and ``unit_spread`` (30 samples, sigma over mean, 1.00% against the Pelgrom figure of 1.01%).
+       ``doc/design_notes.rst`` explains the DNL spread (unit gm/Id 6.5 /V, not 8 /V).
+   * - C7
+     - Loop gain of 34 to 43 dB costs up to 0.8% of full scale against 0.3% budgeted.
+     - minor
+     - Not fixed. Eight OTA sizings moved the least loop gain by under 1 dB, because at each window edge the
+       device nearest triode sets the gain. A second stage would meet the budget and returns to review.
+     - ``loop`` prints ``loop_gain_db`` and ``ota_error_pct`` at each corner (42.1 dB and 0.79% worst).
+       fs_trimmed still holds 6%.
+   * - L1
+     - With 19 segment tracks in every row, each segment net would carry 0.24 to 0.48 pF, and settling at the
+       slow-hot crossing would reach 55 to 70 ns.
+     - serious
+     - Each unary group and the reference take one row pair, so a row carries only its own tracks, on metal 4.
+       The schematic was first run with 0.05 pF on each segment net.
+     - ``settle`` on the schematic with that estimate, 34.0 ns at ss_cold and 44.3 ns at the slow-hot
+       crossing. On the extracted core (83 to 96 fF a unary net) the row settling holds at every corner.
+   * - L2
+     - Extraction renumbers devices, so the ``@m`` probes of the headroom rows end in 'no such vector'.
+     - serious
+     - Vsd from node voltages and Vdsat from replica units in the deck, biased from the same vbp and vbc.
+       Extraction names an inner node only where it is unique, so the inner nodes of the 16-unit groups are
+       read from their replicas too.
+     - The headroom rows on the extracted core.
+   * - L3
+     - A planted half binary segment in cell_array.spice alone leaves the GDS untouched, so the extracted core
+       would not carry it.
+     - serious
+     - The segment table ``layout/segment_table.py`` is read by both the netlist writer and the layout
+       script, and a group given fewer units leaves its places to dummies.
+     - Pending: the planted fault on inl comes with the model.
+   * - L4
+     - Dummies drawn as the unit cell would leave an inner node off vdd, and cells/dac_core.spice had no
+       children for LVS.
+     - minor
+     - Every terminal of a dummy is on vdd, and cells/dac_core.spice includes bias_mirror and cell_array.
+     - lvs of ``signoff/dac_core.toml``.
+   * - L5
+     - A logic checker woken at the falling edge reads the previous code, and the logic bench has no
+       parameter file.
+     - minor
+     - Check 1 ns before the next rising edge; a nominal parameter file under tests/cases/.
+     - Pending: comes with the model and the logic bench.
+   * - L6
+     - The first drawing coupled the segment nets to vbp by 170 fF and to vbc by 152 fF, so each code change
+       kicked the bias lines, which recover over about 0.6 us. At ff_hot the code-0 level after code 255 sat
+       0.069 LSB off the first one, over ``dnl_core``'s 0.05 LSB agreement check.
+     - serious
+     - vdd shields under the tracks and over the gate lines, partly contacted array cascodes, and bias risers
+       over the dummy end columns bring the coupling to 32 fF and 50 fF.
+     - ``dnl_core`` at every corner (code-0 shift 0.017 to 0.019 LSB at ff_hot over 10 samples).

@@ -9,6 +9,8 @@ from pathlib import Path
 from . import design, ngspice, trim
 
 VRES_RANGE = (0.4, 0.6)
+RETRY_US = 40.0
+RETRY_STEP_NS = 50.0
 AMMETER_OHMS = 1e-3
 OPEN_OHMS = 1e12
 DRIFT_TEMPS = (-40.0, -15.0, 0.0, 27.0, 50.0, 85.0, 105.0, 125.0)
@@ -99,14 +101,28 @@ def step_lines(points, loaded=False):
     for label, vdd, temp, code in points:
         params = " ".join(f"t{bit}={value}" for bit, value in enumerate(trim_bits(code)))
         lines += [f"alterparam vdd={vdd}", *(f"alterparam {part}" for part in params.split()),
-                  f"alterparam meter_ohms={AMMETER_OHMS:g}", "reset", f"option temp={temp}", "op",
-                  f"let ifs_{label} = i(vammeter)*1e6", f"let vres_{label} = v(xconverter.vres)",
-                  f"print ifs_{label} vres_{label}"]
+                  f"alterparam meter_ohms={AMMETER_OHMS:g}", "reset", f"option temp={temp}",
+                  *settled(f"vres_{label}", [(f"ifs_{label}", "i(vammeter)", "1e6")], label)]
         if loaded:
-            lines += [f"alterparam meter_ohms={OPEN_OHMS:g}", "reset", f"option temp={temp}", "op",
-                      f"let iload_{label} = i(vload_p)*1e6", f"let vout_{label} = v(outp)",
-                      f"let vresload_{label} = v(xconverter.vres)", f"print iload_{label} vout_{label} vresload_{label}"]
+            lines += [f"alterparam meter_ohms={OPEN_OHMS:g}", "reset", f"option temp={temp}",
+                      *settled(f"vresload_{label}", [(f"iload_{label}", "i(vload_p)", "1e6"),
+                                                     (f"vout_{label}", "v(outp)", "")], label)]
     return "\n".join(lines)
+
+
+def settled(vres_name, figures, label):
+    """Control lines for one operating point, taken again from a transient power-up where it is false.
+
+    res_xhigh_po's voltage coefficient lets the DC solution land at a resistor node of several volts, above
+    the supply, which no power-up reaches. A transient from zero with the supply on finds the true point."""
+    figures = [*figures, (vres_name, "v(xconverter.vres)", "")]
+    scaled = lambda vector, scale: f"{vector}*{scale}" if scale else vector
+    return ["op", *(f"let {name} = {scaled(vector, scale)}" for name, vector, scale in figures),
+            f"if {vres_name} < {VRES_RANGE[0]} or {vres_name} > {VRES_RANGE[1]}",
+            f"  echo \"fullscale: false operating point at {label}, taken from a {RETRY_US:g} us transient\"",
+            f"  tran {RETRY_STEP_NS:g}n {RETRY_US:g}u uic",
+            *(f"  let {name} = {scaled(vector + '[length(time) - 1]', scale)}" for name, vector, scale in figures),
+            "end", f"print {' '.join(name for name, _, _ in figures)}"]
 
 
 def check_vres(vres, name, vdd, temp, code):

@@ -15,6 +15,8 @@ PROBED = "vi_converter_probed"
 DECK = """* Converter loop gain at trim codes 0 and 31
 .include {header}
 .include {netlist}
+* The drawn core is listed whole, so its bias mirror, the converter's load, comes from the schematic.
+.include {mirror}
 
 vsupply vdd 0 dc {{vdd}}
 {converters}
@@ -109,7 +111,7 @@ def deck(environment, netlist):
     voltage = [item for code in CODES for item in ((f"r{code}", f"v(vres{code})"), (f"f{code}", f"v(input{code})"))]
     current = [(f"i{code}", f"i(vinject{code})") for code in CODES]
     return DECK.format(
-        header=environment.header, netlist=netlist, converters=converters, op_lines="\n".join(op_lines),
+        header=environment.header, netlist=netlist, mirror=ngspice.ROOT / "cells" / "bias_mirror.spice", converters=converters, op_lines="\n".join(op_lines),
         nodesets=" ".join(f"v(vres{code})=0.5" for code in CODES),
         points=POINTS_PER_DECADE, start=START_HZ, stop=STOP_HZ,
         closed_on="\n".join(f"alter vreference{code} acmag=1" for code in CODES),

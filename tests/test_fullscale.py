@@ -65,6 +65,17 @@ def test_loaded_steps_open_the_ammeter_and_close_it_again_at_the_next_point():
     assert "let iload_a" not in fullscale.step_lines([("a", 1.8, 27.0, 17)])
 
 
+def test_a_false_operating_point_is_taken_again_from_a_transient():
+    lines = fullscale.step_lines([("a", 1.8, 27.0, 17)]).split("\n")
+    check = lines.index("if vres_a < 0.4 or vres_a > 0.6")
+    assert lines[check - 3:check] == ["op", "let ifs_a = i(vammeter)*1e6", "let vres_a = v(xconverter.vres)"]
+    retry = lines[check + 1:lines.index("end", check)]
+    assert any(line.strip().startswith("tran ") and line.strip().endswith(" uic") for line in retry)
+    assert "  let ifs_a = i(vammeter)[length(time) - 1]*1e6" in retry
+    assert "  let vres_a = v(xconverter.vres)[length(time) - 1]" in retry
+    assert lines[-1] == "print ifs_a vres_a"
+
+
 @pytest.fixture
 def environment(tmp_path, monkeypatch):
     netlist = tmp_path / "cells.spice"
