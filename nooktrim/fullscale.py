@@ -10,6 +10,7 @@ from . import design, ngspice, trim
 
 VRES_RANGE = (0.4, 0.6)
 RETRY_US = 40.0
+SAME_DIE_TOLERANCE = 1e-6
 RETRY_STEP_NS = 50.0
 AMMETER_OHMS = 1e-3
 OPEN_OHMS = 1e12
@@ -166,18 +167,16 @@ def trimmed(environment, name, kit_tc):
     """Measure at the trim point, trim, and measure again at the bench's own supply and temperature, into the
     ammeter and into the load.
 
-    A mismatch sample must be the same die at both measurements, so with a seed one run measures the trim
-    point and every trim code at the bench's conditions, and the trim script picks among them afterwards."""
-    trim_point = ("m", design.TRIM_MEASURE_VDD, design.TRIM_MEASURE_TEMP, design.TRIM_MEASURE_CODE)
-    if environment.seed:
-        every = [(f"c{code}", environment.vdd, environment.temp, code) for code in range(design.TRIM_CODES)]
-        found, into_load = measure(environment, name, [trim_point, *every], kit_tc, loaded=True)
-        code = trim.trim_code(found["m"])
-        return found["m"], code, found[f"c{code}"], into_load[f"c{code}"]
-    first = measure(environment, f"{name}_measure", [trim_point], kit_tc)["m"]
+    The check run repeats the trim point first. Both decks have the same circuit text, so a seed draws the
+    same die in both, and the repeat must equal the first reading, or the run is void."""
+    trim_point = (design.TRIM_MEASURE_VDD, design.TRIM_MEASURE_TEMP, design.TRIM_MEASURE_CODE)
+    first = measure(environment, f"{name}_measure", [("m", *trim_point)], kit_tc)["m"]
     code = trim.trim_code(first)
-    found, into_load = measure(environment, f"{name}_check", [("c", environment.vdd, environment.temp, code)], kit_tc,
-                               loaded=True)
+    found, into_load = measure(environment, f"{name}_check",
+                               [("r", *trim_point), ("c", environment.vdd, environment.temp, code)], kit_tc, loaded=True)
+    if abs(found["r"] - first) > SAME_DIE_TOLERANCE * abs(first):
+        raise ngspice.SimulationError(f"{name}: the trim point read {first:.6f} uA, then {found['r']:.6f} uA in the "
+                                      "check run, so the two runs did not simulate the same die")
     return first, code, found["c"], into_load["c"]
 
 

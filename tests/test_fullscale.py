@@ -9,8 +9,9 @@ from nooktrim import fullscale, ngspice
 POINT = [("c", 1.6, 125.0, 17)]
 
 
-def printed(ifs=250.0, iload=247.35, vres=0.5, vresload=0.5, vout=0.58):
-    return {"ifs_c": ifs, "vres_c": vres, "iload_c": iload, "vout_c": vout, "vresload_c": vresload}
+def printed(ifs=250.0, iload=247.35, vres=0.5, vresload=0.5, vout=0.58, repeat=255.0):
+    return {"ifs_c": ifs, "vres_c": vres, "iload_c": iload, "vout_c": vout, "vresload_c": vresload,
+            "ifs_r": repeat, "vres_r": 0.5, "iload_r": repeat, "vout_r": 0.5, "vresload_r": 0.5}
 
 
 def test_error_is_signed_percent_from_full_scale():
@@ -120,15 +121,23 @@ def test_fs_trimmed_fails_without_the_loaded_reading(environment, monkeypatch):
     assert fullscale.main(["fs_trimmed"]) == 1
 
 
-def test_mismatch_sample_takes_the_loaded_reading_of_its_trimmed_code(environment, monkeypatch, capsys):
-    values = {"ifs_m": 255.0, "vres_m": 0.5, "iload_m": 254.0, "vout_m": 0.5, "vresload_m": 0.5}
-    for code in range(32):
-        values.update({f"ifs_c{code}": 200.0 + code, f"vres_c{code}": 0.5, f"iload_c{code}": 100.0 + code,
-                       f"vout_c{code}": 0.5, f"vresload_c{code}": 0.5})
-    monkeypatch.setattr(fullscale.ngspice, "run", lambda deck_text, path, minutes=20: dict(values))
-    environment.seed = "3"
+def test_a_check_run_on_another_die_is_void(environment, monkeypatch):
+    monkeypatch.setattr(fullscale.ngspice, "run", fake_runs(printed(repeat=255.01)))
+    with pytest.raises(fullscale.ngspice.SimulationError, match="same die"):
+        fullscale.fs_trimmed(environment)
+
+
+def test_check_run_repeats_the_trim_point_before_the_trimmed_code(environment, monkeypatch, capsys):
+    decks = []
+
+    def run(deck_text, path, minutes=20):
+        decks.append(deck_text)
+        return fake_runs(printed())(deck_text, path, minutes)
+
+    monkeypatch.setattr(fullscale.ngspice, "run", run)
     fullscale.fs_trimmed(environment)
-    found = figures(capsys.readouterr().out)
-    assert found["trim_code"] == 17
-    assert found["ifs_ua"] == pytest.approx(217.0)
-    assert found["ifs_loaded_ua"] == pytest.approx(117.0)
+    circuit = [text.split(".control")[0] for text in decks]
+    assert len(decks) == 4 and circuit[0] == circuit[1] and circuit[2] == circuit[3]
+    check = decks[1].split(".control")[1]
+    assert check.index("let ifs_r") < check.index("let ifs_c")
+    assert check.count("alterparam vdd=1.8") == 1 and check.count("alterparam vdd=1.6") == 1
