@@ -94,15 +94,22 @@ Loop gain read from the closed-loop response
    ff_hot    83.6 deg             84.8 deg            42.1 dB              34.4 dB
    ========  ===================  ==================  ===================  ==================
 
-Full-scale operating points after the cascode bias change, open
+Full-scale operating points after the cascode bias change
    With the vdd-referenced cascode bias in place, ``fs_trimmed`` at tt, ss_cold and ff_hot gave no value on
    one of its 27 supply and temperature points (tt, 2.0 V, 125 C, kit-coefficient remeasure, vres at 5.59 V)
    and on 6 of its 60 mismatch runs (vres at 4.6 to 4.9 V, or ``out of range for ^``). These are
    res_xhigh_po false operating points reached from the deck's gmin-stepping start with one nodeset on vres.
-   The first-cut netlist converges at the same tt point. In that deck, widening the top device to W 4, L 2,
-   moving a cascode body to vdd or lengthening the sink each brought vres back to 0.50 V, so the start is
-   fragile rather than tied to one device. The start belongs to ``nooktrim/fullscale.py``, which retries
-   nothing after a false point.
+   A resistor node above the supply is no state that a power-up reaches. The full-scale decks now take such a
+   point again from a 40 us transient from zero with the supply on, and judge vres there. At the failing tt
+   point the transient gave 255.706 uA, against 255.704 uA from a clean operating point of the same deck
+   outside signoff's start-up settings.
+
+Full-scale runs on the extracted core
+   An operating point of the converter and the extracted core takes about 2.4 s, and the mismatch path swept
+   every trim code in one run so that the trim point and the trimmed code saw one die, some 66 operating
+   points and near three minutes a sample. The check run now repeats the trim point before the trimmed code,
+   and the bench voids the sample unless the repeat equals the first run's reading within 1 ppm. Both decks
+   have the same circuit text, so a fixed seed draws the same die in both.
 
 Operating point of the loop bench on mismatch samples
    On about one mismatch sample in ten, the loop bench's plain Newton start from zero overflowed the
@@ -368,17 +375,14 @@ Full scale never held into the load
 
 Segment-net wiring out of reach
    The segment nets lie inside cell_array and are no ports of it or of dac_core, so ``dac_core_wires`` could
-   not carry their planned capacitance. A second subcircuit in the same file, ``dac_core_segment_wires``,
-   puts 0.05 pF on each of seg0 to seg18. ``core.inc`` and ``macro.inc`` join it to the core by the flattened
-   names (``xcore.xarray.seg0``, and ``xdut.xcore.xarray.seg0`` in the macro), which ngspice connects to
-   the inner nets. A misspelled name would make a new floating net with only a 'singular matrix' warning, so
-   ``tests/test_wiring.py`` resolves every such name through the cells' netlists. Drop the instance together
-   with ``dac_core_wires`` once the core is extracted.
-
-   With this wiring, ``settle`` gives 34.0 ns at ss_cold (32.7 ns before) and 44.3 ns at the slow-hot
-   crossing (``--corner ss_cold --at temp=125``), within the 50 ns limit. The waveform's time constant at the
-   slow-hot crossing grows from 6.5 ns just after the step to 8.1 ns in the tail, as outp rises and the on
-   switch enters triode. At ss_cold it stays near 5.5 ns.
+   not carry their planned capacitance. Before the core was drawn, ``core.inc`` and ``macro.inc`` joined a
+   subcircuit of 0.05 pF a net to the core by the flattened names (``xcore.xarray.seg0``), which ngspice
+   connects to the inner nets. With this wiring, ``settle`` gave 34.0 ns at ss_cold (32.7 ns before) and
+   44.3 ns at the slow-hot crossing (``--corner ss_cold --at temp=125``), within the 50 ns limit. The
+   waveform's time constant at the slow-hot crossing grew from 6.5 ns just after the step to 8.1 ns in the
+   tail, as outp rises and the on switch enters triode. The estimate and ``dac_core_wires`` went once the
+   extracted core replaced the schematic. On the extracted core, with 83 to 96 fF on each unary net, the
+   same slow-hot run gives 45.1 ns.
 
 OTA window at the passive crossing
    At ss with res and cap low, 1.6 V and -40 C, ``loop`` gives a window margin of 0.036 V at trim code 31,
@@ -387,9 +391,8 @@ OTA window at the passive crossing
    the case needs a row or a fix from its owner.
 
 Decoder output missed at 2.0 V and -40 C
-   ``decoder_tran`` counts one failed output check at 2.0 V and -40 C, both at ff and at ss. The fast case's
-   deck, rerun in ngspice outside signoff with each check echoed, counted two, both therm10 staying low at
-   code 255 after code 0 in the stretch that toggles every bit. The decoder is not mended here either.
+   ``decoder_tran`` counted one failed output check at 2.0 V and -40 C, both at ff and at ss. The cause was
+   the bench's solver tolerance, which the entry "Flip-flop slave flipped in one solver step" gives.
 
 Crossing runs
 -------------

@@ -47,8 +47,8 @@ def rows(config=ROOT / PROJECT):
 
 
 def figures(folder):
-    """Every 'name = number' line of the run's ngspice log and post-processing log, last value kept."""
-    logs = sorted(folder.glob("spec/*/*/run.log")) + sorted(folder.glob("spec/*/*/post.log"))
+    """Every 'name = number' line of the run's ngspice, command and post-processing logs, last value kept."""
+    logs = [log for name in ("run.log", "command.log", "post.log") for log in sorted(folder.glob(f"spec/*/*/{name}"))]
     found = {}
     for log in logs:
         for line in log.read_text(errors="replace").split("\n"):

@@ -35,6 +35,14 @@ def test_figures_come_from_both_logs(tmp_path):
                                            "dnl_lsb": pytest.approx(0.0543)}
 
 
+def test_figures_of_a_command_bench_come_from_its_command_log(tmp_path):
+    run = tmp_path / "spec" / "loop" / "ss_cold"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text("running ngspice on loop.sp\nwindow_margin_v = 0.0895\nphase_margin_deg = 81.6\n")
+    assert crossings.figures(tmp_path) == {"window_margin_v": pytest.approx(0.0895),
+                                           "phase_margin_deg": pytest.approx(81.6)}
+
+
 def test_misses_name_the_row_and_its_side():
     bounds = {"loop.window_margin_v": [("ota_window", 0.05, None)], "startup.leg_na": [("startup_leg", None, 8)]}
     assert crossings.misses("loop", {"window_margin_v": 0.036}, bounds) == [

@@ -111,6 +111,8 @@ The project needs these tools on the machine:
 | `signoff` | the project's sign-off command, which runs every bench at every corner and holds each figure to the specification |
 | ngspice | every simulation |
 | Yosys | synthesis of the decoder to sky130_fd_sc_hd |
+| Magic and Netgen | the kit's device generator for the drawn core, and signoff's DRC, LVS and extraction |
+| KLayout, with its Python module `klayout.db` | the layout script, the kit's DRC deck and the layout plot |
 | Python 3 with pytest | trim script, bench helpers and their tests |
 | the SKY130 kit in `$PDK_ROOT` | device models and standard cells |
 
@@ -118,11 +120,14 @@ Two commands do all the work on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the decoder netlist from source and runs the whole macro at typical, printing its figures |
-| `make check` | the test command: the unit tests, then `signoff run signoff/nooktrim.toml` in full |
+| `make` | builds the decoder netlist and the drawn core from source and runs the whole macro at typical, printing its figures |
+| `make check` | the test command: the unit tests, then `signoff run` in full on `signoff/dac_core.toml` and on `signoff/nooktrim.toml` |
 
 `make bench BENCH=settle CORNER=ss_cold` runs one bench at one corner, and `make generated` types out the
-generated cell array netlist and the benches' code stimulus again.
+generated cell array netlist and the benches' code stimulus again. `make layout` draws the core into
+`build/layout/dac_core.gds`, `make plot` redraws `doc/dac_core_layout.png` from it, and `make caps` prints each
+segment net's capacitance from the last `signoff extract signoff/dac_core.toml dac_core`. `make crossings`
+runs each block's shortest bench at the corner crossings, outside CI, into `build/crossings/table.md`.
 
 ## Benches
 
@@ -131,13 +136,20 @@ generated cell array netlist and the benches' code stimulus again.
 | whole | deck | function_typical, function, supply_current | whole macro at 10 MS/s through 32 codes that light every segment, each code compared with the endpoint line one switch period after its sampling edge |
 | settle | deck | settling | steps 0 to 255 and back, time from the falling clock edge to the last exit from a 0.5 LSB band |
 | dnl_mid | deck | dnl_mid | converter and core with codes 0, 127, 128, 255 and 0 stepped in one transient, failing when the two code-0 levels differ by more than 0.05 LSB |
-| fs_trimmed | command | fs_trimmed, fs_trimmed_kit_tc, fs_trimmed_mismatch | measures at 27 C and 1.8 V, trims, and measures at the row's supply and temperature, as simulated and with the kit's res_xhigh_po body coefficients restored |
+| dnl_core (`signoff/dac_core.toml`) | deck | dnl_mid of the drawn core | the same codes on the converter's schematic and the extracted core, switch gates through 1 kOhm |
+| fs_trimmed | command | fs_trimmed, fs_trimmed_kit_tc, fs_trimmed_loaded, fs_trimmed_mismatch | measures at 27 C and 1.8 V, trims, and measures at the row's supply and temperature into the ammeter and into the load, as simulated and with the kit's res_xhigh_po body coefficients restored |
 | fs_untrimmed | command | trim_range | every trim code, and the real-valued code that gives 255 uA |
 | drift | command | drift_stretch, drift_kit_tc_stretch | box drift after trim over -40 to 125 C |
-| startup | deck | startup, startup_leg | converter power-up on a 10 us supply ramp |
-| loop | deck | stability, ota_window | loop gain at trim codes 0 and 31, and the OTA output window |
-| dac_core_op | deck | unit_source_headroom, unit_cascode_headroom | core at code 255, bias levels and unit-path margins |
-| vi_converter_op, dac_core_dnl, switch_driver, decoder_tran | deck | none | block benches for design work |
+| startup | deck | startup, startup_leg, startup_mismatch, startup_leg_mismatch | converter, core at code 255 and output load powered on one 10 us supply ramp, with the 1% times of the converter's and the outp current |
+| loop | command | stability, ota_window, ota_window_mismatch | loop gain at trim codes 0 and 31 by voltage and current injection at the OTA input, the closed-loop figure beside it, and the OTA output window |
+| unit_spread | deck | unit_spread | one unit's current over 30 mismatch samples beside the Pelgrom figure |
+| vi_converter_op | deck | copy_headroom | converter into the bias mirror, margins of the reference path |
+| dac_core_op | deck | unit_source_headroom, unit_cascode_headroom | converter, core at code 255 trimmed to 255 uA and output load, Vsd from nodes and Vdsat from replica units |
+| switch_driver, decoder_tran | deck | none | block benches for design work |
+
+Benches that hold dac_core simulate its extraction, so they probe only nodes. Extraction keeps the schematic's
+name of an inner net where that net is unique (`xcore.xarray_seg0`), and the inner nodes of alike units are
+read from replica units of the bench.
 
 Every bench that holds the composite resistor prints the resistor node voltage (`vres`) and fails outside 0.4 to
 0.6 V, because res_xhigh_po can settle at a false operating point. ngspice drops the temperature coefficient of
@@ -168,9 +180,11 @@ take the time of about one.
 | Path | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block; `cell_array.spice` is typed out by `scripts/write_cell_array.py` |
+| `layout/` | the segment table, the layout script of the drawn core, its device generator script and its plot; `doc/dac_core_layout.rst` describes the drawing |
+| `crossings/` | the passive-crossing configuration that `make crossings` alone uses |
 | `rtl/` | the decoder in SystemVerilog |
 | `benches/` | ngspice decks; `benches/stimulus/` is typed out by `python3 -m nooktrim.stimulus` |
-| `nooktrim/` | trim script, linearity and settling extractors, full-scale command benches |
-| `signoff/` | the configuration, the locked limits (copied, never edited) and the pending list |
-| `doc/` | design review and design notes |
-| `tests/` | unit tests; `tests/faults/` holds the planted faults |
+| `nooktrim/` | trim script, linearity and settling extractors, full-scale and loop-gain command benches |
+| `signoff/` | the configurations of the macro (kind models) and of the drawn core (kind analog), the locked limits (copied, never edited) and the pending list |
+| `doc/` | design review, design notes, the drawn core and its plot |
+| `tests/` | unit tests; `tests/faults/` holds the planted faults, `tests/cases/` the test inputs the project writes |
