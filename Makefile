@@ -69,9 +69,9 @@ check: build test
 bench: build
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# Wall time of each bench at ss_cold, for the README's table.
-times: build
-	$(PYTHON) scripts/bench_times.py --corner ss_cold
+# Wall time of each bench's runs at ss_cold in the last whole sign-off run, for the README's table.
+times:
+	$(PYTHON) scripts/bench_times.py build/signoff/nooktrim --corner ss_cold
 
 # Each block's shortest bench at the corner crossings, outside CI, into build/crossings/table.md.
 crossings: build

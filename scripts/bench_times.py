@@ -1,34 +1,58 @@
-"""Wall time of each bench at one corner."""
+"""Wall time of each bench run in a signoff run folder."""
 
 import argparse
-import subprocess
+import re
+import statistics
 import sys
-import time
+from pathlib import Path
 
-BENCHES = ["whole", "settle", "dnl_mid", "fs_trimmed", "fs_untrimmed", "drift", "startup", "loop",
-           "vi_converter_op", "dac_core_op", "switch_driver", "decoder_tran"]
+STARTS = ("run.sp", "command.log.cmd")
+SAMPLE = re.compile(r"_sample_\d+$")
 
 
-def main():
+class TimingError(RuntimeError):
+    """The folder holds no finished run to time."""
+
+
+def run_seconds(folder):
+    """Seconds from the deck or command being written to the last file the run left, for one run folder."""
+    start = next((folder / name for name in STARTS if (folder / name).exists()), None)
+    files = [path for path in folder.iterdir() if path.is_file()]
+    if start is None or len(files) < 2:
+        raise TimingError(f"{folder} holds no finished run")
+    return max(path.stat().st_mtime for path in files) - start.stat().st_mtime
+
+
+def bench_times(spec, corner):
+    """{bench: (runs, median seconds, longest seconds)} over the runs at one corner, samples included."""
+    found = {}
+    for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
+        runs = [folder for folder in bench.iterdir()
+                if folder.is_dir() and SAMPLE.sub("", folder.name).split("_temp_")[0].split("_vdd_")[0] == corner]
+        if not runs:
+            continue
+        seconds = [run_seconds(folder) for folder in runs]
+        found[bench.name] = (len(seconds), statistics.median(seconds), max(seconds))
+    if not found:
+        raise TimingError(f"{spec} holds no run at {corner}")
+    return found
+
+
+def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", help="a run folder such as build/signoff/nooktrim")
     parser.add_argument("--corner", default="ss_cold")
-    parser.add_argument("benches", nargs="*", default=BENCHES)
-    args = parser.parse_args()
-    rows, failed = [], 0
-    for bench in args.benches:
-        print(f"bench_times: running {bench} at {args.corner}", flush=True)
-        start = time.monotonic()
-        done = subprocess.run(["signoff", "sim", "signoff/nooktrim.toml", bench, "--corner", args.corner, "--samples", "0"],
-                              capture_output=True, text=True)
-        seconds = time.monotonic() - start
-        ok = done.returncode == 0 and "gave no value" not in done.stdout and "ngspice:" not in done.stdout
-        failed += not ok
-        rows.append((bench, seconds, "ran" if ok else "failed"))
-        print(done.stdout.strip().split("\n")[0][:300], flush=True)
-    print(f"\n| Bench | Wall time at {args.corner} (s) | Result |\n|---|---|---|")
-    for bench, seconds, result in rows:
-        print(f"| {bench} | {seconds:.0f} | {result} |")
-    return 1 if failed else 0
+    args = parser.parse_args(argv)
+    try:
+        print(f"bench_times: reading {args.folder} at {args.corner}", flush=True)
+        times = bench_times(Path(args.folder) / "spec", args.corner)
+    except (OSError, TimingError) as error:
+        print(f"bench_times: failed: {error}", file=sys.stderr)
+        return 1
+    print(f"\n| Bench | Runs at {args.corner} | Median run (s) | Longest run (s) |\n|---|---|---|---|")
+    for bench, (count, median, longest) in times.items():
+        print(f"| {bench} | {count} | {median:.0f} | {longest:.0f} |")
+    return 0
 
 
 if __name__ == "__main__":
