@@ -62,8 +62,10 @@ test:
 check: build test
 	@echo "signoff/pending:"
 	@cat signoff/pending
-	$(SIGNOFF) run $(CORE_CONFIG)
-	$(SIGNOFF) run $(CONFIG)
+	@status=0; \
+	$(SIGNOFF) run $(CORE_CONFIG) || status=1; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	exit $$status
 
 # One bench at one corner, as in: make bench BENCH=settle CORNER=ss_cold
 bench: build

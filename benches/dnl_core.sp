@@ -29,6 +29,11 @@ xcore vdd 0 iref swp0 swp1 swp2 swp3 swp4 swp5 swp6 swp7 swp8 swp9 swp10 swp11 s
 xload outp outn 0 output_load
 
 .tran 0.2n {last_time} 0 1n
+
+* Start from gmin stepping near the resistor's operating point, because res_xhigh_po's voltage
+* coefficient overflows in a plain Newton start from zero on some mismatch samples.
+.option noopiter
+.nodeset v(xconverter.vres)=0.5
 .save v(outdiff) v(xconverter.vres)
 
 .control

@@ -4,6 +4,11 @@ Mid-scale DNL of the core
 .include stimulus/dnl_mid.inc
 
 .tran 0.2n {last_time} 0 1n
+
+* Start from gmin stepping near the resistor's operating point, because res_xhigh_po's voltage
+* coefficient overflows in a plain Newton start from zero on some mismatch samples.
+.option noopiter
+.nodeset v(xconverter.vres)=0.5
 .save v(outdiff) v(xconverter.vres)
 
 .control
