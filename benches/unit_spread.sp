@@ -2,8 +2,8 @@
 
 .include cells/dac_core.spice
 
-* supply, 1 us ramp
-vsupply vdd 0 pwl(0 0 1u {vdd})
+* supply
+vsupply vdd 0 {vdd}
 
 * reference, 0.5 V through 10 kOhm
 vreference refsrc 0 dc 0.5
@@ -72,22 +72,44 @@ xreplica_source replica_mid vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=10 ad=
 xreplica_cascode replica_drain vbc replica_mid vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 vreplica replica_drain 0 dc 0
 
+* Start from gmin stepping near the resistor's operating point, because res_xhigh_po's voltage
+* coefficient overflows in a plain Newton start from zero on some mismatch samples.
+.option noopiter
+.nodeset v(xconverter.vres)=0.5
+
 .option method=gear
 .save v(xconverter.vres) v(vbp) i(voutp) i(voutn) i(vreplica)
 .save @m.xreplica_source.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xreplica_source.msky130_fd_pr__pfet_01v8_lvt[id]
 
 .control
-* Run 10 us, because the unit-source gates on vbp settle some 7 us after the ramp.
-tran 10n 10u
-meas tran vres find v(xconverter.vres) at=10u
+op
+let vres = v(xconverter.vres)
+let unit_a = i(voutp)
+let rest_a = i(voutn)
+let gm = @m.xreplica_source.msky130_fd_pr__pfet_01v8_lvt[gm]
+let id = @m.xreplica_source.msky130_fd_pr__pfet_01v8_lvt[id]
+
+* Take a false operating point again from a power-up, since a resistor node above the supply is no state
+* that the circuit reaches. Run 10 us, because the unit-source gates on vbp settle some 7 us after start.
+if vres < 0.4 or vres > 0.6
+  echo "unit_spread: false operating point, taken from a 10 us transient"
+  tran 10n 10u uic
+  meas tran vres_late find v(xconverter.vres) at=10u
+  meas tran unit_late avg i(voutp) from=9.5u to=10u
+  meas tran rest_late avg i(voutn) from=9.5u to=10u
+  let last = length(time) - 1
+  let vres = vres_late
+  let unit_a = unit_late
+  let rest_a = rest_late
+  let gm = @m.xreplica_source.msky130_fd_pr__pfet_01v8_lvt[gm][last]
+  let id = @m.xreplica_source.msky130_fd_pr__pfet_01v8_lvt[id][last]
+end
+echo "vres = $&vres"
 if vres < 0.4 or vres > 0.6
   echo "Error: resistor node out of range"
 end
 
-* average the output currents over the last 0.5 us
-meas tran unit_a avg i(voutp) from=9.5u to=10u
-meas tran rest_a avg i(voutn) from=9.5u to=10u
-meas tran replica_a avg i(vreplica) from=9.5u to=10u
+* unit against the mean of the other 254
 let unit_ua = abs(unit_a) * 1e6
 let rest_mean_ua = abs(rest_a) * 1e6 / 254
 let unit_share = unit_ua / rest_mean_ua
@@ -96,8 +118,7 @@ echo "rest_mean_ua = $&rest_mean_ua"
 echo "unit_share = $&unit_share"
 
 * Pelgrom figure for one device from the kit's lvt coefficient, 10.89 mV um
-let last = length(time) - 1
-let gm_over_id = abs(@m.xreplica_source.msky130_fd_pr__pfet_01v8_lvt[gm][last] / @m.xreplica_source.msky130_fd_pr__pfet_01v8_lvt[id][last])
+let gm_over_id = abs(gm / id)
 let pelgrom_sigma_pct = 100 * gm_over_id * 10.89e-3 / sqrt(5 * 10)
 echo "gm_over_id = $&gm_over_id"
 echo "pelgrom_sigma_pct = $&pelgrom_sigma_pct"

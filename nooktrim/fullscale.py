@@ -11,6 +11,7 @@ from . import design, ngspice, trim
 VRES_RANGE = (0.4, 0.6)
 RETRY_US = 40.0
 SAME_DIE_TOLERANCE = 1e-6
+UNTRIMMED_RUNS = 4
 RETRY_STEP_NS = 50.0
 AMMETER_OHMS = 1e-3
 OPEN_OHMS = 1e12
@@ -174,10 +175,15 @@ def trimmed(environment, name, kit_tc):
     code = trim.trim_code(first)
     found, into_load = measure(environment, f"{name}_check",
                                [("r", *trim_point), ("c", environment.vdd, environment.temp, code)], kit_tc, loaded=True)
-    if abs(found["r"] - first) > SAME_DIE_TOLERANCE * abs(first):
-        raise ngspice.SimulationError(f"{name}: the trim point read {first:.6f} uA, then {found['r']:.6f} uA in the "
-                                      "check run, so the two runs did not simulate the same die")
+    same_die(first, found["r"], name)
     return first, code, found["c"], into_load["c"]
+
+
+def same_die(first, repeat, name):
+    """Fail unless a repeated reading equals the first run's, which shows that both runs drew the same die."""
+    if not abs(repeat - first) <= SAME_DIE_TOLERANCE * abs(first):
+        raise ngspice.SimulationError(f"{name}: the trim point read {first:.6f} uA, then {repeat:.6f} uA in a later "
+                                      "run, so the two runs did not simulate the same die")
 
 
 def fs_trimmed(environment):
@@ -192,30 +198,60 @@ def fs_trimmed(environment):
 
 
 def fs_untrimmed(environment):
-    points = [(f"k{code}", environment.vdd, environment.temp, code) for code in range(design.TRIM_CODES)]
-    found = measure(environment, "fs_untrimmed", points)
-    currents = [found[f"k{code}"] for code in range(design.TRIM_CODES)]
-    code = real_code_from_sweep(currents)
-    print(f"ifs17_ua = {currents[design.TRIM_MEASURE_CODE]:.4f}")
+    """The real-valued code that gives 255 uA, from the code-17 reading, the end codes and the codes around it.
+
+    The 1/R law from the code-17 reading predicts the code, and each further run measures the two codes on
+    either side of the estimate until a pair of neighbouring codes brackets the target."""
+    first = measure(environment, "fs_untrimmed_measure",
+                    [("m", environment.vdd, environment.temp, design.TRIM_MEASURE_CODE)])["m"]
+    currents = {design.TRIM_MEASURE_CODE: first}
+    estimate = trim.real_code(first)
+    for attempt in range(1, UNTRIMMED_RUNS + 1):
+        low = min(design.TRIM_CODES - 2, max(0, math.floor(estimate)))
+        wanted = sorted({0, design.TRIM_CODES - 1, low, low + 1} - set(currents))
+        points = [("r", environment.vdd, environment.temp, design.TRIM_MEASURE_CODE),
+                  *((f"k{code}", environment.vdd, environment.temp, code) for code in wanted)]
+        found = measure(environment, f"fs_untrimmed_{attempt}", points)
+        same_die(first, found["r"], "fs_untrimmed")
+        currents.update({code: found[f"k{code}"] for code in wanted})
+        code, estimate = real_code_from_points(currents)
+        if code is not None:
+            break
+    else:
+        raise ngspice.SimulationError(f"no two neighbouring trim codes bracket {design.FULL_SCALE_UA:g} uA after "
+                                      f"{UNTRIMMED_RUNS} runs")
+    print(f"ifs17_ua = {first:.4f}")
+    print(f"codes_measured = {len(currents)}")
     print(f"code_real = {code:.4f}")
     print(f"spare_steps = {min(code, design.TRIM_CODES - 1 - code):.4f}")
 
 
-def real_code_from_sweep(currents, target=design.FULL_SCALE_UA):
-    """Real-valued code where the measured full scale reaches the target, interpolated in 1/I between codes."""
-    if len(currents) != design.TRIM_CODES or any(not value > 0 for value in currents):
-        raise ngspice.SimulationError("the trim sweep needs a positive current at every code")
-    if any(later <= earlier for earlier, later in zip(currents, currents[1:])):
-        raise ngspice.SimulationError("full scale does not rise with every trim code")
-    inverse = [1 / value for value in currents]
+def real_code_from_points(currents, target=design.FULL_SCALE_UA):
+    """(code, None) where two neighbouring measured codes bracket the target, interpolated in 1/I, or else
+    (None, estimate) from the nearest measured codes on either side.
+
+    Beyond the ends the first or last step is extended. Full scale must rise with the code."""
+    codes = sorted(currents)
+    if any(not currents[code] > 0 for code in codes):
+        raise ngspice.SimulationError("the trim sweep needs a positive current at every measured code")
+    if any(currents[later] <= currents[earlier] for earlier, later in zip(codes, codes[1:])):
+        raise ngspice.SimulationError("full scale does not rise with the trim code")
+    if codes[0] != 0 or codes[-1] != design.TRIM_CODES - 1:
+        raise ngspice.SimulationError("the trim sweep needs both end codes")
+    inverse = {code: 1 / currents[code] for code in codes}
     goal = 1 / target
+
+    def between(low, high):
+        return low + (inverse[low] - goal) * (high - low) / (inverse[low] - inverse[high])
+
     if goal > inverse[0]:
-        return (goal - inverse[0]) / (inverse[0] - inverse[1])
-    if goal < inverse[-1]:
-        return design.TRIM_CODES - 1 + (inverse[-1] - goal) / (inverse[-2] - inverse[-1])
-    for code in range(design.TRIM_CODES - 1):
-        if inverse[code] >= goal >= inverse[code + 1]:
-            return code + (inverse[code] - goal) / (inverse[code] - inverse[code + 1])
+        return (between(0, 1), None) if 1 in inverse else (None, 0.0)
+    last = design.TRIM_CODES - 1
+    if goal < inverse[last]:
+        return (between(last - 1, last), None) if last - 1 in inverse else (None, float(last - 1))
+    for low, high in zip(codes, codes[1:]):
+        if inverse[low] >= goal >= inverse[high]:
+            return (between(low, high), None) if high == low + 1 else (None, between(low, high))
     raise ngspice.SimulationError("no trim code brackets the target")
 
 

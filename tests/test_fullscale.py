@@ -1,10 +1,11 @@
 """Full-scale command benches: loaded readings on printed values with known answers."""
 
 import math
+import re
 
 import pytest
 
-from nooktrim import fullscale, ngspice
+from nooktrim import design, fullscale, ngspice, trim
 
 POINT = [("c", 1.6, 125.0, 17)]
 
@@ -141,3 +142,94 @@ def test_check_run_repeats_the_trim_point_before_the_trimmed_code(environment, m
     check = decks[1].split(".control")[1]
     assert check.index("let ifs_r") < check.index("let ifs_c")
     assert check.count("alterparam vdd=1.8") == 1 and check.count("alterparam vdd=1.6") == 1
+
+
+def law(scale):
+    """Full scale at every code from the 1/R law, scaled so that code 17 reads 255 x scale."""
+    return {code: 255.0 * scale * design.resistor_units(17) / design.resistor_units(code) for code in range(32)}
+
+
+def test_real_code_between_neighbouring_codes_is_exact_on_the_law():
+    currents = law(0.9)
+    expected = trim.real_code(currents[17])
+    low = int(expected)
+    code, estimate = fullscale.real_code_from_points({k: currents[k] for k in (0, low, low + 1, 31)})
+    assert estimate is None and code == pytest.approx(expected, abs=1e-9)
+    assert code > 17
+
+
+def test_real_code_from_codes_far_apart_is_only_an_estimate():
+    currents = law(1.1)
+    code, estimate = fullscale.real_code_from_points({k: currents[k] for k in (0, 17, 31)})
+    assert code is None and estimate == pytest.approx(trim.real_code(currents[17]), abs=1e-9)
+    assert estimate < 17
+
+
+def test_real_code_beyond_the_ends_extends_the_end_step():
+    low, high = law(1.3), law(0.75)
+    code, _ = fullscale.real_code_from_points({k: low[k] for k in (0, 1, 31)})
+    assert code == pytest.approx(trim.real_code(low[17]), abs=1e-9) and code < 0
+    code, _ = fullscale.real_code_from_points({k: high[k] for k in (0, 30, 31)})
+    assert code == pytest.approx(trim.real_code(high[17]), abs=1e-9) and code > 31
+    assert fullscale.real_code_from_points({k: low[k] for k in (0, 31)}) == (None, 0.0)
+
+
+@pytest.mark.parametrize("change", [{5: 100.0}, {31: -1.0}])
+def test_real_code_needs_a_rising_positive_sweep(change):
+    currents = {k: value for k, value in law(1.0).items() if k in (0, 5, 17, 31)}
+    currents.update(change)
+    with pytest.raises(fullscale.ngspice.SimulationError):
+        fullscale.real_code_from_points(currents)
+
+
+def test_real_code_needs_both_end_codes():
+    currents = law(1.0)
+    with pytest.raises(fullscale.ngspice.SimulationError, match="end codes"):
+        fullscale.real_code_from_points({k: currents[k] for k in (3, 17, 31)})
+
+
+def untrimmed_runs(currents, asked):
+    def run(deck_text, path, minutes=20):
+        control = deck_text.split(".control")[1]
+        codes = []
+        values = {}
+        labels = re.findall(r"(?m)^let ifs_(\w+) = ", control)
+        params = re.findall(r"alterparam t0=(\d)\nalterparam t1=(\d)\nalterparam t2=(\d)\nalterparam t3=(\d)\nalterparam t4=(\d)",
+                            control)
+        for label, bits in zip(labels, params):
+            code = sum(int(bit) << index for index, bit in enumerate(bits))
+            codes.append(code)
+            values[f"ifs_{label}"] = currents[code]
+            values[f"vres_{label}"] = 0.5
+        asked.append(codes)
+        return values
+    return run
+
+
+def test_fs_untrimmed_measures_few_codes_and_finds_the_law_code(environment, monkeypatch, capsys):
+    currents = {code: value * (1 + 0.004 * (code - 17) ** 2 / 289) for code, value in law(0.93).items()}
+    asked = []
+    monkeypatch.setattr(fullscale.ngspice, "run", untrimmed_runs(currents, asked))
+    fullscale.fs_untrimmed(environment)
+    found = figures(capsys.readouterr().out)
+    assert asked[0] == [17] and all(codes[0] == 17 for codes in asked[1:])
+    assert found["codes_measured"] <= 6
+    ordered = sorted(currents, key=lambda code: abs(currents[code] - 255.0))[:2]
+    assert min(ordered) <= found["code_real"] <= max(ordered)
+    assert found["spare_steps"] == pytest.approx(min(found["code_real"], 31 - found["code_real"]))
+
+
+def test_fs_untrimmed_fails_on_another_die(environment, monkeypatch):
+    currents = law(1.0)
+    calls = []
+
+    def run(deck_text, path, minutes=20):
+        calls.append(path)
+        values = untrimmed_runs(currents, [])(deck_text, path, minutes)
+        if len(calls) > 1:
+            values["ifs_r"] *= 1.001
+        return values
+
+    monkeypatch.setattr(fullscale.ngspice, "run", run)
+    with pytest.raises(fullscale.ngspice.SimulationError, match="same die"):
+        fullscale.fs_untrimmed(environment)
