@@ -384,11 +384,13 @@ Segment-net wiring out of reach
    extracted core replaced the schematic. On the extracted core, with 83 to 96 fF on each unary net, the
    same slow-hot run gives 45.1 ns.
 
-OTA window at the passive crossing
-   At ss with res and cap low, 1.6 V and -40 C, ``loop`` gives a window margin of 0.036 V at trim code 31,
-   against the 0.05 V of ``ota_window``, with 27.9 dB of loop gain there. The low resistor raises the
-   current, so the pass gate falls towards the OTA's output floor. The converter is not mended here, and
-   the case needs a row or a fix from its owner.
+OTA window at the passive crossing, open
+   At ss with res and cap low, 1.6 V and -40 C, ``loop`` gives a window margin of 0.042 V at trim code 31,
+   against the 0.05 V of ``ota_window`` (0.036 V before the converter's cascode bias changed). The low
+   resistor raises the current, so the pass gate falls towards the OTA's output floor, where the NMOS load
+   sits closest to triode. The same converter keeps 0.0895 V at ss_cold. The crossing has no corner in the
+   locked configuration, so the case stands in ``signoff/pending`` with its figure. The second stage that
+   would raise the loop gain would also centre the OTA output and widen this window.
 
 Decoder output missed at 2.0 V and -40 C
    ``decoder_tran`` counted one failed output check at 2.0 V and -40 C, both at ff and at ss. The cause was
@@ -406,9 +408,14 @@ script judges each figure against the rows of ``signoff/nooktrim.toml`` and its 
 supply and temperature, and counts any non-zero error count that a bench prints as a miss. It exits non-zero
 when a run fails or misses.
 
-The table below is from ``make crossings`` on this branch on 2026-12-25. Every run completed. Three runs
-miss, ``loop`` at ss with res and cap low at 1.6 V, and ``decoder_tran`` at 2.0 V and -40 C at ff and at ss.
-
+The table below is from ``make crossings`` on 2026-12-25, on the converter with its vdd-referenced cascode
+bias and the extracted, shielded core. Its vi_converter_op runs were taken again with
+``python3 scripts/crossings.py --reuse`` after the script learned to pick the one run folder at the
+crossing's own supply and temperature, since the bench's row runs four supply and temperature points. Every
+run completed. One run misses, ``loop`` at ss with res and cap low at 1.6 V and -40 C, where the window
+margin at trim code 31 is 0.042 V against 0.05 V, with 32.5 dB of loop gain and 1.1% of OTA error there.
+Settling is not a block bench of this table. ``settle`` run by hand on the extracted core at the slow-hot
+crossing (``signoff sim signoff/nooktrim.toml settle --corner ss_cold --at temp=125``) gives 45.1 ns.
 
 .. list-table::
    :header-rows: 1
@@ -420,19 +427,19 @@ miss, ``loop`` at ss with res and cap low at 1.6 V, and ``decoder_tran`` at 2.0 
    * - slow cold, 1.6 V, -40 C
      - vi_converter_op
      - ran
-     - vres 0.49654, gate_v 0.18786, iout_a 1.4323e-05, pass_a 1.429e-05, leg_a 2.0124e-17, vdsat_v 0.068597, vth_v 0.74817, vref_v 0.5, iout_ua 14.323, i_res_ua 14.29, margin_low_v 0.11927, margin_high_v 1.0603, leg_na 2.0124e-08, r_kohm 34.747
+     - vres 0.49655, iout_ua 14.284, i_res_ua 14.29, margin_low_v 0.1201, margin_high_v 1.0596, leg_na 2.014e-08, r_kohm 34.747, budget_ua 29.786, converter_ua 31.675, iin_v 0.92226, pass_margin_v 0.14274, passcasc_margin_v 0.61575, copy_margin_v 0.13586, copycasc_margin_v 0.19214, copy_headroom_v 0.13586
    * - slow cold, 1.6 V, -40 C
      - loop
      - ran
-     - vres 0.49687, vres_31 0.49603, margin_low_0_v 0.14753, margin_low_31_v 0.087756, margin_high_0_v 1.0372, margin_high_31_v 1.0865, window_margin_v 0.087756, unit_kohm 1.779, switch_ron_pct 0.58228, switch_leak_na 3.5356e-07, ugf0_hz 5.7586e+05, ugf31_hz 4.9051e+05, phase0_deg -96.877, phase31_deg -94.623, dc_gain0 322.51, dc_gain31 134.96, phase_margin_0_deg 83.124, phase_margin_31_deg 85.377, phase_margin_deg 83.124, ugf_mhz 0.57586, loop_gain_0_db 50.171, loop_gain_31_db 42.604
+     - vres 0.49688, ota_error_0_pct 0.6246, margin_low_0_v 0.14798, margin_high_0_v 1.0368, vres_31 0.49607, ota_error_31_pct 0.7864, margin_low_31_v 0.0895, margin_high_31_v 1.0851, window_margin_v 0.0895, ota_error_pct 0.7864, phase_margin_0_deg 81.642, phase_margin_closed_0_deg 82.323, ugf_0_mhz 0.6146, loop_gain_0_db 50.865, loop_gain_closed_0_db 50.642, phase_margin_31_deg 83.177, phase_margin_closed_31_deg 83.864, ugf_31_mhz 0.5916, loop_gain_31_db 43.718, loop_gain_closed_31_db 44.437, phase_margin_deg 81.642, phase_margin_closed_deg 82.323, loop_gain_db 43.718
    * - slow cold, 1.6 V, -40 C
      - startup
      - ran
-     - vres 0.49654, leg_a 2.0129e-17, entry_s 1.0292e-05, t_start_us 10.292, final_ua 14.28, leg_na 2.0129e-08
+     - vres 0.49655, leg_a 2.014e-17, entry_s 1.0108e-05, entry_outp_s 1.3612e-05, t_start_us 10.108, t_outp_us 13.611, final_ua 14.284, final_outp_ua 227.54, leg_na 2.014e-08
    * - slow cold, 1.6 V, -40 C
      - dac_core_op
      - ran
-     - untrimmed_ua 227.41, trim_code 25, vres 0.4963, vbp_early 0.67781, vbp_late 0.67781, vbp_drift_mv 0, iload_ua 252.88, ioff_na 0.015591, vout_p 0.55644, iref_v 0.95398, vbp_v 0.67781, vbc_v 0.55068, source_first 0.089157, cascode_first 0.39661, source_last 0.092479, cascode_last 0.62379, source_reference 0.091751, cascode_reference 0.57243, segment_first_v 0.85495, segment_last_v 0.62607, margin_source_v 0.089157, margin_cascode_v 0.39661
+     - untrimmed_ua 227.54, trim_code 25, vres 0.49632, vbp_early 0.6777, vbp_late 0.6777, vbp_drift_mv 0, iload_ua 253.13, ioff_na 0.015595, vout_p 0.55697, iref_v 0.95428, vbp_v 0.6777, vbc_v 0.5505, source_first 0.089175, cascode_first 0.39625, source_last 0.092496, cascode_last 0.6234, source_reference 0.091773, cascode_reference 0.57243, segment_first_v 0.85519, segment_last_v 0.62635, margin_source_v 0.089175, margin_cascode_v 0.39625
    * - slow cold, 1.6 V, -40 C
      - switch_driver
      - ran
@@ -440,27 +447,27 @@ miss, ``loop`` at ss with res and cap low at 1.6 V, and ``decoder_tran`` at 2.0 
    * - slow cold, 1.6 V, -40 C
      - decoder_tran
      - ran
-     - decoder_idd_ua 4.6517, drivers_idd_ua 3.0743, decoder_errors 0, decoder_checks 304
+     - decoder_idd_ua 4.4546, drivers_idd_ua 3.0177, decoder_errors 0, decoder_checks 304
    * - slow cold, 1.6 V, -40 C
      - dnl_mid
      - ran
-     - level_000_c000 -0.5004, level_001_c127 -0.001949, level_002_c128 0.001949, level_003_c255 0.50039, level_004_c000 -0.5004, vres 0.49654, zero_shift_lsb 0.00033, dnl_lsb 0.00679, lsb_mv 3.9246
+     - level_000_c000 -0.50068, level_001_c127 -0.0019503, level_002_c128 0.0019502, level_003_c255 0.50064, level_004_c000 -0.50066, vres 0.49655, zero_shift_lsb 0.00443, dnl_lsb 0.00669, lsb_mv 3.9267
    * - slow hot, 1.6 V, 125 C
      - vi_converter_op
      - ran
-     - vres 0.4989, gate_v 0.38511, iout_a 1.3843e-05, pass_a 1.3837e-05, leg_a 3.5336e-12, vdsat_v 0.11245, vth_v 0.48566, vref_v 0.5, iout_ua 13.843, i_res_ua 13.837, margin_low_v 0.27266, margin_high_v 0.60055, leg_na 0.0035336, r_kohm 36.056
+     - vres 0.49888, iout_ua 13.818, i_res_ua 13.836, margin_low_v 0.26945, margin_high_v 0.60297, leg_na 0.0035295, r_kohm 36.056, budget_ua 28.829, converter_ua 30.497, iin_v 0.8526, pass_margin_v 0.051863, passcasc_margin_v 0.57637, copy_margin_v 0.046178, copycasc_margin_v 0.22439, copy_headroom_v 0.046178
    * - slow hot, 1.6 V, 125 C
      - loop
      - ran
-     - vres 0.4992, vres_31 0.49856, margin_low_0_v 0.31116, margin_low_31_v 0.2303, margin_high_0_v 0.57167, margin_high_31_v 0.63247, window_margin_v 0.2303, unit_kohm 1.8445, switch_ron_pct 0.94732, switch_leak_na 0.10657, ugf0_hz 3.1685e+05, ugf31_hz 3.2473e+05, phase0_deg -95.296, phase31_deg -94.262, dc_gain0 363.54, dc_gain31 274.59, phase_margin_0_deg 84.704, phase_margin_31_deg 85.738, phase_margin_deg 84.704, ugf_mhz 0.32473, loop_gain_0_db 51.211, loop_gain_31_db 48.774
+     - vres 0.49918, ota_error_0_pct 0.1636, margin_low_0_v 0.30908, margin_high_0_v 0.57323, vres_31 0.49852, ota_error_31_pct 0.2965, margin_low_31_v 0.22472, margin_high_31_v 0.63669, window_margin_v 0.22472, ota_error_pct 0.2965, phase_margin_0_deg 84.035, phase_margin_closed_0_deg 84.429, ugf_0_mhz 0.3159, loop_gain_0_db 50.696, loop_gain_closed_0_db 51.149, phase_margin_31_deg 85.23, phase_margin_closed_31_deg 85.545, ugf_31_mhz 0.309, loop_gain_31_db 47.542, loop_gain_closed_31_db 48.127, phase_margin_deg 84.035, phase_margin_closed_deg 84.429, loop_gain_db 47.542
    * - slow hot, 1.6 V, 125 C
      - startup
      - ran
-     - vres 0.4989, leg_a 3.5338e-12, entry_s 1.0189e-05, t_start_us 10.189, final_ua 13.834, leg_na 0.0035338
+     - vres 0.49888, leg_a 3.5295e-12, entry_s 9.9822e-06, entry_outp_s 1.3828e-05, t_start_us 9.9822, t_outp_us 13.828, final_ua 13.818, final_outp_ua 220.41, leg_na 0.0035295
    * - slow hot, 1.6 V, 125 C
      - dac_core_op
      - ran
-     - untrimmed_ua 220.64, trim_code 28, vres 0.49865, vbp_early 0.88489, vbp_late 0.88489, vbp_drift_mv 0, iload_ua 256.02, ioff_na 0.080992, vout_p 0.61125, iref_v 0.90408, vbp_v 0.88489, vbc_v 0.70896, source_first 0.099086, cascode_first 0.30999, source_last 0.10158, cascode_last 0.47534, source_reference 0.097451, cascode_reference 0.21872, segment_first_v 0.79284, segment_last_v 0.62626, margin_source_v 0.097451, margin_cascode_v 0.21872
+     - untrimmed_ua 220.41, trim_code 28, vres 0.49861, vbp_early 0.88523, vbp_late 0.88523, vbp_drift_mv 0, iload_ua 255.53, ioff_na 0.080967, vout_p 0.61008, iref_v 0.90338, vbp_v 0.88523, vbc_v 0.70944, source_first 0.09906, cascode_first 0.31133, source_last 0.10155, cascode_last 0.47682, source_reference 0.097403, cascode_reference 0.21873, segment_first_v 0.79183, segment_last_v 0.62512, margin_source_v 0.097403, margin_cascode_v 0.21873
    * - slow hot, 1.6 V, 125 C
      - switch_driver
      - ran
@@ -468,27 +475,27 @@ miss, ``loop`` at ss with res and cap low at 1.6 V, and ``decoder_tran`` at 2.0 
    * - slow hot, 1.6 V, 125 C
      - decoder_tran
      - ran
-     - decoder_idd_ua 5.0742, drivers_idd_ua 3.8441, decoder_errors 0, decoder_checks 304
+     - decoder_idd_ua 4.9385, drivers_idd_ua 3.7246, decoder_errors 0, decoder_checks 304
    * - slow hot, 1.6 V, 125 C
      - dnl_mid
      - ran
-     - level_000_c000 -0.52678, level_001_c127 -0.0020551, level_002_c128 0.002055, level_003_c255 0.52673, level_004_c000 -0.52676, vres 0.4989, zero_shift_lsb 0.00419, dnl_lsb 0.00516, lsb_mv 4.1314
+     - level_000_c000 -0.52625, level_001_c127 -0.0020536, level_002_c128 0.0020533, level_003_c255 0.52609, level_004_c000 -0.52617, vres 0.49888, zero_shift_lsb 0.0188, dnl_lsb 0.00482, lsb_mv 4.1268
    * - fast hot, 1.6 V, 125 C
      - vi_converter_op
      - ran
-     - vres 0.49866, gate_v 0.3608, iout_a 1.7938e-05, pass_a 1.795e-05, leg_a 9.7741e-12, vdsat_v 0.12411, vth_v 0.33187, vref_v 0.5, iout_ua 17.938, i_res_ua 17.95, margin_low_v 0.23669, margin_high_v 0.47107, leg_na 0.0097741, r_kohm 27.781
+     - vres 0.49865, iout_ua 17.938, i_res_ua 17.949, margin_low_v 0.23516, margin_high_v 0.47221, leg_na 0.009768, r_kohm 27.781, budget_ua 37.441, converter_ua 39.657, iin_v 0.84349, pass_margin_v 0.14319, passcasc_margin_v 0.41304, copy_margin_v 0.13345, copycasc_margin_v 0.070691, copy_headroom_v 0.070691
    * - fast hot, 1.6 V, 125 C
      - loop
      - ran
-     - vres 0.49904, vres_31 0.49819, margin_low_0_v 0.2801, margin_low_31_v 0.18879, margin_high_0_v 0.43886, margin_high_31_v 0.50671, window_margin_v 0.18879, unit_kohm 1.4206, switch_ron_pct 1.0887, switch_leak_na 0.044604, ugf0_hz 4.0343e+05, ugf31_hz 4.0903e+05, phase0_deg -95.681, phase31_deg -94.572, dc_gain0 323.05, dc_gain31 214, phase_margin_0_deg 84.319, phase_margin_31_deg 85.428, phase_margin_deg 84.319, ugf_mhz 0.40903, loop_gain_0_db 50.185, loop_gain_31_db 46.608
+     - vres 0.49903, ota_error_0_pct 0.1938, margin_low_0_v 0.27896, margin_high_0_v 0.4397, vres_31 0.49816, ota_error_31_pct 0.3671, margin_low_31_v 0.18654, margin_high_31_v 0.50838, window_margin_v 0.18654, ota_error_pct 0.3671, phase_margin_0_deg 83.56, phase_margin_closed_0_deg 84.018, ugf_0_mhz 0.4063, loop_gain_0_db 48.707, loop_gain_closed_0_db 50.206, phase_margin_31_deg 84.796, phase_margin_closed_31_deg 85.127, ugf_31_mhz 0.4069, loop_gain_31_db 44.776, loop_gain_closed_31_db 46.415, phase_margin_deg 83.56, phase_margin_closed_deg 84.018, loop_gain_db 44.776
    * - fast hot, 1.6 V, 125 C
      - startup
      - ran
-     - vres 0.49866, leg_a 9.7741e-12, entry_s 9.7049e-06, t_start_us 9.705, final_ua 17.938, leg_na 0.0097741
+     - vres 0.49865, leg_a 9.768e-12, entry_s 9.6043e-06, entry_outp_s 1.2952e-05, t_start_us 9.6043, t_outp_us 12.952, final_ua 17.938, final_outp_ua 286.42, leg_na 0.009768
    * - fast hot, 1.6 V, 125 C
      - dac_core_op
      - ran
-     - untrimmed_ua 286.3, trim_code 7, vres 0.4989, vbp_early 1.0278, vbp_late 1.0278, vbp_drift_mv 0, iload_ua 254.58, ioff_na 0.078564, vout_p 0.4614, iref_v 0.8067, vbp_v 1.0278, vbc_v 0.85665, source_first 0.096024, cascode_first 0.4403, source_last 0.098237, cascode_last 0.59819, source_reference 0.086012, cascode_reference 0.050932, segment_first_v 0.63407, segment_last_v 0.47517, margin_source_v 0.086012, margin_cascode_v 0.050932
+     - untrimmed_ua 286.42, trim_code 7, vres 0.49889, vbp_early 1.0277, vbp_late 1.0277, vbp_drift_mv 0, iload_ua 254.67, ioff_na 0.078569, vout_p 0.46156, iref_v 0.8068, vbp_v 1.0277, vbc_v 0.85656, source_first 0.096028, cascode_first 0.44009, source_last 0.098241, cascode_last 0.59797, source_reference 0.086019, cascode_reference 0.050931, segment_first_v 0.63422, segment_last_v 0.47532, margin_source_v 0.086019, margin_cascode_v 0.050931
    * - fast hot, 1.6 V, 125 C
      - switch_driver
      - ran
@@ -496,27 +503,27 @@ miss, ``loop`` at ss with res and cap low at 1.6 V, and ``decoder_tran`` at 2.0 
    * - fast hot, 1.6 V, 125 C
      - decoder_tran
      - ran
-     - decoder_idd_ua 5.9219, drivers_idd_ua 6.8713, decoder_errors 0, decoder_checks 304
+     - decoder_idd_ua 6.1676, drivers_idd_ua 6.5624, decoder_errors 0, decoder_checks 304
    * - fast hot, 1.6 V, 125 C
      - dnl_mid
      - ran
-     - level_000_c000 -0.51888, level_001_c127 -0.0020264, level_002_c128 0.0020262, level_003_c255 0.51881, level_004_c000 -0.51886, vres 0.49866, zero_shift_lsb 0.00366, dnl_lsb 0.00413, lsb_mv 4.0694
+     - level_000_c000 -0.5191, level_001_c127 -0.0020279, level_002_c128 0.0020275, level_003_c255 0.51892, level_004_c000 -0.51902, vres 0.49865, zero_shift_lsb 0.01904, dnl_lsb 0.00375, lsb_mv 4.0707
    * - fast hot, 2.0 V, 125 C
      - vi_converter_op
      - ran
-     - vres 0.50191, gate_v 0.76023, iout_a 1.807e-05, pass_a 1.8074e-05, leg_a 1.1981e-11, vdsat_v 0.1241, vth_v 0.40936, vref_v 0.5, iout_ua 18.07, i_res_ua 18.075, margin_low_v 0.63613, margin_high_v 0.14914, leg_na 0.011981, r_kohm 27.769
+     - vres 0.50188, iout_ua 18.069, i_res_ua 18.073, margin_low_v 0.63373, margin_high_v 0.15095, leg_na 0.011964, r_kohm 27.769, budget_ua 37.714, converter_ua 40.177, iin_v 0.84587, pass_margin_v 0.14815, passcasc_margin_v 0.80728, copy_margin_v 0.14348, copycasc_margin_v 0.46451, copy_headroom_v 0.14348
    * - fast hot, 2.0 V, 125 C
      - loop
      - ran
-     - vres 0.50258, vres_31 0.50136, margin_low_0_v 0.67954, margin_low_31_v 0.58819, margin_high_0_v 0.11637, margin_high_31_v 0.18534, window_margin_v 0.11637, unit_kohm 1.4206, switch_ron_pct 0.92932, switch_leak_na 0.044906, ugf0_hz 4.2645e+05, ugf31_hz 4.3985e+05, phase0_deg -94.929, phase31_deg -94.538, dc_gain0 51.165, dc_gain31 118.55, phase_margin_0_deg 85.071, phase_margin_31_deg 85.462, phase_margin_deg 85.071, ugf_mhz 0.43985, loop_gain_0_db 34.179, loop_gain_31_db 41.478
+     - vres 0.50254, ota_error_0_pct 0.5085, margin_low_0_v 0.67767, margin_high_0_v 0.11778, vres_31 0.50133, ota_error_31_pct 0.2656, margin_low_31_v 0.58487, margin_high_31_v 0.18784, window_margin_v 0.11778, ota_error_pct 0.5085, phase_margin_0_deg 83.625, phase_margin_closed_0_deg 84.775, ugf_0_mhz 0.4323, loop_gain_0_db 42.126, loop_gain_closed_0_db 34.377, phase_margin_31_deg 84.65, phase_margin_closed_31_deg 85.198, ugf_31_mhz 0.436, loop_gain_31_db 45.422, loop_gain_closed_31_db 41.572, phase_margin_deg 83.625, phase_margin_closed_deg 84.775, loop_gain_db 42.126
    * - fast hot, 2.0 V, 125 C
      - startup
      - ran
-     - vres 0.50191, leg_a 1.1981e-11, entry_s 8.379e-06, t_start_us 8.379, final_ua 18.07, leg_na 0.011981
+     - vres 0.50188, leg_a 1.1964e-11, entry_s 8.3206e-06, entry_outp_s 1.1554e-05, t_start_us 8.3207, t_outp_us 11.554, final_ua 18.069, final_outp_ua 288.82, leg_na 0.011964
    * - fast hot, 2.0 V, 125 C
      - dac_core_op
      - ran
-     - untrimmed_ua 288.79, trim_code 7, vres 0.5023, vbp_early 1.4263, vbp_late 1.4263, vbp_drift_mv 0, iload_ua 256.78, ioff_na 0.077813, vout_p 0.46538, iref_v 0.80887, vbp_v 1.4263, vbc_v 1.2546, source_first 0.1015, cascode_first 0.83255, source_last 0.10351, cascode_last 0.99038, source_reference 0.086175, cascode_reference 0.050902, segment_first_v 0.6379, segment_last_v 0.47911, margin_source_v 0.086175, margin_cascode_v 0.050902
+     - untrimmed_ua 288.82, trim_code 7, vres 0.50226, vbp_early 1.4263, vbp_late 1.4263, vbp_drift_mv 0, iload_ua 256.8, ioff_na 0.077814, vout_p 0.46541, iref_v 0.80889, vbp_v 1.4263, vbc_v 1.2546, source_first 0.1015, cascode_first 0.83251, source_last 0.10351, cascode_last 0.99034, source_reference 0.086176, cascode_reference 0.050902, segment_first_v 0.63793, segment_last_v 0.47914, margin_source_v 0.086176, margin_cascode_v 0.050902
    * - fast hot, 2.0 V, 125 C
      - switch_driver
      - ran
@@ -524,55 +531,55 @@ miss, ``loop`` at ss with res and cap low at 1.6 V, and ``decoder_tran`` at 2.0 
    * - fast hot, 2.0 V, 125 C
      - decoder_tran
      - ran
-     - decoder_idd_ua 9.8882, drivers_idd_ua 12.675, decoder_errors 0, decoder_checks 304
+     - decoder_idd_ua 10.26, drivers_idd_ua 12.297, decoder_errors 0, decoder_checks 304
    * - fast hot, 2.0 V, 125 C
      - dnl_mid
      - ran
-     - level_000_c000 -0.5234, level_001_c127 -0.0020452, level_002_c128 0.002045, level_003_c255 0.52334, level_004_c000 -0.52339, vres 0.50191, zero_shift_lsb 0.00287, dnl_lsb 0.00358, lsb_mv 4.1049
+     - level_000_c000 -0.52346, level_001_c127 -0.002046, level_002_c128 0.0020456, level_003_c255 0.52329, level_004_c000 -0.52338, vres 0.50188, zero_shift_lsb 0.01783, dnl_lsb 0.00323, lsb_mv 4.1049
    * - fast cold, 2.0 V, -40 C
      - vi_converter_op
      - ran
-     - vres 0.49958, gate_v 0.57448, iout_a 1.8665e-05, pass_a 1.8666e-05, leg_a 1.5187e-16, vdsat_v 0.076926, vth_v 0.66963, vref_v 0.5, iout_ua 18.665, i_res_ua 18.666, margin_low_v 0.49755, margin_high_v 0.59515, leg_na 1.5187e-07, r_kohm 26.764
+     - vres 0.49957, iout_ua 18.663, i_res_ua 18.666, margin_low_v 0.49674, margin_high_v 0.5958, leg_na 1.5175e-07, r_kohm 26.764, budget_ua 39.043, converter_ua 41.846, iin_v 0.9086, pass_margin_v 0.24854, passcasc_margin_v 0.85018, copy_margin_v 0.243, copycasc_margin_v 0.44258, copy_headroom_v 0.243
    * - fast cold, 2.0 V, -40 C
      - loop
      - ran
-     - vres 0.49981, vres_31 0.49932, margin_low_0_v 0.52986, margin_low_31_v 0.46178, margin_high_0_v 0.5695, margin_high_31_v 0.62358, window_margin_v 0.46178, unit_kohm 1.371, switch_ron_pct 0.34609, switch_leak_na 9.1463e-08, ugf0_hz 8.4408e+05, ugf31_hz 8.5196e+05, phase0_deg -97.924, phase31_deg -96.476, dc_gain0 431.56, dc_gain31 357.55, phase_margin_0_deg 82.076, phase_margin_31_deg 83.524, phase_margin_deg 82.076, ugf_mhz 0.85196, loop_gain_0_db 52.701, loop_gain_31_db 51.067
+     - vres 0.49981, ota_error_0_pct 0.0383, margin_low_0_v 0.52918, margin_high_0_v 0.57004, vres_31 0.49931, ota_error_31_pct 0.1376, margin_low_31_v 0.46078, margin_high_31_v 0.62438, window_margin_v 0.46078, ota_error_pct 0.1376, phase_margin_0_deg 80.76, phase_margin_closed_0_deg 81.463, ugf_0_mhz 0.8552, loop_gain_0_db 52.712, loop_gain_closed_0_db 52.717, phase_margin_31_deg 82.315, phase_margin_closed_31_deg 82.871, ugf_31_mhz 0.8599, loop_gain_31_db 51.091, loop_gain_closed_31_db 51.061, phase_margin_deg 80.76, phase_margin_closed_deg 81.463, loop_gain_db 51.091
    * - fast cold, 2.0 V, -40 C
      - startup
      - ran
-     - vres 0.49958, leg_a 1.5187e-16, entry_s 8.2312e-06, t_start_us 8.2312, final_ua 18.665, leg_na 1.5187e-07
+     - vres 0.49957, leg_a 1.5175e-16, entry_s 8.1206e-06, entry_outp_s 1.1232e-05, t_start_us 8.1206, t_outp_us 11.232, final_ua 18.663, final_outp_ua 297.91, leg_na 1.5175e-07
    * - fast cold, 2.0 V, -40 C
      - dac_core_op
      - ran
-     - untrimmed_ua 297.93, trim_code 4, vres 0.49976, vbp_early 1.2189, vbp_late 1.2189, vbp_drift_mv 0, iload_ua 255.83, ioff_na 0.012314, vout_p 0.42741, iref_v 0.86684, vbp_v 1.2189, vbc_v 1.0922, source_first 0.096136, cascode_first 0.93425, source_last 0.098846, cascode_last 1.1491, source_reference 0.088826, cascode_reference 0.40036, segment_first_v 0.68159, segment_last_v 0.46539, margin_source_v 0.088826, margin_cascode_v 0.40036
+     - untrimmed_ua 297.91, trim_code 4, vres 0.49976, vbp_early 1.2189, vbp_late 1.2189, vbp_drift_mv 0, iload_ua 255.81, ioff_na 0.012314, vout_p 0.42739, iref_v 0.86683, vbp_v 1.2189, vbc_v 1.0922, source_first 0.096135, cascode_first 0.93427, source_last 0.098845, cascode_last 1.1492, source_reference 0.088825, cascode_reference 0.40036, segment_first_v 0.68158, segment_last_v 0.46537, margin_source_v 0.088825, margin_cascode_v 0.40036
    * - fast cold, 2.0 V, -40 C
      - switch_driver
      - ran
      - tclk_set 3e-07, tx_set 3.0025e-07, tclk_clear 4e-07, tx_clear 4.0026e-07, t_delay_ns 0.25595, vx_set 0.079585, vx_clear 0.055414, v_cross 0.079585, swp_off 2, swn_on 1.0648e-09, swp_on 1.0648e-09, swn_off 2, swing_v 2, level_errors 0, kick_mv 163.35, both_off_ns 0, seg_rest 0.65178, seg_rise_mv 13.954, hold_droop_mv 1.6011e-05, idd_ua 0.33682
    * - fast cold, 2.0 V, -40 C
      - decoder_tran
-     - ran; fails its own check (decoder_errors = 1)
-     - decoder_idd_ua 7.1302, drivers_idd_ua 5.8644, decoder_errors 1, decoder_checks 304
+     - ran
+     - decoder_idd_ua 6.9061, drivers_idd_ua 5.5596, decoder_errors 0, decoder_checks 304
    * - fast cold, 2.0 V, -40 C
      - dnl_mid
      - ran
-     - level_000_c000 -0.49776, level_001_c127 -0.0019425, level_002_c128 0.0019426, level_003_c255 0.49774, level_004_c000 -0.49776, vres 0.49958, zero_shift_lsb 0.00013, dnl_lsb 0.00482, lsb_mv 3.9039
+     - level_000_c000 -0.49772, level_001_c127 -0.0019426, level_002_c128 0.0019426, level_003_c255 0.49765, level_004_c000 -0.4977, vres 0.49957, zero_shift_lsb 0.00628, dnl_lsb 0.00467, lsb_mv 3.9034
    * - ss, res and cap low, 1.6 V, -40 C
      - vi_converter_op
      - ran
-     - vres 0.49572, gate_v 0.14764, iout_a 1.8605e-05, pass_a 1.8743e-05, leg_a 1.9539e-17, vdsat_v 0.07332, vth_v 0.7455, vref_v 0.5, iout_ua 18.605, i_res_ua 18.743, margin_low_v 0.074318, margin_high_v 1.0979, leg_na 1.9539e-08, r_kohm 26.448
+     - vres 0.49579, iout_ua 18.731, i_res_ua 18.745, margin_low_v 0.076725, margin_high_v 1.0958, leg_na 1.9563e-08, r_kohm 26.448, budget_ua 38.912, converter_ua 41.2, iin_v 0.93492, pass_margin_v 0.10209, passcasc_margin_v 0.61118, copy_margin_v 0.094827, copycasc_margin_v 0.17407, copy_headroom_v 0.094827
    * - ss, res and cap low, 1.6 V, -40 C
      - loop
-     - ran; misses ota_window (0.036266 against at least 0.05)
-     - vres 0.49637, vres_31 0.49404, margin_low_0_v 0.10718, margin_low_31_v 0.036266, margin_high_0_v 1.0703, margin_high_31_v 1.1303, window_margin_v 0.036266, unit_kohm 1.3534, switch_ron_pct 0.76584, switch_leak_na 3.5323e-07, ugf0_hz 6.4395e+05, ugf31_hz 4.1807e+05, phase0_deg -96.628, phase31_deg -91.552, dc_gain0 196.74, dc_gain31 24.788, phase_margin_0_deg 83.372, phase_margin_31_deg 88.448, phase_margin_deg 83.372, ugf_mhz 0.64395, loop_gain_0_db 45.878, loop_gain_31_db 27.885
+     - ran; misses ota_window (0.04195 against at least 0.05); misses ota_window_mismatch (0.04195 against at least 0.05)
+     - vres 0.49639, ota_error_0_pct 0.7222, margin_low_0_v 0.10828, margin_high_0_v 1.0694, vres_31 0.49443, ota_error_31_pct 1.115, margin_low_31_v 0.04195, margin_high_31_v 1.1254, window_margin_v 0.04195, ota_error_pct 1.115, phase_margin_0_deg 81.1, phase_margin_closed_0_deg 81.909, ugf_0_mhz 0.7347, loop_gain_0_db 46.599, loop_gain_closed_0_db 47.011, phase_margin_31_deg 83.705, phase_margin_closed_31_deg 84.385, ugf_31_mhz 0.6674, loop_gain_31_db 32.516, loop_gain_closed_31_db 33.748, phase_margin_deg 81.1, phase_margin_closed_deg 81.909, loop_gain_db 32.516
    * - ss, res and cap low, 1.6 V, -40 C
      - startup
      - ran
-     - vres 0.49572, leg_a 1.9531e-17, entry_s 1.0235e-05, t_start_us 10.235, final_ua 18.706, leg_na 1.9531e-08
+     - vres 0.49579, leg_a 1.9563e-17, entry_s 1.0065e-05, entry_outp_s 1.2985e-05, t_start_us 10.065, t_outp_us 12.985, final_ua 18.731, final_outp_ua 298.33, leg_na 1.9563e-08
    * - ss, res and cap low, 1.6 V, -40 C
      - dac_core_op
      - ran
-     - untrimmed_ua 297.76, trim_code 4, vres 0.49626, vbp_early 0.67619, vbp_late 0.67619, vbp_drift_mv 0, iload_ua 256.3, ioff_na 0.015208, vout_p 0.42354, iref_v 0.89392, vbp_v 0.67619, vbc_v 0.54827, source_first 0.089714, cascode_first 0.41307, source_last 0.09325, cascode_last 0.65758, source_reference 0.09205, cascode_reference 0.57237, segment_first_v 0.83668, segment_last_v 0.59036, margin_source_v 0.089714, margin_cascode_v 0.41307
+     - untrimmed_ua 298.33, trim_code 4, vres 0.49628, vbp_early 0.67609, vbp_late 0.67609, vbp_drift_mv 0, iload_ua 256.52, ioff_na 0.015211, vout_p 0.42391, iref_v 0.89414, vbp_v 0.67609, vbc_v 0.54811, source_first 0.08973, cascode_first 0.41279, source_last 0.093268, cascode_last 0.65737, source_reference 0.092071, cascode_reference 0.57236, segment_first_v 0.83685, segment_last_v 0.59047, margin_source_v 0.08973, margin_cascode_v 0.41279
    * - ss, res and cap low, 1.6 V, -40 C
      - switch_driver
      - ran
@@ -580,55 +587,55 @@ miss, ``loop`` at ss with res and cap low at 1.6 V, and ``decoder_tran`` at 2.0 
    * - ss, res and cap low, 1.6 V, -40 C
      - decoder_tran
      - ran
-     - decoder_idd_ua 4.6517, drivers_idd_ua 3.0743, decoder_errors 0, decoder_checks 304
+     - decoder_idd_ua 4.4546, drivers_idd_ua 3.0177, decoder_errors 0, decoder_checks 304
    * - ss, res and cap low, 1.6 V, -40 C
      - dnl_mid
      - ran
-     - level_000_c000 -0.49207, level_001_c127 -0.0019173, level_002_c128 0.0019174, level_003_c255 0.49206, level_004_c000 -0.49207, vres 0.49572, zero_shift_lsb 0.00013, dnl_lsb 0.00638, lsb_mv 3.8593
+     - level_000_c000 -0.493, level_001_c127 -0.0019211, level_002_c128 0.001921, level_003_c255 0.49296, level_004_c000 -0.49298, vres 0.49579, zero_shift_lsb 0.00264, dnl_lsb 0.0063, lsb_mv 3.8665
    * - ss, res and cap low, 2.0 V, -40 C
      - vi_converter_op
      - ran
-     - vres 0.49926, gate_v 0.55021, iout_a 1.8884e-05, pass_a 1.8886e-05, leg_a 2.5976e-17, vdsat_v 0.075934, vth_v 0.82216, vref_v 0.5, iout_ua 18.884, i_res_ua 18.886, margin_low_v 0.47428, margin_high_v 0.77195, leg_na 2.5976e-08, r_kohm 26.436
+     - vres 0.49925, iout_ua 18.875, i_res_ua 18.885, margin_low_v 0.47259, margin_high_v 0.7733, leg_na 2.5942e-08, r_kohm 26.436, budget_ua 39.388, converter_ua 41.967, iin_v 0.93713, pass_margin_v 0.107, passcasc_margin_v 1.0052, copy_margin_v 0.10132, copycasc_margin_v 0.56894, copy_headroom_v 0.10132
    * - ss, res and cap low, 2.0 V, -40 C
      - loop
      - ran
-     - vres 0.49949, vres_31 0.49902, margin_low_0_v 0.50684, margin_low_31_v 0.43822, margin_high_0_v 0.74587, margin_high_31_v 0.80085, window_margin_v 0.43822, unit_kohm 1.3534, switch_ron_pct 0.60213, switch_leak_na 3.5527e-07, ugf0_hz 8.4223e+05, ugf31_hz 8.506e+05, phase0_deg -97.932, phase31_deg -96.461, dc_gain0 445.95, dc_gain31 366.38, phase_margin_0_deg 82.068, phase_margin_31_deg 83.539, phase_margin_deg 82.068, ugf_mhz 0.8506, loop_gain_0_db 52.986, loop_gain_31_db 51.279
+     - vres 0.49948, ota_error_0_pct 0.104, margin_low_0_v 0.50559, margin_high_0_v 0.74687, vres_31 0.499, ota_error_31_pct 0.2002, margin_low_31_v 0.43574, margin_high_31_v 0.80284, window_margin_v 0.43574, ota_error_pct 0.2002, phase_margin_0_deg 81.001, phase_margin_closed_0_deg 81.542, ugf_0_mhz 0.847, loop_gain_0_db 53.024, loop_gain_closed_0_db 52.952, phase_margin_31_deg 82.588, phase_margin_closed_31_deg 83.009, ugf_31_mhz 0.8395, loop_gain_31_db 51.224, loop_gain_closed_31_db 51.092, phase_margin_deg 81.001, phase_margin_closed_deg 81.542, loop_gain_db 51.224
    * - ss, res and cap low, 2.0 V, -40 C
      - startup
      - ran
-     - vres 0.49926, leg_a 2.5976e-17, entry_s 8.607e-06, t_start_us 8.607, final_ua 18.884, leg_na 2.5976e-08
+     - vres 0.49925, leg_a 2.5942e-17, entry_s 8.3314e-06, entry_outp_s 1.124e-05, t_start_us 8.3314, t_outp_us 11.24, final_ua 18.875, final_outp_ua 301.05, leg_na 2.5942e-08
    * - ss, res and cap low, 2.0 V, -40 C
      - dac_core_op
      - ran
-     - untrimmed_ua 301.2, trim_code 3, vres 0.49945, vbp_early 1.0765, vbp_late 1.0765, vbp_drift_mv 0, iload_ua 255.94, ioff_na 0.015203, vout_p 0.42295, iref_v 0.89314, vbp_v 1.0765, vbc_v 0.94875, source_first 0.095289, cascode_first 0.81076, source_last 0.098497, cascode_last 1.0553, source_reference 0.091992, cascode_reference 0.57238, segment_first_v 0.83641, segment_last_v 0.59018, margin_source_v 0.091992, margin_cascode_v 0.57238
+     - untrimmed_ua 301.05, trim_code 3, vres 0.49944, vbp_early 1.0766, vbp_late 1.0766, vbp_drift_mv 0, iload_ua 255.86, ioff_na 0.015202, vout_p 0.42281, iref_v 0.89306, vbp_v 1.0766, vbc_v 0.94881, source_first 0.095283, cascode_first 0.81086, source_last 0.09849, cascode_last 1.0553, source_reference 0.091985, cascode_reference 0.57238, segment_first_v 0.83635, segment_last_v 0.59014, margin_source_v 0.091985, margin_cascode_v 0.57238
    * - ss, res and cap low, 2.0 V, -40 C
      - switch_driver
      - ran
      - tclk_set 3e-07, tx_set 3.0036e-07, tclk_clear 4e-07, tx_clear 4.0034e-07, t_delay_ns 0.36073, vx_set 0.030674, vx_clear 0.074446, v_cross 0.074446, swp_off 2, swn_on 3.2186e-09, swp_on 3.2186e-09, swn_off 2, swing_v 2, level_errors 0, kick_mv 48.256, both_off_ns 0, seg_rest 0.82339, seg_rise_mv 18.67, hold_droop_mv 2.737e-05, idd_ua 0.26119
    * - ss, res and cap low, 2.0 V, -40 C
      - decoder_tran
-     - ran; fails its own check (decoder_errors = 1)
-     - decoder_idd_ua 6.0288, drivers_idd_ua 4.5832, decoder_errors 1, decoder_checks 304
+     - ran
+     - decoder_idd_ua 5.8463, drivers_idd_ua 4.1182, decoder_errors 0, decoder_checks 304
    * - ss, res and cap low, 2.0 V, -40 C
      - dnl_mid
      - ran
-     - level_000_c000 -0.49774, level_001_c127 -0.0019416, level_002_c128 0.0019416, level_003_c255 0.49773, level_004_c000 -0.49774, vres 0.49926, zero_shift_lsb 0.0002, dnl_lsb 0.00528, lsb_mv 3.9038
+     - level_000_c000 -0.49749, level_001_c127 -0.0019408, level_002_c128 0.0019407, level_003_c255 0.49746, level_004_c000 -0.49748, vres 0.49925, zero_shift_lsb 0.00256, dnl_lsb 0.0052, lsb_mv 3.9018
    * - ff, res and cap high, 1.6 V, 125 C
      - vi_converter_op
      - ran
-     - vres 0.49918, gate_v 0.41057, iout_a 1.3664e-05, pass_a 1.3669e-05, leg_a 1.003e-11, vdsat_v 0.11393, vth_v 0.33717, vref_v 0.5, iout_ua 13.664, i_res_ua 13.669, margin_low_v 0.29664, margin_high_v 0.4266, leg_na 0.01003, r_kohm 36.519
+     - vres 0.49917, iout_ua 13.665, i_res_ua 13.669, margin_low_v 0.29561, margin_high_v 0.42736, leg_na 0.010025, r_kohm 36.519, budget_ua 28.564, converter_ua 30.376, iin_v 0.8241, pass_margin_v 0.19602, passcasc_margin_v 0.42164, copy_margin_v 0.18803, copycasc_margin_v 0.098946, copy_headroom_v 0.098946
    * - ff, res and cap high, 1.6 V, 125 C
      - loop
      - ran
-     - vres 0.4995, vres_31 0.49882, margin_low_0_v 0.33485, margin_low_31_v 0.25461, margin_high_0_v 0.39829, margin_high_31_v 0.45777, window_margin_v 0.25461, unit_kohm 1.8687, switch_ron_pct 0.82717, switch_leak_na 0.044641, ugf0_hz 3.2197e+05, ugf31_hz 3.3211e+05, phase0_deg -95.368, phase31_deg -94.378, dc_gain0 358.61, dc_gain31 298.11, phase_margin_0_deg 84.632, phase_margin_31_deg 85.622, phase_margin_deg 84.632, ugf_mhz 0.33211, loop_gain_0_db 51.093, loop_gain_31_db 49.487
+     - vres 0.49949, ota_error_0_pct 0.1022, margin_low_0_v 0.33402, margin_high_0_v 0.39891, vres_31 0.49881, ota_error_31_pct 0.2383, margin_low_31_v 0.25326, margin_high_31_v 0.45877, window_margin_v 0.25326, ota_error_pct 0.2383, phase_margin_0_deg 83.947, phase_margin_closed_0_deg 84.391, ugf_0_mhz 0.3248, loop_gain_0_db 50.172, loop_gain_closed_0_db 51.168, phase_margin_31_deg 85.042, phase_margin_closed_31_deg 85.372, ugf_31_mhz 0.3335, loop_gain_31_db 47.858, loop_gain_closed_31_db 49.488, phase_margin_deg 83.947, phase_margin_closed_deg 84.391, loop_gain_db 47.858
    * - ff, res and cap high, 1.6 V, 125 C
      - startup
      - ran
-     - vres 0.49918, leg_a 1.003e-11, entry_s 1.0047e-05, t_start_us 10.047, final_ua 13.664, leg_na 0.01003
+     - vres 0.49917, leg_a 1.0025e-11, entry_s 9.834e-06, entry_outp_s 1.3715e-05, t_start_us 9.834, t_outp_us 13.715, final_ua 13.665, final_outp_ua 218.27, leg_na 0.010025
    * - ff, res and cap high, 1.6 V, 125 C
      - dac_core_op
      - ran
-     - untrimmed_ua 218.17, trim_code 28, vres 0.49891, vbp_early 1.0288, vbp_late 1.0288, vbp_drift_mv 0, iload_ua 253.11, ioff_na 0.08658, vout_p 0.61097, iref_v 0.87539, vbp_v 1.0288, vbc_v 0.85804, source_first 0.094363, cascode_first 0.33519, source_last 0.096164, cascode_last 0.45486, source_reference 0.085936, cascode_reference 0.050912, segment_first_v 0.74089, segment_last_v 0.62041, margin_source_v 0.085936, margin_cascode_v 0.050912
+     - untrimmed_ua 218.27, trim_code 28, vres 0.4989, vbp_early 1.0287, vbp_late 1.0287, vbp_drift_mv 0, iload_ua 253.29, ioff_na 0.086642, vout_p 0.6114, iref_v 0.87566, vbp_v 1.0287, vbc_v 0.85785, source_first 0.094369, cascode_first 0.33464, source_last 0.096169, cascode_last 0.45429, source_reference 0.08595, cascode_reference 0.05091, segment_first_v 0.74131, segment_last_v 0.62085, margin_source_v 0.08595, margin_cascode_v 0.05091
    * - ff, res and cap high, 1.6 V, 125 C
      - switch_driver
      - ran
@@ -636,27 +643,27 @@ miss, ``loop`` at ss with res and cap low at 1.6 V, and ``decoder_tran`` at 2.0 
    * - ff, res and cap high, 1.6 V, 125 C
      - decoder_tran
      - ran
-     - decoder_idd_ua 5.9219, drivers_idd_ua 6.8713, decoder_errors 0, decoder_checks 304
+     - decoder_idd_ua 6.1676, drivers_idd_ua 6.5624, decoder_errors 0, decoder_checks 304
    * - ff, res and cap high, 1.6 V, 125 C
      - dnl_mid
      - ran
-     - level_000_c000 -0.52661, level_001_c127 -0.002057, level_002_c128 0.0020568, level_003_c255 0.52652, level_004_c000 -0.52658, vres 0.49918, zero_shift_lsb 0.00818, dnl_lsb 0.00389, lsb_mv 4.1299
+     - level_000_c000 -0.52687, level_001_c127 -0.0020589, level_002_c128 0.0020584, level_003_c255 0.52662, level_004_c000 -0.52674, vres 0.49917, zero_shift_lsb 0.0303, dnl_lsb 0.00338, lsb_mv 4.1313
    * - ff, res and cap high, 2.0 V, 125 C
      - vi_converter_op
      - ran
-     - vres 0.50291, gate_v 0.80984, iout_a 1.3773e-05, pass_a 1.3776e-05, leg_a 1.2466e-11, vdsat_v 0.1139, vth_v 0.41382, vref_v 0.5, iout_ua 13.774, i_res_ua 13.776, margin_low_v 0.69594, margin_high_v 0.10398, leg_na 0.012466, r_kohm 36.507
+     - vres 0.50287, iout_ua 13.773, i_res_ua 13.775, margin_low_v 0.69423, margin_high_v 0.10527, leg_na 0.012451, r_kohm 36.507, budget_ua 28.791, converter_ua 30.849, iin_v 0.82666, pass_margin_v 0.20102, passcasc_margin_v 0.81526, copy_margin_v 0.19662, copycasc_margin_v 0.49273, copy_headroom_v 0.19662
    * - ff, res and cap high, 2.0 V, 125 C
      - loop
      - ran
-     - vres 0.50402, vres_31 0.50216, margin_low_0_v 0.73396, margin_low_31_v 0.65399, margin_high_0_v 0.075207, margin_high_31_v 0.13566, window_margin_v 0.075207, unit_kohm 1.8687, switch_ron_pct 0.70626, switch_leak_na 0.045027, ugf0_hz 3.3402e+05, ugf31_hz 3.5294e+05, phase0_deg -93.037, phase31_deg -93.894, dc_gain0 21.857, dc_gain31 69.074, phase_margin_0_deg 86.963, phase_margin_31_deg 86.106, phase_margin_deg 86.106, ugf_mhz 0.35294, loop_gain_0_db 26.792, loop_gain_31_db 36.786
+     - vres 0.50397, ota_error_0_pct 0.7932, margin_low_0_v 0.73256, margin_high_0_v 0.07627, vres_31 0.50212, ota_error_31_pct 0.4249, margin_low_31_v 0.65184, margin_high_31_v 0.13728, window_margin_v 0.07627, ota_error_pct 0.7932, phase_margin_0_deg 84.39, phase_margin_closed_0_deg 86.674, ugf_0_mhz 0.3458, loop_gain_0_db 37.012, loop_gain_closed_0_db 27.015, phase_margin_31_deg 85.06, phase_margin_closed_31_deg 85.868, ugf_31_mhz 0.3553, loop_gain_31_db 43.58, loop_gain_closed_31_db 36.966, phase_margin_deg 84.39, phase_margin_closed_deg 85.868, loop_gain_db 37.012
    * - ff, res and cap high, 2.0 V, 125 C
      - startup
      - ran
-     - vres 0.50291, leg_a 1.2466e-11, entry_s 8.7873e-06, t_start_us 8.7873, final_ua 13.774, leg_na 0.012466
+     - vres 0.50287, leg_a 1.2451e-11, entry_s 8.655e-06, entry_outp_s 1.2324e-05, t_start_us 8.655, t_outp_us 12.324, final_ua 13.773, final_outp_ua 220.25, leg_na 0.012451
    * - ff, res and cap high, 2.0 V, 125 C
      - dac_core_op
      - ran
-     - untrimmed_ua 220.21, trim_code 28, vres 0.50231, vbp_early 1.4273, vbp_late 1.4273, vbp_drift_mv 0, iload_ua 255.43, ioff_na 0.079993, vout_p 0.61655, iref_v 0.87838, vbp_v 1.4273, vbc_v 1.2559, source_first 0.10004, cascode_first 0.72579, source_last 0.1016, cascode_last 0.84532, source_reference 0.086102, cascode_reference 0.050887, segment_first_v 0.74622, segment_last_v 0.62597, margin_source_v 0.086102, margin_cascode_v 0.050887
+     - untrimmed_ua 220.25, trim_code 28, vres 0.50228, vbp_early 1.4272, vbp_late 1.4272, vbp_drift_mv 0, iload_ua 255.5, ioff_na 0.079996, vout_p 0.61672, iref_v 0.87848, vbp_v 1.4272, vbc_v 1.2558, source_first 0.10004, cascode_first 0.72558, source_last 0.1016, cascode_last 0.8451, source_reference 0.086107, cascode_reference 0.050886, segment_first_v 0.74638, segment_last_v 0.62613, margin_source_v 0.086107, margin_cascode_v 0.050886
    * - ff, res and cap high, 2.0 V, 125 C
      - switch_driver
      - ran
@@ -664,8 +671,8 @@ miss, ``loop`` at ss with res and cap low at 1.6 V, and ``decoder_tran`` at 2.0 
    * - ff, res and cap high, 2.0 V, 125 C
      - decoder_tran
      - ran
-     - decoder_idd_ua 9.8882, drivers_idd_ua 12.675, decoder_errors 0, decoder_checks 304
+     - decoder_idd_ua 10.26, drivers_idd_ua 12.297, decoder_errors 0, decoder_checks 304
    * - ff, res and cap high, 2.0 V, 125 C
      - dnl_mid
      - ran
-     - level_000_c000 -0.53155, level_001_c127 -0.0020774, level_002_c128 0.0020772, level_003_c255 0.53147, level_004_c000 -0.53153, vres 0.50291, zero_shift_lsb 0.00684, dnl_lsb 0.0034, lsb_mv 4.1687
+     - level_000_c000 -0.53163, level_001_c127 -0.0020785, level_002_c128 0.0020781, level_003_c255 0.5314, level_004_c000 -0.53151, vres 0.50287, zero_shift_lsb 0.02843, dnl_lsb 0.00292, lsb_mv 4.1688

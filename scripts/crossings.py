@@ -46,9 +46,39 @@ def rows(config=ROOT / PROJECT):
     return found
 
 
-def figures(folder):
-    """Every 'name = number' line of the run's ngspice, command and post-processing logs, last value kept."""
-    logs = [log for name in ("run.log", "command.log", "post.log") for log in sorted(folder.glob(f"spec/*/*/{name}"))]
+def corner_point(config, corner):
+    """(vdd, temp) of a named corner of a configuration or the files it includes."""
+    text = tomllib.loads((ROOT / config).read_text())
+    for entry in text.get("corner", []):
+        if entry["name"] == corner:
+            return float(entry["vdd"]), float(entry["temp"])
+    included = text.get("include", [])
+    for path in [included] if isinstance(included, str) else included:
+        try:
+            return corner_point(path, corner)
+        except KeyError:
+            continue
+    raise KeyError(f"no corner {corner} in {config}")
+
+
+def run_folder(folder, vdd, temp):
+    """The one run folder of a bench whose supply and temperature are the crossing's.
+
+    A row with supply and temperature points of its own makes signoff run each of them, so the folder names
+    (such as ss_cold_temp_125.0_vdd_1.6) tell them apart. A name without a point keeps the corner's."""
+    found = []
+    for run in sorted(path for path in folder.glob("spec/*/*") if path.is_dir()):
+        point = dict(re.findall(r"_(temp|vdd)_(-?[\d.]+)", run.name))
+        if all(abs(float(value) - {"temp": temp, "vdd": vdd}[name]) < 1e-9 for name, value in point.items()):
+            found.append(run)
+    if len(found) != 1:
+        raise LookupError(f"{len(found)} run folders at {vdd:g} V and {temp:g} C")
+    return found[0]
+
+
+def figures(run):
+    """Every 'name = number' line of a run's ngspice, command and post-processing logs, last value kept."""
+    logs = [run / name for name in ("run.log", "command.log", "post.log") if (run / name).exists()]
     found = {}
     for log in logs:
         for line in log.read_text(errors="replace").split("\n"):
@@ -83,16 +113,30 @@ def misses(bench, found, bounds):
     return missed
 
 
-def run_one(label, config, corner, at, bench, bounds):
+def run_one(label, config, corner, at, bench, bounds, reuse=False):
     folder = OUT / "runs" / re.sub(r"\W+", "_", label).strip("_") / bench
     command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "--out", str(folder)]
     for name, value in at.items():
         command += ["--at", f"{name}={value}"]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    reason = verdict(done.stdout, bench, corner)
-    if reason is None and done.returncode:
-        reason = f"signoff exited with {done.returncode}"
-    found = figures(folder) if folder.exists() else {}
+
+    # Read a finished run again where asked, or run the bench
+    if reuse and (folder / "done").exists():
+        reason = (folder / "done").read_text().strip() or None
+    else:
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        reason = verdict(done.stdout, bench, corner)
+        if reason is None and done.returncode:
+            reason = f"signoff exited with {done.returncode}"
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "done").write_text(reason or "")
+    found = {}
+    if reason is None:
+        vdd, temp = corner_point(config, corner)
+        vdd, temp = float(at.get("vdd", vdd)), float(at.get("temp", temp))
+        try:
+            found = figures(run_folder(folder, vdd, temp))
+        except LookupError as error:
+            reason = str(error)
     if reason is None and not found:
         reason = "the run printed no figure"
     result = f"failed: {reason}" if reason else "; ".join(["ran", *misses(bench, found, bounds)])
@@ -122,6 +166,7 @@ def restructured(results, heading):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 scripts/crossings.py")
     parser.add_argument("--bench", action="append", choices=BENCHES, help="run only these benches")
+    parser.add_argument("--reuse", action="store_true", help="read the runs that an earlier call finished again")
     args = parser.parse_args(argv)
     benches = args.bench or BENCHES
     bounds = rows()
@@ -133,7 +178,7 @@ def main(argv=None):
     for label, config, corner, at in CROSSINGS:
         for bench in benches:
             print(f"[{len(results) + 1}/{total}] {bench} at {label}", flush=True)
-            entry = run_one(label, config, corner, at, bench, bounds)
+            entry = run_one(label, config, corner, at, bench, bounds, args.reuse)
             print(f"    {entry['result']}", flush=True)
             results.append(entry)
 

@@ -31,7 +31,7 @@ def test_figures_come_from_both_logs(tmp_path):
     run.mkdir(parents=True)
     (run / "run.log").write_text("Doing analysis at TEMP = 27.000000\nvres = 0.495441\nlevel_000_c000 = -5.1e-01\n")
     (run / "post.log").write_text("dnl_lsb = 0.0543\nzero_shift_lsb = not_a_number\n")
-    assert crossings.figures(tmp_path) == {"vres": pytest.approx(0.495441), "level_000_c000": pytest.approx(-0.51),
+    assert crossings.figures(run) == {"vres": pytest.approx(0.495441), "level_000_c000": pytest.approx(-0.51),
                                            "dnl_lsb": pytest.approx(0.0543)}
 
 
@@ -39,7 +39,7 @@ def test_figures_of_a_command_bench_come_from_its_command_log(tmp_path):
     run = tmp_path / "spec" / "loop" / "ss_cold"
     run.mkdir(parents=True)
     (run / "command.log").write_text("running ngspice on loop.sp\nwindow_margin_v = 0.0895\nphase_margin_deg = 81.6\n")
-    assert crossings.figures(tmp_path) == {"window_margin_v": pytest.approx(0.0895),
+    assert crossings.figures(run) == {"window_margin_v": pytest.approx(0.0895),
                                            "phase_margin_deg": pytest.approx(81.6)}
 
 
@@ -63,3 +63,25 @@ def test_a_bench_error_count_that_is_not_zero_is_a_miss():
     assert crossings.misses("decoder_tran", {"decoder_errors": 1.0, "decoder_checks": 304.0}, {}) == [
         "fails its own check (decoder_errors = 1)"]
     assert crossings.misses("decoder_tran", {"decoder_errors": 0.0}, {}) == []
+
+
+def test_the_run_folder_is_the_one_at_the_crossing(tmp_path):
+    for name in ("ss_cold_temp_-40_vdd_1.6", "ss_cold_temp_-40_vdd_2.0", "ss_cold_temp_125_vdd_1.6", "ss_cold_temp_125_vdd_2.0"):
+        (tmp_path / "spec" / "vi_converter_op" / name).mkdir(parents=True)
+    assert crossings.run_folder(tmp_path, 1.6, 125.0).name == "ss_cold_temp_125_vdd_1.6"
+    assert crossings.run_folder(tmp_path, 2.0, -40.0).name == "ss_cold_temp_-40_vdd_2.0"
+    with pytest.raises(LookupError):
+        crossings.run_folder(tmp_path, 1.8, 27.0)
+
+
+def test_a_run_folder_without_a_point_is_the_corner(tmp_path):
+    (tmp_path / "spec" / "loop" / "ss_cold_temp_125.0").mkdir(parents=True)
+    assert crossings.run_folder(tmp_path, 1.6, 125.0).name == "ss_cold_temp_125.0"
+    (tmp_path / "spec" / "settle" / "tt").mkdir(parents=True)
+    with pytest.raises(LookupError):
+        crossings.run_folder(tmp_path, 1.6, 125.0)
+
+
+def test_corner_points_come_from_the_locked_corners():
+    assert crossings.corner_point(crossings.PROJECT, "ss_cold") == (1.6, -40.0)
+    assert crossings.corner_point(crossings.PASSIVES, "ff_res_high") == (2.0, 125.0)
