@@ -156,6 +156,9 @@ Unit spread under mismatch
    Pelgrom figure, gm/Id x 10.89 mV um / sqrt(50 um2)  1.01%
    ==================================================  ============
 
+   The table is from the bench on the core's schematic. On the extracted core, whose devices draw in another
+   order, the CI run of 2026-12-25 gives 1.08% for the row and 1.00% for the Pelgrom figure.
+
    The unit's own draw, once the shared bias is divided out, is 0.79% with about 13% statistical uncertainty
    from 30 samples, and it is in line with the Pelgrom figure of 1.0%. Each instance therefore draws its own
    mismatch. The plan's 1.2% assumed a gm/Id of 8 /V from 0.25 V of overdrive, but the unit runs at 6.5 /V.
@@ -344,6 +347,15 @@ Settling bench run time
    The first settle deck spent 600 ns before its first clock edge at a 0.1 ns step and had not finished after
    nine processor minutes at tt. The lead was cut to 300 ns, the code holds to two and three periods, and the
    step to 0.2 ns, which brought one run to about 200 s (``make times``, ss_cold).
+
+CI time on the extracted core
+   The first clean-clone run of ``.ci/run`` on the extracted core took 36 minutes, over the 30 minutes aimed
+   at, and its processor time was 234 minutes, so no ordering of the runs could have met the aim.
+   ``fs_untrimmed`` swept all 32 trim codes in each of its 30 mismatch runs, about 70 processor minutes. It
+   now measures code 17, then the end codes and the two codes around the 1/R estimate, with the same-die
+   check, five or six operating points a run. ``unit_spread`` now takes its currents from an operating
+   point and keeps the 10 us power-up for a false one. The next run took 26 minutes and 180 processor
+   minutes, before the start-up and window mismatch rows were extended to all three corners.
 
 Core benches and crossings
 --------------------------

@@ -168,7 +168,8 @@ them.
      - minor
      - Mismatch rows on start-up and the OTA window, and a unit-spread bench against Pelgrom's law.
      - The rows ``startup_mismatch``, ``startup_leg_mismatch`` and ``ota_window_mismatch`` (10 samples at each
-       corner) and ``unit_spread`` (30 samples, sigma over mean, 1.00% against the Pelgrom figure of 1.01%).
+       corner) and ``unit_spread`` (30 samples at tt, sigma over mean 1.08% on the extracted core in the CI run
+       against the Pelgrom figure of 1.00%).
        ``doc/design_notes.rst`` explains the DNL spread (unit gm/Id 6.5 /V, not 8 /V).
    * - C7
      - Loop gain of 34 to 43 dB costs up to 0.8% of full scale against 0.3% budgeted.
