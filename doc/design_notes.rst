@@ -356,6 +356,8 @@ CI time on the extracted core
    check, five or six operating points a run. ``unit_spread`` now takes its currents from an operating
    point and keeps the 10 us power-up for a false one. The next run took 26 minutes and 180 processor
    minutes, before the start-up and window mismatch rows were extended to all three corners.
+   With those rows at every corner, the clean-clone run of commit 7937602 took 15.6 minutes on 8 cores
+   (2026-12-25), with no other work on the machine; the run times are in the README.
 
 Core benches and crossings
 --------------------------

@@ -35,42 +35,67 @@ the temperature coefficient alone.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/nooktrim.toml` as `.ci/run` ran it on a clean clone
-(2026-12-25). "On the schematic" means the hand-written netlists with estimated wiring, since dac_core is not
-drawn yet. The rows for DNL and settling are meant for the extracted array and stand on the schematic until then.
-The last seven rows are the project's own, added for cases from the design review.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 7937602 with an empty HOME
+(2026-12-25, 15.6 minutes on 8 cores), which ran `signoff run` in full on both configurations. The tables are
+typed out by `python3 scripts/readme_results.py signoff/dac_core.toml=build/signoff/dac_core
+signoff/nooktrim.toml=build/signoff/nooktrim` from signoff's own tables, with the Status column as signoff
+printed it.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Full-scale error from 255 uA after one-point trim at 27 C and 1.8 V (transistors) | at least -6, at most 6 | -2.5072 | % | tt temp=125 vdd=1.6 | -2.5072 | 1.5936 | met on the schematic |
-| Trim steps to spare beyond the code that the untrimmed full scale needs, under mismatch (transistors) | at least 1 | 4.301 | steps | ff_hot temp=27 vdd=1.8 sample 4 | 4.301 | 14.407 | met on the schematic |
-| Magnitude of DNL at the 127-to-128 transition, fixed-seed mismatch (extracted array) | at most 0.5 | 0.0733 | LSB | ss_cold sample 6 | 0.0001 | 0.0733 | met on the schematic |
-| INL over all codes, endpoint line, with mismatch-derived cell currents (model) | at most 1 |  | LSB |  |  |  | not measured |
-| INL over all codes, stretch limit (model) | at most 0.5 |  | LSB |  |  |  | not measured (stretch) |
-| Full-scale step settles to 0.5 LSB at 10 MS/s (extracted transistors) | at most 50 | 32.736 | ns | ss_cold | 24.894 | 32.736 | met on the schematic |
-| Converter current within 1% of its final value, from the start of a 10 us supply ramp (transistors) | at most 20 | 10.292 | us | ss_cold | 8.379 | 10.292 | met on the schematic |
-| Phase margin of the V-to-I loop, worst over trim codes (transistors) | at least 60 | 83.124 | deg | ss_cold | 83.124 | 85.071 | met on the schematic |
-| Whole circuit, decoder to load, at 10 MS/s: worst settled code error from the endpoint line (transistors) | at most 0.5 | 0.00923 | LSB | tt | 0.00923 | 0.00923 | met on the schematic |
-| Whole circuit, decoder to load, at 10 MS/s: worst settled code error from the endpoint line, every corner (transistors) | at most 0.5 | 0.01675 | LSB | ff_hot | 0.00688 | 0.01675 | met on the schematic |
-| Supply current at 10 MS/s (transistors) | at most 650 | 313.77 | uA | tt | 313.77 | 313.77 | met on the schematic |
-| Model full scale against the transistors at the same corner | at least -1, at most 1 |  | % |  |  |  | not measured |
-| Self-checking bench of the decoder around the model: failed checks | at most 0 |  |  |  |  |  | not measured |
-| Self-checking bench of the decoder around the model: input codes checked | at least 256 |  |  |  |  |  | not measured |
-| Decoder outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack of the routed decoder, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed decoder, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Routing, DRC and antenna violations of the routed decoder | at most 0 |  |  |  |  |  | not measured |
-| Full-scale drift after trim, box method, -40 to 125 C (transistors) | at most 150 | 192.96 | ppm/C | tt | 175.26 | 192.96 | missed on the schematic (stretch) |
-| Full-scale error after trim with the kit's res_xhigh_po body tc1 and tc2 restored, which ngspice drops (transistors) | at least -6, at most 6 | -1.1787 | % | ss_cold temp=-40 vdd=1.6 | -1.1787 | 0.589 | met on the schematic |
-| Full-scale error after trim on mismatch samples, each measured, trimmed and remeasured as one die (transistors) | at least -6, at most 6 | -2.8589 | % | tt temp=125 vdd=1.6 sample 1 | -2.8589 | 1.3865 | met on the schematic |
-| Least margin of the pass gate to either OTA output limit, trim codes 0 and 31 (transistors) | at least 0.05 | 0.087756 | V | ss_cold | 0.087756 | 0.32777 | met on the schematic |
-| Start-up leg current once the loop runs, under 0.05% of the 16 uA reference (transistors) | at most 8 | 0.011981 | nA | ff_hot | 2.0129e-08 | 0.011981 | met on the schematic |
-| Unit source Vsd above its Vdsat at code 255 (transistors) | at least 0.05 | 0.086042 | V | ff_hot | 0.086042 | 0.095354 | met on the schematic |
-| Least cascode Vsd above its Vdsat, array and reference units, at code 255 (transistors) | at least 0.02 | 0.050835 | V | ff_hot | 0.050835 | 0.44975 | met on the schematic |
-| Full-scale drift after trim, box method, with the kit's res_xhigh_po body tc1 and tc2 restored (transistors) | at most 150 | 63.007 | ppm/C | ss_cold | 32.956 | 63.007 | met on the schematic (stretch) |
+The Netlist column tells what each row's runs simulated, read from the cells.spice that signoff wrote into
+each run folder: "extracted dac_core" is the Magic extraction of the drawn core with its wiring as
+capacitors, and "the rest schematic" is the hand-written netlists of the converter, switch drivers, decoder
+and output load. In `signoff/nooktrim.toml` signoff writes "on the schematic" in the Status column of every
+row, the rows that ran on the extracted core among them, since the converter and the rest of the macro have
+no layout.
 
-Only a run whose last line is SIGNOFF PASS is signed off. This run ends SIGNOFF OPEN: every miss and every part
-not built yet stands in `signoff/pending`, which CI prints.
+The drawn core, `signoff run signoff/dac_core.toml`, ends SIGNOFF PASS: zero DRC errors in both of the kit's
+decks, an LVS match against `cells/dac_core.spice`, the extraction, the row below, and the planted missing via
+caught by lvs. Density rules are not run on it, and signoff runs no antenna rules.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| Magnitude of DNL at the 127-to-128 transition on the extracted core alone, fixed-seed mismatch | at most 0.5 | 0.08901 | LSB | tt sample 7 | 0.00615 | 0.08901 | met | extracted dac_core, the rest schematic |
+
+The whole macro, `signoff run signoff/nooktrim.toml`, ends SIGNOFF OPEN. The rows after the first nineteen, which are the locked limits, are
+the project's own, added for cases from the design review.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| Full-scale error from 255 uA after one-point trim at 27 C and 1.8 V (transistors) | at least -6, at most 6 | -2.5702 | % | ss_cold temp=125 vdd=1.6 | -2.5702 | 1.5555 | met on the schematic | extracted dac_core, the rest schematic |
+| Trim steps to spare beyond the code that the untrimmed full scale needs, under mismatch (transistors) | at least 1 | 3.9579 | steps | ff_hot temp=27 vdd=1.8 sample 3 | 3.9579 | 14.89 | met on the schematic | extracted dac_core, the rest schematic |
+| Magnitude of DNL at the 127-to-128 transition, fixed-seed mismatch (extracted array) | at most 0.5 | 0.1207 | LSB | ss_cold sample 7 | 0.00399 | 0.1207 | met on the schematic | extracted dac_core, the rest schematic |
+| INL over all codes, endpoint line, with mismatch-derived cell currents (model) | at most 1 |  | LSB |  |  |  | not measured | not run |
+| INL over all codes, stretch limit (model) | at most 0.5 |  | LSB |  |  |  | not measured (stretch) | not run |
+| Full-scale step settles to 0.5 LSB at 10 MS/s (extracted transistors) | at most 50 | 34.214 | ns | ss_cold | 30.905 | 34.214 | met on the schematic | extracted dac_core, the rest schematic |
+| Converter current within 1% of its final value, from the start of a 10 us supply ramp (transistors) | at most 20 | 10.108 | us | ss_cold | 8.3207 | 10.108 | met on the schematic | extracted dac_core, the rest schematic |
+| Phase margin of the V-to-I loop, worst over trim codes (transistors) | at least 60 | 81.642 | deg | ss_cold | 81.642 | 83.625 | met on the schematic | schematic |
+| Whole circuit, decoder to load, at 10 MS/s: worst settled code error from the endpoint line (transistors) | at most 0.5 | 0.02401 | LSB | tt | 0.02401 | 0.02401 | met on the schematic | extracted dac_core, the rest schematic |
+| Whole circuit, decoder to load, at 10 MS/s: worst settled code error from the endpoint line, every corner (transistors) | at most 0.5 | 0.04115 | LSB | ff_hot | 0.01227 | 0.04115 | met on the schematic | extracted dac_core, the rest schematic |
+| Supply current at 10 MS/s (transistors) | at most 650 | 314.46 | uA | tt | 314.46 | 314.46 | met on the schematic | extracted dac_core, the rest schematic |
+| Model full scale against the transistors at the same corner | at least -1, at most 1 |  | % |  |  |  | not measured | not run |
+| Self-checking bench of the decoder around the model: failed checks | at most 0 |  |  |  |  |  | not measured | not run |
+| Self-checking bench of the decoder around the model: input codes checked | at least 256 |  |  |  |  |  | not measured | not run |
+| Decoder outputs unknown after reset | at most 0 |  |  |  |  |  | not measured | not run |
+| Worst setup slack of the routed decoder, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured | not run |
+| Worst hold slack of the routed decoder, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured | not run |
+| Routing, DRC and antenna violations of the routed decoder | at most 0 |  |  |  |  |  | not measured | not run |
+| Full-scale drift after trim, box method, -40 to 125 C (transistors) | at most 150 | 199.99 | ppm/C | ss_cold | 174.57 | 199.99 | missed on the schematic (stretch) | extracted dac_core, the rest schematic |
+| Full-scale error after trim with the kit's res_xhigh_po body tc1 and tc2 restored, which ngspice drops (transistors) | at least -6, at most 6 | -1.0932 | % | tt temp=-40 vdd=1.6 | -1.0932 | 0.4432 | met on the schematic | extracted dac_core, the rest schematic |
+| Full-scale error after trim of the code-255 current delivered into the output load at its own voltage (transistors) | at least -6, at most 6 | -2.6098 | % | ss_cold temp=125 vdd=1.6 | -2.6098 | 1.5385 | met on the schematic | extracted dac_core, the rest schematic |
+| Full-scale error after trim on mismatch samples, each measured, trimmed and remeasured as one die (transistors) | at least -6, at most 6 | -2.8937 | % | tt temp=125 vdd=1.6 sample 4 | -2.8937 | 1.3233 | met on the schematic | extracted dac_core, the rest schematic |
+| Least margin of the pass gate to either OTA output limit, trim codes 0 and 31 (transistors) | at least 0.05 | 0.0895 | V | ss_cold | 0.0895 | 0.32626 | met on the schematic | schematic |
+| Start-up leg current once the loop runs, under 0.05% of the 16 uA reference (transistors) | at most 8 | 0.011964 | nA | ff_hot | 2.014e-08 | 0.011964 | met on the schematic | extracted dac_core, the rest schematic |
+| Unit source Vsd above its Vdsat at code 255 (transistors) | at least 0.05 | 0.086176 | V | ff_hot | 0.086176 | 0.095365 | met on the schematic | extracted dac_core, the rest schematic |
+| Least cascode Vsd above its Vdsat, array and reference units, at code 255 (transistors) | at least 0.02 | 0.050902 | V | ff_hot | 0.050902 | 0.39625 | met on the schematic | extracted dac_core, the rest schematic |
+| Full-scale drift after trim, box method, with the kit's res_xhigh_po body tc1 and tc2 restored (transistors) | at most 150 | 48.529 | ppm/C | ss_cold | 33.683 | 48.529 | met on the schematic (stretch) | extracted dac_core, the rest schematic |
+| Least Vsd above Vdsat of the converter's output copy and its cascode, into the bias mirror (transistors) | at least 0.02 | 0.046178 | V | ss_cold temp=125 vdd=1.6 | 0.046178 | 0.243 | met on the schematic | schematic |
+| Converter current within 1% of its final value from the start of a 10 us supply ramp, on mismatch samples (transistors) | at most 20 | 10.141 | us | ss_cold sample 8 | 8.2895 | 10.141 | met on the schematic | extracted dac_core, the rest schematic |
+| Start-up leg current once the loop runs, on mismatch samples (transistors) | at most 8 | 0.013829 | nA | ff_hot sample 2 | 1.6215e-08 | 0.013829 | met on the schematic | extracted dac_core, the rest schematic |
+| Least margin of the pass gate to either OTA output limit, trim codes 0 and 31, on mismatch samples (transistors) | at least 0.05 | 0.08828 | V | ss_cold sample 9 | 0.08828 | 0.33 | met on the schematic | schematic |
+| Sigma over mean of one unit source's current, segment 18 alone on outp, 30 mismatch samples (transistors) | at most 0.012 | 0.010825 |  | tt, sigma/mean of 30 samples | 0.010825 | 0.010825 | met on the schematic | extracted dac_core, the rest schematic |
+
+Only a run whose last line is SIGNOFF PASS is signed off. The macro's run ends SIGNOFF OPEN: every miss and
+every part not built yet stands in `signoff/pending`, which CI prints.
 
 ## Pins
 
@@ -156,24 +181,41 @@ Every bench that holds the composite resistor prints the resistor node voltage (
 the res_xhigh_po body, so temperature figures are reported as simulated, and the `_kit` figures add the kit's
 stated body tc1 and tc2 back in a bench-side copy of that resistor.
 
-Wall time of one run of each bench at ss_cold without mismatch, from `make times` on an 8-core machine
-(2026-12-25). signoff runs a bench's conditions in parallel, so fs_trimmed's nine supply and temperature points
-take the time of about one.
+Run times of the clean-clone `.ci/run` of commit 7937602 (2026-12-25, 8 cores, 15.6 minutes from the start
+of `.ci/run` to its end). The check times are as signoff printed them; signoff runs a bench's conditions and
+samples in parallel, so a check takes far less than the sum of its runs.
 
-| Bench | Wall time at ss_cold (s) | Result |
+| Check | Configuration | Seconds |
 |---|---|---|
-| whole | 217 | ran |
-| settle | 206 | ran |
-| dnl_mid | 9 | ran |
-| fs_trimmed | 15 | ran |
-| fs_untrimmed | 24 | ran |
-| drift | 16 | ran |
-| startup | 5 | ran |
-| loop | 1 | ran |
-| vi_converter_op | 2 | ran |
-| dac_core_op | 8 | ran |
-| switch_driver | 2 | ran |
-| decoder_tran | 50 | ran |
+| drc, both of the kit's decks | dac_core | 27 |
+| lvs | dac_core | 20 |
+| pex, wiring as capacitors | dac_core | 18 |
+| spec, bench dnl_core on the extracted core | dac_core | 68 |
+| faults, layout rebuilt without one via | dac_core | 19 |
+| spec, every bench at every corner | nooktrim | 769 |
+| faults | nooktrim | 75 |
+
+Wall time of each bench's runs at ss_cold in that run, from `make times` (`scripts/bench_times.py`), with
+dnl_core and unit_spread, which run at tt alone, read at tt. A run's time is from its deck or command being
+written to the last file it left, with the other runs of the check sharing the cores.
+
+| Bench | Netlist | Runs | Median run (s) | Longest run (s) |
+|---|---|---|---|---|
+| whole | extracted dac_core, the rest schematic | 1 | 437 | 437 |
+| settle | extracted dac_core, the rest schematic | 1 | 323 | 323 |
+| dnl_mid | extracted dac_core, the rest schematic | 10 | 22 | 26 |
+| dnl_core (at tt) | extracted dac_core, the rest schematic | 10 | 26 | 37 |
+| fs_trimmed | extracted dac_core, the rest schematic | 9 | 23 | 25 |
+| fs_untrimmed | extracted dac_core, the rest schematic | 10 | 13 | 21 |
+| drift | extracted dac_core, the rest schematic | 1 | 36 | 36 |
+| startup | extracted dac_core, the rest schematic | 11 | 35 | 45 |
+| unit_spread (at tt) | extracted dac_core, the rest schematic | 30 | 3 | 4 |
+| dac_core_op | extracted dac_core, the rest schematic | 1 | 7 | 7 |
+| loop | schematic | 11 | 2 | 3 |
+| vi_converter_op | schematic | 4 | 4 | 4 |
+
+switch_driver and decoder_tran are block benches for design work; no row uses them, so signoff did not run
+them.
 
 ## Files
 
@@ -184,6 +226,7 @@ take the time of about one.
 | `crossings/` | the passive-crossing configuration that `make crossings` alone uses |
 | `rtl/` | the decoder in SystemVerilog |
 | `benches/` | ngspice decks; `benches/stimulus/` is typed out by `python3 -m nooktrim.stimulus` |
+| `scripts/` | the composite resistor's mix, the cell-array and decoder netlist writers, the decoder's synthesis script, the crossing runs, and the run-time and results-table readers of signoff's run folders |
 | `nooktrim/` | trim script, linearity and settling extractors, full-scale and loop-gain command benches |
 | `signoff/` | the configurations of the macro (kind models) and of the drawn core (kind analog), the locked limits (copied, never edited) and the pending list |
 | `doc/` | design review, design notes, the drawn core and its plot |
