@@ -124,7 +124,10 @@ Loop gain at the window edges, not raised
    device's Vdsat, and at ss_cold and code 31 the NMOS load sits 0.09 V above its own, so at each edge the
    device nearest triode sets the gain. None of the sizes below moves the least gain by more than 1 dB, so the
    first-cut sizes stand. A second stage, which centres the OTA output on an NMOS Vgs at every corner, is the
-   change that would meet the budget, and it goes back to review.
+   change that would meet the budget, and it goes back to review. The first cut's figures above are ``loop``
+   at ff_hot and ss_cold in the clean-clone CI run of commit 7937602. The 0.3% is a budget line of the plan,
+   not a row: fs_trimmed, which it serves, holds 6% at every corner, so no check fails on it and the case
+   stays here rather than in ``signoff/pending``.
 
    ===============================================  ==============  ===============  ============
    Sizes tried (input pair, load, pass width)       Least gain      Worst error      Least margin
@@ -396,7 +399,8 @@ Segment-net wiring out of reach
    waveform's time constant at the slow-hot crossing grew from 6.5 ns just after the step to 8.1 ns in the
    tail, as outp rises and the on switch enters triode. The estimate and ``dac_core_wires`` went once the
    extracted core replaced the schematic. On the extracted core, with 83 to 96 fF on each unary net, the
-   same slow-hot run gives 45.1 ns.
+   same slow-hot run gives 45.1 ns. The 0.05 pF is the plan's wiring budget for settling, not a row; the row
+   settling holds, so the case stays here rather than in ``signoff/pending``.
 
 OTA window at the passive crossing, open
    At ss with res and cap low, 1.6 V and -40 C, ``loop`` gives a window margin of 0.042 V at trim code 31,

@@ -176,8 +176,10 @@ them.
      - minor
      - Not fixed. Eight OTA sizings moved the least loop gain by under 1 dB, because at each window edge the
        device nearest triode sets the gain. A second stage would meet the budget and returns to review.
-     - ``loop`` prints ``loop_gain_db`` and ``ota_error_pct`` at each corner (42.1 dB and 0.79% worst).
-       fs_trimmed still holds 6%.
+     - ``loop`` prints ``loop_gain_db`` and ``ota_error_pct`` at each corner (42.1 dB at ff_hot and 0.79% at
+       ss_cold, worst, in the clean-clone CI run of commit 7937602). fs_trimmed still holds 6%. The 0.3% is a
+       budget line of the plan, not a row, so no check fails on it and it stands in ``doc/design_notes.rst``,
+       not in ``signoff/pending``.
    * - L1
      - With 19 segment tracks in every row, each segment net would carry 0.24 to 0.48 pF, and settling at the
        slow-hot crossing would reach 55 to 70 ns.
