@@ -49,9 +49,14 @@ def run(deck_text, path, minutes=20):
     if done.returncode != 0 or ERROR.search(text):
         first = next((line.strip() for line in text.split("\n") if ERROR.search(line)), f"exit code {done.returncode}")
         raise SimulationError(f"ngspice failed on {path.name}: {first}; see {log}")
+    return printed_values(text, VALUE)
+
+
+def printed_values(text, pattern):
+    """{name: number} of the lines of a log that pattern matches as name and value, last value kept."""
     values = {}
     for line in text.split("\n"):
-        match = VALUE.match(line)
+        match = pattern.match(line)
         if match:
             try:
                 values[match[1].lower()] = float(match[2].rstrip(","))

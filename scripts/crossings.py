@@ -5,10 +5,14 @@ import datetime
 import re
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from nooktrim.config import tables  # noqa: E402
+from nooktrim.ngspice import printed_values  # noqa: E402
+
 OUT = ROOT / "build" / "crossings"
 PROJECT = "signoff/nooktrim.toml"
 PASSIVES = "crossings/nooktrim_crossings.toml"
@@ -34,12 +38,7 @@ PAIRS = re.compile(r"^[A-Za-z_]\w*=\S")
 def rows(config=ROOT / PROJECT):
     """{figure: [(row, min, max)]} of the project's rows that hold at every supply and temperature."""
     found = {}
-    text = tomllib.loads(Path(config).read_text())
-    included = text.get("include", [])
-    for included in [included] if isinstance(included, str) else included:
-        for figure, entries in rows(ROOT / included).items():
-            found.setdefault(figure, []).extend(entries)
-    for spec in text.get("spec", []):
+    for spec in tables(config, "spec", ROOT):
         if spec.get("at") or spec.get("stretch"):
             continue
         found.setdefault(spec["figure"], []).append((spec["name"], spec.get("min"), spec.get("max")))
@@ -47,17 +46,10 @@ def rows(config=ROOT / PROJECT):
 
 
 def corner_point(config, corner):
-    """(vdd, temp) of a named corner of a configuration or the files it includes."""
-    text = tomllib.loads((ROOT / config).read_text())
-    for entry in text.get("corner", []):
+    """(vdd, temp) of a named corner of a configuration or the files it includes, its own corners first."""
+    for entry in reversed(tables(ROOT / config, "corner", ROOT)):
         if entry["name"] == corner:
             return float(entry["vdd"]), float(entry["temp"])
-    included = text.get("include", [])
-    for path in [included] if isinstance(included, str) else included:
-        try:
-            return corner_point(path, corner)
-        except KeyError:
-            continue
     raise KeyError(f"no corner {corner} in {config}")
 
 
@@ -81,13 +73,7 @@ def figures(run):
     logs = [run / name for name in ("run.log", "command.log", "post.log") if (run / name).exists()]
     found = {}
     for log in logs:
-        for line in log.read_text(errors="replace").split("\n"):
-            match = VALUE.match(line)
-            if match:
-                try:
-                    found[match[1].lower()] = float(match[2].rstrip(","))
-                except ValueError:
-                    continue
+        found.update(printed_values(log.read_text(errors="replace"), VALUE))
     return found
 
 

@@ -12,35 +12,15 @@ import sys
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from nooktrim.config import tables  # noqa: E402
+
 EXTRACTED = re.compile(r"^\* (\S+), extracted by ", re.MULTILINE)
 
 
 class ResultsError(RuntimeError):
     """A run folder or configuration can't be read as expected."""
-
-
-def spec_names(config):
-    """(name, about) of each row of a configuration in the order signoff lists them, the included files first.
-
-    Included paths are taken from the project root, as signoff takes them.
-    """
-    data = tomllib.loads(config.read_text())
-    names = []
-    includes = data.get("include", [])
-    for include in [includes] if isinstance(includes, str) else includes:
-        names += spec_names(Path(include))
-    return names + [(row["name"], row.get("about", "")) for row in data.get("spec", [])]
-
-
-def spec_figures(config):
-    """{row name: bench} of a configuration and its included files."""
-    data = tomllib.loads(config.read_text())
-    includes = data.get("include", [])
-    found = {}
-    for include in [includes] if isinstance(includes, str) else includes:
-        found.update(spec_figures(Path(include)))
-    found.update({row["name"]: row["figure"].split(".")[0] for row in data.get("spec", []) if "figure" in row})
-    return found
 
 
 def netlist_label(spec, bench):
@@ -58,17 +38,17 @@ def netlist_label(spec, bench):
 
 def results_table(config, folder):
     """Markdown table of one configuration's rows with the Netlist column."""
-    names = spec_names(config)
+    specs = tables(config, "spec", Path("."))
     lines = (folder / "spec" / "table.md").read_text().splitlines()
     header, rule, rows = lines[0], lines[1], [line for line in lines[2:] if line.startswith("|")]
-    if len(rows) != len(names):
-        raise ResultsError(f"{folder}: table has {len(rows)} rows, {config} lists {len(names)}")
-    benches = spec_figures(config)
+    if len(rows) != len(specs):
+        raise ResultsError(f"{folder}: table has {len(rows)} rows, {config} lists {len(specs)}")
     out = [header.rstrip("|").rstrip() + " | Netlist |", rule + "---|"]
-    for (name, about), row in zip(names, rows):
-        if about and row.split("|")[1].strip() != about:
-            raise ResultsError(f"{folder}: table row {row.split('|')[1].strip()!r} is not {name}'s")
-        label = netlist_label(folder / "spec", benches.get(name))
+    for spec, row in zip(specs, rows):
+        if spec.get("about") and row.split("|")[1].strip() != spec["about"]:
+            raise ResultsError(f"{folder}: table row {row.split('|')[1].strip()!r} is not {spec['name']}'s")
+        bench = spec["figure"].split(".")[0] if "figure" in spec else None
+        label = netlist_label(folder / "spec", bench)
         out.append(f"{row.rstrip()} {label} |")
     return "\n".join(out)
 
