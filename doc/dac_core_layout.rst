@@ -105,14 +105,19 @@ Figure                                                          Value           
 Area                                                            75,150 um2
 DRC, KLayout and Magic decks                                    0 errors              0
 LVS against cells/dac_core.spice                                match                 match
-Extracted capacitance of a unary segment net                    83 to 96 fF           near 50 fF
+Extracted capacitance of a unary segment net                    83 to 95 fF           near 50 fF
 Extracted capacitance of the 8, 4, 2 and 1-unit segment nets    68, 47, 37 and 31 fF  near 50 fF
 Coupling of all segment nets to vbp                             32.2 fF               under 40 fF
 Coupling of all segment nets to vbc                             49.5 fF               under 60 fF
 Drawn wiring of a unary segment net                             530 to 650 um
 vdd drop, estimated from sheet resistance                       0.056 mV              under 0.1 mV
-dnl_mid on the extracted core, tt, 10 samples                   0.099 LSB             at most 0.5 LSB
+dnl_mid on the extracted core, tt, 10 samples                   0.089 LSB             at most 0.5 LSB
 =============================================================== ===================== ==================
+
+Every figure in the table comes from the clean-clone run of ``.ci/run`` on commit ad0c126 (2026-12-25): the
+area, wiring lengths and vdd drop as ``make layout`` printed them there, DRC, LVS and dnl_mid from its
+``signoff run signoff/dac_core.toml``, and the capacitances from ``python3 layout/segment_caps.py`` on that
+run's extraction, ``build/signoff/dac_core/netlists/dac_core.spice``.
 
 The unary segment nets are over their budget because each one runs two full rows of the array. The vdd
 drop is worked out from the strap and bus widths with 0.047 ohm per square on metal 3 and 0.125 on metal 2,

@@ -325,7 +325,7 @@ Segment nets coupled to the bias lines
    The array cascode is now contacted over a quarter of its width and the source only on its inner side. A
    metal 2 vdd plate lies under the tracks in every live unit, a metal 3 vdd band covers the gate lines,
    and vbp and vbc rise over the dummy end columns instead of the outer spines. The coupling fell to
-   32.2 fF to vbp and 49.5 fF to vbc, and the unary segment nets fell to 83 to 96 fF. The binary nets
+   32.2 fF to vbp and 49.5 fF to vbc, and the unary segment nets fell to 83 to 95 fF. The binary nets
    rose by 3 to 15%, the 1-unit net most, because their spines now run over the plates. The ff_hot code-0
    shift without mismatch fell from 0.069 to 0.018 LSB, and over 10 samples it is now 0.017 to 0.019 LSB
    at ff_hot, 0.009 to 0.011 LSB at tt and 0.003 to 0.006 LSB at ss_cold.
@@ -360,7 +360,8 @@ CI time on the extracted core
    point and keeps the 10 us power-up for a false one. The next run took 26 minutes and 180 processor
    minutes, before the start-up and window mismatch rows were extended to all three corners.
    With those rows at every corner, the clean-clone run of commit 7937602 took 15.6 minutes on 8 cores
-   (2026-12-25), with no other work on the machine; the run times are in the README.
+   (2026-12-25), with no other work on the machine, and that of commit ad0c126 16.5 minutes; the run times
+   of the latter are in the README.
 
 Core benches and crossings
 --------------------------
@@ -398,7 +399,7 @@ Segment-net wiring out of reach
    44.3 ns at the slow-hot crossing (``--corner ss_cold --at temp=125``), within the 50 ns limit. The
    waveform's time constant at the slow-hot crossing grew from 6.5 ns just after the step to 8.1 ns in the
    tail, as outp rises and the on switch enters triode. The estimate and ``dac_core_wires`` went once the
-   extracted core replaced the schematic. On the extracted core, with 83 to 96 fF on each unary net, the
+   extracted core replaced the schematic. On the extracted core, with 83 to 95 fF on each unary net, the
    same slow-hot run gives 45.1 ns. The 0.05 pF is the plan's wiring budget for settling, not a row; the row
    settling holds, so the case stays here rather than in ``signoff/pending``.
 

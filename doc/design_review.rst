@@ -187,7 +187,7 @@ them.
      - Each unary group and the reference take one row pair, so a row carries only its own tracks, on metal 4.
        The schematic was first run with 0.05 pF on each segment net.
      - ``settle`` on the schematic with that estimate, 34.0 ns at ss_cold and 44.3 ns at the slow-hot
-       crossing. On the extracted core (83 to 96 fF a unary net) the row settling holds at every corner.
+       crossing. On the extracted core (83 to 95 fF a unary net) the row settling holds at every corner.
    * - L2
      - Extraction renumbers devices, so the ``@m`` probes of the headroom rows end in 'no such vector'.
      - serious

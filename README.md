@@ -35,8 +35,8 @@ the temperature coefficient alone.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 7937602 with an empty HOME
-(2026-12-25, 15.6 minutes on 8 cores), which ran `signoff run` in full on both configurations. The tables are
+Every figure below comes from one run of `.ci/run` on a clean clone of commit ad0c126 with an empty HOME
+(2026-12-25, 16.5 minutes on 8 cores), which ran `signoff run` in full on both configurations. The tables are
 typed out by `python3 scripts/readme_results.py signoff/dac_core.toml=build/signoff/dac_core
 signoff/nooktrim.toml=build/signoff/nooktrim` from signoff's own tables, with the Status column as signoff
 printed it.
@@ -181,19 +181,19 @@ Every bench that holds the composite resistor prints the resistor node voltage (
 the res_xhigh_po body, so temperature figures are reported as simulated, and the `_kit` figures add the kit's
 stated body tc1 and tc2 back in a bench-side copy of that resistor.
 
-Run times of the clean-clone `.ci/run` of commit 7937602 (2026-12-25, 8 cores, 15.6 minutes from the start
+Run times of the clean-clone `.ci/run` of commit ad0c126 (2026-12-25, 8 cores, 16.5 minutes from the start
 of `.ci/run` to its end). The check times are as signoff printed them; signoff runs a bench's conditions and
 samples in parallel, so a check takes far less than the sum of its runs.
 
 | Check | Configuration | Seconds |
 |---|---|---|
-| drc, both of the kit's decks | dac_core | 27 |
+| drc, both of the kit's decks | dac_core | 32 |
 | lvs | dac_core | 20 |
-| pex, wiring as capacitors | dac_core | 18 |
-| spec, bench dnl_core on the extracted core | dac_core | 68 |
-| faults, layout rebuilt without one via | dac_core | 19 |
-| spec, every bench at every corner | nooktrim | 769 |
-| faults | nooktrim | 75 |
+| pex, wiring as capacitors | dac_core | 19 |
+| spec, bench dnl_core on the extracted core | dac_core | 84 |
+| faults, layout rebuilt without one via | dac_core | 18 |
+| spec, every bench at every corner | nooktrim | 820 |
+| faults | nooktrim | 58 |
 
 Wall time of each bench's runs at ss_cold in that run, from `make times` (`scripts/bench_times.py`), with
 dnl_core and unit_spread, which run at tt alone, read at tt. A run's time is from its deck or command being
@@ -201,18 +201,18 @@ written to the last file it left, with the other runs of the check sharing the c
 
 | Bench | Netlist | Runs | Median run (s) | Longest run (s) |
 |---|---|---|---|---|
-| whole | extracted dac_core, the rest schematic | 1 | 437 | 437 |
-| settle | extracted dac_core, the rest schematic | 1 | 323 | 323 |
-| dnl_mid | extracted dac_core, the rest schematic | 10 | 22 | 26 |
-| dnl_core (at tt) | extracted dac_core, the rest schematic | 10 | 26 | 37 |
-| fs_trimmed | extracted dac_core, the rest schematic | 9 | 23 | 25 |
-| fs_untrimmed | extracted dac_core, the rest schematic | 10 | 13 | 21 |
-| drift | extracted dac_core, the rest schematic | 1 | 36 | 36 |
-| startup | extracted dac_core, the rest schematic | 11 | 35 | 45 |
+| whole | extracted dac_core, the rest schematic | 1 | 441 | 441 |
+| settle | extracted dac_core, the rest schematic | 1 | 321 | 321 |
+| dnl_mid | extracted dac_core, the rest schematic | 10 | 26 | 28 |
+| dnl_core (at tt) | extracted dac_core, the rest schematic | 10 | 35 | 46 |
+| fs_trimmed | extracted dac_core, the rest schematic | 9 | 33 | 38 |
+| fs_untrimmed | extracted dac_core, the rest schematic | 10 | 14 | 25 |
+| drift | extracted dac_core, the rest schematic | 1 | 44 | 44 |
+| startup | extracted dac_core, the rest schematic | 11 | 37 | 42 |
 | unit_spread (at tt) | extracted dac_core, the rest schematic | 30 | 3 | 4 |
-| dac_core_op | extracted dac_core, the rest schematic | 1 | 7 | 7 |
+| dac_core_op | extracted dac_core, the rest schematic | 1 | 9 | 9 |
 | loop | schematic | 11 | 2 | 3 |
-| vi_converter_op | schematic | 4 | 4 | 4 |
+| vi_converter_op | schematic | 4 | 3 | 4 |
 
 switch_driver and decoder_tran are block benches for design work; no row uses them, so signoff did not run
 them.
