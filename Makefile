@@ -15,7 +15,7 @@ LAYOUT = build/layout
 DEVICES = $(LAYOUT)/devices
 CORNER ?= tt
 
-.PHONY: all build decoder layout plot caps generated test check signoff bench times crossings clean
+.PHONY: all build decoder layout plot caps generated test check signoff bench flow times crossings clean
 
 # Run the whole macro at typical and print its figures.
 all: build
@@ -70,6 +70,10 @@ check: build test
 # One bench at one corner, as in: make bench BENCH=settle CORNER=ss_cold
 bench: build
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Run the decoder's OpenROAD flow afresh into build/flow and print its slack and violations.
+flow:
+	$(PYTHON) -m nooktrim.decoder_flow
 
 # Wall time of each bench's runs at ss_cold in the last whole sign-off run, for the README's table.
 times:
