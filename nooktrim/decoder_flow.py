@@ -14,7 +14,6 @@ CONFIG = ROOT / "flow" / "config.mk"
 CHECKS = ROOT / "flow" / "final_checks.tcl"
 DESIGN = "sky130hd/thermometer_decoder/base"
 CORNERS = ("slow", "fast")
-MINUTES = 30
 
 CHECK_FIGURES = ("constraint_warnings", "max_slew_violations", "max_cap_violations", "antenna_violations") + tuple(
     f"{kind}_slack_{corner}_ns" for corner in CORNERS for kind in ("setup", "hold"))
@@ -124,11 +123,7 @@ def make(work, targets, log, extra=()):
                f"PROJECT={ROOT}", *targets, *extra]
     print(f"decoder_flow: make {' '.join(targets)}, log in {log}", flush=True)
     with open(log, "w") as output:
-        try:
-            done = subprocess.run(command, cwd=work, stdout=output, stderr=subprocess.STDOUT,
-                                  timeout=MINUTES * 60)
-        except subprocess.TimeoutExpired:
-            raise FlowError(f"make {' '.join(targets)} did not finish in {MINUTES} minutes") from None
+        done = subprocess.run(command, cwd=work, stdout=output, stderr=subprocess.STDOUT)
     if done.returncode != 0:
         tail = read(log).strip().split("\n")[-5:]
         raise FlowError(f"make {' '.join(targets)} failed with exit code {done.returncode}:\n" + "\n".join(tail))

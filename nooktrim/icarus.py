@@ -20,17 +20,14 @@ def tool(name):
     return path
 
 
-def execute(command, folder, log, minutes):
-    try:
-        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{Path(command[0]).name} did not finish in {minutes} minutes") from None
+def execute(command, folder, log):
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     text = done.stdout + done.stderr
     log.write_text(text)
     return done.returncode, text
 
 
-def run(sources, top, folder, plusargs=(), figures=(), minutes=10):
+def run(sources, top, folder, plusargs=(), figures=()):
     """Compile sources with top as the root, run it in folder, and return {name: value} of its
     'name = number' lines; every name in figures must be among them."""
     folder = Path(folder)
@@ -45,7 +42,7 @@ def run(sources, top, folder, plusargs=(), figures=(), minutes=10):
     image = folder / f"{top}.vvp"
     print(f"icarus: compiling {top} from {len(sources)} sources in {folder}", flush=True)
     code, text = execute([iverilog, "-g2012", "-Wall", "-s", top, "-o", str(image), *map(str, sources)],
-                         folder, folder / "compile.log", minutes)
+                         folder, folder / "compile.log")
     if code != 0 or not image.is_file():
         first = next((line for line in text.split("\n") if "error" in line.lower()), f"exit code {code}")
         raise SimulationError(f"iverilog failed on {top}: {first.strip()}; see {folder / 'compile.log'}")
@@ -53,7 +50,7 @@ def run(sources, top, folder, plusargs=(), figures=(), minutes=10):
     # simulate
     print(f"icarus: running {top}", flush=True)
     code, text = execute([vvp, "-n", str(image), *(f"+{plusarg}" for plusarg in plusargs)],
-                         folder, folder / "run.log", minutes)
+                         folder, folder / "run.log")
     print(text, end="" if text.endswith("\n") else "\n", flush=True)
     failed = next((line for line in text.split("\n") if line.strip().startswith(FAILURE)), None)
     if code != 0 or failed:

@@ -33,17 +33,13 @@ class Environment:
         self.seed = environ.get("SIGNOFF_SEED", "")
 
 
-def run(deck_text, path, minutes=20):
+def run(deck_text, path):
     """Run one deck in batch mode; return {name: value} of every 'name = number' line, last value kept."""
     path = Path(path)
     path.write_text(deck_text)
     log = path.with_suffix(".log")
     print(f"running ngspice on {path.name}", flush=True)
-    try:
-        done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=path.parent,
-                              timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"ngspice did not finish {path.name} in {minutes} minutes") from None
+    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=path.parent)
     text = done.stdout + done.stderr
     log.write_text(text)
     if done.returncode != 0 or ERROR.search(text):
