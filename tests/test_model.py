@@ -1,0 +1,168 @@
+"""Real-number model: its parameter-file reader, the code sweep and the logic bench."""
+
+import os
+import re
+import subprocess
+import sys
+
+import pytest
+
+from nooktrim import design, logic
+
+NOMINAL = logic.ROOT / "tests" / "cases" / "nominal.params"
+GOOD = {"r_unit": 1500.0, "k_copy": 1.25, "a1": 0.000514, "a2": 1.2e-06}
+
+
+def params_lines(corner="tt", sample="3", mismatch=None, **values):
+    values = {**GOOD, **values}
+    mismatch = mismatch or [0.0] * 19
+    lines = ["# Nooktrim IDAC model parameters", f"corner {corner}", f"sample {sample}"]
+    lines += [f"{name} {values[name]!r}" for name in ("r_unit", "k_copy", "a1", "a2")]
+    lines += [f"e{k} {value!r}" for k, value in enumerate(mismatch)]
+    return lines + ["end"]
+
+
+def write(folder, lines, name="sample.params"):
+    path = folder / name
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def iref(trim, temp, vref=0.5, r_unit=GOOD["r_unit"], k_copy=GOOD["k_copy"], a1=GOOD["a1"], a2=GOOD["a2"]):
+    drift = 1 + a1 * (temp - 27) + a2 * (temp - 27) ** 2
+    return vref / (r_unit * design.resistor_units(trim) * drift) * k_copy
+
+
+@pytest.fixture(scope="module")
+def sweep(tmp_path_factory):
+    """The code-sweep bench, compiled once; call it with plusargs to get its output."""
+    folder = tmp_path_factory.mktemp("model_codes")
+    program = logic.compile_bench(logic.ROOT / "benches" / "model_codes.sv", folder)
+    return lambda *plusargs: logic.simulate(program, ["+trim=17", *plusargs], folder)
+
+
+# Rejected runs
+
+def test_missing_params_plusarg_stops_the_run(sweep):
+    with pytest.raises(logic.LogicError, match=r"no parameter file given, use \+params="):
+        sweep("+corner=tt")
+
+
+def test_missing_file_stops_the_run(sweep, tmp_path):
+    absent = tmp_path / "absent.params"
+    with pytest.raises(logic.LogicError, match=f"cannot open parameter file {re.escape(str(absent))}"):
+        sweep(f"+params={absent}", "+corner=tt")
+
+
+def test_short_file_stops_the_run(sweep, tmp_path):
+    path = write(tmp_path, params_lines()[:12])
+    with pytest.raises(logic.LogicError, match=f"{re.escape(str(path))} ends before 'end', at line 12 where 'e5' was due"):
+        sweep(f"+params={path}", "+corner=tt")
+
+
+def test_file_without_end_stops_the_run(sweep, tmp_path):
+    path = write(tmp_path, params_lines()[:-1])
+    with pytest.raises(logic.LogicError, match=f"{re.escape(str(path))} ends before 'end'"):
+        sweep(f"+params={path}", "+corner=tt")
+
+
+def test_name_out_of_order_stops_the_run(sweep, tmp_path):
+    lines = params_lines()
+    lines[5], lines[6] = lines[6], lines[5]
+    path = write(tmp_path, lines)
+    with pytest.raises(logic.LogicError, match=f"{re.escape(str(path))} line 6: 'a2' where 'a1' was due"):
+        sweep(f"+params={path}", "+corner=tt")
+
+
+@pytest.mark.parametrize("value", ["1.6e3x", "abc", "nan", "inf", "1e", "1,5", "--2", "."])
+def test_value_that_is_not_a_number_stops_the_run(sweep, tmp_path, value):
+    lines = [line if not line.startswith("r_unit ") else f"r_unit {value}" for line in params_lines()]
+    path = write(tmp_path, lines)
+    with pytest.raises(logic.LogicError, match=f"{re.escape(str(path))} line 4: r_unit value '{re.escape(value)}' is not a number"):
+        sweep(f"+params={path}", "+corner=tt")
+
+
+@pytest.mark.parametrize("line, message", [
+    ("k_copy 1 2", "line 5: 'k_copy' takes one value, found 3 tokens"),
+    ("k_copy", "line 5: 'k_copy' takes one value, found 1 tokens"),
+    ("end now", "line 27: extra token after 'end'"),
+    ("sample 3.5", "line 3: sample '3.5' is neither a whole number nor 'nominal'"),
+])
+def test_extra_or_missing_token_stops_the_run(sweep, tmp_path, line, message):
+    name = line.split()[0]
+    lines = [line if current.split()[0] == name else current for current in params_lines()]
+    path = write(tmp_path, lines)
+    with pytest.raises(logic.LogicError, match=f"{re.escape(str(path))} {re.escape(message)}"):
+        sweep(f"+params={path}", "+corner=tt")
+
+
+def test_text_after_end_stops_the_run(sweep, tmp_path):
+    path = write(tmp_path, params_lines() + ["# trailing comment", "e0 0.1"])
+    with pytest.raises(logic.LogicError, match=f"{re.escape(str(path))} line 29: text after 'end'"):
+        sweep(f"+params={path}", "+corner=tt")
+
+
+def test_corner_that_differs_stops_the_run(sweep, tmp_path):
+    path = write(tmp_path, params_lines(corner="ss_cold"))
+    with pytest.raises(logic.LogicError, match=f"{re.escape(str(path))} is for corner 'ss_cold', but \\+corner=tt"):
+        sweep(f"+params={path}", "+corner=tt")
+
+
+def test_missing_corner_plusarg_stops_the_run(sweep, tmp_path):
+    path = write(tmp_path, params_lines())
+    with pytest.raises(logic.LogicError, match=f"no \\+corner=<name> given to check {re.escape(str(path))}"):
+        sweep(f"+params={path}")
+
+
+def test_temperature_that_is_not_a_number_stops_the_run(sweep, tmp_path):
+    path = write(tmp_path, params_lines())
+    with pytest.raises(logic.LogicError, match=r"\+temp=hot is not a number"):
+        sweep(f"+params={path}", "+corner=tt", "+temp=hot")
+
+
+# Currents
+
+def test_good_file_gives_full_scale_at_code_255(tmp_path):
+    path = write(tmp_path, params_lines())
+    currents = logic.model_currents(path, "tt", 5, 85.0, tmp_path)
+    assert currents[255] == pytest.approx(255 * iref(5, 85.0) / 16, rel=1e-9)
+    assert currents[0] == 0.0
+
+
+def test_comments_and_blank_lines_anywhere_are_skipped(tmp_path):
+    lines = params_lines(corner="ff_hot", sample="nominal")
+    lines = [lines[0], "", lines[1], "  # after the corner", *lines[2:8], "#", *lines[8:], "# closing note"]
+    path = write(tmp_path, lines)
+    currents = logic.model_currents(path, "ff_hot", 17, 27, tmp_path)
+    assert currents[255] == pytest.approx(255 * iref(17, 27) / 16, rel=1e-9)
+
+
+def test_each_segment_carries_its_own_mismatch(tmp_path):
+    mismatch = [0.001 * (k + 1) * (-1) ** k for k in range(19)]
+    path = write(tmp_path, params_lines(mismatch=mismatch))
+    currents = logic.model_currents(path, "tt", 31, -40.0, tmp_path)
+    units = [16] * 15 + [8, 4, 2, 1]
+    lsb = iref(31, -40.0) / 16
+    for code in range(design.CODES):
+        on = design.segment_bits(code)
+        expected = sum(lsb * n * (1 + e) for n, e, bit in zip(units, mismatch, on) if bit)
+        assert currents[code] == pytest.approx(expected, rel=1e-9, abs=1e-18), f"code {code}"
+
+
+def test_nominal_file_gives_one_microampere_a_code(tmp_path):
+    currents = logic.model_currents(NOMINAL, "tt", design.TRIM_MEASURE_CODE, 27, tmp_path)
+    assert len(currents) == design.CODES
+    for code, current in enumerate(currents):
+        assert current == pytest.approx(code * 1e-6, rel=1e-9, abs=1e-18), f"code {code}"
+
+
+# Logic bench
+
+def test_logic_bench_passes_on_the_decoder(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "nooktrim.logic_bench"], cwd=logic.ROOT, capture_output=True,
+                          text=True, env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    assert done.returncode == 0, done.stderr
+    figures = logic.figures(done.stdout)
+    assert figures["failures"] == 0
+    assert figures["codes_checked"] >= 256
+    assert (tmp_path / "logic_bench.log").is_file()
