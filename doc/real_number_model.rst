@@ -1,0 +1,157 @@
+Real-number model
+=================
+
+``model/nooktrim_idac_model.sv`` stands in for the macro in Icarus (``iverilog -g2012``). It instantiates the
+decoder RTL of ``rtl/thermometer_decoder.sv`` and holds its 19 outputs in a latch that is transparent while clk
+is low, as the switch drivers do, so a code sampled at a rising edge reaches the outputs at the next falling
+edge. The output currents are then composed from the reference current and the segment weights.
+
+Ports
+-----
+
+The module ``nooktrim_idac_model`` has the macro's pins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Type
+     - Meaning
+   * - vdd, vss
+     - real input, V
+     - supply; below 1.0 V between them both outputs are 0
+   * - vref
+     - real input, V
+     - full-scale reference, 0.5 V nominal
+   * - clk, rst_n, code[7:0]
+     - logic input
+     - as on the macro
+   * - trim[4:0]
+     - logic input
+     - static trim code; an unknown bit makes iref and every segment current NaN
+   * - outp, outn
+     - real output, A
+     - currents out of the pins
+
+Equations
+---------
+
+With T the die temperature in C, the model computes
+
+.. code-block:: text
+
+   units(trim) = 16 + sum of 0.25, 0.5, 1, 2, 4 over the trim bits 0 to 4 that are 0
+   iref        = vref / (r_unit * units(trim) * (1 + a1 (T - 27) + a2 (T - 27)^2)) * k_copy
+   i_k         = n_k * iref / 16 * (1 + e_k)
+
+where n_k is 16 for the thermometer segments 0 to 14 and 8, 4, 2, 1 for segments 15 to 18, which carry bin[3]
+down to bin[0]. outp is the sum of i_k over the segments that are on and outn the sum over the rest. A segment
+control that is unknown adds to neither output, so you see it as lost current. Reset clears the decoder's
+register at once, but while clk is high the latch still holds the previous code, so the outputs reach code 0
+at the next falling edge.
+
+Plusargs
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Plusarg
+     - Meaning
+   * - ``+params=<path>``
+     - parameter file of one corner and one sample, required
+   * - ``+corner=<name>``
+     - corner that the file must name, required
+   * - ``+temp=<C>``
+     - die temperature, 27 C if not given
+
+Parameter file
+--------------
+
+One file holds the parameters of one corner and one sample, one name and one value a line, in this order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Unit
+     - Value
+   * - corner
+     -
+     - corner name, letters, digits and underscores
+   * - sample
+     -
+     - mismatch sample number, or ``nominal``
+   * - r_unit
+     - ohm
+     - resistance of one composite unit, above 0
+   * - k_copy
+     -
+     - gain from the converter's current to iref
+   * - a1
+     - 1/C
+     - first-order resistor coefficient about 27 C
+   * - a2
+     - 1/C^2
+     - second-order resistor coefficient about 27 C
+   * - e0 to e18
+     -
+     - relative error of each segment's current
+   * - end
+     -
+     - no value, closes the file
+
+Values are decimal numbers as Python's ``repr`` or ``%.9g`` writes them. Lines that begin with ``#`` are
+comments and blank lines are skipped, wherever they stand. After ``end`` only comments may follow. The model
+stops with ``$fatal`` and names the file when ``+params`` or ``+corner`` is missing, when the file can't be
+opened, when it ends before ``end``, when a name is out of order, a value is not a number or a line has a
+token too many or too few, and when the corner differs from ``+corner``.
+
+``tests/cases/nominal.params`` is the nominal set that the logic bench reads. It has no mismatch and no drift,
+k_copy is 1, and r_unit is 1602.56 ohm, which gives iref = 16 uA at trim code 17 (19.5 units) from 0.5 V, so
+one LSB is 1 uA.
+
+Logic bench
+-----------
+
+``python3 -m nooktrim.logic_bench`` compiles ``benches/logic_bench.sv`` with the decoder and the model, and runs
+it in ``$SIGNOFF_DIR``, or in ``build/logic_bench`` outside signoff. The bench drives trim 17 and vref 0.5 V
+with the nominal parameters and a 100 ns clock. Each code is driven 5 ns after a rising edge and is sampled at
+the next one. The bench steps all 256 codes and then 1,200 codes from ``$urandom`` with seed 12345, with rst_n
+held low for 8 cycles after the 600th random code while code 255 is driven. At the end it drops vdd to 0.9 V
+for one cycle.
+
+Each code is checked 1 ns before the rising edge after its sampling edge. The decoder's therm and bin must
+equal the code's decode, and outp and outn must be within 1e-6 of the currents computed from the parameters
+that the model read, or within 1e-6 of one LSB where the current is 0. The outputs are also checked 1 ns
+before each falling edge, where the latch must still hold the previous code. A checker woken at the falling
+edge itself would read the previous code. During reset both checks expect code 0, and with vdd at 0.9 V both
+outputs must be 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+     - Row
+   * - failures
+     - failed checks, plus each code never checked out of reset
+     - logic_bench, at most 0
+   * - codes_checked
+     - codes checked out of reset
+     - logic_bench_codes, at least 256
+
+The first 10 failures are printed with their time, the code and what was seen. The planted fault
+``tests/faults/decoder_late_bit.patch`` lights therm[6] one step late, which the bench reports as 200 failures.
+
+Code sweep
+----------
+
+``benches/model_codes.sv`` runs the model at vdd 1.8 V and vss 0 V, resets it and steps codes 0 to 255 at
+100 ns. It takes ``+params``, ``+corner`` and ``+temp`` as the model does, ``+trim=<0..31>`` (required) and
+``+vref=<V>`` (0.5 V if not given). For each code it prints ``code_NNN = <outp in A>`` 1 ns before the rising
+edge after its sampling edge, and at the end ``codes = 256``.
+
+From Python, ``nooktrim.logic.model_currents(params_path, corner, trim, temp, folder)`` compiles and runs it in
+``folder`` and returns the 256 outp currents in A. It raises ``LogicError`` when Icarus fails, when the model
+stops, or when a code or the count is missing.
