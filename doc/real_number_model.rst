@@ -111,6 +111,59 @@ token too many or too few, and when the corner differs from ``+corner``.
 k_copy is 1, and r_unit is 1602.56 ohm, which gives iref = 16 uA at trim code 17 (19.5 units) from 0.5 V, so
 one LSB is 1 uA.
 
+Parameters from block runs
+--------------------------
+
+``python3 -m nooktrim.modelbench`` writes a parameter file for the corner and sample that signoff hands it, from
+two transistor runs in its run folder, and then runs the model on it. Both runs hold the converter's schematic,
+and the second holds the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Circuit
+     - Gives
+   * - ``converter.sp``
+     - the converter into the bias mirror's schematic, every trim code at 27 C, then code 17 at -40, -15, 0,
+       50, 85, 105 and 125 C
+     - r_unit, the slope of vref over the pass cascode's current against units(trim) through zero at 27 C;
+       k_copy, the mean ratio of the output current to that current at 27 C; a1 and a2, a least-squares fit
+       of the output current's change over temperature at code 17
+   * - ``core.sp``
+     - the converter into the extracted core, outp and outn held at 0 V by ammeters, switch gates through
+       1 kOhm, each segment on outp alone in turn, then every segment off and every segment on, all in one
+       run so that the sample's draw is the same for each
+     - e_k, the segment's outp current, less the outp current with every segment off, over n_k / 16 of the
+       converter's current into the core, less one; the code-255 current of the transistors
+
+The bench prints ``fit_error_pct``, the worst error of the fitted iref against the converter run's output
+current at any of its points, and ``superposition_pct``, the sum of the 19 segment currents against the
+code-255 current, and fails when the latter is over 0.1%. Because a1 and a2 are fitted on the output current,
+the copy's own drift is folded into them. The converter's terms of a mismatch sample come from a converter
+run whose devices are drawn apart from the core run's, which INL does not depend on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Model run
+     - Figures
+   * - ``inl_model``
+     - all 256 codes at trim 17 and the corner's temperature, 10 samples at each corner
+     - ``inl_lsb`` and ``dnl_lsb``, worst magnitudes against the endpoint line (rows inl and inl_stretch);
+       ``levels.csv`` in the run folder holds the 256 outp currents
+   * - ``model_fs``
+     - code 255 at trim 17 and the corner's temperature, nominal
+     - ``error_pct``, the model's code-255 current against the transistors' (row model_agreement), and
+       ``inl_<gradient>_<placement>_lsb``, the model's INL under a threshold gradient with no mismatch
+
+The gradient figures take each unit's current error as -8 /V times its threshold shift, 8 /V being gm/Id at
+0.25 V of overdrive, and each segment's error as the mean of its units' over the reference group's mean.
+``linear`` is a gradient of 1 mV corner to corner along the array's diagonal, and ``quadratic`` a bowl of
+1 mV from the centre to a corner. ``drawn`` is the placement of ``layout/segment_table.py`` and ``rows`` a
+plain one in which each group in turn fills the array row by row, for comparison.
+
 Logic bench
 -----------
 

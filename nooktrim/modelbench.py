@@ -1,0 +1,305 @@
+"""Model benches: block runs, parameter files and the real-number model."""
+
+import argparse
+import math
+import sys
+
+from . import design, fullscale, layout_gradient, linearity, logic, ngspice, parameters, trim
+
+VREF = 0.5
+TRIM_CODE = design.TRIM_MEASURE_CODE
+FIT_TEMPS = (-40.0, -15.0, 0.0, 50.0, 85.0, 105.0, 125.0)
+PASS_CURRENT = "@m.xconverter.xpasscasc.msky130_fd_pr__pfet_01v8_lvt[id]"
+SUPERPOSITION_LIMIT_PCT = 0.1
+
+CONVERTER_DECK = """* Converter alone into the bias mirror
+.include {header}
+.include {netlist}
+* The drawn core is listed whole, so its bias mirror, the converter's load, comes from the schematic.
+.include {mirror}
+
+vsupply vdd 0 {{vdd}}
+vreference reference 0 {vref}
+rreference reference vref 10k
+{trim_pins}
+
+xconverter vdd 0 vref trim0 trim1 trim2 trim3 trim4 iout vi_converter
+viout iout iin 0
+xmirror vdd 0 iin vbp vbc bias_mirror
+
+* Start from gmin stepping near the resistor's operating point, because res_xhigh_po's voltage
+* coefficient overflows in a plain Newton start from zero at some corners.
+.option noopiter
+.nodeset v(xconverter.vres)=0.5
+.save i(viout) v(xconverter.vres) {pass_current}
+
+.control
+{steps}
+quit
+.endc
+.end
+"""
+
+CORE_DECK = """* Segment currents of the converter and the core
+.include {header}
+.include {netlist}
+
+vsupply vdd 0 {{vdd}}
+vreference reference 0 {vref}
+rreference reference vref 10k
+{trim_pins}
+
+* converter into the core through an ammeter
+xconverter vdd 0 vref trim0 trim1 trim2 trim3 trim4 iref vi_converter
+viref iref iin 0
+xcore vdd 0 iin
++ swp0 swp1 swp2 swp3 swp4 swp5 swp6 swp7 swp8 swp9 swp10 swp11 swp12 swp13 swp14 swp15 swp16 swp17 swp18
++ swn0 swn1 swn2 swn3 swn4 swn5 swn6 swn7 swn8 swn9 swn10 swn11 swn12 swn13 swn14 swn15 swn16 swn17 swn18
++ outp outn vbp vbc dac_core
+
+* both outputs held at 0 V by ammeters
+voutp outp 0 0
+voutn outn 0 0
+
+* switch gates through 1 kOhm, every segment on outn
+{gates}
+
+.option noopiter
+.nodeset v(xconverter.vres)=0.5
+.save i(viref) i(voutp) i(voutn) v(xconverter.vres)
+
+.control
+{steps}
+quit
+.endc
+.end
+"""
+
+
+def trim_pins(code):
+    """Trim pins through 1 kOhm, each set by a parameter t0 to t4 that alterparam can change."""
+    levels = fullscale.trim_bits(code)
+    lines = [".param " + " ".join(f"t{bit}={level}" for bit, level in enumerate(levels))]
+    for bit in range(len(levels)):
+        lines += [f"vtrim{bit} trim{bit}_source 0 {{t{bit}*vdd}}", f"rtrim{bit} trim{bit}_source trim{bit} 1k"]
+    return "\n".join(lines)
+
+
+def gate_lines():
+    lines = []
+    for k in range(parameters.SEGMENTS):
+        lines += [f"vgatep{k} gatep{k} 0 {{vdd}}", f"rgatep{k} gatep{k} swp{k} 1k",
+                  f"vgaten{k} gaten{k} 0 0", f"rgaten{k} gaten{k} swn{k} 1k"]
+    return "\n".join(lines)
+
+
+def switch(segments, on, vdd):
+    """alter lines that turn segments on (outp) or off (outn)."""
+    low, high = (0, vdd) if on else (vdd, 0)
+    return [line for k in segments for line in (f"alter vgatep{k} dc = {low:g}", f"alter vgaten{k} dc = {high:g}")]
+
+
+def check_vres(values, labels, name):
+    for label in labels:
+        vres = ngspice.need(values, f"vres_{label}", name)
+        if not fullscale.VRES_RANGE[0] <= vres <= fullscale.VRES_RANGE[1]:
+            raise ngspice.SimulationError(f"{name}: resistor node at {vres:.4f} V in state {label}, outside "
+                                          f"{fullscale.VRES_RANGE[0]} to {fullscale.VRES_RANGE[1]} V")
+
+
+def converter_points():
+    """(label, temp, trim code) of the converter run: every trim code at 27 C, then code 17 over temperature."""
+    points = [(f"c{code}", parameters.TEMP_REF, code) for code in range(design.TRIM_CODES)]
+    return points + [(f"t{index}", temp, TRIM_CODE) for index, temp in enumerate(FIT_TEMPS)]
+
+
+def converter_run(environment):
+    """{label: (iout in uA, resistor current in uA)} of the converter alone into the bias mirror."""
+    steps = []
+    points = converter_points()
+    for label, temp, code in points:
+        params = [f"alterparam t{bit}={level}" for bit, level in enumerate(fullscale.trim_bits(code))]
+        steps += [*params, "reset", f"option temp={temp:g}",
+                  *fullscale.settled(f"vres_{label}", [(f"iout_{label}", "i(viout)", "1e6"),
+                                                       (f"ipass_{label}", PASS_CURRENT, "1e6")], label)]
+    deck = CONVERTER_DECK.format(header=environment.header, netlist=environment.netlist, vref=VREF,
+                                 mirror=ngspice.ROOT / "cells" / "bias_mirror.spice",
+                                 trim_pins=trim_pins(TRIM_CODE), pass_current=PASS_CURRENT, steps="\n".join(steps))
+    values = ngspice.run(deck, environment.folder / "converter.sp")
+    check_vres(values, [label for label, _, _ in points], "converter")
+    found = {}
+    for label, temp, code in points:
+        iout = ngspice.need(values, f"iout_{label}", "converter")
+        ipass = abs(ngspice.need(values, f"ipass_{label}", "converter"))
+        if not iout > 0 or not ipass > 0:
+            raise ngspice.SimulationError(f"converter: no output or pass current at {temp:g} C, trim {code}")
+        found[label] = (iout, ipass)
+    return found
+
+
+def fit_converter(found):
+    """(r_unit, k_copy, a1, a2, worst fit error in percent) from the converter run.
+
+    r_unit is the least-squares slope of vref over the resistor current against the resistor's units, through
+    zero, at 27 C. k_copy is the mean ratio of output to resistor current there. a1 and a2 fit the output
+    current at trim 17 over temperature, so the copy's own drift is folded into them."""
+    codes = range(design.TRIM_CODES)
+    units = [design.resistor_units(code) for code in codes]
+    resistances = [VREF / (found[f"c{code}"][1] * 1e-6) for code in codes]
+    r_unit = sum(r * u for r, u in zip(resistances, units)) / sum(u * u for u in units)
+    k_copy = sum(found[f"c{code}"][0] / found[f"c{code}"][1] for code in codes) / len(units)
+
+    # Solve the 2 x 2 normal equations of ratio - 1 = a1 d + a2 d^2
+    reference = found[f"c{TRIM_CODE}"][0]
+    deltas = [temp - parameters.TEMP_REF for temp in FIT_TEMPS]
+    ratios = [reference / found[f"t{index}"][0] - 1 for index in range(len(FIT_TEMPS))]
+    s11 = sum(d ** 2 for d in deltas)
+    s12 = sum(d ** 3 for d in deltas)
+    s22 = sum(d ** 4 for d in deltas)
+    b1 = sum(y * d for y, d in zip(ratios, deltas))
+    b2 = sum(y * d ** 2 for y, d in zip(ratios, deltas))
+    determinant = s11 * s22 - s12 * s12
+    if not determinant > 0:
+        raise ngspice.SimulationError("the temperature points can't fit a1 and a2")
+    a1 = (b1 * s22 - b2 * s12) / determinant
+    a2 = (s11 * b2 - s12 * b1) / determinant
+
+    # Compare the fitted reference current with every point
+    values = {"r_unit": r_unit, "k_copy": k_copy, "a1": a1, "a2": a2}
+    worst = 0.0
+    for label, temp, code in converter_points():
+        modelled = parameters.iref(values, VREF, code, temp) * 1e6
+        worst = max(worst, abs(modelled / found[label][0] - 1) * 100)
+    return r_unit, k_copy, a1, a2, worst
+
+
+CORE_STATES = [("off", []), *((f"s{k}", [k]) for k in range(parameters.SEGMENTS)),
+               ("all", list(range(parameters.SEGMENTS)))]
+
+
+def core_run(environment, trim_code=TRIM_CODE):
+    """(iref in uA, [19 segment currents in uA], code-255 full scale in uA) of converter and core in one run.
+
+    Every segment is measured alone on outp, less the outp current with all segments on outn, so that the
+    draw of the sample is the same for all of them."""
+    steps = []
+    for label, on in CORE_STATES:
+        steps += switch(on, True, environment.vdd)
+        steps += fullscale.settled(f"vres_{label}", [(f"ip_{label}", "i(voutp)", "1e6"),
+                                                    (f"iref_{label}", "i(viref)", "1e6")], label)
+        steps += switch(on, False, environment.vdd)
+    deck = CORE_DECK.format(header=environment.header, netlist=environment.netlist, vref=VREF,
+                            trim_pins=trim_pins(trim_code), gates=gate_lines(), steps="\n".join(steps))
+    return core_readings(ngspice.run(deck, environment.folder / "core.sp"))
+
+
+def core_readings(values):
+    """The core run's figures from its printed values."""
+    check_vres(values, [label for label, _ in CORE_STATES], "core")
+    offset = ngspice.need(values, "ip_off", "core")
+    reference = ngspice.need(values, "iref_off", "core")
+    if not reference > 0:
+        raise ngspice.SimulationError(f"core: the converter delivers {reference} uA into the core")
+    currents = [ngspice.need(values, f"ip_s{k}", "core") - offset for k in range(parameters.SEGMENTS)]
+    if any(not current > 0 for current in currents):
+        raise ngspice.SimulationError("core: a segment turned on adds no current to outp")
+    full = ngspice.need(values, "ip_all", "core")
+    print(f"core: iref {reference:.4f} uA, outp {offset * 1e3:.4f} nA with every segment off, "
+          f"{full:.4f} uA with every segment on", flush=True)
+    return reference, currents, full
+
+
+def segment_errors(reference, currents):
+    """e_k of each segment: its current over n_k sixteenths of the reference, less one."""
+    return [current / (units * reference / parameters.REFERENCE_UNITS) - 1
+            for current, units in zip(currents, parameters.SEGMENT_UNITS)]
+
+
+def sample_name(environment):
+    return environment.seed if environment.seed else "nominal"
+
+
+def block_parameters(environment, name):
+    """Write the parameter file of this corner and sample from the two block runs; return it and the core's run."""
+    r_unit, k_copy, a1, a2, fit = fit_converter(converter_run(environment))
+    print(f"{name}: r_unit {r_unit:.3f} Ohm, k_copy {k_copy:.5f}, a1 {a1:.4e}/C, a2 {a2:.4e}/C2, "
+          f"fit within {fit:.3f}%", flush=True)
+    reference, currents, full = core_run(environment)
+    errors = segment_errors(reference, currents)
+    path = parameters.write(environment.folder / "model.params", environment.corner, sample_name(environment),
+                            r_unit, k_copy, a1, a2, errors,
+                            source=f"written by python3 -m nooktrim.modelbench {name} from its converter and core runs")
+    superposition = (sum(currents) / full - 1) * 100
+    print(f"{name}: wrote {path.name}, segment errors {min(errors) * 100:+.3f}% to {max(errors) * 100:+.3f}%")
+    print(f"fit_error_pct = {fit:.4f}")
+    print(f"superposition_pct = {superposition:.4f}")
+    if abs(superposition) > SUPERPOSITION_LIMIT_PCT:
+        raise ngspice.SimulationError(f"{name}: the segments alone add up to {superposition:+.3f}% off the code-255 "
+                                      "current, so segment currents do not compose")
+    return path, full
+
+
+def model_levels(path, environment, folder_name):
+    folder = environment.folder / folder_name
+    folder.mkdir(exist_ok=True)
+    return logic.model_currents(path, environment.corner, TRIM_CODE, environment.temp, folder)
+
+
+def write_levels(levels, path):
+    path.write_text("code,outp_a\n" + "".join(f"{code},{level!r}\n" for code, level in enumerate(levels)))
+
+
+def inl_model(environment):
+    path, _ = block_parameters(environment, "inl_model")
+    levels = model_levels(path, environment, "model")
+    write_levels(levels, environment.folder / "levels.csv")
+    code, worst_inl = linearity.worst(linearity.inl(levels))
+    step, worst_dnl = linearity.worst(linearity.dnl(levels))
+    print(f"inl_model: worst INL {worst_inl:+.4f} LSB at code {code}, worst DNL {worst_dnl:+.4f} LSB at "
+          f"{step} to {step + 1}")
+    print(f"inl_lsb = {abs(worst_inl):.5f}")
+    print(f"dnl_lsb = {abs(worst_dnl):.5f}")
+
+
+def model_fs(environment):
+    path, transistors = block_parameters(environment, "model_fs")
+    modelled = model_levels(path, environment, "model")[design.CODES - 1] * 1e6
+    error = (modelled / transistors - 1) * 100
+    print(f"model_fs: model {modelled:.4f} uA, transistors {transistors:.4f} uA at code 255, trim {TRIM_CODE}")
+    print(f"fs_model_ua = {modelled:.4f}")
+    print(f"fs_transistors_ua = {transistors:.4f}")
+    print(f"error_pct = {error:.4f}")
+
+    # Run the model on gradient errors of the drawn and of a row-by-row placement
+    for gradient in layout_gradient.GRADIENTS:
+        for placement in layout_gradient.PLACEMENTS:
+            errors = layout_gradient.segment_errors(gradient, placement)
+            name = f"{gradient}_{placement}"
+            gradient_path = parameters.write(environment.folder / f"{name}.params", environment.corner, "nominal",
+                                             *_converter_terms(path), errors,
+                                             source=f"{layout_gradient.describe(gradient)}, {placement} placement")
+            levels = model_levels(gradient_path, environment, name)
+            print(f"inl_{name}_lsb = {abs(linearity.worst(linearity.inl(levels))[1]):.5f}")
+
+
+def _converter_terms(path):
+    values = parameters.read(path)
+    return values["r_unit"], values["k_copy"], values["a1"], values["a2"]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m nooktrim.modelbench")
+    parser.add_argument("bench", choices=["inl_model", "model_fs"])
+    args = parser.parse_args(argv)
+    try:
+        environment = ngspice.Environment()
+        {"inl_model": inl_model, "model_fs": model_fs}[args.bench](environment)
+    except (ngspice.SimulationError, parameters.ParameterError, logic.LogicError, linearity.LevelError,
+            trim.TrimError) as error:
+        print(f"{args.bench}: failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

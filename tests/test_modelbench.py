@@ -1,0 +1,135 @@
+"""Model benches: parameter files, the converter fit and segment errors on known answers."""
+
+import math
+
+import pytest
+
+from nooktrim import design, layout_gradient, modelbench, ngspice, parameters
+
+TERMS = {"r_unit": 1600.0, "k_copy": 0.998, "a1": 4.0e-4, "a2": 1.5e-6}
+
+
+def write_file(tmp_path, errors=None, corner="ss_cold", sample="3"):
+    errors = [0.001 * (k - 9) for k in range(parameters.SEGMENTS)] if errors is None else errors
+    return parameters.write(tmp_path / "model.params", corner, sample, TERMS["r_unit"], TERMS["k_copy"],
+                            TERMS["a1"], TERMS["a2"], errors, source="test")
+
+
+def test_parameter_file_reads_back_what_was_written(tmp_path):
+    values = parameters.read(write_file(tmp_path))
+    assert values["corner"] == "ss_cold"
+    assert values["sample"] == "3"
+    assert values["r_unit"] == 1600.0
+    assert values["e0"] == pytest.approx(-0.009)
+    assert values["e18"] == pytest.approx(0.009)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: text.replace("end\n", ""), "does not close"),
+    (lambda text: text[:text.index("e7 ")], "ends before e7"),
+    (lambda text: text.replace("a1 ", "a2 ", 1), "where a1 was expected"),
+    (lambda text: text.replace("k_copy 0.998", "k_copy 0.9x8"), "not a number"),
+    (lambda text: text.replace("end\n", "end\ne19 0.0\n"), "does not close"),
+])
+def test_damaged_parameter_file_is_refused(tmp_path, damage, message):
+    path = write_file(tmp_path)
+    path.write_text(damage(path.read_text()))
+    with pytest.raises(parameters.ParameterError, match=message):
+        parameters.read(path)
+
+
+def test_missing_parameter_file_is_refused(tmp_path):
+    with pytest.raises(parameters.ParameterError, match="no such parameter file"):
+        parameters.read(tmp_path / "absent.params")
+
+
+@pytest.mark.parametrize("bad", [math.nan, math.inf, "0.1"])
+def test_parameter_file_takes_only_finite_numbers(tmp_path, bad):
+    errors = [0.0] * parameters.SEGMENTS
+    errors[4] = bad
+    with pytest.raises(parameters.ParameterError, match="e4"):
+        write_file(tmp_path, errors)
+
+
+def test_parameter_file_needs_nineteen_errors(tmp_path):
+    with pytest.raises(parameters.ParameterError, match="18 segment errors"):
+        write_file(tmp_path, [0.0] * 18)
+
+
+def test_reference_current_follows_trim_and_temperature():
+    values = {**TERMS, **{f"e{k}": 0.0 for k in range(parameters.SEGMENTS)}}
+    at_17 = parameters.iref(values, 0.5, 17, 27.0)
+    assert at_17 == pytest.approx(0.5 / (1600.0 * 19.5) * 0.998)
+    assert parameters.iref(values, 0.5, 31, 27.0) == pytest.approx(at_17 * 19.5 / 16)
+    assert parameters.iref(values, 0.5, 17, 127.0) == pytest.approx(at_17 / (1 + 0.04 + 0.015))
+    currents = parameters.segment_currents(values, 0.5, 17, 27.0)
+    assert sum(currents) == pytest.approx(255 * at_17 / 16)
+
+
+def converter_readings(terms):
+    """{label: (iout, ipass)} in uA that a converter obeying the model's equations would give."""
+    values = {**terms, **{f"e{k}": 0.0 for k in range(parameters.SEGMENTS)}}
+    found = {}
+    for label, temp, code in modelbench.converter_points():
+        iout = parameters.iref(values, modelbench.VREF, code, temp) * 1e6
+        found[label] = (iout, iout / terms["k_copy"])
+    return found
+
+
+def test_converter_fit_returns_the_terms_that_made_the_readings():
+    r_unit, k_copy, a1, a2, worst = modelbench.fit_converter(converter_readings(TERMS))
+    assert r_unit == pytest.approx(1600.0, rel=1e-9)
+    assert k_copy == pytest.approx(0.998, rel=1e-9)
+    assert a1 == pytest.approx(4.0e-4, rel=1e-6)
+    assert a2 == pytest.approx(1.5e-6, rel=1e-6)
+    assert worst < 1e-6
+
+
+def test_converter_fit_tells_apart_a_negative_slope():
+    r_unit, _, a1, a2, _ = modelbench.fit_converter(converter_readings({**TERMS, "a1": -2.0e-3, "a2": 0.0}))
+    assert a1 == pytest.approx(-2.0e-3, rel=1e-6)
+    assert a2 == pytest.approx(0.0, abs=1e-12)
+
+
+def core_values(offset=0.01, reference=16.0, vres=0.5):
+    values = {"ip_off": offset, "iref_off": reference, "ip_all": 255.0}
+    for label, _ in modelbench.CORE_STATES:
+        values[f"vres_{label}"] = vres
+    for k, units in enumerate(parameters.SEGMENT_UNITS):
+        values[f"ip_s{k}"] = offset + units * (1 + 0.01 * (k == 15))
+    return values
+
+
+def test_segment_errors_come_from_currents_less_the_off_current():
+    reference, currents, full = modelbench.core_readings(core_values())
+    errors = modelbench.segment_errors(reference, currents)
+    assert errors[15] == pytest.approx(0.01)
+    assert errors[0] == pytest.approx(0.0, abs=1e-12)
+    assert errors[18] == pytest.approx(0.0, abs=1e-12)
+    assert full == 255.0
+
+
+def test_core_run_refuses_a_false_operating_point():
+    with pytest.raises(ngspice.SimulationError, match="resistor node"):
+        modelbench.core_readings(core_values(vres=3.2))
+
+
+def test_core_run_refuses_a_missing_segment_reading():
+    values = core_values()
+    del values["ip_s7"]
+    with pytest.raises(ngspice.SimulationError, match="ip_s7"):
+        modelbench.core_readings(values)
+
+
+def test_drawn_placement_cancels_a_linear_gradient_that_rows_do_not():
+    drawn = layout_gradient.segment_errors("linear", "drawn")
+    rows = layout_gradient.segment_errors("linear", "rows")
+    assert max(abs(error) for error in drawn[:15]) < 1e-12
+    assert max(abs(error) for error in rows[:15]) > 1e-3
+
+
+def test_quadratic_gradient_centre_low_and_corners_high():
+    assert layout_gradient.threshold_mv("quadratic", layout_gradient.CENTRE) == 0.0
+    assert layout_gradient.threshold_mv("quadratic", (0, 0)) == pytest.approx(layout_gradient.GRADIENT_MV)
+    assert layout_gradient.threshold_mv("linear", (16, 15)) == pytest.approx(layout_gradient.GRADIENT_MV / 2)
+    assert layout_gradient.threshold_mv("linear", (0, 0)) == pytest.approx(-layout_gradient.GRADIENT_MV / 2)
