@@ -14,8 +14,9 @@ DECODER = build/decoder
 LAYOUT = build/layout
 DEVICES = $(LAYOUT)/devices
 CORNER ?= tt
+PLOTS_BUILD ?= build/signoff/nooktrim
 
-.PHONY: all build decoder layout plot caps generated test check signoff bench times crossings clean
+.PHONY: all build decoder layout plot plots caps generated test check signoff bench times crossings clean
 
 # Run the whole macro at typical and print its figures.
 all: build
@@ -45,6 +46,14 @@ $(DEVICES)/unit_source.gds: layout/devices.tcl
 # Plot the built layout for the documents.
 plot: layout
 	klayout -zz -r layout/plot.py
+
+# Datasheet plots from the run folders of a signoff run or of signoff sim runs, as in:
+# make plots RUN="clean-clone CI of abc1234, 2026-12-25" [PLOTS_BUILD="FOLDER ..."] [ONLY="drift loop"]
+plots:
+	$(if $(strip $(RUN)),,$(error give RUN, the label of the run that the plots come from))
+	$(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) scripts/plots.py $(foreach folder,$(PLOTS_BUILD),--build $(folder)) --out doc/plots --run "$(RUN)" \
+		$(if $(ONLY),--only $(ONLY))
 
 # Segment net capacitance of the last extraction, from signoff extract signoff/dac_core.toml dac_core.
 caps:

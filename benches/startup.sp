@@ -72,11 +72,17 @@ xload loadp outn 0 output_load
 * Integrate with Gear, because trapezoidal ringing moves the ammeter currents by several percent at ss_cold.
 .option method=gear
 
-.save v(xdut.vres) i(viref) i(voutp)
+.save v(vdd) v(xdut.vres) i(viref) i(voutp)
 .save @m.xdut.xkick.msky130_fd_pr__nfet_01v8[id]
 
 .control
 tran 20n 60u
+
+* write the supply and both currents for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata startup_wave.txt v(vdd) i(viref) i(voutp)
+
 meas tran vres find v(xdut.vres) at=60u
 meas tran final_a avg i(viref) from=58u to=60u
 meas tran final_outp_a avg i(voutp) from=58u to=60u

@@ -1,6 +1,7 @@
 """Full-scale benches."""
 
 import argparse
+import csv
 import math
 import re
 import sys
@@ -17,6 +18,7 @@ AMMETER_OHMS = 1e-3
 OPEN_OHMS = 1e12
 DRIFT_TEMPS = (-40.0, -15.0, 0.0, 27.0, 50.0, 85.0, 105.0, 125.0)
 KIT_TC_NAME = "kit_tc_res_xhigh_po"
+DRIFT_TABLE = "drift.csv"
 
 CORE = ngspice.ROOT / "benches" / "core.inc"
 
@@ -256,6 +258,7 @@ def real_code_from_points(currents, target=design.FULL_SCALE_UA):
 
 
 def drift(environment):
+    curves = []
     for kit_tc, suffix in ((False, ""), (True, "_kit")):
         first = measure(environment, f"drift{suffix}_measure",
                         [("m", design.TRIM_MEASURE_VDD, design.TRIM_MEASURE_TEMP, design.TRIM_MEASURE_CODE)], kit_tc)["m"]
@@ -266,6 +269,16 @@ def drift(environment):
         mean = sum(currents) / len(currents)
         ppm = (max(currents) - min(currents)) / mean / (max(DRIFT_TEMPS) - min(DRIFT_TEMPS)) * 1e6
         print(f"ppm_per_c{suffix} = {ppm:.3f}")
+        curves.append(currents)
+
+    # write the curves for the datasheet
+    path = environment.folder / DRIFT_TABLE
+    with open(path, "w", newline="") as stream:
+        table = csv.writer(stream, lineterminator="\n")
+        table.writerow(["temp_c", "fs_ua", "fs_kit_ua"])
+        for temp, simulated, kit in zip(DRIFT_TEMPS, *curves):
+            table.writerow([f"{temp:g}", f"{simulated:.4f}", f"{kit:.4f}"])
+    print(f"drift: wrote {path.name}, {len(DRIFT_TEMPS)} temperatures", flush=True)
 
 
 def main(argv=None):

@@ -2,6 +2,7 @@
 
 import argparse
 import cmath
+import csv
 import math
 import re
 import sys
@@ -11,6 +12,7 @@ from . import ngspice
 VRES_RANGE = (0.4, 0.6)
 CODES = (0, 31)
 PROBED = "vi_converter_probed"
+LOOP_TABLE = "loop.csv"
 
 DECK = """* Converter loop gain at trim codes 0 and 31
 .include {header}
@@ -216,6 +218,12 @@ def low_frequency_gain_db(gains):
     return 20 * math.log10(abs(gains[0]))
 
 
+def table_rows(code, frequencies, gains):
+    """Rows of frequency in Hz, code, gain in dB and unwrapped phase in degrees, as text."""
+    return [[f"{frequency:.6g}", code, f"{20 * math.log10(abs(gain)):.4f}", f"{phase:.3f}"]
+            for frequency, gain, phase in zip(frequencies, gains, unwrapped_phases(gains))]
+
+
 def least_over_codes(results):
     """The least of each figure over the codes' results, which must all hold the same figures."""
     if not results or any(set(result) != set(results[0]) for result in results):
@@ -258,7 +266,7 @@ def loop(environment):
     print(f"ota_error_pct = {max(errors):.4f}")
 
     # form both loop gains at each code
-    results = []
+    results, rows = [], []
     for code in CODES:
         frequencies, response = read_complex(folder / f"closed_h{code}.txt")
         voltage_f, returned = read_complex(folder / f"voltage_r{code}.txt")
@@ -266,6 +274,7 @@ def loop(environment):
         current_f, sent_back = read_complex(folder / f"current_i{code}.txt")
         same_frequencies(frequencies, voltage_f, current_f)
         gains = injected_loop_gain(returned, forward, sent_back)
+        rows += table_rows(code, frequencies, gains)
         margin, unity = phase_margin(frequencies, gains)
         closed_gains = closed_loop_gain(response)
         closed_margin, _ = phase_margin(frequencies, closed_gains)
@@ -278,6 +287,14 @@ def loop(environment):
         results.append({"phase_margin_deg": margin, "phase_margin_closed_deg": closed_margin, "loop_gain_db": gain_db})
     for name, value in least_over_codes(results).items():
         print(f"{name} = {value:.3f}")
+
+    # write the injected loop gains for the datasheet
+    path = folder / LOOP_TABLE
+    with open(path, "w", newline="") as stream:
+        table = csv.writer(stream, lineterminator="\n")
+        table.writerow(["frequency_hz", "code", "gain_db", "phase_deg"])
+        table.writerows(rows)
+    print(f"loop: wrote {path.name}, {len(rows)} rows", flush=True)
 
 
 def main(argv=None):

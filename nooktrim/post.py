@@ -10,6 +10,7 @@ from . import design, linearity, stimulus, waveform
 
 LEVEL = re.compile(r"^level_(\d{3})_c(\d{3})\s*=\s*(\S+)", re.M)
 ZERO_AGREEMENT_LSB = 0.05
+SETTLE_BAND_LSB = 0.5
 
 
 class PostError(RuntimeError):
@@ -66,20 +67,30 @@ def dnl_mid(text, folder):
     print(f"lsb_mv = {1e3 * abs(lsb):.5f}")
 
 
-def settle(text, folder):
-    samples = levels(text)
+def settle_steps(samples):
+    """(LSB, [(name, final level, start, stop)]) of the rise and the fall of the sequence 0, 255, 0.
+
+    Each step is timed from the falling clock edge that puts its code on the switches, and ends 3 ns before
+    the edge after its last period."""
     held = runs(samples)
     if [code for code, _ in held] != [0, 255, 0]:
         raise PostError(f"settle expects codes 0, 255, 0, got {[code for code, _ in held]}")
-    times, values = waveform.read_columns(Path(folder) / "settle_wave.txt")
     lsb = abs(linearity.endpoint_lsb(held[0][1], held[1][1], design.CODES - 1))
-    found = []
+    steps = []
     starts = [index for index, (code, _) in enumerate(samples) if index and code != samples[index - 1][0]]
     for name, (code, final), start_index in (("rise", held[1], starts[0]), ("fall", held[2], starts[1])):
         count = sum(1 for sampled, _ in samples[start_index:] if sampled == code)
         start = stimulus.falling_edge(start_index)
-        stop = start + count * stimulus.PERIOD - 3e-9
-        found.append(waveform.settling_time(times, values, start, stop, final, 0.5 * lsb) * 1e9)
+        steps.append((name, final, start, start + count * stimulus.PERIOD - 3e-9))
+    return lsb, steps
+
+
+def settle(text, folder):
+    lsb, steps = settle_steps(levels(text))
+    times, values = waveform.read_columns(Path(folder) / "settle_wave.txt")
+    found = []
+    for name, final, start, stop in steps:
+        found.append(waveform.settling_time(times, values, start, stop, final, SETTLE_BAND_LSB * lsb) * 1e9)
         print(f"t_{name}_ns = {found[-1]:.4f}")
     print(f"t_settle_ns = {max(found):.4f}")
 

@@ -233,3 +233,21 @@ def test_fs_untrimmed_fails_on_another_die(environment, monkeypatch):
     monkeypatch.setattr(fullscale.ngspice, "run", run)
     with pytest.raises(fullscale.ngspice.SimulationError, match="same die"):
         fullscale.fs_untrimmed(environment)
+
+
+def test_drift_writes_both_curves(environment, monkeypatch, capsys):
+    def run(deck_text, path, minutes=20):
+        if path.stem.endswith("_measure"):
+            return {"ifs_m": 255.0, "vres_m": 0.5}
+        offset = 1.0 if "kit copy" in deck_text else 0.0
+        return {name: value for index in range(len(fullscale.DRIFT_TEMPS))
+                for name, value in ((f"ifs_t{index}", 250.0 + index + offset), (f"vres_t{index}", 0.5))}
+
+    monkeypatch.setattr(fullscale.ngspice, "run", run)
+    fullscale.drift(environment)
+    found = figures(capsys.readouterr().out)
+    assert set(found) == {"ppm_per_c", "ppm_per_c_kit"}
+    lines = (environment.folder / "drift.csv").read_text().splitlines()
+    assert lines[0] == "temp_c,fs_ua,fs_kit_ua"
+    assert lines[1:] == [f"{temp:g},{250.0 + index:.4f},{251.0 + index:.4f}"
+                         for index, temp in enumerate(fullscale.DRIFT_TEMPS)]

@@ -101,6 +101,13 @@ def test_least_over_codes_in_both_orders():
         loopgain.least_over_codes([])
 
 
+def test_table_rows_give_gain_in_db_and_unwrapped_phase():
+    gains = [100.0, 10j, -0.1 - 0.001j]
+    rows = loopgain.table_rows(31, [1.0, 10.0, 100.0], gains)
+    assert [row[:3] for row in rows] == [["1", 31, "40.0000"], ["10", 31, "20.0000"], ["100", 31, "-19.9996"]]
+    assert [float(row[3]) for row in rows] == pytest.approx([0.0, 90.0, 180.573], abs=1e-3)
+
+
 def test_read_complex(tmp_path):
     path = tmp_path / "h.txt"
     path.write_text(" 1.0e+00 2.0e-01 -3.0e-01\n 1.0e+01 4.0e-01 5.0e-01\n")
