@@ -15,6 +15,7 @@ LAYOUT = build/layout
 DEVICES = $(LAYOUT)/devices
 CORNER ?= tt
 PLOTS_BUILD ?= build/signoff/nooktrim
+PLOTS ?= doc/plots
 
 .PHONY: all build decoder layout plot plots caps generated test check signoff bench flow times crossings clean
 
@@ -48,11 +49,11 @@ plot: layout
 	klayout -zz -r layout/plot.py
 
 # Datasheet plots from the run folders of a signoff run or of signoff sim runs, as in:
-# make plots RUN="clean-clone CI of abc1234, 2026-12-25" [PLOTS_BUILD="FOLDER ..."] [ONLY="drift loop"]
+# make plots RUN="clean-clone CI of abc1234, 2026-12-25" [PLOTS_BUILD="FOLDER ..."] [PLOTS=build/plots] [ONLY="drift loop"]
 plots:
 	$(if $(strip $(RUN)),,$(error give RUN, the label of the run that the plots come from))
-	$(PYTHON) -m pip install --quiet matplotlib
-	$(PYTHON) scripts/plots.py $(foreach folder,$(PLOTS_BUILD),--build $(folder)) --out doc/plots --run "$(RUN)" \
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-warn-script-location matplotlib
+	$(PYTHON) scripts/plots.py $(foreach folder,$(PLOTS_BUILD),--build $(folder)) --out $(PLOTS) --run "$(RUN)" \
 		$(if $(ONLY),--only $(ONLY))
 
 # Segment net capacitance of the last extraction, from signoff extract signoff/dac_core.toml dac_core.

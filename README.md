@@ -138,7 +138,10 @@ The project needs these tools on the machine:
 | Yosys | synthesis of the decoder to sky130_fd_sc_hd |
 | Magic and Netgen | the kit's device generator for the drawn core, and signoff's DRC, LVS and extraction |
 | KLayout, with its Python module `klayout.db` | the layout script, the kit's DRC deck and the layout plot |
+| OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` | the decoder's stock place-and-route flow on sky130hd |
+| Icarus Verilog 13 (`iverilog`, `vvp`) | the real-number model, the logic bench and the decoder's reset test |
 | Python 3 with pytest | trim script, bench helpers and their tests |
+| matplotlib, installed from PyPI by `make plots` | the datasheet's curves |
 | the SKY130 kit in `$PDK_ROOT` | device models and standard cells |
 
 Two commands do all the work on a fresh machine:
@@ -151,7 +154,10 @@ Two commands do all the work on a fresh machine:
 `make bench BENCH=settle CORNER=ss_cold` runs one bench at one corner, and `make generated` types out the
 generated cell array netlist and the benches' code stimulus again. `make layout` draws the core into
 `build/layout/dac_core.gds`, `make plot` redraws `doc/dac_core_layout.png` from it, and `make caps` prints each
-segment net's capacitance from the last `signoff extract signoff/dac_core.toml dac_core`. `make crossings`
+segment net's capacitance from the last `signoff extract signoff/dac_core.toml dac_core`. `make flow` runs the
+decoder's OpenROAD flow into `build/flow` and prints its slack and violations. `make plots RUN="LABEL"` draws
+the datasheet's curves into `doc/plots/` from the run folders of the last `signoff run`, and `.ci/run` draws
+them into `build/plots/`. `make crossings`
 runs each block's shortest bench at the corner crossings, outside CI, into `build/crossings/table.md`.
 
 ## Benches
@@ -170,6 +176,11 @@ runs each block's shortest bench at the corner crossings, outside CI, into `buil
 | unit_spread | deck | unit_spread | one unit's current over 30 mismatch samples beside the Pelgrom figure |
 | vi_converter_op | deck | copy_headroom | converter into the bias mirror, margins of the reference path |
 | dac_core_op | deck | unit_source_headroom, unit_cascode_headroom | converter, core at code 255 trimmed to 255 uA and output load, Vsd from nodes and Vdsat from replica units |
+| inl_model | command | inl, inl_stretch | converter and extracted core with each segment alone on outp in one run, then the real-number model over all 256 codes, 10 samples at each corner |
+| model_fs | command | model_agreement | the model's code-255 current from converter and core runs against the transistors', and the model's INL under threshold gradients |
+| logic_bench | command, no corners | logic_bench, logic_bench_codes | self-checking bench of the decoder around the model in Icarus, 256 codes and 1,200 random ones through a reset |
+| logic_reset | command, no corners | logic_reset | the decoder in Icarus from unknown inputs and states, outputs that stay unknown after reset |
+| decoder_flow | command, no corners | flow_setup_slack, flow_hold_slack, flow_violations | the stock OpenROAD flow on the decoder at a 100 ns clock, slack at the slow and fast corners with a 5% derate, and routing, DRC and antenna violations |
 | switch_driver, decoder_tran | deck | none | block benches for design work |
 
 Benches that hold dac_core simulate its extraction, so they probe only nodes. Extraction keeps the schematic's
@@ -225,9 +236,11 @@ them.
 | `layout/` | the segment table, the layout script of the drawn core, its device generator script and its plot; `doc/dac_core_layout.rst` describes the drawing |
 | `crossings/` | the passive-crossing configuration that `make crossings` alone uses |
 | `rtl/` | the decoder in SystemVerilog |
-| `benches/` | ngspice decks; `benches/stimulus/` is typed out by `python3 -m nooktrim.stimulus` |
+| `model/` | the real-number SystemVerilog model of the macro; `doc/real_number_model.rst` is its guide |
+| `flow/` | the decoder's OpenROAD flow configuration, constraints and final checks |
+| `benches/` | ngspice decks and the SystemVerilog benches of the model and decoder; `benches/stimulus/` is typed out by `python3 -m nooktrim.stimulus` |
 | `scripts/` | the composite resistor's mix, the cell-array and decoder netlist writers, the decoder's synthesis script, the crossing runs, and the run-time and results-table readers of signoff's run folders |
-| `nooktrim/` | trim script, linearity and settling extractors, full-scale and loop-gain command benches |
+| `nooktrim/` | trim script, linearity and settling extractors, the full-scale, loop-gain, model, logic and flow command benches |
 | `signoff/` | the configurations of the macro (kind models) and of the drawn core (kind analog), the locked limits (copied, never edited) and the pending list |
-| `doc/` | design review, design notes, the drawn core and its plot |
+| `doc/` | the datasheet, design review, design notes, the drawn core, the model's guide, and `doc/plots/`, the datasheet's curves from `scripts/plots.py` |
 | `tests/` | unit tests; `tests/faults/` holds the planted faults, `tests/cases/` the test inputs the project writes |
