@@ -12,16 +12,19 @@ FIT_TEMPS = (-40.0, -15.0, 0.0, 50.0, 85.0, 105.0, 125.0)
 PASS_CURRENT = "@m.xconverter.xpasscasc.msky130_fd_pr__pfet_01v8_lvt[id]"
 SUPERPOSITION_LIMIT_PCT = 0.1
 
+SUPPLY = """* supply, and the reference through its 10 kOhm source
+vsupply vdd 0 {{vdd}}
+vreference reference 0 {vref}
+rreference reference vref 10k
+{trim_pins}"""
+
 CONVERTER_DECK = """* Converter alone into the bias mirror
 .include {header}
 .include {netlist}
 * The drawn core is listed whole, so its bias mirror, the converter's load, comes from the schematic.
 .include {mirror}
 
-vsupply vdd 0 {{vdd}}
-vreference reference 0 {vref}
-rreference reference vref 10k
-{trim_pins}
+{supply}
 
 xconverter vdd 0 vref trim0 trim1 trim2 trim3 trim4 iout vi_converter
 viout iout iin 0
@@ -44,10 +47,7 @@ CORE_DECK = """* Segment currents of the converter and the core
 .include {header}
 .include {netlist}
 
-vsupply vdd 0 {{vdd}}
-vreference reference 0 {vref}
-rreference reference vref 10k
-{trim_pins}
+{supply}
 
 * converter into the core through an ammeter
 xconverter vdd 0 vref trim0 trim1 trim2 trim3 trim4 iref vi_converter
@@ -83,6 +83,10 @@ def trim_pins(code):
     for bit in range(len(levels)):
         lines += [f"vtrim{bit} trim{bit}_source 0 {{t{bit}*vdd}}", f"rtrim{bit} trim{bit}_source trim{bit} 1k"]
     return "\n".join(lines)
+
+
+def supply(trim_code):
+    return SUPPLY.format(vref=VREF, trim_pins=trim_pins(trim_code))
 
 
 def gate_lines():
@@ -122,9 +126,9 @@ def converter_run(environment):
         steps += [*params, "reset", f"option temp={temp:g}",
                   *fullscale.settled(f"vres_{label}", [(f"iout_{label}", "i(viout)", "1e6"),
                                                        (f"ipass_{label}", PASS_CURRENT, "1e6")], label)]
-    deck = CONVERTER_DECK.format(header=environment.header, netlist=environment.netlist, vref=VREF,
-                                 mirror=ngspice.ROOT / "cells" / "bias_mirror.spice",
-                                 trim_pins=trim_pins(TRIM_CODE), pass_current=PASS_CURRENT, steps="\n".join(steps))
+    deck = CONVERTER_DECK.format(header=environment.header, netlist=environment.netlist, supply=supply(TRIM_CODE),
+                                 mirror=ngspice.ROOT / "cells" / "bias_mirror.spice", pass_current=PASS_CURRENT,
+                                 steps="\n".join(steps))
     values = ngspice.run(deck, environment.folder / "converter.sp")
     check_vres(values, [label for label, _, _ in points], "converter")
     found = {}
@@ -188,8 +192,8 @@ def core_run(environment, trim_code=TRIM_CODE):
         steps += fullscale.settled(f"vres_{label}", [(f"ip_{label}", "i(voutp)", "1e6"),
                                                     (f"iref_{label}", "i(viref)", "1e6")], label)
         steps += switch(on, False, environment.vdd)
-    deck = CORE_DECK.format(header=environment.header, netlist=environment.netlist, vref=VREF,
-                            trim_pins=trim_pins(trim_code), gates=gate_lines(), steps="\n".join(steps))
+    deck = CORE_DECK.format(header=environment.header, netlist=environment.netlist, supply=supply(trim_code),
+                            gates=gate_lines(), steps="\n".join(steps))
     return core_readings(ngspice.run(deck, environment.folder / "core.sp"))
 
 
@@ -232,7 +236,7 @@ def block_parameters(environment, name):
     superposition = (sum(currents) / full - 1) * 100
     print(f"{name}: wrote {path.name}, segment errors {min(errors) * 100:+.3f}% to {max(errors) * 100:+.3f}%")
     print(f"fit_error_pct = {fit:.4f}")
-    print(f"superposition_pct = {superposition:.4f}")
+    print(f"superposition_pct = {round(superposition, 4) + 0.0:.4f}")
     if abs(superposition) > SUPERPOSITION_LIMIT_PCT:
         raise ngspice.SimulationError(f"{name}: the segments alone add up to {superposition:+.3f}% off the code-255 "
                                       "current, so segment currents do not compose")

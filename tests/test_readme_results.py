@@ -54,3 +54,39 @@ def test_missing_row_fails(tmp_path, monkeypatch):
     make_project(tmp_path, [ROW_A, ROW_C])
     with pytest.raises(readme_results.ResultsError):
         readme_results.results_table(Path("signoff/own.toml"), Path("run"))
+
+
+def test_datasheet_table_keeps_the_included_rows_alone(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    make_project(tmp_path, [ROW_A, ROW_C, ROW_E])
+    lines = readme_results.datasheet_table(Path("signoff/own.toml"), Path("run")).splitlines()
+    assert len(lines) == 3
+    assert lines[2] == "| a | Row a | at most 1 | 0.5 | V | tt | met | extracted core, the rest schematic | `spec/b` |"
+
+
+def test_datasheet_table_marks_model_rows(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    make_project(tmp_path, [ROW_A, ROW_C, ROW_E])
+    limits = tmp_path / "signoff" / "limits.toml"
+    limits.write_text(limits.read_text().replace('"Row a"', '"Row a (model)"'))
+    (tmp_path / "run" / "spec" / "table.md").write_text(HEADER + ROW_A.replace("Row a", "Row a (model)") + ROW_C + ROW_E)
+    lines = readme_results.datasheet_table(Path("signoff/own.toml"), Path("run")).splitlines()
+    assert "| model, block runs on extracted core, the rest schematic |" in lines[2]
+
+
+def test_datasheet_table_fails_on_a_short_table(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    make_project(tmp_path, [ROW_A, ROW_C])
+    with pytest.raises(readme_results.ResultsError):
+        readme_results.datasheet_table(Path("signoff/own.toml"), Path("run"))
+
+
+def test_rows_of_a_bench_with_no_corners_come_from_rtl(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    make_project(tmp_path, [ROW_A, ROW_C, ROW_E])
+    own = tmp_path / "signoff" / "own.toml"
+    own.write_text(own.read_text() + '[[bench]]\nname = "b"\ncommand = "true"\nno_corners = "logic"\n')
+    lines = readme_results.datasheet_table(Path("signoff/own.toml"), Path("run")).splitlines()
+    assert "| met | RTL | `spec/b` |" in lines[2]
+    lines = readme_results.results_table(Path("signoff/own.toml"), Path("run")).splitlines()
+    assert lines[2].endswith("| met | RTL |")
