@@ -415,6 +415,40 @@ Decoder output missed at 2.0 V and -40 C
    ``decoder_tran`` counted one failed output check at 2.0 V and -40 C, both at ff and at ss. The cause was
    the bench's solver tolerance, which the entry "Flip-flop slave flipped in one solver step" gives.
 
+Model and logic
+---------------
+
+Command benches that never read the netlist
+   ``logic_bench``, ``logic_reset`` and ``decoder_flow`` first listed the decoder in ``cell``, and signoff took
+   none of their figures, because a command bench that lists a cell must simulate it through
+   ``$SIGNOFF_NETLIST``. These benches run the RTL in Icarus or the flow from the RTL, so they list no cell
+   and give their reason in ``no_corners``.
+
+Icarus 12 earlier on the path
+   The model stops with a syntax error under the Icarus 12 of ``/usr/bin``, which lacks some SystemVerilog
+   statements that Icarus 13 in ``/usr/local/bin`` takes. The runners call the ``iverilog`` that PATH finds
+   and fail on the compile error, so a machine with the older one first fails the logic rows instead of
+   passing them.
+
+String handling in the model's file reader
+   Icarus 13 reads the escape ``"\r"`` as a plain letter r, gives a run-time VVP error on a ``case`` over a
+   string, and takes no array as a parameter. The reader compares character codes, uses ``if`` chains, and
+   keeps the segment weights in a function.
+
+Flow writing into its own install
+   ``make -C $FLOW_HOME`` let the final report step write a temporary file into the flow's folder. The flow
+   script runs ``make -f $FLOW_HOME/Makefile`` from its own run folder, so every file lands there.
+
+Fanout count crash with two corners
+   ``sta::max_fanout_violation_count`` ends OpenROAD with signal 11 when the slow and fast Liberty are both
+   loaded. Fanout is not counted. Neither the sky130hd Liberty nor ``flow/constraint.sdc`` sets a fanout
+   limit, so no fanout check would apply.
+
+Slow corner of the flow
+   The kit has no sky130hd Liberty at 125 C or 2.0 V. On the routed decoder the ss set at 1.6 V times slower
+   at -40 C than at 100 C, and the ff set at 1.95 V faster at -40 C than at 100 C, so the flow runs
+   ``ss_n40C_1v60`` and ``ff_n40C_1v95``.
+
 Crossing runs
 -------------
 

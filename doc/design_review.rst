@@ -34,7 +34,8 @@ not built yet is marked pending and stands in ``signoff/pending``.
      - serious
      - One 19-bit register straight from the code pins.
      - ``whole`` compares each code with the output one switch period after its sampling edge, so a stage too many
-       fails function_typical. The logic bench is pending.
+       fails function_typical. ``logic_bench`` checks each code's decode and output currents in the model one
+       period after its sampling edge (0 failures over 1,457 codes in the CI run of commit 583f676).
    * - R4
      - Codes stepped by reset might draw the mismatch again, so the four DNL codes would be four arrays.
      - serious
@@ -48,8 +49,8 @@ not built yet is marked pending and stands in ``signoff/pending``.
    * - R6
      - A planted 15-unit segment moves endpoint INL by under 1 LSB, so the fault would be caught by seed luck.
      - serious
-     - The model's planted fault is a binary segment with half its units.
-     - Pending with the model.
+     - The model's planted fault is a binary segment with half its units, planted in the segment table (L3).
+     - The fault failed inl at every corner, 3.91 to 3.96 LSB over 30 runs in the CI run of commit 583f676.
    * - R7
      - Simulated res_xhigh_po drift at 125 C plus the other terms exceeds 6%, and a tool row can't be released.
      - serious
@@ -201,7 +202,9 @@ them.
      - serious
      - The segment table ``layout/segment_table.py`` is read by both the netlist writer and the layout
        script, and a group given fewer units leaves its places to dummies.
-     - Pending: the planted fault on inl comes with the model.
+     - The planted fault ``tests/faults/half_binary_segment.patch`` gives seg15 4 units in the table, and its
+       build, ``make layout generated``, remakes the netlist and the drawing. In the CI run of commit 583f676
+       it failed inl at 3.91 to 3.96 LSB over 30 runs, on the extracted core, against 0.20 LSB without it.
    * - L4
      - Dummies drawn as the unit cell would leave an inner node off vdd, and cells/dac_core.spice had no
        children for LVS.
@@ -213,7 +216,11 @@ them.
        parameter file.
      - minor
      - Check 1 ns before the next rising edge; a nominal parameter file under tests/cases/.
-     - Pending: comes with the model and the logic bench.
+     - ``logic_bench`` checks 1 ns before each rising edge, and 1 ns before each falling edge for the held
+       code. In the CI run of commit 583f676 it gave 0 failures over 1,457 codes, and the planted late bit
+       gave 200. ``tests/test_model.py`` runs the model on a missing, short and garbled file and on one of
+       another corner, and each run stops with the file named. The logic bench reads
+       ``tests/cases/nominal.params``.
    * - L6
      - The first drawing coupled the segment nets to vbp by 170 fF and to vbc by 152 fF, so each code change
        kicked the bias lines, which recover over about 0.6 us. At ff_hot the code-0 level after code 255 sat

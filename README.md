@@ -35,18 +35,21 @@ the temperature coefficient alone.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit ad0c126 with an empty HOME
-(2026-12-25, 16.5 minutes on 8 cores), which ran `signoff run` in full on both configurations. The tables are
-typed out by `python3 scripts/readme_results.py signoff/dac_core.toml=build/signoff/dac_core
-signoff/nooktrim.toml=build/signoff/nooktrim` from signoff's own tables, with the Status column as signoff
-printed it.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 583f676 with an empty HOME
+(2026-12-25, 20.5 minutes on 8 cores), which ran `signoff run` in full on both configurations and ended
+SIGNOFF PASS on each. The tables are typed out by `python3 scripts/readme_results.py
+signoff/dac_core.toml=build/signoff/dac_core signoff/nooktrim.toml=build/signoff/nooktrim` from signoff's own
+tables, with the Status column as signoff printed it. `doc/datasheet.md` gives the specification's rows with
+their source, and its curves come from the same run.
 
 The Netlist column tells what each row's runs simulated, read from the cells.spice that signoff wrote into
 each run folder: "extracted dac_core" is the Magic extraction of the drawn core with its wiring as
 capacitors, and "the rest schematic" is the hand-written netlists of the converter, switch drivers, decoder
-and output load. In `signoff/nooktrim.toml` signoff writes "on the schematic" in the Status column of every
-row, the rows that ran on the extracted core among them, since the converter and the rest of the macro have
-no layout.
+and output load. "RTL" marks the logic rows, whose benches simulate the decoder's SystemVerilog, with the
+real-number model in the logic bench, or take it through the OpenROAD flow, and read no netlist. The model's
+rows (inl, inl_stretch, model_agreement) name the netlist of their block runs. In `signoff/nooktrim.toml`
+signoff writes "on the schematic" in the Status column of every row that simulates transistors, the rows
+that ran on the extracted core among them, since the converter and the rest of the macro have no layout.
 
 The drawn core, `signoff run signoff/dac_core.toml`, ends SIGNOFF PASS: zero DRC errors in both of the kit's
 decks, an LVS match against `cells/dac_core.spice`, the extraction, the row below, and the planted missing via
@@ -56,29 +59,30 @@ caught by lvs. Density rules are not run on it, and signoff runs no antenna rule
 |---|---|---|---|---|---|---|---|---|
 | Magnitude of DNL at the 127-to-128 transition on the extracted core alone, fixed-seed mismatch | at most 0.5 | 0.08901 | LSB | tt sample 7 | 0.00615 | 0.08901 | met | extracted dac_core, the rest schematic |
 
-The whole macro, `signoff run signoff/nooktrim.toml`, ends SIGNOFF OPEN. The rows after the first nineteen, which are the locked limits, are
-the project's own, added for cases from the design review.
+The whole macro, `signoff run signoff/nooktrim.toml`, ends SIGNOFF PASS. The rows after the first nineteen,
+which are the locked limits, are the project's own, added for cases from the design review. The stretch row
+of full-scale drift misses as simulated and gates nothing, and its cause is in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
 | Full-scale error from 255 uA after one-point trim at 27 C and 1.8 V (transistors) | at least -6, at most 6 | -2.5702 | % | ss_cold temp=125 vdd=1.6 | -2.5702 | 1.5555 | met on the schematic | extracted dac_core, the rest schematic |
 | Trim steps to spare beyond the code that the untrimmed full scale needs, under mismatch (transistors) | at least 1 | 3.9579 | steps | ff_hot temp=27 vdd=1.8 sample 3 | 3.9579 | 14.89 | met on the schematic | extracted dac_core, the rest schematic |
 | Magnitude of DNL at the 127-to-128 transition, fixed-seed mismatch (extracted array) | at most 0.5 | 0.1207 | LSB | ss_cold sample 7 | 0.00399 | 0.1207 | met on the schematic | extracted dac_core, the rest schematic |
-| INL over all codes, endpoint line, with mismatch-derived cell currents (model) | at most 1 |  | LSB |  |  |  | not measured | not run |
-| INL over all codes, stretch limit (model) | at most 0.5 |  | LSB |  |  |  | not measured (stretch) | not run |
+| INL over all codes, endpoint line, with mismatch-derived cell currents (model) | at most 1 | 0.20111 | LSB | ss_cold sample 3 | 0.044 | 0.20111 | met on the schematic | extracted dac_core, the rest schematic |
+| INL over all codes, stretch limit (model) | at most 0.5 | 0.20111 | LSB | ss_cold sample 3 | 0.044 | 0.20111 | met on the schematic (stretch) | extracted dac_core, the rest schematic |
 | Full-scale step settles to 0.5 LSB at 10 MS/s (extracted transistors) | at most 50 | 34.214 | ns | ss_cold | 30.905 | 34.214 | met on the schematic | extracted dac_core, the rest schematic |
 | Converter current within 1% of its final value, from the start of a 10 us supply ramp (transistors) | at most 20 | 10.108 | us | ss_cold | 8.3207 | 10.108 | met on the schematic | extracted dac_core, the rest schematic |
 | Phase margin of the V-to-I loop, worst over trim codes (transistors) | at least 60 | 81.642 | deg | ss_cold | 81.642 | 83.625 | met on the schematic | schematic |
 | Whole circuit, decoder to load, at 10 MS/s: worst settled code error from the endpoint line (transistors) | at most 0.5 | 0.02401 | LSB | tt | 0.02401 | 0.02401 | met on the schematic | extracted dac_core, the rest schematic |
 | Whole circuit, decoder to load, at 10 MS/s: worst settled code error from the endpoint line, every corner (transistors) | at most 0.5 | 0.04115 | LSB | ff_hot | 0.01227 | 0.04115 | met on the schematic | extracted dac_core, the rest schematic |
 | Supply current at 10 MS/s (transistors) | at most 650 | 314.46 | uA | tt | 314.46 | 314.46 | met on the schematic | extracted dac_core, the rest schematic |
-| Model full scale against the transistors at the same corner | at least -1, at most 1 |  | % |  |  |  | not measured | not run |
-| Self-checking bench of the decoder around the model: failed checks | at most 0 |  |  |  |  |  | not measured | not run |
-| Self-checking bench of the decoder around the model: input codes checked | at least 256 |  |  |  |  |  | not measured | not run |
-| Decoder outputs unknown after reset | at most 0 |  |  |  |  |  | not measured | not run |
-| Worst setup slack of the routed decoder, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured | not run |
-| Worst hold slack of the routed decoder, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured | not run |
-| Routing, DRC and antenna violations of the routed decoder | at most 0 |  |  |  |  |  | not measured | not run |
+| Model full scale against the transistors at the same corner | at least -1, at most 1 | 0.0489 | % | ss_cold | 0.0251 | 0.0489 | met on the schematic | extracted dac_core, the rest schematic |
+| Self-checking bench of the decoder around the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
+| Self-checking bench of the decoder around the model: input codes checked | at least 256 | 1457 |  | tt | 1457 | 1457 | met | RTL |
+| Decoder outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
+| Worst setup slack of the routed decoder, slow and fast corners, 5% derate | at least 0 | 47.603 | ns | tt | 47.603 | 47.603 | met | RTL |
+| Worst hold slack of the routed decoder, slow and fast corners, 5% derate | at least 0 | 0.4192 | ns | tt | 0.4192 | 0.4192 | met | RTL |
+| Routing, DRC and antenna violations of the routed decoder | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
 | Full-scale drift after trim, box method, -40 to 125 C (transistors) | at most 150 | 199.99 | ppm/C | ss_cold | 174.57 | 199.99 | missed on the schematic (stretch) | extracted dac_core, the rest schematic |
 | Full-scale error after trim with the kit's res_xhigh_po body tc1 and tc2 restored, which ngspice drops (transistors) | at least -6, at most 6 | -1.0932 | % | tt temp=-40 vdd=1.6 | -1.0932 | 0.4432 | met on the schematic | extracted dac_core, the rest schematic |
 | Full-scale error after trim of the code-255 current delivered into the output load at its own voltage (transistors) | at least -6, at most 6 | -2.6098 | % | ss_cold temp=125 vdd=1.6 | -2.6098 | 1.5385 | met on the schematic | extracted dac_core, the rest schematic |
@@ -94,8 +98,13 @@ the project's own, added for cases from the design review.
 | Least margin of the pass gate to either OTA output limit, trim codes 0 and 31, on mismatch samples (transistors) | at least 0.05 | 0.08828 | V | ss_cold sample 9 | 0.08828 | 0.33 | met on the schematic | schematic |
 | Sigma over mean of one unit source's current, segment 18 alone on outp, 30 mismatch samples (transistors) | at most 0.012 | 0.010825 |  | tt, sigma/mean of 30 samples | 0.010825 | 0.010825 | met on the schematic | extracted dac_core, the rest schematic |
 
-Only a run whose last line is SIGNOFF PASS is signed off. The macro's run ends SIGNOFF OPEN: every miss and
-every part not built yet stands in `signoff/pending`, which CI prints.
+The three planted faults of the macro's configuration were caught: the start-up leg with its gate tied off
+failed startup (60 us at tt), the half binary segment failed inl (3.91 to 3.96 LSB over the 30 runs, worst at
+ss_cold sample 4), and the late thermometer bit failed logic_bench (200 failed checks).
+
+Only a run whose last line is SIGNOFF PASS is signed off, as both runs above are. `signoff/pending`, which CI
+prints, keeps the stretch row that misses as simulated and one crossing outside the corner table that misses,
+each with its figure.
 
 ## Pins
 
@@ -192,38 +201,44 @@ Every bench that holds the composite resistor prints the resistor node voltage (
 the res_xhigh_po body, so temperature figures are reported as simulated, and the `_kit` figures add the kit's
 stated body tc1 and tc2 back in a bench-side copy of that resistor.
 
-Run times of the clean-clone `.ci/run` of commit ad0c126 (2026-12-25, 8 cores, 16.5 minutes from the start
-of `.ci/run` to its end). The check times are as signoff printed them; signoff runs a bench's conditions and
+Run times of the clean-clone `.ci/run` of commit 583f676 (2026-12-25, 8 cores, 20.5 minutes from the start
+of `.ci/run` to its end). The check times are as signoff printed them. signoff runs a bench's conditions and
 samples in parallel, so a check takes far less than the sum of its runs.
 
 | Check | Configuration | Seconds |
 |---|---|---|
-| drc, both of the kit's decks | dac_core | 32 |
-| lvs | dac_core | 20 |
-| pex, wiring as capacitors | dac_core | 19 |
-| spec, bench dnl_core on the extracted core | dac_core | 84 |
-| faults, layout rebuilt without one via | dac_core | 18 |
-| spec, every bench at every corner | nooktrim | 820 |
-| faults | nooktrim | 58 |
+| drc, both of the kit's decks | dac_core | 23 |
+| lvs | dac_core | 15 |
+| pex, wiring as capacitors | dac_core | 15 |
+| spec, bench dnl_core on the extracted core | dac_core | 45 |
+| faults, layout rebuilt without one via | dac_core | 14 |
+| spec, every bench at every corner | nooktrim | 764 |
+| faults, start-up leg, half binary segment and late decoder bit | nooktrim | 391 |
 
 Wall time of each bench's runs at ss_cold in that run, from `make times` (`scripts/bench_times.py`), with
-dnl_core and unit_spread, which run at tt alone, read at tt. A run's time is from its deck or command being
-written to the last file it left, with the other runs of the check sharing the cores.
+dnl_core and unit_spread, which run at tt alone, read at tt, and the three logic benches, which run once. A
+run's time is from its deck or command being written to the last file it left, with the other runs of the
+check sharing the cores.
 
 | Bench | Netlist | Runs | Median run (s) | Longest run (s) |
 |---|---|---|---|---|
-| whole | extracted dac_core, the rest schematic | 1 | 441 | 441 |
-| settle | extracted dac_core, the rest schematic | 1 | 321 | 321 |
-| dnl_mid | extracted dac_core, the rest schematic | 10 | 26 | 28 |
-| dnl_core (at tt) | extracted dac_core, the rest schematic | 10 | 35 | 46 |
-| fs_trimmed | extracted dac_core, the rest schematic | 9 | 33 | 38 |
-| fs_untrimmed | extracted dac_core, the rest schematic | 10 | 14 | 25 |
-| drift | extracted dac_core, the rest schematic | 1 | 44 | 44 |
-| startup | extracted dac_core, the rest schematic | 11 | 37 | 42 |
-| unit_spread (at tt) | extracted dac_core, the rest schematic | 30 | 3 | 4 |
-| dac_core_op | extracted dac_core, the rest schematic | 1 | 9 | 9 |
-| loop | schematic | 11 | 2 | 3 |
-| vi_converter_op | schematic | 4 | 3 | 4 |
+| whole | extracted dac_core, the rest schematic | 1 | 372 | 372 |
+| settle | extracted dac_core, the rest schematic | 1 | 275 | 275 |
+| dnl_mid | extracted dac_core, the rest schematic | 10 | 15 | 20 |
+| dnl_core (at tt) | extracted dac_core, the rest schematic | 10 | 20 | 24 |
+| inl_model | extracted dac_core, the rest schematic | 10 | 34 | 55 |
+| model_fs | extracted dac_core, the rest schematic | 1 | 25 | 25 |
+| fs_trimmed | extracted dac_core, the rest schematic | 9 | 22 | 24 |
+| fs_untrimmed | extracted dac_core, the rest schematic | 10 | 11 | 16 |
+| drift | extracted dac_core, the rest schematic | 1 | 30 | 30 |
+| startup | extracted dac_core, the rest schematic | 11 | 29 | 37 |
+| unit_spread (at tt) | extracted dac_core, the rest schematic | 30 | 2 | 4 |
+| dac_core_op | extracted dac_core, the rest schematic | 1 | 6 | 6 |
+| loop | schematic | 11 | 2 | 2 |
+| vi_converter_op | schematic | 4 | 2 | 3 |
+| decoder_flow | RTL | 1 | 70 | 70 |
+| logic_bench | RTL | 1 | 1 | 1 |
+| logic_reset | RTL | 1 | 0 | 0 |
 
 switch_driver and decoder_tran are block benches for design work; no row uses them, so signoff did not run
 them.
