@@ -126,7 +126,7 @@ supply and temperature (`fs_trimmed.error_kit_pct`).
 |---|---|---|
 | Full-scale error after trim into the load at its own voltage | -2.61% | ss_cold, 1.6 V, 125 C |
 | Full-scale error after trim, 10 mismatch samples | -2.89% | tt, 1.6 V, 125 C, sample 4 |
-| DNL over all codes (model, 10 samples) | 0.173 LSB | ss_cold |
+| DNL over all codes (model, 10 samples at each corner) | 0.173 LSB | ss_cold, sample 3 |
 | Start-up leg current once running | 0.014 nA | ff_hot, sample 2 |
 | OTA output window margin at trim codes 0 and 31 | 0.088 V | ss_cold, sample 9 |
 | Unit source Vsd above Vdsat at code 255 | 0.086 V | ff_hot |
