@@ -206,5 +206,5 @@ Code sweep
 edge after its sampling edge, and at the end ``codes = 256``.
 
 From Python, ``nooktrim.logic.model_currents(params_path, corner, trim, temp, folder)`` compiles and runs it in
-``folder`` and returns the 256 outp currents in A. It raises ``LogicError`` when Icarus fails, when the model
+``folder`` and returns the 256 outp currents in A. It raises ``nooktrim.icarus.SimulationError`` when Icarus fails, when the model
 stops, or when a code or the count is missing.

@@ -16,10 +16,11 @@ def main(argv=None):
     parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic_reset")
     try:
-        icarus.run(SOURCES, "logic_reset", folder, figures=("unknown_outputs",))
+        values = icarus.run(SOURCES, "logic_reset", folder, figures=("unknown_outputs",))
     except icarus.SimulationError as error:
         print(f"logic_reset: failed: {error}", file=sys.stderr)
         return 1
+    print(f"unknown_outputs = {values['unknown_outputs']:g}")
     return 0
 
 

@@ -4,7 +4,7 @@ import argparse
 import math
 import sys
 
-from . import design, fullscale, layout_gradient, linearity, logic, ngspice, parameters, trim
+from . import design, fullscale, icarus, layout_gradient, linearity, logic, ngspice, parameters, trim
 
 VREF = 0.5
 TRIM_CODE = design.TRIM_MEASURE_CODE
@@ -224,14 +224,16 @@ def sample_name(environment):
 
 
 def block_parameters(environment, name):
-    """Write the parameter file of this corner and sample from the two block runs; return it and the core's run."""
+    """Write the parameter file of this corner and sample from the two block runs; return it, the converter's
+    terms and the code-255 current of the core run."""
     r_unit, k_copy, a1, a2, fit = fit_converter(converter_run(environment))
     print(f"{name}: r_unit {r_unit:.3f} Ohm, k_copy {k_copy:.5f}, a1 {a1:.4e}/C, a2 {a2:.4e}/C2, "
           f"fit within {fit:.3f}%", flush=True)
     reference, currents, full = core_run(environment)
     errors = segment_errors(reference, currents)
+    terms = (r_unit, k_copy, a1, a2)
     path = parameters.write(environment.folder / "model.params", environment.corner, sample_name(environment),
-                            r_unit, k_copy, a1, a2, errors,
+                            *terms, errors,
                             source=f"written by python3 -m nooktrim.modelbench {name} from its converter and core runs")
     superposition = (sum(currents) / full - 1) * 100
     print(f"{name}: wrote {path.name}, segment errors {min(errors) * 100:+.3f}% to {max(errors) * 100:+.3f}%")
@@ -240,7 +242,7 @@ def block_parameters(environment, name):
     if abs(superposition) > SUPERPOSITION_LIMIT_PCT:
         raise ngspice.SimulationError(f"{name}: the segments alone add up to {superposition:+.3f}% off the code-255 "
                                       "current, so segment currents do not compose")
-    return path, full
+    return path, terms, full
 
 
 def model_levels(path, environment, folder_name):
@@ -254,7 +256,7 @@ def write_levels(levels, path):
 
 
 def inl_model(environment):
-    path, _ = block_parameters(environment, "inl_model")
+    path, _, _ = block_parameters(environment, "inl_model")
     levels = model_levels(path, environment, "model")
     write_levels(levels, environment.folder / "levels.csv")
     code, worst_inl = linearity.worst(linearity.inl(levels))
@@ -266,7 +268,7 @@ def inl_model(environment):
 
 
 def model_fs(environment):
-    path, transistors = block_parameters(environment, "model_fs")
+    path, terms, transistors = block_parameters(environment, "model_fs")
     modelled = model_levels(path, environment, "model")[design.CODES - 1] * 1e6
     error = (modelled / transistors - 1) * 100
     print(f"model_fs: model {modelled:.4f} uA, transistors {transistors:.4f} uA at code 255, trim {TRIM_CODE}")
@@ -280,15 +282,10 @@ def model_fs(environment):
             errors = layout_gradient.segment_errors(gradient, placement)
             name = f"{gradient}_{placement}"
             gradient_path = parameters.write(environment.folder / f"{name}.params", environment.corner, "nominal",
-                                             *_converter_terms(path), errors,
+                                             *terms, errors,
                                              source=f"{layout_gradient.describe(gradient)}, {placement} placement")
             levels = model_levels(gradient_path, environment, name)
             print(f"inl_{name}_lsb = {abs(linearity.worst(linearity.inl(levels))[1]):.5f}")
-
-
-def _converter_terms(path):
-    values = parameters.read(path)
-    return values["r_unit"], values["k_copy"], values["a1"], values["a2"]
 
 
 def main(argv=None):
@@ -298,7 +295,7 @@ def main(argv=None):
     try:
         environment = ngspice.Environment()
         {"inl_model": inl_model, "model_fs": model_fs}[args.bench](environment)
-    except (ngspice.SimulationError, parameters.ParameterError, logic.LogicError, linearity.LevelError,
+    except (ngspice.SimulationError, parameters.ParameterError, icarus.SimulationError, linearity.LevelError,
             trim.TrimError) as error:
         print(f"{args.bench}: failed: {error}", file=sys.stderr)
         return 1

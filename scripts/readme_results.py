@@ -62,12 +62,13 @@ def results_table(config, folder):
     header, rule, rows = lines[0], lines[1], [line for line in lines[2:] if line.startswith("|")]
     if len(rows) != len(specs):
         raise ResultsError(f"{folder}: table has {len(rows)} rows, {config} lists {len(specs)}")
+    bench_tables = benches(config)
     out = [header.rstrip("|").rstrip() + " | Netlist |", rule + "---|"]
     for spec, row in zip(specs, rows):
         if spec.get("about") and row.split("|")[1].strip() != spec["about"]:
             raise ResultsError(f"{folder}: table row {row.split('|')[1].strip()!r} is not {spec['name']}'s")
         name = spec["figure"].split(".")[0] if "figure" in spec else None
-        bench = benches(config).get(name)
+        bench = bench_tables.get(name)
         label = "RTL" if bench and "no_corners" in bench else netlist_label(folder / "spec", name)
         out.append(f"{row.rstrip()} {label} |")
     return "\n".join(out)
@@ -82,6 +83,7 @@ def datasheet_table(config, folder):
     rows = [line for line in lines[2:] if line.startswith("|")]
     if len(rows) != len(specs):
         raise ResultsError(f"{folder}: table has {len(rows)} rows, {config} lists {len(specs)}")
+    bench_tables = benches(config)
     out = ["| Row | Parameter | Limit | Worst | Unit | Where | Status | From | Bench folder |",
            "|---|---|---|---|---|---|---|---|---|"]
     for spec, row in zip(specs[:len(specs) - len(own)], rows):
@@ -89,7 +91,7 @@ def datasheet_table(config, folder):
         if len(cells) != 8 or (spec.get("about") and cells[0] != spec["about"]):
             raise ResultsError(f"{folder}: table row {cells[0]!r} is not {spec['name']}'s")
         name = spec["figure"].split(".")[0]
-        source = source_label(spec, name, benches(config).get(name), folder)
+        source = source_label(spec, name, bench_tables.get(name), folder)
         status = cells[7].replace(" on the schematic", "")
         row_text = " | ".join([spec["name"], cells[0], cells[1], cells[2], cells[3], cells[4], status, source,
                                f"`spec/{name}`"])

@@ -7,7 +7,7 @@ import sys
 
 import pytest
 
-from nooktrim import design, logic
+from nooktrim import design, icarus, logic
 
 NOMINAL = logic.ROOT / "tests" / "cases" / "nominal.params"
 GOOD = {"r_unit": 1500.0, "k_copy": 1.25, "a1": 0.000514, "a2": 1.2e-06}
@@ -37,32 +37,32 @@ def iref(trim, temp, vref=0.5, r_unit=GOOD["r_unit"], k_copy=GOOD["k_copy"], a1=
 def sweep(tmp_path_factory):
     """The code-sweep bench, compiled once; call it with plusargs to get its output."""
     folder = tmp_path_factory.mktemp("model_codes")
-    program = logic.compile_bench(logic.ROOT / "benches" / "model_codes.sv", folder)
-    return lambda *plusargs: logic.simulate(program, ["+trim=17", *plusargs], folder)
+    program = icarus.compile_bench([*logic.MODEL_SOURCES, logic.ROOT / "benches" / "model_codes.sv"], "model_codes", folder)
+    return lambda *plusargs: icarus.simulate(program, folder, ["+trim=17", *plusargs])
 
 
 # Rejected runs
 
 def test_missing_params_plusarg_stops_the_run(sweep):
-    with pytest.raises(logic.LogicError, match=r"no parameter file given, use \+params="):
+    with pytest.raises(icarus.SimulationError, match=r"no parameter file given, use \+params="):
         sweep("+corner=tt")
 
 
 def test_missing_file_stops_the_run(sweep, tmp_path):
     absent = tmp_path / "absent.params"
-    with pytest.raises(logic.LogicError, match=f"cannot open parameter file {re.escape(str(absent))}"):
+    with pytest.raises(icarus.SimulationError, match=f"cannot open parameter file {re.escape(str(absent))}"):
         sweep(f"+params={absent}", "+corner=tt")
 
 
 def test_short_file_stops_the_run(sweep, tmp_path):
     path = write(tmp_path, params_lines()[:12])
-    with pytest.raises(logic.LogicError, match=f"{re.escape(str(path))} ends before 'end', at line 12 where 'e5' was due"):
+    with pytest.raises(icarus.SimulationError, match=f"{re.escape(str(path))} ends before 'end', at line 12 where 'e5' was due"):
         sweep(f"+params={path}", "+corner=tt")
 
 
 def test_file_without_end_stops_the_run(sweep, tmp_path):
     path = write(tmp_path, params_lines()[:-1])
-    with pytest.raises(logic.LogicError, match=f"{re.escape(str(path))} ends before 'end'"):
+    with pytest.raises(icarus.SimulationError, match=f"{re.escape(str(path))} ends before 'end'"):
         sweep(f"+params={path}", "+corner=tt")
 
 
@@ -70,7 +70,7 @@ def test_name_out_of_order_stops_the_run(sweep, tmp_path):
     lines = params_lines()
     lines[5], lines[6] = lines[6], lines[5]
     path = write(tmp_path, lines)
-    with pytest.raises(logic.LogicError, match=f"{re.escape(str(path))} line 6: 'a2' where 'a1' was due"):
+    with pytest.raises(icarus.SimulationError, match=f"{re.escape(str(path))} line 6: 'a2' where 'a1' was due"):
         sweep(f"+params={path}", "+corner=tt")
 
 
@@ -78,7 +78,7 @@ def test_name_out_of_order_stops_the_run(sweep, tmp_path):
 def test_value_that_is_not_a_number_stops_the_run(sweep, tmp_path, value):
     lines = [line if not line.startswith("r_unit ") else f"r_unit {value}" for line in params_lines()]
     path = write(tmp_path, lines)
-    with pytest.raises(logic.LogicError, match=f"{re.escape(str(path))} line 4: r_unit value '{re.escape(value)}' is not a number"):
+    with pytest.raises(icarus.SimulationError, match=f"{re.escape(str(path))} line 4: r_unit value '{re.escape(value)}' is not a number"):
         sweep(f"+params={path}", "+corner=tt")
 
 
@@ -92,31 +92,31 @@ def test_extra_or_missing_token_stops_the_run(sweep, tmp_path, line, message):
     name = line.split()[0]
     lines = [line if current.split()[0] == name else current for current in params_lines()]
     path = write(tmp_path, lines)
-    with pytest.raises(logic.LogicError, match=f"{re.escape(str(path))} {re.escape(message)}"):
+    with pytest.raises(icarus.SimulationError, match=f"{re.escape(str(path))} {re.escape(message)}"):
         sweep(f"+params={path}", "+corner=tt")
 
 
 def test_text_after_end_stops_the_run(sweep, tmp_path):
     path = write(tmp_path, params_lines() + ["# trailing comment", "e0 0.1"])
-    with pytest.raises(logic.LogicError, match=f"{re.escape(str(path))} line 29: text after 'end'"):
+    with pytest.raises(icarus.SimulationError, match=f"{re.escape(str(path))} line 29: text after 'end'"):
         sweep(f"+params={path}", "+corner=tt")
 
 
 def test_corner_that_differs_stops_the_run(sweep, tmp_path):
     path = write(tmp_path, params_lines(corner="ss_cold"))
-    with pytest.raises(logic.LogicError, match=f"{re.escape(str(path))} is for corner 'ss_cold', but \\+corner=tt"):
+    with pytest.raises(icarus.SimulationError, match=f"{re.escape(str(path))} is for corner 'ss_cold', but \\+corner=tt"):
         sweep(f"+params={path}", "+corner=tt")
 
 
 def test_missing_corner_plusarg_stops_the_run(sweep, tmp_path):
     path = write(tmp_path, params_lines())
-    with pytest.raises(logic.LogicError, match=f"no \\+corner=<name> given to check {re.escape(str(path))}"):
+    with pytest.raises(icarus.SimulationError, match=f"no \\+corner=<name> given to check {re.escape(str(path))}"):
         sweep(f"+params={path}")
 
 
 def test_temperature_that_is_not_a_number_stops_the_run(sweep, tmp_path):
     path = write(tmp_path, params_lines())
-    with pytest.raises(logic.LogicError, match=r"\+temp=hot is not a number"):
+    with pytest.raises(icarus.SimulationError, match=r"\+temp=hot is not a number"):
         sweep(f"+params={path}", "+corner=tt", "+temp=hot")
 
 
@@ -162,7 +162,7 @@ def test_logic_bench_passes_on_the_decoder(tmp_path):
     done = subprocess.run([sys.executable, "-m", "nooktrim.logic_bench"], cwd=logic.ROOT, capture_output=True,
                           text=True, env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
     assert done.returncode == 0, done.stderr
-    figures = logic.figures(done.stdout)
+    figures = icarus.figures(done.stdout)
     assert figures["failures"] == 0
     assert figures["codes_checked"] >= 256
     assert (tmp_path / "logic_bench.log").is_file()
