@@ -424,6 +424,11 @@ Command benches that never read the netlist
    ``$SIGNOFF_NETLIST``. These benches run the RTL in Icarus or the flow from the RTL, so they list no cell
    and give their reason in ``no_corners``.
 
+Trim pins with no parameters in the converter deck
+   The first ``model_fs`` run stopped with "parameter 't0' not found", because the converter deck drove its
+   trim pins from fixed levels while its steps changed them with ``alterparam``. The pins now take their
+   levels from the parameters t0 to t4, as in ``benches/core.inc``.
+
 Icarus 12 earlier on the path
    The model stops with a syntax error under the Icarus 12 of ``/usr/bin``, which lacks some SystemVerilog
    statements that Icarus 13 in ``/usr/local/bin`` takes. The runners call the ``iverilog`` that PATH finds
