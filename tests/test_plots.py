@@ -159,7 +159,6 @@ def test_a_failed_plot_fails_the_run_and_says_why(tmp_path, capsys):
 
 
 def test_inl_plot_names_the_worst_sample(tmp_path, capsys):
-    pytest.importorskip("matplotlib")
     for name, bow in (("tt_sample_1", 0.2), ("ss_cold_sample_4", -0.6), ("ff_hot_sample_2", 0.4)):
         folder = tmp_path / "build" / "spec" / "inl_model" / name
         folder.mkdir(parents=True)
