@@ -9,33 +9,36 @@ xcore vdd vss iref swp0 swp1 swp2 swp3 swp4 swp5 swp6 swp7 swp8 swp9 swp10 swp11
 + swn0 swn1 swn2 swn3 swn4 swn5 swn6 swn7 swn8 swn9 swn10 swn11 swn12 swn13 swn14 swn15 swn16 swn17 swn18
 + outp outn vbp vbc dac_core
 
+* switch low level, biased from the core's vbp and vbc and set from vref
+xlow vdd vss vref vbp vbc vlow low_level_reference
+
 * decoder, one register stage
 xdecoder vdd vss clk rst_n code0 code1 code2 code3 code4 code5 code6 code7
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14
 + bin0 bin1 bin2 bin3 thermometer_decoder
 
 * unary segment drivers
-xdriver0 vdd vss clk therm0 swp0 swn0 switch_driver
-xdriver1 vdd vss clk therm1 swp1 swn1 switch_driver
-xdriver2 vdd vss clk therm2 swp2 swn2 switch_driver
-xdriver3 vdd vss clk therm3 swp3 swn3 switch_driver
-xdriver4 vdd vss clk therm4 swp4 swn4 switch_driver
-xdriver5 vdd vss clk therm5 swp5 swn5 switch_driver
-xdriver6 vdd vss clk therm6 swp6 swn6 switch_driver
-xdriver7 vdd vss clk therm7 swp7 swn7 switch_driver
-xdriver8 vdd vss clk therm8 swp8 swn8 switch_driver
-xdriver9 vdd vss clk therm9 swp9 swn9 switch_driver
-xdriver10 vdd vss clk therm10 swp10 swn10 switch_driver
-xdriver11 vdd vss clk therm11 swp11 swn11 switch_driver
-xdriver12 vdd vss clk therm12 swp12 swn12 switch_driver
-xdriver13 vdd vss clk therm13 swp13 swn13 switch_driver
-xdriver14 vdd vss clk therm14 swp14 swn14 switch_driver
+xdriver0 vdd vss vlow clk therm0 swp0 swn0 switch_driver
+xdriver1 vdd vss vlow clk therm1 swp1 swn1 switch_driver
+xdriver2 vdd vss vlow clk therm2 swp2 swn2 switch_driver
+xdriver3 vdd vss vlow clk therm3 swp3 swn3 switch_driver
+xdriver4 vdd vss vlow clk therm4 swp4 swn4 switch_driver
+xdriver5 vdd vss vlow clk therm5 swp5 swn5 switch_driver
+xdriver6 vdd vss vlow clk therm6 swp6 swn6 switch_driver
+xdriver7 vdd vss vlow clk therm7 swp7 swn7 switch_driver
+xdriver8 vdd vss vlow clk therm8 swp8 swn8 switch_driver
+xdriver9 vdd vss vlow clk therm9 swp9 swn9 switch_driver
+xdriver10 vdd vss vlow clk therm10 swp10 swn10 switch_driver
+xdriver11 vdd vss vlow clk therm11 swp11 swn11 switch_driver
+xdriver12 vdd vss vlow clk therm12 swp12 swn12 switch_driver
+xdriver13 vdd vss vlow clk therm13 swp13 swn13 switch_driver
+xdriver14 vdd vss vlow clk therm14 swp14 swn14 switch_driver
 
 * binary segment drivers, 8 4 2 1 units
-xdriver15 vdd vss clk bin3 swp15 swn15 switch_driver
-xdriver16 vdd vss clk bin2 swp16 swn16 switch_driver
-xdriver17 vdd vss clk bin1 swp17 swn17 switch_driver
-xdriver18 vdd vss clk bin0 swp18 swn18 switch_driver
+xdriver15 vdd vss vlow clk bin3 swp15 swn15 switch_driver
+xdriver16 vdd vss vlow clk bin2 swp16 swn16 switch_driver
+xdriver17 vdd vss vlow clk bin1 swp17 swn17 switch_driver
+xdriver18 vdd vss vlow clk bin0 swp18 swn18 switch_driver
 
 * differential load
 xload outp outn vss output_load
