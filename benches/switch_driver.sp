@@ -5,6 +5,9 @@ vdrv vdd 0 {vdd}
 vss vss 0 0
 varray varray 0 {vdd}
 
+* switch low level at its slow-hot value, from a source so that its current gives the drivers' charge
+vlow_source vlow 0 0.3
+
 * clock, 10 MHz with 1 ns edges, falling at 100 ns and every 100 ns after
 vclk clksrc 0 pulse(0 {vdd} 49.5n 1n 1n 49n 100n)
 rclk clksrc clk 50
@@ -15,20 +18,20 @@ vd dsrc 0 pwl(0 0 50.5n 0 51n {vdd} 150.5n {vdd} 151n 0 250.5n 0 251n {vdd}
 rd dsrc d 1k
 
 * driver under test
-xdut vdd vss clk d swp swn switch_driver
+xdut vdd vss vlow clk d swp swn switch_driver
 
-* segment at 16 uA on its lvt switch pair, drains held at 0.3 V
+* segment at 16 uA on its lvt switch pair, drains held at the slow-hot full-scale output
 iseg varray seg 16u
 cseg seg 0 40f
 xswitchp outp swp seg seg sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xswitchn outn swn seg seg sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-voutp outp 0 0.3
-voutn outn 0 0.3
+voutp outp 0 0.6
+voutn outn 0 0.6
 
 * both gates above the switch turn-off level, vdd - 0.4 V
 bboth bothoff 0 v = u(min(v(swp), v(swn)) - ({vdd} - 0.4))
 
-.save v(clk) v(swp) v(swn) v(seg) v(bothoff) vdrv#branch
+.save v(clk) v(swp) v(swn) v(seg) v(bothoff) vdrv#branch vlow_source#branch
 .tran 50p 700n
 
 * delay from the falling clock edge to the gate crossing, d set then cleared
@@ -49,12 +52,12 @@ bboth bothoff 0 v = u(min(v(swp), v(swn)) - ({vdd} - 0.4))
 .meas tran swp_on find v(swp) at=395n
 .meas tran swn_off find v(swn) at=395n
 .meas tran swing_v param='min(swp_off - swp_on, swn_off - swn_on)'
-.meas tran level_errors param='(swp_off < 0.9 * vdd) + (swn_on > 0.1 * vdd) + (swp_on > 0.1 * vdd) + (swn_off < 0.9 * vdd)'
+.meas tran level_errors param='(swp_off < 0.9 * vdd) + (swn_on > 0.35) + (swp_on > 0.35) + (swn_off < 0.9 * vdd)'
 
-* coupling kicks beyond the rails
+* coupling kicks beyond vdd and the low level
 .meas tran swp_peak max v(swp) from=250n to=650n
 .meas tran swp_dip min v(swp) from=250n to=650n
-.meas tran kick_mv param='max(swp_peak - vdd, -swp_dip) * 1e3'
+.meas tran kick_mv param='max(swp_peak - vdd, 0.3 - swp_dip) * 1e3'
 
 * overlap of both switches off
 .meas tran both_off integ v(bothoff) from=250n to=650n
@@ -72,5 +75,9 @@ bboth bothoff 0 v = u(min(v(swp), v(swn)) - ({vdd} - 0.4))
 * driver supply current over four periods
 .meas tran idrv avg i(vdrv) from=250n to=650n
 .meas tran idd_ua param='-idrv * 1e6'
+
+* charge into the low level for each changeover of the pair, four in the window
+.meas tran ilow avg i(vlow_source) from=250n to=650n
+.meas tran low_charge_fc param='ilow * 400n / 4 * 1e15'
 
 .end
