@@ -2,47 +2,35 @@ DAC core operating point at code 255
 
 .include core.inc
 
-* code 255, switch gates through 1 kOhm
-vgate_on gate_on 0 0
-vgate_off gate_off 0 {vdd}
-rgate_p0 gate_on swp0 1k
-rgate_p1 gate_on swp1 1k
-rgate_p2 gate_on swp2 1k
-rgate_p3 gate_on swp3 1k
-rgate_p4 gate_on swp4 1k
-rgate_p5 gate_on swp5 1k
-rgate_p6 gate_on swp6 1k
-rgate_p7 gate_on swp7 1k
-rgate_p8 gate_on swp8 1k
-rgate_p9 gate_on swp9 1k
-rgate_p10 gate_on swp10 1k
-rgate_p11 gate_on swp11 1k
-rgate_p12 gate_on swp12 1k
-rgate_p13 gate_on swp13 1k
-rgate_p14 gate_on swp14 1k
-rgate_p15 gate_on swp15 1k
-rgate_p16 gate_on swp16 1k
-rgate_p17 gate_on swp17 1k
-rgate_p18 gate_on swp18 1k
-rgate_n0 gate_off swn0 1k
-rgate_n1 gate_off swn1 1k
-rgate_n2 gate_off swn2 1k
-rgate_n3 gate_off swn3 1k
-rgate_n4 gate_off swn4 1k
-rgate_n5 gate_off swn5 1k
-rgate_n6 gate_off swn6 1k
-rgate_n7 gate_off swn7 1k
-rgate_n8 gate_off swn8 1k
-rgate_n9 gate_off swn9 1k
-rgate_n10 gate_off swn10 1k
-rgate_n11 gate_off swn11 1k
-rgate_n12 gate_off swn12 1k
-rgate_n13 gate_off swn13 1k
-rgate_n14 gate_off swn14 1k
-rgate_n15 gate_off swn15 1k
-rgate_n16 gate_off swn16 1k
-rgate_n17 gate_off swn17 1k
-rgate_n18 gate_off swn18 1k
+* switch low level and drivers, as in the macro
+xlow vdd 0 vref vbp vbc vlow low_level_reference
+xdriver0 vdd 0 vlow clk code_on swp0 swn0 switch_driver
+xdriver1 vdd 0 vlow clk code_on swp1 swn1 switch_driver
+xdriver2 vdd 0 vlow clk code_on swp2 swn2 switch_driver
+xdriver3 vdd 0 vlow clk code_on swp3 swn3 switch_driver
+xdriver4 vdd 0 vlow clk code_on swp4 swn4 switch_driver
+xdriver5 vdd 0 vlow clk code_on swp5 swn5 switch_driver
+xdriver6 vdd 0 vlow clk code_on swp6 swn6 switch_driver
+xdriver7 vdd 0 vlow clk code_on swp7 swn7 switch_driver
+xdriver8 vdd 0 vlow clk code_on swp8 swn8 switch_driver
+xdriver9 vdd 0 vlow clk code_on swp9 swn9 switch_driver
+xdriver10 vdd 0 vlow clk code_on swp10 swn10 switch_driver
+xdriver11 vdd 0 vlow clk code_on swp11 swn11 switch_driver
+xdriver12 vdd 0 vlow clk code_on swp12 swn12 switch_driver
+xdriver13 vdd 0 vlow clk code_on swp13 swn13 switch_driver
+xdriver14 vdd 0 vlow clk code_on swp14 swn14 switch_driver
+xdriver15 vdd 0 vlow clk code_on swp15 swn15 switch_driver
+xdriver16 vdd 0 vlow clk code_on swp16 swn16 switch_driver
+xdriver17 vdd 0 vlow clk code_on swp17 swn17 switch_driver
+xdriver18 vdd 0 vlow clk code_on swp18 swn18 switch_driver
+
+* code 255 on every driver, clock at 10 MHz with 1 ns edges
+* The clock starts low, so the latches are open at the operating point, and it keeps running so that
+* the levels are read from latches that have held through their closed half-periods.
+vcode code_source 0 {vdd}
+rcode code_source code_on 1k
+vclock clock_source 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+rclock clock_source clk 50
 
 * replica units, sized and drawn as the array's, for the Vdsat that extraction hides
 * Each replica's drain follows the node that its real unit drains into, through an ideal buffer of the
@@ -55,14 +43,29 @@ xreplica_source_reference replica_mid_reference vbp vdd vdd sky130_fd_pr__pfet_0
 xreplica_cascode_reference replica_drain_reference vbc replica_mid_reference vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 ereplica_reference replica_drain_reference 0 vbp 0 1
 
+* replica switches, sized as the array's, with terminals held at the nodes of the on switches of
+* segment 0 (16 units) and segment 18 (1 unit)
+xreplica_switch_first replica_output_first replica_gate_first replica_segment_first replica_segment_first
++ sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xreplica_switch_last replica_output_last replica_gate_last replica_segment_last replica_segment_last
++ sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+ereplica_output_first replica_output_first 0 outp 0 1
+ereplica_gate_first replica_gate_first 0 swp0 0 1
+ereplica_output_last replica_output_last 0 outp 0 1
+ereplica_gate_last replica_gate_last 0 swp18 0 1
+
 * inner nets of the extracted core, segment 0 (16 units) and segment 18 (1 unit)
 * Extraction names an inner node only where it is unique, so the inner nodes of segment 0's units and of
 * the reference units, 16 alike in each, are read from their replicas, which see the same bias and drain.
 ereplica_first replica_drain_first 0 xcore.xarray_seg0 0 1
 ereplica_last replica_drain_last 0 xcore.xarray_seg18 0 1
+ereplica_segment_first replica_segment_first 0 xcore.xarray_seg0 0 1
+ereplica_segment_last replica_segment_last 0 xcore.xarray_seg18 0 1
 .save v(replica_mid_first) v(xcore.xarray_seg0) v(xcore.xarray_mid_18_0) v(xcore.xarray_seg18) v(replica_mid_reference)
 
 .save v(vdd) v(vbp) v(vbc) v(outp) v(outn) v(iref) v(xconverter.vres) i(vload_p) i(vload_n)
+.save v(vlow) v(swp0) v(swp18) v(swn0) v(xlow.target)
+.save @m.xreplica_switch_first.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xreplica_switch_last.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 .save @m.xreplica_source_first.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xreplica_cascode_first.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 .save @m.xreplica_source_last.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xreplica_cascode_last.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 .save @m.xreplica_source_reference.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xreplica_cascode_reference.msky130_fd_pr__pfet_01v8_lvt[vdsat]
@@ -75,9 +78,11 @@ ereplica_last replica_drain_last 0 xcore.xarray_seg18 0 1
 .control
 * trim to 255 uA at this corner
 * The headroom is judged at full scale, so the code comes from the 1/R law and the code-17 current into
-* the load (19.5 units at code 17, 23.75 at code 0, a quarter unit less a code).
-op
-let untrimmed_ua = i(vload_p) * 1e6
+* the load (19.5 units at code 17, 23.75 at code 0, a quarter unit less a code). The code-17 current is read
+* from a transient, since the drivers hold code 255 in their latches.
+tran 10n 1u
+meas tran untrimmed avg i(vload_p) from=0.5u to=1u
+let untrimmed_ua = untrimmed * 1e6
 let trim_code = floor((23.75 - 19.5 * untrimmed_ua / 255) / 0.25 + 0.5)
 echo "untrimmed_ua = $&untrimmed_ua"
 echo "trim_code = $&trim_code"
@@ -141,6 +146,16 @@ let segment_first_v = unit_drain_first[last]
 let segment_last_v = unit_drain_last[last]
 print source_first cascode_first source_last cascode_last source_reference cascode_reference segment_first_v segment_last_v
 
+* on switches, Vsd from nodes and Vdsat from the replicas
+let vout_last = v(outp)[last]
+let switch_first = segment_first_v - vout_last - abs(@m.xreplica_switch_first.msky130_fd_pr__pfet_01v8_lvt[vdsat][last])
+let switch_last = segment_last_v - vout_last - abs(@m.xreplica_switch_last.msky130_fd_pr__pfet_01v8_lvt[vdsat][last])
+let vlow_v = v(vlow)[last]
+let gate_first_v = v(swp0)[last]
+let gate_off_v = v(swn0)[last]
+let target_v = v(xlow.target)[last]
+print vlow_v gate_first_v gate_off_v target_v switch_first switch_last
+
 * least margins over array and reference units
 let margin_source_v = source_first
 if source_last < margin_source_v
@@ -156,7 +171,11 @@ end
 if cascode_reference < margin_cascode_v
   let margin_cascode_v = cascode_reference
 end
-print margin_source_v margin_cascode_v
+let margin_switch_v = switch_first
+if switch_last < margin_switch_v
+  let margin_switch_v = switch_last
+end
+print margin_source_v margin_cascode_v margin_switch_v
 quit
 .endc
 .end
