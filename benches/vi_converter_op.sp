@@ -26,12 +26,11 @@ xmirror vdd 0 iin vbp vbc bias_mirror
 .option method=gear
 
 .save v(xdut.vres) v(xdut.gate) v(vref) v(iin) v(vdd) i(viout)
-.save v(xdut.pdrain) v(xdut.cdrain) v(xdut.vcasc) v(xdut.cascmid)
-.save @m.xdut.xpass.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcopy.msky130_fd_pr__pfet_01v8[id] @m.xdut.xtail.msky130_fd_pr__pfet_01v8[id]
+.save v(xdut.pdrain) v(xdut.cdrain) v(xdut.vcasc) v(xdut.cascmid) v(xdut.upmid)
+.save @m.xdut.xpass.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcopy.msky130_fd_pr__pfet_01v8[id] @m.xdut.xtail.msky130_fd_pr__pfet_01v8_lvt[id]
 .save @m.xdut.xsense.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcasctop.msky130_fd_pr__pfet_01v8[id] @m.xdut.xpullup1.msky130_fd_pr__pfet_01v8[id]
-.save @m.xdut.xkick.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xloadout.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xinref.msky130_fd_pr__pfet_01v8_lvt[vth]
+.save @m.xdut.xkick.msky130_fd_pr__nfet_01v8[id] @m.xdut.xturn.msky130_fd_pr__nfet_01v8[id] @m.xdut.xdriveup.msky130_fd_pr__pfet_01v8[id]
+.save @m.xdut.xdrivedown.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xdriveupcasc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 .save @m.xdut.xpass.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcopy.msky130_fd_pr__pfet_01v8[vdsat]
 .save @m.xdut.xpasscasc.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcopycasc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 
@@ -49,9 +48,9 @@ let cdrain_v = v(xdut.cdrain)[last]
 let pass_a = @m.xdut.xpass.msky130_fd_pr__pfet_01v8[id][last]
 let iout_a = i(viout)[last]
 let leg_a = @m.xdut.xkick.msky130_fd_pr__nfet_01v8[id][last]
-let vdsat_load_v = @m.xdut.xloadout.msky130_fd_pr__nfet_01v8[vdsat][last]
-let vth_v = @m.xdut.xinref.msky130_fd_pr__pfet_01v8_lvt[vth][last]
-let vref_v = v(vref)[last]
+let vdsat_down_v = @m.xdut.xdrivedown.msky130_fd_pr__nfet_01v8[vdsat][last]
+let vdsat_up_v = @m.xdut.xdriveupcasc.msky130_fd_pr__pfet_01v8_lvt[vdsat][last]
+let upmid_v = v(xdut.upmid)[last]
 let vdsat_pass = abs(@m.xdut.xpass.msky130_fd_pr__pfet_01v8[vdsat][last])
 let vdsat_copy = abs(@m.xdut.xcopy.msky130_fd_pr__pfet_01v8[vdsat][last])
 let vdsat_passcasc = abs(@m.xdut.xpasscasc.msky130_fd_pr__pfet_01v8_lvt[vdsat][last])
@@ -66,8 +65,8 @@ end
 * print currents and the OTA window
 let iout_ua = abs(iout_a) * 1e6
 let i_res_ua = abs(pass_a) * 1e6
-let margin_low_v = gate_v - abs(vdsat_load_v)
-let margin_high_v = vref_v + abs(vth_v) - gate_v
+let margin_low_v = gate_v - abs(vdsat_down_v)
+let margin_high_v = upmid_v - abs(vdsat_up_v) - gate_v
 let leg_na = abs(leg_a) * 1e9
 let r_kohm = vres / abs(pass_a) / 1000
 echo "iout_ua = $&iout_ua"
@@ -79,11 +78,13 @@ echo "r_kohm = $&r_kohm"
 
 * print the converter's supply current, its budgeted branches and the bias branches
 let copy_a = @m.xdut.xcopy.msky130_fd_pr__pfet_01v8[id][last]
-let tail_a = @m.xdut.xtail.msky130_fd_pr__pfet_01v8[id][last]
+let tail_a = @m.xdut.xtail.msky130_fd_pr__pfet_01v8_lvt[id][last]
+let turn_a = @m.xdut.xturn.msky130_fd_pr__nfet_01v8[id][last]
+let drive_a = @m.xdut.xdriveup.msky130_fd_pr__pfet_01v8[id][last]
 let sense_a = @m.xdut.xsense.msky130_fd_pr__pfet_01v8[id][last]
 let casc_a = @m.xdut.xcasctop.msky130_fd_pr__pfet_01v8[id][last]
 let pullup_a = @m.xdut.xpullup1.msky130_fd_pr__pfet_01v8[id][last]
-let budget_ua = 1e6 * (abs(pass_a) + abs(copy_a) + abs(tail_a))
+let budget_ua = 1e6 * (abs(pass_a) + abs(copy_a) + abs(tail_a) + abs(turn_a) + abs(drive_a))
 let converter_ua = budget_ua + 1e6 * (abs(sense_a) + abs(casc_a) + abs(pullup_a))
 echo "budget_ua = $&budget_ua"
 echo "converter_ua = $&converter_ua"

@@ -14,27 +14,51 @@ xxhigh c r1 sub sky130_fd_pr__res_xhigh_po w=5.73 l=0.50
 .ends composite_unit
 
 .subckt vi_converter vdd vss vref trim0 trim1 trim2 trim3 trim4 iout
-* input pair, lvt with n-well on vdd, 64 um2 each for 1.3% 3-sigma offset
-* vres drives the diode side, so the PMOS pass stage closes a negative loop
-xinres mirror vres tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xinref gate vref tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* input pair, lvt with n-well on vdd, 64 um2 each for 1.3% 3-sigma offset, wide for weak inversion
+* vres drives the side that mirrors straight to the pull-down, so the PMOS pass stage closes a negative loop.
+xinres nres vres tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xinref nref vref tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* NMOS mirror load, low overdrive for a low output floor
-xloaddiode mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xloadout gate mirror vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* NMOS diode loads, two units a side against one unit in each copy, so the output carries half the input current
+xloadres1 nres nres vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xloadres2 nres nres vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xloadref1 refmid nref vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xloadref2 refmid nref vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* cascode at the turn cascode's current density, so the loads and the turn see equal drains
+xloadrefcasc nref nref refmid vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* tail, 1/16 copy of the pass device (1.4 uA)
-* It is not cascoded, because a cascode between vdd and the tail finds no headroom above 0.5 V plus Vsg.
-xtail tail gate vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=4 ad=0.36 as=0.36 pd=3.08 ps=3.08
+* turn of the vref side up to the PMOS mirror
+* Every device on the way up sits under an lvt cascode with its gate on its mirror node, the diode side too, so
+* the copies' drains follow the diodes' as the tail current moves. Without them the tail, which follows the pass
+* gate, closed a positive loop through the mirrors and the loop bench read the feedback as positive.
+xturn turnmid nref vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xturncasc pmirror nref turnmid vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* PMOS mirror, W/L 4 for a low Vsg, which lifts pmirror and with it the ceiling
+xmirrordiode mirrormid pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmirrorcasc pmirror pmirror mirrormid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* pass device, W/L 5 keeps the gate 0.12 V under the OTA ceiling at ff, 125 C, code 0
-xpass pdrain gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* output stage on the pass gate
+* Its floor is the pull-down's Vdsat and its ceiling the pull-up cascode's source less its Vdsat, so the input
+* pair no longer limits the gate. The pull-down is uncascoded: its finite output resistance holds the output's
+* common mode to nres, and its low floor leaves room for a power-down footer.
+xdrivedown gate nres vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdriveup upmid pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdriveupcasc gate pmirror upmid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* tail, long lvt device on the pass gate, 1.0 to 1.3 uA
+* An lvt device at the pass device's Vsg runs at 0.5 to 0.7 V of overdrive, in triode at ss and 1.6 V, with a quarter of
+* a pass copy's gm/Id. That keeps the tail's common-mode loop around the output weak under mismatch. A cascode
+* between vdd and the tail finds no headroom above 0.5 V plus Vsg.
+xtail tail gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* pass device, W/L 20 keeps the gate near 0.3 V at ss, 1.6 V, -40 C with res low at code 31
+xpass pdrain gate vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * pass cascode, gate on vcasc like the copy's, so pass and copy see equal Vsd
 xpasscasc vres vcasc pdrain pdrain sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * output copy and its cascode, matched to the pass pair
-xcopy cdrain gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcopy cdrain gate vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xcopycasc iout vcasc cdrain cdrain sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * cascode bias, referred to vdd
@@ -53,8 +77,8 @@ xcomp2 gate vdd sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 xcomp3 gate vdd sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 xcomp4 gate vdd sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 
-* start-up sense, small copy of the pass current (1.2 uA)
-xsense sense gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* start-up sense, 1/20 copy of the pass current
+xsense sense gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsensediode sense sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * release, 4x the sense current against the pull-up

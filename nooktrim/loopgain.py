@@ -101,8 +101,8 @@ def deck(environment, netlist):
             f"let vres_{code} = v(vres{code})",
             f"let vref_{code} = v(vref{code})",
             f"let gate_{code} = v(xdut{code}.gate)",
-            f"let floor_{code} = abs(@m.xdut{code}.xloadout.msky130_fd_pr__nfet_01v8[vdsat])",
-            f"let ceiling_{code} = v(vref{code}) + abs(@m.xdut{code}.xinref.msky130_fd_pr__pfet_01v8_lvt[vth])",
+            f"let floor_{code} = abs(@m.xdut{code}.xdrivedown.msky130_fd_pr__nfet_01v8[vdsat])",
+            f"let ceiling_{code} = v(xdut{code}.upmid) - abs(@m.xdut{code}.xdriveupcasc.msky130_fd_pr__pfet_01v8_lvt[vdsat])",
             f"print vres_{code} vref_{code} gate_{code} floor_{code} ceiling_{code}",
         ]
 
