@@ -93,6 +93,17 @@ def probed_netlist(text):
     return text + "\n* converter with its OTA input on a port\n" + copy
 
 
+def window_margins(gate, floor, ceiling):
+    """(margin above the floor, margin below the ceiling) of the pass gate in the OTA's output window.
+
+    The floor is the pull-down's Vdsat and the ceiling the pull-up cascode's source less its Vdsat."""
+    if not all(math.isfinite(value) for value in (gate, floor, ceiling)):
+        raise LoopError("the output window holds a value that is not finite")
+    if floor >= ceiling:
+        raise LoopError(f"the output floor of {floor:.4f} V is not under the ceiling of {ceiling:.4f} V")
+    return gate - floor, ceiling - gate
+
+
 def deck(environment, netlist):
     converters = "".join(CONVERTER.format(code=code, pin="0" if code == 0 else "vdd", probed=PROBED) for code in CODES)
     op_lines = []
@@ -256,9 +267,8 @@ def loop(environment):
         error = 100 * abs(vres / ngspice.need(values, f"vref_{code}", "loop") - 1)
         print(f"ota_error_{code}_pct = {error:.4f}")
         errors.append(error)
-        gate = ngspice.need(values, f"gate_{code}", "loop")
-        low = gate - ngspice.need(values, f"floor_{code}", "loop")
-        high = ngspice.need(values, f"ceiling_{code}", "loop") - gate
+        low, high = window_margins(ngspice.need(values, f"gate_{code}", "loop"), ngspice.need(values, f"floor_{code}", "loop"),
+                                   ngspice.need(values, f"ceiling_{code}", "loop"))
         print(f"margin_low_{code}_v = {low:.5f}")
         print(f"margin_high_{code}_v = {high:.5f}")
         margins += [low, high]

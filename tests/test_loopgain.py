@@ -2,6 +2,7 @@
 
 import cmath
 import math
+from types import SimpleNamespace
 
 import pytest
 
@@ -134,8 +135,9 @@ NETLIST = """.subckt composite_unit r0 r1 sub
 xhigh1 r0 r1 sub sky130_fd_pr__res_high_po w=1.41 l=0.81
 .ends composite_unit
 .subckt vi_converter vdd vss vref iout
-xinres mirror vres tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8
-xinref gate vref tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8
+xinres nres vres tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4
+xinref nref vref tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4
+xdrivedown gate nres vss vss sky130_fd_pr__nfet_01v8 w=6 l=8
 xpasscasc vres vcasc pdrain pdrain sky130_fd_pr__pfet_01v8_lvt w=20 l=1
 .ends vi_converter
 """
@@ -146,16 +148,46 @@ def test_probed_netlist_moves_only_the_ota_input():
     assert text.startswith(NETLIST)
     copy = text[len(NETLIST):]
     assert f".subckt {loopgain.PROBED} vdd vss vref iout vres ota_input" in copy
-    assert "xinres mirror ota_input tail vdd" in copy
+    assert "xinres nres ota_input tail vdd" in copy
     assert "xpasscasc vres vcasc pdrain pdrain" in copy
-    assert "xinref gate vref tail vdd" in copy
+    assert "xinref nref vref tail vdd" in copy
+    assert "xdrivedown gate nres vss vss" in copy
 
 
 def test_probed_netlist_fails_without_one_input_device():
     with pytest.raises(ngspice.SimulationError):
         loopgain.probed_netlist(NETLIST.replace("vi_converter", "other"))
     with pytest.raises(ngspice.SimulationError):
-        loopgain.probed_netlist(NETLIST.replace("xinres mirror vres", "xinres mirror vref"))
-    doubled = NETLIST.replace("xinref gate vref", "xinres gate vres")
+        loopgain.probed_netlist(NETLIST.replace("xinres nres vres", "xinres nres vref"))
+    doubled = NETLIST.replace("xinref nref vref", "xinres nref vres")
     with pytest.raises(ngspice.SimulationError):
         loopgain.probed_netlist(doubled)
+
+
+def test_window_margins_against_known_values():
+    low, high = loopgain.window_margins(0.30, 0.07, 1.25)
+    assert low == pytest.approx(0.23, abs=1e-12)
+    assert high == pytest.approx(0.95, abs=1e-12)
+    low, high = loopgain.window_margins(1.20, 0.07, 1.25)
+    assert low == pytest.approx(1.13, abs=1e-12)
+    assert high == pytest.approx(0.05, abs=1e-12)
+
+
+def test_window_margins_go_negative_outside_the_window():
+    assert loopgain.window_margins(0.05, 0.07, 1.25)[0] == pytest.approx(-0.02, abs=1e-12)
+    assert loopgain.window_margins(1.30, 0.07, 1.25)[1] == pytest.approx(-0.05, abs=1e-12)
+
+
+@pytest.mark.parametrize("floor, ceiling", [(1.25, 0.07), (0.5, 0.5), (float("nan"), 1.25), (0.07, float("inf"))])
+def test_window_margins_reject_a_garbled_window(floor, ceiling):
+    with pytest.raises(loopgain.LoopError):
+        loopgain.window_margins(0.3, floor, ceiling)
+
+
+def test_deck_reads_the_window_from_the_output_stage():
+    text = loopgain.deck(SimpleNamespace(header="header.spice"), "cells_probed.spice")
+    for code in loopgain.CODES:
+        assert f"let floor_{code} = abs(@m.xdut{code}.xdrivedown.msky130_fd_pr__nfet_01v8[vdsat])" in text
+        assert (f"let ceiling_{code} = v(xdut{code}.upmid) - "
+                f"abs(@m.xdut{code}.xdriveupcasc.msky130_fd_pr__pfet_01v8_lvt[vdsat])") in text
+    assert "xinref" not in text
