@@ -30,7 +30,11 @@ CROSSINGS = [
     ("ff, res and cap high, 1.6 V, 125 C", PASSIVES, "ff_res_high", {"vdd": 1.6}),
     ("ff, res and cap high, 2.0 V, 125 C", PASSIVES, "ff_res_high", {}),
 ]
-BENCHES = ["vi_converter_op", "loop", "startup", "dac_core_op", "switch_driver", "decoder_tran", "dnl_mid"]
+BENCHES = ["vi_converter_op", "loop", "startup", "dac_core_op", "switch_driver", "decoder_tran", "dnl_mid", "settle"]
+
+# Run the whole-macro settle bench at the slow-hot crossing alone, where the load is slowest, since one run
+# takes minutes.
+ONLY_AT = {"settle": ["slow hot, 1.6 V, 125 C"]}
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 PAIRS = re.compile(r"^[A-Za-z_]\w*=\S")
 
@@ -99,6 +103,12 @@ def misses(bench, found, bounds):
     return missed
 
 
+def planned_runs(benches):
+    """(crossing, bench) pairs in run order, each bench at every crossing unless ONLY_AT names its own."""
+    return [(crossing, bench) for crossing in CROSSINGS for bench in benches
+            if crossing[0] in ONLY_AT.get(bench, [crossing[0]])]
+
+
 def run_one(label, config, corner, at, bench, bounds, reuse=False):
     folder = OUT / "runs" / re.sub(r"\W+", "_", label).strip("_") / bench
     command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "--out", str(folder)]
@@ -158,15 +168,15 @@ def main(argv=None):
     bounds = rows()
     OUT.mkdir(parents=True, exist_ok=True)
     results = []
-    total = len(CROSSINGS) * len(benches)
+    runs = planned_runs(benches)
+    total = len(runs)
 
     # Run one bench at one crossing at a time
-    for label, config, corner, at in CROSSINGS:
-        for bench in benches:
-            print(f"[{len(results) + 1}/{total}] {bench} at {label}", flush=True)
-            entry = run_one(label, config, corner, at, bench, bounds, args.reuse)
-            print(f"    {entry['result']}", flush=True)
-            results.append(entry)
+    for (label, config, corner, at), bench in runs:
+        print(f"[{len(results) + 1}/{total}] {bench} at {label}", flush=True)
+        entry = run_one(label, config, corner, at, bench, bounds, args.reuse)
+        print(f"    {entry['result']}", flush=True)
+        results.append(entry)
 
     # Write and print the table
     heading = f"Made by `make crossings` on {datetime.date.today().isoformat()}, one run a bench without mismatch."

@@ -85,3 +85,9 @@ def test_a_run_folder_without_a_point_is_the_corner(tmp_path):
 def test_corner_points_come_from_the_locked_corners():
     assert crossings.corner_point(crossings.PROJECT, "ss_cold") == (1.6, -40.0)
     assert crossings.corner_point(crossings.PASSIVES, "ff_res_high") == (2.0, 125.0)
+
+
+def test_settle_runs_at_the_slow_hot_crossing_alone():
+    runs = crossings.planned_runs(["loop", "settle"])
+    assert [crossing[0] for crossing, bench in runs if bench == "settle"] == ["slow hot, 1.6 V, 125 C"]
+    assert sum(bench == "loop" for _, bench in runs) == len(crossings.CROSSINGS)
