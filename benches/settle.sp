@@ -4,7 +4,7 @@ Full-scale settling at 10 MS/s
 .include stimulus/settle.inc
 
 .tran 0.1n {last_time} 0 0.2n
-.save v(outdiff) v(xdut.xconverter.vres)
+.save v(outdiff) v(xdut.xconverter.vres) v(xdut.vlow)
 
 .control
 run
@@ -14,5 +14,6 @@ if vres < 0.4 or vres > 0.6
   echo "Error: resistor node out of range"
 end
 wrdata settle_wave.txt v(outdiff)
+wrdata settle_vlow.txt v(xdut.vlow)
 quit
 .endc

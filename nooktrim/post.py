@@ -94,6 +94,11 @@ def settle(text, folder):
         print(f"t_{name}_ns = {found[-1]:.4f}")
     print(f"t_settle_ns = {max(found):.4f}")
 
+    # low level's largest excursion over both steps
+    times, lows = waveform.read_columns(Path(folder) / "settle_vlow.txt")
+    bump = waveform.largest_excursion(times, lows, steps[0][2], steps[-1][3])
+    print(f"vlow_bump_mv = {bump * 1e3:.4f}")
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m nooktrim.post")

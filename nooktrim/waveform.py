@@ -58,3 +58,21 @@ def settling_time(times, values, start, stop, final, band):
     if last is None:
         raise WaveformError("the waveform never left the band, so there was no step to settle")
     return last - start
+
+
+def largest_excursion(times, values, start, stop):
+    """Largest distance in either direction from the level at start, over the samples from start to stop."""
+    if not stop > start:
+        raise WaveformError("the window must not be empty")
+    if times[0] > start or times[-1] < stop:
+        raise WaveformError(f"the samples from {times[0]:g} to {times[-1]:g} s do not cover {start:g} to {stop:g} s")
+    after = next(index for index, time in enumerate(times) if time >= start)
+    if times[after] == start or after == 0:
+        baseline = values[after]
+    else:
+        share = (start - times[after - 1]) / (times[after] - times[after - 1])
+        baseline = values[after - 1] + share * (values[after] - values[after - 1])
+    window = [value for time, value in zip(times, values) if start <= time <= stop]
+    if len(window) < 2:
+        raise WaveformError("fewer than two samples in the window")
+    return max(abs(value - baseline) for value in window)

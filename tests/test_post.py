@@ -1,8 +1,10 @@
 """Whole-macro figures from logs with known answers."""
 
+import math
+
 import pytest
 
-from nooktrim import linearity, post
+from nooktrim import linearity, post, waveform
 
 LSB = 4e-3
 
@@ -67,3 +69,41 @@ def test_wrong_sequence_or_garbled_log_fails():
         post.levels("nothing here\n")
     with pytest.raises(post.PostError):
         post.levels("level_000_c000 = 1.0\nlevel_002_c255 = 2.0\n")
+
+
+def settle_files(folder, dip, rise, tau=5e-9):
+    """Output and low-level waveforms of the 0, 255, 0 sequence, steps from the falling edges at 550.5 and 850.5 ns."""
+    full = 255 * LSB / 2
+    output, low = [], []
+    for k in range(12001):
+        time = k * 0.1e-9
+        if time < 550.5e-9:
+            level = -full
+        elif time < 850.5e-9:
+            level = full - 2 * full * math.exp(-(time - 550.5e-9) / tau)
+        else:
+            level = -full + 2 * full * math.exp(-(time - 850.5e-9) / tau)
+        output.append(f" {time:.6e} {level:.9e}")
+        bump = dip if abs(time - 560e-9) < 5e-9 else rise if abs(time - 860e-9) < 5e-9 else 0.0
+        low.append(f" {time:.6e} {0.37 + bump:.9e}")
+    (folder / "settle_wave.txt").write_text("\n".join(output) + "\n")
+    (folder / "settle_vlow.txt").write_text("\n".join(low) + "\n")
+
+
+@pytest.mark.parametrize("dip, rise, expected", [(-0.025, 0.015, 25.0), (-0.015, 0.025, 25.0), (0.030, -0.010, 30.0)])
+def test_settle_reports_the_largest_low_level_excursion(tmp_path, capsys, dip, rise, expected):
+    settle_files(tmp_path, dip, rise)
+    post.settle(log([0, 0, 255, 255, 255, 0, 0, 0]), tmp_path)
+    found = figures(capsys)
+    assert found["vlow_bump_mv"] == pytest.approx(expected, rel=1e-6)
+    assert found["t_settle_ns"] == pytest.approx(5 * math.log(255 * LSB / (0.5 * LSB)), rel=0.01)
+
+
+def test_settle_fails_without_a_readable_low_level(tmp_path):
+    settle_files(tmp_path, -0.02, 0.01)
+    (tmp_path / "settle_vlow.txt").write_text("0.0 0.37\n1e-9 nan\n")
+    with pytest.raises(waveform.WaveformError):
+        post.settle(log([0, 0, 255, 255, 255, 0, 0, 0]), tmp_path)
+    (tmp_path / "settle_vlow.txt").unlink()
+    with pytest.raises(OSError):
+        post.settle(log([0, 0, 255, 255, 255, 0, 0, 0]), tmp_path)

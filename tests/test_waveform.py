@@ -62,3 +62,38 @@ def test_garbled_file_fails(tmp_path):
     path.write_text("")
     with pytest.raises(waveform.WaveformError):
         waveform.read_columns(path)
+
+
+def bumps(first, second, level=0.37, step=0.1e-9):
+    """A flat level with a half-sine bump of height first at 100 ns and one of height second at 300 ns."""
+    times = [k * step for k in range(int(500e-9 / step) + 1)]
+    values = []
+    for time in times:
+        value = level
+        for centre, height in ((100e-9, first), (300e-9, second)):
+            if abs(time - centre) < 20e-9:
+                value += height * math.cos(math.pi * (time - centre) / 40e-9)
+        values.append(value)
+    return times, values
+
+
+@pytest.mark.parametrize("first, second, expected", [(-0.030, 0.020, 0.030), (0.020, -0.030, 0.030),
+                                                     (0.040, -0.030, 0.040), (-0.030, 0.040, 0.040)])
+def test_largest_excursion_takes_the_worst_in_either_order(first, second, expected):
+    times, values = bumps(first, second)
+    assert waveform.largest_excursion(times, values, 50e-9, 450e-9) == pytest.approx(expected, rel=1e-4)
+
+
+def test_excursion_is_measured_from_the_level_at_start():
+    times, values = bumps(0.0, 0.0)
+    values = [value + (0.01 if time >= 200e-9 else 0.0) for time, value in zip(times, values)]
+    assert waveform.largest_excursion(times, values, 50e-9, 450e-9) == pytest.approx(0.01, rel=1e-6)
+    assert waveform.largest_excursion(times, values, 250e-9, 450e-9) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_excursion_outside_the_samples_fails():
+    times, values = bumps(0.01, 0.0)
+    with pytest.raises(waveform.WaveformError):
+        waveform.largest_excursion(times, values, 50e-9, 600e-9)
+    with pytest.raises(waveform.WaveformError):
+        waveform.largest_excursion(times, values, 300e-9, 300e-9)
