@@ -30,7 +30,8 @@ CROSSINGS = [
     ("ff, res and cap high, 1.6 V, 125 C", PASSIVES, "ff_res_high", {"vdd": 1.6}),
     ("ff, res and cap high, 2.0 V, 125 C", PASSIVES, "ff_res_high", {}),
 ]
-BENCHES = ["vi_converter_op", "loop", "startup", "dac_core_op", "switch_driver", "decoder_tran", "dnl_mid", "settle"]
+BENCHES = ["vi_converter_op", "loop", "startup", "dac_core_op", "switch_driver", "decoder_tran", "dnl_mid", "reference_loop",
+           "settle"]
 
 # Run the whole-macro settle bench at the slow-hot crossing alone, where the load is slowest, since one run
 # takes minutes.
