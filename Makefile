@@ -17,7 +17,7 @@ CORNER ?= tt
 PLOTS_BUILD ?= build/signoff/nooktrim
 PLOTS ?= doc/plots
 
-.PHONY: all build decoder layout plot plots caps generated test check signoff bench flow times crossings clean
+.PHONY: all build decoder layout trial plot plots caps generated test check signoff bench flow times crossings stress clean
 
 # Run the whole macro at typical and print its figures.
 all: build
@@ -43,6 +43,14 @@ layout: $(DEVICES)/unit_source.gds
 $(DEVICES)/unit_source.gds: layout/devices.tcl
 	@mkdir -p $(DEVICES)
 	cd $(DEVICES) && $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../../layout/devices.tcl </dev/null
+
+# Draw one composite unit from the kit's generator and run DRC in both decks and LVS on it, outside CI.
+TRIAL = build/trial
+trial:
+	@mkdir -p $(TRIAL)/devices
+	cd $(TRIAL)/devices && $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../../layout/trial/devices.tcl </dev/null
+	$(PYTHON_EXE) layout/trial/composite_unit.py
+	$(SIGNOFF) run layout/trial/composite_unit.toml --only drc,lvs -v
 
 # Plot the built layout for the documents.
 plot: layout

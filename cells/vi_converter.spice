@@ -1,16 +1,16 @@
 * V-to-I converter
 
-* Composite resistor unit, 1601 Ohm at 27 C
-* Mix from scripts/composite_mix.py for least box drift with the kit's coefficients:
-* 3 x res_high_po w=1.41 l=0.81 (731 Ohm body, 663 Ohm TC-free heads) in series with
-* res_xhigh_po w=5.73 l=0.50 (155 Ohm body, 53 Ohm heads). Kit box drift 22 ppm/C
-* (33 ppm/C at res high). ngspice drops the res_xhigh_po body TC, so it simulates
-* near +219 ppm/C.
+* Composite resistor unit, 1605 Ohm at 27 C
+* Mix from scripts/composite_mix.py for least box drift with the kit's coefficients, among sections
+* that the kit's generator draws clean (res_xhigh_po fails Magic's P+ poly.1a below l 0.6):
+* 2 x res_high_po w=1.41 l=1.75 (921 Ohm body, 442 Ohm TC-free heads) in series with
+* res_xhigh_po w=5.73 l=0.60 (191 Ohm body, 53 Ohm heads). Kit box drift 25 ppm/C
+* (35 ppm/C at res high). ngspice drops the res_xhigh_po body TC, so it simulates
+* near +283 ppm/C.
 .subckt composite_unit r0 r1 sub
-xhigh1 r0 a sub sky130_fd_pr__res_high_po w=1.41 l=0.81
-xhigh2 a b sub sky130_fd_pr__res_high_po w=1.41 l=0.81
-xhigh3 b c sub sky130_fd_pr__res_high_po w=1.41 l=0.81
-xxhigh c r1 sub sky130_fd_pr__res_xhigh_po w=5.73 l=0.50
+xhigh1 r0 a sub sky130_fd_pr__res_high_po w=1.41 l=1.75
+xhigh2 a b sub sky130_fd_pr__res_high_po w=1.41 l=1.75
+xxhigh b r1 sub sky130_fd_pr__res_xhigh_po w=5.73 l=0.60
 .ends composite_unit
 
 .subckt vi_converter vdd vss vref trim0 trim1 trim2 trim3 trim4 iout

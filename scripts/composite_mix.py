@@ -10,10 +10,14 @@ HIGH_HEAD_TC = (0.0, 0.0, 30.0)
 XHIGH_HEAD_TC = (-4.3e-4, -1.3e-5, 25.0)
 TEMPS = [t / 2.0 for t in range(-80, 251)]
 UNIT_OHMS = 31250.0 / 19.5
-MIN_LENGTH = 0.5
-PIECES = 3
-HIGH_WIDTH = 1.41
+PIECE_COUNTS = (1, 2, 3, 4)
+
+# Sections that the kit's Magic generator draws clean
+# res_xhigh_po w 5.73 fails Magic's P+ poly.1a below l 0.6, although the generator accepts l 0.5.
+HIGH_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
+HIGH_MIN_LENGTH = 0.5
 XHIGH_WIDTH = 5.73
+XHIGH_MIN_LENGTH = 0.6
 
 
 def xhigh_body_tc(sheet):
@@ -25,7 +29,7 @@ def scale(tc, temp):
     return 1.0 + tc1 * (temp - tnom) + tc2 * (temp - tnom) ** 2
 
 
-def sections(high_w, high_l, xhigh_w, xhigh_l, corner="typical", pieces=PIECES):
+def sections(high_w, high_l, xhigh_w, xhigh_l, corner="typical", pieces=1):
     """Return (ohms at tnom, tc) for each kind of piece in one unit."""
     high_weff = high_w - 0.001
     xhigh_weff = xhigh_w - 0.056 - 0.0672 * max(0.69 - xhigh_w, 0.0)
@@ -68,9 +72,9 @@ def best_lengths(high_w, xhigh_w, pieces):
     """Sweep the res_xhigh_po length on a 0.01 um grid for the least kit box drift."""
     best = None
     for step in range(2000):
-        xhigh_l = MIN_LENGTH + step * 0.01
+        xhigh_l = round(XHIGH_MIN_LENGTH + step * 0.01, 2)
         high_l = round(high_length_for(high_w, xhigh_w, xhigh_l, pieces), 2)
-        if high_l < MIN_LENGTH:
+        if high_l < HIGH_MIN_LENGTH:
             break
         ppm = box_ppm(sections(high_w, high_l, xhigh_w, xhigh_l, pieces=pieces))
         if best is None or ppm < best[0]:
@@ -78,17 +82,17 @@ def best_lengths(high_w, xhigh_w, pieces):
     return best
 
 
-def report(high_w, high_l, xhigh_w, xhigh_l):
-    parts = sections(high_w, high_l, xhigh_w, xhigh_l)
+def report(pieces, high_w, high_l, xhigh_w, xhigh_l):
+    parts = sections(high_w, high_l, xhigh_w, xhigh_l, pieces=pieces)
     unit = resistance(parts, 27.0)
     names = ["high_po body", "high_po head", "xhigh_po body", "xhigh_po heads"]
-    print(f"unit: {PIECES} x res_high_po w={high_w} l={high_l:.2f}, "
+    print(f"unit: {pieces} x res_high_po w={high_w} l={high_l:.2f}, "
           f"res_xhigh_po w={xhigh_w} l={xhigh_l:.2f}, {unit:.1f} Ohm at 27 C")
     for name, (ohms, tc) in zip(names, parts):
         print(f"  {name:15s} {ohms:8.1f} Ohm  share {ohms / unit * 100:5.1f} %  "
               f"tc1 {tc[0] * 1e3:+.3f}e-3  tc2 {tc[1] * 1e6:+.2f}e-6")
     for corner in ["low", "typical", "high"]:
-        parts = sections(high_w, high_l, xhigh_w, xhigh_l, corner)
+        parts = sections(high_w, high_l, xhigh_w, xhigh_l, corner, pieces)
         r27 = resistance(parts, 27.0)
         kit = box_ppm(parts)
         sim = box_ppm(parts, keep_xhigh_body_tc=False)
@@ -103,9 +107,11 @@ def report(high_w, high_l, xhigh_w, xhigh_l):
 
 
 if __name__ == "__main__":
-    print("least kit box drift for each res_high_po section, res_xhigh_po w=5.73")
-    for pieces in [1, 2, 3, 4]:
-        for high_w in [0.35, 0.69, 1.41, 2.85]:
+    print(f"least kit box drift for each res_high_po section, res_xhigh_po w={XHIGH_WIDTH} "
+          f"l>={XHIGH_MIN_LENGTH}, res_high_po l>={HIGH_MIN_LENGTH}")
+    candidates = []
+    for pieces in PIECE_COUNTS:
+        for high_w in HIGH_WIDTHS:
             best = best_lengths(high_w, XHIGH_WIDTH, pieces)
             if best is None:
                 continue
@@ -113,7 +119,8 @@ if __name__ == "__main__":
             parts = sections(high_w, high_l, XHIGH_WIDTH, xhigh_l, pieces=pieces)
             print(f"  {pieces} x w={high_w} l={high_l:.2f}, xhigh l={xhigh_l:.2f}: "
                   f"kit {ppm:4.0f} ppm/C, ngspice {box_ppm(parts, False):4.0f} ppm/C")
+            candidates.append((ppm, pieces, high_w, high_l, xhigh_l))
 
-    print(f"chosen: {PIECES} res_high_po pieces of w={HIGH_WIDTH}")
-    ppm, high_l, xhigh_l = best_lengths(HIGH_WIDTH, XHIGH_WIDTH, PIECES)
-    report(HIGH_WIDTH, high_l, XHIGH_WIDTH, xhigh_l)
+    ppm, pieces, high_w, high_l, xhigh_l = min(candidates)
+    print(f"chosen: {pieces} res_high_po pieces of w={high_w}, the least kit box drift")
+    report(pieces, high_w, high_l, XHIGH_WIDTH, xhigh_l)

@@ -131,7 +131,7 @@ def test_read_complex_rejects_a_missing_file(tmp_path):
 
 
 NETLIST = """.subckt composite_unit r0 r1 sub
-xhigh1 r0 r1 sub sky130_fd_pr__res_high_po w=1.41 l=0.81
+xhigh1 r0 r1 sub sky130_fd_pr__res_high_po w=1.41 l=1.75
 .ends composite_unit
 .subckt vi_converter vdd vss vref iout
 xinres mirror vres tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8
