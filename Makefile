@@ -68,10 +68,11 @@ plots:
 caps:
 	$(PYTHON) layout/segment_caps.py
 
-# Type out the committed generated netlist and stimulus again.
+# Type out the committed generated netlist, stimulus and converter start again.
 generated:
 	$(PYTHON) scripts/write_cell_array.py
 	$(PYTHON) -m nooktrim.stimulus
+	$(PYTHON) -m nooktrim.converter_start
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -100,6 +101,15 @@ times:
 # Each block's shortest bench at the corner crossings, outside CI, into build/crossings/table.md.
 crossings: build
 	$(PYTHON) scripts/crossings.py
+
+# The model bench's converter deck on 100 mismatch samples at three corners, with seeds that no CI row
+# uses (STRESS_SEED x 10000 + 1 to 100), outside CI; any solver error or false point fails it.
+STRESS_SEED ?= 52
+STRESS_OUT ?= build/stress
+stress:
+	$(SIGNOFF) sim $(CONFIG) converter_stress --corner tt,ss_cold,ff_hot --samples 100 --seed $(STRESS_SEED) -j 2 \
+		--out $(STRESS_OUT) | tee $(STRESS_OUT).log
+	$(PYTHON) scripts/stress_summary.py $(STRESS_OUT)
 
 clean:
 	rm -rf build

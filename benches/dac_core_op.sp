@@ -67,10 +67,8 @@ ereplica_last replica_drain_last 0 xcore.xarray_seg18 0 1
 .save @m.xreplica_source_last.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xreplica_cascode_last.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 .save @m.xreplica_source_reference.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xreplica_cascode_reference.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 
-* Start from gmin stepping near the resistor's operating point, because res_xhigh_po's voltage
-* coefficient can overflow in a plain Newton start from zero.
-.option noopiter
-.nodeset v(xconverter.vres)=0.5
+* converter start along the resistor chain
+.include start/converter.inc
 
 .control
 * trim to 255 uA at this corner

@@ -30,10 +30,8 @@ xload outp outn 0 output_load
 
 .tran 0.2n {last_time} 0 1n
 
-* Start from gmin stepping near the resistor's operating point, because res_xhigh_po's voltage
-* coefficient overflows in a plain Newton start from zero on some mismatch samples.
-.option noopiter
-.nodeset v(xconverter.vres)=0.5
+* converter start along the resistor chain
+.include start/converter.inc
 .save v(outdiff) v(xconverter.vres)
 
 .control

@@ -4,6 +4,10 @@ Full-scale settling at 10 MS/s
 .include stimulus/settle.inc
 
 .tran 0.1n {last_time} 0 0.2n
+
+* converter start along the resistor chain
+.include start/macro.inc
+
 .save v(outdiff) v(xdut.xconverter.vres)
 
 .control

@@ -72,10 +72,8 @@ xreplica_source replica_mid vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=10 ad=
 xreplica_cascode replica_drain vbc replica_mid vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 vreplica replica_drain 0 dc 0
 
-* Start from gmin stepping near the resistor's operating point, because res_xhigh_po's voltage
-* coefficient overflows in a plain Newton start from zero on some mismatch samples.
-.option noopiter
-.nodeset v(xconverter.vres)=0.5
+* converter start along the resistor chain
+.include start/converter.inc
 
 .option method=gear
 .save v(xconverter.vres) v(vbp) i(voutp) i(voutn) i(vreplica)

@@ -4,6 +4,10 @@ Whole macro at 10 MS/s
 .include stimulus/whole.inc
 
 .tran 0.2n {last_time} 0 0.5n
+
+* converter start along the resistor chain
+.include start/macro.inc
+
 .save v(outdiff) v(xdut.xconverter.vres) i(vsupply)
 
 * supply current over the code sequence

@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import design, ngspice, trim
+from . import converter_start, design, ngspice, trim
 
 VRES_RANGE = (0.4, 0.6)
 RETRY_US = 40.0
@@ -42,10 +42,7 @@ vgate_off gate_off 0 {{vdd}}
 vammeter outp ammeter 0
 rammeter ammeter 0 {{meter_ohms}}
 
-* Start from gmin stepping near the resistor's operating point, because res_xhigh_po's voltage
-* coefficient overflows in a plain Newton start from zero at some corners.
-.option noopiter
-.nodeset v(xconverter.vres)=0.5
+{start}
 
 .control
 {steps}
@@ -69,8 +66,9 @@ def deck(environment, steps, kit_tc=False, first_code=design.TRIM_MEASURE_CODE):
         netlist = environment.folder / "cells_kit_tc.spice"
         netlist.write_text(re.sub(r"(?i)\bsky130_fd_pr__res_xhigh_po\b", KIT_TC_NAME, environment.netlist.read_text()))
         kit_text = kit_tc_resistor(environment.header)
+    start = converter_start.start(environment.netlist.read_text(), [("xconverter", first_code)])
     return DECK.format(header=environment.header, netlist=netlist, kit_tc=kit_text, core=CORE, trim_params=params,
-                       meter_ohms=AMMETER_OHMS, gate_drive=drive, steps=steps)
+                       meter_ohms=AMMETER_OHMS, gate_drive=drive, start=start, steps=steps)
 
 
 def kit_tc_resistor(header):

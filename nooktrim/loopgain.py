@@ -7,7 +7,7 @@ import math
 import re
 import sys
 
-from . import ngspice
+from . import converter_start, ngspice
 
 VRES_RANGE = (0.4, 0.6)
 CODES = (0, 31)
@@ -22,10 +22,7 @@ DECK = """* Converter loop gain at trim codes 0 and 31
 
 vsupply vdd 0 dc {{vdd}}
 {converters}
-* Start from gmin stepping near the resistor's operating point, because res_xhigh_po's voltage
-* coefficient overflows in a plain Newton start from zero on some mismatch samples.
-.option noopiter
-.nodeset {nodesets}
+{start_lines}
 
 .control
 op
@@ -114,7 +111,8 @@ def deck(environment, netlist):
     current = [(f"i{code}", f"i(vinject{code})") for code in CODES]
     return DECK.format(
         header=environment.header, netlist=netlist, mirror=ngspice.ROOT / "cells" / "bias_mirror.spice", converters=converters, op_lines="\n".join(op_lines),
-        nodesets=" ".join(f"v(vres{code})=0.5" for code in CODES),
+        start_lines=converter_start.start(environment.netlist.read_text(),
+                                          [(f"xdut{code}", code, {"vres": f"vres{code}"}) for code in CODES]),
         points=POINTS_PER_DECADE, start=START_HZ, stop=STOP_HZ,
         closed_on="\n".join(f"alter vreference{code} acmag=1" for code in CODES),
         closed_off="\n".join(f"alter vreference{code} acmag=0" for code in CODES),

@@ -4,13 +4,14 @@ import argparse
 import math
 import sys
 
-from . import design, fullscale, icarus, layout_gradient, linearity, logic, ngspice, parameters, trim
+from . import converter_start, design, fullscale, icarus, layout_gradient, linearity, logic, ngspice, parameters, trim
 
 VREF = 0.5
 TRIM_CODE = design.TRIM_MEASURE_CODE
 FIT_TEMPS = (-40.0, -15.0, 0.0, 50.0, 85.0, 105.0, 125.0)
 PASS_CURRENT = "@m.xconverter.xpasscasc.msky130_fd_pr__pfet_01v8_lvt[id]"
 SUPERPOSITION_LIMIT_PCT = 0.1
+FALSE_POINT = "fullscale: false operating point"
 
 SUPPLY = """* supply, and the reference through its 10 kOhm source
 vsupply vdd 0 {{vdd}}
@@ -30,10 +31,7 @@ xconverter vdd 0 vref trim0 trim1 trim2 trim3 trim4 iout vi_converter
 viout iout iin 0
 xmirror vdd 0 iin vbp vbc bias_mirror
 
-* Start from gmin stepping near the resistor's operating point, because res_xhigh_po's voltage
-* coefficient overflows in a plain Newton start from zero at some corners.
-.option noopiter
-.nodeset v(xconverter.vres)=0.5
+{start}
 .save i(viout) v(xconverter.vres) {pass_current}
 
 .control
@@ -64,8 +62,7 @@ voutn outn 0 0
 * switch gates through 1 kOhm, every segment on outn
 {gates}
 
-.option noopiter
-.nodeset v(xconverter.vres)=0.5
+{start}
 .save i(viref) i(voutp) i(voutn) v(xconverter.vres)
 
 .control
@@ -87,6 +84,10 @@ def trim_pins(code):
 
 def supply(trim_code):
     return SUPPLY.format(vref=VREF, trim_pins=trim_pins(trim_code))
+
+
+def start(environment):
+    return converter_start.start(environment.netlist.read_text(), [("xconverter", TRIM_CODE)])
 
 
 def gate_lines():
@@ -128,9 +129,12 @@ def converter_run(environment):
                                                        (f"ipass_{label}", PASS_CURRENT, "1e6")], label)]
     deck = CONVERTER_DECK.format(header=environment.header, netlist=environment.netlist, supply=supply(TRIM_CODE),
                                  mirror=ngspice.ROOT / "cells" / "bias_mirror.spice", pass_current=PASS_CURRENT,
-                                 steps="\n".join(steps))
+                                 start=start(environment), steps="\n".join(steps))
     values = ngspice.run(deck, environment.folder / "converter.sp")
-    check_vres(values, [label for label, _, _ in points], "converter")
+    labels = [label for label, _, _ in points]
+    check_vres(values, labels, "converter")
+    resistor_nodes = [values[f"vres_{label}"] for label in labels]
+    print(f"converter: vres {min(resistor_nodes):.4f} to {max(resistor_nodes):.4f} V over {len(labels)} points", flush=True)
     found = {}
     for label, temp, code in points:
         iout = ngspice.need(values, f"iout_{label}", "converter")
@@ -193,7 +197,7 @@ def core_run(environment, trim_code=TRIM_CODE):
                                                     (f"iref_{label}", "i(viref)", "1e6")], label)
         steps += switch(on, False, environment.vdd)
     deck = CORE_DECK.format(header=environment.header, netlist=environment.netlist, supply=supply(trim_code),
-                            gates=gate_lines(), steps="\n".join(steps))
+                            gates=gate_lines(), start=start(environment), steps="\n".join(steps))
     return core_readings(ngspice.run(deck, environment.folder / "core.sp"))
 
 
@@ -288,13 +292,26 @@ def model_fs(environment):
             print(f"inl_{name}_lsb = {abs(linearity.worst(linearity.inl(levels))[1]):.5f}")
 
 
+def converter_stress(environment):
+    """The converter run alone, failed on any solver error, false point or resistor node out of range."""
+    found = converter_run(environment)
+    log = (environment.folder / "converter.log").read_text()
+    false_points = log.count(FALSE_POINT)
+    r_unit, k_copy, _, _, fit = fit_converter(found)
+    print(f"converter_stress: r_unit {r_unit:.3f} Ohm, k_copy {k_copy:.5f}, fit within {fit:.3f}%", flush=True)
+    print(f"false_points = {false_points}")
+    if false_points:
+        raise ngspice.SimulationError(f"converter_stress: {false_points} operating points were false and taken "
+                                      "from a transient")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m nooktrim.modelbench")
-    parser.add_argument("bench", choices=["inl_model", "model_fs"])
+    parser.add_argument("bench", choices=["inl_model", "model_fs", "converter_stress"])
     args = parser.parse_args(argv)
     try:
         environment = ngspice.Environment()
-        {"inl_model": inl_model, "model_fs": model_fs}[args.bench](environment)
+        {"inl_model": inl_model, "model_fs": model_fs, "converter_stress": converter_stress}[args.bench](environment)
     except (ngspice.SimulationError, parameters.ParameterError, icarus.SimulationError, linearity.LevelError,
             trim.TrimError) as error:
         print(f"{args.bench}: failed: {error}", file=sys.stderr)

@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from nooktrim import design, fullscale, ngspice, trim
+from nooktrim import converter_start, design, fullscale, ngspice, trim
 
 POINT = [("c", 1.6, 125.0, 17)]
 
@@ -81,7 +81,7 @@ def test_a_false_operating_point_is_taken_again_from_a_transient():
 @pytest.fixture
 def environment(tmp_path, monkeypatch):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text("* cells\n")
+    netlist.write_text(converter_start.CONVERTER.read_text())
     monkeypatch.setattr(fullscale, "kit_tc_resistor", lambda header: "* kit copy\n")
     return ngspice.Environment({"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(netlist),
                                 "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.6", "SIGNOFF_TEMP": "125"})

@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from nooktrim import design, layout_gradient, modelbench, ngspice, parameters
+from nooktrim import converter_start, design, layout_gradient, modelbench, ngspice, parameters
 
 TERMS = {"r_unit": 1600.0, "k_copy": 0.998, "a1": 4.0e-4, "a2": 1.5e-6}
 
@@ -133,3 +133,64 @@ def test_quadratic_gradient_centre_low_and_corners_high():
     assert layout_gradient.threshold_mv("quadratic", (0, 0)) == pytest.approx(layout_gradient.GRADIENT_MV)
     assert layout_gradient.threshold_mv("linear", (16, 15)) == pytest.approx(layout_gradient.GRADIENT_MV / 2)
     assert layout_gradient.threshold_mv("linear", (0, 0)) == pytest.approx(-layout_gradient.GRADIENT_MV / 2)
+
+
+def stress_environment(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(converter_start.CONVERTER.read_text())
+    return ngspice.Environment({"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(netlist),
+                                "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.6", "SIGNOFF_TEMP": "-40"})
+
+
+def fake_converter(monkeypatch, log="", vres=0.5, drop=None):
+    """A converter run whose resistor current follows 1600 Ohm a unit and whose copy gives 0.99 of it."""
+    decks = []
+
+    def run(deck, path):
+        decks.append(deck)
+        path.with_suffix(".log").write_text(log)
+        values = {}
+        for label, _, code in modelbench.converter_points():
+            resistor_ua = 0.5 / (design.resistor_units(code) * 1600.0) * 1e6
+            values.update({f"iout_{label}": 0.99 * resistor_ua, f"ipass_{label}": -resistor_ua,
+                           f"vres_{label}": vres})
+        values.pop(drop, None)
+        return values
+
+    monkeypatch.setattr(modelbench.ngspice, "run", run)
+    return decks
+
+
+def test_converter_stress_passes_a_clean_run_and_starts_along_the_chain(tmp_path, monkeypatch, capsys):
+    print("converter stress on a clean run")
+    decks = fake_converter(monkeypatch)
+    modelbench.converter_stress(stress_environment(tmp_path))
+    out = capsys.readouterr().out
+    assert "false_points = 0" in out
+    assert "r_unit 1600.000 Ohm, k_copy 0.99000" in out
+    assert "v(xconverter.xfixed1.a)=" in decks[0]
+    assert "v(xconverter.f8)=" in decks[0]
+    assert ".option noopiter" in decks[0]
+
+
+def test_converter_stress_fails_on_a_false_point(tmp_path, monkeypatch):
+    print("converter stress with two false points in the log")
+    line = f"{modelbench.FALSE_POINT} at c3, taken from a 40 us transient\n"
+    fake_converter(monkeypatch, log=line * 2)
+    with pytest.raises(ngspice.SimulationError, match="2 operating points were false"):
+        modelbench.converter_stress(stress_environment(tmp_path))
+
+
+@pytest.mark.parametrize("vres", [0.39, 0.61, math.nan])
+def test_converter_stress_fails_on_a_resistor_node_out_of_range(tmp_path, monkeypatch, vres):
+    print(f"converter stress with vres at {vres}")
+    fake_converter(monkeypatch, vres=vres)
+    with pytest.raises(ngspice.SimulationError):
+        modelbench.converter_stress(stress_environment(tmp_path))
+
+
+def test_converter_stress_fails_on_a_missing_reading(tmp_path, monkeypatch):
+    print("converter stress with no resistor node at code 31")
+    fake_converter(monkeypatch, drop="vres_c31")
+    with pytest.raises(ngspice.SimulationError, match="vres_c31"):
+        modelbench.converter_stress(stress_environment(tmp_path))

@@ -1,0 +1,26 @@
+* Converter start for xdut.xconverter at trim code 17, typed out by python3 -m nooktrim.converter_start
+* Start from gmin stepping with every node of the resistor chain set near its point at the
+* intended current, because res_xhigh_po's voltage coefficient overflows in a start far from
+* it, and the body has a false point at a few volts.
+.option noopiter
+.nodeset v(xdut.xconverter.f1)=0.47436 v(xdut.xconverter.f10)=0.24359 v(xdut.xconverter.f11)=0.21795 v(xdut.xconverter.f12)=0.19231
++ v(xdut.xconverter.f13)=0.16667 v(xdut.xconverter.f14)=0.14103 v(xdut.xconverter.f15)=0.11538 v(xdut.xconverter.f2)=0.44872
++ v(xdut.xconverter.f3)=0.42308 v(xdut.xconverter.f4)=0.39744 v(xdut.xconverter.f5)=0.37179 v(xdut.xconverter.f6)=0.34615
++ v(xdut.xconverter.f7)=0.32051 v(xdut.xconverter.f8)=0.29487 v(xdut.xconverter.f9)=0.26923 v(xdut.xconverter.s3a)=0.06410
++ v(xdut.xconverter.s4a)=0.08974 v(xdut.xconverter.s4b)=0.08974 v(xdut.xconverter.s4c)=0.08974 v(xdut.xconverter.top0)=0.00000
++ v(xdut.xconverter.top1)=0.01282 v(xdut.xconverter.top2)=0.03846 v(xdut.xconverter.top3)=0.08974 v(xdut.xconverter.top4)=0.08974
++ v(xdut.xconverter.vres)=0.50000 v(xdut.xconverter.xfixed1.a)=0.48935 v(xdut.xconverter.xfixed1.b)=0.47871 v(xdut.xconverter.xfixed10.a)=0.25859
++ v(xdut.xconverter.xfixed10.b)=0.24794 v(xdut.xconverter.xfixed11.a)=0.23294 v(xdut.xconverter.xfixed11.b)=0.22230 v(xdut.xconverter.xfixed12.a)=0.20730
++ v(xdut.xconverter.xfixed12.b)=0.19666 v(xdut.xconverter.xfixed13.a)=0.18166 v(xdut.xconverter.xfixed13.b)=0.17102 v(xdut.xconverter.xfixed14.a)=0.15602
++ v(xdut.xconverter.xfixed14.b)=0.14538 v(xdut.xconverter.xfixed15.a)=0.13038 v(xdut.xconverter.xfixed15.b)=0.11973 v(xdut.xconverter.xfixed16.a)=0.10474
++ v(xdut.xconverter.xfixed16.b)=0.09409 v(xdut.xconverter.xfixed2.a)=0.46371 v(xdut.xconverter.xfixed2.b)=0.45307 v(xdut.xconverter.xfixed3.a)=0.43807
++ v(xdut.xconverter.xfixed3.b)=0.42743 v(xdut.xconverter.xfixed4.a)=0.41243 v(xdut.xconverter.xfixed4.b)=0.40179 v(xdut.xconverter.xfixed5.a)=0.38679
++ v(xdut.xconverter.xfixed5.b)=0.37614 v(xdut.xconverter.xfixed6.a)=0.36115 v(xdut.xconverter.xfixed6.b)=0.35050 v(xdut.xconverter.xfixed7.a)=0.33551
++ v(xdut.xconverter.xfixed7.b)=0.32486 v(xdut.xconverter.xfixed8.a)=0.30987 v(xdut.xconverter.xfixed8.b)=0.29922 v(xdut.xconverter.xfixed9.a)=0.28423
++ v(xdut.xconverter.xfixed9.b)=0.27358 v(xdut.xconverter.xseg0a.a)=0.00000 v(xdut.xconverter.xseg0a.b)=0.00000 v(xdut.xconverter.xseg0b.a)=0.00000
++ v(xdut.xconverter.xseg0b.b)=0.00000 v(xdut.xconverter.xseg0c.a)=0.00000 v(xdut.xconverter.xseg0c.b)=0.00000 v(xdut.xconverter.xseg0d.a)=0.00000
++ v(xdut.xconverter.xseg0d.b)=0.00000 v(xdut.xconverter.xseg1a.a)=0.00750 v(xdut.xconverter.xseg1a.b)=0.00218 v(xdut.xconverter.xseg1b.a)=0.00750
++ v(xdut.xconverter.xseg1b.b)=0.00218 v(xdut.xconverter.xseg2.a)=0.02782 v(xdut.xconverter.xseg2.b)=0.01717 v(xdut.xconverter.xseg3a.a)=0.07910
++ v(xdut.xconverter.xseg3a.b)=0.06845 v(xdut.xconverter.xseg3b.a)=0.05346 v(xdut.xconverter.xseg3b.b)=0.04281 v(xdut.xconverter.xseg4a.a)=0.08974
++ v(xdut.xconverter.xseg4a.b)=0.08974 v(xdut.xconverter.xseg4b.a)=0.08974 v(xdut.xconverter.xseg4b.b)=0.08974 v(xdut.xconverter.xseg4c.a)=0.08974
++ v(xdut.xconverter.xseg4c.b)=0.08974 v(xdut.xconverter.xseg4d.a)=0.08974 v(xdut.xconverter.xseg4d.b)=0.08974

@@ -1,0 +1,109 @@
+"""Converter start: resistor-chain node sets against hand-worked chains."""
+
+import re
+
+import pytest
+
+from nooktrim import converter_start, design
+
+NETLIST = converter_start.CONVERTER.read_text()
+
+
+def unit(first, second):
+    return (f".subckt composite_unit r0 r1 sub\n"
+            f"xone r0 a sub {first}\n"
+            f"xtwo a r1 sub {second}\n"
+            f".ends composite_unit\n")
+
+
+HIGH = "sky130_fd_pr__res_high_po w=1.41 l=1.75"
+XHIGH = "sky130_fd_pr__res_xhigh_po w=5.73 l=0.60"
+
+
+def ohms(kind, width, length):
+    sheet, end = converter_start.SECTION_OHMS[kind]
+    return (2 * end + length * sheet) / width
+
+
+def test_chain_nodes_follow_the_unit_counts_at_code_17():
+    print("node sets at trim code 17")
+    voltages = converter_start.node_voltages(NETLIST, 17)
+    total = design.resistor_units(17)
+    assert total == pytest.approx(19.5)
+    assert voltages["vres"] == pytest.approx(0.5)
+    assert voltages["f1"] == pytest.approx(0.5 * (total - 1) / total, rel=1e-6)
+    assert voltages["top4"] == pytest.approx(voltages["top3"], abs=1e-5)
+    assert voltages["top3"] == pytest.approx(0.5 * 3.5 / total, rel=1e-4)
+    assert voltages["top0"] == pytest.approx(0.0, abs=1e-5)
+
+
+@pytest.mark.parametrize("code", [0, 31])
+def test_end_codes_place_the_fixed_part(code):
+    print(f"node sets at trim code {code}")
+    voltages = converter_start.node_voltages(NETLIST, code)
+    total = design.resistor_units(code)
+    below_fixed = total - design.FIXED_UNITS
+    assert voltages["f15"] == pytest.approx(0.5 * (below_fixed + 1) / total, rel=1e-4)
+    assert voltages["top4"] == pytest.approx(0.5 * below_fixed / total, abs=1e-5)
+    if code == 0:
+        assert voltages["top0"] == pytest.approx(0.5 * 0.25 / total, rel=1e-6)
+
+
+def test_inner_nodes_sit_by_section_resistance_in_both_orders():
+    print("inner node of a two-section unit, both orders")
+    high = ohms("sky130_fd_pr__res_high_po", 1.41, 1.75)
+    xhigh = ohms("sky130_fd_pr__res_xhigh_po", 5.73, 0.60)
+    assert high != pytest.approx(xhigh, rel=0.1)
+    forward = dict(converter_start.unit_taps(unit(HIGH, XHIGH)))
+    backward = dict(converter_start.unit_taps(unit(XHIGH, HIGH)))
+    assert forward["a"] == pytest.approx(xhigh / (high + xhigh))
+    assert backward["a"] == pytest.approx(high / (high + xhigh))
+
+
+def test_inner_nodes_of_the_netlist_lie_inside_their_unit():
+    print("inner nodes of the first fixed unit at code 17")
+    voltages = converter_start.node_voltages(NETLIST, 17)
+    inner = [voltages[name] for name in voltages if name.startswith("xfixed1.")]
+    assert inner
+    assert all(voltages["f1"] < volts < voltages["vres"] for volts in inner)
+
+
+def test_nodeset_lines_use_the_instance_path_and_outer_port_names():
+    print("nodeset lines of a probed instance")
+    lines = converter_start.nodeset_lines(NETLIST, "xdut31", 31, {"vres": "vres31"})
+    assert lines[0].startswith(".nodeset ")
+    assert all(line.startswith("+ ") for line in lines[1:])
+    text = " ".join(lines)
+    assert "v(vres31)=0.50000" in text
+    assert "v(xdut31.f1)=" in text
+    assert "v(xdut31.vres)" not in text
+    assert not re.search(r"v\(xdut31\.(vss|0)\)", text)
+    block = converter_start.start(NETLIST, [("xconverter", 17)])
+    assert ".option noopiter" in block
+
+
+@pytest.mark.parametrize("code", [-1, 32, 1.5, None])
+def test_a_trim_code_outside_the_range_fails(code):
+    print(f"trim code {code!r}")
+    with pytest.raises((ValueError, TypeError)):
+        converter_start.node_voltages(NETLIST, code)
+
+
+def test_garbled_netlists_fail():
+    print("netlists without a usable chain")
+    with pytest.raises(converter_start.StartError, match="no vi_converter"):
+        converter_start.node_voltages(unit(HIGH, XHIGH), 17)
+    with pytest.raises(converter_start.StartError, match="no kit poly resistor"):
+        converter_start.unit_taps(unit(HIGH, "sky130_fd_pr__res_generic_po w=1 l=1"))
+    with pytest.raises(converter_start.StartError, match="single series chain"):
+        converter_start.unit_taps(unit(HIGH, XHIGH).replace("xtwo a r1", "xtwo c r1"))
+    with pytest.raises(converter_start.StartError, match="trim switches"):
+        converter_start.node_voltages(NETLIST.replace(" trim2 top1 ", " other top1 "), 17)
+    with pytest.raises(converter_start.StartError, match="numeric w and l"):
+        converter_start.unit_taps(unit(HIGH, "sky130_fd_pr__res_xhigh_po w=5.73"))
+
+
+def test_committed_includes_match_the_generator(tmp_path):
+    print("benches/start against a fresh copy")
+    for written in converter_start.write_includes(tmp_path):
+        assert written.read_text() == (converter_start.INCLUDE_FOLDER / written.name).read_text()
