@@ -19,6 +19,7 @@ OPEN_OHMS = 1e12
 DRIFT_TEMPS = (-40.0, -15.0, 0.0, 27.0, 50.0, 85.0, 105.0, 125.0)
 KIT_TC_NAME = "kit_tc_res_xhigh_po"
 DRIFT_TABLE = "drift.csv"
+FALSE_POINT = "fullscale: false operating point"
 
 CORE = ngspice.ROOT / "benches" / "core.inc"
 
@@ -121,7 +122,7 @@ def settled(vres_name, figures, label):
     scaled = lambda vector, scale: f"{vector}*{scale}" if scale else vector
     return ["op", *(f"let {name} = {scaled(vector, scale)}" for name, vector, scale in figures),
             f"if {vres_name} < {VRES_RANGE[0]} or {vres_name} > {VRES_RANGE[1]}",
-            f"  echo \"fullscale: false operating point at {label}, taken from a {RETRY_US:g} us transient\"",
+            f"  echo \"{FALSE_POINT} at {label}, taken from a {RETRY_US:g} us transient\"",
             f"  tran {RETRY_STEP_NS:g}n {RETRY_US:g}u uic",
             *(f"  let {name} = {scaled(vector + '[length(time) - 1]', scale)}" for name, vector, scale in figures),
             "end", f"print {' '.join(name for name, _, _ in figures)}"]

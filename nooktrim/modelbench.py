@@ -11,7 +11,6 @@ TRIM_CODE = design.TRIM_MEASURE_CODE
 FIT_TEMPS = (-40.0, -15.0, 0.0, 50.0, 85.0, 105.0, 125.0)
 PASS_CURRENT = "@m.xconverter.xpasscasc.msky130_fd_pr__pfet_01v8_lvt[id]"
 SUPERPOSITION_LIMIT_PCT = 0.1
-FALSE_POINT = "fullscale: false operating point"
 
 SUPPLY = """* supply, and the reference through its 10 kOhm source
 vsupply vdd 0 {{vdd}}
@@ -86,8 +85,8 @@ def supply(trim_code):
     return SUPPLY.format(vref=VREF, trim_pins=trim_pins(trim_code))
 
 
-def start(environment):
-    return converter_start.start(environment.netlist.read_text(), [("xconverter", TRIM_CODE)])
+def start(environment, trim_code=TRIM_CODE):
+    return converter_start.start(environment.netlist.read_text(), [("xconverter", trim_code)])
 
 
 def gate_lines():
@@ -197,7 +196,7 @@ def core_run(environment, trim_code=TRIM_CODE):
                                                     (f"iref_{label}", "i(viref)", "1e6")], label)
         steps += switch(on, False, environment.vdd)
     deck = CORE_DECK.format(header=environment.header, netlist=environment.netlist, supply=supply(trim_code),
-                            gates=gate_lines(), start=start(environment), steps="\n".join(steps))
+                            gates=gate_lines(), start=start(environment, trim_code), steps="\n".join(steps))
     return core_readings(ngspice.run(deck, environment.folder / "core.sp"))
 
 
@@ -296,7 +295,7 @@ def converter_stress(environment):
     """The converter run alone, failed on any solver error, false point or resistor node out of range."""
     found = converter_run(environment)
     log = (environment.folder / "converter.log").read_text()
-    false_points = log.count(FALSE_POINT)
+    false_points = log.count(fullscale.FALSE_POINT)
     r_unit, k_copy, _, _, fit = fit_converter(found)
     print(f"converter_stress: r_unit {r_unit:.3f} Ohm, k_copy {k_copy:.5f}, fit within {fit:.3f}%", flush=True)
     print(f"false_points = {false_points}")

@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from nooktrim import converter_start, design, layout_gradient, modelbench, ngspice, parameters
+from nooktrim import converter_start, design, fullscale, layout_gradient, modelbench, ngspice, parameters
 
 TERMS = {"r_unit": 1600.0, "k_copy": 0.998, "a1": 4.0e-4, "a2": 1.5e-6}
 
@@ -175,7 +175,7 @@ def test_converter_stress_passes_a_clean_run_and_starts_along_the_chain(tmp_path
 
 def test_converter_stress_fails_on_a_false_point(tmp_path, monkeypatch):
     print("converter stress with two false points in the log")
-    line = f"{modelbench.FALSE_POINT} at c3, taken from a 40 us transient\n"
+    line = f"{fullscale.FALSE_POINT} at c3, taken from a 40 us transient\n"
     fake_converter(monkeypatch, log=line * 2)
     with pytest.raises(ngspice.SimulationError, match="2 operating points were false"):
         modelbench.converter_stress(stress_environment(tmp_path))
