@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import re
 import sys
 
 from . import converter_start, design, fullscale, icarus, layout_gradient, linearity, logic, ngspice, parameters, trim
@@ -11,6 +12,7 @@ TRIM_CODE = design.TRIM_MEASURE_CODE
 FIT_TEMPS = (-40.0, -15.0, 0.0, 50.0, 85.0, 105.0, 125.0)
 PASS_CURRENT = "@m.xconverter.xpasscasc.msky130_fd_pr__pfet_01v8_lvt[id]"
 SUPERPOSITION_LIMIT_PCT = 0.1
+FALLBACK = re.compile(r"(?im)^warning: .*stepping failed|^note: transient op started")
 
 SUPPLY = """* supply, and the reference through its 10 kOhm source
 vsupply vdd 0 {{vdd}}
@@ -292,16 +294,21 @@ def model_fs(environment):
 
 
 def converter_stress(environment):
-    """The converter run alone, failed on any solver error, false point or resistor node out of range."""
+    """The converter run alone, failed on any solver error, fallback, false point or resistor node out of range.
+
+    A fallback counts as a failure, because ngspice's transient operating point, its last resort, left the
+    output copy unsettled on some samples while the resistor node was in range."""
     found = converter_run(environment)
     log = (environment.folder / "converter.log").read_text()
     false_points = log.count(fullscale.FALSE_POINT)
+    fallbacks = len(FALLBACK.findall(log))
     r_unit, k_copy, _, _, fit = fit_converter(found)
     print(f"converter_stress: r_unit {r_unit:.3f} Ohm, k_copy {k_copy:.5f}, fit within {fit:.3f}%", flush=True)
     print(f"false_points = {false_points}")
-    if false_points:
+    print(f"fallbacks = {fallbacks}")
+    if false_points or fallbacks:
         raise ngspice.SimulationError(f"converter_stress: {false_points} operating points were false and taken "
-                                      "from a transient")
+                                      f"from a transient, and {fallbacks} needed a fallback of ngspice")
 
 
 def main(argv=None):

@@ -167,6 +167,7 @@ def test_converter_stress_passes_a_clean_run_and_starts_along_the_chain(tmp_path
     modelbench.converter_stress(stress_environment(tmp_path))
     out = capsys.readouterr().out
     assert "false_points = 0" in out
+    assert "fallbacks = 0" in out
     assert "r_unit 1600.000 Ohm, k_copy 0.99000" in out
     assert "v(xconverter.xfixed1.a)=" in decks[0]
     assert "v(xconverter.f8)=" in decks[0]
@@ -178,6 +179,13 @@ def test_converter_stress_fails_on_a_false_point(tmp_path, monkeypatch):
     line = f"{fullscale.FALSE_POINT} at c3, taken from a 40 us transient\n"
     fake_converter(monkeypatch, log=line * 2)
     with pytest.raises(ngspice.SimulationError, match="2 operating points were false"):
+        modelbench.converter_stress(stress_environment(tmp_path))
+
+
+def test_converter_stress_fails_on_a_fallback(tmp_path, monkeypatch):
+    print("converter stress with source stepping failed once and a transient operating point")
+    fake_converter(monkeypatch, log="Warning: source stepping failed\nNote: Transient op started\n")
+    with pytest.raises(ngspice.SimulationError, match="2 needed a fallback"):
         modelbench.converter_stress(stress_environment(tmp_path))
 
 
