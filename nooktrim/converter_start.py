@@ -154,10 +154,11 @@ def nodeset_lines(text, path, trim_code, outer=None, vres=VRES):
 
 def start(text, instances):
     """The start of a converter deck for [(instance path, trim code)] or [(path, code, {port: outer net})]."""
-    lines = ["* Take the operating point in 50 fixed source steps, with every node of the resistor chain set",
-             "* near its point at the intended current. Gmin stepping and adaptive source stepping both",
-             "* overflowed in a res_xhigh_po body on mismatch samples, even with these node sets.",
-             ".option noopiter gminsteps=0 srcsteps=50"]
+    lines = ["* Start from gmin stepping with every node of the resistor chain set near its point at the",
+             "* intended current, because res_xhigh_po's voltage coefficient overflows in a start far from it.",
+             "* Source stepping was tried and is worse: adaptive steps overflowed more often, and fixed steps",
+             "* failed into ngspice's transient operating point, which left the output copy unsettled.",
+             ".option noopiter"]
     for path, code, *outer in instances:
         lines += nodeset_lines(text, path, code, *outer)
     return "\n".join(lines)

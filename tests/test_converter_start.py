@@ -79,7 +79,8 @@ def test_nodeset_lines_use_the_instance_path_and_outer_port_names():
     assert "v(xdut31.vres)" not in text
     assert not re.search(r"v\(xdut31\.(vss|0)\)", text)
     block = converter_start.start(NETLIST, [("xconverter", 17)])
-    assert ".option noopiter gminsteps=0 srcsteps=50" in block
+    assert ".option noopiter\n" in block
+    assert "gminsteps" not in block
 
 
 @pytest.mark.parametrize("code", [-1, 32, 1.5, None])

@@ -1,8 +1,9 @@
 * Converter start for xdut.xconverter at trim code 17, typed out by python3 -m nooktrim.converter_start
-* Take the operating point in 50 fixed source steps, with every node of the resistor chain set
-* near its point at the intended current. Gmin stepping and adaptive source stepping both
-* overflowed in a res_xhigh_po body on mismatch samples, even with these node sets.
-.option noopiter gminsteps=0 srcsteps=50
+* Start from gmin stepping with every node of the resistor chain set near its point at the
+* intended current, because res_xhigh_po's voltage coefficient overflows in a start far from it.
+* Source stepping was tried and is worse: adaptive steps overflowed more often, and fixed steps
+* failed into ngspice's transient operating point, which left the output copy unsettled.
+.option noopiter
 .nodeset v(xdut.xconverter.f1)=0.47436 v(xdut.xconverter.f10)=0.24359 v(xdut.xconverter.f11)=0.21795 v(xdut.xconverter.f12)=0.19231
 + v(xdut.xconverter.f13)=0.16667 v(xdut.xconverter.f14)=0.14103 v(xdut.xconverter.f15)=0.11538 v(xdut.xconverter.f2)=0.44872
 + v(xdut.xconverter.f3)=0.42308 v(xdut.xconverter.f4)=0.39744 v(xdut.xconverter.f5)=0.37179 v(xdut.xconverter.f6)=0.34615
