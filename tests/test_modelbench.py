@@ -202,3 +202,10 @@ def test_converter_stress_fails_on_a_missing_reading(tmp_path, monkeypatch):
     fake_converter(monkeypatch, drop="vres_c31")
     with pytest.raises(ngspice.SimulationError, match="vres_c31"):
         modelbench.converter_stress(stress_environment(tmp_path))
+
+
+def test_a_transient_operating_point_is_a_failed_run():
+    print("ngspice log lines that void a run")
+    assert ngspice.ERROR.search("Warning: source stepping failed\nNote: Transient op started\n")
+    assert not ngspice.ERROR.search("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    assert not ngspice.ERROR.search("Note: Transient op finished successfully\n".replace("Transient", "Tran"))
