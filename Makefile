@@ -17,7 +17,7 @@ CORNER ?= tt
 PLOTS_BUILD ?= build/signoff/nooktrim
 PLOTS ?= doc/plots
 
-.PHONY: all build decoder layout plot plots caps generated test check signoff bench flow times crossings clean
+.PHONY: all build decoder layout trial plot plots caps generated test check signoff bench flow times crossings stress clean
 
 # Run the whole macro at typical and print its figures.
 all: build
@@ -44,6 +44,14 @@ $(DEVICES)/unit_source.gds: layout/devices.tcl
 	@mkdir -p $(DEVICES)
 	cd $(DEVICES) && $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../../layout/devices.tcl </dev/null
 
+# Draw one composite unit from the kit's generator and run DRC in both decks and LVS on it, outside CI.
+TRIAL = build/trial
+trial:
+	@mkdir -p $(TRIAL)/devices
+	cd $(TRIAL)/devices && $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../../layout/trial/devices.tcl </dev/null
+	$(PYTHON_EXE) layout/trial/composite_unit.py
+	$(SIGNOFF) run layout/trial/composite_unit.toml --only drc,lvs -v
+
 # Plot the built layout for the documents.
 plot: layout
 	klayout -zz -r layout/plot.py
@@ -60,10 +68,11 @@ plots:
 caps:
 	$(PYTHON) layout/segment_caps.py
 
-# Type out the committed generated netlist and stimulus again.
+# Type out the committed generated netlist, stimulus and converter start again.
 generated:
 	$(PYTHON) scripts/write_cell_array.py
 	$(PYTHON) -m nooktrim.stimulus
+	$(PYTHON) -m nooktrim.converter_start
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -92,6 +101,15 @@ times:
 # Each block's shortest bench at the corner crossings, outside CI, into build/crossings/table.md.
 crossings: build
 	$(PYTHON) scripts/crossings.py
+
+# The model bench's converter deck on 100 mismatch samples at three corners, with seeds that no CI row
+# uses (STRESS_SEED x 10000 + 1 to 100), outside CI; any solver error or false point fails it.
+STRESS_SEED ?= 52
+STRESS_OUT ?= build/stress
+stress:
+	$(SIGNOFF) sim $(CONFIG) converter_stress --corner tt,ss_cold,ff_hot --samples 100 --seed $(STRESS_SEED) -j 2 \
+		--out $(STRESS_OUT) | tee $(STRESS_OUT).log
+	$(PYTHON) scripts/stress_summary.py $(STRESS_OUT)
 
 clean:
 	rm -rf build

@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import design, ngspice, trim
+from . import converter_start, design, ngspice, trim
 
 VRES_RANGE = (0.4, 0.6)
 RETRY_US = 40.0
@@ -19,6 +19,7 @@ OPEN_OHMS = 1e12
 DRIFT_TEMPS = (-40.0, -15.0, 0.0, 27.0, 50.0, 85.0, 105.0, 125.0)
 KIT_TC_NAME = "kit_tc_res_xhigh_po"
 DRIFT_TABLE = "drift.csv"
+FALSE_POINT = "fullscale: false operating point"
 
 CORE = ngspice.ROOT / "benches" / "core.inc"
 
@@ -42,10 +43,7 @@ vgate_off gate_off 0 {{vdd}}
 vammeter outp ammeter 0
 rammeter ammeter 0 {{meter_ohms}}
 
-* Start from gmin stepping near the resistor's operating point, because res_xhigh_po's voltage
-* coefficient overflows in a plain Newton start from zero at some corners.
-.option noopiter
-.nodeset v(xconverter.vres)=0.5
+{start}
 
 .control
 {steps}
@@ -69,8 +67,9 @@ def deck(environment, steps, kit_tc=False, first_code=design.TRIM_MEASURE_CODE):
         netlist = environment.folder / "cells_kit_tc.spice"
         netlist.write_text(re.sub(r"(?i)\bsky130_fd_pr__res_xhigh_po\b", KIT_TC_NAME, environment.netlist.read_text()))
         kit_text = kit_tc_resistor(environment.header)
+    start = converter_start.start(environment.netlist.read_text(), [("xconverter", first_code)])
     return DECK.format(header=environment.header, netlist=netlist, kit_tc=kit_text, core=CORE, trim_params=params,
-                       meter_ohms=AMMETER_OHMS, gate_drive=drive, steps=steps)
+                       meter_ohms=AMMETER_OHMS, gate_drive=drive, start=start, steps=steps)
 
 
 def kit_tc_resistor(header):
@@ -123,7 +122,7 @@ def settled(vres_name, figures, label):
     scaled = lambda vector, scale: f"{vector}*{scale}" if scale else vector
     return ["op", *(f"let {name} = {scaled(vector, scale)}" for name, vector, scale in figures),
             f"if {vres_name} < {VRES_RANGE[0]} or {vres_name} > {VRES_RANGE[1]}",
-            f"  echo \"fullscale: false operating point at {label}, taken from a {RETRY_US:g} us transient\"",
+            f"  echo \"{FALSE_POINT} at {label}, taken from a {RETRY_US:g} us transient\"",
             f"  tran {RETRY_STEP_NS:g}n {RETRY_US:g}u uic",
             *(f"  let {name} = {scaled(vector + '[length(time) - 1]', scale)}" for name, vector, scale in figures),
             "end", f"print {' '.join(name for name, _, _ in figures)}"]
