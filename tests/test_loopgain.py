@@ -2,6 +2,7 @@
 
 import cmath
 import math
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
@@ -185,7 +186,8 @@ def test_window_margins_reject_a_garbled_window(floor, ceiling):
 
 
 def test_deck_reads_the_window_from_the_output_stage():
-    text = loopgain.deck(SimpleNamespace(header="header.spice"), "cells_probed.spice")
+    netlist = Path(__file__).resolve().parent.parent / "cells" / "vi_converter.spice"
+    text = loopgain.deck(SimpleNamespace(header="header.spice", netlist=netlist), "cells_probed.spice")
     for code in loopgain.CODES:
         assert f"let floor_{code} = abs(@m.xdut{code}.xdrivedown.msky130_fd_pr__nfet_01v8[vdsat])" in text
         assert (f"let ceiling_{code} = v(xdut{code}.upmid) - "
