@@ -106,8 +106,9 @@ crossings: build
 # uses (STRESS_SEED x 10000 + 1 to 100), outside CI; any solver error or false point fails it.
 STRESS_SEED ?= 52
 STRESS_OUT ?= build/stress
+STRESS_JOBS ?= 2
 stress:
-	$(SIGNOFF) sim $(CONFIG) converter_stress --corner tt,ss_cold,ff_hot --samples 100 --seed $(STRESS_SEED) -j 2 \
+	$(SIGNOFF) sim $(CONFIG) converter_stress --corner tt,ss_cold,ff_hot --samples 100 --seed $(STRESS_SEED) -j $(STRESS_JOBS) \
 		--out $(STRESS_OUT) | tee $(STRESS_OUT).log
 	$(PYTHON) scripts/stress_summary.py $(STRESS_OUT)
 

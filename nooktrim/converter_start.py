@@ -1,10 +1,23 @@
-"""Converter operating-point start."""
+"""Converter start: the supply ramp that every converter deck takes its points from, and the chain node sets
+of the plain benches.
+
+A DC operating point of the converter can overflow in res_xhigh_po's voltage coefficient, or land on a
+false point, during ngspice's gmin stepping, whatever node sets it is given: 17 of 100 ss_cold stress
+samples failed so. A supply ramp from zero is the power-up that the silicon sees and has no such start,
+so the command benches take every converter point as the end of a short transient instead: the supply and
+every pin tied to it rise from 0 in RAMP_US, the output is read at CHECK_US and STOP_US, and the point
+counts only if the two readings agree within SETTLED. The transient runs at RELTOL, since ngspice's
+default tolerance leaves a steady current wandering by about 1e-4 of itself, and by Gear's method, since
+the trapezoidal rule can leave a capacitive current ringing in an ammeter without decay.
+
+The plain benches, whose own transients start from an operating point, keep the chain node sets.
+"""
 
 import argparse
 import re
 from pathlib import Path
 
-from . import design
+from . import design, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 CONVERTER = ROOT / "cells" / "vi_converter.spice"
@@ -19,6 +32,26 @@ SECTION_OHMS = {"sky130_fd_pr__res_high_po": (319.8, 194.82), "sky130_fd_pr__res
 # A closed trim switch is a conductance far above a unit's
 CLOSED_SWITCH = 1e6
 PER_LINE = 4
+
+# Supply ramp of the converter decks
+RAMP_US = 10.0
+CHECK_US = 30.0
+STOP_US = 40.0
+STEP_NS = 100.0
+MAX_STEP_US = 0.2
+RELTOL = 1e-5
+METHOD = "gear"
+SETTLED = 1e-5
+UNSETTLED = "converter_start: unsettled point"
+
+# Windows of one ramp that holds several states, such as the converter's trim codes or the core's gate
+# settings: the first state is read at STOP_US, each later one a window after the one before, and each is
+# checked a window's check time before its reading. After a trim step the converter's loop rings for about
+# 5 us before its output holds to 1e-8 (ss_cold, -40 C), and the core's outputs settle in tens of ns after a
+# gate step.
+TRIM_WINDOW = (8.0, 2.0)
+GATE_WINDOW = (2.0, 1.0)
+EDGE_NS = 10.0
 
 # Plain benches that take an operating point, and the instance path of their converter
 INCLUDES = {"converter": "xconverter", "macro": "xdut.xconverter"}
@@ -162,6 +195,112 @@ def start(text, instances):
     for path, code, *outer in instances:
         lines += nodeset_lines(text, path, code, *outer)
     return "\n".join(lines)
+
+
+def ramped(level):
+    """A source value that rises from 0 to level, a braced expression such as {vdd}, over the ramp."""
+    return f"pwl(0 0 {RAMP_US:g}u {level})"
+
+
+# A voltage source whose value is a braced expression of vdd, with or without dc before it
+SUPPLY_SOURCE = re.compile(r"(?im)^(v\S+[ \t]+\S+[ \t]+\S+[ \t]+)(?:dc[ \t]+)?(\{[^}\n]*\bvdd\b[^}\n]*\})[ \t]*$")
+
+
+def ramp_sources(text):
+    """The deck text with the supply and every source that follows vdd rising together over the ramp, each
+    keeping its level as its DC value for an operating point."""
+    rewritten = SUPPLY_SOURCE.sub(lambda found: f"{found[1]}dc {found[2]} {ramped(found[2])}", text)
+    if not re.search(r"(?im)^vsupply\s+vdd\s+0\s+dc\s+\S+\s+pwl\(", rewritten):
+        raise StartError("the deck has no supply source vsupply from vdd to 0 at {vdd} to ramp")
+    return rewritten
+
+
+def ramp_options():
+    """Deck lines that set the transient's tolerance."""
+    return "\n".join(["* Every converter point is the end of a supply ramp (nooktrim/converter_start.py), at a tolerance",
+                      "* that holds a steady current to about 1e-6 of itself, where the default wanders by 1e-4, and by",
+                      "* Gear's method, since the trapezoidal rule left the output ammeter's current ringing 0.3% off",
+                      "* the steady value after a 2 us ramp.",
+                      f".option reltol={RELTOL:g} method={METHOD}"])
+
+
+def ramp_lines(figures, checks):
+    """Control lines that take one point from a supply ramp.
+
+    figures is [(name, vector, scale)] read at the ramp's end; checks is [(label, vector)], each vector read
+    at its first point saved, at CHECK_US, and at its last, STOP_US, printed as {label}_early and
+    {label}_late, whose agreement settled() tests."""
+    scaled = lambda vector, scale: f"{vector}*{scale}" if scale else vector
+    lines = [f"tran {STEP_NS:g}n {STOP_US:g}u {CHECK_US:g}u {MAX_STEP_US:g}u"]
+    for label, vector in checks:
+        lines += [f"let {label}_early = {vector}[0]", f"let {label}_late = {vector}[length(time) - 1]",
+                  f"print {label}_early {label}_late"]
+    lines += [f"let {name} = {scaled(vector + '[length(time) - 1]', scale)}" for name, vector, scale in figures]
+    return lines + [f"print {' '.join(name for name, _, _ in figures)}"]
+
+
+def same_point(values, pairs, name):
+    """Fail unless each (operating-point figure, ramp figure) pair of printed names agrees within SETTLED,
+    which shows that the operating point is the one that the supply ramp reaches."""
+    for point, ramp in pairs:
+        found, reached = ngspice.need(values, point, name), ngspice.need(values, ramp, name)
+        if not abs(found - reached) <= SETTLED * abs(reached):
+            raise ngspice.SimulationError(f"{name}: the operating point has {point} = {found:.9g}, where the supply "
+                                          f"ramp reaches {reached:.9g}: a false operating point")
+
+
+def settled(values, label, name):
+    """Fail unless the check vector of a ramp point or window reads the same at its check time and its reading."""
+    early, late = values.get(f"{label}_early".lower()), values.get(f"{label}_late".lower())
+    if early is None or late is None:
+        raise ngspice.SimulationError(f"{name}: the ramp at {label} printed no check readings")
+    if not abs(early - late) <= SETTLED * abs(late):
+        raise ngspice.SimulationError(f"{UNSETTLED}: {name} at {label} read {early:.9g} at its check time and "
+                                      f"{late:.9g} at its reading, apart by more than {SETTLED:g} of itself")
+    return late
+
+
+def window_ends(count, window):
+    """Reading times in us of count windows of one ramp, for a window of (length, check time) in us."""
+    return [STOP_US + window[0] * index for index in range(count)]
+
+
+def stepped(levels, window):
+    """A source value that rises with the ramp to levels[0] and steps to levels[w] at the end of window w - 1,
+    each level 0 or a braced expression such as {vdd}."""
+    points = ["0 0", f"{RAMP_US:g}u {levels[0]}"]
+    for end, before, level in zip(window_ends(len(levels), window), levels, levels[1:]):
+        points += [f"{end:g}u {before}", f"{end + EDGE_NS / 1000:g}u {level}"]
+    return f"pwl({' '.join(points)})"
+
+
+def window_lines(labels, figures, check, window):
+    """Control lines that take one point at the end of each window of one ramp, in the order of labels.
+
+    figures is [(prefix, vector, scale)], printed as {prefix}_{label}; check is a vector expression also read
+    before the end of each window, as {label}_early and {label}_late for settled(). The run is put on a grid
+    of STEP_NS, whose times at each reading are printed as {label}_time for window_times() to test."""
+    scaled = lambda vector, scale: f"{vector}*{scale}" if scale else vector
+    ends = window_ends(len(labels), window)
+    grid = lambda us: round(us * 1000 / STEP_NS)
+    lines = [f"tran {STEP_NS:g}n {ends[-1]:g}u 0 {MAX_STEP_US:g}u", "linearize", f"let check = {check}"]
+    for label, end in zip(labels, ends):
+        early = end - (STOP_US - CHECK_US if end == ends[0] else window[1])
+        names = [f"{prefix}_{label}" for prefix, _, _ in figures]
+        lines += [f"let {label}_time = time[{grid(end)}]",
+                  f"let {label}_early = check[{grid(early)}]",
+                  f"let {label}_late = check[{grid(end)}]",
+                  *(f"let {name} = {scaled(f'{vector}[{grid(end)}]', scale)}" for name, (_, vector, scale) in zip(names, figures)),
+                  f"print {label}_time {label}_early {label}_late {' '.join(names)}"]
+    return lines
+
+
+def window_times(values, labels, name, window):
+    """Fail unless each window was read at its own time on the grid."""
+    for label, end in zip(labels, window_ends(len(labels), window)):
+        read = values.get(f"{label}_time".lower())
+        if read is None or not abs(read - end * 1e-6) <= 1e-12:
+            raise ngspice.SimulationError(f"{name}: window {label} was read at {read} s, not at {end:g} us")
 
 
 def write_includes(folder=INCLUDE_FOLDER, netlist=CONVERTER):

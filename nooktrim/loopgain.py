@@ -23,8 +23,11 @@ DECK = """* Converter loop gain at trim codes 0 and 31
 vsupply vdd 0 dc {{vdd}}
 {converters}
 {start_lines}
+{options}
 
 .control
+* the point that a supply ramp reaches, against which the operating point is checked
+{ramp_lines}
 op
 {op_lines}
 
@@ -64,6 +67,8 @@ iinject{code} 0 input{code} dc 0 ac 0
 xmirror{code} vdd 0 iout{code} vbp{code} vbc{code} bias_mirror
 """
 
+# Figures of the operating point that must equal the supply ramp's end
+RAMP_FIGURES = (("vres", "v(vres{code})"), ("gate", "v(xdut{code}.gate)"))
 POINTS_PER_DECADE = 50
 START_HZ = 0.1
 STOP_HZ = 1e9
@@ -120,7 +125,11 @@ def deck(environment, netlist):
     closed = [(f"h{code}", f"v(vres{code})") for code in CODES]
     voltage = [item for code in CODES for item in ((f"r{code}", f"v(vres{code})"), (f"f{code}", f"v(input{code})"))]
     current = [(f"i{code}", f"i(vinject{code})") for code in CODES]
-    return DECK.format(
+    ramp = converter_start.ramp_lines(
+        [(f"ramp_{name}_{code}", vector.format(code=code), "") for code in CODES for name, vector in RAMP_FIGURES],
+        [(f"ramp{code}", f"v(xdut{code}.gate)") for code in CODES])
+    text = DECK.format(
+        options=converter_start.ramp_options(), ramp_lines="\n".join(ramp),
         header=environment.header, netlist=netlist, mirror=ngspice.ROOT / "cells" / "bias_mirror.spice", converters=converters, op_lines="\n".join(op_lines),
         start_lines=converter_start.start(environment.netlist.read_text(),
                                           [(f"xdut{code}", code, {"vres": f"vres{code}"}) for code in CODES]),
@@ -132,6 +141,7 @@ def deck(environment, netlist):
         current_on="\n".join(f"alter iinject{code} acmag=1" for code in CODES),
         closed_write=write("closed", closed), voltage_write=write("voltage", voltage),
         current_write=write("current", current))
+    return converter_start.ramp_sources(text)
 
 
 def read_complex(path):
@@ -254,7 +264,10 @@ def loop(environment):
     values = ngspice.run(deck(environment, netlist), environment.folder / "loop.sp")
     folder = environment.folder
 
-    # check the resistor nodes and the OTA window
+    # check the operating point against the supply ramp, the resistor nodes and the OTA window
+    for code in CODES:
+        converter_start.settled(values, f"ramp{code}", "loop")
+        converter_start.same_point(values, [(f"{name}_{code}", f"ramp_{name}_{code}") for name, _ in RAMP_FIGURES], "loop")
     margins, errors = [], []
     for code in CODES:
         vres = ngspice.need(values, f"vres_{code}", "loop")

@@ -12,6 +12,8 @@ TRIM_CODE = design.TRIM_MEASURE_CODE
 FIT_TEMPS = (-40.0, -15.0, 0.0, 50.0, 85.0, 105.0, 125.0)
 PASS_CURRENT = "@m.xconverter.xpasscasc.msky130_fd_pr__pfet_01v8_lvt[id]"
 SUPERPOSITION_LIMIT_PCT = 0.1
+GATES = converter_start.GATE_WINDOW
+TRIMS = converter_start.TRIM_WINDOW
 FALLBACK = re.compile(r"(?im)^warning: .*stepping failed|^note: transient op started")
 
 SUPPLY = """* supply, and the reference through its 10 kOhm source
@@ -32,7 +34,7 @@ xconverter vdd 0 vref trim0 trim1 trim2 trim3 trim4 iout vi_converter
 viout iout iin 0
 xmirror vdd 0 iin vbp vbc bias_mirror
 
-{start}
+{options}
 .save i(viout) v(xconverter.vres) {pass_current}
 
 .control
@@ -60,10 +62,10 @@ xcore vdd 0 iin
 voutp outp 0 0
 voutn outn 0 0
 
-* switch gates through 1 kOhm, every segment on outn
+* switch gates through 1 kOhm, all on outn, then each segment alone on outp, then all on outp, one a window
 {gates}
 
-{start}
+{options}
 .save i(viref) i(voutp) i(voutn) v(xconverter.vres)
 
 .control
@@ -87,22 +89,16 @@ def supply(trim_code):
     return SUPPLY.format(vref=VREF, trim_pins=trim_pins(trim_code))
 
 
-def start(environment, trim_code=TRIM_CODE):
-    return converter_start.start(environment.netlist.read_text(), [("xconverter", trim_code)])
-
-
-def gate_lines():
+def gate_lines(states):
+    """Gate sources through 1 kOhm that follow the supply and then step through the states, one a window."""
     lines = []
     for k in range(parameters.SEGMENTS):
-        lines += [f"vgatep{k} gatep{k} 0 {{vdd}}", f"rgatep{k} gatep{k} swp{k} 1k",
-                  f"vgaten{k} gaten{k} 0 0", f"rgaten{k} gaten{k} swn{k} 1k"]
+        on = [k in segments for _, segments in states]
+        lines += [f"vgatep{k} gatep{k} 0 {converter_start.stepped(['0' if state else '{vdd}' for state in on], GATES)}",
+                  f"rgatep{k} gatep{k} swp{k} 1k",
+                  f"vgaten{k} gaten{k} 0 {converter_start.stepped(['{vdd}' if state else '0' for state in on], GATES)}",
+                  f"rgaten{k} gaten{k} swn{k} 1k"]
     return "\n".join(lines)
-
-
-def switch(segments, on, vdd):
-    """alter lines that turn segments on (outp) or off (outn)."""
-    low, high = (0, vdd) if on else (vdd, 0)
-    return [line for k in segments for line in (f"alter vgatep{k} dc = {low:g}", f"alter vgaten{k} dc = {high:g}")]
 
 
 def check_vres(values, labels, name):
@@ -119,20 +115,44 @@ def converter_points():
     return points + [(f"t{index}", temp, TRIM_CODE) for index, temp in enumerate(FIT_TEMPS)]
 
 
+def swept_trim_pins():
+    """Trim pins through 1 kOhm that step through every code, one a window, while sweep is 1, and hold the
+    code of t0 to t4 while it is 0."""
+    lines = [".param sweep=1 " + " ".join(f"t{bit}={level}" for bit, level in enumerate(fullscale.trim_bits(TRIM_CODE)))]
+    for bit in range(design.TRIM_BITS):
+        levels = [f"{{vdd*(sweep*{(code >> bit) & 1}+(1-sweep)*t{bit})}}" for code in range(design.TRIM_CODES)]
+        lines += [f"vtrim{bit} trim{bit}_source 0 {converter_start.stepped(levels, TRIMS)}",
+                  f"rtrim{bit} trim{bit}_source trim{bit} 1k"]
+    return "\n".join(lines)
+
+
 def converter_run(environment):
-    """{label: (iout in uA, resistor current in uA)} of the converter alone into the bias mirror."""
-    steps = []
+    """{label: (iout in uA, resistor current in uA)} of the converter alone into the bias mirror.
+
+    One ramp at 27 C steps the trim pins through every code, a window each; one ramp at each temperature of
+    the fit holds code 17."""
+    figures = [("iout", "i(viout)", "1e6"), ("ipass", PASS_CURRENT, "1e6"), ("vres", "v(xconverter.vres)", "")]
     points = converter_points()
-    for label, temp, code in points:
-        params = [f"alterparam t{bit}={level}" for bit, level in enumerate(fullscale.trim_bits(code))]
-        steps += [*params, "reset", f"option temp={temp:g}",
-                  *fullscale.settled(f"vres_{label}", [(f"iout_{label}", "i(viout)", "1e6"),
-                                                       (f"ipass_{label}", PASS_CURRENT, "1e6")], label)]
-    deck = CONVERTER_DECK.format(header=environment.header, netlist=environment.netlist, supply=supply(TRIM_CODE),
+    codes = [label for label, temp, _ in points if temp == parameters.TEMP_REF]
+    temps = [(label, temp) for label, temp, _ in points if label not in codes]
+    if codes != [f"c{code}" for code in range(design.TRIM_CODES)]:
+        raise ngspice.SimulationError("converter: the code sweep is not every trim code in order at 27 C")
+    steps = ["alterparam sweep=1", "reset", f"option temp={parameters.TEMP_REF:g}",
+             *converter_start.window_lines(codes, figures, "i(viout)", TRIMS)]
+    for label, temp in temps:
+        steps += ["alterparam sweep=0", "reset", f"option temp={temp:g}",
+                  *converter_start.window_lines([label], figures, "i(viout)", TRIMS)]
+    supply_lines = SUPPLY.format(vref=VREF, trim_pins=swept_trim_pins())
+    deck = CONVERTER_DECK.format(header=environment.header, netlist=environment.netlist, supply=supply_lines,
                                  mirror=ngspice.ROOT / "cells" / "bias_mirror.spice", pass_current=PASS_CURRENT,
-                                 start=start(environment), steps="\n".join(steps))
-    values = ngspice.run(deck, environment.folder / "converter.sp")
+                                 options=converter_start.ramp_options(), steps="\n".join(steps))
+    values = ngspice.run(converter_start.ramp_sources(deck), environment.folder / "converter.sp")
     labels = [label for label, _, _ in points]
+    converter_start.window_times(values, codes, "converter", TRIMS)
+    for label, _ in temps:
+        converter_start.window_times(values, [label], "converter", TRIMS)
+    for label in labels:
+        converter_start.settled(values, label, "converter")
     check_vres(values, labels, "converter")
     resistor_nodes = [values[f"vres_{label}"] for label in labels]
     print(f"converter: vres {min(resistor_nodes):.4f} to {max(resistor_nodes):.4f} V over {len(labels)} points", flush=True)
@@ -191,15 +211,17 @@ def core_run(environment, trim_code=TRIM_CODE):
 
     Every segment is measured alone on outp, less the outp current with all segments on outn, so that the
     draw of the sample is the same for all of them."""
-    steps = []
-    for label, on in CORE_STATES:
-        steps += switch(on, True, environment.vdd)
-        steps += fullscale.settled(f"vres_{label}", [(f"ip_{label}", "i(voutp)", "1e6"),
-                                                    (f"iref_{label}", "i(viref)", "1e6")], label)
-        steps += switch(on, False, environment.vdd)
+    labels = [label for label, _ in CORE_STATES]
+    steps = converter_start.window_lines(labels, [("ip", "i(voutp)", "1e6"), ("iref", "i(viref)", "1e6"),
+                                                  ("vres", "v(xconverter.vres)", "")], "i(voutp)-i(voutn)", GATES)
     deck = CORE_DECK.format(header=environment.header, netlist=environment.netlist, supply=supply(trim_code),
-                            gates=gate_lines(), start=start(environment, trim_code), steps="\n".join(steps))
-    return core_readings(ngspice.run(deck, environment.folder / "core.sp"))
+                            gates=gate_lines(CORE_STATES), options=converter_start.ramp_options(),
+                            steps="\n".join(steps))
+    values = ngspice.run(converter_start.ramp_sources(deck), environment.folder / "core.sp")
+    converter_start.window_times(values, labels, "core", GATES)
+    for label in labels:
+        converter_start.settled(values, label, "core")
+    return core_readings(values)
 
 
 def core_readings(values):
@@ -294,21 +316,16 @@ def model_fs(environment):
 
 
 def converter_stress(environment):
-    """The converter run alone, failed on any solver error, fallback, false point or resistor node out of range.
-
-    A fallback counts as a failure, because ngspice's transient operating point, its last resort, left the
-    output copy unsettled on some samples while the resistor node was in range."""
+    """The converter run alone, failed on any solver error, fallback of ngspice, unsettled ramp or resistor node
+    out of range; the converter run itself fails on the last two."""
     found = converter_run(environment)
     log = (environment.folder / "converter.log").read_text()
-    false_points = log.count(fullscale.FALSE_POINT)
     fallbacks = len(FALLBACK.findall(log))
     r_unit, k_copy, _, _, fit = fit_converter(found)
     print(f"converter_stress: r_unit {r_unit:.3f} Ohm, k_copy {k_copy:.5f}, fit within {fit:.3f}%", flush=True)
-    print(f"false_points = {false_points}")
     print(f"fallbacks = {fallbacks}")
-    if false_points or fallbacks:
-        raise ngspice.SimulationError(f"converter_stress: {false_points} operating points were false and taken "
-                                      f"from a transient, and {fallbacks} needed a fallback of ngspice")
+    if fallbacks:
+        raise ngspice.SimulationError(f"converter_stress: {fallbacks} steps needed a fallback of ngspice")
 
 
 def main(argv=None):

@@ -108,3 +108,55 @@ def test_committed_includes_match_the_generator(tmp_path):
     print("benches/start against a fresh copy")
     for written in converter_start.write_includes(tmp_path):
         assert written.read_text() == (converter_start.INCLUDE_FOLDER / written.name).read_text()
+
+
+def test_ramp_sources_raise_every_source_that_follows_vdd():
+    text = "vsupply vdd 0 {vdd}\nvtrim0 a 0 {t0*vdd}\nvgate g 0 dc {vdd*(1-s3)}\nvref r 0 0.5\nvlow l 0 0\n"
+    ramped = converter_start.ramp_sources(text).split("\n")
+    assert ramped[0] == "vsupply vdd 0 dc {vdd} pwl(0 0 10u {vdd})"
+    assert ramped[1] == "vtrim0 a 0 dc {t0*vdd} pwl(0 0 10u {t0*vdd})"
+    assert ramped[2] == "vgate g 0 dc {vdd*(1-s3)} pwl(0 0 10u {vdd*(1-s3)})"
+    assert ramped[3:5] == ["vref r 0 0.5", "vlow l 0 0"]
+
+
+def test_ramp_sources_need_the_supply():
+    with pytest.raises(converter_start.StartError, match="vsupply"):
+        converter_start.ramp_sources("vpower vdd 0 1.8\n")
+
+
+def test_stepped_levels_hold_each_window_and_rise_with_the_ramp():
+    window = (8.0, 2.0)
+    value = converter_start.stepped(["{vdd}", "0", "{vdd}"], window)
+    assert value == "pwl(0 0 10u {vdd} 40u {vdd} 40.01u 0 48u 0 48.01u {vdd})"
+    assert converter_start.window_ends(3, window) == [40.0, 48.0, 56.0]
+
+
+def test_window_lines_read_each_window_on_the_grid():
+    lines = converter_start.window_lines(["a", "b"], [("i", "i(vx)", "1e6")], "i(vx)", (8.0, 2.0))
+    assert lines[:3] == ["tran 100n 48u 0 0.2u", "linearize", "let check = i(vx)"]
+    # the first window is checked at 30 us, later ones 2 us before their end
+    assert "let a_early = check[300]" in lines and "let a_late = check[400]" in lines
+    assert "let b_early = check[460]" in lines and "let b_late = check[480]" in lines
+    assert "let i_b = i(vx)[480]*1e6" in lines
+
+
+def test_window_times_fail_off_the_grid():
+    converter_start.window_times({"a_time": 40e-6, "b_time": 48e-6}, ["a", "b"], "bench", (8.0, 2.0))
+    with pytest.raises(converter_start.ngspice.SimulationError, match="window b"):
+        converter_start.window_times({"a_time": 40e-6, "b_time": 48.1e-6}, ["a", "b"], "bench", (8.0, 2.0))
+    with pytest.raises(converter_start.ngspice.SimulationError, match="window a"):
+        converter_start.window_times({}, ["a"], "bench", (8.0, 2.0))
+
+
+def test_settled_takes_agreement_within_the_limit():
+    assert converter_start.settled({"p_early": 1.000005e-5, "p_late": 1e-5}, "p", "bench") == 1e-5
+    with pytest.raises(converter_start.ngspice.SimulationError, match="unsettled point: bench at p"):
+        converter_start.settled({"p_early": 1.00002e-5, "p_late": 1e-5}, "p", "bench")
+    with pytest.raises(converter_start.ngspice.SimulationError, match="no check readings"):
+        converter_start.settled({"p_late": 1e-5}, "p", "bench")
+
+
+def test_same_point_fails_an_operating_point_off_the_ramp():
+    converter_start.same_point({"vres_0": 0.5, "ramp_vres_0": 0.500001}, [("vres_0", "ramp_vres_0")], "loop")
+    with pytest.raises(converter_start.ngspice.SimulationError, match="false operating point"):
+        converter_start.same_point({"vres_0": 2.7, "ramp_vres_0": 0.5}, [("vres_0", "ramp_vres_0")], "loop")

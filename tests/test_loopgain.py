@@ -193,3 +193,14 @@ def test_deck_reads_the_window_from_the_output_stage():
         assert (f"let ceiling_{code} = v(xdut{code}.upmid) - "
                 f"abs(@m.xdut{code}.xdriveupcasc.msky130_fd_pr__pfet_01v8_lvt[vdsat])") in text
     assert "xinref" not in text
+
+
+def test_deck_checks_its_operating_point_against_a_supply_ramp():
+    netlist = Path(__file__).resolve().parent.parent / "cells" / "vi_converter.spice"
+    text = loopgain.deck(SimpleNamespace(header="header.spice", netlist=netlist), "cells_probed.spice")
+    assert "vsupply vdd 0 dc {vdd} pwl(0 0 10u {vdd})" in text
+    control = text[text.index(".control"):]
+    assert control.index("\ntran ") < control.index("\nop\n") < control.index("\nac ")
+    for code in loopgain.CODES:
+        assert f"let ramp_gate_{code} = v(xdut{code}.gate)[length(time) - 1]" in control
+        assert f"let ramp_vres_{code} = v(vres{code})[length(time) - 1]" in control

@@ -142,18 +142,24 @@ def stress_environment(tmp_path):
                                 "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.6", "SIGNOFF_TEMP": "-40"})
 
 
-def fake_converter(monkeypatch, log="", vres=0.5, drop=None):
-    """A converter run whose resistor current follows 1600 Ohm a unit and whose copy gives 0.99 of it."""
+def fake_converter(monkeypatch, log="", vres=0.5, drop=None, drift=0.0, late_us=0.0):
+    """A converter run whose resistor current follows 1600 Ohm a unit and whose copy gives 0.99 of it, read at
+    the end of its windows; drift is how far the output moves, in parts, between each check and reading, and
+    late_us how much later than its window each point was read."""
     decks = []
 
     def run(deck, path):
         decks.append(deck)
         path.with_suffix(".log").write_text(log)
         values = {}
+        codes = [label for label, temp, _ in modelbench.converter_points() if temp == 27.0]
+        ends = dict(zip(codes, converter_start.window_ends(len(codes), modelbench.TRIMS)))
         for label, _, code in modelbench.converter_points():
             resistor_ua = 0.5 / (design.resistor_units(code) * 1600.0) * 1e6
-            values.update({f"iout_{label}": 0.99 * resistor_ua, f"ipass_{label}": -resistor_ua,
-                           f"vres_{label}": vres})
+            iout = 0.99 * resistor_ua
+            values.update({f"iout_{label}": iout, f"ipass_{label}": -resistor_ua, f"vres_{label}": vres,
+                           f"{label}_early": iout * 1e-6 * (1 + drift), f"{label}_late": iout * 1e-6,
+                           f"{label}_time": (ends.get(label, converter_start.STOP_US) + late_us) * 1e-6})
         values.pop(drop, None)
         return values
 
@@ -161,31 +167,51 @@ def fake_converter(monkeypatch, log="", vres=0.5, drop=None):
     return decks
 
 
-def test_converter_stress_passes_a_clean_run_and_starts_along_the_chain(tmp_path, monkeypatch, capsys):
+def test_converter_stress_passes_a_clean_run_and_takes_it_from_a_ramp(tmp_path, monkeypatch, capsys):
     print("converter stress on a clean run")
     decks = fake_converter(monkeypatch)
     modelbench.converter_stress(stress_environment(tmp_path))
     out = capsys.readouterr().out
-    assert "false_points = 0" in out
     assert "fallbacks = 0" in out
     assert "r_unit 1600.000 Ohm, k_copy 0.99000" in out
-    assert "v(xconverter.xfixed1.a)=" in decks[0]
-    assert "v(xconverter.f8)=" in decks[0]
-    assert ".option noopiter" in decks[0]
+    deck = decks[0]
+    assert "vsupply vdd 0 dc {vdd} pwl(0 0 10u {vdd})" in deck
+    assert "method=gear" in deck
+    assert ".nodeset" not in deck and " op\n" not in deck and "\nop\n" not in deck
+    # one sweep through the codes at 27 C, one ramp at each other temperature of the fit
+    assert deck.count("\ntran ") == 1 + len(modelbench.FIT_TEMPS)
+    assert "vtrim4 trim4_source 0 pwl(0 0 10u {vdd*(sweep*0+(1-sweep)*t4)}" in deck
 
 
-def test_converter_stress_fails_on_a_false_point(tmp_path, monkeypatch):
-    print("converter stress with two false points in the log")
-    line = f"{fullscale.FALSE_POINT} at c3, taken from a 40 us transient\n"
-    fake_converter(monkeypatch, log=line * 2)
-    with pytest.raises(ngspice.SimulationError, match="2 operating points were false"):
+def test_swept_trim_pins_step_through_every_code_in_its_window():
+    lines = modelbench.swept_trim_pins().split("\n")
+    trim0 = next(line for line in lines if line.startswith("vtrim0 "))
+    points = trim0[trim0.index("pwl(") + 4:-1].split()
+    assert points[:4] == ["0", "0", f"{converter_start.RAMP_US:g}u", "{vdd*(sweep*0+(1-sweep)*t0)}"]
+    assert points[4] == f"{converter_start.STOP_US:g}u"
+    levels = points[7::4]
+    assert levels[:3] == ["{vdd*(sweep*1+(1-sweep)*t0)}", "{vdd*(sweep*0+(1-sweep)*t0)}", "{vdd*(sweep*1+(1-sweep)*t0)}"]
+    assert len(levels) == design.TRIM_CODES - 1
+
+
+def test_converter_stress_fails_on_an_unsettled_point(tmp_path, monkeypatch):
+    print("converter stress whose output moves by 2e-5 between check and reading")
+    fake_converter(monkeypatch, drift=2e-5)
+    with pytest.raises(ngspice.SimulationError, match="unsettled point"):
+        modelbench.converter_stress(stress_environment(tmp_path))
+
+
+def test_converter_stress_fails_on_a_window_read_at_the_wrong_time(tmp_path, monkeypatch):
+    print("converter stress read 1 us after its windows")
+    fake_converter(monkeypatch, late_us=1.0)
+    with pytest.raises(ngspice.SimulationError, match="window c0 was read at"):
         modelbench.converter_stress(stress_environment(tmp_path))
 
 
 def test_converter_stress_fails_on_a_fallback(tmp_path, monkeypatch):
     print("converter stress with source stepping failed once and a transient operating point")
     fake_converter(monkeypatch, log="Warning: source stepping failed\nNote: Transient op started\n")
-    with pytest.raises(ngspice.SimulationError, match="2 needed a fallback"):
+    with pytest.raises(ngspice.SimulationError, match="2 steps needed a fallback"):
         modelbench.converter_stress(stress_environment(tmp_path))
 
 
