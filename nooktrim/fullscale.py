@@ -10,16 +10,14 @@ from pathlib import Path
 from . import converter_start, design, ngspice, trim
 
 VRES_RANGE = (0.4, 0.6)
-RETRY_US = 40.0
 SAME_DIE_TOLERANCE = 1e-6
 UNTRIMMED_RUNS = 4
-RETRY_STEP_NS = 50.0
 AMMETER_OHMS = 1e-3
 OPEN_OHMS = 1e12
 DRIFT_TEMPS = (-40.0, -15.0, 0.0, 27.0, 50.0, 85.0, 105.0, 125.0)
 KIT_TC_NAME = "kit_tc_res_xhigh_po"
 DRIFT_TABLE = "drift.csv"
-FALSE_POINT = "fullscale: false operating point"
+RAMPED = "fullscale: operating point failed, every point taken again from a supply ramp"
 
 CORE = ngspice.ROOT / "benches" / "core.inc"
 
@@ -27,7 +25,7 @@ DECK = """* Full-scale measurement of the converter and core
 .include {header}
 .include {netlist}
 {kit_tc}
-.include {core}
+{core}
 .param {trim_params}
 .param meter_ohms={meter_ohms}
 
@@ -57,8 +55,12 @@ def trim_bits(code):
     return [(code >> bit) & 1 for bit in range(design.TRIM_BITS)]
 
 
-def deck(environment, steps, kit_tc=False, first_code=design.TRIM_MEASURE_CODE):
-    """A deck whose circuit text does not depend on the steps, so a seed draws the same sample in every run."""
+def deck(environment, steps, kit_tc=False, first_code=design.TRIM_MEASURE_CODE, ramp=False):
+    """A deck whose circuit text does not depend on the steps, so a seed draws the same sample in every run.
+
+    With ramp set, the supply, trim pins and off gates rise together and every point is the end of a supply
+    ramp (nooktrim/converter_start.py); without it, every point is an operating point started from the
+    chain node sets."""
     drive = "\n".join([f"rgate_p{k} gate_on swp{k} 1k" for k in range(19)] + [f"rgate_n{k} gate_off swn{k} 1k" for k in range(19)])
     params = " ".join(f"t{bit}={value}" for bit, value in enumerate(trim_bits(first_code)))
     netlist = environment.netlist
@@ -67,9 +69,21 @@ def deck(environment, steps, kit_tc=False, first_code=design.TRIM_MEASURE_CODE):
         netlist = environment.folder / "cells_kit_tc.spice"
         netlist.write_text(re.sub(r"(?i)\bsky130_fd_pr__res_xhigh_po\b", KIT_TC_NAME, environment.netlist.read_text()))
         kit_text = kit_tc_resistor(environment.header)
+    if ramp:
+        text = DECK.format(header=environment.header, netlist=netlist, kit_tc=kit_text, core=core_text(),
+                           trim_params=params, meter_ohms=AMMETER_OHMS, gate_drive=drive,
+                           start=converter_start.ramp_options(), steps=steps)
+        return converter_start.ramp_sources(text)
     start = converter_start.start(environment.netlist.read_text(), [("xconverter", first_code)])
-    return DECK.format(header=environment.header, netlist=netlist, kit_tc=kit_text, core=CORE, trim_params=params,
-                       meter_ohms=AMMETER_OHMS, gate_drive=drive, start=start, steps=steps)
+    return DECK.format(header=environment.header, netlist=netlist, kit_tc=kit_text, core=f".include {CORE}",
+                       trim_params=params, meter_ohms=AMMETER_OHMS, gate_drive=drive, start=start, steps=steps)
+
+
+def core_text():
+    """benches/core.inc typed into a ramp deck, its includes made absolute, so that its supply and trim pins
+    ramp with the rest."""
+    text = CORE.read_text()
+    return re.sub(r"(?im)^(\.include\s+)(\S+)", lambda found: found[1] + str((CORE.parent / found[2]).resolve()), text)
 
 
 def kit_tc_resistor(header):
@@ -95,37 +109,36 @@ def kit_tc_resistor(header):
     return "* kit res_xhigh_po with its body temperature coefficients restored\n" + sub
 
 
-def step_lines(points, loaded=False):
-    """Control lines that measure full scale at (label, vdd, temp, trim code) points in one run.
+def step_lines(points, loaded=False, ramp=False):
+    """Control lines that measure full scale at (label, vdd, temp, trim code) points in one run, each an
+    operating point, or the end of a supply ramp where ramp is set.
 
     With loaded set, each point is measured a second time with the ammeter open, as the current that the
     output load takes at its own voltage."""
     lines = []
     for label, vdd, temp, code in points:
         params = " ".join(f"t{bit}={value}" for bit, value in enumerate(trim_bits(code)))
+        figures = [(f"ifs_{label}", "i(vammeter)", "1e6")]
         lines += [f"alterparam vdd={vdd}", *(f"alterparam {part}" for part in params.split()),
-                  f"alterparam meter_ohms={AMMETER_OHMS:g}", "reset", f"option temp={temp}",
-                  *settled(f"vres_{label}", [(f"ifs_{label}", "i(vammeter)", "1e6")], label)]
+                  f"alterparam meter_ohms={AMMETER_OHMS:g}", "reset", f"option temp={temp}"]
+        lines += (converter_start.ramp_lines([*figures, (f"vres_{label}", "v(xconverter.vres)", "")],
+                                             [(f"m_{label}", "i(vammeter)")])
+                  if ramp else operating_point(f"vres_{label}", figures))
         if loaded:
-            lines += [f"alterparam meter_ohms={OPEN_OHMS:g}", "reset", f"option temp={temp}",
-                      *settled(f"vresload_{label}", [(f"iload_{label}", "i(vload_p)", "1e6"),
-                                                     (f"vout_{label}", "v(outp)", "")], label)]
+            figures = [(f"iload_{label}", "i(vload_p)", "1e6"), (f"vout_{label}", "v(outp)", "")]
+            lines += [f"alterparam meter_ohms={OPEN_OHMS:g}", "reset", f"option temp={temp}"]
+            lines += (converter_start.ramp_lines([*figures, (f"vresload_{label}", "v(xconverter.vres)", "")],
+                                                 [(f"l_{label}", "i(vload_p)")])
+                      if ramp else operating_point(f"vresload_{label}", figures))
     return "\n".join(lines)
 
 
-def settled(vres_name, figures, label):
-    """Control lines for one operating point, taken again from a transient power-up where it is false.
-
-    res_xhigh_po's voltage coefficient lets the DC solution land at a resistor node of several volts, above
-    the supply, which no power-up reaches. A transient from zero with the supply on finds the true point."""
+def operating_point(vres_name, figures):
+    """Control lines that take one operating point and print its figures and resistor node."""
     figures = [*figures, (vres_name, "v(xconverter.vres)", "")]
     scaled = lambda vector, scale: f"{vector}*{scale}" if scale else vector
     return ["op", *(f"let {name} = {scaled(vector, scale)}" for name, vector, scale in figures),
-            f"if {vres_name} < {VRES_RANGE[0]} or {vres_name} > {VRES_RANGE[1]}",
-            f"  echo \"{FALSE_POINT} at {label}, taken from a {RETRY_US:g} us transient\"",
-            f"  tran {RETRY_STEP_NS:g}n {RETRY_US:g}u uic",
-            *(f"  let {name} = {scaled(vector + '[length(time) - 1]', scale)}" for name, vector, scale in figures),
-            "end", f"print {' '.join(name for name, _, _ in figures)}"]
+            f"print {' '.join(name for name, _, _ in figures)}"]
 
 
 def check_vres(vres, name, vdd, temp, code):
@@ -134,15 +147,19 @@ def check_vres(vres, name, vdd, temp, code):
                                       f"outside {VRES_RANGE[0]} to {VRES_RANGE[1]} V (false operating point)")
 
 
-def readings(values, name, points, loaded=False):
+def readings(values, name, points, loaded=False, ramp=False):
     """{label: full scale in uA} and, when loaded, {label: load current in uA}, from one run's printed values."""
     found, into_load = {}, {}
     for label, vdd, temp, code in points:
+        if ramp:
+            converter_start.settled(values, f"m_{label}", name)
         vres = ngspice.need(values, f"vres_{label}", name)
         check_vres(vres, name, vdd, temp, code)
         found[label] = ngspice.need(values, f"ifs_{label}", name)
         print(f"{name}: {vdd} V, {temp:g} C, trim {code}: full scale {found[label]:.3f} uA, vres {vres:.4f} V", flush=True)
         if loaded:
+            if ramp:
+                converter_start.settled(values, f"l_{label}", name)
             check_vres(ngspice.need(values, f"vresload_{label}", name), name, vdd, temp, code)
             into_load[label] = ngspice.need(values, f"iload_{label}", name)
             vout = ngspice.need(values, f"vout_{label}", name)
@@ -152,9 +169,19 @@ def readings(values, name, points, loaded=False):
 
 
 def measure(environment, name, points, kit_tc=False, loaded=False):
-    """Full scale in uA at each point, and the load current too when loaded, after checking the resistor node."""
-    values = ngspice.run(deck(environment, step_lines(points, loaded), kit_tc), environment.folder / f"{name}.sp")
-    found, into_load = readings(values, name, points, loaded)
+    """Full scale in uA at each point, and the load current too when loaded, after checking the resistor node.
+
+    Every point is first an operating point. Where ngspice fails on any of them, as when res_xhigh_po's
+    voltage coefficient overflows during gmin stepping, or a point is false, the deck runs again with every
+    point the end of a supply ramp, which costs about 16 s a point with the drawn core against 1 s."""
+    try:
+        values = ngspice.run(deck(environment, step_lines(points, loaded), kit_tc), environment.folder / f"{name}.sp")
+        found, into_load = readings(values, name, points, loaded)
+    except ngspice.SimulationError as error:
+        print(f"{RAMPED}: {name}: {error}", flush=True)
+        values = ngspice.run(deck(environment, step_lines(points, loaded, ramp=True), kit_tc, ramp=True),
+                             environment.folder / f"{name}_ramp.sp")
+        found, into_load = readings(values, name, points, loaded, ramp=True)
     return (found, into_load) if loaded else found
 
 

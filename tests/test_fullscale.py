@@ -67,15 +67,18 @@ def test_loaded_steps_open_the_ammeter_and_close_it_again_at_the_next_point():
     assert "let iload_a" not in fullscale.step_lines([("a", 1.8, 27.0, 17)])
 
 
-def test_a_false_operating_point_is_taken_again_from_a_transient():
+def test_each_point_is_one_operating_point():
     lines = fullscale.step_lines([("a", 1.8, 27.0, 17)]).split("\n")
-    check = lines.index("if vres_a < 0.4 or vres_a > 0.6")
-    assert lines[check - 3:check] == ["op", "let ifs_a = i(vammeter)*1e6", "let vres_a = v(xconverter.vres)"]
-    retry = lines[check + 1:lines.index("end", check)]
-    assert any(line.strip().startswith("tran ") and line.strip().endswith(" uic") for line in retry)
-    assert "  let ifs_a = i(vammeter)[length(time) - 1]*1e6" in retry
-    assert "  let vres_a = v(xconverter.vres)[length(time) - 1]" in retry
-    assert lines[-1] == "print ifs_a vres_a"
+    assert lines[-4:] == ["op", "let ifs_a = i(vammeter)*1e6", "let vres_a = v(xconverter.vres)", "print ifs_a vres_a"]
+    assert not any(line.startswith("tran") for line in lines)
+
+
+def test_ramp_steps_read_each_point_at_the_end_of_a_ramp():
+    lines = fullscale.step_lines([("a", 1.8, 27.0, 17)], loaded=True, ramp=True).split("\n")
+    assert not any(line == "op" for line in lines)
+    assert sum(line.startswith("tran ") for line in lines) == 2
+    assert "let m_a_early = i(vammeter)[0]" in lines and "let l_a_late = i(vload_p)[length(time) - 1]" in lines
+    assert "let ifs_a = i(vammeter)[length(time) - 1]*1e6" in lines
 
 
 @pytest.fixture
@@ -126,6 +129,29 @@ def test_a_check_run_on_another_die_is_void(environment, monkeypatch):
     monkeypatch.setattr(fullscale.ngspice, "run", fake_runs(printed(repeat=255.01)))
     with pytest.raises(fullscale.ngspice.SimulationError, match="same die"):
         fullscale.fs_trimmed(environment)
+
+
+def test_a_failed_operating_point_runs_the_deck_again_from_ramps(environment, monkeypatch, capsys):
+    decks = {}
+
+    def run(deck_text, path, minutes=20):
+        decks[path.name] = deck_text
+        if path.stem == "fs_trimmed_check":
+            raise fullscale.ngspice.SimulationError("ngspice failed on fs_trimmed_check.sp: Error: 3e+231, 2 out of range for ^")
+        values = fake_runs(printed())(deck_text, path, minutes)
+        for label in ("m_r", "m_c", "l_r", "l_c", "m_m"):
+            values.update({f"{label}_early": 1e-4, f"{label}_late": 1e-4})
+        return values
+
+    monkeypatch.setattr(fullscale.ngspice, "run", run)
+    fullscale.fs_trimmed(environment)
+    out = capsys.readouterr().out
+    assert out.count(fullscale.RAMPED) == 1 and "out of range for ^" in out
+    ramp = decks["fs_trimmed_check_ramp.sp"]
+    assert "vsupply vdd 0 dc {vdd} pwl(0 0 10u {vdd})" in ramp
+    assert "vgate_off gate_off 0 dc {vdd} pwl(0 0 10u {vdd})" in ramp
+    assert ".nodeset" not in ramp and "method=gear" in ramp
+    assert ".nodeset" in decks["fs_trimmed_check.sp"]
 
 
 def test_check_run_repeats_the_trim_point_before_the_trimmed_code(environment, monkeypatch, capsys):
