@@ -19,8 +19,8 @@ def read_run(folder):
     failure = next((line.strip() for line in text.split("\n") if "failed:" in line or "Error" in line), "")
     if not text:
         failure = "no command.log"
-    elif not failure and ("false_points = 0" not in text or "fallbacks = 0" not in text):
-        failure = "no false_points = 0 and fallbacks = 0 lines"
+    elif not failure and "fallbacks = 0" not in text:
+        failure = "no fallbacks = 0 line"
     least = min((float(low) for low, _, _ in found), default=None)
     greatest = max((float(high) for _, high, _ in found), default=None)
     return not failure and bool(found), least, greatest, failure

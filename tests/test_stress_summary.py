@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 
 import stress_summary  # noqa: E402
 
-CLEAN = "converter: vres {low} to {high} V over 39 points\nfalse_points = 0\nfallbacks = 0\n"
+CLEAN = "converter: vres {low} to {high} V over 39 points\nfallbacks = 0\n"
 
 
 def make_run(out, name, text):
@@ -41,9 +41,10 @@ def test_failed_and_missing_runs_fail(tmp_path, capsys):
     assert "3 run folders" in out
 
 
-def test_a_run_with_false_points_or_no_range_fails(tmp_path):
-    print("false points printed, then no range printed")
-    make_run(tmp_path, "tt_sample_1", "converter: vres 0.4990 to 0.5010 V over 39 points\nfalse_points = 2\nfallbacks = 0\n")
-    make_run(tmp_path, "tt_sample_2", "false_points = 0\nfallbacks = 0\n")
-    make_run(tmp_path, "tt_sample_3", "converter: vres 0.4990 to 0.5010 V over 39 points\nfalse_points = 0\nfallbacks = 1\n")
+def test_a_run_with_a_fallback_or_no_range_fails(tmp_path):
+    print("an unsettled point, no range, then a fallback")
+    make_run(tmp_path, "tt_sample_1", "converter: vres 0.4990 to 0.5010 V over 39 points\nconverter_stress: failed: "
+             "converter_start: unsettled point: converter at c3\n")
+    make_run(tmp_path, "tt_sample_2", "fallbacks = 0\n")
+    make_run(tmp_path, "tt_sample_3", "converter: vres 0.4990 to 0.5010 V over 39 points\nfallbacks = 1\n")
     assert stress_summary.summary(tmp_path, 3) == 3
