@@ -454,6 +454,114 @@ Slow corner of the flow
    at -40 C than at 100 C, and the ff set at 1.95 V faster at -40 C than at 100 C, so the flow runs
    ``ss_n40C_1v60`` and ``ff_n40C_1v95``.
 
+Margins before drawing
+----------------------
+
+The issue on margins changed four things before the converter and the rest of the macro are drawn: the
+composite unit, a low level for the switch gates, the converter's OTA and the start of every converter deck.
+Each failure met on the way follows, with the runs that showed it. The attempts named here are the ones
+recorded for each limit.
+
+Composite unit that the generator cannot draw (design review D5)
+   The signed-off unit's res_xhigh_po section (w 5.73, l 0.50), drawn by the kit's generator, fails Magic's
+   P+ poly.1a rule in signoff's DRC; at l 0.60 it passes. ``scripts/composite_mix.py`` proportioned the mix
+   again from the kit's coefficients among sections the generator draws clean: 2 x res_high_po w 1.41 l 1.75
+   in series with res_xhigh_po w 5.73 l 0.60, 1604.6 Ohm against the 1602.6 Ohm target, 25 ppm/C of kit box
+   drift (34 and 35 ppm/C at res low and high). The unit counts, trim centre (code 17) and trim script did not
+   change. ``make trial`` draws one unit from the generator into ``build/trial`` and runs signoff's DRC in both
+   decks and LVS on it (``layout/trial/``). ngspice drops the res_xhigh_po body coefficient, so the simulated
+   unit drifts near +283 ppm/C; the mix was not proportioned to suit the simulator.
+
+Low level from a resistor target (switch saturation, attempt 1)
+   The first low-level reference set the replica's source through a 790 kOhm target. The node moved from 0.82
+   to 1.01 V over the corners, past the plan's 1.0 V ceiling for the unit source and cascode at 1.6 V. The
+   target became a divider tap held at vref by the loop, so the replica's source sits at one level at every
+   corner.
+
+Low level at a flat 0.75 V (switch saturation, attempt 2)
+   With the replica's source held at 0.75 V the cascode margin fell to 0.021 V at ff_hot, 1.6 V and 125 C,
+   against the 0.02 V row and the 0.05 V held before. The tap moved to 0.694 of the divider, 0.72 V.
+
+Switch saturation at the slow-hot crossing (switch saturation, attempt 3)
+   At 0.72 V the row ``switch_saturation`` holds at every corner, but at ss, 1.6 V and 125 C, a crossing
+   outside the corner table, segment 18's on switch has -0.017 V of Vsd above Vdsat while segment 0's has
+   0.073 V (``make crossings`` on commit 4263a28, 2026-12-25). All 19 switches are W 2 L 0.35 in the drawn
+   core and share one low level, and at that crossing the source, cascode and switch margins together do not
+   fit the 0.6 V output. A lower level starves the cascodes at ff_hot (attempt 2), and a wider margin needs a
+   redrawn switch. The crossing stays in ``signoff/pending`` with its figure. Settling there is 37.3 ns, inside
+   the 42 ns goal below.
+
+Settling goal at the slow-hot crossing
+   The row ``settling_hot`` runs ``settle`` at 125 C at every corner against the 50 ns of the specification.
+   Its goal at the slow-hot crossing (ss_cold corner at 125 C) is 42 ns, which leaves 8 ns for the drawn
+   output wiring and load that are still schematic. ``signoff sim signoff/nooktrim.toml settle --corner
+   ss_cold --at temp=125`` on the merged low level gave 37.31 ns; it gave 45.1 ns before the low level.
+
+OTA window at the passive crossing
+   The five-transistor OTA had 0.042 V of window at ss with res and cap low, 1.6 V and -40 C, and 32.5 to
+   53 dB of loop gain. It became a current-mirror OTA: an lvt input pair, NMOS diode loads copied 2:1 to a
+   pull-down and, through a PMOS mirror, to a cascoded pull-up, so that the gate swings between the pull-down's
+   Vdsat and the pull-up cascode's source less its Vdsat, no longer limited by the input pair. The pass and
+   copy devices went to W 80 L 4. ``loop`` reads the window from those two devices.
+
+Positive common-mode loop through the OTA tail
+   The tail of the first current-mirror OTA followed the pass gate, and its current reached the output through
+   the mirrors with the sign that opened the gate further: ``loop`` read a positive loop gain at low frequency.
+   Every device on the way up now sits under an lvt cascode with its gate on its mirror node, and the tail is
+   a weak lvt device (W 1 L 10) whose current changes little with the gate.
+
+Phase margin with a 1:1 output stage
+   With the loads copied 1:1 to the output, the phase margin was 58.5 and 59.8 degrees at codes 0 and 31 at
+   ff_hot and -40 C. Copying 2:1 halves the output current and moves the second pole up; the least margin
+   over the corners and crossings is now above 62 degrees.
+
+OTA error over the budget line
+   Loop gain is 58.8 to 63.7 dB at every corner and crossing, over the 51 dB that the plan's 0.3% budget
+   line asks for, but the OTA's offset and finite gain together still give 0.32% of OTA error at ff_hot and
+   0.35% at ff with res and cap high (``loop``, nominal). The budget line is no row, and every full-scale row
+   holds with it.
+
+Converter start: node sets along the chain (design review D1, attempt 1)
+   The converter decks started gmin stepping from node sets along the whole resistor chain at the intended
+   current (``nooktrim.converter_start``). ``make stress`` at ss_cold failed 17 of 100 samples: three
+   overflowed in a res_xhigh_po body (``out of range for ^``), the rest landed on false points or left gmin
+   stepping for ngspice's transient operating point, which left the output copy unsettled with no error.
+
+Converter start: source stepping (attempts 2 and 3)
+   Adaptive source stepping from the node sets overflowed on 8 of 100 ss_cold samples. Fifty fixed source
+   steps failed into the transient operating point on 5 of 300 samples with silently wrong currents. Node sets
+   do not help gmin stepping, which starts from zero.
+
+Converter start from a supply ramp
+   A supply ramp is the start the silicon sees, and it cannot overflow: the first point of a transient is the
+   circuit with its supply at 0 V. Every point of the model bench's converter and core runs is now the end of
+   a ramp (``nooktrim/converter_start.py``): the supply and every pin tied to it rise from 0 in 10 us, and a
+   point counts only where its output reads the same to 1e-5 at 30 and at 40 us. The converter run steps the
+   trim pins through all 32 codes in 8 us windows of one ramp at 27 C and ramps once at each temperature of
+   the fit; the core run steps the gates through its 21 states in 2 us windows of one ramp. ``loop`` takes a
+   ramp before its operating point and fails where the two differ. Three faults of the transient itself were
+   met on the way:
+
+   * With ngspice's default tolerance a steady current wandered by about 1e-4 of itself; at reltol 1e-5 it
+     holds to about 1e-6, the operating-point value of sample 520001 to six digits.
+   * After a 2 us ramp the trapezoidal rule left the ammeter's current 0.3% off its steady value with every
+     node voltage still, as in the converter repairs above; the ramps integrate with Gear.
+   * After a trim step the loop rings for about 5 us before it holds to 1e-8 (ss_cold, -40 C), so 3 us
+     windows read unsettled points; after the core's all-on step, 1 us windows did.
+
+   A ramp with the drawn core in the deck costs about 16 s a point against 1 s for an operating point, too much
+   for the full-scale benches' 29 runs a corner. Their points stay operating points from the chain node sets,
+   and a deck on which ngspice fails or a point is false runs again with every point from a ramp. On
+   fs_trimmed tt sample 8 (-40 and 125 C at 1.6 V) the kit-coefficient check deck overflowed during gmin
+   stepping and was taken again from ramps, 254.529 uA at the trim point on both, so one die
+   (``signoff sim signoff/nooktrim.toml fs_trimmed --corner tt``, 2026-12-25). The plain benches' own
+   transients still start from an operating point with the chain node sets (``benches/start/``).
+
+   ``make stress`` (``STRESS_JOBS=5``) on commit 4263a28, 2026-12-25, ran the converter deck on 100 mismatch
+   samples at each of tt, ss_cold and ff_hot with seeds 520001 to 520100: 300 of 300 passed, with no solver
+   error, fallback or unsettled point, and vres from 0.4940 to 0.5061 V. It took 21.5 minutes on 5 cores
+   beside ``make crossings``.
+
 Crossing runs
 -------------
 
