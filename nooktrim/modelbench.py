@@ -89,6 +89,21 @@ def supply(trim_code):
     return SUPPLY.format(vref=VREF, trim_pins=trim_pins(trim_code))
 
 
+def static_gate_lines():
+    """Gate sources through 1 kOhm, every segment on outn, which alter lines switch between operating points."""
+    lines = []
+    for k in range(parameters.SEGMENTS):
+        lines += [f"vgatep{k} gatep{k} 0 {{vdd}}", f"rgatep{k} gatep{k} swp{k} 1k",
+                  f"vgaten{k} gaten{k} 0 0", f"rgaten{k} gaten{k} swn{k} 1k"]
+    return "\n".join(lines)
+
+
+def switch(segments, on, vdd):
+    """alter lines that turn segments on (outp) or off (outn)."""
+    low, high = (0, vdd) if on else (vdd, 0)
+    return [line for k in segments for line in (f"alter vgatep{k} dc = {low:g}", f"alter vgaten{k} dc = {high:g}")]
+
+
 def gate_lines(states):
     """Gate sources through 1 kOhm that follow the supply and then step through the states, one a window."""
     lines = []
@@ -210,14 +225,33 @@ def core_run(environment, trim_code=TRIM_CODE):
     """(iref in uA, [19 segment currents in uA], code-255 full scale in uA) of converter and core in one run.
 
     Every segment is measured alone on outp, less the outp current with all segments on outn, so that the
-    draw of the sample is the same for all of them."""
+    draw of the sample is the same for all of them. Each state is an operating point, about 1 s with the drawn
+    core; where ngspice fails on one, the run is taken again from one supply ramp through all the states,
+    about 55 s."""
     labels = [label for label, _ in CORE_STATES]
-    steps = converter_start.window_lines(labels, [("ip", "i(voutp)", "1e6"), ("iref", "i(viref)", "1e6"),
-                                                  ("vres", "v(xconverter.vres)", "")], "i(voutp)-i(voutn)", GATES)
+    figures = [("ip", "i(voutp)", "1e6"), ("iref", "i(viref)", "1e6")]
+    steps = []
+    for label, on in CORE_STATES:
+        steps += [*switch(on, True, environment.vdd),
+                  *fullscale.operating_point(f"vres_{label}", [(f"{prefix}_{label}", vector, scale)
+                                                              for prefix, vector, scale in figures]),
+                  *switch(on, False, environment.vdd)]
+    deck = CORE_DECK.format(header=environment.header, netlist=environment.netlist, supply=supply(trim_code),
+                            gates=static_gate_lines(), options=converter_start.start(
+                                environment.netlist.read_text(), [("xconverter", trim_code)]),
+                            steps="\n".join(steps))
+    try:
+        return core_readings(ngspice.run(deck, environment.folder / "core.sp"))
+    except ngspice.SimulationError as error:
+        print(f"{fullscale.RAMPED}: core: {error}", flush=True)
+
+    # Where an operating point fails, one ramp steps through the states instead
+    steps = converter_start.window_lines(labels, [*figures, ("vres", "v(xconverter.vres)", "")],
+                                         "i(voutp)-i(voutn)", GATES)
     deck = CORE_DECK.format(header=environment.header, netlist=environment.netlist, supply=supply(trim_code),
                             gates=gate_lines(CORE_STATES), options=converter_start.ramp_options(),
                             steps="\n".join(steps))
-    values = ngspice.run(converter_start.ramp_sources(deck), environment.folder / "core.sp")
+    values = ngspice.run(converter_start.ramp_sources(deck), environment.folder / "core_ramp.sp")
     converter_start.window_times(values, labels, "core", GATES)
     for label in labels:
         converter_start.settled(values, label, "core")

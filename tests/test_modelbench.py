@@ -114,6 +114,30 @@ def test_core_run_refuses_a_false_operating_point():
         modelbench.core_readings(core_values(vres=3.2))
 
 
+def test_core_run_takes_a_failed_deck_again_from_one_ramp(tmp_path, monkeypatch, capsys):
+    decks = {}
+    labels = [label for label, _ in modelbench.CORE_STATES]
+    ends = dict(zip(labels, converter_start.window_ends(len(labels), modelbench.GATES)))
+
+    def run(deck, path):
+        decks[path.name] = deck
+        if path.name == "core.sp":
+            return core_values(vres=3.2)
+        values = core_values()
+        for label in labels:
+            values.update({f"{label}_time": ends[label] * 1e-6, f"{label}_early": 2e-4, f"{label}_late": 2e-4})
+        return values
+
+    monkeypatch.setattr(modelbench.ngspice, "run", run)
+    reference, currents, full = modelbench.core_run(stress_environment(tmp_path))
+    assert full == 255.0 and reference == 16.0
+    assert fullscale.RAMPED in capsys.readouterr().out
+    assert ".nodeset" in decks["core.sp"] and "alter vgatep3 dc = 0" in decks["core.sp"]
+    ramp = decks["core_ramp.sp"]
+    assert "vsupply vdd 0 dc {vdd} pwl(0 0 10u {vdd})" in ramp and ".nodeset" not in ramp
+    assert ramp.count("\ntran ") == 1
+
+
 def test_core_run_refuses_a_missing_segment_reading():
     values = core_values()
     del values["ip_s7"]
@@ -194,17 +218,12 @@ def test_swept_trim_pins_step_through_every_code_in_its_window():
     assert len(levels) == design.TRIM_CODES - 1
 
 
-def test_converter_stress_fails_on_an_unsettled_point(tmp_path, monkeypatch):
-    print("converter stress whose output moves by 2e-5 between check and reading")
-    fake_converter(monkeypatch, drift=2e-5)
-    with pytest.raises(ngspice.SimulationError, match="unsettled point"):
-        modelbench.converter_stress(stress_environment(tmp_path))
-
-
-def test_converter_stress_fails_on_a_window_read_at_the_wrong_time(tmp_path, monkeypatch):
-    print("converter stress read 1 us after its windows")
-    fake_converter(monkeypatch, late_us=1.0)
-    with pytest.raises(ngspice.SimulationError, match="window c0 was read at"):
+@pytest.mark.parametrize("fault, match", [({"drift": 2e-5}, "unsettled point"),
+                                          ({"late_us": 1.0}, "window c0 was read at")])
+def test_converter_stress_fails_on_an_unsettled_point_or_a_window_read_late(tmp_path, monkeypatch, fault, match):
+    print(f"converter stress with {fault}")
+    fake_converter(monkeypatch, **fault)
+    with pytest.raises(ngspice.SimulationError, match=match):
         modelbench.converter_stress(stress_environment(tmp_path))
 
 
