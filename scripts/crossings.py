@@ -91,6 +91,12 @@ def verdict(stdout, bench, corner):
     return "signoff printed no result for the bench"
 
 
+def missed_rows(stdout):
+    """Rows that signoff sim printed as missed; a missed row makes it exit non-zero with its figures printed,
+    and misses() judges those figures again."""
+    return re.findall(r"(?m)^row (\S+), missed\b", stdout)
+
+
 def misses(bench, found, bounds):
     """Rows of this bench that its figures miss, and its own error counts that are not zero, as text."""
     missed = []
@@ -122,7 +128,7 @@ def run_one(label, config, corner, at, bench, bounds, reuse=False):
     else:
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         reason = verdict(done.stdout, bench, corner)
-        if reason is None and done.returncode:
+        if reason is None and done.returncode and not missed_rows(done.stdout):
             reason = f"signoff exited with {done.returncode}"
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "done").write_text(reason or "")

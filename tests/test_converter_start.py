@@ -133,7 +133,7 @@ def test_stepped_levels_hold_each_window_and_rise_with_the_ramp():
 
 def test_window_lines_read_each_window_on_the_grid():
     lines = converter_start.window_lines(["a", "b"], [("i", "i(vx)", "1e6")], "i(vx)", (8.0, 2.0))
-    assert lines[:3] == ["tran 100n 48u 0 0.2u", "linearize", "let check = i(vx)"]
+    assert lines[:3] == ["tran 100n 48u 0 1u", "linearize", "let check = i(vx)"]
     # the first window is checked at 30 us, later ones 2 us before their end
     assert "let a_early = check[300]" in lines and "let a_late = check[400]" in lines
     assert "let b_early = check[460]" in lines and "let b_late = check[480]" in lines

@@ -91,3 +91,11 @@ def test_settle_runs_at_the_slow_hot_crossing_alone():
     runs = crossings.planned_runs(["loop", "settle"])
     assert [crossing[0] for crossing, bench in runs if bench == "settle"] == ["slow hot, 1.6 V, 125 C"]
     assert sum(bench == "loop" for _, bench in runs) == len(crossings.CROSSINGS)
+
+
+def test_missed_rows_are_read_from_signoff_output():
+    text = ("dac_core_op ss_cold temp=125.0: margin_switch_v=-0.016739\n"
+            "row unit_source_headroom, met on the schematic: 0.09 V (at least 0.05) at ss_cold temp=125.0\n"
+            "row switch_saturation, missed on the schematic: -0.0167 V (at least 0.05) at ss_cold temp=125.0\n")
+    assert crossings.missed_rows(text) == ["switch_saturation"]
+    assert crossings.missed_rows("row stability, met on the schematic: 70 deg\n") == []
