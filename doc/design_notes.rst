@@ -19,7 +19,7 @@ Output window judged at one trim code only
    and the row ``ota_window`` holds the least of them.
 
 Low loop gain at the window edges
-   A five-transistor OTA loses gain near either output limit, so loop gain is only 34 to 43 dB at the corners
+   A five-transistor OTA (since replaced, see "Margins before drawing") loses gain near either output limit, so loop gain is only 34 to 43 dB at the corners
    (``loop`` at ff_hot and ss_cold). Longer loads with a wider input pair cut the ss_cold margin to 0.063 V and
    the phase margin to 75 degrees, so they were taken out again. The full-scale error from finite loop gain is
    -0.8% at ss_cold and code 31 and +0.5% at ff_hot and code 0, over the 0.3% budgeted for it. fs_trimmed
@@ -482,14 +482,20 @@ Low level at a flat 0.75 V (switch saturation, attempt 2)
    With the replica's source held at 0.75 V the cascode margin fell to 0.021 V at ff_hot, 1.6 V and 125 C,
    against the 0.02 V row and the 0.05 V held before. The tap moved to 0.694 of the divider, 0.72 V.
 
-Switch saturation at the slow-hot crossing (switch saturation, attempt 3)
-   At 0.72 V the row ``switch_saturation`` holds at every corner, but at ss, 1.6 V and 125 C, a crossing
-   outside the corner table, segment 18's on switch has -0.017 V of Vsd above Vdsat while segment 0's has
-   0.073 V (``make crossings`` on commit 4263a28, 2026-12-25). All 19 switches are W 2 L 0.35 in the drawn
-   core and share one low level, and at that crossing the source, cascode and switch margins together do not
-   fit the 0.6 V output. A lower level starves the cascodes at ff_hot (attempt 2), and a wider margin needs a
-   redrawn switch. The crossing stays in ``signoff/pending`` with its figure. Settling there is 37.3 ns, inside
-   the 42 ns goal below.
+Switch saturation and cascode headroom at crossings (switch saturation, attempt 3)
+   At 0.72 V the rows ``switch_saturation``, ``unit_source_headroom`` and ``unit_cascode_headroom`` hold at
+   every corner, but ``make crossings`` on commit 4263a28 (2026-12-25) finds four crossings outside the corner
+   table that miss. Segment 18's on switch has -0.017 V of Vsd above Vdsat at ss, 1.6 V, 125 C and -0.031
+   and -0.035 V at ff with res and cap high, 125 C, at 1.6 and 2.0 V; the unit cascodes have -0.0026 V at ff,
+   1.6 V, 125 C and 0.0018 V at ff with res and cap high, 1.6 V, 125 C, where the signed-off macro had 0.051 V
+   at both. All 19 switches are W 2 L 0.35 in the drawn core and share one low level, so a 16-unit segment's
+   switch carries sixteen times the current of segment 18's at the same gate: at ss, 1.6 V, 125 C segment 0's
+   node sits at 1.06 V and segment 18's at 0.73 V (``dac_core_op`` there). The replica copies segment 18, so
+   the unary cascodes lose what segment 18's switch gains, and no one level holds both: a lower level starves
+   the cascodes sooner (attempt 2). A switch sized with its segment's units, at one current density in every
+   segment, would put every node at the replica's, and needs a redrawn core. Both misses stay in
+   ``signoff/pending`` with their figures. Settling at ss, 1.6 V, 125 C is 37.3 ns, inside the 42 ns goal
+   below.
 
 Settling goal at the slow-hot crossing
    The row ``settling_hot`` runs ``settle`` at 125 C at every corner against the 50 ns of the specification.
@@ -512,14 +518,15 @@ Positive common-mode loop through the OTA tail
 
 Phase margin with a 1:1 output stage
    With the loads copied 1:1 to the output, the phase margin was 58.5 and 59.8 degrees at codes 0 and 31 at
-   ff_hot and -40 C. Copying 2:1 halves the output current and moves the second pole up; the least margin
-   over the corners and crossings is now above 62 degrees.
+   ff_hot and -40 C. With the loads copied 2:1 the margin came back; the least margin
+   over the crossings is now 62.4 degrees, at ff, 2.0 V, -40 C.
 
 OTA error over the budget line
-   Loop gain is 58.8 to 63.7 dB at every corner and crossing, over the 51 dB that the plan's 0.3% budget
-   line asks for, but the OTA's offset and finite gain together still give 0.32% of OTA error at ff_hot and
-   0.35% at ff with res and cap high (``loop``, nominal). The budget line is no row, and every full-scale row
-   holds with it.
+   Loop gain is 58.9 to 62.3 dB at the crossings (``make crossings`` on commit 4263a28) and @@LOOPCI@@ at the
+   corners, over the 51 dB that the plan's 0.3% budget line asks for, but the OTA's offset and finite gain
+   together still give 0.32% of OTA error at ff, 2.0 V, 125 C and 0.35% at ff with res and cap high, 2.0 V,
+   125 C (``loop`` at those crossings, no mismatch). The budget line is no row, and every full-scale row holds
+   with it.
 
 Converter start: node sets along the chain (design review D1, attempt 1)
    The converter decks started gmin stepping from node sets along the whole resistor chain at the intended
@@ -534,13 +541,12 @@ Converter start: source stepping (attempts 2 and 3)
 
 Converter start from a supply ramp
    A supply ramp is the start the silicon sees, and it cannot overflow: the first point of a transient is the
-   circuit with its supply at 0 V. Every point of the model bench's converter and core runs is now the end of
-   a ramp (``nooktrim/converter_start.py``): the supply and every pin tied to it rise from 0 in 10 us, and a
-   point counts only where its output reads the same to 1e-5 at 30 and at 40 us. The converter run steps the
-   trim pins through all 32 codes in 8 us windows of one ramp at 27 C and ramps once at each temperature of
-   the fit; the core run steps the gates through its 21 states in 2 us windows of one ramp. ``loop`` takes a
-   ramp before its operating point and fails where the two differ. Three faults of the transient itself were
-   met on the way:
+   circuit with its supply at 0 V. Every point of the model bench's converter run, the deck that ``make
+   stress`` runs, is now the end of a ramp (``nooktrim/converter_start.py``): the supply and every pin tied to
+   it rise from 0 in 10 us, and a point counts only where its output reads the same to 1e-5 at a check time
+   and at its reading. The run steps the trim pins through all 32 codes in 8 us windows of one ramp at 27 C
+   and ramps once at each temperature of the fit. ``loop`` takes a ramp before its operating point and fails
+   where the two differ. Three faults of the transient itself were met on the way:
 
    * With ngspice's default tolerance a steady current wandered by about 1e-4 of itself; at reltol 1e-5 it
      holds to about 1e-6, the operating-point value of sample 520001 to six digits.
@@ -549,18 +555,22 @@ Converter start from a supply ramp
    * After a trim step the loop rings for about 5 us before it holds to 1e-8 (ss_cold, -40 C), so 3 us
      windows read unsettled points; after the core's all-on step, 1 us windows did.
 
-   A ramp with the drawn core in the deck costs about 16 s a point against 1 s for an operating point, too much
-   for the full-scale benches' 29 runs a corner. Their points stay operating points from the chain node sets,
-   and a deck on which ngspice fails or a point is false runs again with every point from a ramp. On
-   fs_trimmed tt sample 8 (-40 and 125 C at 1.6 V) the kit-coefficient check deck overflowed during gmin
-   stepping and was taken again from ramps, 254.529 uA at the trim point on both, so one die
-   (``signoff sim signoff/nooktrim.toml fs_trimmed --corner tt``, 2026-12-25). The plain benches' own
-   transients still start from an operating point with the chain node sets (``benches/start/``).
+   A ramp with the drawn core in the deck costs about 16 s a point against 1 s for an operating point. The
+   first clean-clone CI run with every core point from ramps, on commit 9227f9b, took 50 minutes on 8 cores,
+   far over the 30-minute budget, with 40 core-minutes in inl_model alone. So the decks that hold the drawn
+   core, the full-scale benches and the model bench's core run, take operating points from the chain node sets
+   first, and a deck on which ngspice fails or a point is false runs again with every point from a ramp (the
+   core run from one ramp through its 21 gate states, in 2 us windows). On fs_trimmed tt sample 8 (-40 and 125
+   C at 1.6 V) the kit-coefficient check deck overflowed during gmin stepping and was taken again from ramps,
+   254.529 uA at the trim point in both decks, so one die (``signoff sim signoff/nooktrim.toml fs_trimmed
+   --corner tt``, 2026-12-25). The plain benches' own transients still start from an operating point with the
+   chain node sets (``benches/start/``), and an overflow there fails the run.
 
-   ``make stress`` (``STRESS_JOBS=5``) on commit 4263a28, 2026-12-25, ran the converter deck on 100 mismatch
-   samples at each of tt, ss_cold and ff_hot with seeds 520001 to 520100: 300 of 300 passed, with no solver
-   error, fallback or unsettled point, and vres from 0.4940 to 0.5061 V. It took 21.5 minutes on 5 cores
-   beside ``make crossings``.
+   ``make stress`` runs the converter deck on 100 mismatch samples at each of tt, ss_cold and ff_hot with seeds
+   520001 to 520100. On commit f2be3a3 (``STRESS_JOBS=6``, 2026-12-25, 17.5 minutes on 6 cores) 300 of 300
+   passed, with no solver error, fallback or unsettled point, and vres from 0.4940 to 0.5061 V. The run on
+   commit 4263a28, before the ramps' step limit went from 0.2 to 1 us, gave the same: 300 of 300, vres 0.4940
+   to 0.5061 V.
 
 Crossing runs
 -------------
@@ -574,14 +584,17 @@ script judges each figure against the rows of ``signoff/nooktrim.toml`` and its 
 supply and temperature, and counts any non-zero error count that a bench prints as a miss. It exits non-zero
 when a run fails or misses.
 
-The table below is from ``make crossings`` on 2026-12-25, on the converter with its vdd-referenced cascode
-bias and the extracted, shielded core. Its vi_converter_op runs were taken again with
-``python3 scripts/crossings.py --reuse`` after the script learned to pick the one run folder at the
-crossing's own supply and temperature, since the bench's row runs four supply and temperature points. Every
-run completed. One run misses, ``loop`` at ss with res and cap low at 1.6 V and -40 C, where the window
-margin at trim code 31 is 0.042 V against 0.05 V, with 32.5 dB of loop gain and 1.1% of OTA error there.
-Settling is not a block bench of this table. ``settle`` run by hand on the extracted core at the slow-hot
-crossing (``signoff sim signoff/nooktrim.toml settle --corner ss_cold --at temp=125``) gives 45.1 ns.
+The table below is from ``make crossings`` on commit 4263a28 (2026-12-25), on the current-mirror OTA, the
+new composite unit, the switch low level and the extracted, shielded core, 73 runs. Its two dac_core_op runs
+at ss and ff, 1.6 V, 125 C were run again on commit f2be3a3 with ``python3 scripts/crossings.py --reuse``,
+after the script learned to read the figures of a run whose rows signoff printed as missed, and gave the same
+figures. Every run completed. Four runs miss, all dac_core_op and all at 125 C: the switch saturation of
+segment 18 at ss, 1.6 V (-0.017 V) and at ff with res and cap high, 1.6 and 2.0 V (-0.031 and -0.035 V), and
+the unit cascode headroom at ff, 1.6 V (-0.0026 V) and at ff with res and cap high, 1.6 V (0.0018 V); their
+cause is under "Margins before drawing", and ``signoff/pending`` holds them. The OTA window holds 0.230 V at
+ss with res and cap low, 1.6 V, -40 C, where it missed before, and at least 0.230 V at every crossing, with
+58.9 to 62.3 dB of loop gain and at least 62.4 degrees of phase margin. ``settle`` runs at the slow-hot
+crossing alone, where the load is slowest: 37.3 ns against the 42 ns goal.
 
 .. list-table::
    :header-rows: 1
@@ -593,23 +606,23 @@ crossing (``signoff sim signoff/nooktrim.toml settle --corner ss_cold --at temp=
    * - slow cold, 1.6 V, -40 C
      - vi_converter_op
      - ran
-     - vres 0.49655, iout_ua 14.284, i_res_ua 14.29, margin_low_v 0.1201, margin_high_v 1.0596, leg_na 2.014e-08, r_kohm 34.747, budget_ua 29.786, converter_ua 31.675, iin_v 0.92226, pass_margin_v 0.14274, passcasc_margin_v 0.61575, copy_margin_v 0.13586, copycasc_margin_v 0.19214, copy_headroom_v 0.13586
+     - vres 0.49871, iout_ua 14.336, i_res_ua 14.339, margin_low_v 0.269, margin_high_v 0.82015, leg_na 2.145e-08, r_kohm 34.779, budget_ua 30.379, converter_ua 31.99, iin_v 0.92331, pass_margin_v 0.23586, passcasc_margin_v 0.62312, copy_margin_v 0.22907, copycasc_margin_v 0.20059, copy_headroom_v 0.20059
    * - slow cold, 1.6 V, -40 C
      - loop
      - ran
-     - vres 0.49688, ota_error_0_pct 0.6246, margin_low_0_v 0.14798, margin_high_0_v 1.0368, vres_31 0.49607, ota_error_31_pct 0.7864, margin_low_31_v 0.0895, margin_high_31_v 1.0851, window_margin_v 0.0895, ota_error_pct 0.7864, phase_margin_0_deg 81.642, phase_margin_closed_0_deg 82.323, ugf_0_mhz 0.6146, loop_gain_0_db 50.865, loop_gain_closed_0_db 50.642, phase_margin_31_deg 83.177, phase_margin_closed_31_deg 83.864, ugf_31_mhz 0.5916, loop_gain_31_db 43.718, loop_gain_closed_31_db 44.437, phase_margin_deg 81.642, phase_margin_closed_deg 82.323, loop_gain_db 43.718
+     - vres 0.49878, ota_error_0_pct 0.2447, margin_low_0_v 0.28323, margin_high_0_v 0.807, vres_31 0.49864, ota_error_31_pct 0.2722, margin_low_31_v 0.2537, margin_high_31_v 0.83433, window_margin_v 0.2537, ota_error_pct 0.2722, phase_margin_0_deg 66.203, phase_margin_closed_0_deg 66.005, ugf_0_mhz 0.5803, loop_gain_0_db 63.74, loop_gain_closed_0_db 61.388, phase_margin_31_deg 69.704, phase_margin_closed_31_deg 69.321, ugf_31_mhz 0.5362, loop_gain_31_db 62.337, loop_gain_closed_31_db 59.932, phase_margin_deg 66.203, phase_margin_closed_deg 66.005, loop_gain_db 62.337
    * - slow cold, 1.6 V, -40 C
      - startup
      - ran
-     - vres 0.49655, leg_a 2.014e-17, entry_s 1.0108e-05, entry_outp_s 1.3612e-05, t_start_us 10.108, t_outp_us 13.611, final_ua 14.284, final_outp_ua 227.54, leg_na 2.014e-08
+     - vres 0.49871, leg_a 2.145e-17, entry_s 1.0403e-05, entry_outp_s 1.2313e-05, t_start_us 10.403, t_outp_us 12.313, final_ua 14.336, final_outp_ua 228.38, leg_na 2.145e-08
    * - slow cold, 1.6 V, -40 C
      - dac_core_op
      - ran
-     - untrimmed_ua 227.54, trim_code 25, vres 0.49632, vbp_early 0.6777, vbp_late 0.6777, vbp_drift_mv 0, iload_ua 253.13, ioff_na 0.015595, vout_p 0.55697, iref_v 0.95428, vbp_v 0.6777, vbc_v 0.5505, source_first 0.089175, cascode_first 0.39625, source_last 0.092496, cascode_last 0.6234, source_reference 0.091773, cascode_reference 0.57243, segment_first_v 0.85519, segment_last_v 0.62635, margin_source_v 0.089175, margin_cascode_v 0.39625
+     - untrimmed_ua 228.27, trim_code 25, vres 0.49867, vbp_early 0.67719, vbp_late 0.67719, vbp_drift_mv 0, iload_ua 254.09, ioff_na 0.020828, vout_p 0.55908, iref_v 0.95559, vbp_v 0.67719, vbc_v 0.54975, source_first 0.08769, cascode_first 0.29705, source_last 0.091403, cascode_last 0.53979, source_reference 0.09187, cascode_reference 0.5724, segment_first_v 0.95465, segment_last_v 0.71005, vlow_v 0.11696, gate_first_v 0.11698, gate_off_v 1.6, target_v 0.72017, switch_first 0.15122, switch_last 0.067509, margin_source_v 0.08769, margin_cascode_v 0.29705, margin_switch_v 0.067509
    * - slow cold, 1.6 V, -40 C
      - switch_driver
      - ran
-     - tclk_set 3e-07, tx_set 3.0063e-07, tclk_clear 4e-07, tx_clear 4.0055e-07, t_delay_ns 0.62994, vx_set 0.0085942, vx_clear 0.0030361, v_cross 0.0085942, swp_off 1.6, swn_on 8.99e-10, swp_on 8.9899e-10, swn_off 1.6, swing_v 1.6, level_errors 0, kick_mv 112.96, both_off_ns 0, seg_rest 0.82339, seg_rise_mv 8.8966, hold_droop_mv 1.7114e-05, idd_ua 0.19307
+     - tclk_set 3e-07, tx_set 3.0074e-07, tclk_clear 4e-07, tx_clear 4.0069e-07, t_delay_ns 0.73789, vx_set 0.30593, vx_clear 0.30647, v_cross 0.30647, swp_off 1.6, swn_on 0.3, swp_on 0.3, swn_off 1.6, swing_v 1.3, level_errors 0, kick_mv 130.98, both_off_ns 0, seg_rest 1.1234, seg_rise_mv 4.8999, hold_droop_mv 3.9604e-05, idd_ua 0.17049, low_charge_fc 8.4017
    * - slow cold, 1.6 V, -40 C
      - decoder_tran
      - ran
@@ -617,27 +630,31 @@ crossing (``signoff sim signoff/nooktrim.toml settle --corner ss_cold --at temp=
    * - slow cold, 1.6 V, -40 C
      - dnl_mid
      - ran
-     - level_000_c000 -0.50068, level_001_c127 -0.0019503, level_002_c128 0.0019502, level_003_c255 0.50064, level_004_c000 -0.50066, vres 0.49655, zero_shift_lsb 0.00443, dnl_lsb 0.00669, lsb_mv 3.9267
+     - level_000_c000 -0.50251, level_001_c127 -0.0019574, level_002_c128 0.0019573, level_003_c255 0.50246, level_004_c000 -0.50249, vres 0.49871, zero_shift_lsb 0.00447, dnl_lsb 0.00668, lsb_mv 3.9411
+   * - slow cold, 1.6 V, -40 C
+     - reference_loop
+     - ran
+     - vres 0.49871, gate_off_v 1.6, target_v 0.72017, amplifier_output_v 0.68494, vlow 0.13423, phase_margin_deg 77.72, loop_gain_db 66.421, ugf_mhz 0.085198, phase_margin_closed_deg 77.891, ugf_closed_mhz 0.08497, loop_gain_closed_db 67.062, reference_gain 0.99956
    * - slow hot, 1.6 V, 125 C
      - vi_converter_op
      - ran
-     - vres 0.49888, iout_ua 13.818, i_res_ua 13.836, margin_low_v 0.26945, margin_high_v 0.60297, leg_na 0.0035295, r_kohm 36.056, budget_ua 28.829, converter_ua 30.497, iin_v 0.8526, pass_margin_v 0.051863, passcasc_margin_v 0.57637, copy_margin_v 0.046178, copycasc_margin_v 0.22439, copy_headroom_v 0.046178
+     - vres 0.50022, iout_ua 13.714, i_res_ua 13.718, margin_low_v 0.48507, margin_high_v 0.54481, leg_na 0.0037145, r_kohm 36.465, budget_ua 28.64, converter_ua 30.025, iin_v 0.85019, pass_margin_v 0.16971, passcasc_margin_v 0.5906, copy_margin_v 0.16412, copycasc_margin_v 0.24234, copy_headroom_v 0.16412
    * - slow hot, 1.6 V, 125 C
      - loop
      - ran
-     - vres 0.49918, ota_error_0_pct 0.1636, margin_low_0_v 0.30908, margin_high_0_v 0.57323, vres_31 0.49852, ota_error_31_pct 0.2965, margin_low_31_v 0.22472, margin_high_31_v 0.63669, window_margin_v 0.22472, ota_error_pct 0.2965, phase_margin_0_deg 84.035, phase_margin_closed_0_deg 84.429, ugf_0_mhz 0.3159, loop_gain_0_db 50.696, loop_gain_closed_0_db 51.149, phase_margin_31_deg 85.23, phase_margin_closed_31_deg 85.545, ugf_31_mhz 0.309, loop_gain_31_db 47.542, loop_gain_closed_31_db 48.127, phase_margin_deg 84.035, phase_margin_closed_deg 84.429, loop_gain_db 47.542
+     - vres 0.50031, ota_error_0_pct 0.0616, margin_low_0_v 0.50549, margin_high_0_v 0.5271, vres_31 0.50012, ota_error_31_pct 0.0238, margin_low_31_v 0.46335, margin_high_31_v 0.56367, window_margin_v 0.46335, ota_error_pct 0.0616, phase_margin_0_deg 72.144, phase_margin_closed_0_deg 72.128, ugf_0_mhz 0.2344, loop_gain_0_db 60.635, loop_gain_closed_0_db 61.116, phase_margin_31_deg 74.403, phase_margin_closed_31_deg 74.325, ugf_31_mhz 0.2282, loop_gain_31_db 59.854, loop_gain_closed_31_db 60.323, phase_margin_deg 72.144, phase_margin_closed_deg 72.128, loop_gain_db 59.854
    * - slow hot, 1.6 V, 125 C
      - startup
      - ran
-     - vres 0.49888, leg_a 3.5295e-12, entry_s 9.9822e-06, entry_outp_s 1.3828e-05, t_start_us 9.9822, t_outp_us 13.828, final_ua 13.818, final_outp_ua 220.41, leg_na 0.0035295
+     - vres 0.50022, leg_a 3.7145e-12, entry_s 1.0734e-05, entry_outp_s 1.2071e-05, t_start_us 10.734, t_outp_us 12.071, final_ua 13.714, final_outp_ua 218.77, leg_na 0.0037145
    * - slow hot, 1.6 V, 125 C
      - dac_core_op
-     - ran
-     - untrimmed_ua 220.41, trim_code 28, vres 0.49861, vbp_early 0.88523, vbp_late 0.88523, vbp_drift_mv 0, iload_ua 255.53, ioff_na 0.080967, vout_p 0.61008, iref_v 0.90338, vbp_v 0.88523, vbc_v 0.70944, source_first 0.09906, cascode_first 0.31133, source_last 0.10155, cascode_last 0.47682, source_reference 0.097403, cascode_reference 0.21873, segment_first_v 0.79183, segment_last_v 0.62512, margin_source_v 0.097403, margin_cascode_v 0.21873
+     - ran; misses switch_saturation (-0.016739 against at least 0.05)
+     - untrimmed_ua 218.5, trim_code 28, vres 0.50014, vbp_early 0.88626, vbp_late 0.88626, vbp_drift_mv 0, iload_ua 253.67, ioff_na 0.11831, vout_p 0.60565, iref_v 0.90121, vbp_v 0.88626, vbc_v 0.71095, source_first 0.090936, cascode_first 0.051242, source_last 0.099864, cascode_last 0.37177, source_reference 0.097256, cascode_reference 0.21876, segment_first_v 1.0567, segment_last_v 0.73199, vlow_v 0.4248, gate_first_v 0.42478, gate_off_v 1.6, target_v 0.7197, switch_first 0.073002, switch_last -0.016739, margin_source_v 0.090936, margin_cascode_v 0.051242, margin_switch_v -0.016739
    * - slow hot, 1.6 V, 125 C
      - switch_driver
      - ran
-     - tclk_set 3e-07, tx_set 3.0046e-07, tclk_clear 4e-07, tx_clear 4.0039e-07, t_delay_ns 0.46158, vx_set 0.0095862, vx_clear 0.021775, v_cross 0.021775, swp_off 1.6, swn_on 6.3376e-09, swp_on 6.2986e-09, swn_off 1.6, swing_v 1.6, level_errors 0, kick_mv 102.75, both_off_ns 0, seg_rest 0.65648, seg_rise_mv 4.5131, hold_droop_mv 5.2529e-06, idd_ua 0.22768
+     - tclk_set 3e-07, tx_set 3.0055e-07, tclk_clear 4e-07, tx_clear 4.0046e-07, t_delay_ns 0.55309, vx_set 0.31268, vx_clear 0.31218, v_cross 0.31268, swp_off 1.6, swn_on 0.3, swp_on 0.3, swn_off 1.6, swing_v 1.3, level_errors 0, kick_mv 98.899, both_off_ns 0, seg_rest 0.95648, seg_rise_mv 1.4346, hold_droop_mv 3.2667e-06, idd_ua 0.20456, low_charge_fc 9.3795
    * - slow hot, 1.6 V, 125 C
      - decoder_tran
      - ran
@@ -645,27 +662,35 @@ crossing (``signoff sim signoff/nooktrim.toml settle --corner ss_cold --at temp=
    * - slow hot, 1.6 V, 125 C
      - dnl_mid
      - ran
-     - level_000_c000 -0.52625, level_001_c127 -0.0020536, level_002_c128 0.0020533, level_003_c255 0.52609, level_004_c000 -0.52617, vres 0.49888, zero_shift_lsb 0.0188, dnl_lsb 0.00482, lsb_mv 4.1268
+     - level_000_c000 -0.52232, level_001_c127 -0.0020382, level_002_c128 0.0020379, level_003_c255 0.52216, level_004_c000 -0.52224, vres 0.50022, zero_shift_lsb 0.01865, dnl_lsb 0.00484, lsb_mv 4.096
+   * - slow hot, 1.6 V, 125 C
+     - reference_loop
+     - ran
+     - vres 0.50022, gate_off_v 1.6, target_v 0.71974, amplifier_output_v 0.56328, vlow 0.45295, phase_margin_deg 76.381, loop_gain_db 72.805, ugf_mhz 0.063363, phase_margin_closed_deg 76.487, ugf_closed_mhz 0.063242, loop_gain_closed_db 64.451, reference_gain 1.0006
+   * - slow hot, 1.6 V, 125 C
+     - settle
+     - ran
+     - level_000_c000 -0.52167, level_001_c000 -0.52167, level_002_c255 0.52175, level_003_c255 0.52175, level_004_c255 0.52175, level_005_c000 -0.52183, level_006_c000 -0.52182, level_007_c000 -0.52181, vres 0.50022, t_rise_ns 37.275, t_fall_ns 37.158, t_settle_ns 37.275, vlow_bump_mv 21.107
    * - fast hot, 1.6 V, 125 C
      - vi_converter_op
      - ran
-     - vres 0.49865, iout_ua 17.938, i_res_ua 17.949, margin_low_v 0.23516, margin_high_v 0.47221, leg_na 0.009768, r_kohm 27.781, budget_ua 37.441, converter_ua 39.657, iin_v 0.84349, pass_margin_v 0.14319, passcasc_margin_v 0.41304, copy_margin_v 0.13345, copycasc_margin_v 0.070691, copy_headroom_v 0.070691
+     - vres 0.50018, iout_ua 17.9, i_res_ua 17.903, margin_low_v 0.46733, margin_high_v 0.40786, leg_na 0.010352, r_kohm 27.939, budget_ua 37.749, converter_ua 39.572, iin_v 0.84279, pass_margin_v 0.27522, passcasc_margin_v 0.42863, copy_margin_v 0.26637, copycasc_margin_v 0.088302, copy_headroom_v 0.088302
    * - fast hot, 1.6 V, 125 C
      - loop
      - ran
-     - vres 0.49903, ota_error_0_pct 0.1938, margin_low_0_v 0.27896, margin_high_0_v 0.4397, vres_31 0.49816, ota_error_31_pct 0.3671, margin_low_31_v 0.18654, margin_high_31_v 0.50838, window_margin_v 0.18654, ota_error_pct 0.3671, phase_margin_0_deg 83.56, phase_margin_closed_0_deg 84.018, ugf_0_mhz 0.4063, loop_gain_0_db 48.707, loop_gain_closed_0_db 50.206, phase_margin_31_deg 84.796, phase_margin_closed_31_deg 85.127, ugf_31_mhz 0.4069, loop_gain_31_db 44.776, loop_gain_closed_31_db 46.415, phase_margin_deg 83.56, phase_margin_closed_deg 84.018, loop_gain_db 44.776
+     - vres 0.50028, ota_error_0_pct 0.0555, margin_low_0_v 0.48939, margin_high_0_v 0.38901, vres_31 0.50008, ota_error_31_pct 0.0161, margin_low_31_v 0.44375, margin_high_31_v 0.42806, window_margin_v 0.38901, ota_error_pct 0.0555, phase_margin_0_deg 70.815, phase_margin_closed_0_deg 70.845, ugf_0_mhz 0.3718, loop_gain_0_db 60.36, loop_gain_closed_0_db 60.759, phase_margin_31_deg 73.511, phase_margin_closed_31_deg 73.451, ugf_31_mhz 0.3523, loop_gain_31_db 59.363, loop_gain_closed_31_db 59.727, phase_margin_deg 70.815, phase_margin_closed_deg 70.845, loop_gain_db 59.363
    * - fast hot, 1.6 V, 125 C
      - startup
      - ran
-     - vres 0.49865, leg_a 9.768e-12, entry_s 9.6043e-06, entry_outp_s 1.2952e-05, t_start_us 9.6043, t_outp_us 12.952, final_ua 17.938, final_outp_ua 286.42, leg_na 0.009768
+     - vres 0.50018, leg_a 1.0352e-11, entry_s 9.3088e-06, entry_outp_s 1.1979e-05, t_start_us 9.3088, t_outp_us 11.979, final_ua 17.9, final_outp_ua 285.81, leg_na 0.010352
    * - fast hot, 1.6 V, 125 C
      - dac_core_op
-     - ran
-     - untrimmed_ua 286.42, trim_code 7, vres 0.49889, vbp_early 1.0277, vbp_late 1.0277, vbp_drift_mv 0, iload_ua 254.67, ioff_na 0.078569, vout_p 0.46156, iref_v 0.8068, vbp_v 1.0277, vbc_v 0.85656, source_first 0.096028, cascode_first 0.44009, source_last 0.098241, cascode_last 0.59797, source_reference 0.086019, cascode_reference 0.050931, segment_first_v 0.63422, segment_last_v 0.47532, margin_source_v 0.086019, margin_cascode_v 0.050931
+     - ran; misses unit_cascode_headroom (-0.0025685 against at least 0.02)
+     - untrimmed_ua 284.75, trim_code 8, vres 0.50024, vbp_early 1.0261, vbp_late 1.0261, vbp_drift_mv 0, iload_ua 256.11, ioff_na 4.6273, vout_p 0.46417, iref_v 0.80933, vbp_v 1.0261, vbc_v 0.85436, source_first 0.079008, cascode_first -0.0025685, source_last 0.094802, cascode_last 0.34744, source_reference 0.086187, cascode_reference 0.050907, segment_first_v 1.0825, segment_last_v 0.72591, vlow_v 0.66682, gate_first_v 0.66678, gate_off_v 1.6, target_v 0.71907, switch_first 0.23037, switch_last 0.12976, margin_source_v 0.079008, margin_cascode_v -0.0025685, margin_switch_v 0.12976
    * - fast hot, 1.6 V, 125 C
      - switch_driver
      - ran
-     - tclk_set 3e-07, tx_set 3.0029e-07, tclk_clear 4e-07, tx_clear 4.0025e-07, t_delay_ns 0.28657, vx_set 0.060642, vx_clear 0.087806, v_cross 0.087806, swp_off 1.6, swn_on 2.1578e-06, swp_on 2.1939e-06, swn_off 1.6, swing_v 1.6, level_errors 0, kick_mv 53.295, both_off_ns 0, seg_rest 0.54023, seg_rise_mv 5.354, hold_droop_mv 3.8547e-05, idd_ua 0.37476
+     - tclk_set 3e-07, tx_set 3.0037e-07, tclk_clear 4e-07, tx_clear 4.003e-07, t_delay_ns 0.36547, vx_set 0.35446, vx_clear 0.3342, v_cross 0.35446, swp_off 1.6, swn_on 0.3, swp_on 0.3, swn_off 1.6, swing_v 1.3, level_errors 0, kick_mv 83.344, both_off_ns 0, seg_rest 0.84023, seg_rise_mv 1.2536, hold_droop_mv 1.7232e-05, idd_ua 0.34732, low_charge_fc 9.6565
    * - fast hot, 1.6 V, 125 C
      - decoder_tran
      - ran
@@ -673,27 +698,31 @@ crossing (``signoff sim signoff/nooktrim.toml settle --corner ss_cold --at temp=
    * - fast hot, 1.6 V, 125 C
      - dnl_mid
      - ran
-     - level_000_c000 -0.5191, level_001_c127 -0.0020279, level_002_c128 0.0020275, level_003_c255 0.51892, level_004_c000 -0.51902, vres 0.49865, zero_shift_lsb 0.01904, dnl_lsb 0.00375, lsb_mv 4.0707
+     - level_000_c000 -0.518, level_001_c127 -0.0020236, level_002_c128 0.0020232, level_003_c255 0.51782, level_004_c000 -0.51792, vres 0.50018, zero_shift_lsb 0.01905, dnl_lsb 0.00376, lsb_mv 4.062
+   * - fast hot, 1.6 V, 125 C
+     - reference_loop
+     - ran
+     - vres 0.50018, gate_off_v 1.6, target_v 0.71897, amplifier_output_v 0.5417, vlow 0.64432, phase_margin_deg 78.576, loop_gain_db 64.982, ugf_mhz 0.086887, phase_margin_closed_deg 78.252, ugf_closed_mhz 0.087168, loop_gain_closed_db 42.604, reference_gain 1.0075
    * - fast hot, 2.0 V, 125 C
      - vi_converter_op
      - ran
-     - vres 0.50188, iout_ua 18.069, i_res_ua 18.073, margin_low_v 0.63373, margin_high_v 0.15095, leg_na 0.011964, r_kohm 27.769, budget_ua 37.714, converter_ua 40.177, iin_v 0.84587, pass_margin_v 0.14815, passcasc_margin_v 0.80728, copy_margin_v 0.14348, copycasc_margin_v 0.46451, copy_headroom_v 0.14348
+     - vres 0.50151, iout_ua 17.957, i_res_ua 17.958, margin_low_v 0.86655, margin_high_v 0.40714, leg_na 0.012779, r_kohm 27.926, budget_ua 37.918, converter_ua 39.981, iin_v 0.84384, pass_margin_v 0.28121, passcasc_margin_v 0.82486, copy_margin_v 0.27658, copycasc_margin_v 0.48375, copy_headroom_v 0.27658
    * - fast hot, 2.0 V, 125 C
      - loop
      - ran
-     - vres 0.50254, ota_error_0_pct 0.5085, margin_low_0_v 0.67767, margin_high_0_v 0.11778, vres_31 0.50133, ota_error_31_pct 0.2656, margin_low_31_v 0.58487, margin_high_31_v 0.18784, window_margin_v 0.11778, ota_error_pct 0.5085, phase_margin_0_deg 83.625, phase_margin_closed_0_deg 84.775, ugf_0_mhz 0.4323, loop_gain_0_db 42.126, loop_gain_closed_0_db 34.377, phase_margin_31_deg 84.65, phase_margin_closed_31_deg 85.198, ugf_31_mhz 0.436, loop_gain_31_db 45.422, loop_gain_closed_31_db 41.572, phase_margin_deg 83.625, phase_margin_closed_deg 84.775, loop_gain_db 42.126
+     - vres 0.50161, ota_error_0_pct 0.3225, margin_low_0_v 0.88881, margin_high_0_v 0.38835, vres_31 0.5014, ota_error_31_pct 0.2802, margin_low_31_v 0.84276, margin_high_31_v 0.42722, window_margin_v 0.38835, ota_error_pct 0.3225, phase_margin_0_deg 70.256, phase_margin_closed_0_deg 70.352, ugf_0_mhz 0.3922, loop_gain_0_db 59.745, loop_gain_closed_0_db 60.479, phase_margin_31_deg 72.938, phase_margin_closed_31_deg 72.979, ugf_31_mhz 0.375, loop_gain_31_db 58.852, loop_gain_closed_31_db 59.435, phase_margin_deg 70.256, phase_margin_closed_deg 70.352, loop_gain_db 58.852
    * - fast hot, 2.0 V, 125 C
      - startup
      - ran
-     - vres 0.50188, leg_a 1.1964e-11, entry_s 8.3206e-06, entry_outp_s 1.1554e-05, t_start_us 8.3207, t_outp_us 11.554, final_ua 18.069, final_outp_ua 288.82, leg_na 0.011964
+     - vres 0.50151, leg_a 1.2779e-11, entry_s 7.8881e-06, entry_outp_s 1.0683e-05, t_start_us 7.8881, t_outp_us 10.683, final_ua 17.957, final_outp_ua 287.05, leg_na 0.012779
    * - fast hot, 2.0 V, 125 C
      - dac_core_op
      - ran
-     - untrimmed_ua 288.82, trim_code 7, vres 0.50226, vbp_early 1.4263, vbp_late 1.4263, vbp_drift_mv 0, iload_ua 256.8, ioff_na 0.077814, vout_p 0.46541, iref_v 0.80889, vbp_v 1.4263, vbc_v 1.2546, source_first 0.1015, cascode_first 0.83251, source_last 0.10351, cascode_last 0.99034, source_reference 0.086176, cascode_reference 0.050902, segment_first_v 0.63793, segment_last_v 0.47914, margin_source_v 0.086176, margin_cascode_v 0.050902
+     - untrimmed_ua 286.83, trim_code 7, vres 0.50157, vbp_early 1.4276, vbp_late 1.4276, vbp_drift_mv 0, iload_ua 254.81, ioff_na 0.081428, vout_p 0.46182, iref_v 0.80684, vbp_v 1.4276, vbc_v 1.2564, source_first 0.095338, cascode_first 0.39193, source_last 0.10024, cascode_last 0.74589, source_reference 0.08604, cascode_reference 0.050921, segment_first_v 1.0826, segment_last_v 0.72635, vlow_v 0.66833, gate_first_v 0.6683, gate_off_v 2, target_v 0.71908, switch_first 0.23385, switch_last 0.13317, margin_source_v 0.08604, margin_cascode_v 0.050921, margin_switch_v 0.13317
    * - fast hot, 2.0 V, 125 C
      - switch_driver
      - ran
-     - tclk_set 3e-07, tx_set 3.0022e-07, tclk_clear 4e-07, tx_clear 4.0021e-07, t_delay_ns 0.21907, vx_set 0.11131, vx_clear 0.16721, v_cross 0.16721, swp_off 2, swn_on 1.8905e-06, swp_on 1.9802e-06, swn_off 2, swing_v 2, level_errors 0, kick_mv 77.938, both_off_ns 0, seg_rest 0.54023, seg_rise_mv 11.601, hold_droop_mv 6.9047e-05, idd_ua 0.67264
+     - tclk_set 3e-07, tx_set 3.0027e-07, tclk_clear 4e-07, tx_clear 4.0022e-07, t_delay_ns 0.26728, vx_set 0.38837, vx_clear 0.37592, v_cross 0.38837, swp_off 2, swn_on 0.3, swp_on 0.3, swn_off 2, swing_v 1.7, level_errors 0, kick_mv 56.476, both_off_ns 0, seg_rest 0.84023, seg_rise_mv 5.9335, hold_droop_mv 2.9332e-05, idd_ua 0.63864, low_charge_fc 12.748
    * - fast hot, 2.0 V, 125 C
      - decoder_tran
      - ran
@@ -701,27 +730,31 @@ crossing (``signoff sim signoff/nooktrim.toml settle --corner ss_cold --at temp=
    * - fast hot, 2.0 V, 125 C
      - dnl_mid
      - ran
-     - level_000_c000 -0.52346, level_001_c127 -0.002046, level_002_c128 0.0020456, level_003_c255 0.52329, level_004_c000 -0.52338, vres 0.50188, zero_shift_lsb 0.01783, dnl_lsb 0.00323, lsb_mv 4.1049
+     - level_000_c000 -0.52024, level_001_c127 -0.0020334, level_002_c128 0.002033, level_003_c255 0.52007, level_004_c000 -0.52017, vres 0.50151, zero_shift_lsb 0.01782, dnl_lsb 0.00324, lsb_mv 4.0797
+   * - fast hot, 2.0 V, 125 C
+     - reference_loop
+     - ran
+     - vres 0.50151, gate_off_v 2, target_v 0.71896, amplifier_output_v 0.54224, vlow 0.64342, phase_margin_deg 78.662, loop_gain_db 65.067, ugf_mhz 0.087327, phase_margin_closed_deg 78.338, ugf_closed_mhz 0.08761, loop_gain_closed_db 42.572, reference_gain 1.0075
    * - fast cold, 2.0 V, -40 C
      - vi_converter_op
      - ran
-     - vres 0.49957, iout_ua 18.663, i_res_ua 18.666, margin_low_v 0.49674, margin_high_v 0.5958, leg_na 1.5175e-07, r_kohm 26.764, budget_ua 39.043, converter_ua 41.846, iin_v 0.9086, pass_margin_v 0.24854, passcasc_margin_v 0.85018, copy_margin_v 0.243, copycasc_margin_v 0.44258, copy_headroom_v 0.243
+     - vres 0.50038, iout_ua 18.785, i_res_ua 18.786, margin_low_v 0.65646, margin_high_v 0.6779, leg_na 1.6324e-07, r_kohm 26.635, budget_ua 40.986, converter_ua 43.398, iin_v 0.9105, pass_margin_v 0.35382, passcasc_margin_v 0.86019, copy_margin_v 0.34828, copycasc_margin_v 0.45149, copy_headroom_v 0.34828
    * - fast cold, 2.0 V, -40 C
      - loop
      - ran
-     - vres 0.49981, ota_error_0_pct 0.0383, margin_low_0_v 0.52918, margin_high_0_v 0.57004, vres_31 0.49931, ota_error_31_pct 0.1376, margin_low_31_v 0.46078, margin_high_31_v 0.62438, window_margin_v 0.46078, ota_error_pct 0.1376, phase_margin_0_deg 80.76, phase_margin_closed_0_deg 81.463, ugf_0_mhz 0.8552, loop_gain_0_db 52.712, loop_gain_closed_0_db 52.717, phase_margin_31_deg 82.315, phase_margin_closed_31_deg 82.871, ugf_31_mhz 0.8599, loop_gain_31_db 51.091, loop_gain_closed_31_db 51.061, phase_margin_deg 80.76, phase_margin_closed_deg 81.463, loop_gain_db 51.091
+     - vres 0.50045, ota_error_0_pct 0.0891, margin_low_0_v 0.67253, margin_high_0_v 0.66388, vres_31 0.5003, ota_error_31_pct 0.06, margin_low_31_v 0.63904, margin_high_31_v 0.69309, window_margin_v 0.63904, ota_error_pct 0.0891, phase_margin_0_deg 62.363, phase_margin_closed_0_deg 62.66, ugf_0_mhz 1.1022, loop_gain_0_db 63.184, loop_gain_closed_0_db 64.036, phase_margin_31_deg 66.642, phase_margin_closed_31_deg 66.787, ugf_31_mhz 1.0172, loop_gain_31_db 62.022, loop_gain_closed_31_db 62.558, phase_margin_deg 62.363, phase_margin_closed_deg 62.66, loop_gain_db 62.022
    * - fast cold, 2.0 V, -40 C
      - startup
      - ran
-     - vres 0.49957, leg_a 1.5175e-16, entry_s 8.1206e-06, entry_outp_s 1.1232e-05, t_start_us 8.1206, t_outp_us 11.232, final_ua 18.663, final_outp_ua 297.91, leg_na 1.5175e-07
+     - vres 0.50038, leg_a 1.6324e-16, entry_s 7.9534e-06, entry_outp_s 1.0266e-05, t_start_us 7.9534, t_outp_us 10.266, final_ua 18.785, final_outp_ua 299.84, leg_na 1.6324e-07
    * - fast cold, 2.0 V, -40 C
      - dac_core_op
      - ran
-     - untrimmed_ua 297.91, trim_code 4, vres 0.49976, vbp_early 1.2189, vbp_late 1.2189, vbp_drift_mv 0, iload_ua 255.81, ioff_na 0.012314, vout_p 0.42739, iref_v 0.86683, vbp_v 1.2189, vbc_v 1.0922, source_first 0.096135, cascode_first 0.93427, source_last 0.098845, cascode_last 1.1492, source_reference 0.088825, cascode_reference 0.40036, segment_first_v 0.68158, segment_last_v 0.46537, margin_source_v 0.088825, margin_cascode_v 0.40036
+     - untrimmed_ua 299.65, trim_code 3, vres 0.50043, vbp_early 1.2195, vbp_late 1.2195, vbp_drift_mv 0, iload_ua 254.42, ioff_na 0.013755, vout_p 0.42507, iref_v 0.86564, vbp_v 1.2195, vbc_v 1.0931, source_first 0.092054, cascode_first 0.63374, source_last 0.095592, cascode_last 0.89939, source_reference 0.088728, cascode_reference 0.40038, segment_first_v 0.98462, segment_last_v 0.7173, vlow_v 0.3623, gate_first_v 0.36228, gate_off_v 2, target_v 0.72011, switch_first 0.30283, switch_last 0.21197, margin_source_v 0.088728, margin_cascode_v 0.40038, margin_switch_v 0.21197
    * - fast cold, 2.0 V, -40 C
      - switch_driver
      - ran
-     - tclk_set 3e-07, tx_set 3.0025e-07, tclk_clear 4e-07, tx_clear 4.0026e-07, t_delay_ns 0.25595, vx_set 0.079585, vx_clear 0.055414, v_cross 0.079585, swp_off 2, swn_on 1.0648e-09, swp_on 1.0648e-09, swn_off 2, swing_v 2, level_errors 0, kick_mv 163.35, both_off_ns 0, seg_rest 0.65178, seg_rise_mv 13.954, hold_droop_mv 1.6011e-05, idd_ua 0.33682
+     - tclk_set 3e-07, tx_set 3.0029e-07, tclk_clear 4e-07, tx_clear 4.0027e-07, t_delay_ns 0.28945, vx_set 0.4085, vx_clear 0.29265, v_cross 0.4085, swp_off 2, swn_on 0.3, swp_on 0.3, swn_off 2, swing_v 1.7, level_errors 0, kick_mv 147.09, both_off_ns 0, seg_rest 0.95178, seg_rise_mv 9.4568, hold_droop_mv 1.2289e-05, idd_ua 0.30305, low_charge_fc 11.406
    * - fast cold, 2.0 V, -40 C
      - decoder_tran
      - ran
@@ -729,27 +762,31 @@ crossing (``signoff sim signoff/nooktrim.toml settle --corner ss_cold --at temp=
    * - fast cold, 2.0 V, -40 C
      - dnl_mid
      - ran
-     - level_000_c000 -0.49772, level_001_c127 -0.0019426, level_002_c128 0.0019426, level_003_c255 0.49765, level_004_c000 -0.4977, vres 0.49957, zero_shift_lsb 0.00628, dnl_lsb 0.00467, lsb_mv 3.9034
+     - level_000_c000 -0.50095, level_001_c127 -0.0019553, level_002_c128 0.0019552, level_003_c255 0.50088, level_004_c000 -0.50093, vres 0.50038, zero_shift_lsb 0.00634, dnl_lsb 0.00466, lsb_mv 3.9288
+   * - fast cold, 2.0 V, -40 C
+     - reference_loop
+     - ran
+     - vres 0.50038, gate_off_v 2, target_v 0.72009, amplifier_output_v 0.65764, vlow 0.33335, phase_margin_deg 78.876, loop_gain_db 72.22, ugf_mhz 0.12223, phase_margin_closed_deg 79.115, ugf_closed_mhz 0.12177, loop_gain_closed_db 73.398, reference_gain 0.99979
    * - ss, res and cap low, 1.6 V, -40 C
      - vi_converter_op
      - ran
-     - vres 0.49579, iout_ua 18.731, i_res_ua 18.745, margin_low_v 0.076725, margin_high_v 1.0958, leg_na 1.9563e-08, r_kohm 26.448, budget_ua 38.912, converter_ua 41.2, iin_v 0.93492, pass_margin_v 0.10209, passcasc_margin_v 0.61118, copy_margin_v 0.094827, copycasc_margin_v 0.17407, copy_headroom_v 0.094827
+     - vres 0.49861, iout_ua 18.936, i_res_ua 18.941, margin_low_v 0.24692, margin_high_v 0.84061, leg_na 2.103e-08, r_kohm 26.325, budget_ua 39.674, converter_ua 41.689, iin_v 0.93807, pass_margin_v 0.21164, passcasc_margin_v 0.6165, copy_margin_v 0.2044, copycasc_margin_v 0.17905, copy_headroom_v 0.17905
    * - ss, res and cap low, 1.6 V, -40 C
      - loop
-     - ran; misses ota_window (0.04195 against at least 0.05); misses ota_window_mismatch (0.04195 against at least 0.05)
-     - vres 0.49639, ota_error_0_pct 0.7222, margin_low_0_v 0.10828, margin_high_0_v 1.0694, vres_31 0.49443, ota_error_31_pct 1.115, margin_low_31_v 0.04195, margin_high_31_v 1.1254, window_margin_v 0.04195, ota_error_pct 1.115, phase_margin_0_deg 81.1, phase_margin_closed_0_deg 81.909, ugf_0_mhz 0.7347, loop_gain_0_db 46.599, loop_gain_closed_0_db 47.011, phase_margin_31_deg 83.705, phase_margin_closed_31_deg 84.385, ugf_31_mhz 0.6674, loop_gain_31_db 32.516, loop_gain_closed_31_db 33.748, phase_margin_deg 81.1, phase_margin_closed_deg 81.909, loop_gain_db 32.516
+     - ran
+     - vres 0.49868, ota_error_0_pct 0.2638, margin_low_0_v 0.26262, margin_high_0_v 0.82606, vres_31 0.49853, ota_error_31_pct 0.2949, margin_low_31_v 0.22991, margin_high_31_v 0.8564, window_margin_v 0.22991, ota_error_pct 0.2949, phase_margin_0_deg 65.617, phase_margin_closed_0_deg 65.363, ugf_0_mhz 0.6325, loop_gain_0_db 62.778, loop_gain_closed_0_db 60.376, phase_margin_31_deg 69.366, phase_margin_closed_31_deg 68.914, ugf_31_mhz 0.5772, loop_gain_31_db 61.089, loop_gain_closed_31_db 58.727, phase_margin_deg 65.617, phase_margin_closed_deg 65.363, loop_gain_db 61.089
    * - ss, res and cap low, 1.6 V, -40 C
      - startup
      - ran
-     - vres 0.49579, leg_a 1.9563e-17, entry_s 1.0065e-05, entry_outp_s 1.2985e-05, t_start_us 10.065, t_outp_us 12.985, final_ua 18.731, final_outp_ua 298.33, leg_na 1.9563e-08
+     - vres 0.49861, leg_a 2.103e-17, entry_s 1.0321e-05, entry_outp_s 1.194e-05, t_start_us 10.321, t_outp_us 11.94, final_ua 18.936, final_outp_ua 301.59, leg_na 2.103e-08
    * - ss, res and cap low, 1.6 V, -40 C
      - dac_core_op
      - ran
-     - untrimmed_ua 298.33, trim_code 4, vres 0.49628, vbp_early 0.67609, vbp_late 0.67609, vbp_drift_mv 0, iload_ua 256.52, ioff_na 0.015211, vout_p 0.42391, iref_v 0.89414, vbp_v 0.67609, vbc_v 0.54811, source_first 0.08973, cascode_first 0.41279, source_last 0.093268, cascode_last 0.65737, source_reference 0.092071, cascode_reference 0.57236, segment_first_v 0.83685, segment_last_v 0.59047, margin_source_v 0.08973, margin_cascode_v 0.41279
+     - untrimmed_ua 301.49, trim_code 3, vres 0.49867, vbp_early 0.67622, vbp_late 0.67622, vbp_drift_mv 0, iload_ua 256.13, ioff_na 0.021115, vout_p 0.42326, iref_v 0.89388, vbp_v 0.67622, vbc_v 0.5483, source_first 0.087673, cascode_first 0.2853, source_last 0.09148, cascode_last 0.53286, source_reference 0.092046, cascode_reference 0.57237, segment_first_v 0.96548, segment_last_v 0.71602, vlow_v 0.14322, gate_first_v 0.14323, gate_off_v 1.6, target_v 0.72016, switch_first 0.30859, switch_last 0.21925, margin_source_v 0.087673, margin_cascode_v 0.2853, margin_switch_v 0.21925
    * - ss, res and cap low, 1.6 V, -40 C
      - switch_driver
      - ran
-     - tclk_set 3e-07, tx_set 3.0063e-07, tclk_clear 4e-07, tx_clear 4.0055e-07, t_delay_ns 0.62994, vx_set 0.0085942, vx_clear 0.0030361, v_cross 0.0085942, swp_off 1.6, swn_on 8.99e-10, swp_on 8.9899e-10, swn_off 1.6, swing_v 1.6, level_errors 0, kick_mv 112.96, both_off_ns 0, seg_rest 0.82339, seg_rise_mv 8.8966, hold_droop_mv 1.7114e-05, idd_ua 0.19307
+     - tclk_set 3e-07, tx_set 3.0074e-07, tclk_clear 4e-07, tx_clear 4.0069e-07, t_delay_ns 0.73789, vx_set 0.30593, vx_clear 0.30647, v_cross 0.30647, swp_off 1.6, swn_on 0.3, swp_on 0.3, swn_off 1.6, swing_v 1.3, level_errors 0, kick_mv 130.98, both_off_ns 0, seg_rest 1.1234, seg_rise_mv 4.8999, hold_droop_mv 3.9604e-05, idd_ua 0.17049, low_charge_fc 8.4017
    * - ss, res and cap low, 1.6 V, -40 C
      - decoder_tran
      - ran
@@ -757,27 +794,31 @@ crossing (``signoff sim signoff/nooktrim.toml settle --corner ss_cold --at temp=
    * - ss, res and cap low, 1.6 V, -40 C
      - dnl_mid
      - ran
-     - level_000_c000 -0.493, level_001_c127 -0.0019211, level_002_c128 0.001921, level_003_c255 0.49296, level_004_c000 -0.49298, vres 0.49579, zero_shift_lsb 0.00264, dnl_lsb 0.0063, lsb_mv 3.8665
+     - level_000_c000 -0.49839, level_001_c127 -0.0019421, level_002_c128 0.0019421, level_003_c255 0.49836, level_004_c000 -0.49838, vres 0.49861, zero_shift_lsb 0.00266, dnl_lsb 0.00629, lsb_mv 3.9088
+   * - ss, res and cap low, 1.6 V, -40 C
+     - reference_loop
+     - ran
+     - vres 0.49861, gate_off_v 1.6, target_v 0.72016, amplifier_output_v 0.69747, vlow 0.11235, phase_margin_deg 79.092, loop_gain_db 62.23, ugf_mhz 0.12075, phase_margin_closed_deg 79.293, ugf_closed_mhz 0.12039, loop_gain_closed_db 63.188, reference_gain 0.99931
    * - ss, res and cap low, 2.0 V, -40 C
      - vi_converter_op
      - ran
-     - vres 0.49925, iout_ua 18.875, i_res_ua 18.885, margin_low_v 0.47259, margin_high_v 0.7733, leg_na 2.5942e-08, r_kohm 26.436, budget_ua 39.388, converter_ua 41.967, iin_v 0.93713, pass_margin_v 0.107, passcasc_margin_v 1.0052, copy_margin_v 0.10132, copycasc_margin_v 0.56894, copy_headroom_v 0.10132
+     - vres 0.50027, iout_ua 19.009, i_res_ua 19.013, margin_low_v 0.64384, margin_high_v 0.8389, leg_na 2.7603e-08, r_kohm 26.312, budget_ua 40.171, converter_ua 42.469, iin_v 0.9392, pass_margin_v 0.21736, passcasc_margin_v 1.0124, copy_margin_v 0.21165, copycasc_margin_v 0.57507, copy_headroom_v 0.21165
    * - ss, res and cap low, 2.0 V, -40 C
      - loop
      - ran
-     - vres 0.49948, ota_error_0_pct 0.104, margin_low_0_v 0.50559, margin_high_0_v 0.74687, vres_31 0.499, ota_error_31_pct 0.2002, margin_low_31_v 0.43574, margin_high_31_v 0.80284, window_margin_v 0.43574, ota_error_pct 0.2002, phase_margin_0_deg 81.001, phase_margin_closed_0_deg 81.542, ugf_0_mhz 0.847, loop_gain_0_db 53.024, loop_gain_closed_0_db 52.952, phase_margin_31_deg 82.588, phase_margin_closed_31_deg 83.009, ugf_31_mhz 0.8395, loop_gain_31_db 51.224, loop_gain_closed_31_db 51.092, phase_margin_deg 81.001, phase_margin_closed_deg 81.542, loop_gain_db 51.224
+     - vres 0.50034, ota_error_0_pct 0.0686, margin_low_0_v 0.65991, margin_high_0_v 0.8245, vres_31 0.50019, ota_error_31_pct 0.0386, margin_low_31_v 0.62643, margin_high_31_v 0.85451, window_margin_v 0.62643, ota_error_pct 0.0686, phase_margin_0_deg 63.486, phase_margin_closed_0_deg 63.545, ugf_0_mhz 0.7659, loop_gain_0_db 62.819, loop_gain_closed_0_db 63.319, phase_margin_31_deg 67.366, phase_margin_closed_31_deg 67.361, ugf_31_mhz 0.7172, loop_gain_31_db 61.777, loop_gain_closed_31_db 62.061, phase_margin_deg 63.486, phase_margin_closed_deg 63.545, loop_gain_db 61.777
    * - ss, res and cap low, 2.0 V, -40 C
      - startup
      - ran
-     - vres 0.49925, leg_a 2.5942e-17, entry_s 8.3314e-06, entry_outp_s 1.124e-05, t_start_us 8.3314, t_outp_us 11.24, final_ua 18.875, final_outp_ua 301.05, leg_na 2.5942e-08
+     - vres 0.50027, leg_a 2.7603e-17, entry_s 8.5897e-06, entry_outp_s 1.006e-05, t_start_us 8.5897, t_outp_us 10.06, final_ua 19.009, final_outp_ua 303.19, leg_na 2.7603e-08
    * - ss, res and cap low, 2.0 V, -40 C
      - dac_core_op
      - ran
-     - untrimmed_ua 301.05, trim_code 3, vres 0.49944, vbp_early 1.0766, vbp_late 1.0766, vbp_drift_mv 0, iload_ua 255.86, ioff_na 0.015202, vout_p 0.42281, iref_v 0.89306, vbp_v 1.0766, vbc_v 0.94881, source_first 0.095283, cascode_first 0.81086, source_last 0.09849, cascode_last 1.0553, source_reference 0.091985, cascode_reference 0.57238, segment_first_v 0.83635, segment_last_v 0.59014, margin_source_v 0.091985, margin_cascode_v 0.57238
+     - untrimmed_ua 303.11, trim_code 2, vres 0.50033, vbp_early 1.077, vbp_late 1.077, vbp_drift_mv 0, iload_ua 254.73, ioff_na 0.014679, vout_p 0.42095, iref_v 0.89204, vbp_v 1.077, vbc_v 0.94954, source_first 0.093447, cascode_first 0.68314, source_last 0.096779, cascode_last 0.93041, source_reference 0.091891, cascode_reference 0.5724, segment_first_v 0.9655, segment_last_v 0.71645, vlow_v 0.14432, gate_first_v 0.14431, gate_off_v 2, target_v 0.72015, switch_first 0.31165, switch_last 0.22229, margin_source_v 0.091891, margin_cascode_v 0.5724, margin_switch_v 0.22229
    * - ss, res and cap low, 2.0 V, -40 C
      - switch_driver
      - ran
-     - tclk_set 3e-07, tx_set 3.0036e-07, tclk_clear 4e-07, tx_clear 4.0034e-07, t_delay_ns 0.36073, vx_set 0.030674, vx_clear 0.074446, v_cross 0.074446, swp_off 2, swn_on 3.2186e-09, swp_on 3.2186e-09, swn_off 2, swing_v 2, level_errors 0, kick_mv 48.256, both_off_ns 0, seg_rest 0.82339, seg_rise_mv 18.67, hold_droop_mv 2.737e-05, idd_ua 0.26119
+     - tclk_set 3e-07, tx_set 3.0042e-07, tclk_clear 4e-07, tx_clear 4.0037e-07, t_delay_ns 0.41935, vx_set 0.28825, vx_clear 0.2512, v_cross 0.28825, swp_off 2, swn_on 0.3, swp_on 0.3, swn_off 2, swing_v 1.7, level_errors 0, kick_mv 152.05, both_off_ns 0, seg_rest 1.1234, seg_rise_mv 8.9481, hold_droop_mv 2.4342e-05, idd_ua 0.23666, low_charge_fc 11.759
    * - ss, res and cap low, 2.0 V, -40 C
      - decoder_tran
      - ran
@@ -785,27 +826,31 @@ crossing (``signoff sim signoff/nooktrim.toml settle --corner ss_cold --at temp=
    * - ss, res and cap low, 2.0 V, -40 C
      - dnl_mid
      - ran
-     - level_000_c000 -0.49749, level_001_c127 -0.0019408, level_002_c128 0.0019407, level_003_c255 0.49746, level_004_c000 -0.49748, vres 0.49925, zero_shift_lsb 0.00256, dnl_lsb 0.0052, lsb_mv 3.9018
+     - level_000_c000 -0.50103, level_001_c127 -0.0019546, level_002_c128 0.0019545, level_003_c255 0.501, level_004_c000 -0.50102, vres 0.50027, zero_shift_lsb 0.00257, dnl_lsb 0.00519, lsb_mv 3.9295
+   * - ss, res and cap low, 2.0 V, -40 C
+     - reference_loop
+     - ran
+     - vres 0.50027, gate_off_v 2, target_v 0.72015, amplifier_output_v 0.69773, vlow 0.11137, phase_margin_deg 79.01, loop_gain_db 62.031, ugf_mhz 0.12229, phase_margin_closed_deg 79.219, ugf_closed_mhz 0.12189, loop_gain_closed_db 62.015, reference_gain 0.99921
    * - ff, res and cap high, 1.6 V, 125 C
      - vi_converter_op
      - ran
-     - vres 0.49917, iout_ua 13.665, i_res_ua 13.669, margin_low_v 0.29561, margin_high_v 0.42736, leg_na 0.010025, r_kohm 36.519, budget_ua 28.564, converter_ua 30.376, iin_v 0.8241, pass_margin_v 0.19602, passcasc_margin_v 0.42164, copy_margin_v 0.18803, copycasc_margin_v 0.098946, copy_headroom_v 0.098946
+     - vres 0.50032, iout_ua 13.546, i_res_ua 13.548, margin_low_v 0.4986, margin_high_v 0.38115, leg_na 0.010611, r_kohm 36.93, budget_ua 28.899, converter_ua 30.355, iin_v 0.8213, pass_margin_v 0.30696, passcasc_margin_v 0.43931, copy_margin_v 0.29975, copycasc_margin_v 0.12036, copy_headroom_v 0.12036
    * - ff, res and cap high, 1.6 V, 125 C
      - loop
      - ran
-     - vres 0.49949, ota_error_0_pct 0.1022, margin_low_0_v 0.33402, margin_high_0_v 0.39891, vres_31 0.49881, ota_error_31_pct 0.2383, margin_low_31_v 0.25326, margin_high_31_v 0.45877, window_margin_v 0.25326, ota_error_pct 0.2383, phase_margin_0_deg 83.947, phase_margin_closed_0_deg 84.391, ugf_0_mhz 0.3248, loop_gain_0_db 50.172, loop_gain_closed_0_db 51.168, phase_margin_31_deg 85.042, phase_margin_closed_31_deg 85.372, ugf_31_mhz 0.3335, loop_gain_31_db 47.858, loop_gain_closed_31_db 49.488, phase_margin_deg 83.947, phase_margin_closed_deg 84.391, loop_gain_db 47.858
+     - vres 0.50041, ota_error_0_pct 0.0815, margin_low_0_v 0.51897, margin_high_0_v 0.36377, vres_31 0.50022, ota_error_31_pct 0.0448, margin_low_31_v 0.47698, margin_high_31_v 0.39962, window_margin_v 0.36377, ota_error_pct 0.0815, phase_margin_0_deg 71.827, phase_margin_closed_0_deg 71.902, ugf_0_mhz 0.3275, loop_gain_0_db 60.933, loop_gain_closed_0_db 61.355, phase_margin_31_deg 74.181, phase_margin_closed_31_deg 74.164, ugf_31_mhz 0.315, loop_gain_31_db 60.101, loop_gain_closed_31_db 60.491, phase_margin_deg 71.827, phase_margin_closed_deg 71.902, loop_gain_db 60.101
    * - ff, res and cap high, 1.6 V, 125 C
      - startup
      - ran
-     - vres 0.49917, leg_a 1.0025e-11, entry_s 9.834e-06, entry_outp_s 1.3715e-05, t_start_us 9.834, t_outp_us 13.715, final_ua 13.665, final_outp_ua 218.27, leg_na 0.010025
+     - vres 0.50032, leg_a 1.0611e-11, entry_s 9.5189e-06, entry_outp_s 1.2575e-05, t_start_us 9.5189, t_outp_us 12.575, final_ua 13.546, final_outp_ua 216.39, leg_na 0.010611
    * - ff, res and cap high, 1.6 V, 125 C
      - dac_core_op
-     - ran
-     - untrimmed_ua 218.27, trim_code 28, vres 0.4989, vbp_early 1.0287, vbp_late 1.0287, vbp_drift_mv 0, iload_ua 253.29, ioff_na 0.086642, vout_p 0.6114, iref_v 0.87566, vbp_v 1.0287, vbc_v 0.85785, source_first 0.094369, cascode_first 0.33464, source_last 0.096169, cascode_last 0.45429, source_reference 0.08595, cascode_reference 0.05091, segment_first_v 0.74131, segment_last_v 0.62085, margin_source_v 0.08595, margin_cascode_v 0.05091
+     - ran; misses unit_cascode_headroom (0.0017854 against at least 0.02); misses switch_saturation (-0.030803 against at least 0.05)
+     - untrimmed_ua 216, trim_code 29, vres 0.50024, vbp_early 1.0274, vbp_late 1.0274, vbp_drift_mv 0, iload_ua 254.39, ioff_na 4.3454, vout_p 0.61404, iref_v 0.87815, vbp_v 1.0274, vbc_v 0.8561, source_first 0.079758, cascode_first 0.0017854, source_last 0.094538, cascode_last 0.33699, source_reference 0.086083, cascode_reference 0.050892, segment_first_v 1.0791, segment_last_v 0.73769, vlow_v 0.64201, gate_first_v 0.64196, gate_off_v 1.6, target_v 0.71908, switch_first 0.06137, switch_last -0.030803, margin_source_v 0.079758, margin_cascode_v 0.0017854, margin_switch_v -0.030803
    * - ff, res and cap high, 1.6 V, 125 C
      - switch_driver
      - ran
-     - tclk_set 3e-07, tx_set 3.0029e-07, tclk_clear 4e-07, tx_clear 4.0025e-07, t_delay_ns 0.28657, vx_set 0.060642, vx_clear 0.087806, v_cross 0.087806, swp_off 1.6, swn_on 2.1578e-06, swp_on 2.1939e-06, swn_off 1.6, swing_v 1.6, level_errors 0, kick_mv 53.295, both_off_ns 0, seg_rest 0.54023, seg_rise_mv 5.354, hold_droop_mv 3.8547e-05, idd_ua 0.37476
+     - tclk_set 3e-07, tx_set 3.0037e-07, tclk_clear 4e-07, tx_clear 4.003e-07, t_delay_ns 0.36547, vx_set 0.35446, vx_clear 0.3342, v_cross 0.35446, swp_off 1.6, swn_on 0.3, swp_on 0.3, swn_off 1.6, swing_v 1.3, level_errors 0, kick_mv 83.344, both_off_ns 0, seg_rest 0.84023, seg_rise_mv 1.2536, hold_droop_mv 1.7232e-05, idd_ua 0.34732, low_charge_fc 9.6565
    * - ff, res and cap high, 1.6 V, 125 C
      - decoder_tran
      - ran
@@ -813,27 +858,31 @@ crossing (``signoff sim signoff/nooktrim.toml settle --corner ss_cold --at temp=
    * - ff, res and cap high, 1.6 V, 125 C
      - dnl_mid
      - ran
-     - level_000_c000 -0.52687, level_001_c127 -0.0020589, level_002_c128 0.0020584, level_003_c255 0.52662, level_004_c000 -0.52674, vres 0.49917, zero_shift_lsb 0.0303, dnl_lsb 0.00338, lsb_mv 4.1313
+     - level_000_c000 -0.52233, level_001_c127 -0.0020412, level_002_c128 0.0020407, level_003_c255 0.52209, level_004_c000 -0.52221, vres 0.50032, zero_shift_lsb 0.0302, dnl_lsb 0.00339, lsb_mv 4.0958
+   * - ff, res and cap high, 1.6 V, 125 C
+     - reference_loop
+     - ran
+     - vres 0.50032, gate_off_v 1.6, target_v 0.71921, amplifier_output_v 0.52529, vlow 0.67228, phase_margin_deg 77.655, loop_gain_db 65.888, ugf_mhz 0.058926, phase_margin_closed_deg 77.422, ugf_closed_mhz 0.05905, loop_gain_closed_db 45.129, reference_gain 1.0056
    * - ff, res and cap high, 2.0 V, 125 C
      - vi_converter_op
      - ran
-     - vres 0.50287, iout_ua 13.773, i_res_ua 13.775, margin_low_v 0.69423, margin_high_v 0.10527, leg_na 0.012451, r_kohm 36.507, budget_ua 28.791, converter_ua 30.849, iin_v 0.82666, pass_margin_v 0.20102, passcasc_margin_v 0.81526, copy_margin_v 0.19662, copycasc_margin_v 0.49273, copy_headroom_v 0.19662
+     - vres 0.50166, iout_ua 13.588, i_res_ua 13.589, margin_low_v 0.89802, margin_high_v 0.38057, leg_na 0.013392, r_kohm 36.917, budget_ua 29.024, converter_ua 30.718, iin_v 0.82229, pass_margin_v 0.31305, passcasc_margin_v 0.83537, copy_margin_v 0.30871, copycasc_margin_v 0.51599, copy_headroom_v 0.30871
    * - ff, res and cap high, 2.0 V, 125 C
      - loop
      - ran
-     - vres 0.50397, ota_error_0_pct 0.7932, margin_low_0_v 0.73256, margin_high_0_v 0.07627, vres_31 0.50212, ota_error_31_pct 0.4249, margin_low_31_v 0.65184, margin_high_31_v 0.13728, window_margin_v 0.07627, ota_error_pct 0.7932, phase_margin_0_deg 84.39, phase_margin_closed_0_deg 86.674, ugf_0_mhz 0.3458, loop_gain_0_db 37.012, loop_gain_closed_0_db 27.015, phase_margin_31_deg 85.06, phase_margin_closed_31_deg 85.868, ugf_31_mhz 0.3553, loop_gain_31_db 43.58, loop_gain_closed_31_db 36.966, phase_margin_deg 84.39, phase_margin_closed_deg 85.868, loop_gain_db 37.012
+     - vres 0.50175, ota_error_0_pct 0.3505, margin_low_0_v 0.91853, margin_high_0_v 0.36324, vres_31 0.50155, ota_error_31_pct 0.3108, margin_low_31_v 0.87625, margin_high_31_v 0.39896, window_margin_v 0.36324, ota_error_pct 0.3505, phase_margin_0_deg 71.346, phase_margin_closed_0_deg 71.474, ugf_0_mhz 0.3442, loop_gain_0_db 60.268, loop_gain_closed_0_db 61.107, phase_margin_31_deg 73.691, phase_margin_closed_31_deg 73.759, ugf_31_mhz 0.3332, loop_gain_31_db 59.509, loop_gain_closed_31_db 60.201, phase_margin_deg 71.346, phase_margin_closed_deg 71.474, loop_gain_db 59.509
    * - ff, res and cap high, 2.0 V, 125 C
      - startup
      - ran
-     - vres 0.50287, leg_a 1.2451e-11, entry_s 8.655e-06, entry_outp_s 1.2324e-05, t_start_us 8.655, t_outp_us 12.324, final_ua 13.773, final_outp_ua 220.25, leg_na 0.012451
+     - vres 0.50166, leg_a 1.3392e-11, entry_s 8.2511e-06, entry_outp_s 1.1006e-05, t_start_us 8.2511, t_outp_us 11.006, final_ua 13.588, final_outp_ua 217.31, leg_na 0.013392
    * - ff, res and cap high, 2.0 V, 125 C
      - dac_core_op
-     - ran
-     - untrimmed_ua 220.25, trim_code 28, vres 0.50228, vbp_early 1.4272, vbp_late 1.4272, vbp_drift_mv 0, iload_ua 255.5, ioff_na 0.079996, vout_p 0.61672, iref_v 0.87848, vbp_v 1.4272, vbc_v 1.2558, source_first 0.10004, cascode_first 0.72558, source_last 0.1016, cascode_last 0.8451, source_reference 0.086107, cascode_reference 0.050886, segment_first_v 0.74638, segment_last_v 0.62613, margin_source_v 0.086107, margin_cascode_v 0.050886
+     - ran; misses switch_saturation (-0.03468 against at least 0.05)
+     - untrimmed_ua 217.12, trim_code 29, vres 0.50157, vbp_early 1.4268, vbp_late 1.4268, vbp_drift_mv 0, iload_ua 255.95, ioff_na 0.081426, vout_p 0.61782, iref_v 0.87939, vbp_v 1.4268, vbc_v 1.2552, source_first 0.095476, cascode_first 0.39329, source_last 0.10018, cascode_last 0.73267, source_reference 0.086156, cascode_reference 0.050879, segment_first_v 1.0803, segment_last_v 0.7388, vlow_v 0.64122, gate_first_v 0.64119, gate_off_v 2, target_v 0.71908, switch_first 0.057375, switch_last -0.03468, margin_source_v 0.086156, margin_cascode_v 0.050879, margin_switch_v -0.03468
    * - ff, res and cap high, 2.0 V, 125 C
      - switch_driver
      - ran
-     - tclk_set 3e-07, tx_set 3.0022e-07, tclk_clear 4e-07, tx_clear 4.0021e-07, t_delay_ns 0.21907, vx_set 0.11131, vx_clear 0.16721, v_cross 0.16721, swp_off 2, swn_on 1.8905e-06, swp_on 1.9802e-06, swn_off 2, swing_v 2, level_errors 0, kick_mv 77.938, both_off_ns 0, seg_rest 0.54023, seg_rise_mv 11.601, hold_droop_mv 6.9047e-05, idd_ua 0.67264
+     - tclk_set 3e-07, tx_set 3.0027e-07, tclk_clear 4e-07, tx_clear 4.0022e-07, t_delay_ns 0.26728, vx_set 0.38837, vx_clear 0.37592, v_cross 0.38837, swp_off 2, swn_on 0.3, swp_on 0.3, swn_off 2, swing_v 1.7, level_errors 0, kick_mv 56.476, both_off_ns 0, seg_rest 0.84023, seg_rise_mv 5.9335, hold_droop_mv 2.9332e-05, idd_ua 0.63864, low_charge_fc 12.748
    * - ff, res and cap high, 2.0 V, 125 C
      - decoder_tran
      - ran
@@ -841,4 +890,8 @@ crossing (``signoff sim signoff/nooktrim.toml settle --corner ss_cold --at temp=
    * - ff, res and cap high, 2.0 V, 125 C
      - dnl_mid
      - ran
-     - level_000_c000 -0.53163, level_001_c127 -0.0020785, level_002_c128 0.0020781, level_003_c255 0.5314, level_004_c000 -0.53151, vres 0.50287, zero_shift_lsb 0.02843, dnl_lsb 0.00292, lsb_mv 4.1688
+     - level_000_c000 -0.52454, level_001_c127 -0.0020508, level_002_c128 0.0020504, level_003_c255 0.52432, level_004_c000 -0.52443, vres 0.50166, zero_shift_lsb 0.0283, dnl_lsb 0.00293, lsb_mv 4.1132
+   * - ff, res and cap high, 2.0 V, 125 C
+     - reference_loop
+     - ran
+     - vres 0.50166, gate_off_v 2, target_v 0.71922, amplifier_output_v 0.52591, vlow 0.67148, phase_margin_deg 77.711, loop_gain_db 66, ugf_mhz 0.059245, phase_margin_closed_deg 77.479, ugf_closed_mhz 0.059367, loop_gain_closed_db 45.136, reference_gain 1.0056

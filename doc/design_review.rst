@@ -229,3 +229,58 @@ them.
      - vdd shields under the tracks and over the gate lines, partly contacted array cascodes, and bias risers
        over the dummy end columns bring the coupling to 32 fF and 50 fF.
      - ``dnl_core`` at every corner (code-0 shift 0.017 to 0.019 LSB at ff_hot over 10 samples).
+
+Review of the signed-off macro
+------------------------------
+
+A review of the signed-off macro, before the converter is drawn, added D1 to D5. The converter's OTA has since
+become a current-mirror OTA (``doc/design_notes.rst``, "Margins before drawing"), so the pass gate's window in
+R2 is now set by the OTA's output stage, not its input pair; the rows ``ota_window`` and
+``ota_window_mismatch`` still hold it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - On seeds that CI does not use, gmin stepping of a converter deck's operating point overflowed in a
+       res_xhigh_po body (``out of range for ^``); node sets along the chain still failed 17 of 100 ss_cold
+       samples, and source stepping failed too.
+     - serious
+     - Every point of the model bench's converter run is the end of a supply ramp, read where its output holds
+       to 1e-5 (``nooktrim/converter_start.py``); ``loop`` checks its operating point against a ramp; the decks
+       that hold the drawn core, the full-scale benches and the model bench's core run, run again from ramps
+       where ngspice fails on an operating point. The plain decks still start from chain node sets.
+     - ``make stress`` on commit f2be3a3: 300 of 300 samples at tt, ss_cold and ff_hot with no solver error,
+       fallback or unsettled point, vres 0.4940 to 0.5061 V. In CI_RUN, FS_RAMP_NOTE
+   * - D2
+     - The plot test skipped in CI, since matplotlib came after the unit tests.
+     - minor
+     - ``.ci/run`` installs pytest and matplotlib from ``requirements-test.txt`` before the tests, and the plot
+       test no longer skips.
+     - The log of CI_RUN shows TESTS_PASSED passed and none skipped.
+   * - D3
+     - The drawn core's dnl_mid ran at tt alone.
+     - minor
+     - The locked ``signoff/dac_core.limits.toml``, copied again, lists tt, ss_cold and ff_hot.
+     - dnl_mid of ``signoff/dac_core.toml`` in CI_RUN: DNL_CORE.
+   * - D4
+     - Settling at the slow-hot crossing was 45.1 ns of 50 with the on switch in triode, and no row held 125 C
+       but at ff_hot.
+     - serious
+     - ``cells/low_level_reference.spice`` holds the switch gates' low level from a replica switch; the drivers
+       pull down to it.
+     - Rows ``switch_saturation`` (SWITCH_SAT) and ``settling_hot`` (SETTLE_HOT) in CI_RUN; at the slow-hot
+       crossing segment 18 still has -0.017 V, listed in ``signoff/pending``.
+   * - D5
+     - The generator's res_xhigh_po section of w 5.73 l 0.50 fails Magic's P+ poly.1a.
+     - serious
+     - The mix is proportioned again among sections the generator draws clean: 2 x res_high_po w 1.41 l 1.75
+       and res_xhigh_po w 5.73 l 0.60 a unit.
+     - ``make trial`` on commit a2351ce: no DRC violation in either deck and an LVS match for one unit. In
+       CI_RUN, FS_ROWS.

@@ -6,54 +6,60 @@ reference across an on-chip composite poly resistor, and one production trim at 
 1.6 to 2.0 V and -40 to 125 C.
 
 The composite resistor is a series mix of res_high_po and res_xhigh_po, whose temperature coefficients have
-opposite signs, proportioned from the kit's own coefficients for the least box drift. Every section of the
-resistor, the fixed part and the five trim segments alike, is built from one composite unit, so trimming leaves
-the temperature coefficient alone.
+opposite signs, proportioned from the kit's own coefficients for the least box drift among sections that the
+kit's device generator draws clean: two res_high_po sections of w 1.41 l 1.75 and one res_xhigh_po section of
+w 5.73 l 0.60 a unit. Every section of the resistor, the fixed part and the five trim segments alike, is built
+from that one composite unit, so trimming leaves the temperature coefficient alone.
 
 ```
- vref (0.5 V)                                   code[7:0], clk, rst_n
-      |                                                |
- +----v-----------------+                  +-----------v-------------+
- | vi_converter         |<-- trim[4:0]     | thermometer_decoder     |
- | OTA, PMOS pass,      |                  | one 19-bit register     |
- | composite resistor,  |                  +-----------+-------------+
- | start-up leg         |                              | 15 therm + 4 bin
- +----+-----------------+                  +-----------v-------------+
-      | iref 16 uA                         | switch_driver x 19      |
- +----v-----------------+   vbp, vbc       +-----------+-------------+
- | bias_mirror          |--------------+               | gate pairs
- +----------------------+       +------v---------------v----+
-                                | cell_array                |
-  dac_core = bias_mirror        | 255 cascoded lvt units    |
-             + cell_array       | 15 x 16 unary, 8 4 2 1    |
-                                +------+-------------+------+
-                                       outp          outn
-                                +------v-------------v------+
-                                | output_load: 2 kOhm, 2 pF |
-                                +---------------------------+
+ vref (0.5 V)                                        code[7:0], clk, rst_n
+      |                                                     |
+ +----v-----------------+                       +-----------v-------------+
+ | vi_converter         |<-- trim[4:0]          | thermometer_decoder     |
+ | current-mirror OTA,  |                       | one 19-bit register     |
+ | PMOS pass, composite |                       +-----------+-------------+
+ | resistor, start-up   |                                   | 15 therm + 4 bin
+ +----+-----------------+   +---------------------+  vlow  +-----------v-------------+
+      | iref 16 uA          | low_level_reference |------->| switch_driver x 19      |
+ +----v-----------------+   | replica switch on   |        +-----------+-------------+
+ | bias_mirror          |-->| vbp, vbc and vref   |                    | gate pairs
+ +----+-----------------+   +---------------------+  +-----------------v---------+
+      | vbp, vbc                                     | cell_array                |
+      +--------------------------------------------->| 255 cascoded lvt units    |
+  dac_core = bias_mirror + cell_array                | 15 x 16 unary, 8 4 2 1    |
+                                                     +------+-------------+------+
+                                                            outp          outn
+                                                     +------v-------------v------+
+                                                     | output_load: 2 kOhm, 2 pF |
+                                                     +---------------------------+
 ```
+
+The switch drivers pull the on switch's gate down to vlow, not to vss. low_level_reference holds a replica
+switch's source at 0.72 V from vref, so that the on switches stay saturated at code 255 at every corner of
+the table and their nodes no longer follow outp (at the slow-hot crossing segment 18's still falls short, as
+`signoff/pending` records). The reference draws its few microamperes from the bias lines alone.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 583f676 with an empty HOME
-(2026-12-25, 20.5 minutes on 8 cores), which ran `signoff run` in full on both configurations and ended
-SIGNOFF PASS on each. The tables are typed out by `python3 scripts/readme_results.py
+Every figure below comes from one run of `.ci/run` on a clean clone of commit @@COMMIT@@ with an empty HOME
+(2026-12-25, @@MIN@@ minutes on 8 cores, @@CORE@@ core-minutes of CPU), which ran `signoff run` in full on both
+configurations and ended SIGNOFF PASS on each. The tables are typed out by `python3 scripts/readme_results.py
 signoff/dac_core.toml=build/signoff/dac_core signoff/nooktrim.toml=build/signoff/nooktrim` from signoff's own
 tables, with the Status column as signoff printed it. `doc/datasheet.md` gives the specification's rows with
 their source, and its curves come from the same run.
 
 The Netlist column tells what each row's runs simulated, read from the cells.spice that signoff wrote into
 each run folder: "extracted dac_core" is the Magic extraction of the drawn core with its wiring as
-capacitors, and "the rest schematic" is the hand-written netlists of the converter, switch drivers, decoder
-and output load. "RTL" marks the logic rows, whose benches simulate the decoder's SystemVerilog, with the
+capacitors, and "the rest schematic" is the hand-written netlists of the converter, low-level reference,
+switch drivers, decoder and output load. "RTL" marks the logic rows, whose benches simulate the decoder's SystemVerilog, with the
 real-number model in the logic bench, or take it through the OpenROAD flow, and read no netlist. The model's
 rows (inl, inl_stretch, model_agreement) name the netlist of their block runs. In `signoff/nooktrim.toml`
 signoff writes "on the schematic" in the Status column of every row that simulates transistors, the rows
 that ran on the extracted core among them, since the converter and the rest of the macro have no layout.
 
 The drawn core, `signoff run signoff/dac_core.toml`, ends SIGNOFF PASS: zero DRC errors in both of the kit's
-decks, an LVS match against `cells/dac_core.spice`, the extraction, the row below, and the planted missing via
-caught by lvs. Density rules are not run on it, and signoff runs no antenna rules.
+decks, an LVS match against `cells/dac_core.spice`, the extraction, the row below at tt, ss_cold and ff_hot,
+and the planted missing via caught by lvs. Density rules are not run on it, and signoff runs no antenna rules.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -103,8 +109,8 @@ failed startup (60 us at tt), the half binary segment failed inl (3.91 to 3.96 L
 ss_cold sample 4), and the late thermometer bit failed logic_bench (200 failed checks).
 
 Only a run whose last line is SIGNOFF PASS is signed off, as both runs above are. `signoff/pending`, which CI
-prints, keeps the stretch row that misses as simulated and one crossing outside the corner table that misses,
-each with its figure.
+prints, keeps the stretch row that misses as simulated, and the switch saturation and unit cascode headroom
+that miss at four crossings outside the corner table (`make crossings`), each with its figure.
 
 ## Pins
 
@@ -149,8 +155,7 @@ The project needs these tools on the machine:
 | KLayout, with its Python module `klayout.db` | the layout script, the kit's DRC deck and the layout plot |
 | OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` | the decoder's stock place-and-route flow on sky130hd |
 | Icarus Verilog 13 (`iverilog`, `vvp`) | the real-number model, the logic bench and the decoder's reset test |
-| Python 3 with pytest | trim script, bench helpers and their tests |
-| matplotlib, installed from PyPI by `make plots` | the datasheet's curves |
+| Python 3 with pytest and matplotlib, installed from PyPI by `.ci/run` from `requirements-test.txt` before the tests | trim script, bench helpers, their tests and the datasheet's curves |
 | the SKY130 kit in `$PDK_ROOT` | device models and standard cells |
 
 Two commands do all the work on a fresh machine:
@@ -168,28 +173,34 @@ decoder's OpenROAD flow into `build/flow` and prints its slack and violations. `
 the datasheet's curves into `doc/plots/` from the run folders of the last `signoff run`, and `.ci/run` draws
 them into `build/plots/`. `make crossings`
 runs each block's shortest bench at the corner crossings, outside CI, into `build/crossings/table.md`.
+`make stress` runs the model bench's converter deck on 100 mismatch samples at tt, ss_cold and ff_hot with
+seeds that no CI row uses (520001 to 520100), outside CI, and fails on any solver error, fallback, unsettled
+point or resistor node out of range (`STRESS_JOBS` sets its cores, 2 unless given). `make trial` draws one
+composite unit from the kit's generator into `build/trial` and runs signoff's DRC in both decks and LVS on it.
 
 ## Benches
 
 | Bench | Kind | Rows | What it runs |
 |---|---|---|---|
 | whole | deck | function_typical, function, supply_current | whole macro at 10 MS/s through 32 codes that light every segment, each code compared with the endpoint line one switch period after its sampling edge |
-| settle | deck | settling | steps 0 to 255 and back, time from the falling clock edge to the last exit from a 0.5 LSB band |
+| settle | deck | settling, settling_hot | steps 0 to 255 and back, time from the falling clock edge to the last exit from a 0.5 LSB band, and the largest excursion of the low level |
 | dnl_mid | deck | dnl_mid | converter and core with codes 0, 127, 128, 255 and 0 stepped in one transient, failing when the two code-0 levels differ by more than 0.05 LSB |
 | dnl_core (`signoff/dac_core.toml`) | deck | dnl_mid of the drawn core | the same codes on the converter's schematic and the extracted core, switch gates through 1 kOhm |
-| fs_trimmed | command | fs_trimmed, fs_trimmed_kit_tc, fs_trimmed_loaded, fs_trimmed_mismatch | measures at 27 C and 1.8 V, trims, and measures at the row's supply and temperature into the ammeter and into the load, as simulated and with the kit's res_xhigh_po body coefficients restored |
+| fs_trimmed | command | fs_trimmed, fs_trimmed_kit_tc, fs_trimmed_loaded, fs_trimmed_mismatch | measures at 27 C and 1.8 V, trims, and measures at the row's supply and temperature into the ammeter and into the load, as simulated and with the kit's res_xhigh_po body coefficients restored; each deck's points are operating points, taken again from supply ramps where ngspice fails on one |
 | fs_untrimmed | command | trim_range | every trim code, and the real-valued code that gives 255 uA |
 | drift | command | drift_stretch, drift_kit_tc_stretch | box drift after trim over -40 to 125 C |
 | startup | deck | startup, startup_leg, startup_mismatch, startup_leg_mismatch | converter, core at code 255 and output load powered on one 10 us supply ramp, with the 1% times of the converter's and the outp current |
-| loop | command | stability, ota_window, ota_window_mismatch | loop gain at trim codes 0 and 31 by voltage and current injection at the OTA input, the closed-loop figure beside it, and the OTA output window |
+| loop | command | stability, ota_window, ota_window_mismatch | loop gain at trim codes 0 and 31 by voltage and current injection at the OTA input, the closed-loop figure beside it, the OTA output window, and the operating point checked against a supply ramp |
 | unit_spread | deck | unit_spread | one unit's current over 30 mismatch samples beside the Pelgrom figure |
 | vi_converter_op | deck | copy_headroom | converter into the bias mirror, margins of the reference path |
-| dac_core_op | deck | unit_source_headroom, unit_cascode_headroom | converter, core at code 255 trimmed to 255 uA and output load, Vsd from nodes and Vdsat from replica units |
-| inl_model | command | inl, inl_stretch | converter and extracted core with each segment alone on outp in one run, then the real-number model over all 256 codes, 10 samples at each corner |
+| dac_core_op | deck | unit_source_headroom, unit_cascode_headroom, switch_saturation | converter, core at code 255 trimmed to 255 uA, the low-level reference, 19 drivers and the output load; Vsd from nodes and Vdsat from replica units and switches |
+| inl_model | command | inl, inl_stretch | the converter through its 32 trim codes in windows of one supply ramp and at 7 temperatures, then converter and extracted core with each segment alone on outp as operating points, taken again from one ramp where ngspice fails on one, then the real-number model over all 256 codes, 10 samples at each corner |
 | model_fs | command | model_agreement | the model's code-255 current from converter and core runs against the transistors', and the model's INL under threshold gradients |
 | logic_bench | command, no corners | logic_bench, logic_bench_codes | self-checking bench of the decoder around the model in Icarus, 256 codes and 1,200 random ones through a reset |
 | logic_reset | command, no corners | logic_reset | the decoder in Icarus from unknown inputs and states, outputs that stay unknown after reset |
 | decoder_flow | command, no corners | flow_setup_slack, flow_hold_slack, flow_violations | the stock OpenROAD flow on the decoder at a 100 ns clock, slack at the slow and fast corners with a 5% derate, and routing, DRC and antenna violations |
+| reference_loop | command | low_level_stability | loop gain and phase margin of the low-level reference by double injection at its pair input, with the bias mirror, vref through 10 kOhm and the 19 drivers on vlow |
+| converter_stress | command | none | the model bench's converter run alone, for `make stress` |
 | switch_driver, decoder_tran | deck | none | block benches for design work |
 
 Benches that hold dac_core simulate its extraction, so they probe only nodes. Extraction keeps the schematic's
@@ -197,13 +208,21 @@ name of an inner net where that net is unique (`xcore.xarray_seg0`), and the inn
 read from replica units of the bench.
 
 Every bench that holds the composite resistor prints the resistor node voltage (`vres`) and fails outside 0.4 to
-0.6 V, because res_xhigh_po can settle at a false operating point. ngspice drops the temperature coefficient of
+0.6 V, because res_xhigh_po can settle at a false operating point. Its voltage coefficient can also overflow
+ngspice during gmin stepping, so the command benches take their converter points from a supply ramp
+(`nooktrim/converter_start.py`): the supply and every pin tied to it rise from 0 in 10 us, at reltol 1e-5 and
+by Gear's method, and a point counts only where its output reads the same to 1e-5 a window earlier. The
+decks that hold the drawn core, those of the full-scale benches and the model bench's core run, take
+operating points first, since a ramp costs about 16 s a point there, and run the deck again from ramps where
+ngspice fails or a point is false. `make stress` runs the converter deck on 300 samples. The plain decks' transients start
+from node sets along the resistor chain (`benches/start/`). ngspice drops the temperature coefficient of
 the res_xhigh_po body, so temperature figures are reported as simulated, and the `_kit` figures add the kit's
 stated body tc1 and tc2 back in a bench-side copy of that resistor.
 
-Run times of the clean-clone `.ci/run` of commit 583f676 (2026-12-25, 8 cores, 20.5 minutes from the start
-of `.ci/run` to its end). The check times are as signoff printed them. signoff runs a bench's conditions and
-samples in parallel, so a check takes far less than the sum of its runs.
+Run times of the clean-clone `.ci/run` of commit @@COMMIT@@ (2026-12-25, 8 cores, @@MIN@@ minutes from the start
+of `.ci/run` to its end, and @@CORE@@ core-minutes of user and system CPU time, read by GNU time around it,
+against the budget of 30 minutes and 180 core-minutes). The check times are as signoff printed them. signoff
+runs a bench's conditions and samples in parallel, so a check takes far less than the sum of its runs.
 
 | Check | Configuration | Seconds |
 |---|---|---|
@@ -248,7 +267,7 @@ them.
 | Path | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block; `cell_array.spice` is typed out by `scripts/write_cell_array.py` |
-| `layout/` | the segment table, the layout script of the drawn core, its device generator script and its plot; `doc/dac_core_layout.rst` describes the drawing |
+| `layout/` | the segment table, the layout script of the drawn core, its device generator script and its plot, and in `layout/trial/` the trial cell of one composite unit for `make trial`; `doc/dac_core_layout.rst` describes the drawing |
 | `crossings/` | the passive-crossing configuration that `make crossings` alone uses |
 | `rtl/` | the decoder in SystemVerilog |
 | `model/` | the real-number SystemVerilog model of the macro; `doc/real_number_model.rst` is its guide |

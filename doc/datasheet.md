@@ -7,33 +7,38 @@ on-chip composite poly resistor, and you trim it once at 27 C with five static t
 full scale stays within 6% of 255 uA from 1.6 to 2.0 V and from -40 to 125 C.
 
 ```
- vref (0.5 V)                                   code[7:0], clk, rst_n
-      |                                                |
- +----v-----------------+                  +-----------v-------------+
- | vi_converter         |<-- trim[4:0]     | thermometer_decoder     |
- | OTA, PMOS pass,      |                  | one 19-bit register     |
- | composite resistor,  |                  +-----------+-------------+
- | start-up leg         |                              | 15 therm + 4 bin
- +----+-----------------+                  +-----------v-------------+
-      | iref 16 uA                         | switch_driver x 19      |
- +----v-----------------+   vbp, vbc       +-----------+-------------+
- | bias_mirror          |--------------+               | gate pairs
- +----------------------+       +------v---------------v----+
-                                | cell_array                |
-  dac_core = bias_mirror        | 255 cascoded lvt units    |
-             + cell_array       | 15 x 16 unary, 8 4 2 1    |
-                                +------+-------------+------+
-                                       outp          outn
-                                +------v-------------v------+
-                                | output_load: 2 kOhm, 2 pF |
-                                +---------------------------+
+ vref (0.5 V)                                        code[7:0], clk, rst_n
+      |                                                     |
+ +----v-----------------+                       +-----------v-------------+
+ | vi_converter         |<-- trim[4:0]          | thermometer_decoder     |
+ | current-mirror OTA,  |                       | one 19-bit register     |
+ | PMOS pass, composite |                       +-----------+-------------+
+ | resistor, start-up   |                                   | 15 therm + 4 bin
+ +----+-----------------+   +---------------------+  vlow  +-----------v-------------+
+      | iref 16 uA          | low_level_reference |------->| switch_driver x 19      |
+ +----v-----------------+   | replica switch on   |        +-----------+-------------+
+ | bias_mirror          |-->| vbp, vbc and vref   |                    | gate pairs
+ +----+-----------------+   +---------------------+  +-----------------v---------+
+      | vbp, vbc                                     | cell_array                |
+      +--------------------------------------------->| 255 cascoded lvt units    |
+  dac_core = bias_mirror + cell_array                | 15 x 16 unary, 8 4 2 1    |
+                                                     +------+-------------+------+
+                                                            outp          outn
+                                                     +------v-------------v------+
+                                                     | output_load: 2 kOhm, 2 pF |
+                                                     +---------------------------+
 ```
 
-The converter holds vref across the composite resistor with a five-transistor OTA and a PMOS pass device, and
-a cascoded copy of the pass current (16 uA at the typical trim) feeds the bias mirror. The mirror sets the
-gate voltages vbp and vbc of 255 cascoded pfet_01v8_lvt unit sources. The upper four bits of the code drive
-15 unary segments of 16 units through a thermometer decoder, and the lower four bits drive binary segments of
-8, 4, 2 and 1 units. Each segment steers its current to outp or outn through an lvt switch pair.
+The converter holds vref across the composite resistor with a current-mirror OTA and a PMOS pass device, and
+a cascoded copy of the pass current (16 uA at the typical trim) feeds the bias mirror. The OTA's lvt input
+pair drives NMOS diode loads, copied 2:1 to a pull-down on the pass gate and, through a PMOS mirror, to a
+cascoded pull-up, so the pass gate swings between the pull-down's Vdsat and the pull-up cascode's source less
+its Vdsat. The mirror sets the gate voltages vbp and vbc of 255 cascoded pfet_01v8_lvt unit sources. The upper
+four bits of the code drive 15 unary segments of 16 units through a thermometer decoder, and the lower four
+bits drive binary segments of 8, 4, 2 and 1 units. Each segment steers its current to outp or outn through an
+lvt switch pair. The switch drivers pull the on switch's gate down to a low level, vlow, that the
+low-level reference sets from a replica switch whose source a loop on vref holds at 0.72 V, so that the on
+switches stay saturated at code 255 at every corner; the reference takes its current from the bias lines.
 
 ## Pins
 
@@ -63,8 +68,9 @@ driven from a register that holds them after trim.
 
 ## Electrical characteristics
 
-Every figure in this section comes from one run of `.ci/run` on commit 583f676 (2026-12-25, 20.5 minutes
-on 8 cores), which ran `signoff run` in full on both configurations and ended SIGNOFF PASS on each. The
+Every figure in this section comes from one run of `.ci/run` on a clean clone of commit @@COMMIT@@
+(2026-12-25, @@MIN@@ minutes on 8 cores), which ran `signoff run` in full on both configurations and ended
+SIGNOFF PASS on each. The
 tables are typed out by `python3 scripts/readme_results.py --datasheet` from signoff's own tables of that run.
 Each row is a row of the specification, judged at the corners below and, where the row says so, at every
 supply and temperature or on 10 fixed-seed mismatch samples. Worst is the worst figure over all of them, and
@@ -78,8 +84,8 @@ under `build/signoff/nooktrim/` (`build/signoff/dac_core/` for the drawn core's 
 | ff_hot | fast | 2.0 V | 125 C | low |
 
 From says what was simulated. "extracted dac_core, the rest schematic" is the Magic extraction of the drawn
-core, with its wiring as capacitors, and the hand-written netlists of the converter, switch drivers, synthesised
-decoder and output load. "model" rows take the real-number model's output with the parameters that the block
+core, with its wiring as capacitors, and the hand-written netlists of the converter, low-level reference,
+switch drivers, synthesised decoder and output load. "model" rows take the real-number model's output with the parameters that the block
 runs of the same corner and sample gave. "RTL" rows simulate the decoder's SystemVerilog in Icarus, or take
 it through the place-and-route flow, on which no transistor corner bears, so signoff files them under tt.
 
@@ -165,13 +171,15 @@ each end (row trim_range).
 
 ## Composite resistor
 
-Each unit of the composite resistor is three short, wide res_high_po sections in series with one
-res_xhigh_po section. res_high_po has a positive body temperature coefficient and temperature-free heads,
-and res_xhigh_po a negative one, so the mix is proportioned from the kit's own first- and second-order
-coefficients for the least box drift over -40 to 125 C. The fixed part (16 units) and the five trim segments
-(0.25, 0.5, 1, 2 and 4 units, each shorted by an NMOS switch at the grounded end) are built from that one unit,
-so trim leaves the temperature coefficient alone. Worked out from the kit's coefficients by
-`scripts/composite_mix.py`, the unit drifts about 22 ppm/C, or 33 ppm/C at res high.
+Each unit of the composite resistor is two res_high_po sections of w 1.41 l 1.75 in series with one
+res_xhigh_po section of w 5.73 l 0.60, 1605 Ohm at 27 C. res_high_po has a positive body temperature
+coefficient and temperature-free heads, and res_xhigh_po a negative one, so the mix is proportioned from the
+kit's own first- and second-order coefficients for the least box drift over -40 to 125 C, among sections that
+the kit's device generator draws clean: the generator's res_xhigh_po fails Magic's DRC below l 0.60. The fixed
+part (16 units) and the five trim segments (0.25, 0.5, 1, 2 and 4 units, each shorted by an NMOS switch at the
+grounded end) are built from that one unit, so trim leaves the temperature coefficient alone. Worked out from
+the kit's coefficients by `scripts/composite_mix.py`, the unit drifts about 25 ppm/C, or 35 ppm/C at res high.
+One unit drawn by the generator passes signoff's DRC in both of the kit's decks and LVS (`make trial`).
 
 ngspice drops the temperature coefficient of the res_xhigh_po body, because the kit writes that body as a
 voltage-dependent resistor. In simulation the composite therefore drifts with its res_high_po share alone,
@@ -258,8 +266,10 @@ configurations. These items stay open in `signoff/pending`, which CI prints.
 
 | Item | State |
 |---|---|
-| Full-scale drift after trim (stretch) | 200 ppm/C as simulated against 150, because ngspice drops the res_xhigh_po body coefficient; 48.5 ppm/C with the kit's coefficients |
-| OTA window at ss with res and cap low, 1.6 V, -40 C | 0.042 V at trim code 31 against 0.05 V, a crossing that no corner of the table holds (`make crossings`) |
+| Full-scale drift after trim (stretch) | @@DRIFT@@ ppm/C as simulated against 150, because ngspice drops the res_xhigh_po body coefficient; @@DRIFTKIT@@ ppm/C with the kit's coefficients |
+| On-switch saturation at four crossings outside the corner table | segment 18's on switch has -0.017 V of Vsd above Vdsat at ss, 1.6 V, 125 C and down to -0.035 V at ff with res and cap high, 125 C, against 0.05 V (`make crossings`); settling there is 37.3 ns |
+| Unit cascode headroom at two crossings | -0.0026 V at ff, 1.6 V, 125 C and 0.0018 V at ff with res and cap high, 1.6 V, 125 C, against 0.02 V; the unary segments' nodes sit higher than segment 18's, since all 19 switches have one size and one low level |
 
-The converter's loop gain of 42.1 to 50.2 dB (`loop.loop_gain_db`, worst at each corner) leaves an OTA
-error of up to 0.79% of full scale, which the trim absorbs at 27 C. Only dac_core is drawn. Its antenna and density rules were not run.
+The converter's loop gain of @@LOOPCI@@ (`loop.loop_gain_db`, least over trim codes 0 and 31 at each corner)
+leaves an OTA error of up to @@OTAERR@@% of full scale at the corners, which the trim absorbs at 27 C. Only
+dac_core is drawn. Its antenna and density rules were not run.
