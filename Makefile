@@ -78,12 +78,15 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # Tests, the pending list, then the whole sign-off run of the drawn core and of the macro.
+# signoff gives each planted fault an equal share of its -j, so with three faults and -j 8 the 30 inl runs of
+# one fault ran two at a time, 11 minutes of a 30-minute CI; at 16 jobs on 8 cores they run five at a time.
+SIGNOFF_JOBS ?= 16
 check: build test
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	@status=0; \
-	$(SIGNOFF) run $(CORE_CONFIG) || status=1; \
-	$(SIGNOFF) run $(CONFIG) || status=1; \
+	$(SIGNOFF) run $(CORE_CONFIG) -j $(SIGNOFF_JOBS) || status=1; \
+	$(SIGNOFF) run $(CONFIG) -j $(SIGNOFF_JOBS) || status=1; \
 	exit $$status
 
 # One bench at one corner, as in: make bench BENCH=settle CORNER=ss_cold
