@@ -79,8 +79,9 @@ test:
 
 # Tests, the pending list, then the whole sign-off run of the drawn core and of the macro.
 # signoff gives each planted fault an equal share of its -j, so with three faults and -j 8 the 30 inl runs of
-# one fault ran two at a time, 11 minutes of a 30-minute CI; at 16 jobs on 8 cores they run five at a time.
-SIGNOFF_JOBS ?= 16
+# one fault ran two at a time, 11 minutes of a 30-minute CI. At 10 jobs on 8 cores they run three at a time;
+# 16 jobs ran them five at a time but slowed the spec check and took 20% more CPU time.
+SIGNOFF_JOBS ?= 10
 check: build test
 	@echo "signoff/pending:"
 	@cat signoff/pending

@@ -33,7 +33,8 @@ Start-up fault hidden at ff_hot
    With the start-up leg's gate tied to vss, the converter still starts at ff_hot on junction leakage alone
    (13 us). The fault is caught at tt and ss_cold, where it never starts. ``startup`` prints the whole run
    length (60 us) when the resistor node ends off its 0.4 to 0.6 V range, so a dead converter misses the
-   startup row rather than voiding the run.
+   startup row rather than voiding the run. With the current-mirror OTA (see "Margins before drawing") the
+   fault no longer starts at ff_hot either, and CI catches it at all three corners.
 
 Full-scale operating point from zero
    At ff_hot and -40 C the first plain Newton step from zero drove a res_xhigh_po body voltage so high that
@@ -522,7 +523,7 @@ Phase margin with a 1:1 output stage
    over the crossings is now 62.4 degrees, at ff, 2.0 V, -40 C.
 
 OTA error over the budget line
-   Loop gain is 58.9 to 62.3 dB at the crossings (``make crossings`` on commit 4263a28) and @@LOOPCI@@ at the
+   Loop gain is 58.9 to 62.3 dB at the crossings (``make crossings`` on commit 4263a28) and 58.9 to 62.3 dB (clean-clone CI run of commit edaef86) at the
    corners, over the 51 dB that the plan's 0.3% budget line asks for, but the OTA's offset and finite gain
    together still give 0.32% of OTA error at ff, 2.0 V, 125 C and 0.35% at ff with res and cap high, 2.0 V,
    125 C (``loop`` at those crossings, no mismatch). The budget line is no row, and every full-scale row holds

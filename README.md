@@ -41,7 +41,7 @@ the table and their nodes no longer follow outp (at the slow-hot crossing segmen
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit @@COMMIT@@ with an empty HOME
+Every figure below comes from one run of `.ci/run` on a clean clone of commit edaef86 with an empty HOME
 (2026-12-25, @@MIN@@ minutes on 8 cores, @@CORE@@ core-minutes of CPU), which ran `signoff run` in full on both
 configurations and ended SIGNOFF PASS on each. The tables are typed out by `python3 scripts/readme_results.py
 signoff/dac_core.toml=build/signoff/dac_core signoff/nooktrim.toml=build/signoff/nooktrim` from signoff's own
@@ -63,7 +63,7 @@ and the planted missing via caught by lvs. Density rules are not run on it, and 
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| Magnitude of DNL at the 127-to-128 transition on the extracted core alone, fixed-seed mismatch | at most 0.5 | 0.08901 | LSB | tt sample 7 | 0.00615 | 0.08901 | met | extracted dac_core, the rest schematic |
+| Magnitude of DNL at the 127-to-128 transition on the extracted core alone, fixed-seed mismatch | at most 0.5 | 0.12226 | LSB | ss_cold sample 4 | 0.00704 | 0.12226 | met | extracted dac_core, the rest schematic |
 
 The whole macro, `signoff run signoff/nooktrim.toml`, ends SIGNOFF PASS. The rows after the first nineteen,
 which are the locked limits, are the project's own, added for cases from the design review. The stretch row
@@ -71,42 +71,45 @@ of full-scale drift misses as simulated and gates nothing, and its cause is in `
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| Full-scale error from 255 uA after one-point trim at 27 C and 1.8 V (transistors) | at least -6, at most 6 | -2.5702 | % | ss_cold temp=125 vdd=1.6 | -2.5702 | 1.5555 | met on the schematic | extracted dac_core, the rest schematic |
-| Trim steps to spare beyond the code that the untrimmed full scale needs, under mismatch (transistors) | at least 1 | 3.9579 | steps | ff_hot temp=27 vdd=1.8 sample 3 | 3.9579 | 14.89 | met on the schematic | extracted dac_core, the rest schematic |
-| Magnitude of DNL at the 127-to-128 transition, fixed-seed mismatch (extracted array) | at most 0.5 | 0.1207 | LSB | ss_cold sample 7 | 0.00399 | 0.1207 | met on the schematic | extracted dac_core, the rest schematic |
-| INL over all codes, endpoint line, with mismatch-derived cell currents (model) | at most 1 | 0.20111 | LSB | ss_cold sample 3 | 0.044 | 0.20111 | met on the schematic | extracted dac_core, the rest schematic |
-| INL over all codes, stretch limit (model) | at most 0.5 | 0.20111 | LSB | ss_cold sample 3 | 0.044 | 0.20111 | met on the schematic (stretch) | extracted dac_core, the rest schematic |
-| Full-scale step settles to 0.5 LSB at 10 MS/s (extracted transistors) | at most 50 | 34.214 | ns | ss_cold | 30.905 | 34.214 | met on the schematic | extracted dac_core, the rest schematic |
-| Converter current within 1% of its final value, from the start of a 10 us supply ramp (transistors) | at most 20 | 10.108 | us | ss_cold | 8.3207 | 10.108 | met on the schematic | extracted dac_core, the rest schematic |
-| Phase margin of the V-to-I loop, worst over trim codes (transistors) | at least 60 | 81.642 | deg | ss_cold | 81.642 | 83.625 | met on the schematic | schematic |
-| Whole circuit, decoder to load, at 10 MS/s: worst settled code error from the endpoint line (transistors) | at most 0.5 | 0.02401 | LSB | tt | 0.02401 | 0.02401 | met on the schematic | extracted dac_core, the rest schematic |
-| Whole circuit, decoder to load, at 10 MS/s: worst settled code error from the endpoint line, every corner (transistors) | at most 0.5 | 0.04115 | LSB | ff_hot | 0.01227 | 0.04115 | met on the schematic | extracted dac_core, the rest schematic |
-| Supply current at 10 MS/s (transistors) | at most 650 | 314.46 | uA | tt | 314.46 | 314.46 | met on the schematic | extracted dac_core, the rest schematic |
-| Model full scale against the transistors at the same corner | at least -1, at most 1 | 0.0489 | % | ss_cold | 0.0251 | 0.0489 | met on the schematic | extracted dac_core, the rest schematic |
+| Full-scale error from 255 uA after one-point trim at 27 C and 1.8 V (transistors) | at least -6, at most 6 | -3.187 | % | ss_cold temp=125 vdd=1.6 | -3.187 | 2.0686 | met on the schematic | extracted dac_core, the rest schematic |
+| Trim steps to spare beyond the code that the untrimmed full scale needs, under mismatch (transistors) | at least 1 | 3.6384 | steps | ss_cold temp=27 vdd=1.8 sample 1 | 3.6384 | 14.531 | met on the schematic | extracted dac_core, the rest schematic |
+| Magnitude of DNL at the 127-to-128 transition, fixed-seed mismatch (extracted array) | at most 0.5 | 0.12226 | LSB | ss_cold sample 4 | 0.00701 | 0.12226 | met on the schematic | extracted dac_core, the rest schematic |
+| INL over all codes, endpoint line, with mismatch-derived cell currents (model) | at most 1 | 0.2389 | LSB | ss_cold sample 2 | 0.03427 | 0.2389 | met on the schematic | extracted dac_core, the rest schematic |
+| INL over all codes, stretch limit (model) | at most 0.5 | 0.2389 | LSB | ss_cold sample 2 | 0.03427 | 0.2389 | met on the schematic (stretch) | extracted dac_core, the rest schematic |
+| Full-scale step settles to 0.5 LSB at 10 MS/s (extracted transistors) | at most 50 | 33.378 | ns | ss_cold | 22.442 | 33.378 | met on the schematic | extracted dac_core, the rest schematic |
+| Converter current within 1% of its final value, from the start of a 10 us supply ramp (transistors) | at most 20 | 10.403 | us | ss_cold | 7.8881 | 10.403 | met on the schematic | extracted dac_core, the rest schematic |
+| Phase margin of the V-to-I loop, worst over trim codes (transistors) | at least 60 | 66.203 | deg | ss_cold | 66.203 | 70.256 | met on the schematic | schematic |
+| Whole circuit, decoder to load, at 10 MS/s: worst settled code error from the endpoint line (transistors) | at most 0.5 | 0.05838 | LSB | tt | 0.05838 | 0.05838 | met on the schematic | extracted dac_core, the rest schematic |
+| Whole circuit, decoder to load, at 10 MS/s: worst settled code error from the endpoint line, every corner (transistors) | at most 0.5 | 0.05838 | LSB | tt | 0.05171 | 0.05838 | met on the schematic | extracted dac_core, the rest schematic |
+| Supply current at 10 MS/s (transistors) | at most 650 | 319.31 | uA | tt | 319.31 | 319.31 | met on the schematic | extracted dac_core, the rest schematic |
+| Model full scale against the transistors at the same corner | at least -1, at most 1 | 0.0459 | % | ss_cold | 0.0354 | 0.0459 | met on the schematic | extracted dac_core, the rest schematic |
 | Self-checking bench of the decoder around the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
 | Self-checking bench of the decoder around the model: input codes checked | at least 256 | 1457 |  | tt | 1457 | 1457 | met | RTL |
 | Decoder outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
 | Worst setup slack of the routed decoder, slow and fast corners, 5% derate | at least 0 | 47.603 | ns | tt | 47.603 | 47.603 | met | RTL |
 | Worst hold slack of the routed decoder, slow and fast corners, 5% derate | at least 0 | 0.4192 | ns | tt | 0.4192 | 0.4192 | met | RTL |
 | Routing, DRC and antenna violations of the routed decoder | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
-| Full-scale drift after trim, box method, -40 to 125 C (transistors) | at most 150 | 199.99 | ppm/C | ss_cold | 174.57 | 199.99 | missed on the schematic (stretch) | extracted dac_core, the rest schematic |
-| Full-scale error after trim with the kit's res_xhigh_po body tc1 and tc2 restored, which ngspice drops (transistors) | at least -6, at most 6 | -1.0932 | % | tt temp=-40 vdd=1.6 | -1.0932 | 0.4432 | met on the schematic | extracted dac_core, the rest schematic |
-| Full-scale error after trim of the code-255 current delivered into the output load at its own voltage (transistors) | at least -6, at most 6 | -2.6098 | % | ss_cold temp=125 vdd=1.6 | -2.6098 | 1.5385 | met on the schematic | extracted dac_core, the rest schematic |
-| Full-scale error after trim on mismatch samples, each measured, trimmed and remeasured as one die (transistors) | at least -6, at most 6 | -2.8937 | % | tt temp=125 vdd=1.6 sample 4 | -2.8937 | 1.3233 | met on the schematic | extracted dac_core, the rest schematic |
-| Least margin of the pass gate to either OTA output limit, trim codes 0 and 31 (transistors) | at least 0.05 | 0.0895 | V | ss_cold | 0.0895 | 0.32626 | met on the schematic | schematic |
-| Start-up leg current once the loop runs, under 0.05% of the 16 uA reference (transistors) | at most 8 | 0.011964 | nA | ff_hot | 2.014e-08 | 0.011964 | met on the schematic | extracted dac_core, the rest schematic |
-| Unit source Vsd above its Vdsat at code 255 (transistors) | at least 0.05 | 0.086176 | V | ff_hot | 0.086176 | 0.095365 | met on the schematic | extracted dac_core, the rest schematic |
-| Least cascode Vsd above its Vdsat, array and reference units, at code 255 (transistors) | at least 0.02 | 0.050902 | V | ff_hot | 0.050902 | 0.39625 | met on the schematic | extracted dac_core, the rest schematic |
-| Full-scale drift after trim, box method, with the kit's res_xhigh_po body tc1 and tc2 restored (transistors) | at most 150 | 48.529 | ppm/C | ss_cold | 33.683 | 48.529 | met on the schematic (stretch) | extracted dac_core, the rest schematic |
-| Least Vsd above Vdsat of the converter's output copy and its cascode, into the bias mirror (transistors) | at least 0.02 | 0.046178 | V | ss_cold temp=125 vdd=1.6 | 0.046178 | 0.243 | met on the schematic | schematic |
-| Converter current within 1% of its final value from the start of a 10 us supply ramp, on mismatch samples (transistors) | at most 20 | 10.141 | us | ss_cold sample 8 | 8.2895 | 10.141 | met on the schematic | extracted dac_core, the rest schematic |
-| Start-up leg current once the loop runs, on mismatch samples (transistors) | at most 8 | 0.013829 | nA | ff_hot sample 2 | 1.6215e-08 | 0.013829 | met on the schematic | extracted dac_core, the rest schematic |
-| Least margin of the pass gate to either OTA output limit, trim codes 0 and 31, on mismatch samples (transistors) | at least 0.05 | 0.08828 | V | ss_cold sample 9 | 0.08828 | 0.33 | met on the schematic | schematic |
-| Sigma over mean of one unit source's current, segment 18 alone on outp, 30 mismatch samples (transistors) | at most 0.012 | 0.010825 |  | tt, sigma/mean of 30 samples | 0.010825 | 0.010825 | met on the schematic | extracted dac_core, the rest schematic |
+| Full-scale drift after trim, box method, -40 to 125 C (transistors) | at most 150 | 264.08 | ppm/C | ss_cold | 254.4 | 264.08 | missed on the schematic (stretch) | extracted dac_core, the rest schematic |
+| Full-scale error after trim with the kit's res_xhigh_po body tc1 and tc2 restored, which ngspice drops (transistors) | at least -6, at most 6 | -1.0733 | % | ss_cold temp=-40 vdd=1.6 | -1.0733 | 0.5088 | met on the schematic | extracted dac_core, the rest schematic |
+| Full-scale error after trim of the code-255 current delivered into the output load at its own voltage (transistors) | at least -6, at most 6 | -3.2259 | % | ss_cold temp=125 vdd=1.6 | -3.2259 | 2.0519 | met on the schematic | extracted dac_core, the rest schematic |
+| Full-scale error after trim on mismatch samples, each measured, trimmed and remeasured as one die (transistors) | at least -6, at most 6 | -3.6491 | % | tt temp=125 vdd=1.6 sample 3 | -3.6491 | 1.5273 | met on the schematic | extracted dac_core, the rest schematic |
+| Least margin of the pass gate to either OTA output limit, trim codes 0 and 31 (transistors) | at least 0.05 | 0.2537 | V | ss_cold | 0.2537 | 0.52806 | met on the schematic | schematic |
+| Start-up leg current once the loop runs, under 0.05% of the 16 uA reference (transistors) | at most 8 | 0.012779 | nA | ff_hot | 2.145e-08 | 0.012779 | met on the schematic | extracted dac_core, the rest schematic |
+| Unit source Vsd above its Vdsat at code 255 (transistors) | at least 0.05 | 0.08604 | V | ff_hot | 0.08604 | 0.095367 | met on the schematic | extracted dac_core, the rest schematic |
+| Least cascode Vsd above its Vdsat, array and reference units, at code 255 (transistors) | at least 0.02 | 0.050921 | V | ff_hot | 0.050921 | 0.3394 | met on the schematic | extracted dac_core, the rest schematic |
+| Full-scale drift after trim, box method, with the kit's res_xhigh_po body tc1 and tc2 restored (transistors) | at most 150 | 47.032 | ppm/C | ss_cold | 22.238 | 47.032 | met on the schematic (stretch) | extracted dac_core, the rest schematic |
+| Least Vsd above Vdsat of the converter's output copy and its cascode, into the bias mirror (transistors) | at least 0.02 | 0.056225 | V | ff_hot temp=-40 vdd=1.6 | 0.056225 | 0.34828 | met on the schematic | schematic |
+| Converter current within 1% of its final value from the start of a 10 us supply ramp, on mismatch samples (transistors) | at most 20 | 10.45 | us | ss_cold sample 1 | 7.8662 | 10.45 | met on the schematic | extracted dac_core, the rest schematic |
+| Start-up leg current once the loop runs, on mismatch samples (transistors) | at most 8 | 0.01485 | nA | ff_hot sample 6 | 1.8344e-08 | 0.01485 | met on the schematic | extracted dac_core, the rest schematic |
+| Least margin of the pass gate to either OTA output limit, trim codes 0 and 31, on mismatch samples (transistors) | at least 0.05 | 0.25334 | V | ss_cold sample 10 | 0.25334 | 0.52908 | met on the schematic | schematic |
+| Sigma over mean of one unit source's current, segment 18 alone on outp, 30 mismatch samples (transistors) | at most 0.012 | 0.01086 |  | tt, sigma/mean of 30 samples | 0.01086 | 0.01086 | met on the schematic | extracted dac_core, the rest schematic |
+| Least Vsd above Vdsat of an on switch, segments 0 and 18, at code 255 with the gates at the reference's low level through the drivers (transistors) | at least 0.05 | 0.067509 | V | ss_cold | 0.067509 | 0.13317 | met on the schematic | extracted dac_core, the rest schematic |
+| Full-scale step settles to 0.5 LSB at 10 MS/s, at 125 C (extracted transistors) | at most 50 | 37.275 | ns | ss_cold temp=125 | 22.442 | 37.275 | met on the schematic | extracted dac_core, the rest schematic |
+| Phase margin of the switch low-level loop by double injection at the pair input, with the 19 drivers on vlow (transistors) | at least 60 | 77.72 | deg | ss_cold | 77.72 | 78.662 | met on the schematic | extracted dac_core, the rest schematic |
 
 The three planted faults of the macro's configuration were caught: the start-up leg with its gate tied off
-failed startup (60 us at tt), the half binary segment failed inl (3.91 to 3.96 LSB over the 30 runs, worst at
-ss_cold sample 4), and the late thermometer bit failed logic_bench (200 failed checks).
+failed startup (60 us at all three corners), the half binary segment failed inl (3.90 to 3.96 LSB over the 30
+runs, worst at ss_cold sample 4), and the late thermometer bit failed logic_bench (200 failed checks).
 
 Only a run whose last line is SIGNOFF PASS is signed off, as both runs above are. `signoff/pending`, which CI
 prints, keeps the stretch row that misses as simulated, and the switch saturation and unit cascode headroom
@@ -163,7 +166,7 @@ Two commands do all the work on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make` | builds the decoder netlist and the drawn core from source and runs the whole macro at typical, printing its figures |
-| `make check` | the test command: the unit tests, then `signoff run` in full on `signoff/dac_core.toml` and on `signoff/nooktrim.toml` |
+| `make check` | the test command: the unit tests, then `signoff run` in full on `signoff/dac_core.toml` and on `signoff/nooktrim.toml`, with 10 jobs (`SIGNOFF_JOBS`), since signoff gives each planted fault an equal share of them |
 
 `make bench BENCH=settle CORNER=ss_cold` runs one bench at one corner, and `make generated` types out the
 generated cell array netlist and the benches' code stimulus again. `make layout` draws the core into
@@ -219,7 +222,7 @@ from node sets along the resistor chain (`benches/start/`). ngspice drops the te
 the res_xhigh_po body, so temperature figures are reported as simulated, and the `_kit` figures add the kit's
 stated body tc1 and tc2 back in a bench-side copy of that resistor.
 
-Run times of the clean-clone `.ci/run` of commit @@COMMIT@@ (2026-12-25, 8 cores, @@MIN@@ minutes from the start
+Run times of the clean-clone `.ci/run` of commit edaef86 (2026-12-25, 8 cores, @@MIN@@ minutes from the start
 of `.ci/run` to its end, and @@CORE@@ core-minutes of user and system CPU time, read by GNU time around it,
 against the budget of 30 minutes and 180 core-minutes). The check times are as signoff printed them. signoff
 runs a bench's conditions and samples in parallel, so a check takes far less than the sum of its runs.

@@ -68,7 +68,7 @@ driven from a register that holds them after trim.
 
 ## Electrical characteristics
 
-Every figure in this section comes from one run of `.ci/run` on a clean clone of commit @@COMMIT@@
+Every figure in this section comes from one run of `.ci/run` on a clean clone of commit edaef86
 (2026-12-25, @@MIN@@ minutes on 8 cores), which ran `signoff run` in full on both configurations and ended
 SIGNOFF PASS on each. The
 tables are typed out by `python3 scripts/readme_results.py --datasheet` from signoff's own tables of that run.
@@ -91,64 +91,69 @@ it through the place-and-route flow, on which no transistor corner bears, so sig
 
 | Row | Parameter | Limit | Worst | Unit | Where | Status | From | Bench folder |
 |---|---|---|---|---|---|---|---|---|
-| fs_trimmed | Full-scale error from 255 uA after one-point trim at 27 C and 1.8 V (transistors) | at least -6, at most 6 | -2.5702 | % | ss_cold temp=125 vdd=1.6 | met | extracted dac_core, the rest schematic | `spec/fs_trimmed` |
-| trim_range | Trim steps to spare beyond the code that the untrimmed full scale needs, under mismatch (transistors) | at least 1 | 3.9579 | steps | ff_hot temp=27 vdd=1.8 sample 3 | met | extracted dac_core, the rest schematic | `spec/fs_untrimmed` |
-| dnl_mid | Magnitude of DNL at the 127-to-128 transition, fixed-seed mismatch (extracted array) | at most 0.5 | 0.1207 | LSB | ss_cold sample 7 | met | extracted dac_core, the rest schematic | `spec/dnl_mid` |
-| inl | INL over all codes, endpoint line, with mismatch-derived cell currents (model) | at most 1 | 0.20111 | LSB | ss_cold sample 3 | met | model, block runs on extracted dac_core, the rest schematic | `spec/inl_model` |
-| inl_stretch | INL over all codes, stretch limit (model) | at most 0.5 | 0.20111 | LSB | ss_cold sample 3 | met (stretch) | model, block runs on extracted dac_core, the rest schematic | `spec/inl_model` |
-| settling | Full-scale step settles to 0.5 LSB at 10 MS/s (extracted transistors) | at most 50 | 34.214 | ns | ss_cold | met | extracted dac_core, the rest schematic | `spec/settle` |
-| startup | Converter current within 1% of its final value, from the start of a 10 us supply ramp (transistors) | at most 20 | 10.108 | us | ss_cold | met | extracted dac_core, the rest schematic | `spec/startup` |
-| stability | Phase margin of the V-to-I loop, worst over trim codes (transistors) | at least 60 | 81.642 | deg | ss_cold | met | schematic | `spec/loop` |
-| function_typical | Whole circuit, decoder to load, at 10 MS/s: worst settled code error from the endpoint line (transistors) | at most 0.5 | 0.02401 | LSB | tt | met | extracted dac_core, the rest schematic | `spec/whole` |
-| function | Whole circuit, decoder to load, at 10 MS/s: worst settled code error from the endpoint line, every corner (transistors) | at most 0.5 | 0.04115 | LSB | ff_hot | met | extracted dac_core, the rest schematic | `spec/whole` |
-| supply_current | Supply current at 10 MS/s (transistors) | at most 650 | 314.46 | uA | tt | met | extracted dac_core, the rest schematic | `spec/whole` |
-| model_agreement | Model full scale against the transistors at the same corner | at least -1, at most 1 | 0.0489 | % | ss_cold | met | model against extracted dac_core, the rest schematic | `spec/model_fs` |
+| fs_trimmed | Full-scale error from 255 uA after one-point trim at 27 C and 1.8 V (transistors) | at least -6, at most 6 | -3.187 | % | ss_cold temp=125 vdd=1.6 | met | extracted dac_core, the rest schematic | `spec/fs_trimmed` |
+| trim_range | Trim steps to spare beyond the code that the untrimmed full scale needs, under mismatch (transistors) | at least 1 | 3.6384 | steps | ss_cold temp=27 vdd=1.8 sample 1 | met | extracted dac_core, the rest schematic | `spec/fs_untrimmed` |
+| dnl_mid | Magnitude of DNL at the 127-to-128 transition, fixed-seed mismatch (extracted array) | at most 0.5 | 0.12226 | LSB | ss_cold sample 4 | met | extracted dac_core, the rest schematic | `spec/dnl_mid` |
+| inl | INL over all codes, endpoint line, with mismatch-derived cell currents (model) | at most 1 | 0.2389 | LSB | ss_cold sample 2 | met | model, block runs on extracted dac_core, the rest schematic | `spec/inl_model` |
+| inl_stretch | INL over all codes, stretch limit (model) | at most 0.5 | 0.2389 | LSB | ss_cold sample 2 | met (stretch) | model, block runs on extracted dac_core, the rest schematic | `spec/inl_model` |
+| settling | Full-scale step settles to 0.5 LSB at 10 MS/s (extracted transistors) | at most 50 | 33.378 | ns | ss_cold | met | extracted dac_core, the rest schematic | `spec/settle` |
+| startup | Converter current within 1% of its final value, from the start of a 10 us supply ramp (transistors) | at most 20 | 10.403 | us | ss_cold | met | extracted dac_core, the rest schematic | `spec/startup` |
+| stability | Phase margin of the V-to-I loop, worst over trim codes (transistors) | at least 60 | 66.203 | deg | ss_cold | met | schematic | `spec/loop` |
+| function_typical | Whole circuit, decoder to load, at 10 MS/s: worst settled code error from the endpoint line (transistors) | at most 0.5 | 0.05838 | LSB | tt | met | extracted dac_core, the rest schematic | `spec/whole` |
+| function | Whole circuit, decoder to load, at 10 MS/s: worst settled code error from the endpoint line, every corner (transistors) | at most 0.5 | 0.05838 | LSB | tt | met | extracted dac_core, the rest schematic | `spec/whole` |
+| supply_current | Supply current at 10 MS/s (transistors) | at most 650 | 319.31 | uA | tt | met | extracted dac_core, the rest schematic | `spec/whole` |
+| model_agreement | Model full scale against the transistors at the same corner | at least -1, at most 1 | 0.0459 | % | ss_cold | met | model against extracted dac_core, the rest schematic | `spec/model_fs` |
 | logic_bench | Self-checking bench of the decoder around the model: failed checks | at most 0 | 0 |  | tt | met | RTL and model | `spec/logic_bench` |
 | logic_bench_codes | Self-checking bench of the decoder around the model: input codes checked | at least 256 | 1457 |  | tt | met | RTL and model | `spec/logic_bench` |
 | logic_reset | Decoder outputs unknown after reset | at most 0 | 0 |  | tt | met | RTL | `spec/logic_reset` |
 | flow_setup_slack | Worst setup slack of the routed decoder, slow and fast corners, 5% derate | at least 0 | 47.603 | ns | tt | met | RTL | `spec/decoder_flow` |
 | flow_hold_slack | Worst hold slack of the routed decoder, slow and fast corners, 5% derate | at least 0 | 0.4192 | ns | tt | met | RTL | `spec/decoder_flow` |
 | flow_violations | Routing, DRC and antenna violations of the routed decoder | at most 0 | 0 |  | tt | met | RTL | `spec/decoder_flow` |
-| drift_stretch | Full-scale drift after trim, box method, -40 to 125 C (transistors) | at most 150 | 199.99 | ppm/C | ss_cold | missed (stretch) | extracted dac_core, the rest schematic | `spec/drift` |
+| drift_stretch | Full-scale drift after trim, box method, -40 to 125 C (transistors) | at most 150 | 264.08 | ppm/C | ss_cold | missed (stretch) | extracted dac_core, the rest schematic | `spec/drift` |
 
 The drawn core alone, with the converter's schematic and the output load, switch gates driven through
 1 kOhm:
 
 | Row | Parameter | Limit | Worst | Unit | Where | Status | From | Bench folder |
 |---|---|---|---|---|---|---|---|---|
-| dnl_mid | Magnitude of DNL at the 127-to-128 transition on the extracted core alone, fixed-seed mismatch | at most 0.5 | 0.08901 | LSB | tt sample 7 | met | extracted dac_core, the rest schematic | `spec/dnl_core` |
+| dnl_mid | Magnitude of DNL at the 127-to-128 transition on the extracted core alone, fixed-seed mismatch | at most 0.5 | 0.12226 | LSB | ss_cold sample 4 | met | extracted dac_core, the rest schematic | `spec/dnl_core` |
 
 The flow rows time the routed decoder at the kit's sky130hd Liberty corners ss_n40C_1v60 and ff_n40C_1v95,
 which bound 1.6 to 2.0 V and -40 to 125 C among the corners that the kit provides, with a 5% derate and a
 100 ns clock. The worst setup slack, 47.6 ns, is at the slow corner, and the worst hold slack, 0.42 ns, at the
 fast one.
 
-The drift row is a stretch goal. It misses as simulated, 174.6 to 200.0 ppm/C over the three corners, because
+The drift row is a stretch goal. It misses as simulated, 254.4 to 264.1 ppm/C over the three corners, because
 ngspice drops the res_xhigh_po body coefficient. With the kit's coefficients restored the same bench gives
-33.7 to 48.5 ppm/C (`drift.ppm_per_c_kit`), and full scale after trim stays within -1.09% to +0.44% over
+22.2 to 47.0 ppm/C (`drift.ppm_per_c_kit`), and full scale after trim stays within -1.07% to +0.51% over
 supply and temperature (`fs_trimmed.error_kit_pct`).
 
 | Further figure, same run | Worst | Where |
 |---|---|---|
-| Full-scale error after trim into the load at its own voltage | -2.61% | ss_cold, 1.6 V, 125 C |
-| Full-scale error after trim, 10 mismatch samples | -2.89% | tt, 1.6 V, 125 C, sample 4 |
-| DNL over all codes (model, 10 samples at each corner) | 0.173 LSB | ss_cold, sample 3 |
-| Start-up leg current once running | 0.014 nA | ff_hot, sample 2 |
-| OTA output window margin at trim codes 0 and 31 | 0.088 V | ss_cold, sample 9 |
+| Full-scale error after trim into the load at its own voltage | -3.23% | ss_cold, 1.6 V, 125 C |
+| Full-scale error after trim, 10 mismatch samples | -3.65% | tt, 1.6 V, 125 C, sample 3 |
+| DNL over all codes (model, 10 samples at each corner) | 0.169 LSB | ss_cold, sample 4 |
+| Start-up leg current once running | 0.015 nA | ff_hot, sample 6 |
+| OTA output window margin at trim codes 0 and 31 | 0.253 V | ss_cold, sample 10 |
+| Converter loop gain, least over trim codes 0 and 31 | 58.9 dB | ff_hot |
 | Unit source Vsd above Vdsat at code 255 | 0.086 V | ff_hot |
 | Cascode Vsd above Vdsat at code 255 | 0.051 V | ff_hot |
-| Outp current within 1% after the supply ramp | 13.6 us | ss_cold |
+| On switch Vsd above Vdsat at code 255, gates at the low level (row switch_saturation) | 0.068 V | ss_cold |
+| Full-scale settling at 125 C (row settling_hot) | 37.3 ns | ss_cold, 125 C |
+| Phase margin of the low-level loop (row low_level_stability) | 77.7 deg | ss_cold |
+| Switch low level vlow | 0.12 to 0.67 V | ss_cold to ff_hot |
+| Outp current within 1% after the supply ramp | 12.3 us | ss_cold |
 
 ## Operation
 
 Drive code[7:0] from a register clocked by clk, so that the code settles away from the rising edge. The
 decoder samples the code at a rising edge, and the switch drivers pass it to the current switches at the
 next falling edge, half a period later. At 10 MS/s the output therefore moves 50 ns after the sampling edge,
-and a full-scale step settles to 0.5 LSB within 34.2 ns of that at worst (row settling). Code 255 puts 255 LSB on outp and none on
+and a full-scale step settles to 0.5 LSB within 33.4 ns of that at worst (row settling), and within 37.3 ns at 125 C (row settling_hot). Code 255 puts 255 LSB on outp and none on
 outn, and code 0 does the reverse, so outp plus outn is always full scale. With rst_n low the register holds
 code 0, and the output reaches code 0 by the next falling edge of clk.
 
-The macro draws 314.5 uA at 1.8 V and 27 C while the code changes at 10 MS/s (row supply_current), of
+The macro draws 319.3 uA at 1.8 V and 27 C while the code changes at 10 MS/s (row supply_current), of
 which about 255 uA is the full scale itself.
 
 ## Trim
@@ -210,17 +215,18 @@ can't be point-symmetric, keeps an error. A bowl of 1 mV from the centre to a co
 
 | Corner | Model, code 255, trim 17 | Transistors | Error | Converter fit within |
 |---|---|---|---|---|
-| tt | 254.57 uA | 254.45 uA | +0.045% | 0.32% |
-| ss_cold | 227.69 uA | 227.58 uA | +0.049% | 0.41% |
-| ff_hot | 289.01 uA | 288.93 uA | +0.025% | 0.32% |
+| tt | 254.57 uA | 254.47 uA | +0.039% | 0.26% |
+| ss_cold | 228.52 uA | 228.41 uA | +0.046% | 0.28% |
+| ff_hot | 287.26 uA | 287.16 uA | +0.035% | 0.27% |
 
 Full scale in this table is untrimmed, at trim 17. The fit column is the worst error of the model's
-reference current over the converter run's 32 trim codes at 27 C and 8 temperatures at trim 17.
+reference current over the converter run's 32 trim codes at 27 C and 8 temperatures at trim 17. The
+converter run now takes its points from a supply ramp (`nooktrim/converter_start.py`).
 
 ## Typical curves
 
 Each plot was drawn by `scripts/plots.py` (`make plots`) from the run folders of the same CI run of commit
-583f676, and its footer names the runs it used.
+edaef86, and its footer names the runs it used.
 
 ![Full scale against temperature](plots/drift.png)
 
@@ -229,7 +235,7 @@ res_xhigh_po coefficients restored. The simulated slope comes from the coefficie
 
 ![Transfer curve, INL and DNL](plots/inl.png)
 
-The transfer curve, INL and DNL of the worst of the 30 model runs (ss_cold, sample 3). The steps of INL at the
+The transfer curve, INL and DNL of the worst of the 30 model runs (ss_cold, sample 2). The steps of INL at the
 major transitions come from the unary segments' mismatch, and the small ripple within each 16 codes from the
 binary segments'.
 
@@ -241,12 +247,13 @@ clock edge at which the switches take the new code.
 ![Start-up](plots/startup.png)
 
 Converter, core at code 255 and output load powered on one 10 us supply ramp. The converter's current
-reaches 1% of its final value by 10.1 us at ss_cold, and the outp current by 13.6 us.
+reaches 1% of its final value by 10.4 us at ss_cold, and the outp current by 12.3 us.
 
 ![Loop gain and phase](plots/loop.png)
 
 Loop gain of the V-to-I converter at trim codes 0 and 31, broken at the OTA input by voltage and current
-injection. The phase margin is at least 81.6 degrees at 0.43 to 0.62 MHz of unity gain.
+injection. The phase margin is at least 66.2 degrees at 0.38 to 0.58 MHz of unity gain, and the loop gain at
+least 58.9 dB.
 
 ## Layout
 
@@ -266,10 +273,10 @@ configurations. These items stay open in `signoff/pending`, which CI prints.
 
 | Item | State |
 |---|---|
-| Full-scale drift after trim (stretch) | @@DRIFT@@ ppm/C as simulated against 150, because ngspice drops the res_xhigh_po body coefficient; @@DRIFTKIT@@ ppm/C with the kit's coefficients |
+| Full-scale drift after trim (stretch) | 254 to 264 ppm/C as simulated against 150, because ngspice drops the res_xhigh_po body coefficient; 22 to 47 ppm/C with the kit's coefficients |
 | On-switch saturation at four crossings outside the corner table | segment 18's on switch has -0.017 V of Vsd above Vdsat at ss, 1.6 V, 125 C and down to -0.035 V at ff with res and cap high, 125 C, against 0.05 V (`make crossings`); settling there is 37.3 ns |
 | Unit cascode headroom at two crossings | -0.0026 V at ff, 1.6 V, 125 C and 0.0018 V at ff with res and cap high, 1.6 V, 125 C, against 0.02 V; the unary segments' nodes sit higher than segment 18's, since all 19 switches have one size and one low level |
 
-The converter's loop gain of @@LOOPCI@@ (`loop.loop_gain_db`, least over trim codes 0 and 31 at each corner)
-leaves an OTA error of up to @@OTAERR@@% of full scale at the corners, which the trim absorbs at 27 C. Only
+The converter's loop gain of 58.9 to 62.3 dB (`loop.loop_gain_db`, least over trim codes 0 and 31 at each corner)
+leaves an OTA error of up to 0.32% of full scale at the corners, which the trim absorbs at 27 C. Only
 dac_core is drawn. Its antenna and density rules were not run.
