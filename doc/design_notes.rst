@@ -523,7 +523,7 @@ Phase margin with a 1:1 output stage
    over the crossings is now 62.4 degrees, at ff, 2.0 V, -40 C.
 
 OTA error over the budget line
-   Loop gain is 58.9 to 62.3 dB at the crossings (``make crossings`` on commit 4263a28) and 58.9 to 62.3 dB (clean-clone CI run of commit edaef86) at the
+   Loop gain is 58.9 to 62.3 dB at the crossings (``make crossings`` on commit 4263a28) and 58.9 to 62.3 dB (clean-clone CI run of commit 2a23a11) at the
    corners, over the 51 dB that the plan's 0.3% budget line asks for, but the OTA's offset and finite gain
    together still give 0.32% of OTA error at ff, 2.0 V, 125 C and 0.35% at ff with res and cap high, 2.0 V,
    125 C (``loop`` at those crossings, no mismatch). The budget line is no row, and every full-scale row holds
@@ -572,6 +572,20 @@ Converter start from a supply ramp
    passed, with no solver error, fallback or unsettled point, and vres from 0.4940 to 0.5061 V. The run on
    commit 4263a28, before the ramps' step limit went from 0.2 to 1 us, gave the same: 300 of 300, vres 0.4940
    to 0.5061 V.
+
+CI over its budget
+   The new rows and ramps took CI past its budget of 30 minutes and 180 core-minutes on 8 cores. With every
+   core point from ramps it took 50 minutes (commit 9227f9b). With the core points back on operating points
+   and ngspice's KLU solver in both configurations (``[spice] options = "klu"``: the dnl_mid levels of Sparse
+   1.3 to seven digits in 27% less time, settle 40% faster) it took 29.8 and then 30.4 minutes (commits
+   4a351a1 and cbacfc7), 148 and 158 core-minutes. signoff gives each of the three planted faults an equal
+   share of its jobs, so the half-binary fault's 30 inl runs ran two at a time, 10.5 minutes of it. With 16
+   jobs they ran five at a time and the fault check took 300 s, but the spec check slowed to 1,319 s and the
+   CPU time rose to 191 core-minutes (commit edaef86). ``make check`` now runs signoff with 10 jobs, and the
+   project's rows with the longest runs, settle at 125 C first, come first among the project's rows, since
+   signoff starts the runs in the order of the rows and those settle runs had ended the spec check. The
+   clean-clone CI run of commit 2a23a11 then took 23.2 minutes and 146 core-minutes: spec check 877 s, fault
+   check 388 s.
 
 Crossing runs
 -------------

@@ -257,7 +257,7 @@ R2 is now set by the OTA's output stage, not its input pair; the rows ``ota_wind
        that hold the drawn core, the full-scale benches and the model bench's core run, run again from ramps
        where ngspice fails on an operating point. The plain decks still start from chain node sets.
      - ``make stress`` on commit f2be3a3: 300 of 300 samples at tt, ss_cold and ff_hot with no solver error,
-       fallback or unsettled point, vres 0.4940 to 0.5061 V. In the clean-clone CI run of commit edaef86 one
+       fallback or unsettled point, vres 0.4940 to 0.5061 V. In the clean-clone CI run of commit 2a23a11 one
        full-scale deck, the kit-coefficient check of fs_trimmed at tt, 1.6 V, 125 C, sample 8, landed on a false
        point (vres 5.36 V) and was taken again from ramps, and every full-scale row held.
    * - D2
@@ -265,12 +265,12 @@ R2 is now set by the OTA's output stage, not its input pair; the rows ``ota_wind
      - minor
      - ``.ci/run`` installs pytest and matplotlib from ``requirements-test.txt`` before the tests, and the plot
        test no longer skips.
-     - The log of the clean-clone CI run of commit edaef86 shows 344 passed and none skipped.
+     - The log of the clean-clone CI run of commit 2a23a11 shows 344 passed and none skipped.
    * - D3
      - The drawn core's dnl_mid ran at tt alone.
      - minor
      - The locked ``signoff/dac_core.limits.toml``, copied again, lists tt, ss_cold and ff_hot.
-     - dnl_mid of ``signoff/dac_core.toml`` in the clean-clone CI run of commit edaef86: 0.122 LSB worst, at
+     - dnl_mid of ``signoff/dac_core.toml`` in the clean-clone CI run of commit 2a23a11: 0.122 LSB worst, at
        ss_cold sample 4, over 30 runs at the three corners.
    * - D4
      - Settling at the slow-hot crossing was 45.1 ns of 50 with the on switch in triode, and no row held 125 C
@@ -279,7 +279,7 @@ R2 is now set by the OTA's output stage, not its input pair; the rows ``ota_wind
      - ``cells/low_level_reference.spice`` holds the switch gates' low level from a replica switch; the drivers
        pull down to it.
      - Rows ``switch_saturation`` (0.068 V worst, ss_cold) and ``settling_hot`` (37.3 ns worst, ss_cold at
-       125 C, against 45.1 ns before) in the clean-clone CI run of commit edaef86. At four crossings outside the
+       125 C, against 45.1 ns before) in the clean-clone CI run of commit 2a23a11. At four crossings outside the
        corner table the switch or the unit cascodes still miss, listed in ``signoff/pending``.
    * - D5
      - The generator's res_xhigh_po section of w 5.73 l 0.50 fails Magic's P+ poly.1a.
@@ -287,5 +287,5 @@ R2 is now set by the OTA's output stage, not its input pair; the rows ``ota_wind
      - The mix is proportioned again among sections the generator draws clean: 2 x res_high_po w 1.41 l 1.75
        and res_xhigh_po w 5.73 l 0.60 a unit.
      - ``make trial`` on commit a2351ce: no DRC violation in either deck and an LVS match for one unit. In
-       the clean-clone CI run of commit edaef86, on the new mix: fs_trimmed -3.19% worst, trim_range 3.64
+       the clean-clone CI run of commit 2a23a11, on the new mix: fs_trimmed -3.19% worst, trim_range 3.64
        steps to spare, drift 254 to 264 ppm/C as simulated and 22 to 47 ppm/C with the kit's coefficients.

@@ -41,8 +41,8 @@ the table and their nodes no longer follow outp (at the slow-hot crossing segmen
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit edaef86 with an empty HOME
-(2026-12-25, @@MIN@@ minutes on 8 cores, @@CORE@@ core-minutes of CPU), which ran `signoff run` in full on both
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 2a23a11 with an empty HOME
+(2026-12-25, 23.2 minutes on 8 cores, 146 core-minutes of CPU), which ran `signoff run` in full on both
 configurations and ended SIGNOFF PASS on each. The tables are typed out by `python3 scripts/readme_results.py
 signoff/dac_core.toml=build/signoff/dac_core signoff/nooktrim.toml=build/signoff/nooktrim` from signoff's own
 tables, with the Status column as signoff printed it. `doc/datasheet.md` gives the specification's rows with
@@ -90,6 +90,9 @@ of full-scale drift misses as simulated and gates nothing, and its cause is in `
 | Worst hold slack of the routed decoder, slow and fast corners, 5% derate | at least 0 | 0.4192 | ns | tt | 0.4192 | 0.4192 | met | RTL |
 | Routing, DRC and antenna violations of the routed decoder | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
 | Full-scale drift after trim, box method, -40 to 125 C (transistors) | at most 150 | 264.08 | ppm/C | ss_cold | 254.4 | 264.08 | missed on the schematic (stretch) | extracted dac_core, the rest schematic |
+| Full-scale step settles to 0.5 LSB at 10 MS/s, at 125 C (extracted transistors) | at most 50 | 37.275 | ns | ss_cold temp=125 | 22.442 | 37.275 | met on the schematic | extracted dac_core, the rest schematic |
+| Least Vsd above Vdsat of an on switch, segments 0 and 18, at code 255 with the gates at the reference's low level through the drivers (transistors) | at least 0.05 | 0.067509 | V | ss_cold | 0.067509 | 0.13317 | met on the schematic | extracted dac_core, the rest schematic |
+| Phase margin of the switch low-level loop by double injection at the pair input, with the 19 drivers on vlow (transistors) | at least 60 | 77.72 | deg | ss_cold | 77.72 | 78.662 | met on the schematic | extracted dac_core, the rest schematic |
 | Full-scale error after trim with the kit's res_xhigh_po body tc1 and tc2 restored, which ngspice drops (transistors) | at least -6, at most 6 | -1.0733 | % | ss_cold temp=-40 vdd=1.6 | -1.0733 | 0.5088 | met on the schematic | extracted dac_core, the rest schematic |
 | Full-scale error after trim of the code-255 current delivered into the output load at its own voltage (transistors) | at least -6, at most 6 | -3.2259 | % | ss_cold temp=125 vdd=1.6 | -3.2259 | 2.0519 | met on the schematic | extracted dac_core, the rest schematic |
 | Full-scale error after trim on mismatch samples, each measured, trimmed and remeasured as one die (transistors) | at least -6, at most 6 | -3.6491 | % | tt temp=125 vdd=1.6 sample 3 | -3.6491 | 1.5273 | met on the schematic | extracted dac_core, the rest schematic |
@@ -103,9 +106,6 @@ of full-scale drift misses as simulated and gates nothing, and its cause is in `
 | Start-up leg current once the loop runs, on mismatch samples (transistors) | at most 8 | 0.01485 | nA | ff_hot sample 6 | 1.8344e-08 | 0.01485 | met on the schematic | extracted dac_core, the rest schematic |
 | Least margin of the pass gate to either OTA output limit, trim codes 0 and 31, on mismatch samples (transistors) | at least 0.05 | 0.25334 | V | ss_cold sample 10 | 0.25334 | 0.52908 | met on the schematic | schematic |
 | Sigma over mean of one unit source's current, segment 18 alone on outp, 30 mismatch samples (transistors) | at most 0.012 | 0.01086 |  | tt, sigma/mean of 30 samples | 0.01086 | 0.01086 | met on the schematic | extracted dac_core, the rest schematic |
-| Least Vsd above Vdsat of an on switch, segments 0 and 18, at code 255 with the gates at the reference's low level through the drivers (transistors) | at least 0.05 | 0.067509 | V | ss_cold | 0.067509 | 0.13317 | met on the schematic | extracted dac_core, the rest schematic |
-| Full-scale step settles to 0.5 LSB at 10 MS/s, at 125 C (extracted transistors) | at most 50 | 37.275 | ns | ss_cold temp=125 | 22.442 | 37.275 | met on the schematic | extracted dac_core, the rest schematic |
-| Phase margin of the switch low-level loop by double injection at the pair input, with the 19 drivers on vlow (transistors) | at least 60 | 77.72 | deg | ss_cold | 77.72 | 78.662 | met on the schematic | extracted dac_core, the rest schematic |
 
 The three planted faults of the macro's configuration were caught: the start-up leg with its gate tied off
 failed startup (60 us at all three corners), the half binary segment failed inl (3.90 to 3.96 LSB over the 30
@@ -222,48 +222,50 @@ from node sets along the resistor chain (`benches/start/`). ngspice drops the te
 the res_xhigh_po body, so temperature figures are reported as simulated, and the `_kit` figures add the kit's
 stated body tc1 and tc2 back in a bench-side copy of that resistor.
 
-Run times of the clean-clone `.ci/run` of commit edaef86 (2026-12-25, 8 cores, @@MIN@@ minutes from the start
-of `.ci/run` to its end, and @@CORE@@ core-minutes of user and system CPU time, read by GNU time around it,
+Run times of the clean-clone `.ci/run` of commit 2a23a11 (2026-12-25, 8 cores, 23.2 minutes from the start
+of `.ci/run` to its end, and 146 core-minutes of user and system CPU time, read by GNU time around it,
 against the budget of 30 minutes and 180 core-minutes). The check times are as signoff printed them. signoff
 runs a bench's conditions and samples in parallel, so a check takes far less than the sum of its runs.
 
 | Check | Configuration | Seconds |
 |---|---|---|
-| drc, both of the kit's decks | dac_core | 23 |
-| lvs | dac_core | 15 |
-| pex, wiring as capacitors | dac_core | 15 |
-| spec, bench dnl_core on the extracted core | dac_core | 45 |
+| drc, both of the kit's decks | dac_core | 29 |
+| lvs | dac_core | 17 |
+| pex, wiring as capacitors | dac_core | 16 |
+| spec, bench dnl_core on the extracted core at three corners | dac_core | 100 |
 | faults, layout rebuilt without one via | dac_core | 14 |
-| spec, every bench at every corner | nooktrim | 764 |
-| faults, start-up leg, half binary segment and late decoder bit | nooktrim | 391 |
+| spec, every bench at every corner | nooktrim | 877 |
+| faults, start-up leg, half binary segment and late decoder bit | nooktrim | 388 |
 
-Wall time of each bench's runs at ss_cold in that run, from `make times` (`scripts/bench_times.py`), with
-dnl_core and unit_spread, which run at tt alone, read at tt, and the three logic benches, which run once. A
+Wall time of each bench's runs at ss_cold in that run, from `make times` (`scripts/bench_times.py`, and for
+dnl_core the same script on `build/signoff/dac_core`), with unit_spread, which runs at tt alone, read at tt,
+and the three logic benches, which run once. A
 run's time is from its deck or command being written to the last file it left, with the other runs of the
 check sharing the cores.
 
 | Bench | Netlist | Runs | Median run (s) | Longest run (s) |
 |---|---|---|---|---|
-| whole | extracted dac_core, the rest schematic | 1 | 372 | 372 |
-| settle | extracted dac_core, the rest schematic | 1 | 275 | 275 |
-| dnl_mid | extracted dac_core, the rest schematic | 10 | 15 | 20 |
-| dnl_core (at tt) | extracted dac_core, the rest schematic | 10 | 20 | 24 |
-| inl_model | extracted dac_core, the rest schematic | 10 | 34 | 55 |
-| model_fs | extracted dac_core, the rest schematic | 1 | 25 | 25 |
-| fs_trimmed | extracted dac_core, the rest schematic | 9 | 22 | 24 |
-| fs_untrimmed | extracted dac_core, the rest schematic | 10 | 11 | 16 |
-| drift | extracted dac_core, the rest schematic | 1 | 30 | 30 |
-| startup | extracted dac_core, the rest schematic | 11 | 29 | 37 |
-| unit_spread (at tt) | extracted dac_core, the rest schematic | 30 | 2 | 4 |
-| dac_core_op | extracted dac_core, the rest schematic | 1 | 6 | 6 |
-| loop | schematic | 11 | 2 | 2 |
-| vi_converter_op | schematic | 4 | 2 | 3 |
-| decoder_flow | RTL | 1 | 70 | 70 |
+| whole | extracted dac_core, the rest schematic | 1 | 349 | 349 |
+| settle | extracted dac_core, the rest schematic | 2 | 275 | 287 |
+| dnl_mid | extracted dac_core, the rest schematic | 10 | 25 | 28 |
+| dnl_core | extracted dac_core, the rest schematic | 10 | 24 | 29 |
+| inl_model | extracted dac_core, the rest schematic | 10 | 48 | 59 |
+| model_fs | extracted dac_core, the rest schematic | 1 | 56 | 56 |
+| fs_trimmed | extracted dac_core, the rest schematic | 9 | 25 | 28 |
+| fs_untrimmed | extracted dac_core, the rest schematic | 10 | 13 | 17 |
+| drift | extracted dac_core, the rest schematic | 1 | 41 | 41 |
+| startup | extracted dac_core, the rest schematic | 11 | 36 | 40 |
+| unit_spread (at tt) | extracted dac_core, the rest schematic | 30 | 3 | 5 |
+| dac_core_op | extracted dac_core, the rest schematic | 1 | 41 | 41 |
+| reference_loop | extracted dac_core, the rest schematic | 1 | 28 | 28 |
+| loop | schematic | 11 | 8 | 13 |
+| vi_converter_op | schematic | 4 | 3 | 4 |
+| decoder_flow | RTL | 1 | 107 | 107 |
 | logic_bench | RTL | 1 | 1 | 1 |
 | logic_reset | RTL | 1 | 0 | 0 |
 
-switch_driver and decoder_tran are block benches for design work; no row uses them, so signoff did not run
-them.
+switch_driver, decoder_tran and converter_stress are benches for design work and `make stress`; no row uses
+them, so signoff did not run them.
 
 ## Files
 
