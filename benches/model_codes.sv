@@ -11,6 +11,7 @@ module model_codes;
     logic       rst_n;
     logic [7:0] code = 8'd0;
     logic [4:0] trim;
+    logic       en = 1'b1;
     real        outp;
     real        outn;
     string      text;

@@ -10,13 +10,14 @@ module nooktrim_idac_model (
     input  logic       rst_n,
     input  logic [7:0] code,
     input  logic [4:0] trim,
+    input  logic       en,
     output real        outp,
     output real        outn
 );
 
     localparam int  SEGMENTS = 19;
-    localparam int  FIELDS = 26;
-    localparam int  FIRST_MISMATCH = 6;
+    localparam int  FIELDS = 27;
+    localparam int  FIRST_MISMATCH = 7;
     localparam real FIXED_UNITS = 16.0;
     localparam real NOMINAL_TEMP = 27.0;
     localparam real POWER_GOOD_V = 1.0;
@@ -28,6 +29,7 @@ module nooktrim_idac_model (
     real   k_copy;
     real   a1;
     real   a2;
+    real   t_wake_us;
     real   mismatch [SEGMENTS];
     real   temp = NOMINAL_TEMP;
 
@@ -36,6 +38,11 @@ module nooktrim_idac_model (
     logic [3:0]          binary_segments;
     logic [SEGMENTS-1:0] segment_on;
     logic                powered;
+    logic                active;
+    logic                en_before = 1'bx;
+    logic                waking = 1'b0;
+    realtime             rise_time = -1.0;
+    realtime             wake_request = -1.0;
     real                 units;
     real                 resistor_drift;
     real                 iref;
@@ -80,10 +87,26 @@ module nooktrim_idac_model (
         end
     end
 
-    // outputs
+    // Start a wake-up at each rise of en after time 0, so that en high from the start needs none. Each rise
+    // posts its own time, and a post that arrives after a later rise is stale and leaves the outputs off.
+    always @(en) begin
+        if (en === 1'b1 && en_before !== 1'b1 && $realtime > 0) begin
+            waking = 1'b1;
+            rise_time = $realtime;
+            wake_request <= #(t_wake_us * 1.0e3) $realtime;
+        end
+        en_before = en;
+    end
+
+    always @(wake_request) begin
+        if (wake_request == rise_time) waking = 1'b0;
+    end
+
+    // An unknown en gives NaN on both outputs, so that no bench reads a current from a floating enable.
     assign powered = (vdd - vss) >= POWER_GOOD_V;
-    assign outp    = powered ? on_current  : 0.0;
-    assign outn    = powered ? off_current : 0.0;
+    assign active  = en === 1'b1 && !waking;
+    assign outp    = !powered ? 0.0 : $isunknown(en) ? 0.0 / 0.0 : active ? on_current  : 0.0;
+    assign outn    = !powered ? 0.0 : $isunknown(en) ? 0.0 / 0.0 : active ? off_current : 0.0;
 
     // An unknown trim bit gives NaN units, so that no bench reads a current from a floating trim bus.
     function automatic real open_trim_units(input logic [4:0] bits);
@@ -161,8 +184,11 @@ module nooktrim_idac_model (
                     3:       k_copy = value.atoreal();
                     4:       a1 = value.atoreal();
                     5:       a2 = value.atoreal();
+                    6:       t_wake_us = value.atoreal();
                     default: mismatch[field - FIRST_MISMATCH] = value.atoreal();
                 endcase
+                if (field == 6 && !(t_wake_us > 0.0))
+                    $fatal(1, "nooktrim_idac_model: %s line %0d: t_wake_us %s is not positive", path, line_number, value);
             end
             field++;
         end
@@ -180,7 +206,7 @@ module nooktrim_idac_model (
             $fatal(1, "nooktrim_idac_model: %s: r_unit %g is not positive", path, r_unit);
         if (corner != expected_corner)
             $fatal(1, "nooktrim_idac_model: %s is for corner '%s', but +corner=%s", path, corner, expected_corner);
-        $display("nooktrim_idac_model: read %s, corner %s, sample %s", path, corner, sample);
+        $display("nooktrim_idac_model: read %s, corner %s, sample %s, wake-up %g us", path, corner, sample, t_wake_us);
     endtask
 
     // units of each segment
@@ -197,6 +223,7 @@ module nooktrim_idac_model (
             3:          return "k_copy";
             4:          return "a1";
             5:          return "a2";
+            6:          return "t_wake_us";
             FIELDS - 1: return "end";
             default:    return $sformatf("e%0d", field - FIRST_MISMATCH);
         endcase

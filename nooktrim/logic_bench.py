@@ -4,19 +4,21 @@ import os
 import sys
 from pathlib import Path
 
-from . import icarus, logic
+from . import icarus, logic, parameters
 
 BENCH = logic.ROOT / "benches" / "logic_bench.sv"
 NOMINAL = logic.ROOT / "tests" / "cases" / "nominal.params"
-FIGURES = ("failures", "codes_checked")
+FIGURES = ("failures", "codes_checked", "en_checks")
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or logic.ROOT / "build" / "logic_bench")
     try:
-        values = icarus.run([*logic.MODEL_SOURCES, BENCH], "logic_bench", folder, [f"+params={NOMINAL}", "+corner=tt"],
-                            figures=FIGURES)
-    except (icarus.SimulationError, OSError) as error:
+        t_wake_us = parameters.read(NOMINAL)["t_wake_us"]
+        print(f"logic_bench: {NOMINAL.name} gives t_wake_us {t_wake_us!r}", flush=True)
+        values = icarus.run([*logic.MODEL_SOURCES, BENCH], "logic_bench", folder,
+                            [f"+params={NOMINAL}", "+corner=tt", f"+t_wake_us={t_wake_us!r}"], figures=FIGURES)
+    except (icarus.SimulationError, parameters.ParameterError, OSError) as error:
         print(f"logic_bench: {error}", file=sys.stderr)
         return 1
     for name in FIGURES:

@@ -15,6 +15,8 @@ SUPERPOSITION_LIMIT_PCT = 0.1
 GATES = converter_start.GATE_WINDOW
 TRIMS = converter_start.TRIM_WINDOW
 FALLBACK = re.compile(r"(?im)^warning: .*stepping failed|^note: transient op started")
+WAKE = ngspice.ROOT / "benches" / "wake.sp"
+NOMINAL = ngspice.ROOT / "tests" / "cases" / "nominal.params"
 
 SUPPLY = """* supply, and the reference through its 10 kOhm source
 vsupply vdd 0 {{vdd}}
@@ -30,7 +32,7 @@ CONVERTER_DECK = """* Converter alone into the bias mirror
 
 {supply}
 
-xconverter vdd 0 vref trim0 trim1 trim2 trim3 trim4 iout vi_converter
+xconverter vdd 0 vref trim0 trim1 trim2 trim3 trim4 iout vdd vi_converter
 viout iout iin 0
 xmirror vdd 0 iin vbp vbc bias_mirror
 
@@ -51,12 +53,15 @@ CORE_DECK = """* Segment currents of the converter and the core
 {supply}
 
 * converter into the core through an ammeter
-xconverter vdd 0 vref trim0 trim1 trim2 trim3 trim4 iref vi_converter
+xconverter vdd 0 vref trim0 trim1 trim2 trim3 trim4 iref vdd vi_converter
 viref iref iin 0
 xcore vdd 0 iin
 + swp0 swp1 swp2 swp3 swp4 swp5 swp6 swp7 swp8 swp9 swp10 swp11 swp12 swp13 swp14 swp15 swp16 swp17 swp18
 + swn0 swn1 swn2 swn3 swn4 swn5 swn6 swn7 swn8 swn9 swn10 swn11 swn12 swn13 swn14 swn15 swn16 swn17 swn18
 + outp outn vbp vbc dac_core
+
+* bias clamp, open with en high
+xclamp vdd vbp vbc vdd bias_clamp
 
 * both outputs held at 0 V by ammeters
 voutp outp 0 0
@@ -284,18 +289,19 @@ def sample_name(environment):
     return environment.seed if environment.seed else "nominal"
 
 
-def block_parameters(environment, name):
-    """Write the parameter file of this corner and sample from the two block runs; return it, the converter's
-    terms and the code-255 current of the core run."""
+def block_parameters(environment, name, t_wake_us, wake_source):
+    """Write the parameter file of this corner and sample from the two block runs and the wake-up time; return
+    it, the file's terms up to t_wake_us and the code-255 current of the core run."""
     r_unit, k_copy, a1, a2, fit = fit_converter(converter_run(environment))
     print(f"{name}: r_unit {r_unit:.3f} Ohm, k_copy {k_copy:.5f}, a1 {a1:.4e}/C, a2 {a2:.4e}/C2, "
           f"fit within {fit:.3f}%", flush=True)
     reference, currents, full = core_run(environment)
     errors = segment_errors(reference, currents)
-    terms = (r_unit, k_copy, a1, a2)
+    terms = (r_unit, k_copy, a1, a2, t_wake_us)
     path = parameters.write(environment.folder / "model.params", environment.corner, sample_name(environment),
                             *terms, errors,
-                            source=f"written by python3 -m nooktrim.modelbench {name} from its converter and core runs")
+                            source=f"written by python3 -m nooktrim.modelbench {name} from its converter and core "
+                                   f"runs, t_wake_us {wake_source}")
     superposition = (sum(currents) / full - 1) * 100
     print(f"{name}: wrote {path.name}, segment errors {min(errors) * 100:+.3f}% to {max(errors) * 100:+.3f}%")
     print(f"fit_error_pct = {fit:.4f}")
@@ -317,7 +323,10 @@ def write_levels(levels, path):
 
 
 def inl_model(environment):
-    path, _, _ = block_parameters(environment, "inl_model")
+    # Take t_wake_us from the nominal file, because the code sweep holds en high and never reads it.
+    t_wake_us = parameters.read(NOMINAL)["t_wake_us"]
+    path, _, _ = block_parameters(environment, "inl_model", t_wake_us,
+                                  f"from tests/cases/{NOMINAL.name}, unused with en held high")
     levels = model_levels(path, environment, "model")
     write_levels(levels, environment.folder / "levels.csv")
     code, worst_inl = linearity.worst(linearity.inl(levels))
@@ -328,8 +337,35 @@ def inl_model(environment):
     print(f"dnl_lsb = {abs(worst_dnl):.5f}")
 
 
+def wake_deck(text, header, netlist, folder=WAKE.parent):
+    """The wake deck's text with the header and netlist included after its title line and its own includes
+    made absolute against folder."""
+    title, _, body = text.partition("\n")
+    if not body.strip():
+        raise ngspice.SimulationError("the wake deck has nothing after its title line")
+    return f"{title}\n.include {header}\n.include {netlist}\n{fullscale.absolute_includes(body, folder)}"
+
+
+def wake_time(environment, text, folder=WAKE.parent):
+    """t_wake_us that the wake deck prints, run at this corner in the bench's folder."""
+    values = ngspice.run(wake_deck(text, environment.header, environment.netlist, folder),
+                         environment.folder / "wake.sp")
+    t_wake_us = ngspice.need(values, "t_wake_us", "wake")
+    if not t_wake_us > 0:
+        raise ngspice.SimulationError(f"wake: t_wake_us = {t_wake_us:g} is not a positive time")
+    print(f"wake: outp within 1% {t_wake_us:.3f} us after en rises, the worse of the two cases", flush=True)
+    return t_wake_us
+
+
 def model_fs(environment):
-    path, terms, transistors = block_parameters(environment, "model_fs")
+    # run the wake deck first
+    if not WAKE.is_file():
+        raise ngspice.SimulationError(f"{WAKE} is missing, so no wake-up time can be taken")
+    t_wake_us = wake_time(environment, WAKE.read_text())
+    print(f"t_wake_us = {t_wake_us:.4f}")
+
+    path, terms, transistors = block_parameters(environment, "model_fs", t_wake_us,
+                                                f"from {WAKE.parent.name}/{WAKE.name} at this corner")
     modelled = model_levels(path, environment, "model")[design.CODES - 1] * 1e6
     error = (modelled / transistors - 1) * 100
     print(f"model_fs: model {modelled:.4f} uA, transistors {transistors:.4f} uA at code 255, trim {TRIM_CODE}")

@@ -9,25 +9,26 @@ SEGMENTS = design.UNARY_SEGMENTS + 4
 SEGMENT_UNITS = (16,) * design.UNARY_SEGMENTS + (8, 4, 2, 1)
 REFERENCE_UNITS = 16
 TEMP_REF = 27.0
-NAMES = ("corner", "sample", "r_unit", "k_copy", "a1", "a2", *(f"e{k}" for k in range(SEGMENTS)))
+NAMES = ("corner", "sample", "r_unit", "k_copy", "a1", "a2", "t_wake_us", *(f"e{k}" for k in range(SEGMENTS)))
 
 
 class ParameterError(ValueError):
     """A parameter set or file that the model can't take."""
 
 
-def text(corner, sample, r_unit, k_copy, a1, a2, errors, source):
-    """The file's text: corner, sample, the converter's terms and the 19 segment errors, then 'end'."""
+def text(corner, sample, r_unit, k_copy, a1, a2, t_wake_us, errors, source):
+    """The file's text: corner, sample, the converter's terms, the wake-up time in us and the 19 segment
+    errors, then 'end'."""
     errors = list(errors)
     if len(errors) != SEGMENTS:
         raise ParameterError(f"{len(errors)} segment errors given, the model has {SEGMENTS} segments")
-    numbers = {"r_unit": r_unit, "k_copy": k_copy, "a1": a1, "a2": a2,
+    numbers = {"r_unit": r_unit, "k_copy": k_copy, "a1": a1, "a2": a2, "t_wake_us": t_wake_us,
                **{f"e{k}": error for k, error in enumerate(errors)}}
     for name, value in numbers.items():
         if not isinstance(value, (int, float)) or not math.isfinite(value):
             raise ParameterError(f"{name} = {value!r} is not a finite number")
-    if not r_unit > 0 or not k_copy > 0:
-        raise ParameterError("r_unit and k_copy must be positive")
+    if not r_unit > 0 or not k_copy > 0 or not t_wake_us > 0:
+        raise ParameterError("r_unit, k_copy and t_wake_us must be positive")
     if not corner or any(c.isspace() for c in str(corner)):
         raise ParameterError(f"corner {corner!r} is not one word")
     lines = ["# Nooktrim IDAC model parameters", f"# {source}", f"corner {corner}", f"sample {sample}"]
@@ -61,6 +62,10 @@ def read(path):
             values[name] = float(words[1])
         except ValueError:
             raise ParameterError(f"{path}: {name} {words[1]!r} is not a number") from None
+        if not math.isfinite(values[name]):
+            raise ParameterError(f"{path}: {name} {words[1]!r} is not a finite number")
+    if not values["t_wake_us"] > 0:
+        raise ParameterError(f"{path}: t_wake_us {values['t_wake_us']!r} is not positive")
     if lines[len(NAMES):] != [["end"]]:
         raise ParameterError(f"{path}: the file does not close with 'end' after e{SEGMENTS - 1}")
     return values

@@ -10,16 +10,21 @@ import pytest
 from nooktrim import design, icarus, logic
 
 NOMINAL = logic.ROOT / "tests" / "cases" / "nominal.params"
-GOOD = {"r_unit": 1500.0, "k_copy": 1.25, "a1": 0.000514, "a2": 1.2e-06}
+GOOD = {"r_unit": 1500.0, "k_copy": 1.25, "a1": 0.000514, "a2": 1.2e-06, "t_wake_us": 12.5}
 
 
 def params_lines(corner="tt", sample="3", mismatch=None, **values):
     values = {**GOOD, **values}
     mismatch = mismatch or [0.0] * 19
     lines = ["# Nooktrim IDAC model parameters", f"corner {corner}", f"sample {sample}"]
-    lines += [f"{name} {values[name]!r}" for name in ("r_unit", "k_copy", "a1", "a2")]
+    lines += [f"{name} {values[name]!r}" for name in ("r_unit", "k_copy", "a1", "a2", "t_wake_us")]
     lines += [f"e{k} {value!r}" for k, value in enumerate(mismatch)]
     return lines + ["end"]
+
+
+def replaced(name, line):
+    """The lines of the test parameter set with the line of this name replaced."""
+    return [line if current.split()[0] == name else current for current in params_lines()]
 
 
 def write(folder, lines, name="sample.params"):
@@ -56,7 +61,7 @@ def test_missing_file_stops_the_run(sweep, tmp_path):
 
 def test_short_file_stops_the_run(sweep, tmp_path):
     path = write(tmp_path, params_lines()[:12])
-    with pytest.raises(icarus.SimulationError, match=f"{re.escape(str(path))} ends before 'end', at line 12 where 'e5' was due"):
+    with pytest.raises(icarus.SimulationError, match=f"{re.escape(str(path))} ends before 'end', at line 12 where 'e4' was due"):
         sweep(f"+params={path}", "+corner=tt")
 
 
@@ -76,8 +81,7 @@ def test_name_out_of_order_stops_the_run(sweep, tmp_path):
 
 @pytest.mark.parametrize("value", ["1.6e3x", "abc", "nan", "inf", "1e", "1,5", "--2", "."])
 def test_value_that_is_not_a_number_stops_the_run(sweep, tmp_path, value):
-    lines = [line if not line.startswith("r_unit ") else f"r_unit {value}" for line in params_lines()]
-    path = write(tmp_path, lines)
+    path = write(tmp_path, replaced("r_unit", f"r_unit {value}"))
     with pytest.raises(icarus.SimulationError, match=f"{re.escape(str(path))} line 4: r_unit value '{re.escape(value)}' is not a number"):
         sweep(f"+params={path}", "+corner=tt")
 
@@ -85,20 +89,40 @@ def test_value_that_is_not_a_number_stops_the_run(sweep, tmp_path, value):
 @pytest.mark.parametrize("line, message", [
     ("k_copy 1 2", "line 5: 'k_copy' takes one value, found 3 tokens"),
     ("k_copy", "line 5: 'k_copy' takes one value, found 1 tokens"),
-    ("end now", "line 27: extra token after 'end'"),
+    ("end now", "line 28: extra token after 'end'"),
     ("sample 3.5", "line 3: sample '3.5' is neither a whole number nor 'nominal'"),
 ])
 def test_extra_or_missing_token_stops_the_run(sweep, tmp_path, line, message):
-    name = line.split()[0]
-    lines = [line if current.split()[0] == name else current for current in params_lines()]
-    path = write(tmp_path, lines)
+    path = write(tmp_path, replaced(line.split()[0], line))
     with pytest.raises(icarus.SimulationError, match=f"{re.escape(str(path))} {re.escape(message)}"):
+        sweep(f"+params={path}", "+corner=tt")
+
+
+def test_file_without_wake_time_stops_the_run(sweep, tmp_path):
+    print("model on a file of the format before t_wake_us")
+    path = write(tmp_path, [line for line in params_lines() if not line.startswith("t_wake_us ")])
+    with pytest.raises(icarus.SimulationError, match=f"{re.escape(str(path))} line 8: 'e0' where 't_wake_us' was due"):
+        sweep(f"+params={path}", "+corner=tt")
+
+
+@pytest.mark.parametrize("value, message", [
+    ("soon", "t_wake_us value 'soon' is not a number"),
+    ("nan", "t_wake_us value 'nan' is not a number"),
+    ("12us", "t_wake_us value '12us' is not a number"),
+    ("0", "t_wake_us 0 is not positive"),
+    ("-0.0", "t_wake_us -0.0 is not positive"),
+    ("-12.5", "t_wake_us -12.5 is not positive"),
+])
+def test_garbled_wake_time_stops_the_run(sweep, tmp_path, value, message):
+    print(f"model on t_wake_us {value}")
+    path = write(tmp_path, replaced("t_wake_us", f"t_wake_us {value}"))
+    with pytest.raises(icarus.SimulationError, match=f"{re.escape(str(path))} line 8: {re.escape(message)}"):
         sweep(f"+params={path}", "+corner=tt")
 
 
 def test_text_after_end_stops_the_run(sweep, tmp_path):
     path = write(tmp_path, params_lines() + ["# trailing comment", "e0 0.1"])
-    with pytest.raises(icarus.SimulationError, match=f"{re.escape(str(path))} line 29: text after 'end'"):
+    with pytest.raises(icarus.SimulationError, match=f"{re.escape(str(path))} line 30: text after 'end'"):
         sweep(f"+params={path}", "+corner=tt")
 
 
@@ -165,4 +189,65 @@ def test_logic_bench_passes_on_the_decoder(tmp_path):
     figures = icarus.figures(done.stdout)
     assert figures["failures"] == 0
     assert figures["codes_checked"] >= 256
+    assert figures["en_checks"] > 0
     assert (tmp_path / "logic_bench.log").is_file()
+
+
+@pytest.mark.parametrize("in_file, given, failures", [(3.25, 3.25, 0), (21.0, 21.0, 0), (12.5, 12.0, None)])
+def test_logic_bench_follows_the_wake_time_of_its_file(tmp_path, in_file, given, failures):
+    print(f"logic bench on t_wake_us {in_file} in the file, {given} given to the bench")
+    path = write(tmp_path, [f"t_wake_us {in_file!r}" if line.startswith("t_wake_us ") else line for line in params_lines()])
+    figures = icarus.run([*logic.MODEL_SOURCES, logic.ROOT / "benches" / "logic_bench.sv"], "logic_bench", tmp_path,
+                         [f"+params={path}", "+corner=tt", f"+t_wake_us={given!r}"],
+                         figures=("failures", "codes_checked", "en_checks"))
+    if failures is None:
+        assert figures["failures"] > 0
+    else:
+        assert figures["failures"] == failures
+    assert figures["codes_checked"] >= 256
+
+
+# Enable
+
+UNKNOWN_ENABLE = """`timescale 1ns / 1ps
+module unknown_enable;
+    real        vdd = 1.8;
+    real        vss = 0.0;
+    real        vref = 0.5;
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b1;
+    logic [7:0] code = 8'd255;
+    logic [4:0] trim = 5'd17;
+    logic       en = 1'bx;
+    real        outp;
+    real        outn;
+
+    nooktrim_idac_model dut (.*);
+
+    initial begin
+        #2 clk = 1'b1;
+        #2 clk = 1'b0;
+        #6 $display("outp_nan = %0d", outp != outp);
+        $display("outn_nan = %0d", outn != outn);
+        en = 1'b1;
+        #10 $display("outp_waking = %g", outp);
+        #(dut.t_wake_us * 1.0e3) $display("outp_awake = %g", outp);
+        en = 1'b0;
+        #10 $display("outp_low = %g", outp);
+        $finish;
+    end
+endmodule
+"""
+
+
+def test_unknown_enable_gives_nan_and_its_rise_a_wake_up(tmp_path):
+    print("model with en unknown, then high, then low")
+    bench = tmp_path / "unknown_enable.sv"
+    bench.write_text(UNKNOWN_ENABLE)
+    values = icarus.run([*logic.MODEL_SOURCES, bench], "unknown_enable", tmp_path, [f"+params={NOMINAL}", "+corner=tt"],
+                        figures=("outp_nan", "outn_nan", "outp_waking", "outp_awake", "outp_low"))
+    assert values["outp_nan"] == 1
+    assert values["outn_nan"] == 1
+    assert values["outp_waking"] == 0.0
+    assert values["outp_awake"] == pytest.approx(255e-6, rel=1e-9)
+    assert values["outp_low"] == 0.0

@@ -1,6 +1,7 @@
 """Model benches: parameter files, the converter fit and segment errors on known answers."""
 
 import math
+from pathlib import Path
 
 import pytest
 
@@ -9,10 +10,10 @@ from nooktrim import converter_start, design, fullscale, layout_gradient, modelb
 TERMS = {"r_unit": 1600.0, "k_copy": 0.998, "a1": 4.0e-4, "a2": 1.5e-6}
 
 
-def write_file(tmp_path, errors=None, corner="ss_cold", sample="3"):
+def write_file(tmp_path, errors=None, corner="ss_cold", sample="3", t_wake_us=12.5):
     errors = [0.001 * (k - 9) for k in range(parameters.SEGMENTS)] if errors is None else errors
     return parameters.write(tmp_path / "model.params", corner, sample, TERMS["r_unit"], TERMS["k_copy"],
-                            TERMS["a1"], TERMS["a2"], errors, source="test")
+                            TERMS["a1"], TERMS["a2"], t_wake_us, errors, source="test")
 
 
 def test_parameter_file_reads_back_what_was_written(tmp_path):
@@ -20,6 +21,7 @@ def test_parameter_file_reads_back_what_was_written(tmp_path):
     assert values["corner"] == "ss_cold"
     assert values["sample"] == "3"
     assert values["r_unit"] == 1600.0
+    assert values["t_wake_us"] == 12.5
     assert values["e0"] == pytest.approx(-0.009)
     assert values["e18"] == pytest.approx(0.009)
 
@@ -30,6 +32,11 @@ def test_parameter_file_reads_back_what_was_written(tmp_path):
     (lambda text: text.replace("a1 ", "a2 ", 1), "where a1 was expected"),
     (lambda text: text.replace("k_copy 0.998", "k_copy 0.9x8"), "not a number"),
     (lambda text: text.replace("end\n", "end\ne19 0.0\n"), "does not close"),
+    (lambda text: text.replace("t_wake_us 12.5\n", ""), "where t_wake_us was expected"),
+    (lambda text: text.replace("t_wake_us 12.5", "t_wake_us soon"), "t_wake_us 'soon' is not a number"),
+    (lambda text: text.replace("t_wake_us 12.5", "t_wake_us nan"), "t_wake_us 'nan' is not a finite number"),
+    (lambda text: text.replace("t_wake_us 12.5", "t_wake_us 0.0"), "t_wake_us 0.0 is not positive"),
+    (lambda text: text.replace("t_wake_us 12.5", "t_wake_us -3"), "t_wake_us -3.0 is not positive"),
 ])
 def test_damaged_parameter_file_is_refused(tmp_path, damage, message):
     path = write_file(tmp_path)
@@ -49,6 +56,13 @@ def test_parameter_file_takes_only_finite_numbers(tmp_path, bad):
     errors[4] = bad
     with pytest.raises(parameters.ParameterError, match="e4"):
         write_file(tmp_path, errors)
+
+
+@pytest.mark.parametrize("bad, message", [(0.0, "must be positive"), (-12.5, "must be positive"),
+                                          (math.nan, "t_wake_us"), (math.inf, "t_wake_us"), ("12.5", "t_wake_us")])
+def test_parameter_file_takes_only_a_positive_wake_time(tmp_path, bad, message):
+    with pytest.raises(parameters.ParameterError, match=message):
+        write_file(tmp_path, t_wake_us=bad)
 
 
 def test_parameter_file_needs_nineteen_errors(tmp_path):
@@ -254,3 +268,118 @@ def test_a_transient_operating_point_is_a_failed_run():
     assert ngspice.ERROR.search("Warning: source stepping failed\nNote: Transient op started\n")
     assert not ngspice.ERROR.search("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
     assert not ngspice.ERROR.search("Note: Transient op finished successfully\n".replace("Transient", "Tran"))
+
+
+# Wake-up time from the wake deck
+
+FAKE_WAKE = """* Wake-up from en at code 255
+.include wake.inc
+.include "stimulus/wake_en.inc"
+.include /abs/lib/extra.spice
+.param settle=5u
+xclamp vdd vbp vbc en bias_clamp
+.control
+tran 20n 40u
+echo "t_wake_us = 13.25"
+quit
+.endc
+.end
+"""
+
+
+def test_wake_deck_takes_header_and_netlist_after_its_title_and_absolute_includes(tmp_path):
+    print("wake deck text from a fake deck")
+    folder = tmp_path / "benches"
+    deck = modelbench.wake_deck(FAKE_WAKE, Path("/run/header.spice"), Path("/run/cells.spice"), folder)
+    lines = deck.split("\n")
+    assert lines[:3] == ["* Wake-up from en at code 255", ".include /run/header.spice", ".include /run/cells.spice"]
+    assert lines[3] == f".include {(folder / 'wake.inc').resolve()}"
+    assert lines[4] == f".include {(folder / 'stimulus' / 'wake_en.inc').resolve()}"
+    assert lines[5] == ".include /abs/lib/extra.spice"
+    assert lines[6:] == FAKE_WAKE.split("\n")[4:]
+
+
+def test_wake_deck_and_core_text_share_one_include_rule():
+    print("benches/core.inc through the shared helper")
+    for line in fullscale.core_text().split("\n"):
+        if line.lower().startswith(".include"):
+            assert Path(line.split()[1]).is_absolute(), line
+
+
+def test_wake_deck_with_nothing_after_its_title_is_refused():
+    with pytest.raises(ngspice.SimulationError, match="nothing after its title"):
+        modelbench.wake_deck("* only a title\n\n", Path("/run/header.spice"), Path("/run/cells.spice"))
+
+
+def fake_wake(monkeypatch, values):
+    runs = []
+
+    def run(deck, path):
+        runs.append((deck, path))
+        return dict(values)
+
+    monkeypatch.setattr(modelbench.ngspice, "run", run)
+    return runs
+
+
+def test_wake_time_runs_the_deck_in_the_bench_folder(tmp_path, monkeypatch):
+    print("wake time from a fake run printing 13.25 us")
+    runs = fake_wake(monkeypatch, {"t_wake_us": 13.25, "t_converter_us": 9.5})
+    environment = stress_environment(tmp_path)
+    assert modelbench.wake_time(environment, FAKE_WAKE, tmp_path) == 13.25
+    deck, path = runs[0]
+    assert path == tmp_path / "wake.sp"
+    assert deck.split("\n")[1:3] == [f".include {environment.header}", f".include {environment.netlist}"]
+
+
+@pytest.mark.parametrize("values, message", [({}, "printed no finite t_wake_us"),
+                                             ({"t_wake_us": math.nan}, "printed no finite t_wake_us"),
+                                             ({"t_wake_us": math.inf}, "printed no finite t_wake_us"),
+                                             ({"t_wake_us": 0.0}, "not a positive time"),
+                                             ({"t_wake_us": -4.0}, "not a positive time")])
+def test_wake_time_fails_on_a_missing_or_unusable_figure(tmp_path, monkeypatch, values, message):
+    print(f"wake time from a fake run printing {values}")
+    fake_wake(monkeypatch, values)
+    with pytest.raises(ngspice.SimulationError, match=message):
+        modelbench.wake_time(stress_environment(tmp_path), FAKE_WAKE, tmp_path)
+
+
+def test_model_fs_fails_without_the_wake_deck(tmp_path, monkeypatch):
+    print("model_fs with no wake deck")
+    monkeypatch.setattr(modelbench, "WAKE", tmp_path / "absent.sp")
+    fake_wake(monkeypatch, {"t_wake_us": 13.25})
+    with pytest.raises(ngspice.SimulationError, match="absent.sp is missing"):
+        modelbench.model_fs(stress_environment(tmp_path))
+
+
+def test_model_fs_writes_the_wake_time_into_every_parameter_file(tmp_path, monkeypatch, capsys):
+    print("model_fs on fake converter, core and wake runs, the model in Icarus")
+    wake = tmp_path / "benches" / "wake.sp"
+    wake.parent.mkdir()
+    wake.write_text(FAKE_WAKE)
+    monkeypatch.setattr(modelbench, "WAKE", wake)
+    fake_converter(monkeypatch)
+    converter = modelbench.ngspice.run
+    runs = []
+
+    def run(deck, path):
+        runs.append(path.name)
+        if path.name == "wake.sp":
+            return {"t_wake_us": 13.25}
+        if path.name == "core.sp":
+            return core_values()
+        return converter(deck, path)
+
+    monkeypatch.setattr(modelbench.ngspice, "run", run)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(converter_start.CONVERTER.read_text())
+    environment = ngspice.Environment({"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(netlist),
+                                       "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27",
+                                       "SIGNOFF_CORNER": "tt"})
+    modelbench.model_fs(environment)
+    assert runs[0] == "wake.sp"
+    assert "t_wake_us = 13.2500" in capsys.readouterr().out
+    files = sorted(tmp_path.glob("*.params"))
+    assert len(files) == 1 + len(layout_gradient.GRADIENTS) * len(layout_gradient.PLACEMENTS)
+    for path in files:
+        assert parameters.read(path)["t_wake_us"] == 13.25, path.name
