@@ -68,20 +68,21 @@ plots:
 caps:
 	$(PYTHON) layout/segment_caps.py
 
-# Type out the committed generated netlist, stimulus and converter start again.
+# Type out the committed generated netlist, stimulus, converter start and probed top level again.
 generated:
 	$(PYTHON) scripts/write_cell_array.py
 	$(PYTHON) -m nooktrim.stimulus
 	$(PYTHON) -m nooktrim.converter_start
+	$(PYTHON) -m nooktrim.probed_top
 
 test:
 	$(PYTHON) -m pytest -q tests
 
 # Tests, the pending list, then the whole sign-off run of the drawn core and of the macro.
 # signoff gives each planted fault an equal share of its -j, so with three faults and -j 8 the 30 inl runs of
-# one fault ran two at a time, 11 minutes of a 30-minute CI. At 10 jobs on 8 cores they run three at a time;
-# 16 jobs ran them five at a time but slowed the spec check and took 20% more CPU time.
-SIGNOFF_JOBS ?= 10
+# one fault ran two at a time, 11 minutes of a 30-minute CI. With four faults, 12 jobs on 8 cores keep them at
+# three at a time; 16 jobs ran them faster but slowed the spec check and took 20% more CPU time.
+SIGNOFF_JOBS ?= 12
 check: build test
 	@echo "signoff/pending:"
 	@cat signoff/pending
@@ -102,9 +103,11 @@ flow:
 times:
 	$(PYTHON) scripts/bench_times.py build/signoff/nooktrim --corner ss_cold
 
-# Each block's shortest bench at the corner crossings, outside CI, into build/crossings/table.md.
+# Each block's shortest bench at the corner crossings, outside CI, into build/crossings/table.md,
+# CROSSING_JOBS runs at once.
+CROSSING_JOBS ?= 1
 crossings: build
-	$(PYTHON) scripts/crossings.py
+	$(PYTHON) scripts/crossings.py --jobs $(CROSSING_JOBS)
 
 # The model bench's converter deck on 100 mismatch samples at three corners, with seeds that no CI row
 # uses (STRESS_SEED x 10000 + 1 to 100), outside CI; any solver error or false point fails it.

@@ -4,25 +4,25 @@ DAC core operating point at code 255
 
 * switch low level and drivers, as in the macro
 xlow vdd 0 vref vbp vbc vlow low_level_reference
-xdriver0 vdd 0 vlow clk code_on swp0 swn0 switch_driver
-xdriver1 vdd 0 vlow clk code_on swp1 swn1 switch_driver
-xdriver2 vdd 0 vlow clk code_on swp2 swn2 switch_driver
-xdriver3 vdd 0 vlow clk code_on swp3 swn3 switch_driver
-xdriver4 vdd 0 vlow clk code_on swp4 swn4 switch_driver
-xdriver5 vdd 0 vlow clk code_on swp5 swn5 switch_driver
-xdriver6 vdd 0 vlow clk code_on swp6 swn6 switch_driver
-xdriver7 vdd 0 vlow clk code_on swp7 swn7 switch_driver
-xdriver8 vdd 0 vlow clk code_on swp8 swn8 switch_driver
-xdriver9 vdd 0 vlow clk code_on swp9 swn9 switch_driver
-xdriver10 vdd 0 vlow clk code_on swp10 swn10 switch_driver
-xdriver11 vdd 0 vlow clk code_on swp11 swn11 switch_driver
-xdriver12 vdd 0 vlow clk code_on swp12 swn12 switch_driver
-xdriver13 vdd 0 vlow clk code_on swp13 swn13 switch_driver
-xdriver14 vdd 0 vlow clk code_on swp14 swn14 switch_driver
-xdriver15 vdd 0 vlow clk code_on swp15 swn15 switch_driver
-xdriver16 vdd 0 vlow clk code_on swp16 swn16 switch_driver
-xdriver17 vdd 0 vlow clk code_on swp17 swn17 switch_driver
-xdriver18 vdd 0 vlow clk code_on swp18 swn18 switch_driver
+xdriver0 vdd 0 vlow clk code_on swp0 swn0 vdd switch_driver
+xdriver1 vdd 0 vlow clk code_on swp1 swn1 vdd switch_driver
+xdriver2 vdd 0 vlow clk code_on swp2 swn2 vdd switch_driver
+xdriver3 vdd 0 vlow clk code_on swp3 swn3 vdd switch_driver
+xdriver4 vdd 0 vlow clk code_on swp4 swn4 vdd switch_driver
+xdriver5 vdd 0 vlow clk code_on swp5 swn5 vdd switch_driver
+xdriver6 vdd 0 vlow clk code_on swp6 swn6 vdd switch_driver
+xdriver7 vdd 0 vlow clk code_on swp7 swn7 vdd switch_driver
+xdriver8 vdd 0 vlow clk code_on swp8 swn8 vdd switch_driver
+xdriver9 vdd 0 vlow clk code_on swp9 swn9 vdd switch_driver
+xdriver10 vdd 0 vlow clk code_on swp10 swn10 vdd switch_driver
+xdriver11 vdd 0 vlow clk code_on swp11 swn11 vdd switch_driver
+xdriver12 vdd 0 vlow clk code_on swp12 swn12 vdd switch_driver
+xdriver13 vdd 0 vlow clk code_on swp13 swn13 vdd switch_driver
+xdriver14 vdd 0 vlow clk code_on swp14 swn14 vdd switch_driver
+xdriver15 vdd 0 vlow clk code_on swp15 swn15 vdd switch_driver
+xdriver16 vdd 0 vlow clk code_on swp16 swn16 vdd switch_driver
+xdriver17 vdd 0 vlow clk code_on swp17 swn17 vdd switch_driver
+xdriver18 vdd 0 vlow clk code_on swp18 swn18 vdd switch_driver
 
 * code 255 on every driver, clock at 10 MHz with 1 ns edges
 * The clock starts low, so the latches are open at the operating point, and it keeps running so that
@@ -102,7 +102,21 @@ reset
 
 * Run 3 us from the operating point and judge the last 0.5 us, with vbp's drift as the settling check.
 tran 10n 3u
+let t_end = 3e-6
+
+* Take a false operating point again from a power-up: the node sets are those of code 17, and after the
+* trim the operating point can land on a res_xhigh_po false point (vres 5.65 V at ff_hot after a change of
+* the start-up leg). From every node at 0 V with the supply at its level the leg starts the converter, and
+* 30 us holds the start and vbp's settling.
+let vres = v(xconverter.vres)[length(time) - 1]
+if vres < 0.4 or vres > 0.6
+  echo "dac_core_op: false operating point after the trim, taken again from a 30 us power-up"
+  tran 10n 30u uic
+  let t_end = 30e-6
+end
 let last = length(time) - 1
+let t_early = t_end - 1e-6
+let t_window = t_end - 0.5e-6
 
 * check the resistor node
 let vres = v(xconverter.vres)[last]
@@ -119,12 +133,12 @@ let unit_drain_last = v(xcore.xarray_seg18)
 let reference_mid = v(replica_mid_reference)
 
 * bias and output at the last point
-meas tran vbp_early find v(vbp) at=2u
-meas tran vbp_late find v(vbp) at=3u
-meas tran iload_p avg i(vload_p) from=2.5u to=3u
-meas tran iload_n avg i(vload_n) from=2.5u to=3u
-meas tran vout_p avg v(outp) from=2.5u to=3u
-meas tran iref_v avg v(iref) from=2.5u to=3u
+meas tran vbp_early find v(vbp) at=$&t_early
+let vbp_late = v(vbp)[last]
+meas tran iload_p avg i(vload_p) from=$&t_window to=$&t_end
+meas tran iload_n avg i(vload_n) from=$&t_window to=$&t_end
+meas tran vout_p avg v(outp) from=$&t_window to=$&t_end
+meas tran iref_v avg v(iref) from=$&t_window to=$&t_end
 let vbp_drift_mv = abs(vbp_late - vbp_early) * 1e3
 let iload_ua = iload_p * 1e6
 let ioff_na = abs(iload_n) * 1e9

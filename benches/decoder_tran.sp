@@ -56,25 +56,25 @@ xdut vdd vss clk rst_n code0 code1 code2 code3 code4 code5 code6 code7
 + bin0 bin1 bin2 bin3 thermometer_decoder
 
 * each output loaded by its switch driver
-xload0 vdddrv vss vss clk therm0 swp0 swn0 switch_driver
-xload1 vdddrv vss vss clk therm1 swp1 swn1 switch_driver
-xload2 vdddrv vss vss clk therm2 swp2 swn2 switch_driver
-xload3 vdddrv vss vss clk therm3 swp3 swn3 switch_driver
-xload4 vdddrv vss vss clk therm4 swp4 swn4 switch_driver
-xload5 vdddrv vss vss clk therm5 swp5 swn5 switch_driver
-xload6 vdddrv vss vss clk therm6 swp6 swn6 switch_driver
-xload7 vdddrv vss vss clk therm7 swp7 swn7 switch_driver
-xload8 vdddrv vss vss clk therm8 swp8 swn8 switch_driver
-xload9 vdddrv vss vss clk therm9 swp9 swn9 switch_driver
-xload10 vdddrv vss vss clk therm10 swp10 swn10 switch_driver
-xload11 vdddrv vss vss clk therm11 swp11 swn11 switch_driver
-xload12 vdddrv vss vss clk therm12 swp12 swn12 switch_driver
-xload13 vdddrv vss vss clk therm13 swp13 swn13 switch_driver
-xload14 vdddrv vss vss clk therm14 swp14 swn14 switch_driver
-xload15 vdddrv vss vss clk bin3 swp15 swn15 switch_driver
-xload16 vdddrv vss vss clk bin2 swp16 swn16 switch_driver
-xload17 vdddrv vss vss clk bin1 swp17 swn17 switch_driver
-xload18 vdddrv vss vss clk bin0 swp18 swn18 switch_driver
+xload0 vdddrv vss vss clk therm0 swp0 swn0 vdddrv switch_driver
+xload1 vdddrv vss vss clk therm1 swp1 swn1 vdddrv switch_driver
+xload2 vdddrv vss vss clk therm2 swp2 swn2 vdddrv switch_driver
+xload3 vdddrv vss vss clk therm3 swp3 swn3 vdddrv switch_driver
+xload4 vdddrv vss vss clk therm4 swp4 swn4 vdddrv switch_driver
+xload5 vdddrv vss vss clk therm5 swp5 swn5 vdddrv switch_driver
+xload6 vdddrv vss vss clk therm6 swp6 swn6 vdddrv switch_driver
+xload7 vdddrv vss vss clk therm7 swp7 swn7 vdddrv switch_driver
+xload8 vdddrv vss vss clk therm8 swp8 swn8 vdddrv switch_driver
+xload9 vdddrv vss vss clk therm9 swp9 swn9 vdddrv switch_driver
+xload10 vdddrv vss vss clk therm10 swp10 swn10 vdddrv switch_driver
+xload11 vdddrv vss vss clk therm11 swp11 swn11 vdddrv switch_driver
+xload12 vdddrv vss vss clk therm12 swp12 swn12 vdddrv switch_driver
+xload13 vdddrv vss vss clk therm13 swp13 swn13 vdddrv switch_driver
+xload14 vdddrv vss vss clk therm14 swp14 swn14 vdddrv switch_driver
+xload15 vdddrv vss vss clk bin3 swp15 swn15 vdddrv switch_driver
+xload16 vdddrv vss vss clk bin2 swp16 swn16 vdddrv switch_driver
+xload17 vdddrv vss vss clk bin1 swp17 swn17 vdddrv switch_driver
+xload18 vdddrv vss vss clk bin0 swp18 swn18 vdddrv switch_driver
 
 .save v(vdd) v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7)
 + v(therm8) v(therm9) v(therm10) v(therm11) v(therm12) v(therm13) v(therm14)

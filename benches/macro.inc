@@ -21,4 +21,4 @@ rtrim4 trim_high trim4 1k
 boutdiff outdiff 0 v=v(outp)-v(outn)
 
 xdut vdd 0 vref clk rst_n code0 code1 code2 code3 code4 code5 code6 code7
-+ trim0 trim1 trim2 trim3 trim4 outp outn nooktrim_idac
++ trim0 trim1 trim2 trim3 trim4 outp outn vdd nooktrim_idac

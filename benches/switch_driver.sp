@@ -18,7 +18,7 @@ vd dsrc 0 pwl(0 0 50.5n 0 51n {vdd} 150.5n {vdd} 151n 0 250.5n 0 251n {vdd}
 rd dsrc d 1k
 
 * driver under test
-xdut vdd vss vlow clk d swp swn switch_driver
+xdut vdd vss vlow clk d swp swn vdd switch_driver
 
 * segment at 16 uA on its lvt switch pair, drains held at the slow-hot full-scale output
 iseg varray seg 16u

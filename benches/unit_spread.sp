@@ -56,11 +56,14 @@ rswn16 swn16 0 1k
 rswn17 swn17 0 1k
 rswn18 swn18 vdd 1k
 
-xconverter vdd 0 vref trim0 trim1 trim2 trim3 trim4 iref vi_converter
+xconverter vdd 0 vref trim0 trim1 trim2 trim3 trim4 iref vdd vi_converter
 xcore vdd 0 iref
 + swp0 swp1 swp2 swp3 swp4 swp5 swp6 swp7 swp8 swp9 swp10 swp11 swp12 swp13 swp14 swp15 swp16 swp17 swp18
 + swn0 swn1 swn2 swn3 swn4 swn5 swn6 swn7 swn8 swn9 swn10 swn11 swn12 swn13 swn14 swn15 swn16 swn17 swn18
 + outp outn vbp vbc dac_core
+
+* bias clamp, open with en high
+xclamp vdd vbp vbc vdd bias_clamp
 
 * outp held at 0 V by an ammeter, outn into its load through another
 voutp outp 0 dc 0

@@ -14,7 +14,7 @@ rtrim2 0 trim2 1k
 rtrim3 0 trim3 1k
 rtrim4 vdd trim4 1k
 
-xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 iout vi_converter
+xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 iout vdd vi_converter
 
 * bias mirror as the load, its input held by an ammeter
 * The drawn core is listed whole, so its bias mirror comes from the schematic.

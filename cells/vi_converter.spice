@@ -13,25 +13,34 @@ xhigh2 a b sub sky130_fd_pr__res_high_po w=1.41 l=1.75
 xxhigh b r1 sub sky130_fd_pr__res_xhigh_po w=5.73 l=0.60
 .ends composite_unit
 
-.subckt vi_converter vdd vss vref trim0 trim1 trim2 trim3 trim4 iout
+.subckt vi_converter vdd vss vref trim0 trim1 trim2 trim3 trim4 iout en
+* enable inverter, long devices for little leakage, since en is static
+xenablen enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xenablep enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * input pair, lvt with n-well on vdd, 64 um2 each for 1.3% 3-sigma offset, wide for weak inversion
 * vres drives the side that mirrors straight to the pull-down, so the PMOS pass stage closes a negative loop.
 xinres nres vres tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xinref nref vref tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * NMOS diode loads, two units a side against one unit in each copy, so the output carries half the input current
-xloadres1 nres nres vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xloadres2 nres nres vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xloadref1 refmid nref vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xloadref2 refmid nref vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xloadres1 nres nres foot vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xloadres2 nres nres foot vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xloadref1 refmid nref foot vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xloadref2 refmid nref foot vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * cascode at the turn cascode's current density, so the loads and the turn see equal drains
 xloadrefcasc nref nref refmid vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* power-down footer under the mirror's sources, off while en is low
+* It opens every path from the held pass gate through the OTA to vss, whatever the pair and tail do. Wide and
+* short: its drop of under a millivolt moved the OTA window's low margin by 0.4 mV.
+xfooter foot en vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * turn of the vref side up to the PMOS mirror
 * Every device on the way up sits under an lvt cascode with its gate on its mirror node, the diode side too, so
 * the copies' drains follow the diodes' as the tail current moves. Without them the tail, which follows the pass
 * gate, closed a positive loop through the mirrors and the loop bench read the feedback as positive.
-xturn turnmid nref vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xturn turnmid nref foot vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xturncasc pmirror nref turnmid vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * PMOS mirror, W/L 4 for a low Vsg, which lifts pmirror and with it the ceiling
 xmirrordiode mirrormid pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -41,7 +50,7 @@ xmirrorcasc pmirror pmirror mirrormid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad
 * Its floor is the pull-down's Vdsat and its ceiling the pull-up cascode's source less its Vdsat, so the input
 * pair no longer limits the gate. The pull-down is uncascoded: its finite output resistance holds the output's
 * common mode to nres, and its low floor leaves room for a power-down footer.
-xdrivedown gate nres vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdrivedown gate nres foot vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xdriveup upmid pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xdriveupcasc gate pmirror upmid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -50,6 +59,10 @@ xdriveupcasc gate pmirror upmid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 
 * a pass copy's gm/Id. That keeps the tail's common-mode loop around the output weak under mismatch. A cascode
 * between vdd and the tail finds no headroom above 0.5 V plus Vsg.
 xtail tail gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* power-down hold of the pass gate at vdd, which stops the pass device, both copies, the tail and the sense
+* copy, and with it the cascode bias; long for little leakage into the gate while en is high
+xgatehold gate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pass device, W/L 20 keeps the gate near 0.3 V at ss, 1.6 V, -40 C with res low at code 31
 xpass pdrain gate vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
@@ -84,12 +97,18 @@ xsensediode sense sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 
 * release, 4x the sense current against the pull-up
 xrelease kick sense vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* weak pull-up, 0.15 to 0.43 uA over corners
-xpullup1 pullmid vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* weak pull-up, 0.15 to 0.43 uA over corners, opened while en is low
+xpullup1 pullmid enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpullup2 kick vss pullmid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* leg hold, keeps kick low while en is low, so that the leg does not fight the gate hold
+xkickhold kick enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * start-up leg on the pass gate, off once kick is low
-xkick gate kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Long and weak: at a wake-up the supply is already up, and a W 1 L 1 leg pulled the gate so far past its
+* point that the converter overshot to four times its current and outp to two and a half. At L 6 outp rises
+* without overshoot at every crossing run, and the start at ss, 1.6 V, 125 C keeps 5 us of the 20.
+xkick gate kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * fixed part, 16 units from vres
 xfixed1 vres f1 vss composite_unit

@@ -82,8 +82,13 @@ def deck(environment, steps, kit_tc=False, first_code=design.TRIM_MEASURE_CODE, 
 def core_text():
     """benches/core.inc typed into a ramp deck, its includes made absolute, so that its supply and trim pins
     ramp with the rest."""
-    text = CORE.read_text()
-    return re.sub(r"(?im)^(\.include\s+)(\S+)", lambda found: found[1] + str((CORE.parent / found[2]).resolve()), text)
+    return absolute_includes(CORE.read_text(), CORE.parent)
+
+
+def absolute_includes(text, folder):
+    """text with each .include line's path made absolute against folder, so that the deck runs from any folder."""
+    return re.sub(r"(?im)^(\.include\s+)(\S+)",
+                  lambda found: found[1] + str((Path(folder) / found[2].strip("\"'")).resolve()), text)
 
 
 def kit_tc_resistor(header):

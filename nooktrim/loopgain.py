@@ -57,7 +57,7 @@ CONVERTER = """
 vreference{code} refsrc{code} 0 dc 0.5 ac 0
 rreference{code} refsrc{code} vref{code} 10k
 rtrim{code} {pin} trim{code} 1k
-xdut{code} vdd 0 vref{code} trim{code} trim{code} trim{code} trim{code} trim{code} iout{code} vres{code} input{code} {probed}
+xdut{code} vdd 0 vref{code} trim{code} trim{code} trim{code} trim{code} trim{code} iout{code} vdd vres{code} input{code} {probed}
 
 * probe between the resistor node and the OTA input, both off for the operating point
 vinject{code} input{code} vres{code} dc 0 ac 0
@@ -98,7 +98,7 @@ def probed_netlist(text):
 def window_margins(gate, floor, ceiling):
     """(margin above the floor, margin below the ceiling) of the pass gate in the OTA's output window.
 
-    The floor is the pull-down's Vdsat and the ceiling the pull-up cascode's source less its Vdsat."""
+    The floor is the power-down footer's drop plus the pull-down's Vdsat, and the ceiling the pull-up cascode's source less its Vdsat."""
     if not all(math.isfinite(value) for value in (gate, floor, ceiling)):
         raise LoopError("the output window holds a value that is not finite")
     if floor >= ceiling:
@@ -114,7 +114,7 @@ def deck(environment, netlist):
             f"let vres_{code} = v(vres{code})",
             f"let vref_{code} = v(vref{code})",
             f"let gate_{code} = v(xdut{code}.gate)",
-            f"let floor_{code} = abs(@m.xdut{code}.xdrivedown.msky130_fd_pr__nfet_01v8[vdsat])",
+            f"let floor_{code} = v(xdut{code}.foot) + abs(@m.xdut{code}.xdrivedown.msky130_fd_pr__nfet_01v8[vdsat])",
             f"let ceiling_{code} = v(xdut{code}.upmid) - abs(@m.xdut{code}.xdriveupcasc.msky130_fd_pr__pfet_01v8_lvt[vdsat])",
             f"print vres_{code} vref_{code} gate_{code} floor_{code} ceiling_{code}",
         ]

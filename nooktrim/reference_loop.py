@@ -44,8 +44,9 @@ rtrim3 trim_low trim3 1k
 rtrim4 trim_high trim4 1k
 
 * converter, core and output load, as in the macro
-xconverter vdd 0 vref_converter trim0 trim1 trim2 trim3 trim4 iref vi_converter
+xconverter vdd 0 vref_converter trim0 trim1 trim2 trim3 trim4 iref vdd vi_converter
 xcore vdd 0 iref {swp} {swn} outp outn vbp vbc dac_core
+xclamp vdd vbp vbc vdd bias_clamp
 xload outp outn 0 output_load
 
 * reference with its pair input on a port
@@ -111,7 +112,7 @@ quit
 .end
 """
 
-DRIVER = "xdriver{index} vdd 0 vlow clk code_on swp{index} swn{index} switch_driver"
+DRIVER = "xdriver{index} vdd 0 vlow clk code_on swp{index} swn{index} vdd switch_driver"
 
 
 def probed_netlist(text):

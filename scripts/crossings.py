@@ -5,6 +5,7 @@ import datetime
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -31,7 +32,7 @@ CROSSINGS = [
     ("ff, res and cap high, 2.0 V, 125 C", PASSIVES, "ff_res_high", {}),
 ]
 BENCHES = ["vi_converter_op", "loop", "startup", "dac_core_op", "switch_driver", "decoder_tran", "dnl_mid", "reference_loop",
-           "settle"]
+           "power_down", "wake", "settle"]
 
 # Run the whole-macro settle bench at the slow-hot crossing alone, where the load is slowest, since one run
 # takes minutes.
@@ -41,10 +42,12 @@ PAIRS = re.compile(r"^[A-Za-z_]\w*=\S")
 
 
 def rows(config=ROOT / PROJECT):
-    """{figure: [(row, min, max)]} of the project's rows that hold at every supply and temperature."""
+    """{figure: [(row, min, max)]} of the project's rows that hold at every supply and temperature.
+
+    A row held at typical alone, such as the power-down current's 0.1 uA, does not bear on a crossing."""
     found = {}
     for spec in tables(config, "spec", ROOT):
-        if spec.get("at") or spec.get("stretch"):
+        if spec.get("at") or spec.get("stretch") or spec.get("corners") == ["tt"]:
             continue
         found.setdefault(spec["figure"], []).append((spec["name"], spec.get("min"), spec.get("max")))
     return found
@@ -58,19 +61,24 @@ def corner_point(config, corner):
     raise KeyError(f"no corner {corner} in {config}")
 
 
-def run_folder(folder, vdd, temp):
+def run_folder(folder, vdd, temp, own=None):
     """The one run folder of a bench whose supply and temperature are the crossing's.
 
     A row with supply and temperature points of its own makes signoff run each of them, so the folder names
-    (such as ss_cold_temp_125.0_vdd_1.6) tell them apart. A name without a point keeps the corner's."""
+    (such as ss_cold_temp_125.0_vdd_1.6) tell them apart. A name without a point keeps the corner's own
+    (vdd, temp), given as own; without own it is taken to match. Where a row's point is the corner's own or
+    the crossing's, signoff runs several folders at one point, and the one that names the fewest points is
+    read."""
     found = []
     for run in sorted(path for path in folder.glob("spec/*/*") if path.is_dir()):
-        point = dict(re.findall(r"_(temp|vdd)_(-?[\d.]+)", run.name))
-        if all(abs(float(value) - {"temp": temp, "vdd": vdd}[name]) < 1e-9 for name, value in point.items()):
-            found.append(run)
-    if len(found) != 1:
+        named = {name: float(value) for name, value in re.findall(r"_(temp|vdd)_(-?[\d.]+)", run.name)}
+        point = named if own is None else {"vdd": own[0], "temp": own[1], **named}
+        if all(abs(value - {"temp": temp, "vdd": vdd}[name]) < 1e-9 for name, value in point.items()):
+            found.append((len(named), run))
+    fewest = [run for count, run in found if count == min(count for count, _ in found)] if found else []
+    if (own is None and len(found) != 1) or len(fewest) != 1:
         raise LookupError(f"{len(found)} run folders at {vdd:g} V and {temp:g} C")
-    return found[0]
+    return fewest[0]
 
 
 def figures(run):
@@ -134,10 +142,10 @@ def run_one(label, config, corner, at, bench, bounds, reuse=False):
         (folder / "done").write_text(reason or "")
     found = {}
     if reason is None:
-        vdd, temp = corner_point(config, corner)
-        vdd, temp = float(at.get("vdd", vdd)), float(at.get("temp", temp))
+        own = corner_point(config, corner)
+        vdd, temp = float(at.get("vdd", own[0])), float(at.get("temp", own[1]))
         try:
-            found = figures(run_folder(folder, vdd, temp))
+            found = figures(run_folder(folder, vdd, temp, own))
         except LookupError as error:
             reason = str(error)
     if reason is None and not found:
@@ -170,6 +178,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 scripts/crossings.py")
     parser.add_argument("--bench", action="append", choices=BENCHES, help="run only these benches")
     parser.add_argument("--reuse", action="store_true", help="read the runs that an earlier call finished again")
+    parser.add_argument("--jobs", type=int, default=1, help="runs at once, each signoff sim on one core")
     args = parser.parse_args(argv)
     benches = args.bench or BENCHES
     bounds = rows()
@@ -178,12 +187,16 @@ def main(argv=None):
     runs = planned_runs(benches)
     total = len(runs)
 
-    # Run one bench at one crossing at a time
-    for (label, config, corner, at), bench in runs:
-        print(f"[{len(results) + 1}/{total}] {bench} at {label}", flush=True)
+    # Run each bench at each crossing, --jobs of them at once, and keep the table in run order
+    def one(index, run):
+        (label, config, corner, at), bench = run
+        print(f"[{index + 1}/{total}] {bench} at {label}", flush=True)
         entry = run_one(label, config, corner, at, bench, bounds, args.reuse)
-        print(f"    {entry['result']}", flush=True)
-        results.append(entry)
+        print(f"    [{index + 1}/{total}] {bench} at {label}: {entry['result']}", flush=True)
+        return entry
+
+    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        results = list(pool.map(one, range(total), runs))
 
     # Write and print the table
     heading = f"Made by `make crossings` on {datetime.date.today().isoformat()}, one run a bench without mismatch."

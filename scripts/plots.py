@@ -16,7 +16,7 @@ from nooktrim import design, linearity, post, waveform  # noqa: E402
 from nooktrim.config import tables  # noqa: E402
 from nooktrim.ngspice import VALUE, printed_values  # noqa: E402
 
-PLOTS = ("drift", "settle", "startup", "loop", "inl")
+PLOTS = ("drift", "settle", "startup", "loop", "inl", "wake")
 SCRIPT = "scripts/plots.py"
 CONFIG = "signoff/nooktrim.toml"
 WIDTH_IN = 6.0
@@ -26,6 +26,7 @@ FOOTER_CHARS = 120
 SAMPLE = re.compile(r"^(?P<base>.+?)(?:_sample_(?P<sample>\d+))?$")
 STARTUP_VECTORS = ("time", "v(vdd)", "i(viref)", "i(voutp)")
 STARTUP_BAND = 0.01
+WAKE_VECTORS = ("time", "v(en)", "i(voutp)", "i(viref)")
 LEVELS_HEADER = ("code", "outp_a")
 LABEL_BOX = {"facecolor": "white", "edgecolor": "none", "alpha": 0.8}
 
@@ -344,6 +345,18 @@ def plot_settle(builds, out, label, config):
     return path, runs
 
 
+def current_axes(share, deviation, share_columns, deviation_columns):
+    """Label the two current panels of a start-up or wake plot and mark the 1% band on the lower one."""
+    share.set_ylabel("Current (% of final)")
+    share.legend(fontsize=6, loc="lower right", ncol=share_columns)
+    band = 100 * STARTUP_BAND
+    deviation.axhspan(-band, band, color="green", alpha=0.15, linewidth=0)
+    deviation.set_ylim(-5 * band, 5 * band)
+    deviation.set_ylabel(f"From final (%),\nband ±{band:g}%")
+    deviation.set_xlabel("Time from the start of the supply ramp (us)")
+    deviation.legend(fontsize=6, loc="lower right", ncol=deviation_columns)
+
+
 def plot_startup(builds, out, label, config):
     runs = nominal_runs(runs_of(builds, "startup"), "startup", corner_order(config))
     found = [(run, read_wave(run.folder / "startup_wave.txt", STARTUP_VECTORS),
@@ -372,16 +385,7 @@ def plot_startup(builds, out, label, config):
     supply.set_ylabel("vdd (V)")
     supply.set_title(f"Start-up on a 10 us supply ramp, trim code {design.TRIM_MEASURE_CODE}, code 255", fontsize=9)
     supply.legend(fontsize=6.5, loc="lower right")
-    share.set_ylabel("Current (% of final)")
-    share.legend(fontsize=6, loc="lower right", ncol=2 if len(runs) > 1 else 1)
-
-    # mark the band
-    band = 100 * STARTUP_BAND
-    deviation.axhspan(-band, band, color="green", alpha=0.15, linewidth=0)
-    deviation.set_ylim(-5 * band, 5 * band)
-    deviation.set_ylabel(f"From final (%),\nband ±{band:g}%")
-    deviation.set_xlabel("Time from the start of the supply ramp (us)")
-    deviation.legend(fontsize=6, loc="lower right", ncol=2)
+    current_axes(share, deviation, 2 if len(runs) > 1 else 1, 2)
     deviation.set_xlim(0, min(end_us, max(20.0, 2.5 * latest)))
     for axis in (supply, share, deviation):
         axis.grid(alpha=0.3)
@@ -468,7 +472,46 @@ def plot_inl(builds, out, label, config):
     return path, [run]
 
 
-PLOTTERS = {"drift": plot_drift, "settle": plot_settle, "startup": plot_startup, "loop": plot_loop, "inl": plot_inl}
+def plot_wake(builds, out, label, config):
+    runs = nominal_runs(runs_of(builds, "wake"), "wake", corner_order(config))
+    names = ["t_first_us", "t_second_us", "t_first_converter_us", "t_second_converter_us", "outp_ua", "converter_ua",
+             "en_first_us", "en_second_us"]
+    found = [(run, read_wave(run.folder / "wake_wave.txt", WAKE_VECTORS), read_printed(run.folder / "run.log", names))
+             for run in runs]
+
+    fig, (enable, share, deviation) = figure(3, 5.0)
+    for index, (run, (times, en, ioutp, iref), printed) in enumerate(found):
+        micro = [time * 1e6 for time in times]
+        enable.plot(micro, en, color=f"C{index}", linewidth=1, label=run.label)
+
+        # draw each current against its final value, whole and near the band
+        for current, final, entries, name, style in (
+                (iref, "converter_ua", ("t_first_converter_us", "t_second_converter_us"), "converter", "-"),
+                (ioutp, "outp_ua", ("t_first_us", "t_second_us"), "outp", "--")):
+            percent = [100 * abs(value) * 1e6 / printed[final] for value in current]
+            color = f"C{index}" if len(runs) > 1 else ("C0" if name == "converter" else "C1")
+            share.plot(micro, percent, style, color=color, linewidth=1,
+                       label=f"{run.label} {name}, final {printed[final]:.2f} uA")
+            times_text = " and ".join(f"{printed[entry]:.2f}" for entry in entries)
+            deviation.plot(micro, [value - 100 for value in percent], style, color=color, linewidth=1,
+                           label=f"{run.label} {name}, within {100 * STARTUP_BAND:g}% {times_text} us after en")
+            for entry, rise in zip(entries, ("en_first_us", "en_second_us")):
+                deviation.axvline(printed[rise] + printed[entry], color=color, linestyle=style, linewidth=0.8)
+
+    enable.set_ylabel("en (V)")
+    enable.set_title(f"Wake-up after a power-up and after a power-down, trim {design.TRIM_MEASURE_CODE}, code 255",
+                     fontsize=9)
+    enable.legend(fontsize=6.5, loc="lower right")
+    current_axes(share, deviation, 2 if len(runs) > 1 else 1, 2 if len(runs) > 1 else 1)
+    for axis in (enable, share, deviation):
+        axis.grid(alpha=0.3)
+    path = out / "wake.png"
+    save(fig, path, label, runs_text("wake", runs) + " Converter current is i(viref), outp current is i(voutp). "
+         "Each vertical line marks a current's 1% time after an en rise.")
+    return path, runs
+
+
+PLOTTERS = {"drift": plot_drift, "settle": plot_settle, "startup": plot_startup, "loop": plot_loop, "inl": plot_inl, "wake": plot_wake}
 
 
 def main(argv=None):

@@ -59,6 +59,13 @@ def test_project_rows_include_the_locked_ones():
     assert "fs_trimmed.error_pct" not in bounds
 
 
+def test_a_row_held_at_typical_alone_does_not_bear_on_a_crossing():
+    bounds = crossings.rows()
+    assert bounds["power_down.supply_ua"] == [("pd_supply_current", None, 5)]
+    assert crossings.misses("power_down", {"supply_ua": 0.45}, bounds) == []
+    assert crossings.misses("power_down", {"supply_ua": 5.2}, bounds) == ["misses pd_supply_current (5.2 against at most 5)"]
+
+
 def test_a_bench_error_count_that_is_not_zero_is_a_miss():
     assert crossings.misses("decoder_tran", {"decoder_errors": 1.0, "decoder_checks": 304.0}, {}) == [
         "fails its own check (decoder_errors = 1)"]
@@ -72,6 +79,22 @@ def test_the_run_folder_is_the_one_at_the_crossing(tmp_path):
     assert crossings.run_folder(tmp_path, 2.0, -40.0).name == "ss_cold_temp_-40_vdd_2.0"
     with pytest.raises(LookupError):
         crossings.run_folder(tmp_path, 1.8, 27.0)
+
+
+def test_a_corner_folder_beside_its_own_point_is_read_once(tmp_path):
+    for name in ("ss_cold", "ss_cold_vdd_1.6", "ss_cold_vdd_2.0"):
+        (tmp_path / "spec" / "power_down" / name).mkdir(parents=True)
+    assert crossings.run_folder(tmp_path, 1.6, -40.0, (1.6, -40.0)).name == "ss_cold"
+    assert crossings.run_folder(tmp_path, 2.0, -40.0, (1.6, -40.0)).name == "ss_cold_vdd_2.0"
+    assert crossings.run_folder(tmp_path, 2.0, 125.0, (2.0, 125.0)).name == "ss_cold"
+    for name in ("ss_cold_temp_125", "ss_cold_temp_125_vdd_1.6", "ss_cold_temp_125_vdd_2.0"):
+        (tmp_path / "spec" / "power_down" / name).mkdir()
+    assert crossings.run_folder(tmp_path, 1.6, 125.0, (1.6, -40.0)).name == "ss_cold_temp_125"
+    assert crossings.run_folder(tmp_path, 2.0, 125.0, (1.6, -40.0)).name == "ss_cold_temp_125_vdd_2.0"
+    (tmp_path / "spec" / "power_down" / "ss_cold_vdd_1.60").mkdir()
+    (tmp_path / "spec" / "power_down" / "ss_cold").rmdir()
+    with pytest.raises(LookupError, match="2 run folders"):
+        crossings.run_folder(tmp_path, 1.6, -40.0, (1.6, -40.0))
 
 
 def test_a_run_folder_without_a_point_is_the_corner(tmp_path):

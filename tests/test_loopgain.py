@@ -189,7 +189,7 @@ def test_deck_reads_the_window_from_the_output_stage():
     netlist = Path(__file__).resolve().parent.parent / "cells" / "vi_converter.spice"
     text = loopgain.deck(SimpleNamespace(header="header.spice", netlist=netlist), "cells_probed.spice")
     for code in loopgain.CODES:
-        assert f"let floor_{code} = abs(@m.xdut{code}.xdrivedown.msky130_fd_pr__nfet_01v8[vdsat])" in text
+        assert f"let floor_{code} = v(xdut{code}.foot) + abs(@m.xdut{code}.xdrivedown.msky130_fd_pr__nfet_01v8[vdsat])" in text
         assert (f"let ceiling_{code} = v(xdut{code}.upmid) - "
                 f"abs(@m.xdut{code}.xdriveupcasc.msky130_fd_pr__pfet_01v8_lvt[vdsat])") in text
     assert "xinref" not in text

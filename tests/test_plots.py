@@ -167,3 +167,26 @@ def test_inl_plot_names_the_worst_sample(tmp_path, capsys):
                        "--only", "inl"]) == 0
     assert "ss_cold_sample_4" in capsys.readouterr().out
     assert (tmp_path / "plots" / "inl.png").stat().st_size > 1000
+
+
+def test_wake_plot_reads_its_wave_and_figures(tmp_path, capsys):
+    folder = tmp_path / "build" / "spec" / "wake" / "tt"
+    folder.mkdir(parents=True)
+    rows = ["time v(en) i(voutp) i(viref)"]
+    for step in range(60):
+        time = step * 1e-6
+        on = 12e-6 < time < 33e-6 or time > 38e-6
+        rows.append(f"{time:g} {1.8 if on else 0} {-254e-6 if on else 0} {-16e-6 if on else 0}")
+    (folder / "wake_wave.txt").write_text("\n".join(rows) + "\n")
+    (folder / "run.log").write_text("t_first_us = 6.1\nt_second_us = 5.4\nt_first_converter_us = 3.6\n"
+                                    "t_second_converter_us = 2.9\noutp_ua = 254\nconverter_ua = 16\n"
+                                    "en_first_us = 12\nen_second_us = 38\n")
+    assert plots.main(["--build", str(tmp_path / "build"), "--out", str(tmp_path / "plots"), "--run", "test",
+                       "--only", "wake"]) == 0
+    assert (tmp_path / "plots" / "wake.png").stat().st_size > 1000
+
+    # drop one figure
+    (folder / "run.log").write_text("t_first_us = 6.1\n")
+    assert plots.main(["--build", str(tmp_path / "build"), "--out", str(tmp_path / "plots"), "--run", "test",
+                       "--only", "wake"]) == 1
+    assert "prints no finite" in capsys.readouterr().err

@@ -168,5 +168,6 @@ def test_deck_names_every_driver_and_the_probed_copy():
                                        "SIGNOFF_DIR": ".", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27"})
     text = reference_loop.deck(environment, Path("cells_probed.spice"))
     assert text.count(" switch_driver\n") == reference_loop.SEGMENTS
+    assert text.count(" swn0 vdd switch_driver\n") == 1, "every driver takes en tied high"
     assert f"vlow tap amp_input {reference_loop.PROBED}" in text
     assert "{vdd}" in text and "{{" not in text
