@@ -587,29 +587,119 @@ CI over its budget
    clean-clone CI run of commit 2a23a11 then took 23.2 minutes and 146 core-minutes: spec check 877 s, fault
    check 388 s.
 
+Power-down
+----------
+
+The pin en turns the analog part off. In the converter an inverter gives the complement, a PMOS holds the pass
+gate at vdd, an NMOS footer under the OTA mirror's sources opens, the start-up leg's weak pull-up opens and a
+hold keeps the leg's gate low. ``bias_clamp`` holds vbp and vbc at vdd, so the unit sources, the reference
+units and the low-level reference stop. Each driver holds swp high and pulls swn to vss while en is low, and
+its latch keeps the code. Through swn and its pull-down on swp, each driver also takes vlow to vss, so the
+low level rests at a known voltage while the reference is off. en rising releases the leg, which starts the
+loop as at power-up. The enable footer under the swp stage's pull-downs and the header above the swn stage's
+pull-ups, each twice the width of the device it feeds, moved the driver bench's delay at ss_cold from 0.738 to
+0.777 ns, and settling from 33.38 to 33.42 ns (row settling) and from 37.28 to 37.34 ns at 125 C (row
+settling_hot) in the CI runs of commits 2a23a11 and 09a26c4. The failures met on the way follow.
+
+Driver leakage at ff and 125 C
+   The first cut (commit 83268b4) drew 3.40 uA from the supply in power-down at ff_hot, 2.0 V, and 1.96 uA at
+   1.6 V, against the 5 uA row, where the decoder drew 38 nA of it. The currents of every device of one
+   driver, the converter, the reference and the clamp, read at the end of a design-work copy of the
+   ``power_down`` deck at ff_hot, put 150 nA through each driver's storage inverter: with held high at code
+   255 its pfet_01v8 (W 0.84 L 0.15) is off with the whole supply across it, and a short standard pfet leaks
+   that much at ff and 125 C. The 19 drivers made 2.9 uA of it. The storage inverter's pfet and the swn
+   stage's enable header, off through power-down, became pfet_01v8_hvt, as in the kit's standard cells. The
+   supply current at ff_hot, 2.0 V fell to 0.455 uA, and the driver bench's delay at ss_cold moved from
+   0.777 to 0.775 ns.
+
+Overshoot at wake-up
+   With the start-up leg of the signed-off converter (W 1 L 1) a wake-up, with the supply already up, let the
+   leg pull the pass gate far past its point before the loop took over. The converter overshot to about four
+   times its final current and outp to about two and a half times full scale, for a few microseconds, at tt,
+   ss_cold and ff_hot (``wake`` on commit 1cdb80c). At power-up the supply ramp paces the leg, and the
+   overshoot was 1.5 times at the converter and none at outp. A leg of W 1 L 4 still overshot to 2.8 and 2.0
+   times at tt. A leg of W 0.42 L 10 left about 1.2 times at the converter and an outp that rises without
+   overshoot, but at the slow-hot crossing (ss, 1.6 V, 125 C) it slowed the power-up start to 17.2 us of the
+   20 and the wake to 13.7 us (``make crossings`` on commit 8ad0e63). Legs of W 0.42 L 4 and L 6 were run at
+   the three corners and at the slow-hot and fast-cold crossings: both keep outp free of overshoot, the
+   converter overshooting at most 2.7 and 2.2 times, at the fast-cold crossing, and they start at power-up
+   in 13.8 and 14.9 us and wake in 10.4 and 11.7 us at the slow-hot crossing. The leg is W 0.42 L 6, which
+   keeps more distance from the outp overshoot of W 1 L 4. Power-up now reaches 1% in 11.0, 12.4 and 10.4 us
+   at tt, ss_cold and ff_hot, against 9.1, 10.4 and 7.9 us with W 1 L 1, and a wake takes 6.4 to 7.5 us.
+
+False point after the retrim in dac_core_op
+   With the L 6 leg, ``dac_core_op`` at ff_hot landed on a false operating point after its retrim (vres
+   5.65 V) in the clean-clone CI run of commit 6dafcf7, which failed its three headroom rows there. The
+   deck's node sets are those of trim code 17, and gmin stepping from them at the retrimmed code found the
+   res_xhigh_po false point; the leg's size only moved the path that gmin stepping took. The deck now takes
+   such a point again from a 30 us power-up with every node at 0 V, and at ff_hot that gave the margins that
+   the operating point had given before the change (switch 0.1332 V, unit source 0.0860 V, cascode
+   0.0509 V). The other plain decks start at code 17, where the node sets fit, and still fail on a false
+   point with no retry.
+
+Analog share of the power-down current at ff and 125 C
+   The goal of 0.1 uA for the analog blocks holds at tt and ss_cold but not at ff_hot, where the array alone
+   sends about 365 nA into outn: each of the 271 lvt unit sources leaks 1.35 nA with vbp at vdd. That is
+   more than the 0.1 nA a unit that the plan expected. The goal is no row, and the macro holds the 5 uA row
+   there. Reaching it would take a switch in the array's supply, in the drawn core and in series with every
+   unit source, or a higher-threshold unit source.
+
+CI with the power-down rows
+   The wake row runs at three corners and on 10 samples at each, 33 runs of about 50 s, and ``model_fs`` runs
+   the wake deck once more at each corner. The wake deck takes both of its cases in one transient of 59 us,
+   with 21 us after each rise of en; its first cut ran 95 us and took 54 s at tt on its own. With a fourth
+   planted fault, ``make check`` gives signoff 12 jobs, so that each fault keeps three. The clean-clone CI run
+   of commit 8ad0e63 took 22.0 minutes and 140 core-minutes: spec check 875 s, fault check 343 s. The run of
+   commit 09a26c4 took 25.0 minutes and 162 core-minutes (spec check 1,033 s, fault check 354 s): its
+   ``dac_core_op`` run at ff_hot took 229 s, since its point came from the 30 us power-up above, and its
+   runs were slower throughout, ``whole`` taking 366 s where the same deck took 306 s in the run before. A
+   run of commit 446e2c4, which changed only documents and the pending list, took 25.9 minutes and 168 core-minutes with identical
+   spec tables, and a run of commit cf247fa, which changed only documents and unit tests, took 29.4 minutes
+   and 189 core-minutes with the same tables, past the 180 core-minutes of the budget. The same decks slowed
+   from run to run on this machine (``whole`` at ss_cold: 306, 366 and 404 s in the runs of 8ad0e63, 09a26c4
+   and cf247fa), so the budget now holds only on a machine as fast as the first of these runs; the wake
+   mismatch runs and the ``dac_core_op`` power-up at ff_hot are the places to save next.
+
+Unit spread row after the mismatch draws moved
+   The new devices in the converter, the drivers and the clamp change the order in which ngspice draws each
+   sample's mismatch, so every mismatch row sees new samples. In the first clean-clone CI run after the
+   change (commit c280559) the row ``unit_spread`` read 1.35% of sigma over mean against its 1.2%, where it had
+   read 1.09%. Its figure was the unit's current alone, which also carries the spread of the converter and
+   the bias mirror, common to every unit: the mean of the other 254 units' currents spread by 0.71% over the
+   same 30 samples. The unit against that mean spread by 1.01%, against 1.01% from the kit's lvt coefficient
+   and the unit's gm/Id (``pelgrom_sigma_pct``). The row states that it compares one unit's own mismatch with
+   the kit's coefficient, which the unit's current alone does not measure, and the plan's 1.2% is that of a
+   unit alone. With 0.71% of common spread the unit's current alone spreads by about 1.22% in expectation,
+   so its passes before were a matter of the draw. The row now takes ``unit_share``, the unit over the mean
+   of the other 254 units of the same run, and ``unit_ua`` is still printed.
+
 Crossing runs
 -------------
 
-``make crossings`` runs each block's shortest bench once at every crossing, one run at a time and without
-mismatch, and writes ``build/crossings/table.md``. Supply and temperature crossings use the corners of
+``make crossings`` runs each block's shortest bench once at every crossing, without mismatch and
+``CROSSING_JOBS`` runs at a time, and writes ``build/crossings/table.md``. Supply and temperature crossings use the corners of
 ``signoff/nooktrim.toml`` with ``--at``. The passive crossings use ``crossings/nooktrim_crossings.toml``,
 which lists the same cells and benches with two corners of its own, ss with res and cap low at -40 C and ff
 with res and cap high at 125 C. It holds no rows and lies outside ``signoff/``, so CI never runs it. The
 script judges each figure against the rows of ``signoff/nooktrim.toml`` and its limits, which hold at every
-supply and temperature, and counts any non-zero error count that a bench prints as a miss. It exits non-zero
-when a run fails or misses.
+supply and temperature, and counts any non-zero error count that a bench prints as a miss. A row held at
+typical alone, such as pd_supply_current_typical, is not judged there. It exits non-zero when a run fails or
+misses.
 
-The table below is from ``make crossings`` on commit 4263a28 (2026-12-25), on the current-mirror OTA, the
-new composite unit, the switch low level and the extracted, shielded core, 73 runs. Its two dac_core_op runs
-at ss and ff, 1.6 V, 125 C were run again on commit f2be3a3 with ``python3 scripts/crossings.py --reuse``,
-after the script learned to read the figures of a run whose rows signoff printed as missed, and gave the same
-figures. Every run completed. Four runs miss, all dac_core_op and all at 125 C: the switch saturation of
-segment 18 at ss, 1.6 V (-0.017 V) and at ff with res and cap high, 1.6 and 2.0 V (-0.031 and -0.035 V), and
-the unit cascode headroom at ff, 1.6 V (-0.0026 V) and at ff with res and cap high, 1.6 V (0.0018 V); their
-cause is under "Margins before drawing", and ``signoff/pending`` holds them. The OTA window holds 0.230 V at
-ss with res and cap low, 1.6 V, -40 C, where it missed before, and at least 0.230 V at every crossing, with
-58.9 to 62.3 dB of loop gain and at least 62.4 degrees of phase margin. ``settle`` runs at the slow-hot
-crossing alone, where the load is slowest: 37.3 ns against the 42 ns goal.
+The table below is from ``make crossings CROSSING_JOBS=7`` on commit f16146a (2026-12-26), whose circuit is
+that of the CI run of commit 09a26c4, 91 runs: the power-down circuit, the W 0.42 L 6 start-up leg, the
+current-mirror OTA, the composite unit, the switch low level and the extracted, shielded core. Every run
+completed. Four runs miss, all dac_core_op and all at 125 C, as before the power-down mode: the switch
+saturation of segment 18 at ss, 1.6 V (-0.017 V) and at ff with res and cap high, 1.6 and 2.0 V (-0.031 and
+-0.035 V), and the unit cascode headroom at ff, 1.6 V (-0.0026 V) and at ff with res and cap high, 1.6 V
+(0.0018 V); their cause is under "Margins before drawing", and ``signoff/pending`` holds them. The OTA window
+holds at least 0.229 V, at ss with res and cap low, 1.6 V, -40 C, with 58.9 to 62.3 dB of loop gain and at
+least 62.4 degrees of phase margin. The power-up start takes 14.9 us at most, at the slow-hot crossing. In
+power-down the supply current stays at 0.455 uA or less and outp at 0.029 nA or less at every crossing. The
+wake takes 11.7 us at the slow-hot crossing, inside the 20 us row and past the 10 us stretch, and 8.5 us or
+less at every other crossing, and outp rises without overshoot at each of them. ``settle`` runs at the
+slow-hot crossing alone, where the load is slowest: 37.3 ns against the 42 ns goal, with a 22.1 mV bump of
+vlow.
 
 .. list-table::
    :header-rows: 1
@@ -621,292 +711,364 @@ crossing alone, where the load is slowest: 37.3 ns against the 42 ns goal.
    * - slow cold, 1.6 V, -40 C
      - vi_converter_op
      - ran
-     - vres 0.49871, iout_ua 14.336, i_res_ua 14.339, margin_low_v 0.269, margin_high_v 0.82015, leg_na 2.145e-08, r_kohm 34.779, budget_ua 30.379, converter_ua 31.99, iin_v 0.92331, pass_margin_v 0.23586, passcasc_margin_v 0.62312, copy_margin_v 0.22907, copycasc_margin_v 0.20059, copy_headroom_v 0.20059
+     - vres 0.49871, iout_ua 14.336, i_res_ua 14.339, margin_low_v 0.269, margin_high_v 0.82015, leg_na 4.7753e-08, r_kohm 34.779, budget_ua 30.379, converter_ua 31.99, iin_v 0.92331, pass_margin_v 0.23586, passcasc_margin_v 0.62312, copy_margin_v 0.22907, copycasc_margin_v 0.20059, copy_headroom_v 0.20059
    * - slow cold, 1.6 V, -40 C
      - loop
      - ran
-     - vres 0.49878, ota_error_0_pct 0.2447, margin_low_0_v 0.28323, margin_high_0_v 0.807, vres_31 0.49864, ota_error_31_pct 0.2722, margin_low_31_v 0.2537, margin_high_31_v 0.83433, window_margin_v 0.2537, ota_error_pct 0.2722, phase_margin_0_deg 66.203, phase_margin_closed_0_deg 66.005, ugf_0_mhz 0.5803, loop_gain_0_db 63.74, loop_gain_closed_0_db 61.388, phase_margin_31_deg 69.704, phase_margin_closed_31_deg 69.321, ugf_31_mhz 0.5362, loop_gain_31_db 62.337, loop_gain_closed_31_db 59.932, phase_margin_deg 66.203, phase_margin_closed_deg 66.005, loop_gain_db 62.337
+     - vres 0.49877, ota_error_0_pct 0.2452, margin_low_0_v 0.28287, margin_high_0_v 0.807, vres_31 0.49864, ota_error_31_pct 0.2727, margin_low_31_v 0.25332, margin_high_31_v 0.83433, window_margin_v 0.25332, ota_error_pct 0.2727, phase_margin_0_deg 66.203, phase_margin_closed_0_deg 66.006, ugf_0_mhz 0.5803, loop_gain_0_db 63.728, loop_gain_closed_0_db 61.395, phase_margin_31_deg 69.704, phase_margin_closed_31_deg 69.322, ugf_31_mhz 0.5362, loop_gain_31_db 62.324, loop_gain_closed_31_db 59.939, phase_margin_deg 66.203, phase_margin_closed_deg 66.006, loop_gain_db 62.324
    * - slow cold, 1.6 V, -40 C
      - startup
      - ran
-     - vres 0.49871, leg_a 2.145e-17, entry_s 1.0403e-05, entry_outp_s 1.2313e-05, t_start_us 10.403, t_outp_us 12.313, final_ua 14.336, final_outp_ua 228.38, leg_na 2.145e-08
+     - vres 0.49871, leg_a 4.7753e-17, entry_s 1.2373e-05, entry_outp_s 1.5032e-05, t_start_us 12.373, t_outp_us 15.032, final_ua 14.336, final_outp_ua 228.37, leg_na 4.7753e-08
    * - slow cold, 1.6 V, -40 C
      - dac_core_op
      - ran
-     - untrimmed_ua 228.27, trim_code 25, vres 0.49867, vbp_early 0.67719, vbp_late 0.67719, vbp_drift_mv 0, iload_ua 254.09, ioff_na 0.020828, vout_p 0.55908, iref_v 0.95559, vbp_v 0.67719, vbc_v 0.54975, source_first 0.08769, cascode_first 0.29705, source_last 0.091403, cascode_last 0.53979, source_reference 0.09187, cascode_reference 0.5724, segment_first_v 0.95465, segment_last_v 0.71005, vlow_v 0.11696, gate_first_v 0.11698, gate_off_v 1.6, target_v 0.72017, switch_first 0.15122, switch_last 0.067509, margin_source_v 0.08769, margin_cascode_v 0.29705, margin_switch_v 0.067509
+     - untrimmed_ua 228.27, trim_code 25, vres 0.49867, vbp_early 0.67719, vbp_drift_mv 4.2698e-05, iload_ua 254.09, ioff_na 0.023356, vout_p 0.55908, iref_v 0.95559, vbp_v 0.67719, vbc_v 0.54975, source_first 0.08769, cascode_first 0.29705, source_last 0.091402, cascode_last 0.53979, source_reference 0.09187, cascode_reference 0.5724, segment_first_v 0.95465, segment_last_v 0.71005, vlow_v 0.11696, gate_first_v 0.117, gate_off_v 1.6, target_v 0.72017, switch_first 0.15124, switch_last 0.067526, margin_source_v 0.08769, margin_cascode_v 0.29705, margin_switch_v 0.067526
    * - slow cold, 1.6 V, -40 C
      - switch_driver
      - ran
-     - tclk_set 3e-07, tx_set 3.0074e-07, tclk_clear 4e-07, tx_clear 4.0069e-07, t_delay_ns 0.73789, vx_set 0.30593, vx_clear 0.30647, v_cross 0.30647, swp_off 1.6, swn_on 0.3, swp_on 0.3, swn_off 1.6, swing_v 1.3, level_errors 0, kick_mv 130.98, both_off_ns 0, seg_rest 1.1234, seg_rise_mv 4.8999, hold_droop_mv 3.9604e-05, idd_ua 0.17049, low_charge_fc 8.4017
+     - tclk_set 3e-07, tx_set 3.0077e-07, tclk_clear 4e-07, tx_clear 4.0075e-07, t_delay_ns 0.77487, vx_set 0.30173, vx_clear 0.30457, v_cross 0.30456, swp_off 1.6, swn_on 0.3, swp_on 0.3, swn_off 1.6, swing_v 1.3, level_errors 0, kick_mv 124.63, both_off_ns 0, seg_rest 1.1234, seg_rise_mv 6.3824, hold_droop_mv 4.046e-05, idd_ua 0.1735, low_charge_fc 8.6958
    * - slow cold, 1.6 V, -40 C
      - decoder_tran
      - ran
-     - decoder_idd_ua 4.4546, drivers_idd_ua 3.0177, decoder_errors 0, decoder_checks 304
+     - decoder_idd_ua 4.4516, drivers_idd_ua 3.0939, decoder_errors 0, decoder_checks 304
    * - slow cold, 1.6 V, -40 C
      - dnl_mid
      - ran
-     - level_000_c000 -0.50251, level_001_c127 -0.0019574, level_002_c128 0.0019573, level_003_c255 0.50246, level_004_c000 -0.50249, vres 0.49871, zero_shift_lsb 0.00447, dnl_lsb 0.00668, lsb_mv 3.9411
+     - level_000_c000 -0.5025, level_001_c127 -0.0019574, level_002_c128 0.0019573, level_003_c255 0.50246, level_004_c000 -0.50249, vres 0.49871, zero_shift_lsb 0.00444, dnl_lsb 0.00668, lsb_mv 3.941
    * - slow cold, 1.6 V, -40 C
      - reference_loop
      - ran
-     - vres 0.49871, gate_off_v 1.6, target_v 0.72017, amplifier_output_v 0.68494, vlow 0.13423, phase_margin_deg 77.72, loop_gain_db 66.421, ugf_mhz 0.085198, phase_margin_closed_deg 77.891, ugf_closed_mhz 0.08497, loop_gain_closed_db 67.062, reference_gain 0.99956
+     - vres 0.49871, gate_off_v 1.6, target_v 0.72017, amplifier_output_v 0.68494, vlow 0.13423, phase_margin_deg 77.643, loop_gain_db 66.421, ugf_mhz 0.08518, phase_margin_closed_deg 77.814, ugf_closed_mhz 0.084952, loop_gain_closed_db 67.062, reference_gain 0.99956
+   * - slow cold, 1.6 V, -40 C
+     - power_down
+     - ran
+     - vres 0.49871, iref_ua 14.336, active_ua 282.67, supply_ua 0.0098693, analog_ua 0.0092256, logic_ua 0.00064368, outp_na 0.029146, outn_na 2.1976, ota_load_na 8.7261e-07
+   * - slow cold, 1.6 V, -40 C
+     - wake
+     - ran
+     - vres_first 0.49871, vres_second 0.49871, rise_first 1.2001e-05, rise_second 3.8001e-05, entry_first_outp 1.9489e-05, end_first_outp -2.2827e-06, entry_first_iref 1.6085e-05, end_first_iref -1.4336e-07, entry_second_outp 4.5128e-05, end_second_outp -2.2826e-06, entry_second_iref 4.1918e-05, end_second_iref -1.4336e-07, vres 0.49871, t_first_us 7.4883, t_second_us 7.1278, t_wake_us 7.4883, t_first_converter_us 4.0841, t_second_converter_us 3.917, t_converter_us 4.0841, outp_ua 228.26, converter_ua 14.336, en_first_us 12.001, en_second_us 38.001, wake_error_pct 0
    * - slow hot, 1.6 V, 125 C
      - vi_converter_op
      - ran
-     - vres 0.50022, iout_ua 13.714, i_res_ua 13.718, margin_low_v 0.48507, margin_high_v 0.54481, leg_na 0.0037145, r_kohm 36.465, budget_ua 28.64, converter_ua 30.025, iin_v 0.85019, pass_margin_v 0.16971, passcasc_margin_v 0.5906, copy_margin_v 0.16412, copycasc_margin_v 0.24234, copy_headroom_v 0.16412
+     - vres 0.50021, iout_ua 13.714, i_res_ua 13.717, margin_low_v 0.48506, margin_high_v 0.54481, leg_na 0.0018469, r_kohm 36.465, budget_ua 28.639, converter_ua 30.025, iin_v 0.85018, pass_margin_v 0.16971, passcasc_margin_v 0.59061, copy_margin_v 0.16412, copycasc_margin_v 0.24235, copy_headroom_v 0.16412
    * - slow hot, 1.6 V, 125 C
      - loop
      - ran
-     - vres 0.50031, ota_error_0_pct 0.0616, margin_low_0_v 0.50549, margin_high_0_v 0.5271, vres_31 0.50012, ota_error_31_pct 0.0238, margin_low_31_v 0.46335, margin_high_31_v 0.56367, window_margin_v 0.46335, ota_error_pct 0.0616, phase_margin_0_deg 72.144, phase_margin_closed_0_deg 72.128, ugf_0_mhz 0.2344, loop_gain_0_db 60.635, loop_gain_closed_0_db 61.116, phase_margin_31_deg 74.403, phase_margin_closed_31_deg 74.325, ugf_31_mhz 0.2282, loop_gain_31_db 59.854, loop_gain_closed_31_db 60.323, phase_margin_deg 72.144, phase_margin_closed_deg 72.128, loop_gain_db 59.854
+     - vres 0.5003, ota_error_0_pct 0.0597, margin_low_0_v 0.505, margin_high_0_v 0.5271, vres_31 0.50011, ota_error_31_pct 0.022, margin_low_31_v 0.4628, margin_high_31_v 0.56367, window_margin_v 0.4628, ota_error_pct 0.0597, phase_margin_0_deg 72.145, phase_margin_closed_0_deg 72.129, ugf_0_mhz 0.2344, loop_gain_0_db 60.66, loop_gain_closed_0_db 61.13, phase_margin_31_deg 74.404, phase_margin_closed_31_deg 74.326, ugf_31_mhz 0.2282, loop_gain_31_db 59.873, loop_gain_closed_31_db 60.33, phase_margin_deg 72.145, phase_margin_closed_deg 72.129, loop_gain_db 59.873
    * - slow hot, 1.6 V, 125 C
      - startup
      - ran
-     - vres 0.50022, leg_a 3.7145e-12, entry_s 1.0734e-05, entry_outp_s 1.2071e-05, t_start_us 10.734, t_outp_us 12.071, final_ua 13.714, final_outp_ua 218.77, leg_na 0.0037145
+     - vres 0.50021, leg_a 1.847e-12, entry_s 1.4921e-05, entry_outp_s 1.5934e-05, t_start_us 14.921, t_outp_us 15.934, final_ua 13.714, final_outp_ua 218.76, leg_na 0.0018469
    * - slow hot, 1.6 V, 125 C
      - dac_core_op
-     - ran; misses switch_saturation (-0.016739 against at least 0.05)
-     - untrimmed_ua 218.5, trim_code 28, vres 0.50014, vbp_early 0.88626, vbp_late 0.88626, vbp_drift_mv 0, iload_ua 253.67, ioff_na 0.11831, vout_p 0.60565, iref_v 0.90121, vbp_v 0.88626, vbc_v 0.71095, source_first 0.090936, cascode_first 0.051242, source_last 0.099864, cascode_last 0.37177, source_reference 0.097256, cascode_reference 0.21876, segment_first_v 1.0567, segment_last_v 0.73199, vlow_v 0.4248, gate_first_v 0.42478, gate_off_v 1.6, target_v 0.7197, switch_first 0.073002, switch_last -0.016739, margin_source_v 0.090936, margin_cascode_v 0.051242, margin_switch_v -0.016739
+     - ran; misses switch_saturation (-0.016723 against at least 0.05)
+     - untrimmed_ua 218.49, trim_code 28, vres 0.50013, vbp_early 0.88627, vbp_drift_mv 2.7209e-05, iload_ua 253.67, ioff_na 0.11434, vout_p 0.60564, iref_v 0.9012, vbp_v 0.88627, vbc_v 0.71095, source_first 0.090936, cascode_first 0.051248, source_last 0.099863, cascode_last 0.37178, source_reference 0.097255, cascode_reference 0.21876, segment_first_v 1.0567, segment_last_v 0.73198, vlow_v 0.4248, gate_first_v 0.42479, gate_off_v 1.6, target_v 0.7197, switch_first 0.073024, switch_last -0.016723, margin_source_v 0.090936, margin_cascode_v 0.051248, margin_switch_v -0.016723
    * - slow hot, 1.6 V, 125 C
      - switch_driver
      - ran
-     - tclk_set 3e-07, tx_set 3.0055e-07, tclk_clear 4e-07, tx_clear 4.0046e-07, t_delay_ns 0.55309, vx_set 0.31268, vx_clear 0.31218, v_cross 0.31268, swp_off 1.6, swn_on 0.3, swp_on 0.3, swn_off 1.6, swing_v 1.3, level_errors 0, kick_mv 98.899, both_off_ns 0, seg_rest 0.95648, seg_rise_mv 1.4346, hold_droop_mv 3.2667e-06, idd_ua 0.20456, low_charge_fc 9.3795
+     - tclk_set 3e-07, tx_set 3.0058e-07, tclk_clear 4e-07, tx_clear 4.0051e-07, t_delay_ns 0.58197, vx_set 0.31734, vx_clear 0.31097, v_cross 0.31734, swp_off 1.6, swn_on 0.3, swp_on 0.3, swn_off 1.6, swing_v 1.3, level_errors 0, kick_mv 103.75, both_off_ns 0, seg_rest 0.95648, seg_rise_mv 1.9561, hold_droop_mv 3.2262e-06, idd_ua 0.20505, low_charge_fc 9.6812
    * - slow hot, 1.6 V, 125 C
      - decoder_tran
      - ran
-     - decoder_idd_ua 4.9385, drivers_idd_ua 3.7246, decoder_errors 0, decoder_checks 304
+     - decoder_idd_ua 4.904, drivers_idd_ua 3.7115, decoder_errors 0, decoder_checks 304
    * - slow hot, 1.6 V, 125 C
      - dnl_mid
      - ran
-     - level_000_c000 -0.52232, level_001_c127 -0.0020382, level_002_c128 0.0020379, level_003_c255 0.52216, level_004_c000 -0.52224, vres 0.50022, zero_shift_lsb 0.01865, dnl_lsb 0.00484, lsb_mv 4.096
+     - level_000_c000 -0.52231, level_001_c127 -0.0020382, level_002_c128 0.0020379, level_003_c255 0.52215, level_004_c000 -0.52223, vres 0.50021, zero_shift_lsb 0.01865, dnl_lsb 0.00484, lsb_mv 4.0959
    * - slow hot, 1.6 V, 125 C
      - reference_loop
      - ran
-     - vres 0.50022, gate_off_v 1.6, target_v 0.71974, amplifier_output_v 0.56328, vlow 0.45295, phase_margin_deg 76.381, loop_gain_db 72.805, ugf_mhz 0.063363, phase_margin_closed_deg 76.487, ugf_closed_mhz 0.063242, loop_gain_closed_db 64.451, reference_gain 1.0006
+     - vres 0.50021, gate_off_v 1.6, target_v 0.71974, amplifier_output_v 0.56326, vlow 0.45295, phase_margin_deg 76.3, loop_gain_db 72.796, ugf_mhz 0.063345, phase_margin_closed_deg 76.405, ugf_closed_mhz 0.063225, loop_gain_closed_db 64.445, reference_gain 1.0006
+   * - slow hot, 1.6 V, 125 C
+     - power_down
+     - ran
+     - vres 0.50021, iref_ua 13.714, active_ua 269.97, supply_ua 0.041132, analog_ua 0.039508, logic_ua 0.0016235, outp_na 0.0073425, outn_na 22.381, ota_load_na 0.074752
+   * - slow hot, 1.6 V, 125 C
+     - wake
+     - ran
+     - vres_first 0.50021, vres_second 0.50021, rise_first 1.2001e-05, rise_second 3.8001e-05, entry_first_outp 2.2727e-05, end_first_outp -2.1849e-06, entry_first_iref 1.9173e-05, end_first_iref -1.3714e-07, entry_second_outp 4.97e-05, end_second_outp -2.1849e-06, entry_second_iref 4.5328e-05, end_second_iref -1.3714e-07, vres 0.50021, t_first_us 10.727, t_second_us 11.7, t_wake_us 11.7, t_first_converter_us 7.1726, t_second_converter_us 7.3271, t_converter_us 7.3271, outp_ua 218.49, converter_ua 13.714, en_first_us 12.001, en_second_us 38.001, wake_error_pct 4.5768e-05
    * - slow hot, 1.6 V, 125 C
      - settle
      - ran
-     - level_000_c000 -0.52167, level_001_c000 -0.52167, level_002_c255 0.52175, level_003_c255 0.52175, level_004_c255 0.52175, level_005_c000 -0.52183, level_006_c000 -0.52182, level_007_c000 -0.52181, vres 0.50022, t_rise_ns 37.275, t_fall_ns 37.158, t_settle_ns 37.275, vlow_bump_mv 21.107
+     - level_000_c000 -0.52166, level_001_c000 -0.52166, level_002_c255 0.52173, level_003_c255 0.52174, level_004_c255 0.52174, level_005_c000 -0.52183, level_006_c000 -0.52182, level_007_c000 -0.52181, vres 0.50021, t_rise_ns 37.343, t_fall_ns 37.27, t_settle_ns 37.343, vlow_bump_mv 22.072
    * - fast hot, 1.6 V, 125 C
      - vi_converter_op
      - ran
-     - vres 0.50018, iout_ua 17.9, i_res_ua 17.903, margin_low_v 0.46733, margin_high_v 0.40786, leg_na 0.010352, r_kohm 27.939, budget_ua 37.749, converter_ua 39.572, iin_v 0.84279, pass_margin_v 0.27522, passcasc_margin_v 0.42863, copy_margin_v 0.26637, copycasc_margin_v 0.088302, copy_headroom_v 0.088302
+     - vres 0.50017, iout_ua 17.899, i_res_ua 17.903, margin_low_v 0.46732, margin_high_v 0.40786, leg_na 0.004549, r_kohm 27.939, budget_ua 37.748, converter_ua 39.572, iin_v 0.84279, pass_margin_v 0.27522, passcasc_margin_v 0.42864, copy_margin_v 0.26637, copycasc_margin_v 0.088308, copy_headroom_v 0.088308
    * - fast hot, 1.6 V, 125 C
      - loop
      - ran
-     - vres 0.50028, ota_error_0_pct 0.0555, margin_low_0_v 0.48939, margin_high_0_v 0.38901, vres_31 0.50008, ota_error_31_pct 0.0161, margin_low_31_v 0.44375, margin_high_31_v 0.42806, window_margin_v 0.38901, ota_error_pct 0.0555, phase_margin_0_deg 70.815, phase_margin_closed_0_deg 70.845, ugf_0_mhz 0.3718, loop_gain_0_db 60.36, loop_gain_closed_0_db 60.759, phase_margin_31_deg 73.511, phase_margin_closed_31_deg 73.451, ugf_31_mhz 0.3523, loop_gain_31_db 59.363, loop_gain_closed_31_db 59.727, phase_margin_deg 70.815, phase_margin_closed_deg 70.845, loop_gain_db 59.363
+     - vres 0.50027, ota_error_0_pct 0.0538, margin_low_0_v 0.48867, margin_high_0_v 0.38901, vres_31 0.50007, ota_error_31_pct 0.0144, margin_low_31_v 0.44294, margin_high_31_v 0.42806, window_margin_v 0.38901, ota_error_pct 0.0538, phase_margin_0_deg 70.817, phase_margin_closed_0_deg 70.847, ugf_0_mhz 0.3717, loop_gain_0_db 60.372, loop_gain_closed_0_db 60.76, phase_margin_31_deg 73.513, phase_margin_closed_31_deg 73.453, ugf_31_mhz 0.3522, loop_gain_31_db 59.369, loop_gain_closed_31_db 59.724, phase_margin_deg 70.817, phase_margin_closed_deg 70.847, loop_gain_db 59.369
    * - fast hot, 1.6 V, 125 C
      - startup
      - ran
-     - vres 0.50018, leg_a 1.0352e-11, entry_s 9.3088e-06, entry_outp_s 1.1979e-05, t_start_us 9.3088, t_outp_us 11.979, final_ua 17.9, final_outp_ua 285.81, leg_na 0.010352
+     - vres 0.50017, leg_a 4.549e-12, entry_s 1.2106e-05, entry_outp_s 1.4626e-05, t_start_us 12.106, t_outp_us 14.627, final_ua 17.899, final_outp_ua 285.8, leg_na 0.004549
    * - fast hot, 1.6 V, 125 C
      - dac_core_op
-     - ran; misses unit_cascode_headroom (-0.0025685 against at least 0.02)
-     - untrimmed_ua 284.75, trim_code 8, vres 0.50024, vbp_early 1.0261, vbp_late 1.0261, vbp_drift_mv 0, iload_ua 256.11, ioff_na 4.6273, vout_p 0.46417, iref_v 0.80933, vbp_v 1.0261, vbc_v 0.85436, source_first 0.079008, cascode_first -0.0025685, source_last 0.094802, cascode_last 0.34744, source_reference 0.086187, cascode_reference 0.050907, segment_first_v 1.0825, segment_last_v 0.72591, vlow_v 0.66682, gate_first_v 0.66678, gate_off_v 1.6, target_v 0.71907, switch_first 0.23037, switch_last 0.12976, margin_source_v 0.079008, margin_cascode_v -0.0025685, margin_switch_v 0.12976
+     - ran; misses unit_cascode_headroom (-0.0025898 against at least 0.02)
+     - untrimmed_ua 284.75, trim_code 8, vres 0.50023, vbp_early 1.0262, vbp_drift_mv 0.00014088, iload_ua 256.1, ioff_na 4.6096, vout_p 0.46416, iref_v 0.80933, vbp_v 1.0262, vbc_v 0.85437, source_first 0.079003, cascode_first -0.0025898, source_last 0.094801, cascode_last 0.34742, source_reference 0.086186, cascode_reference 0.050907, segment_first_v 1.0825, segment_last_v 0.72594, vlow_v 0.66685, gate_first_v 0.66683, gate_off_v 1.6, target_v 0.71909, switch_first 0.23043, switch_last 0.12979, margin_source_v 0.079003, margin_cascode_v -0.0025898, margin_switch_v 0.12979
    * - fast hot, 1.6 V, 125 C
      - switch_driver
      - ran
-     - tclk_set 3e-07, tx_set 3.0037e-07, tclk_clear 4e-07, tx_clear 4.003e-07, t_delay_ns 0.36547, vx_set 0.35446, vx_clear 0.3342, v_cross 0.35446, swp_off 1.6, swn_on 0.3, swp_on 0.3, swn_off 1.6, swing_v 1.3, level_errors 0, kick_mv 83.344, both_off_ns 0, seg_rest 0.84023, seg_rise_mv 1.2536, hold_droop_mv 1.7232e-05, idd_ua 0.34732, low_charge_fc 9.6565
+     - tclk_set 3e-07, tx_set 3.0039e-07, tclk_clear 4e-07, tx_clear 4.0032e-07, t_delay_ns 0.38985, vx_set 0.3572, vx_clear 0.31663, v_cross 0.3572, swp_off 1.6, swn_on 0.3, swp_on 0.30001, swn_off 1.6, swing_v 1.3, level_errors 0, kick_mv 87.688, both_off_ns 0, seg_rest 0.84023, seg_rise_mv 2.6122, hold_droop_mv 1.814e-05, idd_ua 0.30984, low_charge_fc 10.043
    * - fast hot, 1.6 V, 125 C
      - decoder_tran
      - ran
-     - decoder_idd_ua 6.1676, drivers_idd_ua 6.5624, decoder_errors 0, decoder_checks 304
+     - decoder_idd_ua 6.0179, drivers_idd_ua 5.7683, decoder_errors 0, decoder_checks 304
    * - fast hot, 1.6 V, 125 C
      - dnl_mid
      - ran
-     - level_000_c000 -0.518, level_001_c127 -0.0020236, level_002_c128 0.0020232, level_003_c255 0.51782, level_004_c000 -0.51792, vres 0.50018, zero_shift_lsb 0.01905, dnl_lsb 0.00376, lsb_mv 4.062
+     - level_000_c000 -0.51799, level_001_c127 -0.0020235, level_002_c128 0.0020231, level_003_c255 0.51781, level_004_c000 -0.51791, vres 0.50017, zero_shift_lsb 0.01903, dnl_lsb 0.00376, lsb_mv 4.0619
    * - fast hot, 1.6 V, 125 C
      - reference_loop
      - ran
-     - vres 0.50018, gate_off_v 1.6, target_v 0.71897, amplifier_output_v 0.5417, vlow 0.64432, phase_margin_deg 78.576, loop_gain_db 64.982, ugf_mhz 0.086887, phase_margin_closed_deg 78.252, ugf_closed_mhz 0.087168, loop_gain_closed_db 42.604, reference_gain 1.0075
+     - vres 0.50017, gate_off_v 1.6, target_v 0.71898, amplifier_output_v 0.54207, vlow 0.64434, phase_margin_deg 78.575, loop_gain_db 64.612, ugf_mhz 0.086844, phase_margin_closed_deg 78.258, ugf_closed_mhz 0.087118, loop_gain_closed_db 42.752, reference_gain 1.0073
+   * - fast hot, 1.6 V, 125 C
+     - power_down
+     - ran
+     - vres 0.50017, iref_ua 17.899, active_ua 352.45, supply_ua 0.43458, analog_ua 0.40718, logic_ua 0.027405, outp_na 0.0062797, outn_na 364.49, ota_load_na 0.15259
+   * - fast hot, 1.6 V, 125 C
+     - wake
+     - ran
+     - vres_first 0.50017, vres_second 0.50017, rise_first 1.2001e-05, rise_second 3.8001e-05, entry_first_outp 1.9897e-05, end_first_outp -2.8474e-06, entry_first_iref 1.6115e-05, end_first_iref -1.7899e-07, entry_second_outp 4.6293e-05, end_second_outp -2.8474e-06, entry_second_iref 4.1966e-05, end_second_iref -1.7899e-07, vres 0.50017, t_first_us 7.8962, t_second_us 8.2924, t_wake_us 8.2924, t_first_converter_us 4.1147, t_second_converter_us 3.9649, t_converter_us 4.1147, outp_ua 284.75, converter_ua 17.899, en_first_us 12.001, en_second_us 38.001, wake_error_pct 0
    * - fast hot, 2.0 V, 125 C
      - vi_converter_op
      - ran
-     - vres 0.50151, iout_ua 17.957, i_res_ua 17.958, margin_low_v 0.86655, margin_high_v 0.40714, leg_na 0.012779, r_kohm 27.926, budget_ua 37.918, converter_ua 39.981, iin_v 0.84384, pass_margin_v 0.28121, passcasc_margin_v 0.82486, copy_margin_v 0.27658, copycasc_margin_v 0.48375, copy_headroom_v 0.27658
+     - vres 0.5015, iout_ua 17.957, i_res_ua 17.958, margin_low_v 0.86655, margin_high_v 0.40714, leg_na 0.0053311, r_kohm 27.926, budget_ua 37.917, converter_ua 39.981, iin_v 0.84383, pass_margin_v 0.28122, passcasc_margin_v 0.82487, copy_margin_v 0.27658, copycasc_margin_v 0.48375, copy_headroom_v 0.27658
    * - fast hot, 2.0 V, 125 C
      - loop
      - ran
-     - vres 0.50161, ota_error_0_pct 0.3225, margin_low_0_v 0.88881, margin_high_0_v 0.38835, vres_31 0.5014, ota_error_31_pct 0.2802, margin_low_31_v 0.84276, margin_high_31_v 0.42722, window_margin_v 0.38835, ota_error_pct 0.3225, phase_margin_0_deg 70.256, phase_margin_closed_0_deg 70.352, ugf_0_mhz 0.3922, loop_gain_0_db 59.745, loop_gain_closed_0_db 60.479, phase_margin_31_deg 72.938, phase_margin_closed_31_deg 72.979, ugf_31_mhz 0.375, loop_gain_31_db 58.852, loop_gain_closed_31_db 59.435, phase_margin_deg 70.256, phase_margin_closed_deg 70.352, loop_gain_db 58.852
+     - vres 0.5016, ota_error_0_pct 0.3208, margin_low_0_v 0.8882, margin_high_0_v 0.38835, vres_31 0.50139, ota_error_31_pct 0.2786, margin_low_31_v 0.84208, margin_high_31_v 0.42722, window_margin_v 0.38835, ota_error_pct 0.3208, phase_margin_0_deg 70.257, phase_margin_closed_0_deg 70.353, ugf_0_mhz 0.3922, loop_gain_0_db 59.765, loop_gain_closed_0_db 60.495, phase_margin_31_deg 72.939, phase_margin_closed_31_deg 72.98, ugf_31_mhz 0.375, loop_gain_31_db 58.867, loop_gain_closed_31_db 59.445, phase_margin_deg 70.257, phase_margin_closed_deg 70.353, loop_gain_db 58.867
    * - fast hot, 2.0 V, 125 C
      - startup
      - ran
-     - vres 0.50151, leg_a 1.2779e-11, entry_s 7.8881e-06, entry_outp_s 1.0683e-05, t_start_us 7.8881, t_outp_us 10.683, final_ua 17.957, final_outp_ua 287.05, leg_na 0.012779
+     - vres 0.5015, leg_a 5.3311e-12, entry_s 1.0373e-05, entry_outp_s 1.3132e-05, t_start_us 10.373, t_outp_us 13.132, final_ua 17.957, final_outp_ua 287.04, leg_na 0.0053311
    * - fast hot, 2.0 V, 125 C
      - dac_core_op
      - ran
-     - untrimmed_ua 286.83, trim_code 7, vres 0.50157, vbp_early 1.4276, vbp_late 1.4276, vbp_drift_mv 0, iload_ua 254.81, ioff_na 0.081428, vout_p 0.46182, iref_v 0.80684, vbp_v 1.4276, vbc_v 1.2564, source_first 0.095338, cascode_first 0.39193, source_last 0.10024, cascode_last 0.74589, source_reference 0.08604, cascode_reference 0.050921, segment_first_v 1.0826, segment_last_v 0.72635, vlow_v 0.66833, gate_first_v 0.6683, gate_off_v 2, target_v 0.71908, switch_first 0.23385, switch_last 0.13317, margin_source_v 0.08604, margin_cascode_v 0.050921, margin_switch_v 0.13317
+     - untrimmed_ua 286.82, trim_code 7, vres 0.50157, vbp_early 1.4276, vbp_drift_mv 0.00035446, iload_ua 254.81, ioff_na 0.081077, vout_p 0.46181, iref_v 0.80684, vbp_v 1.4276, vbc_v 1.2564, source_first 0.095337, cascode_first 0.39191, source_last 0.10024, cascode_last 0.74587, source_reference 0.086039, cascode_reference 0.050922, segment_first_v 1.0826, segment_last_v 0.72638, vlow_v 0.66837, gate_first_v 0.66827, gate_off_v 2, target_v 0.7191, switch_first 0.23385, switch_last 0.13318, margin_source_v 0.086039, margin_cascode_v 0.050922, margin_switch_v 0.13318
    * - fast hot, 2.0 V, 125 C
      - switch_driver
      - ran
-     - tclk_set 3e-07, tx_set 3.0027e-07, tclk_clear 4e-07, tx_clear 4.0022e-07, t_delay_ns 0.26728, vx_set 0.38837, vx_clear 0.37592, v_cross 0.38837, swp_off 2, swn_on 0.3, swp_on 0.3, swn_off 2, swing_v 1.7, level_errors 0, kick_mv 56.476, both_off_ns 0, seg_rest 0.84023, seg_rise_mv 5.9335, hold_droop_mv 2.9332e-05, idd_ua 0.63864, low_charge_fc 12.748
+     - tclk_set 3e-07, tx_set 3.0028e-07, tclk_clear 4e-07, tx_clear 4.0025e-07, t_delay_ns 0.28333, vx_set 0.38295, vx_clear 0.41054, v_cross 0.41054, swp_off 2, swn_on 0.3, swp_on 0.30001, swn_off 2, swing_v 1.7, level_errors 0, kick_mv 63.84, both_off_ns 0, seg_rest 0.84023, seg_rise_mv 7.1949, hold_droop_mv 4.888e-05, idd_ua 0.56534, low_charge_fc 13.559
    * - fast hot, 2.0 V, 125 C
      - decoder_tran
      - ran
-     - decoder_idd_ua 10.26, drivers_idd_ua 12.297, decoder_errors 0, decoder_checks 304
+     - decoder_idd_ua 10.37, drivers_idd_ua 10.734, decoder_errors 0, decoder_checks 304
    * - fast hot, 2.0 V, 125 C
      - dnl_mid
      - ran
-     - level_000_c000 -0.52024, level_001_c127 -0.0020334, level_002_c128 0.002033, level_003_c255 0.52007, level_004_c000 -0.52017, vres 0.50151, zero_shift_lsb 0.01782, dnl_lsb 0.00324, lsb_mv 4.0797
+     - level_000_c000 -0.52023, level_001_c127 -0.0020334, level_002_c128 0.002033, level_003_c255 0.52006, level_004_c000 -0.52016, vres 0.5015, zero_shift_lsb 0.01782, dnl_lsb 0.00324, lsb_mv 4.0796
    * - fast hot, 2.0 V, 125 C
      - reference_loop
      - ran
-     - vres 0.50151, gate_off_v 2, target_v 0.71896, amplifier_output_v 0.54224, vlow 0.64342, phase_margin_deg 78.662, loop_gain_db 65.067, ugf_mhz 0.087327, phase_margin_closed_deg 78.338, ugf_closed_mhz 0.08761, loop_gain_closed_db 42.572, reference_gain 1.0075
+     - vres 0.5015, gate_off_v 2, target_v 0.71899, amplifier_output_v 0.54278, vlow 0.64346, phase_margin_deg 78.688, loop_gain_db 64.625, ugf_mhz 0.087283, phase_margin_closed_deg 78.373, ugf_closed_mhz 0.087555, loop_gain_closed_db 42.783, reference_gain 1.0073
+   * - fast hot, 2.0 V, 125 C
+     - power_down
+     - ran
+     - vres 0.5015, iref_ua 17.957, active_ua 355.08, supply_ua 0.45536, analog_ua 0.41723, logic_ua 0.038129, outp_na 0.0062915, outn_na 365.05, ota_load_na 0.15119
+   * - fast hot, 2.0 V, 125 C
+     - wake
+     - ran
+     - vres_first 0.5015, vres_second 0.5015, rise_first 1.2001e-05, rise_second 3.8001e-05, entry_first_outp 1.8178e-05, end_first_outp -2.8682e-06, entry_first_iref 1.4763e-05, end_first_iref -1.7956e-07, entry_second_outp 4.439e-05, end_second_outp -2.8682e-06, entry_second_iref 4.0454e-05, end_second_iref -1.7956e-07, vres 0.5015, t_first_us 6.1772, t_second_us 6.3891, t_wake_us 6.3891, t_first_converter_us 2.762, t_second_converter_us 2.4531, t_converter_us 2.762, outp_ua 286.82, converter_ua 17.957, en_first_us 12.001, en_second_us 38.001, wake_error_pct 0
    * - fast cold, 2.0 V, -40 C
      - vi_converter_op
      - ran
-     - vres 0.50038, iout_ua 18.785, i_res_ua 18.786, margin_low_v 0.65646, margin_high_v 0.6779, leg_na 1.6324e-07, r_kohm 26.635, budget_ua 40.986, converter_ua 43.398, iin_v 0.9105, pass_margin_v 0.35382, passcasc_margin_v 0.86019, copy_margin_v 0.34828, copycasc_margin_v 0.45149, copy_headroom_v 0.34828
+     - vres 0.50037, iout_ua 18.785, i_res_ua 18.786, margin_low_v 0.65646, margin_high_v 0.6779, leg_na 2.5833e-07, r_kohm 26.635, budget_ua 40.986, converter_ua 43.397, iin_v 0.9105, pass_margin_v 0.35382, passcasc_margin_v 0.8602, copy_margin_v 0.34828, copycasc_margin_v 0.4515, copy_headroom_v 0.34828
    * - fast cold, 2.0 V, -40 C
      - loop
      - ran
-     - vres 0.50045, ota_error_0_pct 0.0891, margin_low_0_v 0.67253, margin_high_0_v 0.66388, vres_31 0.5003, ota_error_31_pct 0.06, margin_low_31_v 0.63904, margin_high_31_v 0.69309, window_margin_v 0.63904, ota_error_pct 0.0891, phase_margin_0_deg 62.363, phase_margin_closed_0_deg 62.66, ugf_0_mhz 1.1022, loop_gain_0_db 63.184, loop_gain_closed_0_db 64.036, phase_margin_31_deg 66.642, phase_margin_closed_31_deg 66.787, ugf_31_mhz 1.0172, loop_gain_31_db 62.022, loop_gain_closed_31_db 62.558, phase_margin_deg 62.363, phase_margin_closed_deg 62.66, loop_gain_db 62.022
+     - vres 0.50044, ota_error_0_pct 0.0886, margin_low_0_v 0.672, margin_high_0_v 0.66388, vres_31 0.5003, ota_error_31_pct 0.0595, margin_low_31_v 0.63846, margin_high_31_v 0.69309, window_margin_v 0.63846, ota_error_pct 0.0886, phase_margin_0_deg 62.364, phase_margin_closed_0_deg 62.66, ugf_0_mhz 1.1022, loop_gain_0_db 63.172, loop_gain_closed_0_db 64.018, phase_margin_31_deg 66.642, phase_margin_closed_31_deg 66.788, ugf_31_mhz 1.0171, loop_gain_31_db 62.008, loop_gain_closed_31_db 62.54, phase_margin_deg 62.364, phase_margin_closed_deg 62.66, loop_gain_db 62.008
    * - fast cold, 2.0 V, -40 C
      - startup
      - ran
-     - vres 0.50038, leg_a 1.6324e-16, entry_s 7.9534e-06, entry_outp_s 1.0266e-05, t_start_us 7.9534, t_outp_us 10.266, final_ua 18.785, final_outp_ua 299.84, leg_na 1.6324e-07
+     - vres 0.50037, leg_a 2.5833e-16, entry_s 8.9909e-06, entry_outp_s 1.2091e-05, t_start_us 8.9909, t_outp_us 12.091, final_ua 18.785, final_outp_ua 299.84, leg_na 2.5833e-07
    * - fast cold, 2.0 V, -40 C
      - dac_core_op
      - ran
-     - untrimmed_ua 299.65, trim_code 3, vres 0.50043, vbp_early 1.2195, vbp_late 1.2195, vbp_drift_mv 0, iload_ua 254.42, ioff_na 0.013755, vout_p 0.42507, iref_v 0.86564, vbp_v 1.2195, vbc_v 1.0931, source_first 0.092054, cascode_first 0.63374, source_last 0.095592, cascode_last 0.89939, source_reference 0.088728, cascode_reference 0.40038, segment_first_v 0.98462, segment_last_v 0.7173, vlow_v 0.3623, gate_first_v 0.36228, gate_off_v 2, target_v 0.72011, switch_first 0.30283, switch_last 0.21197, margin_source_v 0.088728, margin_cascode_v 0.40038, margin_switch_v 0.21197
+     - untrimmed_ua 299.65, trim_code 3, vres 0.50043, vbp_early 1.2195, vbp_drift_mv 0.00045993, iload_ua 254.42, ioff_na 0.010356, vout_p 0.42507, iref_v 0.86564, vbp_v 1.2195, vbc_v 1.0931, source_first 0.092054, cascode_first 0.63374, source_last 0.095592, cascode_last 0.8994, source_reference 0.088728, cascode_reference 0.40038, segment_first_v 0.98462, segment_last_v 0.7173, vlow_v 0.3623, gate_first_v 0.36225, gate_off_v 2, target_v 0.72011, switch_first 0.30281, switch_last 0.21195, margin_source_v 0.088728, margin_cascode_v 0.40038, margin_switch_v 0.21195
    * - fast cold, 2.0 V, -40 C
      - switch_driver
      - ran
-     - tclk_set 3e-07, tx_set 3.0029e-07, tclk_clear 4e-07, tx_clear 4.0027e-07, t_delay_ns 0.28945, vx_set 0.4085, vx_clear 0.29265, v_cross 0.4085, swp_off 2, swn_on 0.3, swp_on 0.3, swn_off 2, swing_v 1.7, level_errors 0, kick_mv 147.09, both_off_ns 0, seg_rest 0.95178, seg_rise_mv 9.4568, hold_droop_mv 1.2289e-05, idd_ua 0.30305, low_charge_fc 11.406
+     - tclk_set 3e-07, tx_set 3.0031e-07, tclk_clear 4e-07, tx_clear 4.0028e-07, t_delay_ns 0.30608, vx_set 0.38211, vx_clear 0.36408, v_cross 0.38211, swp_off 2, swn_on 0.3, swp_on 0.3, swn_off 2, swing_v 1.7, level_errors 0, kick_mv 37.565, both_off_ns 0, seg_rest 0.95178, seg_rise_mv 10.259, hold_droop_mv 1.0713e-05, idd_ua 0.3026, low_charge_fc 11.605
    * - fast cold, 2.0 V, -40 C
      - decoder_tran
      - ran
-     - decoder_idd_ua 6.9061, drivers_idd_ua 5.5596, decoder_errors 0, decoder_checks 304
+     - decoder_idd_ua 6.8455, drivers_idd_ua 5.566, decoder_errors 0, decoder_checks 304
    * - fast cold, 2.0 V, -40 C
      - dnl_mid
      - ran
-     - level_000_c000 -0.50095, level_001_c127 -0.0019553, level_002_c128 0.0019552, level_003_c255 0.50088, level_004_c000 -0.50093, vres 0.50038, zero_shift_lsb 0.00634, dnl_lsb 0.00466, lsb_mv 3.9288
+     - level_000_c000 -0.50095, level_001_c127 -0.0019553, level_002_c128 0.0019552, level_003_c255 0.50088, level_004_c000 -0.50092, vres 0.50037, zero_shift_lsb 0.00631, dnl_lsb 0.00466, lsb_mv 3.9287
    * - fast cold, 2.0 V, -40 C
      - reference_loop
      - ran
-     - vres 0.50038, gate_off_v 2, target_v 0.72009, amplifier_output_v 0.65764, vlow 0.33335, phase_margin_deg 78.876, loop_gain_db 72.22, ugf_mhz 0.12223, phase_margin_closed_deg 79.115, ugf_closed_mhz 0.12177, loop_gain_closed_db 73.398, reference_gain 0.99979
+     - vres 0.50037, gate_off_v 2, target_v 0.72009, amplifier_output_v 0.65764, vlow 0.33335, phase_margin_deg 78.803, loop_gain_db 72.22, ugf_mhz 0.12221, phase_margin_closed_deg 79.042, ugf_closed_mhz 0.12175, loop_gain_closed_db 73.397, reference_gain 0.99979
+   * - fast cold, 2.0 V, -40 C
+     - power_down
+     - ran
+     - vres 0.50037, iref_ua 18.785, active_ua 372.44, supply_ua 0.01223, analog_ua 0.010792, logic_ua 0.0014378, outp_na 0.017999, outn_na 3.3208, ota_load_na 2.7774e-06
+   * - fast cold, 2.0 V, -40 C
+     - wake
+     - ran
+     - vres_first 0.50037, vres_second 0.50037, rise_first 1.2001e-05, rise_second 3.8001e-05, entry_first_outp 1.6336e-05, end_first_outp -2.9965e-06, entry_first_iref 1.4003e-05, end_first_iref -1.8784e-07, entry_second_outp 4.2795e-05, end_second_outp -2.9965e-06, entry_second_iref 3.9541e-05, end_second_iref -1.8784e-07, vres 0.50037, t_first_us 4.3356, t_second_us 4.794, t_wake_us 4.794, t_first_converter_us 2.0022, t_second_converter_us 1.5404, t_converter_us 2.0022, outp_ua 299.65, converter_ua 18.785, en_first_us 12.001, en_second_us 38.001, wake_error_pct 0
    * - ss, res and cap low, 1.6 V, -40 C
      - vi_converter_op
      - ran
-     - vres 0.49861, iout_ua 18.936, i_res_ua 18.941, margin_low_v 0.24692, margin_high_v 0.84061, leg_na 2.103e-08, r_kohm 26.325, budget_ua 39.674, converter_ua 41.689, iin_v 0.93807, pass_margin_v 0.21164, passcasc_margin_v 0.6165, copy_margin_v 0.2044, copycasc_margin_v 0.17905, copy_headroom_v 0.17905
+     - vres 0.49861, iout_ua 18.936, i_res_ua 18.941, margin_low_v 0.24692, margin_high_v 0.84061, leg_na 4.7037e-08, r_kohm 26.325, budget_ua 39.674, converter_ua 41.688, iin_v 0.93807, pass_margin_v 0.21164, passcasc_margin_v 0.61651, copy_margin_v 0.2044, copycasc_margin_v 0.17905, copy_headroom_v 0.17905
    * - ss, res and cap low, 1.6 V, -40 C
      - loop
      - ran
-     - vres 0.49868, ota_error_0_pct 0.2638, margin_low_0_v 0.26262, margin_high_0_v 0.82606, vres_31 0.49853, ota_error_31_pct 0.2949, margin_low_31_v 0.22991, margin_high_31_v 0.8564, window_margin_v 0.22991, ota_error_pct 0.2949, phase_margin_0_deg 65.617, phase_margin_closed_0_deg 65.363, ugf_0_mhz 0.6325, loop_gain_0_db 62.778, loop_gain_closed_0_db 60.376, phase_margin_31_deg 69.366, phase_margin_closed_31_deg 68.914, ugf_31_mhz 0.5772, loop_gain_31_db 61.089, loop_gain_closed_31_db 58.727, phase_margin_deg 65.617, phase_margin_closed_deg 65.363, loop_gain_db 61.089
+     - vres 0.49868, ota_error_0_pct 0.2643, margin_low_0_v 0.26225, margin_high_0_v 0.82606, vres_31 0.49852, ota_error_31_pct 0.2954, margin_low_31_v 0.2295, margin_high_31_v 0.8564, window_margin_v 0.2295, ota_error_pct 0.2954, phase_margin_0_deg 65.617, phase_margin_closed_0_deg 65.365, ugf_0_mhz 0.6325, loop_gain_0_db 62.765, loop_gain_closed_0_db 60.383, phase_margin_31_deg 69.366, phase_margin_closed_31_deg 68.915, ugf_31_mhz 0.5772, loop_gain_31_db 61.074, loop_gain_closed_31_db 58.733, phase_margin_deg 65.617, phase_margin_closed_deg 65.365, loop_gain_db 61.074
    * - ss, res and cap low, 1.6 V, -40 C
      - startup
      - ran
-     - vres 0.49861, leg_a 2.103e-17, entry_s 1.0321e-05, entry_outp_s 1.194e-05, t_start_us 10.321, t_outp_us 11.94, final_ua 18.936, final_outp_ua 301.59, leg_na 2.103e-08
+     - vres 0.49861, leg_a 4.7037e-17, entry_s 1.2128e-05, entry_outp_s 1.4068e-05, t_start_us 12.128, t_outp_us 14.068, final_ua 18.936, final_outp_ua 301.59, leg_na 4.7037e-08
    * - ss, res and cap low, 1.6 V, -40 C
      - dac_core_op
      - ran
-     - untrimmed_ua 301.49, trim_code 3, vres 0.49867, vbp_early 0.67622, vbp_late 0.67622, vbp_drift_mv 0, iload_ua 256.13, ioff_na 0.021115, vout_p 0.42326, iref_v 0.89388, vbp_v 0.67622, vbc_v 0.5483, source_first 0.087673, cascode_first 0.2853, source_last 0.09148, cascode_last 0.53286, source_reference 0.092046, cascode_reference 0.57237, segment_first_v 0.96548, segment_last_v 0.71602, vlow_v 0.14322, gate_first_v 0.14323, gate_off_v 1.6, target_v 0.72016, switch_first 0.30859, switch_last 0.21925, margin_source_v 0.087673, margin_cascode_v 0.2853, margin_switch_v 0.21925
+     - untrimmed_ua 301.49, trim_code 3, vres 0.49867, vbp_early 0.67622, vbp_drift_mv 3.8822e-05, iload_ua 256.13, ioff_na 0.023855, vout_p 0.42326, iref_v 0.89388, vbp_v 0.67622, vbc_v 0.5483, source_first 0.087673, cascode_first 0.2853, source_last 0.091479, cascode_last 0.53286, source_reference 0.092046, cascode_reference 0.57237, segment_first_v 0.96548, segment_last_v 0.71602, vlow_v 0.14322, gate_first_v 0.14326, gate_off_v 1.6, target_v 0.72016, switch_first 0.30861, switch_last 0.21926, margin_source_v 0.087673, margin_cascode_v 0.2853, margin_switch_v 0.21926
    * - ss, res and cap low, 1.6 V, -40 C
      - switch_driver
      - ran
-     - tclk_set 3e-07, tx_set 3.0074e-07, tclk_clear 4e-07, tx_clear 4.0069e-07, t_delay_ns 0.73789, vx_set 0.30593, vx_clear 0.30647, v_cross 0.30647, swp_off 1.6, swn_on 0.3, swp_on 0.3, swn_off 1.6, swing_v 1.3, level_errors 0, kick_mv 130.98, both_off_ns 0, seg_rest 1.1234, seg_rise_mv 4.8999, hold_droop_mv 3.9604e-05, idd_ua 0.17049, low_charge_fc 8.4017
+     - tclk_set 3e-07, tx_set 3.0077e-07, tclk_clear 4e-07, tx_clear 4.0075e-07, t_delay_ns 0.77487, vx_set 0.30173, vx_clear 0.30457, v_cross 0.30456, swp_off 1.6, swn_on 0.3, swp_on 0.3, swn_off 1.6, swing_v 1.3, level_errors 0, kick_mv 124.63, both_off_ns 0, seg_rest 1.1234, seg_rise_mv 6.3824, hold_droop_mv 4.046e-05, idd_ua 0.1735, low_charge_fc 8.6958
    * - ss, res and cap low, 1.6 V, -40 C
      - decoder_tran
      - ran
-     - decoder_idd_ua 4.4546, drivers_idd_ua 3.0177, decoder_errors 0, decoder_checks 304
+     - decoder_idd_ua 4.4749, drivers_idd_ua 3.0785, decoder_errors 0, decoder_checks 304
    * - ss, res and cap low, 1.6 V, -40 C
      - dnl_mid
      - ran
-     - level_000_c000 -0.49839, level_001_c127 -0.0019421, level_002_c128 0.0019421, level_003_c255 0.49836, level_004_c000 -0.49838, vres 0.49861, zero_shift_lsb 0.00266, dnl_lsb 0.00629, lsb_mv 3.9088
+     - level_000_c000 -0.49839, level_001_c127 -0.0019421, level_002_c128 0.0019421, level_003_c255 0.49835, level_004_c000 -0.49838, vres 0.49861, zero_shift_lsb 0.00266, dnl_lsb 0.00629, lsb_mv 3.9088
    * - ss, res and cap low, 1.6 V, -40 C
      - reference_loop
      - ran
-     - vres 0.49861, gate_off_v 1.6, target_v 0.72016, amplifier_output_v 0.69747, vlow 0.11235, phase_margin_deg 79.092, loop_gain_db 62.23, ugf_mhz 0.12075, phase_margin_closed_deg 79.293, ugf_closed_mhz 0.12039, loop_gain_closed_db 63.188, reference_gain 0.99931
+     - vres 0.4986, gate_off_v 1.6, target_v 0.72016, amplifier_output_v 0.69747, vlow 0.11236, phase_margin_deg 79.006, loop_gain_db 62.23, ugf_mhz 0.12073, phase_margin_closed_deg 79.206, ugf_closed_mhz 0.12036, loop_gain_closed_db 63.188, reference_gain 0.99931
+   * - ss, res and cap low, 1.6 V, -40 C
+     - power_down
+     - ran
+     - vres 0.49861, iref_ua 18.936, active_ua 372.76, supply_ua 0.0098746, analog_ua 0.0092307, logic_ua 0.00064386, outp_na 0.029203, outn_na 2.2001, ota_load_na 8.7088e-07
+   * - ss, res and cap low, 1.6 V, -40 C
+     - wake
+     - ran
+     - vres_first 0.4986, vres_second 0.4986, rise_first 1.2001e-05, rise_second 3.8001e-05, entry_first_outp 1.7906e-05, end_first_outp -3.0148e-06, entry_first_iref 1.5816e-05, end_first_iref -1.8936e-07, entry_second_outp 4.4166e-05, end_second_outp -3.0148e-06, entry_second_iref 4.1595e-05, end_second_iref -1.8936e-07, vres 0.49861, t_first_us 5.9054, t_second_us 6.1654, t_wake_us 6.1654, t_first_converter_us 3.8158, t_second_converter_us 3.5948, t_converter_us 3.8158, outp_ua 301.49, converter_ua 18.936, en_first_us 12.001, en_second_us 38.001, wake_error_pct 0
    * - ss, res and cap low, 2.0 V, -40 C
      - vi_converter_op
      - ran
-     - vres 0.50027, iout_ua 19.009, i_res_ua 19.013, margin_low_v 0.64384, margin_high_v 0.8389, leg_na 2.7603e-08, r_kohm 26.312, budget_ua 40.171, converter_ua 42.469, iin_v 0.9392, pass_margin_v 0.21736, passcasc_margin_v 1.0124, copy_margin_v 0.21165, copycasc_margin_v 0.57507, copy_headroom_v 0.21165
+     - vres 0.50027, iout_ua 19.009, i_res_ua 19.013, margin_low_v 0.64384, margin_high_v 0.8389, leg_na 5.7946e-08, r_kohm 26.312, budget_ua 40.171, converter_ua 42.468, iin_v 0.93919, pass_margin_v 0.21736, passcasc_margin_v 1.0124, copy_margin_v 0.21165, copycasc_margin_v 0.57508, copy_headroom_v 0.21165
    * - ss, res and cap low, 2.0 V, -40 C
      - loop
      - ran
-     - vres 0.50034, ota_error_0_pct 0.0686, margin_low_0_v 0.65991, margin_high_0_v 0.8245, vres_31 0.50019, ota_error_31_pct 0.0386, margin_low_31_v 0.62643, margin_high_31_v 0.85451, window_margin_v 0.62643, ota_error_pct 0.0686, phase_margin_0_deg 63.486, phase_margin_closed_0_deg 63.545, ugf_0_mhz 0.7659, loop_gain_0_db 62.819, loop_gain_closed_0_db 63.319, phase_margin_31_deg 67.366, phase_margin_closed_31_deg 67.361, ugf_31_mhz 0.7172, loop_gain_31_db 61.777, loop_gain_closed_31_db 62.061, phase_margin_deg 63.486, phase_margin_closed_deg 63.545, loop_gain_db 61.777
+     - vres 0.50034, ota_error_0_pct 0.0682, margin_low_0_v 0.65955, margin_high_0_v 0.8245, vres_31 0.50019, ota_error_31_pct 0.0382, margin_low_31_v 0.62603, margin_high_31_v 0.85451, window_margin_v 0.62603, ota_error_pct 0.0682, phase_margin_0_deg 63.486, phase_margin_closed_0_deg 63.546, ugf_0_mhz 0.7659, loop_gain_0_db 62.811, loop_gain_closed_0_db 63.308, phase_margin_31_deg 67.367, phase_margin_closed_31_deg 67.361, ugf_31_mhz 0.7171, loop_gain_31_db 61.767, loop_gain_closed_31_db 62.05, phase_margin_deg 63.486, phase_margin_closed_deg 63.546, loop_gain_db 61.767
    * - ss, res and cap low, 2.0 V, -40 C
      - startup
      - ran
-     - vres 0.50027, leg_a 2.7603e-17, entry_s 8.5897e-06, entry_outp_s 1.006e-05, t_start_us 8.5897, t_outp_us 10.06, final_ua 19.009, final_outp_ua 303.19, leg_na 2.7603e-08
+     - vres 0.50027, leg_a 5.7946e-17, entry_s 1.0008e-05, entry_outp_s 1.2415e-05, t_start_us 10.008, t_outp_us 12.415, final_ua 19.009, final_outp_ua 303.19, leg_na 5.7946e-08
    * - ss, res and cap low, 2.0 V, -40 C
      - dac_core_op
      - ran
-     - untrimmed_ua 303.11, trim_code 2, vres 0.50033, vbp_early 1.077, vbp_late 1.077, vbp_drift_mv 0, iload_ua 254.73, ioff_na 0.014679, vout_p 0.42095, iref_v 0.89204, vbp_v 1.077, vbc_v 0.94954, source_first 0.093447, cascode_first 0.68314, source_last 0.096779, cascode_last 0.93041, source_reference 0.091891, cascode_reference 0.5724, segment_first_v 0.9655, segment_last_v 0.71645, vlow_v 0.14432, gate_first_v 0.14431, gate_off_v 2, target_v 0.72015, switch_first 0.31165, switch_last 0.22229, margin_source_v 0.091891, margin_cascode_v 0.5724, margin_switch_v 0.22229
+     - untrimmed_ua 303.11, trim_code 2, vres 0.50033, vbp_early 1.077, vbp_drift_mv 0.00044883, iload_ua 254.73, ioff_na 0.012925, vout_p 0.42095, iref_v 0.89204, vbp_v 1.077, vbc_v 0.94954, source_first 0.093446, cascode_first 0.68314, source_last 0.096779, cascode_last 0.93041, source_reference 0.09189, cascode_reference 0.5724, segment_first_v 0.9655, segment_last_v 0.71645, vlow_v 0.14433, gate_first_v 0.14428, gate_off_v 2, target_v 0.72015, switch_first 0.31163, switch_last 0.22228, margin_source_v 0.09189, margin_cascode_v 0.5724, margin_switch_v 0.22228
    * - ss, res and cap low, 2.0 V, -40 C
      - switch_driver
      - ran
-     - tclk_set 3e-07, tx_set 3.0042e-07, tclk_clear 4e-07, tx_clear 4.0037e-07, t_delay_ns 0.41935, vx_set 0.28825, vx_clear 0.2512, v_cross 0.28825, swp_off 2, swn_on 0.3, swp_on 0.3, swn_off 2, swing_v 1.7, level_errors 0, kick_mv 152.05, both_off_ns 0, seg_rest 1.1234, seg_rise_mv 8.9481, hold_droop_mv 2.4342e-05, idd_ua 0.23666, low_charge_fc 11.759
+     - tclk_set 3e-07, tx_set 3.0044e-07, tclk_clear 4e-07, tx_clear 4.0039e-07, t_delay_ns 0.43687, vx_set 0.2867, vx_clear 0.33424, v_cross 0.33424, swp_off 2, swn_on 0.3, swp_on 0.3, swn_off 2, swing_v 1.7, level_errors 0, kick_mv 62.209, both_off_ns 0, seg_rest 1.1234, seg_rise_mv 10.466, hold_droop_mv 2.3574e-05, idd_ua 0.23748, low_charge_fc 11.851
    * - ss, res and cap low, 2.0 V, -40 C
      - decoder_tran
      - ran
-     - decoder_idd_ua 5.8463, drivers_idd_ua 4.1182, decoder_errors 0, decoder_checks 304
+     - decoder_idd_ua 5.832, drivers_idd_ua 4.222, decoder_errors 0, decoder_checks 304
    * - ss, res and cap low, 2.0 V, -40 C
      - dnl_mid
      - ran
-     - level_000_c000 -0.50103, level_001_c127 -0.0019546, level_002_c128 0.0019545, level_003_c255 0.501, level_004_c000 -0.50102, vres 0.50027, zero_shift_lsb 0.00257, dnl_lsb 0.00519, lsb_mv 3.9295
+     - level_000_c000 -0.50102, level_001_c127 -0.0019546, level_002_c128 0.0019545, level_003_c255 0.50099, level_004_c000 -0.50101, vres 0.50027, zero_shift_lsb 0.00257, dnl_lsb 0.00519, lsb_mv 3.9295
    * - ss, res and cap low, 2.0 V, -40 C
      - reference_loop
      - ran
-     - vres 0.50027, gate_off_v 2, target_v 0.72015, amplifier_output_v 0.69773, vlow 0.11137, phase_margin_deg 79.01, loop_gain_db 62.031, ugf_mhz 0.12229, phase_margin_closed_deg 79.219, ugf_closed_mhz 0.12189, loop_gain_closed_db 62.015, reference_gain 0.99921
+     - vres 0.50027, gate_off_v 2, target_v 0.72015, amplifier_output_v 0.69773, vlow 0.11137, phase_margin_deg 78.923, loop_gain_db 62.031, ugf_mhz 0.12227, phase_margin_closed_deg 79.132, ugf_closed_mhz 0.12186, loop_gain_closed_db 62.015, reference_gain 0.99921
+   * - ss, res and cap low, 2.0 V, -40 C
+     - power_down
+     - ran
+     - vres 0.50027, iref_ua 19.009, active_ua 375.32, supply_ua 0.011322, analog_ua 0.009748, logic_ua 0.0015742, outp_na 0.02691, outn_na 2.2553, ota_load_na 8.3647e-07
+   * - ss, res and cap low, 2.0 V, -40 C
+     - wake
+     - ran
+     - vres_first 0.50027, vres_second 0.50027, rise_first 1.2001e-05, rise_second 3.8001e-05, entry_first_outp 1.657e-05, end_first_outp -3.031e-06, entry_first_iref 1.4311e-05, end_first_iref -1.9009e-07, entry_second_outp 4.2989e-05, end_second_outp -3.031e-06, entry_second_iref 3.9799e-05, end_second_iref -1.9009e-07, vres 0.50027, t_first_us 4.569, t_second_us 4.988, t_wake_us 4.988, t_first_converter_us 2.31, t_second_converter_us 1.7987, t_converter_us 2.31, outp_ua 303.11, converter_ua 19.009, en_first_us 12.001, en_second_us 38.001, wake_error_pct 0
    * - ff, res and cap high, 1.6 V, 125 C
      - vi_converter_op
      - ran
-     - vres 0.50032, iout_ua 13.546, i_res_ua 13.548, margin_low_v 0.4986, margin_high_v 0.38115, leg_na 0.010611, r_kohm 36.93, budget_ua 28.899, converter_ua 30.355, iin_v 0.8213, pass_margin_v 0.30696, passcasc_margin_v 0.43931, copy_margin_v 0.29975, copycasc_margin_v 0.12036, copy_headroom_v 0.12036
+     - vres 0.50031, iout_ua 13.546, i_res_ua 13.548, margin_low_v 0.49859, margin_high_v 0.38115, leg_na 0.0046385, r_kohm 36.93, budget_ua 28.899, converter_ua 30.355, iin_v 0.82129, pass_margin_v 0.30697, passcasc_margin_v 0.43932, copy_margin_v 0.29975, copycasc_margin_v 0.12036, copy_headroom_v 0.12036
    * - ff, res and cap high, 1.6 V, 125 C
      - loop
      - ran
-     - vres 0.50041, ota_error_0_pct 0.0815, margin_low_0_v 0.51897, margin_high_0_v 0.36377, vres_31 0.50022, ota_error_31_pct 0.0448, margin_low_31_v 0.47698, margin_high_31_v 0.39962, window_margin_v 0.36377, ota_error_pct 0.0815, phase_margin_0_deg 71.827, phase_margin_closed_0_deg 71.902, ugf_0_mhz 0.3275, loop_gain_0_db 60.933, loop_gain_closed_0_db 61.355, phase_margin_31_deg 74.181, phase_margin_closed_31_deg 74.164, ugf_31_mhz 0.315, loop_gain_31_db 60.101, loop_gain_closed_31_db 60.491, phase_margin_deg 71.827, phase_margin_closed_deg 71.902, loop_gain_db 60.101
+     - vres 0.5004, ota_error_0_pct 0.0796, margin_low_0_v 0.5183, margin_high_0_v 0.36377, vres_31 0.50021, ota_error_31_pct 0.043, margin_low_31_v 0.47623, margin_high_31_v 0.39962, window_margin_v 0.36377, ota_error_pct 0.0796, phase_margin_0_deg 71.828, phase_margin_closed_0_deg 71.903, ugf_0_mhz 0.3275, loop_gain_0_db 60.949, loop_gain_closed_0_db 61.36, phase_margin_31_deg 74.182, phase_margin_closed_31_deg 74.166, ugf_31_mhz 0.315, loop_gain_31_db 60.111, loop_gain_closed_31_db 60.49, phase_margin_deg 71.828, phase_margin_closed_deg 71.903, loop_gain_db 60.111
    * - ff, res and cap high, 1.6 V, 125 C
      - startup
      - ran
-     - vres 0.50032, leg_a 1.0611e-11, entry_s 9.5189e-06, entry_outp_s 1.2575e-05, t_start_us 9.5189, t_outp_us 12.575, final_ua 13.546, final_outp_ua 216.39, leg_na 0.010611
+     - vres 0.50031, leg_a 4.6385e-12, entry_s 1.2469e-05, entry_outp_s 1.5682e-05, t_start_us 12.469, t_outp_us 15.682, final_ua 13.546, final_outp_ua 216.39, leg_na 0.0046385
    * - ff, res and cap high, 1.6 V, 125 C
      - dac_core_op
-     - ran; misses unit_cascode_headroom (0.0017854 against at least 0.02); misses switch_saturation (-0.030803 against at least 0.05)
-     - untrimmed_ua 216, trim_code 29, vres 0.50024, vbp_early 1.0274, vbp_late 1.0274, vbp_drift_mv 0, iload_ua 254.39, ioff_na 4.3454, vout_p 0.61404, iref_v 0.87815, vbp_v 1.0274, vbc_v 0.8561, source_first 0.079758, cascode_first 0.0017854, source_last 0.094538, cascode_last 0.33699, source_reference 0.086083, cascode_reference 0.050892, segment_first_v 1.0791, segment_last_v 0.73769, vlow_v 0.64201, gate_first_v 0.64196, gate_off_v 1.6, target_v 0.71908, switch_first 0.06137, switch_last -0.030803, margin_source_v 0.079758, margin_cascode_v 0.0017854, margin_switch_v -0.030803
+     - ran; misses unit_cascode_headroom (0.0017682 against at least 0.02); misses switch_saturation (-0.030776 against at least 0.05)
+     - untrimmed_ua 216, trim_code 29, vres 0.50023, vbp_early 1.0274, vbp_drift_mv 0.0003779, iload_ua 254.38, ioff_na 4.3317, vout_p 0.61403, iref_v 0.87815, vbp_v 1.0274, vbc_v 0.85611, source_first 0.079754, cascode_first 0.0017682, source_last 0.094537, cascode_last 0.33698, source_reference 0.086083, cascode_reference 0.050892, segment_first_v 1.0791, segment_last_v 0.7377, vlow_v 0.64203, gate_first_v 0.642, gate_off_v 1.6, target_v 0.7191, switch_first 0.061415, switch_last -0.030776, margin_source_v 0.079754, margin_cascode_v 0.0017682, margin_switch_v -0.030776
    * - ff, res and cap high, 1.6 V, 125 C
      - switch_driver
      - ran
-     - tclk_set 3e-07, tx_set 3.0037e-07, tclk_clear 4e-07, tx_clear 4.003e-07, t_delay_ns 0.36547, vx_set 0.35446, vx_clear 0.3342, v_cross 0.35446, swp_off 1.6, swn_on 0.3, swp_on 0.3, swn_off 1.6, swing_v 1.3, level_errors 0, kick_mv 83.344, both_off_ns 0, seg_rest 0.84023, seg_rise_mv 1.2536, hold_droop_mv 1.7232e-05, idd_ua 0.34732, low_charge_fc 9.6565
+     - tclk_set 3e-07, tx_set 3.0039e-07, tclk_clear 4e-07, tx_clear 4.0032e-07, t_delay_ns 0.38985, vx_set 0.3572, vx_clear 0.31663, v_cross 0.3572, swp_off 1.6, swn_on 0.3, swp_on 0.30001, swn_off 1.6, swing_v 1.3, level_errors 0, kick_mv 87.688, both_off_ns 0, seg_rest 0.84023, seg_rise_mv 2.6122, hold_droop_mv 1.814e-05, idd_ua 0.30984, low_charge_fc 10.043
    * - ff, res and cap high, 1.6 V, 125 C
      - decoder_tran
      - ran
-     - decoder_idd_ua 6.1676, drivers_idd_ua 6.5624, decoder_errors 0, decoder_checks 304
+     - decoder_idd_ua 6.1064, drivers_idd_ua 5.766, decoder_errors 0, decoder_checks 304
    * - ff, res and cap high, 1.6 V, 125 C
      - dnl_mid
      - ran
-     - level_000_c000 -0.52233, level_001_c127 -0.0020412, level_002_c128 0.0020407, level_003_c255 0.52209, level_004_c000 -0.52221, vres 0.50032, zero_shift_lsb 0.0302, dnl_lsb 0.00339, lsb_mv 4.0958
+     - level_000_c000 -0.52232, level_001_c127 -0.0020411, level_002_c128 0.0020406, level_003_c255 0.52208, level_004_c000 -0.5222, vres 0.50031, zero_shift_lsb 0.0302, dnl_lsb 0.00339, lsb_mv 4.0957
    * - ff, res and cap high, 1.6 V, 125 C
      - reference_loop
      - ran
-     - vres 0.50032, gate_off_v 1.6, target_v 0.71921, amplifier_output_v 0.52529, vlow 0.67228, phase_margin_deg 77.655, loop_gain_db 65.888, ugf_mhz 0.058926, phase_margin_closed_deg 77.422, ugf_closed_mhz 0.05905, loop_gain_closed_db 45.129, reference_gain 1.0056
+     - vres 0.50031, gate_off_v 1.6, target_v 0.71923, amplifier_output_v 0.52575, vlow 0.6723, phase_margin_deg 77.692, loop_gain_db 65.43, ugf_mhz 0.058896, phase_margin_closed_deg 77.465, ugf_closed_mhz 0.059014, loop_gain_closed_db 45.35, reference_gain 1.0054
+   * - ff, res and cap high, 1.6 V, 125 C
+     - power_down
+     - ran
+     - vres 0.50031, iref_ua 13.546, active_ua 267.65, supply_ua 0.43459, analog_ua 0.40719, logic_ua 0.027405, outp_na 0.0065514, outn_na 364.49, ota_load_na 0.15275
+   * - ff, res and cap high, 1.6 V, 125 C
+     - wake
+     - ran
+     - vres_first 0.50031, vres_second 0.50031, rise_first 1.2001e-05, rise_second 3.8001e-05, entry_first_outp 2.0044e-05, end_first_outp -2.1597e-06, entry_first_iref 1.6487e-05, end_first_iref -1.3546e-07, entry_second_outp 4.6479e-05, end_second_outp -2.1595e-06, entry_second_iref 4.2312e-05, end_second_iref -1.3546e-07, vres 0.50031, t_first_us 8.0432, t_second_us 8.4779, t_wake_us 8.4779, t_first_converter_us 4.486, t_second_converter_us 4.3114, t_converter_us 4.486, outp_ua 215.99, converter_ua 13.546, en_first_us 12.001, en_second_us 38.001, wake_error_pct 0.00023149
    * - ff, res and cap high, 2.0 V, 125 C
      - vi_converter_op
      - ran
-     - vres 0.50166, iout_ua 13.588, i_res_ua 13.589, margin_low_v 0.89802, margin_high_v 0.38057, leg_na 0.013392, r_kohm 36.917, budget_ua 29.024, converter_ua 30.718, iin_v 0.82229, pass_margin_v 0.31305, passcasc_margin_v 0.83537, copy_margin_v 0.30871, copycasc_margin_v 0.51599, copy_headroom_v 0.30871
+     - vres 0.50165, iout_ua 13.588, i_res_ua 13.588, margin_low_v 0.89802, margin_high_v 0.38057, leg_na 0.0055474, r_kohm 36.917, budget_ua 29.024, converter_ua 30.717, iin_v 0.82228, pass_margin_v 0.31305, passcasc_margin_v 0.83538, copy_margin_v 0.30871, copycasc_margin_v 0.516, copy_headroom_v 0.30871
    * - ff, res and cap high, 2.0 V, 125 C
      - loop
      - ran
-     - vres 0.50175, ota_error_0_pct 0.3505, margin_low_0_v 0.91853, margin_high_0_v 0.36324, vres_31 0.50155, ota_error_31_pct 0.3108, margin_low_31_v 0.87625, margin_high_31_v 0.39896, window_margin_v 0.36324, ota_error_pct 0.3505, phase_margin_0_deg 71.346, phase_margin_closed_0_deg 71.474, ugf_0_mhz 0.3442, loop_gain_0_db 60.268, loop_gain_closed_0_db 61.107, phase_margin_31_deg 73.691, phase_margin_closed_31_deg 73.759, ugf_31_mhz 0.3332, loop_gain_31_db 59.509, loop_gain_closed_31_db 60.201, phase_margin_deg 71.346, phase_margin_closed_deg 71.474, loop_gain_db 59.509
+     - vres 0.50174, ota_error_0_pct 0.3488, margin_low_0_v 0.91798, margin_high_0_v 0.36324, vres_31 0.50155, ota_error_31_pct 0.3092, margin_low_31_v 0.87563, margin_high_31_v 0.39896, window_margin_v 0.36324, ota_error_pct 0.3488, phase_margin_0_deg 71.347, phase_margin_closed_0_deg 71.475, ugf_0_mhz 0.3441, loop_gain_0_db 60.294, loop_gain_closed_0_db 61.129, phase_margin_31_deg 73.692, phase_margin_closed_31_deg 73.76, ugf_31_mhz 0.3332, loop_gain_31_db 59.528, loop_gain_closed_31_db 60.215, phase_margin_deg 71.347, phase_margin_closed_deg 71.475, loop_gain_db 59.528
    * - ff, res and cap high, 2.0 V, 125 C
      - startup
      - ran
-     - vres 0.50166, leg_a 1.3392e-11, entry_s 8.2511e-06, entry_outp_s 1.1006e-05, t_start_us 8.2511, t_outp_us 11.006, final_ua 13.588, final_outp_ua 217.31, leg_na 0.013392
+     - vres 0.50165, leg_a 5.5474e-12, entry_s 1.0666e-05, entry_outp_s 1.4141e-05, t_start_us 10.666, t_outp_us 14.141, final_ua 13.588, final_outp_ua 217.31, leg_na 0.0055474
    * - ff, res and cap high, 2.0 V, 125 C
      - dac_core_op
-     - ran; misses switch_saturation (-0.03468 against at least 0.05)
-     - untrimmed_ua 217.12, trim_code 29, vres 0.50157, vbp_early 1.4268, vbp_late 1.4268, vbp_drift_mv 0, iload_ua 255.95, ioff_na 0.081426, vout_p 0.61782, iref_v 0.87939, vbp_v 1.4268, vbc_v 1.2552, source_first 0.095476, cascode_first 0.39329, source_last 0.10018, cascode_last 0.73267, source_reference 0.086156, cascode_reference 0.050879, segment_first_v 1.0803, segment_last_v 0.7388, vlow_v 0.64122, gate_first_v 0.64119, gate_off_v 2, target_v 0.71908, switch_first 0.057375, switch_last -0.03468, margin_source_v 0.086156, margin_cascode_v 0.050879, margin_switch_v -0.03468
+     - ran; misses switch_saturation (-0.034683 against at least 0.05)
+     - untrimmed_ua 217.12, trim_code 29, vres 0.50156, vbp_early 1.4268, vbp_drift_mv 0.00023111, iload_ua 255.95, ioff_na 0.076234, vout_p 0.61781, iref_v 0.87938, vbp_v 1.4268, vbc_v 1.2552, source_first 0.095475, cascode_first 0.39327, source_last 0.10018, cascode_last 0.73266, source_reference 0.086155, cascode_reference 0.05088, segment_first_v 1.0804, segment_last_v 0.73881, vlow_v 0.64125, gate_first_v 0.64116, gate_off_v 2, target_v 0.71911, switch_first 0.057377, switch_last -0.034683, margin_source_v 0.086155, margin_cascode_v 0.05088, margin_switch_v -0.034683
    * - ff, res and cap high, 2.0 V, 125 C
      - switch_driver
      - ran
-     - tclk_set 3e-07, tx_set 3.0027e-07, tclk_clear 4e-07, tx_clear 4.0022e-07, t_delay_ns 0.26728, vx_set 0.38837, vx_clear 0.37592, v_cross 0.38837, swp_off 2, swn_on 0.3, swp_on 0.3, swn_off 2, swing_v 1.7, level_errors 0, kick_mv 56.476, both_off_ns 0, seg_rest 0.84023, seg_rise_mv 5.9335, hold_droop_mv 2.9332e-05, idd_ua 0.63864, low_charge_fc 12.748
+     - tclk_set 3e-07, tx_set 3.0028e-07, tclk_clear 4e-07, tx_clear 4.0025e-07, t_delay_ns 0.28333, vx_set 0.38295, vx_clear 0.41054, v_cross 0.41054, swp_off 2, swn_on 0.3, swp_on 0.30001, swn_off 2, swing_v 1.7, level_errors 0, kick_mv 63.84, both_off_ns 0, seg_rest 0.84023, seg_rise_mv 7.1949, hold_droop_mv 4.888e-05, idd_ua 0.56534, low_charge_fc 13.559
    * - ff, res and cap high, 2.0 V, 125 C
      - decoder_tran
      - ran
-     - decoder_idd_ua 10.26, drivers_idd_ua 12.297, decoder_errors 0, decoder_checks 304
+     - decoder_idd_ua 10.472, drivers_idd_ua 10.8, decoder_errors 0, decoder_checks 304
    * - ff, res and cap high, 2.0 V, 125 C
      - dnl_mid
      - ran
-     - level_000_c000 -0.52454, level_001_c127 -0.0020508, level_002_c128 0.0020504, level_003_c255 0.52432, level_004_c000 -0.52443, vres 0.50166, zero_shift_lsb 0.0283, dnl_lsb 0.00293, lsb_mv 4.1132
+     - level_000_c000 -0.52453, level_001_c127 -0.0020507, level_002_c128 0.0020503, level_003_c255 0.52431, level_004_c000 -0.52442, vres 0.50165, zero_shift_lsb 0.0283, dnl_lsb 0.00293, lsb_mv 4.1131
    * - ff, res and cap high, 2.0 V, 125 C
      - reference_loop
      - ran
-     - vres 0.50166, gate_off_v 2, target_v 0.71922, amplifier_output_v 0.52591, vlow 0.67148, phase_margin_deg 77.711, loop_gain_db 66, ugf_mhz 0.059245, phase_margin_closed_deg 77.479, ugf_closed_mhz 0.059367, loop_gain_closed_db 45.136, reference_gain 1.0056
+     - vres 0.50165, gate_off_v 2, target_v 0.71924, amplifier_output_v 0.52658, vlow 0.67152, phase_margin_deg 77.785, loop_gain_db 65.449, ugf_mhz 0.059213, phase_margin_closed_deg 77.564, ugf_closed_mhz 0.059328, loop_gain_closed_db 45.456, reference_gain 1.0054
+   * - ff, res and cap high, 2.0 V, 125 C
+     - power_down
+     - ran
+     - vres 0.50165, iref_ua 13.588, active_ua 269.27, supply_ua 0.45536, analog_ua 0.41723, logic_ua 0.038129, outp_na 0.0065638, outn_na 365.05, ota_load_na 0.15123
+   * - ff, res and cap high, 2.0 V, 125 C
+     - wake
+     - ran
+     - vres_first 0.50165, vres_second 0.50165, rise_first 1.2001e-05, rise_second 3.8001e-05, entry_first_outp 1.913e-05, end_first_outp -2.1711e-06, entry_first_iref 1.5052e-05, end_first_iref -1.3587e-07, entry_second_outp 4.5395e-05, end_second_outp -2.1711e-06, entry_second_iref 4.0646e-05, end_second_iref -1.3588e-07, vres 0.50165, t_first_us 7.1296, t_second_us 7.3938, t_wake_us 7.3938, t_first_converter_us 3.0509, t_second_converter_us 2.6453, t_converter_us 3.0509, outp_ua 217.12, converter_ua 13.588, en_first_us 12.001, en_second_us 38.001, wake_error_pct 4.6058e-05

@@ -169,8 +169,10 @@ them.
      - minor
      - Mismatch rows on start-up and the OTA window, and a unit-spread bench against Pelgrom's law.
      - The rows ``startup_mismatch``, ``startup_leg_mismatch`` and ``ota_window_mismatch`` (10 samples at each
-       corner) and ``unit_spread`` (30 samples at tt, sigma over mean 1.08% on the extracted core in the CI run
-       against the Pelgrom figure of 1.00%).
+       corner) and ``unit_spread`` (30 samples at tt against the Pelgrom figure of 1.01%: the unit over the
+       mean of the other 254 units of its run spread by 1.01% in the clean-clone CI run of commit 09a26c4;
+       the unit's current alone, the row's figure before, carries the converter's common spread too and
+       read 1.08% and, once the mismatch draws moved, 1.35%).
        ``doc/design_notes.rst`` explains the DNL spread (unit gm/Id 6.5 /V, not 8 /V).
    * - C7
      - Loop gain of 34 to 43 dB costs up to 0.8% of full scale against 0.3% budgeted.
@@ -289,3 +291,78 @@ R2 is now set by the OTA's output stage, not its input pair; the rows ``ota_wind
      - ``make trial`` on commit a2351ce: no DRC violation in either deck and an LVS match for one unit. In
        the clean-clone CI run of commit 2a23a11, on the new mix: fs_trimmed -3.19% worst, trim_range 3.64
        steps to spare, drift 254 to 264 ppm/C as simulated and 22 to 47 ppm/C with the kit's coefficients.
+
+Review of the power-down and margin plan
+----------------------------------------
+
+A reading of the power-down plan against the netlists of the signed-off macro added P1 to P8. Figures below
+come from the clean-clone CI run of commit 09a26c4 unless a run is named. P4 and P7 belong to drawing the
+converter, and P6 to drawing the whole macro, so they stand as pending in ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - With the pass gate held at vdd, the OTA input on vref was expected to conduct backwards through the
+       tail into the NMOS mirror, whose output device would then pull on the held node, about 28 uA at
+       typical.
+     - serious
+     - An NMOS footer (W 8 L 0.5) under the mirror's sources, off while en is low. In the circuit as built the
+       tail is a device on the pass gate and is off with it, so the path carries leakage alone: with the
+       footer held on, a design-work copy of ``power_down`` at tt drew 0.0138 uA with 1.17 nA into the OTA
+       load.
+     - Row ``pd_supply_current``, 0.455 uA worst (ff_hot), and ``pd_supply_current_typical``, 0.0133 uA; the
+       OTA load's current is printed (``power_down.ota_load_na``), 0.15 nA at ff_hot. The window at the
+       passive crossing is in the crossing table of ``doc/design_notes.rst``.
+   * - P2
+     - The clamp leaves each unit source at Vsg = 0, so code 255 held would leak into outp.
+     - serious
+     - The drivers hold swp high and pull swn to vss while en is low, so every segment steers to outn, and the
+       latch keeps its bit.
+     - Row ``pd_output_current`` at 1.6 and 2.0 V at every corner: 0.029 nA worst (ss_cold, 1.6 V) against
+       10 nA, with outn beside it (365 nA at ff_hot). Mismatch samples were not run on this row; the outp
+       current of 6 pA at ff_hot is more than three decades under the limit.
+   * - P3
+     - A wake-up inside ``whole`` costs about 100 s of run time a microsecond.
+     - serious
+     - en stays out of ``whole``, which ties it high; ``wake`` checks that outp returns to the level held
+       before en fell.
+     - ``wake.wake_error_pct``, 0 at every corner; the run times in the README.
+   * - P4
+     - The converter's benches read devices that extraction renames.
+     - serious
+     - Ports and replicas, with the drawn converter.
+     - Pending, with the drawn converter.
+   * - P5
+     - The wake-up row timed the converter, while the output trails it by the vbp slew.
+     - serious
+     - The row holds the outp current's 1% time, and the model takes that figure.
+     - Rows ``wake`` (7.49 us worst, ss_cold) and ``wake_mismatch`` (7.72 us, ss_cold sample 6); the
+       converter's 1% time is printed beside them; ``model_fs`` writes the outp figure into the model's file.
+   * - P6
+     - 0.8 pF a side of output wiring gives 49.8 ns of settling from the load alone.
+     - minor
+     - At most 0.7 pF a side.
+     - Pending, with the drawn macro's settling row.
+   * - P7
+     - The drawn-converter plan counted 32 composite units, where the netlist has 29.
+     - minor
+     - Draw 29.
+     - Pending, with the converter's LVS.
+   * - P8
+     - The low-level reference needs a bias, which draws current in power-down or collapses with vbp.
+     - minor
+     - The reference takes its current from vbp and vbc alone, so the clamp stops it. Each driver's enable
+       pull-down takes its swn, and through the swn stage's pull-down vlow, to vss, so vlow rests at a known
+       level.
+     - Rows ``pd_supply_current`` and ``wake`` with the reference fitted in the probed macro.
+
+A wake-up with the signed-off start-up leg overshot to about four times the converter's current and two and a
+half times full scale at outp, which no review case had named. The leg is now W 0.42 L 6, and the case is
+in ``doc/design_notes.rst`` under "Power-down".

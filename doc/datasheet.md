@@ -4,25 +4,27 @@ Nooktrim IDAC is an 8-bit current-steering DAC hard macro for SKY130 microcontro
 1.8 V devices. It sources a full scale of 255 uA (1 uA LSB) into a differential on-chip load of 2 kOhm and
 2 pF on each side. You set full scale with a 0.5 V reference, which the macro turns into a current across an
 on-chip composite poly resistor, and you trim it once at 27 C with five static trim pins. After that one trim,
-full scale stays within 6% of 255 uA from 1.6 to 2.0 V and from -40 to 125 C.
+full scale stays within 6% of 255 uA from 1.6 to 2.0 V and from -40 to 125 C. The pin en turns the
+analog part off, and the macro then draws 13 nA at 1.8 V and 27 C.
 
 ```
  vref (0.5 V)                                        code[7:0], clk, rst_n
       |                                                     |
  +----v-----------------+                       +-----------v-------------+
  | vi_converter         |<-- trim[4:0]          | thermometer_decoder     |
- | current-mirror OTA,  |                       | one 19-bit register     |
+ | current-mirror OTA,  |<-- en                 | one 19-bit register     |
  | PMOS pass, composite |                       +-----------+-------------+
  | resistor, start-up   |                                   | 15 therm + 4 bin
  +----+-----------------+   +---------------------+  vlow  +-----------v-------------+
-      | iref 16 uA          | low_level_reference |------->| switch_driver x 19      |
+      | iref 16 uA          | low_level_reference |------->| switch_driver x 19      |<-- en
  +----v-----------------+   | replica switch on   |        +-----------+-------------+
  | bias_mirror          |-->| vbp, vbc and vref   |                    | gate pairs
  +----+-----------------+   +---------------------+  +-----------------v---------+
-      | vbp, vbc                                     | cell_array                |
-      +--------------------------------------------->| 255 cascoded lvt units    |
-  dac_core = bias_mirror + cell_array                | 15 x 16 unary, 8 4 2 1    |
-                                                     +------+-------------+------+
+      | vbp, vbc     +-------------+                 | cell_array                |
+      +------------->| bias_clamp  |<-- en           | 255 cascoded lvt units    |
+      |              +-------------+                 | 15 x 16 unary, 8 4 2 1    |
+      +--------------------------------------------->|                           |
+  dac_core = bias_mirror + cell_array                +------+-------------+------+
                                                             outp          outn
                                                      +------v-------------v------+
                                                      | output_load: 2 kOhm, 2 pF |
@@ -39,6 +41,8 @@ bits drive binary segments of 8, 4, 2 and 1 units. Each segment steers its curre
 lvt switch pair. The switch drivers pull the on switch's gate down to a low level, vlow, that the
 low-level reference sets from a replica switch whose source a loop on vref holds at 0.72 V, so that the on
 switches stay saturated at code 255 at every corner; the reference takes its current from the bias lines.
+A start-up leg pulls the pass gate down at power-up and at each rise of en, until a small copy of the pass
+current releases it. The bias clamp, outside the drawn core, holds vbp and vbc at vdd while en is low.
 
 ## Pins
 
@@ -52,6 +56,7 @@ switches stay saturated at code 255 at every corner; the reference takes its cur
 | code[7:0] | input | logic | input code, 255 puts the whole full scale on outp |
 | trim[4:0] | input | logic, static | full-scale trim, code 0 gives the lowest current and 31 the highest |
 | outp, outn | output | 0 to 0.6 V | current outputs into the on-chip loads |
+| en | input | logic, active high | enable; low turns the analog part off, and the output returns at the last code sampled after the wake-up time |
 
 ## Operating conditions
 
@@ -64,12 +69,12 @@ switches stay saturated at code 255 at every corner; the reference takes its cur
 | Clock rate | | | 10 | MHz |
 
 vref must be temperature-flat, such as a divided bandgap voltage. The trim pins are static and may be tied or
-driven from a register that holds them after trim.
+driven from a register that holds them after trim. Tie en to vdd if you never power the macro down.
 
 ## Electrical characteristics
 
-Every figure in this section comes from one run of `.ci/run` on a clean clone of commit 2a23a11
-(2026-12-25, 23.2 minutes on 8 cores), which ran `signoff run` in full on both configurations and ended
+Every figure in this section comes from one run of `.ci/run` on a clean clone of commit 09a26c4
+(2026-12-26, 25.0 minutes on 8 cores), which ran `signoff run` in full on both configurations and ended
 SIGNOFF PASS on each. The
 tables are typed out by `python3 scripts/readme_results.py --datasheet` from signoff's own tables of that run.
 Each row is a row of the specification, judged at the corners below and, where the row says so, at every
@@ -85,45 +90,45 @@ under `build/signoff/nooktrim/` (`build/signoff/dac_core/` for the drawn core's 
 
 From says what was simulated. "extracted dac_core, the rest schematic" is the Magic extraction of the drawn
 core, with its wiring as capacitors, and the hand-written netlists of the converter, low-level reference,
-switch drivers, synthesised decoder and output load. "model" rows take the real-number model's output with the parameters that the block
+switch drivers, bias clamp, synthesised decoder and output load. "model" rows take the real-number model's output with the parameters that the block
 runs of the same corner and sample gave. "RTL" rows simulate the decoder's SystemVerilog in Icarus, or take
 it through the place-and-route flow, on which no transistor corner bears, so signoff files them under tt.
 
 | Row | Parameter | Limit | Worst | Unit | Where | Status | From | Bench folder |
 |---|---|---|---|---|---|---|---|---|
-| fs_trimmed | Full-scale error from 255 uA after one-point trim at 27 C and 1.8 V (transistors) | at least -6, at most 6 | -3.187 | % | ss_cold temp=125 vdd=1.6 | met | extracted dac_core, the rest schematic | `spec/fs_trimmed` |
-| trim_range | Trim steps to spare beyond the code that the untrimmed full scale needs, under mismatch (transistors) | at least 1 | 3.6384 | steps | ss_cold temp=27 vdd=1.8 sample 1 | met | extracted dac_core, the rest schematic | `spec/fs_untrimmed` |
-| dnl_mid | Magnitude of DNL at the 127-to-128 transition, fixed-seed mismatch (extracted array) | at most 0.5 | 0.12226 | LSB | ss_cold sample 4 | met | extracted dac_core, the rest schematic | `spec/dnl_mid` |
-| inl | INL over all codes, endpoint line, with mismatch-derived cell currents (model) | at most 1 | 0.2389 | LSB | ss_cold sample 2 | met | model, block runs on extracted dac_core, the rest schematic | `spec/inl_model` |
-| inl_stretch | INL over all codes, stretch limit (model) | at most 0.5 | 0.2389 | LSB | ss_cold sample 2 | met (stretch) | model, block runs on extracted dac_core, the rest schematic | `spec/inl_model` |
-| settling | Full-scale step settles to 0.5 LSB at 10 MS/s (extracted transistors) | at most 50 | 33.378 | ns | ss_cold | met | extracted dac_core, the rest schematic | `spec/settle` |
-| startup | Converter current within 1% of its final value, from the start of a 10 us supply ramp (transistors) | at most 20 | 10.403 | us | ss_cold | met | extracted dac_core, the rest schematic | `spec/startup` |
+| fs_trimmed | Full-scale error from 255 uA after one-point trim at 27 C and 1.8 V (transistors) | at least -6, at most 6 | -3.1888 | % | ss_cold temp=125 vdd=1.6 | met | extracted dac_core, the rest schematic | `spec/fs_trimmed` |
+| trim_range | Trim steps to spare beyond the code that the untrimmed full scale needs, under mismatch (transistors) | at least 1 | 3.8599 | steps | ff_hot temp=27 vdd=1.8 sample 5 | met | extracted dac_core, the rest schematic | `spec/fs_untrimmed` |
+| dnl_mid | Magnitude of DNL at the 127-to-128 transition, fixed-seed mismatch (extracted array) | at most 0.5 | 0.05369 | LSB | ss_cold sample 6 | met | extracted dac_core, the rest schematic | `spec/dnl_mid` |
+| inl | INL over all codes, endpoint line, with mismatch-derived cell currents (model) | at most 1 | 0.21973 | LSB | ss_cold sample 6 | met | model, block runs on extracted dac_core, the rest schematic | `spec/inl_model` |
+| inl_stretch | INL over all codes, stretch limit (model) | at most 0.5 | 0.21973 | LSB | ss_cold sample 6 | met (stretch) | model, block runs on extracted dac_core, the rest schematic | `spec/inl_model` |
+| settling | Full-scale step settles to 0.5 LSB at 10 MS/s (extracted transistors) | at most 50 | 33.421 | ns | ss_cold | met | extracted dac_core, the rest schematic | `spec/settle` |
+| startup | Converter current within 1% of its final value, from the start of a 10 us supply ramp (transistors) | at most 20 | 12.373 | us | ss_cold | met | extracted dac_core, the rest schematic | `spec/startup` |
 | stability | Phase margin of the V-to-I loop, worst over trim codes (transistors) | at least 60 | 66.203 | deg | ss_cold | met | schematic | `spec/loop` |
-| function_typical | Whole circuit, decoder to load, at 10 MS/s: worst settled code error from the endpoint line (transistors) | at most 0.5 | 0.05838 | LSB | tt | met | extracted dac_core, the rest schematic | `spec/whole` |
-| function | Whole circuit, decoder to load, at 10 MS/s: worst settled code error from the endpoint line, every corner (transistors) | at most 0.5 | 0.05838 | LSB | tt | met | extracted dac_core, the rest schematic | `spec/whole` |
-| supply_current | Supply current at 10 MS/s (transistors) | at most 650 | 319.31 | uA | tt | met | extracted dac_core, the rest schematic | `spec/whole` |
-| model_agreement | Model full scale against the transistors at the same corner | at least -1, at most 1 | 0.0459 | % | ss_cold | met | model against extracted dac_core, the rest schematic | `spec/model_fs` |
+| function_typical | Whole circuit, decoder to load, at 10 MS/s: worst settled code error from the endpoint line (transistors) | at most 0.5 | 0.05924 | LSB | tt | met | extracted dac_core, the rest schematic | `spec/whole` |
+| function | Whole circuit, decoder to load, at 10 MS/s: worst settled code error from the endpoint line, every corner (transistors) | at most 0.5 | 0.05924 | LSB | tt | met | extracted dac_core, the rest schematic | `spec/whole` |
+| supply_current | Supply current at 10 MS/s (transistors) | at most 650 | 319.26 | uA | tt | met | extracted dac_core, the rest schematic | `spec/whole` |
+| model_agreement | Model full scale against the transistors at the same corner | at least -1, at most 1 | 0.0458 | % | ss_cold | met | model against extracted dac_core, the rest schematic | `spec/model_fs` |
 | logic_bench | Self-checking bench of the decoder around the model: failed checks | at most 0 | 0 |  | tt | met | RTL and model | `spec/logic_bench` |
-| logic_bench_codes | Self-checking bench of the decoder around the model: input codes checked | at least 256 | 1457 |  | tt | met | RTL and model | `spec/logic_bench` |
+| logic_bench_codes | Self-checking bench of the decoder around the model: input codes checked | at least 256 | 1460 |  | tt | met | RTL and model | `spec/logic_bench` |
 | logic_reset | Decoder outputs unknown after reset | at most 0 | 0 |  | tt | met | RTL | `spec/logic_reset` |
 | flow_setup_slack | Worst setup slack of the routed decoder, slow and fast corners, 5% derate | at least 0 | 47.603 | ns | tt | met | RTL | `spec/decoder_flow` |
 | flow_hold_slack | Worst hold slack of the routed decoder, slow and fast corners, 5% derate | at least 0 | 0.4192 | ns | tt | met | RTL | `spec/decoder_flow` |
 | flow_violations | Routing, DRC and antenna violations of the routed decoder | at most 0 | 0 |  | tt | met | RTL | `spec/decoder_flow` |
-| drift_stretch | Full-scale drift after trim, box method, -40 to 125 C (transistors) | at most 150 | 264.08 | ppm/C | ss_cold | missed (stretch) | extracted dac_core, the rest schematic | `spec/drift` |
+| drift_stretch | Full-scale drift after trim, box method, -40 to 125 C (transistors) | at most 150 | 264.16 | ppm/C | ss_cold | missed (stretch) | extracted dac_core, the rest schematic | `spec/drift` |
 
 The drawn core alone, with the converter's schematic and the output load, switch gates driven through
 1 kOhm:
 
 | Row | Parameter | Limit | Worst | Unit | Where | Status | From | Bench folder |
 |---|---|---|---|---|---|---|---|---|
-| dnl_mid | Magnitude of DNL at the 127-to-128 transition on the extracted core alone, fixed-seed mismatch | at most 0.5 | 0.12226 | LSB | ss_cold sample 4 | met | extracted dac_core, the rest schematic | `spec/dnl_core` |
+| dnl_mid | Magnitude of DNL at the 127-to-128 transition on the extracted core alone, fixed-seed mismatch | at most 0.5 | 0.05369 | LSB | ss_cold sample 6 | met | extracted dac_core, the rest schematic | `spec/dnl_core` |
 
 The flow rows time the routed decoder at the kit's sky130hd Liberty corners ss_n40C_1v60 and ff_n40C_1v95,
 which bound 1.6 to 2.0 V and -40 to 125 C among the corners that the kit provides, with a 5% derate and a
 100 ns clock. The worst setup slack, 47.6 ns, is at the slow corner, and the worst hold slack, 0.42 ns, at the
 fast one.
 
-The drift row is a stretch goal. It misses as simulated, 254.4 to 264.1 ppm/C over the three corners, because
+The drift row is a stretch goal. It misses as simulated, 254.5 to 264.2 ppm/C over the three corners, because
 ngspice drops the res_xhigh_po body coefficient. With the kit's coefficients restored the same bench gives
 22.2 to 47.0 ppm/C (`drift.ppm_per_c_kit`), and full scale after trim stays within -1.07% to +0.51% over
 supply and temperature (`fs_trimmed.error_kit_pct`).
@@ -131,18 +136,19 @@ supply and temperature (`fs_trimmed.error_kit_pct`).
 | Further figure, same run | Worst | Where |
 |---|---|---|
 | Full-scale error after trim into the load at its own voltage | -3.23% | ss_cold, 1.6 V, 125 C |
-| Full-scale error after trim, 10 mismatch samples | -3.65% | tt, 1.6 V, 125 C, sample 3 |
-| DNL over all codes (model, 10 samples at each corner) | 0.169 LSB | ss_cold, sample 4 |
-| Start-up leg current once running | 0.015 nA | ff_hot, sample 6 |
-| OTA output window margin at trim codes 0 and 31 | 0.253 V | ss_cold, sample 10 |
+| Full-scale error after trim, 10 mismatch samples | -3.35% | tt, 1.6 V, 125 C, sample 6 |
+| DNL over all codes (model, 10 samples at each corner) | 0.133 LSB | ss_cold, sample 8 |
+| Start-up leg current once running | 0.0063 nA | ff_hot, sample 10 |
+| OTA output window margin at trim codes 0 and 31 | 0.252 V | ss_cold, sample 3 |
 | Converter loop gain, least over trim codes 0 and 31 | 58.9 dB | ff_hot |
 | Unit source Vsd above Vdsat at code 255 | 0.086 V | ff_hot |
 | Cascode Vsd above Vdsat at code 255 | 0.051 V | ff_hot |
 | On switch Vsd above Vdsat at code 255, gates at the low level (row switch_saturation) | 0.068 V | ss_cold |
 | Full-scale settling at 125 C (row settling_hot) | 37.3 ns | ss_cold, 125 C |
-| Phase margin of the low-level loop (row low_level_stability) | 77.7 deg | ss_cold |
+| Phase margin of the low-level loop (row low_level_stability) | 77.6 deg | ss_cold |
 | Switch low level vlow | 0.12 to 0.67 V | ss_cold to ff_hot |
-| Outp current within 1% after the supply ramp | 12.3 us | ss_cold |
+| Outp current within 1% after the supply ramp | 15.0 us | ss_cold |
+| Outp current within 1% after en rises (row wake) | 7.49 us | ss_cold |
 
 ## Operation
 
@@ -155,6 +161,48 @@ code 0, and the output reaches code 0 by the next falling edge of clk.
 
 The macro draws 319.3 uA at 1.8 V and 27 C while the code changes at 10 MS/s (row supply_current), of
 which about 255 uA is the full scale itself.
+
+## Power-down and wake-up
+
+Take en low to turn the analog part off. The converter holds its pass gate at vdd, which stops the pass
+device, its copies and the OTA, and opens the OTA mirror's footer and the start-up leg's pull-up. A clamp
+holds the core's bias lines vbp and vbc at vdd, so every unit source and the low-level reference stop, and
+the switch drivers steer every segment to outn. outp then carries leakage alone. The decoder and the drivers'
+latches stay powered, so the decoder keeps sampling code[7:0] at each rising edge of clk and the latches keep
+passing it while clk is low. You can stop clk while en is low, and the decoder then draws leakage alone.
+
+When en rises, the start-up leg starts the converter as at power-up, the bias lines slew to their level, and
+the outp current comes within 1% of its final value in the wake-up time below. The output then carries the
+last code sampled, at the level it held before en fell. Treat the output as invalid until the wake-up time
+has passed, since the currents climb through it. A power-up with en low, and en raised later, takes about
+the same time, and the row holds the worse of the two. The real-number model holds both outputs at zero for
+the same time.
+
+| Row | Figure | Limit | Worst | Where |
+|---|---|---|---|---|
+| pd_supply_current | Supply current with en low, clk stopped low, code 255 held | at most 5 uA | 0.455 uA | ff_hot |
+| pd_supply_current_typical | The same at 1.8 V and 27 C | at most 0.1 uA | 0.0133 uA | tt |
+| pd_output_current | outp current with en low, at 1.6 and 2.0 V | at most 10 nA | 0.029 nA | ss_cold, 1.6 V |
+| wake | outp current within 1% after en rises, trim 17, code 255 | at most 20 us | 7.49 us | ss_cold |
+| wake_mismatch | The same on 10 mismatch samples at each corner | at most 20 us | 7.72 us | ss_cold, sample 6 |
+| wake_stretch | The same against the stretch limit | at most 10 us | 7.49 us | ss_cold |
+
+The figures come from the CI run named under "Electrical characteristics". Each power-down figure is an
+average over 5 us, 30 us after en fell, in a transient from power-up, so the latches hold the state that
+the clock left in them. The analog blocks draw all of the power-down current but the decoder's:
+
+| Corner | Supply | Analog blocks | Decoder | outn | Converter within 1% after en |
+|---|---|---|---|---|---|
+| tt | 0.0133 uA | 0.0124 uA | 0.0009 uA | 3.6 nA | 2.91 us |
+| ss_cold | 0.0099 uA | 0.0092 uA | 0.0006 uA | 2.2 nA | 4.08 us |
+| ff_hot | 0.455 uA | 0.417 uA | 0.038 uA | 365 nA | 2.76 us |
+
+Outside the corner table, at ss, 1.6 V and 125 C, the wake takes 11.7 us, past the 10 us stretch limit, and
+at most 8.5 us at the other crossings that `make crossings` runs (`doc/design_notes.rst`).
+
+At ff and 125 C the unit sources leak about 1.35 nA each with their gates at vdd, and that current goes to
+outn, so the analog blocks draw more than the 0.1 uA that open analog IP on this kit holds to 85 C. With en
+high and clk stopped the macro draws 314.9 uA at 1.8 V and 27 C.
 
 ## Trim
 
@@ -226,7 +274,7 @@ converter run now takes its points from a supply ramp (`nooktrim/converter_start
 ## Typical curves
 
 Each plot was drawn by `scripts/plots.py` (`make plots`) from the run folders of the same CI run of commit
-2a23a11, and its footer names the runs it used.
+09a26c4, and its footer names the runs it used.
 
 ![Full scale against temperature](plots/drift.png)
 
@@ -247,7 +295,15 @@ clock edge at which the switches take the new code.
 ![Start-up](plots/startup.png)
 
 Converter, core at code 255 and output load powered on one 10 us supply ramp. The converter's current
-reaches 1% of its final value by 10.4 us at ss_cold, and the outp current by 12.3 us.
+reaches 1% of its final value by 12.4 us at ss_cold, and the outp current by 15.0 us.
+
+![Wake-up](plots/wake.png)
+
+The same circuit with the whole macro's decoder, drivers, clamp and low-level reference, powered up with en
+low, en raised at 12 us, taken low at 33 us and raised again at 38 us, code 255 held. The outp current comes
+within 1% of its final value 6.2 to 7.5 us after each rise, and rises without overshoot. The brief spike of the converter's current as en
+falls is the en edge coupled into the pass gate through the gate hold's own capacitance, before the hold
+pulls the gate to vdd.
 
 ![Loop gain and phase](plots/loop.png)
 
@@ -263,7 +319,7 @@ The drawn core, `dac_core`, holds the bias mirror and the 16 by 17 cell array wi
 232 x 325 um (75,150 um2). Every unary segment and the reference group are placed point-symmetric about the
 array's centre, so a linear gradient of threshold cancels in each of them, and the thermometer order keeps
 the INL from a bowl-shaped gradient small. `doc/dac_core_layout.rst` describes the drawing. The converter,
-switch drivers, decoder and output load are not drawn yet and are simulated from their schematics, with
+switch drivers, low-level reference, bias clamp, decoder and output load are not drawn yet and are simulated from their schematics, with
 estimated junction areas and wire loads.
 
 ## Open items
@@ -276,6 +332,8 @@ configurations. These items stay open in `signoff/pending`, which CI prints.
 | Full-scale drift after trim (stretch) | 254 to 264 ppm/C as simulated against 150, because ngspice drops the res_xhigh_po body coefficient; 22 to 47 ppm/C with the kit's coefficients |
 | On-switch saturation at four crossings outside the corner table | segment 18's on switch has -0.017 V of Vsd above Vdsat at ss, 1.6 V, 125 C and down to -0.035 V at ff with res and cap high, 125 C, against 0.05 V (`make crossings`); settling there is 37.3 ns |
 | Unit cascode headroom at two crossings | -0.0026 V at ff, 1.6 V, 125 C and 0.0018 V at ff with res and cap high, 1.6 V, 125 C, against 0.02 V; the unary segments' nodes sit higher than segment 18's, since all 19 switches have one size and one low level |
+| The converter drawn | not drawn yet: its layout, its own configuration with the locked start-up row on the extracted converter, and its planted via fault come with it |
+| Review cases P4, P6 and P7 | pending with the drawn converter (P4, P7) and the drawn macro (P6) |
 
 The converter's loop gain of 58.9 to 62.3 dB (`loop.loop_gain_db`, least over trim codes 0 and 31 at each corner)
 leaves an OTA error of up to 0.32% of full scale at the corners, which the trim absorbs at 27 C. Only
