@@ -43,12 +43,12 @@ xreplica_source_reference replica_mid_reference vbp vdd vdd sky130_fd_pr__pfet_0
 xreplica_cascode_reference replica_drain_reference vbc replica_mid_reference vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 ereplica_reference replica_drain_reference 0 vbp 0 1
 
-* replica switches, sized as the array's, with terminals held at the nodes of the on switches of
-* segment 0 (16 units) and segment 18 (1 unit)
+* replica switches, one finger of segment 0's (16 units) and segment 18's (1 unit), with terminals held at
+* the nodes of the on switches
 xreplica_switch_first replica_output_first replica_gate_first replica_segment_first replica_segment_first
-+ sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
++ sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xreplica_switch_last replica_output_last replica_gate_last replica_segment_last replica_segment_last
-+ sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
++ sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 ereplica_output_first replica_output_first 0 outp 0 1
 ereplica_gate_first replica_gate_first 0 swp0 0 1
 ereplica_output_last replica_output_last 0 outp 0 1
@@ -167,6 +167,13 @@ let gate_first_v = v(swp0)[last]
 let gate_off_v = v(swn0)[last]
 let target_v = v(xlow.target)[last]
 print vlow_v gate_first_v gate_off_v target_v switch_first switch_last
+
+* segment-node window, from outp's level plus the on switch's Vdsat and 0.05 V, to the unit cascode's
+* source less its Vdsat and 0.02 V
+let window_low_v = vout_last + abs(@m.xreplica_switch_last.msky130_fd_pr__pfet_01v8_lvt[vdsat][last]) + 0.05
+let window_high_v = unit_mid_first[last] - abs(@m.xreplica_cascode_first.msky130_fd_pr__pfet_01v8_lvt[vdsat][last]) - 0.02
+let window_centre_v = (window_low_v + window_high_v) / 2
+print window_low_v window_high_v window_centre_v
 
 * least margins over array and reference units
 let margin_source_v = source_first

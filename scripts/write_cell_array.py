@@ -1,5 +1,6 @@
 """Cell array netlist writer."""
 
+import math
 import pathlib
 import sys
 
@@ -20,8 +21,13 @@ SOURCE_W, SOURCE_L = 5.0, 10.0
 # Unit cascode: wide for about 0.1 V Vdsat, which the reference cascode needs at ff and 125 C
 CASCODE_W, CASCODE_L = 8.0, 1.0
 
-# Switch: one size for every segment, 0.8 V Vsg at 16 uA at ss and -40 C with a small gate load
-SWITCH_W, SWITCH_L = 2.0, 0.35
+# Switch: width in proportion to the segment's units, so every on switch runs at one current density
+# The 2-unit switch is the lvt device's least size, and the 1-unit segment shares it at half the density.
+# Wider switches split into equal fingers of at most FINGER_W, drawn with shared drains.
+SWITCH_L = 0.35
+SWITCH_W_PER_UNIT = 0.21
+SWITCH_W_LEAST = 0.42
+FINGER_W = 1.68
 
 
 def device(name, drain, gate, source, body, width, length):
@@ -29,6 +35,13 @@ def device(name, drain, gate, source, body, width, length):
     perimeter = 2 * (width + 0.29)
     return (f"{name} {drain} {gate} {source} {body} {DEVICE} w={width:g} l={length:g} "
             f"ad={area:.3g} as={area:.3g} pd={perimeter:.3g} ps={perimeter:.3g}")
+
+
+def switch_fingers(units):
+    """Finger count and finger width of a segment's switch."""
+    width = max(SWITCH_W_LEAST, SWITCH_W_PER_UNIT * units)
+    count = math.ceil(width / FINGER_W - 1e-9)
+    return count, round(width / count, 3)
 
 
 def segment(index, units):
@@ -40,10 +53,12 @@ def segment(index, units):
                             CASCODE_W, CASCODE_L))
 
     # The switch n-well sits on the segment node, which keeps the lvt threshold free of body effect.
-    lines.append(device(f"xswitchp_{index}", "outp", f"swp{index}", f"seg{index}", f"seg{index}",
-                        SWITCH_W, SWITCH_L))
-    lines.append(device(f"xswitchn_{index}", "outn", f"swn{index}", f"seg{index}", f"seg{index}",
-                        SWITCH_W, SWITCH_L))
+    count, width = switch_fingers(units)
+    for side, output in (("p", "outp"), ("n", "outn")):
+        for finger in range(count):
+            suffix = f"_{finger}" if count > 1 else ""
+            lines.append(device(f"xswitch{side}_{index}{suffix}", output, f"sw{side}{index}", f"seg{index}",
+                                f"seg{index}", width, SWITCH_L))
     return lines
 
 
@@ -66,7 +81,8 @@ def main():
     lines.append(".ends")
 
     OUTPUT.write_text("\n".join(lines) + "\n")
-    print(f"wrote {OUTPUT.name}: {sum(SEGMENT_UNITS)} units, {2 * count} switches")
+    fingers = sum(switch_fingers(units)[0] for units in SEGMENT_UNITS)
+    print(f"wrote {OUTPUT.name}: {sum(SEGMENT_UNITS)} units, {2 * fingers} switch fingers")
 
 
 if __name__ == "__main__":
