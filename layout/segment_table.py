@@ -1,5 +1,7 @@
 """Segment table of the drawn core"""
 
+import math
+
 COLUMNS = 17
 ROWS = 16
 CENTRE_COLUMN = COLUMNS // 2
@@ -24,6 +26,14 @@ BINARY = [("seg18", 1), ("seg17", 2), ("seg16", 4), ("seg15", 8)]
 
 SEGMENTS = 19
 SPARE = "spare"
+
+# Switch: width in proportion to the segment's units, so every on switch runs at one current density
+# The 2-unit switch is the lvt device's least size, and the 1-unit segment shares it at half the density.
+# Wider switches split into equal fingers of at most FINGER_W, drawn with shared drains.
+SWITCH_L = 0.35
+SWITCH_W_PER_UNIT = 0.21
+SWITCH_W_LEAST = 0.42
+FINGER_W = 1.68
 
 
 def row_pair_columns(parity):
@@ -61,3 +71,10 @@ def segment_units():
     """Unit count of each of the 19 segments, in segment order."""
     table = places()
     return [len(table.get(f"seg{index}", [])) for index in range(SEGMENTS)]
+
+
+def switch_fingers(units):
+    """Finger count and finger width of a segment's switch."""
+    width = max(SWITCH_W_LEAST, SWITCH_W_PER_UNIT * units)
+    count = math.ceil(width / FINGER_W - 1e-9)
+    return count, round(width / count, 3)

@@ -1,6 +1,5 @@
 """Cell array netlist writer."""
 
-import math
 import pathlib
 import sys
 
@@ -21,13 +20,6 @@ SOURCE_W, SOURCE_L = 5.0, 10.0
 # Unit cascode: wide for about 0.1 V Vdsat, which the reference cascode needs at ff and 125 C
 CASCODE_W, CASCODE_L = 8.0, 1.0
 
-# Switch: width in proportion to the segment's units, so every on switch runs at one current density
-# The 2-unit switch is the lvt device's least size, and the 1-unit segment shares it at half the density.
-# Wider switches split into equal fingers of at most FINGER_W, drawn with shared drains.
-SWITCH_L = 0.35
-SWITCH_W_PER_UNIT = 0.21
-SWITCH_W_LEAST = 0.42
-FINGER_W = 1.68
 
 
 def device(name, drain, gate, source, body, width, length):
@@ -35,13 +27,6 @@ def device(name, drain, gate, source, body, width, length):
     perimeter = 2 * (width + 0.29)
     return (f"{name} {drain} {gate} {source} {body} {DEVICE} w={width:g} l={length:g} "
             f"ad={area:.3g} as={area:.3g} pd={perimeter:.3g} ps={perimeter:.3g}")
-
-
-def switch_fingers(units):
-    """Finger count and finger width of a segment's switch."""
-    width = max(SWITCH_W_LEAST, SWITCH_W_PER_UNIT * units)
-    count = math.ceil(width / FINGER_W - 1e-9)
-    return count, round(width / count, 3)
 
 
 def segment(index, units):
@@ -53,12 +38,12 @@ def segment(index, units):
                             CASCODE_W, CASCODE_L))
 
     # The switch n-well sits on the segment node, which keeps the lvt threshold free of body effect.
-    count, width = switch_fingers(units)
+    count, width = segment_table.switch_fingers(units)
     for side, output in (("p", "outp"), ("n", "outn")):
         for finger in range(count):
             suffix = f"_{finger}" if count > 1 else ""
             lines.append(device(f"xswitch{side}_{index}{suffix}", output, f"sw{side}{index}", f"seg{index}",
-                                f"seg{index}", width, SWITCH_L))
+                                f"seg{index}", width, segment_table.SWITCH_L))
     return lines
 
 
@@ -81,7 +66,7 @@ def main():
     lines.append(".ends")
 
     OUTPUT.write_text("\n".join(lines) + "\n")
-    fingers = sum(switch_fingers(units)[0] for units in SEGMENT_UNITS)
+    fingers = sum(segment_table.switch_fingers(units)[0] for units in SEGMENT_UNITS)
     print(f"wrote {OUTPUT.name}: {sum(SEGMENT_UNITS)} units, {2 * fingers} switch fingers")
 
 

@@ -64,3 +64,8 @@ def test_each_row_pair_holds_two_unary_groups(places):
     for k in range(table.ROWS // 2):
         owners = {group for group in UNARY + ["ref"] if {r for _, r in places[group]} == {k, table.ROWS - 1 - k}}
         assert len(owners) == 2
+
+
+def test_switch_sizes_follow_the_units():
+    sizes = [table.switch_fingers(units) for units in table.segment_units()]
+    assert sizes == [(2, 1.68)] * 15 + [(1, 1.68), (1, 0.84), (1, 0.42), (1, 0.42)]
