@@ -15,6 +15,7 @@ DEVICES = ROOT / "build" / "layout" / "devices"
 OUTPUT = ROOT / "build" / "layout" / "dac_core.gds"
 
 NWELL = (64, 20)
+DIFFUSION = (65, 20)
 LI = (67, 20)
 MCON = (67, 44)
 MET1 = (68, 20)
@@ -71,10 +72,31 @@ SHIELD_SPACE = 0.4
 PLATE_X = (-3.25, 5.5)
 PLATE_TOP = 2.0
 
-# Switch pair, second device 2.58 um to the right of the first
+# Switch pair, the second device's n-well 0.27 um right of the first's so that their tap rings stay 0.63 um apart
 SWITCH_X = 1.0
-SWITCH_STEP = 2.58
-SWITCH_TAP = 2.0
+SWITCH_GAP = 0.27
+SWITCH_CELLS = {
+    (2, 1.68): "switch_two_fingers",
+    (1, 1.68): "switch_finger",
+    (1, 0.84): "switch_half_finger",
+    (1, 0.42): "switch_quarter_finger",
+}
+
+# Switch row lines from the devices' centre line
+OUTP_Y = 0.6
+OUTN_Y = -0.4
+SOURCE_Y = -1.5
+PIN_Y = -2.1
+
+# Generated switch features
+CONTACT_PITCH = 0.64
+DRAIN_STRIP = 0.29
+GATE_PAD = 0.32
+RING_INSET = 0.425
+
+# Keep a via on a contact strip this far inside the diffusion edge, so that its metal 1 clears the
+# gate pad of a narrow device by the 0.14 um spacing.
+STRIP_VIA_INSET = 0.1
 
 # Bias mirror rows
 FINGER_PITCH = 10.23
@@ -138,6 +160,9 @@ class Drawing:
 
     def stack(self, x, y, top=MET3):
         self.via1(x, y)
+        self.lift(x, y, top)
+
+    def lift(self, x, y, top=MET3):
         self.via2(x, y)
 
         # Stretch a lone metal 3 landing to its 0.24 um2 minimum area
@@ -157,6 +182,9 @@ class Drawing:
             cell.copy_tree(origin)
             self.devices[name] = cell
         return self.devices[name]
+
+    def extent(self, name, spec):
+        return self.device(name).dbbox_per_layer(self.layer(spec))
 
     def place(self, name, x, y, cell=None, turn=0):
         cell = cell or self.top
@@ -319,40 +347,71 @@ class Core:
     def draw_switches(self):
         d = self.drawing
         ys = self.switch_y
+        units = table.segment_units()
+        self.drains = {"outp": [], "outn": []}
+        self.taps = {}
         for group, j in self.switch_place().items():
             index = int(group[3:])
+            count, width = table.switch_fingers(units[index])
+            if (count, width) not in SWITCH_CELLS:
+                sys.exit(f"dac_core: no switch cell for {group}, {count} x W {width}; add one to layout/devices.tcl")
+            cell = SWITCH_CELLS[count, width]
+            diffusion = d.extent(cell, DIFFUSION)
+            well = d.extent(cell, NWELL).moved(-diffusion.center().to_v())
             xp = self.x(j) + SWITCH_X
-            xn = xp + SWITCH_STEP
+            xn = xp + well.width() + SWITCH_GAP
+            reach = width / 2 - STRIP_VIA_INSET
 
             # Draw the pair in one n-well on the segment node
-            d.box(NWELL, xp - 1.155, ys - 2.095, xn + 1.155, ys + 2.095)
-            for x in (xp, xn):
-                d.place("switch", x, ys)
+            d.box(NWELL, xp + well.left, ys + well.bottom, xn + well.right, ys + well.top)
+            sources = []
+            for x, output, target in ((xp, "outp", OUTP_Y), (xn, "outn", OUTN_Y)):
+                d.place(cell, x - diffusion.center().x, ys - diffusion.center().y)
+                strips = [x + (i - count / 2) * CONTACT_PITCH for i in range(count + 1)]
+                pads = [x + (i - (count - 1) / 2) * CONTACT_PITCH for i in range(count)]
+                pad = ys - width / 2 - GATE_PAD
 
-                # Widen the unused top gate strip, which the generator draws under the metal 1 minimum area
-                d.square(MET1, x, ys + 1.32, 0.32)
-                d.mcon(x - 0.89, ys)
-                d.box(MET1, x - 1.035, ys - 0.15, x - 0.205, ys + 0.15)
-                d.via1(x - 0.32, ys - 0.6)
-            d.wire(group, MET2, xp - 0.32, ys - 0.6, xn - 0.32, ys - 0.6, 0.2)
-            d.via2(self.x(j) + SWITCH_TAP, ys - 0.6)
+                # Tie the tap ring to the first source
+                ring = x - diffusion.width() / 2 - RING_INSET
+                d.mcon(ring, ys)
+                d.box(MET1, ring - 0.145, ys - 0.16, strips[0] + 0.115, ys + 0.16)
 
-            # Take the drains to the output buses
-            d.stack(xp + 0.32, ys + 0.6, MET4)
-            d.stack(xn + 0.32, ys - 0.4, MET4)
+                # Drop each source onto the pair's source line
+                for strip in strips[0::2]:
+                    d.via1(strip, ys)
+                    d.wire(group, MET2, strip, ys, strip, ys + SOURCE_Y, 0.2)
+                    sources.append(strip)
+
+                # Lift each drain onto its output bus
+                for strip in strips[1::2]:
+                    landing = max(-reach, min(reach, target))
+                    d.via1(strip, ys + landing)
+                    if landing != target:
+                        d.wire(output, MET2, strip, ys + landing, strip, ys + target, 0.2)
+                    d.lift(strip, ys + target, MET4)
+                    self.drains[output].append((strip, width))
+
+                # Join the gates and bring them down to the pin
+                d.box(MET1, pads[0] - 0.155, pad - 0.115, pads[-1] + 0.155, pad + 0.115)
+                d.box(MET1, x - 0.155, ys + PIN_Y, x + 0.155, pad)
+                d.via1(x, ys + PIN_Y)
+
+            # Source line and its tap from the channel, midway between the devices
+            self.taps[group] = (xp + xn) / 2
+            d.wire(group, MET2, min(sources), ys + SOURCE_Y, max(sources), ys + SOURCE_Y, 0.2)
+            d.via2(self.taps[group], ys + SOURCE_Y)
 
             # Bring the gates out as pins
             for x, name in ((xp, f"swp{index}"), (xn, f"swn{index}")):
-                d.via1(x, ys - 1.32)
-                d.box(MET2, x - 0.1, ys - 4.0, x + 0.1, ys - 1.32)
+                d.box(MET2, x - 0.1, ys - 4.0, x + 0.1, ys + PIN_Y)
                 d.label(MET2, name, x, ys - 3.8)
 
         # Output buses
-        right = self.x(GRID_COLUMNS - 1) + SWITCH_X + SWITCH_STEP + 1.0
-        d.wire("outp", MET4, self.x(0), ys + 0.6, right, ys + 0.6, 0.6)
-        d.wire("outn", MET4, self.x(0), ys - 0.4, right, ys - 0.4, 0.6)
-        d.label(MET4, "outp", self.x(0) + 0.5, ys + 0.6)
-        d.label(MET4, "outn", self.x(0) + 0.5, ys - 0.4)
+        right = max(x for drains in self.drains.values() for x, _ in drains) + 1.0
+        d.wire("outp", MET4, self.x(0), ys + OUTP_Y, right, ys + OUTP_Y, 0.6)
+        d.wire("outn", MET4, self.x(0), ys + OUTN_Y, right, ys + OUTN_Y, 0.6)
+        d.label(MET4, "outp", self.x(0) + 0.5, ys + OUTP_Y)
+        d.label(MET4, "outn", self.x(0) + 0.5, ys + OUTN_Y)
 
     def channel_track(self, group):
         """Channel track of a segment, distinct within each of the three spine groups."""
@@ -363,18 +422,18 @@ class Core:
 
     def draw_channel(self):
         d = self.drawing
-        for group, j in self.switch_place().items():
+        for group in self.switch_place():
             spine = self.spine_x[group]
             top = self.y(max(self.group_rows(group)) + 1) + TRACK_Y[self.slot(group)]
             track = self.channel_top - self.channel_track(group) * CHANNEL_PITCH
-            tap = self.x(j) + SWITCH_TAP
+            tap = self.taps[group]
 
             # Take the spine down, across the channel and down to the switch pair
             d.wire(group, MET3, spine, top, spine, track, 0.3)
             d.via3(spine, track)
             d.wire(group, MET4, spine, track, tap, track, 0.3)
             d.via3(tap, track)
-            d.wire(group, MET3, tap, track, tap, self.switch_y - 0.6, 0.3)
+            d.wire(group, MET3, tap, track, tap, self.switch_y + SOURCE_Y, 0.3)
 
     def draw_bias_pmos(self):
         d = self.drawing
@@ -550,6 +609,11 @@ class Core:
         bus = SHEET_OHMS[MET3] * (self.array_right - self.array_left) / 2 / VDD_BUS
         drop = row + current / GRID_COLUMNS * strap / 2 + current * bus / 4
         print(f"dac_core: vdd drop estimate {drop * 1e3:.3f} mV")
+
+        # Print each output's drain strips and their drawn diffusion
+        for output, drains in self.drains.items():
+            area = sum(DRAIN_STRIP * width for _, width in drains)
+            print(f"dac_core: {output} drains {len(drains)} strips, {area:.2f} um2")
 
 
 def main():
