@@ -10,6 +10,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "layout"
 import segment_caps  # noqa: E402
 
 CASE = pathlib.Path(__file__).resolve().parent / "cases" / "segment_caps.spice"
+OUTPUTS = CASE.with_name("output_load.spice")
 
 
 def test_every_capacitor_on_a_net_counts():
@@ -47,3 +48,19 @@ def test_a_missing_bias_net_fails():
     text = "\n".join(line for line in CASE.read_text().splitlines() if "vbc" not in line)
     with pytest.raises(segment_caps.CapacitanceError, match="vbc"):
         segment_caps.bias_coupling(text)
+
+
+def test_output_load_counts_wiring_and_switch_diffusion():
+    loads = segment_caps.output_load(OUTPUTS.read_text())
+    assert loads["outp"]["wiring_ff"] == pytest.approx(20.5)
+    assert loads["outn"]["wiring_ff"] == pytest.approx(15.5)
+    assert loads["outp"]["terminals"] == 2
+    assert loads["outp"]["area_um2"] == pytest.approx(0.4872)
+    assert loads["outp"]["perimeter_um"] == pytest.approx(3.94)
+    assert loads["outn"]["area_um2"] == pytest.approx(0.1218)
+
+
+def test_an_output_without_a_switch_fails():
+    text = "\n".join(line for line in OUTPUTS.read_text().splitlines() if not line.startswith("X2"))
+    with pytest.raises(segment_caps.CapacitanceError, match="outn"):
+        segment_caps.output_load(text)
