@@ -54,8 +54,33 @@ above the array, which carries the vdd pin.
 Switches and bias
 -----------------
 
-The 19 switch pairs (pfet_01v8_lvt, W 2, L 0.35) sit in a row below the array, one pair under each column,
-each pair in its own n-well on its segment node. outp and outn run along the row on metal 4.
+The 19 switch pairs (pfet_01v8_lvt, L 0.35) sit in a row below the array, one pair under each column,
+each pair in its own n-well on its segment node. A switch is as wide as its segment's units ask, and the
+drawing takes each segment's finger count and width from the segment table, as the netlist writer does.
+
+====================== ============= ==================== ====================
+Device cell            Segments      Each switch          Drain strips a side
+====================== ============= ==================== ====================
+switch_two_fingers     seg0 to seg14 two fingers, W 1.68  15
+switch_finger          seg15         W 1.68               1
+switch_half_finger     seg16         W 0.84               1
+switch_quarter_finger  seg17, seg18  W 0.42               2
+====================== ============= ==================== ====================
+
+A two-finger switch has its drain in the middle, shared by both fingers, and its sources at the ends, so
+each switch puts one drain strip on its output. Keep the drains shared when the row changes, since every
+drain adds capacitance on outp and outn, which sets the settling time. The two devices of a pair stand
+0.27 um apart at their n-wells, the outp switch on the left.
+
+outp and outn run along the row on metal 4, over the devices, and each drain rises to its bus through a via
+stack. In the narrow devices the via sits on the strip and a short metal 2 jog takes the drain to the bus
+line. The sources of a pair drop onto a metal 2 line below the devices, and the segment's metal 3 drop from
+the channel lands on that line midway between the two devices. Each device's tap ring is tied to its first
+source. The gates are contacted at the bottom only, and a metal 1 strap takes them past the source line down
+to the pin stub.
+
+A segment size with no device cell stops ``make layout`` with its size. Add a cell for it to
+``layout/devices.tcl`` and to ``SWITCH_CELLS`` in ``layout/dac_core.py``.
 
 The bias mirror's NMOS fingers (W 16, L 8) sit in one row below the switches in the order dummy, input,
 sink, input, sink, bias sink, sink, input, sink, input, dummy, with their cascodes (W 8, L 1) above in the
@@ -88,12 +113,12 @@ Command                                        What it does
 ``make layout``                                generates the devices into build/layout/devices and draws build/layout/dac_core.gds
 ``make plot``                                  redraws doc/dac_core_layout.png from the built layout
 ``signoff extract signoff/dac_core.toml``      runs the LVS match and writes build/extracted/dac_core.spice
-``make caps``                                  prints each segment net's extracted capacitance and their coupling to vbp and vbc
+``make caps``                                  prints each segment net's extracted capacitance, their coupling to vbp and vbc, and the wiring and switch diffusion on outp and outn
 ``signoff run signoff/dac_core.toml``          DRC in both kit decks, LVS, extraction, the dnl_mid row and the missing-via fault
 ============================================== =================================================================
 
 ``make layout`` prints every group's centroid offset in unit pitches, each segment net's drawn wiring
-length and an estimate of the vdd drop. Change a group's units in the table, then run ``make layout
+length, an estimate of the vdd drop, and the drain strips and their drawn diffusion on each output. Change a group's units in the table, then run ``make layout
 generated``, so that the netlist and the drawing agree.
 
 Results

@@ -285,7 +285,27 @@ Drawn core
 Generated gate strips under the metal 1 minimum area
    The kit's generator draws the gate contact strip of a W 2, L 0.35 um switch as 0.31 x 0.23 um of metal 1,
    which is 0.071 um2 against the 0.083 um2 minimum. Both kit decks flagged the unused top strip of all 38
-   switches. The layout script lays a 0.32 um square of metal 1 over each one.
+   switches, and the layout script laid a 0.32 um square of metal 1 over each one. The scaled switches are
+   generated with their gates contacted at the bottom only, where the metal 1 strap down to the pin makes
+   the strip large enough.
+
+Scaled switch row
+   The unary segments' switches are two fingers of W 1.68 um each, drawn as one device whose middle drain
+   both fingers share, so the 19 switches of a side still put 19 drain strips on their output. ``make caps``
+   gave these figures a side, on the W 2 row extracted against the netlist before the switches were scaled
+   and on the scaled row's extraction from ``signoff run signoff/dac_core.toml``.
+
+   ========================================= ============= =============
+   Figure, each of outp and outn             W 2 row       Scaled row
+   ========================================= ============= =============
+   Transistor terminals on the net           19            34
+   Drain diffusion                           11.02 um2     8.28 um2
+   Drain diffusion perimeter                 87.0 um       68.1 um
+   Wiring capacitance, outp and outn         45.3, 44.4 fF 43.8, 45.9 fF
+   ========================================= ============= =============
+
+   The drawn drain area falls by a quarter, although the switches are 41% wider, and the wiring on the
+   outputs stays within 1.5 fF of the W 2 row's.
 
 Metal 3 landings of the output stacks
    The drain stacks from the switches up to the metal 4 output buses left a lone 0.4 um square of metal 3,
