@@ -224,18 +224,27 @@ def ramp_options():
                       f".option reltol={RELTOL:g} method={METHOD}"])
 
 
+def let_lines(figures, index=None):
+    """let lines of [(name, vector, scale)], each vector taken at index where one is given and times scale
+    where scale is not empty."""
+    lines = []
+    for name, vector, scale in figures:
+        value = vector if index is None else f"{vector}[{index}]"
+        lines.append(f"let {name} = {value}*{scale}" if scale else f"let {name} = {value}")
+    return lines
+
+
 def ramp_lines(figures, checks):
     """Control lines that take one point from a supply ramp.
 
     figures is [(name, vector, scale)] read at the ramp's end; checks is [(label, vector)], each vector read
     at its first point saved, at CHECK_US, and at its last, STOP_US, printed as {label}_early and
     {label}_late, whose agreement settled() tests."""
-    scaled = lambda vector, scale: f"{vector}*{scale}" if scale else vector
     lines = [f"tran {STEP_NS:g}n {STOP_US:g}u {CHECK_US:g}u {MAX_STEP_US:g}u"]
     for label, vector in checks:
         lines += [f"let {label}_early = {vector}[0]", f"let {label}_late = {vector}[length(time) - 1]",
                   f"print {label}_early {label}_late"]
-    lines += [f"let {name} = {scaled(vector + '[length(time) - 1]', scale)}" for name, vector, scale in figures]
+    lines += let_lines(figures, "length(time) - 1")
     return lines + [f"print {' '.join(name for name, _, _ in figures)}"]
 
 
@@ -280,18 +289,17 @@ def window_lines(labels, figures, check, window):
     figures is [(prefix, vector, scale)], printed as {prefix}_{label}; check is a vector expression also read
     before the end of each window, as {label}_early and {label}_late for settled(). The run is put on a grid
     of STEP_NS, whose times at each reading are printed as {label}_time for window_times() to test."""
-    scaled = lambda vector, scale: f"{vector}*{scale}" if scale else vector
     ends = window_ends(len(labels), window)
     grid = lambda us: round(us * 1000 / STEP_NS)
     lines = [f"tran {STEP_NS:g}n {ends[-1]:g}u 0 {MAX_STEP_US:g}u", "linearize", f"let check = {check}"]
     for label, end in zip(labels, ends):
         early = end - (STOP_US - CHECK_US if end == ends[0] else window[1])
-        names = [f"{prefix}_{label}" for prefix, _, _ in figures]
+        named = [(f"{prefix}_{label}", vector, scale) for prefix, vector, scale in figures]
         lines += [f"let {label}_time = time[{grid(end)}]",
                   f"let {label}_early = check[{grid(early)}]",
                   f"let {label}_late = check[{grid(end)}]",
-                  *(f"let {name} = {scaled(f'{vector}[{grid(end)}]', scale)}" for name, (_, vector, scale) in zip(names, figures)),
-                  f"print {label}_time {label}_early {label}_late {' '.join(names)}"]
+                  *let_lines(named, grid(end)),
+                  f"print {label}_time {label}_early {label}_late {' '.join(name for name, _, _ in named)}"]
     return lines
 
 

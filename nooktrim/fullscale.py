@@ -141,9 +141,7 @@ def step_lines(points, loaded=False, ramp=False):
 def operating_point(vres_name, figures):
     """Control lines that take one operating point and print its figures and resistor node."""
     figures = [*figures, (vres_name, "v(xconverter.vres)", "")]
-    scaled = lambda vector, scale: f"{vector}*{scale}" if scale else vector
-    return ["op", *(f"let {name} = {scaled(vector, scale)}" for name, vector, scale in figures),
-            f"print {' '.join(name for name, _, _ in figures)}"]
+    return ["op", *converter_start.let_lines(figures), f"print {' '.join(name for name, _, _ in figures)}"]
 
 
 def check_vres(vres, name, vdd, temp, code):

@@ -94,15 +94,6 @@ def supply(trim_code):
     return SUPPLY.format(vref=VREF, trim_pins=trim_pins(trim_code))
 
 
-def static_gate_lines():
-    """Gate sources through 1 kOhm, every segment on outn, which alter lines switch between operating points."""
-    lines = []
-    for k in range(parameters.SEGMENTS):
-        lines += [f"vgatep{k} gatep{k} 0 {{vdd}}", f"rgatep{k} gatep{k} swp{k} 1k",
-                  f"vgaten{k} gaten{k} 0 0", f"rgaten{k} gaten{k} swn{k} 1k"]
-    return "\n".join(lines)
-
-
 def switch(segments, on, vdd):
     """alter lines that turn segments on (outp) or off (outn)."""
     low, high = (0, vdd) if on else (vdd, 0)
@@ -110,13 +101,19 @@ def switch(segments, on, vdd):
 
 
 def gate_lines(states):
-    """Gate sources through 1 kOhm that follow the supply and then step through the states, one a window."""
+    """Gate sources through 1 kOhm for [(label, segments on outp)].
+
+    A single state gives steady levels, which alter lines switch between operating points. Several states
+    give sources that follow the supply and then step through the states, one a window."""
+    def source(levels):
+        return levels[0] if len(levels) == 1 else converter_start.stepped(levels, GATES)
+
     lines = []
     for k in range(parameters.SEGMENTS):
         on = [k in segments for _, segments in states]
-        lines += [f"vgatep{k} gatep{k} 0 {converter_start.stepped(['0' if state else '{vdd}' for state in on], GATES)}",
+        lines += [f"vgatep{k} gatep{k} 0 {source(['0' if state else '{vdd}' for state in on])}",
                   f"rgatep{k} gatep{k} swp{k} 1k",
-                  f"vgaten{k} gaten{k} 0 {converter_start.stepped(['{vdd}' if state else '0' for state in on], GATES)}",
+                  f"vgaten{k} gaten{k} 0 {source(['{vdd}' if state else '0' for state in on])}",
                   f"rgaten{k} gaten{k} swn{k} 1k"]
     return "\n".join(lines)
 
@@ -242,7 +239,7 @@ def core_run(environment, trim_code=TRIM_CODE):
                                                               for prefix, vector, scale in figures]),
                   *switch(on, False, environment.vdd)]
     deck = CORE_DECK.format(header=environment.header, netlist=environment.netlist, supply=supply(trim_code),
-                            gates=static_gate_lines(), options=converter_start.start(
+                            gates=gate_lines(CORE_STATES[:1]), options=converter_start.start(
                                 environment.netlist.read_text(), [("xconverter", trim_code)]),
                             steps="\n".join(steps))
     try:

@@ -160,3 +160,9 @@ def test_same_point_fails_an_operating_point_off_the_ramp():
     converter_start.same_point({"vres_0": 0.5, "ramp_vres_0": 0.500001}, [("vres_0", "ramp_vres_0")], "loop")
     with pytest.raises(converter_start.ngspice.SimulationError, match="false operating point"):
         converter_start.same_point({"vres_0": 2.7, "ramp_vres_0": 0.5}, [("vres_0", "ramp_vres_0")], "loop")
+
+
+def test_let_lines_read_each_figure_at_its_index_and_scale():
+    figures = [("i", "i(vx)", "1e6"), ("v", "v(x)", "")]
+    assert converter_start.let_lines(figures) == ["let i = i(vx)*1e6", "let v = v(x)"]
+    assert converter_start.let_lines(figures, 480) == ["let i = i(vx)[480]*1e6", "let v = v(x)[480]"]

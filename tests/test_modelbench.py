@@ -152,6 +152,17 @@ def test_core_run_takes_a_failed_deck_again_from_one_ramp(tmp_path, monkeypatch,
     assert ramp.count("\ntran ") == 1
 
 
+def test_one_gate_state_holds_steady_levels_and_several_step_with_the_ramp():
+    print("gate sources of the operating points and of the ramp")
+    steady = modelbench.gate_lines(modelbench.CORE_STATES[:1]).split("\n")
+    assert steady[:4] == ["vgatep0 gatep0 0 {vdd}", "rgatep0 gatep0 swp0 1k", "vgaten0 gaten0 0 0", "rgaten0 gaten0 swn0 1k"]
+    assert len(steady) == 4 * parameters.SEGMENTS
+    stepped = modelbench.gate_lines([("off", []), ("s2", [2])]).split("\n")
+    assert stepped[8] == "vgatep2 gatep2 0 pwl(0 0 10u {vdd} 40u {vdd} 40.01u 0)"
+    assert stepped[10] == "vgaten2 gaten2 0 pwl(0 0 10u 0 40u 0 40.01u {vdd})"
+    assert stepped[0] == "vgatep0 gatep0 0 pwl(0 0 10u {vdd} 40u {vdd} 40.01u {vdd})"
+
+
 def test_core_run_refuses_a_missing_segment_reading():
     values = core_values()
     del values["ip_s7"]
