@@ -43,6 +43,7 @@ RELTOL = 1e-5
 METHOD = "gear"
 SETTLED = 1e-5
 UNSETTLED = "converter_start: unsettled point"
+RAMPED = "fullscale: operating point failed, every point taken again from a supply ramp"
 
 # Windows of one ramp that holds several states, such as the converter's trim codes or the core's gate
 # settings: the first state is read at STOP_US, each later one a window after the one before, and each is
@@ -60,6 +61,14 @@ INCLUDE_FOLDER = ROOT / "benches" / "start"
 
 class StartError(ValueError):
     """The netlist has no resistor chain that the start can be written for."""
+
+
+class FalsePoint(ngspice.SimulationError):
+    """A converter point came out with its resistor node outside its range, or off the supply ramp's point."""
+
+
+class UnsettledPoint(ngspice.SimulationError):
+    """A ramp point read differently at its check time and at its reading."""
 
 
 def subcircuit(text, name):
@@ -254,8 +263,8 @@ def same_point(values, pairs, name):
     for point, ramp in pairs:
         found, reached = ngspice.need(values, point, name), ngspice.need(values, ramp, name)
         if not abs(found - reached) <= SETTLED * abs(reached):
-            raise ngspice.SimulationError(f"{name}: the operating point has {point} = {found:.9g}, where the supply "
-                                          f"ramp reaches {reached:.9g}: a false operating point")
+            raise FalsePoint(f"{name}: the operating point has {point} = {found:.9g}, where the supply "
+                             f"ramp reaches {reached:.9g}: a false operating point")
 
 
 def settled(values, label, name):
@@ -264,8 +273,8 @@ def settled(values, label, name):
     if early is None or late is None:
         raise ngspice.SimulationError(f"{name}: the ramp at {label} printed no check readings")
     if not abs(early - late) <= SETTLED * abs(late):
-        raise ngspice.SimulationError(f"{UNSETTLED}: {name} at {label} read {early:.9g} at its check time and "
-                                      f"{late:.9g} at its reading, apart by more than {SETTLED:g} of itself")
+        raise UnsettledPoint(f"{UNSETTLED}: {name} at {label} read {early:.9g} at its check time and "
+                             f"{late:.9g} at its reading, apart by more than {SETTLED:g} of itself")
     return late
 
 
@@ -309,6 +318,20 @@ def window_times(values, labels, name, window):
         read = values.get(f"{label}_time".lower())
         if read is None or not abs(read - end * 1e-6) <= 1e-12:
             raise ngspice.SimulationError(f"{name}: window {label} was read at {read} s, not at {end:g} us")
+
+
+# Failures that a deck taken again from supply ramps can cure
+RAMP_CURES = (ngspice.SolverFailure, FalsePoint, UnsettledPoint)
+
+
+def with_ramp_fallback(name, operating_points, ramps):
+    """The result of operating_points(), or of ramps() where the operating points fail in a way that a ramp
+    cures; any other failure stops the run with its own error."""
+    try:
+        return operating_points()
+    except RAMP_CURES as error:
+        print(f"{RAMPED}: {name}: {error}", flush=True)
+    return ramps()
 
 
 def write_includes(folder=INCLUDE_FOLDER, netlist=CONVERTER):

@@ -17,7 +17,6 @@ OPEN_OHMS = 1e12
 DRIFT_TEMPS = (-40.0, -15.0, 0.0, 27.0, 50.0, 85.0, 105.0, 125.0)
 KIT_TC_NAME = "kit_tc_res_xhigh_po"
 DRIFT_TABLE = "drift.csv"
-RAMPED = "fullscale: operating point failed, every point taken again from a supply ramp"
 
 CORE = ngspice.ROOT / "benches" / "core.inc"
 
@@ -146,8 +145,8 @@ def operating_point(vres_name, figures):
 
 def check_vres(vres, name, vdd, temp, code):
     if not VRES_RANGE[0] <= vres <= VRES_RANGE[1]:
-        raise ngspice.SimulationError(f"{name}: resistor node at {vres:.4f} V at {vdd} V, {temp} C, trim {code}, "
-                                      f"outside {VRES_RANGE[0]} to {VRES_RANGE[1]} V (false operating point)")
+        raise converter_start.FalsePoint(f"{name}: resistor node at {vres:.4f} V at {vdd} V, {temp} C, trim {code}, "
+                                         f"outside {VRES_RANGE[0]} to {VRES_RANGE[1]} V (false operating point)")
 
 
 def readings(values, name, points, loaded=False, ramp=False):
@@ -174,17 +173,17 @@ def readings(values, name, points, loaded=False, ramp=False):
 def measure(environment, name, points, kit_tc=False, loaded=False):
     """Full scale in uA at each point, and the load current too when loaded, after checking the resistor node.
 
-    Every point is first an operating point. Where ngspice fails on any of them, as when res_xhigh_po's
-    voltage coefficient overflows during gmin stepping, or a point is false, the deck runs again with every
-    point the end of a supply ramp, which costs about 16 s a point with the drawn core against 1 s."""
-    try:
-        values = ngspice.run(deck(environment, step_lines(points, loaded), kit_tc), environment.folder / f"{name}.sp")
-        found, into_load = readings(values, name, points, loaded)
-    except ngspice.SimulationError as error:
-        print(f"{RAMPED}: {name}: {error}", flush=True)
-        values = ngspice.run(deck(environment, step_lines(points, loaded, ramp=True), kit_tc, ramp=True),
-                             environment.folder / f"{name}_ramp.sp")
-        found, into_load = readings(values, name, points, loaded, ramp=True)
+    Every point is first an operating point. Where ngspice's solver fails on any of them, as when
+    res_xhigh_po's voltage coefficient overflows during gmin stepping, or a point is false, the deck runs
+    again with every point the end of a supply ramp, which costs about 16 s a point with the drawn core
+    against 1 s. Any other failure, a missing figure among them, stops the bench."""
+
+    def run(ramp):
+        deck_text = deck(environment, step_lines(points, loaded, ramp=ramp), kit_tc, ramp=ramp)
+        values = ngspice.run(deck_text, environment.folder / f"{name}{'_ramp' if ramp else ''}.sp")
+        return readings(values, name, points, loaded, ramp=ramp)
+
+    found, into_load = converter_start.with_ramp_fallback(name, lambda: run(False), lambda: run(True))
     return (found, into_load) if loaded else found
 
 

@@ -122,8 +122,8 @@ def check_vres(values, labels, name):
     for label in labels:
         vres = ngspice.need(values, f"vres_{label}", name)
         if not fullscale.VRES_RANGE[0] <= vres <= fullscale.VRES_RANGE[1]:
-            raise ngspice.SimulationError(f"{name}: resistor node at {vres:.4f} V in state {label}, outside "
-                                          f"{fullscale.VRES_RANGE[0]} to {fullscale.VRES_RANGE[1]} V")
+            raise converter_start.FalsePoint(f"{name}: resistor node at {vres:.4f} V in state {label}, outside "
+                                             f"{fullscale.VRES_RANGE[0]} to {fullscale.VRES_RANGE[1]} V")
 
 
 def converter_points():
@@ -228,36 +228,37 @@ def core_run(environment, trim_code=TRIM_CODE):
 
     Every segment is measured alone on outp, less the outp current with all segments on outn, so that the
     draw of the sample is the same for all of them. Each state is an operating point, about 1 s with the drawn
-    core; where ngspice fails on one, the run is taken again from one supply ramp through all the states,
-    about 55 s."""
+    core; where ngspice's solver fails on one, or a point is false, the run is taken again from one supply
+    ramp through all the states, about 55 s."""
     labels = [label for label, _ in CORE_STATES]
     figures = [("ip", "i(voutp)", "1e6"), ("iref", "i(viref)", "1e6")]
-    steps = []
-    for label, on in CORE_STATES:
-        steps += [*switch(on, True, environment.vdd),
-                  *fullscale.operating_point(f"vres_{label}", [(f"{prefix}_{label}", vector, scale)
-                                                              for prefix, vector, scale in figures]),
-                  *switch(on, False, environment.vdd)]
-    deck = CORE_DECK.format(header=environment.header, netlist=environment.netlist, supply=supply(trim_code),
-                            gates=gate_lines(CORE_STATES[:1]), options=converter_start.start(
-                                environment.netlist.read_text(), [("xconverter", trim_code)]),
-                            steps="\n".join(steps))
-    try:
-        return core_readings(ngspice.run(deck, environment.folder / "core.sp"))
-    except ngspice.SimulationError as error:
-        print(f"{fullscale.RAMPED}: core: {error}", flush=True)
 
-    # Where an operating point fails, one ramp steps through the states instead
-    steps = converter_start.window_lines(labels, [*figures, ("vres", "v(xconverter.vres)", "")],
-                                         "i(voutp)-i(voutn)", GATES)
-    deck = CORE_DECK.format(header=environment.header, netlist=environment.netlist, supply=supply(trim_code),
-                            gates=gate_lines(CORE_STATES), options=converter_start.ramp_options(),
-                            steps="\n".join(steps))
-    values = ngspice.run(converter_start.ramp_sources(deck), environment.folder / "core_ramp.sp")
-    converter_start.window_times(values, labels, "core", GATES)
-    for label in labels:
-        converter_start.settled(values, label, "core")
-    return core_readings(values)
+    def operating_points():
+        steps = []
+        for label, on in CORE_STATES:
+            steps += [*switch(on, True, environment.vdd),
+                      *fullscale.operating_point(f"vres_{label}", [(f"{prefix}_{label}", vector, scale)
+                                                                  for prefix, vector, scale in figures]),
+                      *switch(on, False, environment.vdd)]
+        deck = CORE_DECK.format(header=environment.header, netlist=environment.netlist, supply=supply(trim_code),
+                                gates=gate_lines(CORE_STATES[:1]), options=converter_start.start(
+                                    environment.netlist.read_text(), [("xconverter", trim_code)]),
+                                steps="\n".join(steps))
+        return core_readings(ngspice.run(deck, environment.folder / "core.sp"))
+
+    def ramp():
+        steps = converter_start.window_lines(labels, [*figures, ("vres", "v(xconverter.vres)", "")],
+                                             "i(voutp)-i(voutn)", GATES)
+        deck = CORE_DECK.format(header=environment.header, netlist=environment.netlist, supply=supply(trim_code),
+                                gates=gate_lines(CORE_STATES), options=converter_start.ramp_options(),
+                                steps="\n".join(steps))
+        values = ngspice.run(converter_start.ramp_sources(deck), environment.folder / "core_ramp.sp")
+        converter_start.window_times(values, labels, "core", GATES)
+        for label in labels:
+            converter_start.settled(values, label, "core")
+        return core_readings(values)
+
+    return converter_start.with_ramp_fallback("core", operating_points, ramp)
 
 
 def core_readings(values):

@@ -11,10 +11,18 @@ VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 # A transient operating point, ngspice's last resort, can leave slow nodes unsettled without an error.
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small|no such vector|Unable to open"
                    r"|^Note: Transient op started", re.M)
+# Failures of ngspice's solver on a converter point, which a start from a supply ramp can cure
+NUMBER = r"[-+]?(?:inf|nan|\d[\d.]*(?:e[-+]?\d+)?)"
+SOLVER = re.compile(r"timestep too small|iteration limit reached|stepping failed|transient op started|singular matrix"
+                    rf"|magnitude overflow|^\s*Error: {NUMBER}(?:, {NUMBER})? out of range for", re.I | re.M)
 
 
 class SimulationError(RuntimeError):
     """ngspice failed, or did not print a figure that the bench needs."""
+
+
+class SolverFailure(SimulationError):
+    """ngspice's solver overflowed or did not converge."""
 
 
 class Environment:
@@ -45,9 +53,19 @@ def run(deck_text, path):
     text = done.stdout + done.stderr
     log.write_text(text)
     if done.returncode != 0 or ERROR.search(text):
-        first = next((line.strip() for line in text.split("\n") if ERROR.search(line)), f"exit code {done.returncode}")
-        raise SimulationError(f"ngspice failed on {path.name}: {first}; see {log}")
+        raise failure(text, done.returncode, f"ngspice failed on {path.name}", log)
     return printed_values(text, VALUE)
+
+
+def failure(text, returncode, title, log):
+    """The error of a failed run: a SolverFailure named by the log's first line of a solver failure where it has
+    one, or else a SimulationError named by its first error line."""
+    lines = text.split("\n")
+    solver = next((line.strip() for line in lines if SOLVER.search(line)), None)
+    if solver:
+        return SolverFailure(f"{title}: {solver}; see {log}")
+    first = next((line.strip() for line in lines if ERROR.search(line)), f"exit code {returncode}")
+    return SimulationError(f"{title}: {first}; see {log}")
 
 
 def printed_values(text, pattern):

@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from nooktrim import converter_start, design
+from nooktrim import converter_start, design, ngspice
 
 NETLIST = converter_start.CONVERTER.read_text()
 
@@ -163,6 +163,121 @@ def test_same_point_fails_an_operating_point_off_the_ramp():
 
 
 def test_let_lines_read_each_figure_at_its_index_and_scale():
+    print("let lines of an operating point and of a window")
     figures = [("i", "i(vx)", "1e6"), ("v", "v(x)", "")]
     assert converter_start.let_lines(figures) == ["let i = i(vx)*1e6", "let v = v(x)"]
     assert converter_start.let_lines(figures, 480) == ["let i = i(vx)[480]*1e6", "let v = v(x)[480]"]
+
+
+# Ramp fallback of the converter decks
+
+class Deck:
+    """A fake run of one deck that returns its result or raises its failure, and counts its calls."""
+
+    def __init__(self, result=None, failure=None):
+        self.result, self.failure, self.calls = result, failure, 0
+
+    def __call__(self):
+        self.calls += 1
+        if self.failure:
+            raise self.failure
+        return self.result
+
+
+def test_fallback_keeps_good_operating_points_and_runs_no_ramp(capsys):
+    print("operating points that succeed")
+    points, ramps = Deck(result="points"), Deck(result="ramps")
+    assert converter_start.with_ramp_fallback("bench", points, ramps) == "points"
+    assert (points.calls, ramps.calls) == (1, 0)
+    assert converter_start.RAMPED not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("failure", [
+    ngspice.SolverFailure("ngspice failed on bench.sp: Error: 3e+231, 2 out of range for ^; see bench.log"),
+    converter_start.FalsePoint("bench: resistor node at 4.8000 V, outside 0.4 to 0.6 V"),
+    converter_start.UnsettledPoint(f"{converter_start.UNSETTLED}: bench at m read 1 and 2"),
+], ids=["solver", "false_point", "unsettled"])
+def test_fallback_takes_a_ramp_after_a_failure_that_a_ramp_cures(failure, capsys):
+    print(f"operating points that fail with {type(failure).__name__}")
+    points, ramps = Deck(failure=failure), Deck(result="ramps")
+    assert converter_start.with_ramp_fallback("bench", points, ramps) == "ramps"
+    assert (points.calls, ramps.calls) == (1, 1)
+    out = capsys.readouterr().out
+    assert f"{converter_start.RAMPED}: bench: {failure}" in out
+
+
+@pytest.mark.parametrize("failure", [
+    ngspice.SimulationError("bench printed no finite ifs_c"),
+    ngspice.SimulationError("ngspice failed on bench.sp: Error: no such vector ifs_c; see bench.log"),
+    ngspice.SimulationError("bench: the ramp at m printed no check readings"),
+], ids=["missing_figure", "missing_vector", "missing_check"])
+def test_fallback_stops_at_once_on_any_other_failure(failure, capsys):
+    print(f"operating points that fail with {failure}")
+    points, ramps = Deck(failure=failure), Deck(result="ramps")
+    with pytest.raises(ngspice.SimulationError) as raised:
+        converter_start.with_ramp_fallback("bench", points, ramps)
+    assert raised.value is failure
+    assert (points.calls, ramps.calls) == (1, 0)
+    assert converter_start.RAMPED not in capsys.readouterr().out
+
+
+def test_a_failed_ramp_is_the_bench_error():
+    print("ramp that fails after the operating points failed")
+    unsettled = converter_start.UnsettledPoint(f"{converter_start.UNSETTLED}: bench at m")
+    points, ramps = Deck(failure=ngspice.SolverFailure("Timestep too small")), Deck(failure=unsettled)
+    with pytest.raises(converter_start.UnsettledPoint):
+        converter_start.with_ramp_fallback("bench", points, ramps)
+    assert (points.calls, ramps.calls) == (1, 1)
+
+
+def test_range_and_settling_checks_raise_the_classes_a_ramp_cures():
+    print("false and unsettled points from the checks")
+    with pytest.raises(converter_start.FalsePoint):
+        converter_start.same_point({"vres_0": 2.7, "ramp_vres_0": 0.5}, [("vres_0", "ramp_vres_0")], "loop")
+    with pytest.raises(converter_start.UnsettledPoint):
+        converter_start.settled({"p_early": 1.1e-5, "p_late": 1e-5}, "p", "bench")
+    with pytest.raises(ngspice.SimulationError) as raised:
+        converter_start.settled({"p_late": 1e-5}, "p", "bench")
+    assert not isinstance(raised.value, converter_start.RAMP_CURES)
+
+
+SOLVER_LOGS = [
+    "Error: 3e+231, 2 out of range for ^\n",
+    "Error: inf out of range for exp\n",
+    "doAnalyses: TRAN:  Timestep too small; time = 1.2e-05, timestep = 1.25e-20: trouble with node \"vres\"\n"
+    "tran simulation(s) aborted\n",
+    "Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\nNote: Transient op started\n",
+    "doAnalyses: iteration limit reached\nop simulation(s) aborted\nError: no such vector i(vammeter)\n",
+    "Warning: singular matrix:  check node xconverter.vres\nop simulation(s) aborted\n",
+    "Error: Transient op failed, timestep too small\n",
+    "magnitude overflow\nop simulation(s) aborted\n",
+]
+
+OTHER_LOGS = [
+    "Error: no such vector ifs_x\n",
+    "Error: Could not find include file /absent.spice\nUnable to open /absent.spice\n",
+    "Error on line 12 :\nError: unknown subckt: xcore\nop simulation(s) aborted\n",
+    "ERROR: N_SUBCKT_W_PARMS overflow, more than 256 subcircuits\n",
+]
+
+
+@pytest.mark.parametrize("log", SOLVER_LOGS)
+def test_solver_failures_in_the_log_are_solver_failures(log):
+    print(f"log {log.splitlines()[0]!r}")
+    error = ngspice.failure(log, 1, "ngspice failed on bench.sp", "bench.log")
+    assert isinstance(error, ngspice.SolverFailure)
+    assert str(error).startswith("ngspice failed on bench.sp: ") and str(error).endswith("; see bench.log")
+
+
+@pytest.mark.parametrize("log", OTHER_LOGS)
+def test_other_failures_in_the_log_are_no_solver_failures(log):
+    print(f"log {log.splitlines()[0]!r}")
+    error = ngspice.failure(log, 1, "ngspice failed on bench.sp", "bench.log")
+    assert type(error) is ngspice.SimulationError
+    assert log.splitlines()[0].strip() in str(error)
+
+
+def test_a_crash_without_a_message_is_no_solver_failure():
+    print("ngspice exits 139 with nothing in its log")
+    error = ngspice.failure("", 139, "ngspice failed on bench.sp", "bench.log")
+    assert type(error) is ngspice.SimulationError and "exit code 139" in str(error)

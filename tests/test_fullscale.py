@@ -137,7 +137,7 @@ def test_a_failed_operating_point_runs_the_deck_again_from_ramps(environment, mo
     def run(deck_text, path, minutes=20):
         decks[path.name] = deck_text
         if path.stem == "fs_trimmed_check":
-            raise fullscale.ngspice.SimulationError("ngspice failed on fs_trimmed_check.sp: Error: 3e+231, 2 out of range for ^")
+            raise fullscale.ngspice.SolverFailure("ngspice failed on fs_trimmed_check.sp: Error: 3e+231, 2 out of range for ^")
         values = fake_runs(printed())(deck_text, path, minutes)
         for label in ("m_r", "m_c", "l_r", "l_c", "m_m"):
             values.update({f"{label}_early": 1e-4, f"{label}_late": 1e-4})
@@ -146,12 +146,33 @@ def test_a_failed_operating_point_runs_the_deck_again_from_ramps(environment, mo
     monkeypatch.setattr(fullscale.ngspice, "run", run)
     fullscale.fs_trimmed(environment)
     out = capsys.readouterr().out
-    assert out.count(fullscale.RAMPED) == 1 and "out of range for ^" in out
+    assert out.count(converter_start.RAMPED) == 1 and "out of range for ^" in out
     ramp = decks["fs_trimmed_check_ramp.sp"]
     assert "vsupply vdd 0 dc {vdd} pwl(0 0 10u {vdd})" in ramp
     assert "vgate_off gate_off 0 dc {vdd} pwl(0 0 10u {vdd})" in ramp
     assert ".nodeset" not in ramp and "method=gear" in ramp
     assert ".nodeset" in decks["fs_trimmed_check.sp"]
+
+
+@pytest.mark.parametrize("failure", ["missing_figure", "deck_error"])
+def test_a_run_that_no_ramp_cures_stops_without_one(environment, monkeypatch, capsys, failure):
+    print(f"check run with a {failure.replace('_', ' ')}")
+    runs = []
+
+    def run(deck_text, path, minutes=20):
+        runs.append(path.name)
+        if path.stem == "fs_trimmed_check" and failure == "deck_error":
+            raise fullscale.ngspice.SimulationError("ngspice failed on fs_trimmed_check.sp: Error: no such vector i(vload_p)")
+        values = fake_runs(printed())(deck_text, path, minutes)
+        if path.stem == "fs_trimmed_check":
+            del values["iload_c"]
+        return values
+
+    monkeypatch.setattr(fullscale.ngspice, "run", run)
+    with pytest.raises(fullscale.ngspice.SimulationError, match="iload_c" if failure == "missing_figure" else "no such"):
+        fullscale.fs_trimmed(environment)
+    assert runs == ["fs_trimmed_measure.sp", "fs_trimmed_check.sp"]
+    assert converter_start.RAMPED not in capsys.readouterr().out
 
 
 def test_check_run_repeats_the_trim_point_before_the_trimmed_code(environment, monkeypatch, capsys):

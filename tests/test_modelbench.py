@@ -145,11 +145,28 @@ def test_core_run_takes_a_failed_deck_again_from_one_ramp(tmp_path, monkeypatch,
     monkeypatch.setattr(modelbench.ngspice, "run", run)
     reference, currents, full = modelbench.core_run(stress_environment(tmp_path))
     assert full == 255.0 and reference == 16.0
-    assert fullscale.RAMPED in capsys.readouterr().out
+    assert converter_start.RAMPED in capsys.readouterr().out
     assert ".nodeset" in decks["core.sp"] and "alter vgatep3 dc = 0" in decks["core.sp"]
     ramp = decks["core_ramp.sp"]
     assert "vsupply vdd 0 dc {vdd} pwl(0 0 10u {vdd})" in ramp and ".nodeset" not in ramp
     assert ramp.count("\ntran ") == 1
+
+
+def test_core_run_stops_without_a_ramp_on_a_missing_reading(tmp_path, monkeypatch, capsys):
+    print("core run whose operating points lack one segment reading")
+    runs = []
+
+    def run(deck, path):
+        runs.append(path.name)
+        values = core_values()
+        del values["ip_s7"]
+        return values
+
+    monkeypatch.setattr(modelbench.ngspice, "run", run)
+    with pytest.raises(ngspice.SimulationError, match="ip_s7"):
+        modelbench.core_run(stress_environment(tmp_path))
+    assert runs == ["core.sp"]
+    assert converter_start.RAMPED not in capsys.readouterr().out
 
 
 def test_one_gate_state_holds_steady_levels_and_several_step_with_the_ramp():
