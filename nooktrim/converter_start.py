@@ -43,6 +43,7 @@ RELTOL = 1e-5
 METHOD = "gear"
 SETTLED = 1e-5
 UNSETTLED = "converter_start: unsettled point"
+RAMPED = "fullscale: operating point failed, every point taken again from a supply ramp"
 
 # Windows of one ramp that holds several states, such as the converter's trim codes or the core's gate
 # settings: the first state is read at STOP_US, each later one a window after the one before, and each is
@@ -60,6 +61,14 @@ INCLUDE_FOLDER = ROOT / "benches" / "start"
 
 class StartError(ValueError):
     """The netlist has no resistor chain that the start can be written for."""
+
+
+class FalsePoint(ngspice.SimulationError):
+    """A converter point came out with its resistor node outside its range, or off the supply ramp's point."""
+
+
+class UnsettledPoint(ngspice.SimulationError):
+    """A ramp point read differently at its check time and at its reading."""
 
 
 def subcircuit(text, name):
@@ -224,18 +233,27 @@ def ramp_options():
                       f".option reltol={RELTOL:g} method={METHOD}"])
 
 
+def let_lines(figures, index=None):
+    """let lines of [(name, vector, scale)], each vector taken at index where one is given and times scale
+    where scale is not empty."""
+    lines = []
+    for name, vector, scale in figures:
+        value = vector if index is None else f"{vector}[{index}]"
+        lines.append(f"let {name} = {value}*{scale}" if scale else f"let {name} = {value}")
+    return lines
+
+
 def ramp_lines(figures, checks):
     """Control lines that take one point from a supply ramp.
 
     figures is [(name, vector, scale)] read at the ramp's end; checks is [(label, vector)], each vector read
     at its first point saved, at CHECK_US, and at its last, STOP_US, printed as {label}_early and
     {label}_late, whose agreement settled() tests."""
-    scaled = lambda vector, scale: f"{vector}*{scale}" if scale else vector
     lines = [f"tran {STEP_NS:g}n {STOP_US:g}u {CHECK_US:g}u {MAX_STEP_US:g}u"]
     for label, vector in checks:
         lines += [f"let {label}_early = {vector}[0]", f"let {label}_late = {vector}[length(time) - 1]",
                   f"print {label}_early {label}_late"]
-    lines += [f"let {name} = {scaled(vector + '[length(time) - 1]', scale)}" for name, vector, scale in figures]
+    lines += let_lines(figures, "length(time) - 1")
     return lines + [f"print {' '.join(name for name, _, _ in figures)}"]
 
 
@@ -245,8 +263,8 @@ def same_point(values, pairs, name):
     for point, ramp in pairs:
         found, reached = ngspice.need(values, point, name), ngspice.need(values, ramp, name)
         if not abs(found - reached) <= SETTLED * abs(reached):
-            raise ngspice.SimulationError(f"{name}: the operating point has {point} = {found:.9g}, where the supply "
-                                          f"ramp reaches {reached:.9g}: a false operating point")
+            raise FalsePoint(f"{name}: the operating point has {point} = {found:.9g}, where the supply "
+                             f"ramp reaches {reached:.9g}: a false operating point")
 
 
 def settled(values, label, name):
@@ -255,8 +273,8 @@ def settled(values, label, name):
     if early is None or late is None:
         raise ngspice.SimulationError(f"{name}: the ramp at {label} printed no check readings")
     if not abs(early - late) <= SETTLED * abs(late):
-        raise ngspice.SimulationError(f"{UNSETTLED}: {name} at {label} read {early:.9g} at its check time and "
-                                      f"{late:.9g} at its reading, apart by more than {SETTLED:g} of itself")
+        raise UnsettledPoint(f"{UNSETTLED}: {name} at {label} read {early:.9g} at its check time and "
+                             f"{late:.9g} at its reading, apart by more than {SETTLED:g} of itself")
     return late
 
 
@@ -280,18 +298,17 @@ def window_lines(labels, figures, check, window):
     figures is [(prefix, vector, scale)], printed as {prefix}_{label}; check is a vector expression also read
     before the end of each window, as {label}_early and {label}_late for settled(). The run is put on a grid
     of STEP_NS, whose times at each reading are printed as {label}_time for window_times() to test."""
-    scaled = lambda vector, scale: f"{vector}*{scale}" if scale else vector
     ends = window_ends(len(labels), window)
     grid = lambda us: round(us * 1000 / STEP_NS)
     lines = [f"tran {STEP_NS:g}n {ends[-1]:g}u 0 {MAX_STEP_US:g}u", "linearize", f"let check = {check}"]
     for label, end in zip(labels, ends):
         early = end - (STOP_US - CHECK_US if end == ends[0] else window[1])
-        names = [f"{prefix}_{label}" for prefix, _, _ in figures]
+        named = [(f"{prefix}_{label}", vector, scale) for prefix, vector, scale in figures]
         lines += [f"let {label}_time = time[{grid(end)}]",
                   f"let {label}_early = check[{grid(early)}]",
                   f"let {label}_late = check[{grid(end)}]",
-                  *(f"let {name} = {scaled(f'{vector}[{grid(end)}]', scale)}" for name, (_, vector, scale) in zip(names, figures)),
-                  f"print {label}_time {label}_early {label}_late {' '.join(names)}"]
+                  *let_lines(named, grid(end)),
+                  f"print {label}_time {label}_early {label}_late {' '.join(name for name, _, _ in named)}"]
     return lines
 
 
@@ -301,6 +318,20 @@ def window_times(values, labels, name, window):
         read = values.get(f"{label}_time".lower())
         if read is None or not abs(read - end * 1e-6) <= 1e-12:
             raise ngspice.SimulationError(f"{name}: window {label} was read at {read} s, not at {end:g} us")
+
+
+# Failures that a deck taken again from supply ramps can cure
+RAMP_CURES = (ngspice.SolverFailure, FalsePoint, UnsettledPoint)
+
+
+def with_ramp_fallback(name, operating_points, ramps):
+    """The result of operating_points(), or of ramps() where the operating points fail in a way that a ramp
+    cures; any other failure stops the run with its own error."""
+    try:
+        return operating_points()
+    except RAMP_CURES as error:
+        print(f"{RAMPED}: {name}: {error}", flush=True)
+    return ramps()
 
 
 def write_includes(folder=INCLUDE_FOLDER, netlist=CONVERTER):

@@ -94,15 +94,6 @@ def supply(trim_code):
     return SUPPLY.format(vref=VREF, trim_pins=trim_pins(trim_code))
 
 
-def static_gate_lines():
-    """Gate sources through 1 kOhm, every segment on outn, which alter lines switch between operating points."""
-    lines = []
-    for k in range(parameters.SEGMENTS):
-        lines += [f"vgatep{k} gatep{k} 0 {{vdd}}", f"rgatep{k} gatep{k} swp{k} 1k",
-                  f"vgaten{k} gaten{k} 0 0", f"rgaten{k} gaten{k} swn{k} 1k"]
-    return "\n".join(lines)
-
-
 def switch(segments, on, vdd):
     """alter lines that turn segments on (outp) or off (outn)."""
     low, high = (0, vdd) if on else (vdd, 0)
@@ -110,13 +101,19 @@ def switch(segments, on, vdd):
 
 
 def gate_lines(states):
-    """Gate sources through 1 kOhm that follow the supply and then step through the states, one a window."""
+    """Gate sources through 1 kOhm for [(label, segments on outp)].
+
+    A single state gives steady levels, which alter lines switch between operating points. Several states
+    give sources that follow the supply and then step through the states, one a window."""
+    def source(levels):
+        return levels[0] if len(levels) == 1 else converter_start.stepped(levels, GATES)
+
     lines = []
     for k in range(parameters.SEGMENTS):
         on = [k in segments for _, segments in states]
-        lines += [f"vgatep{k} gatep{k} 0 {converter_start.stepped(['0' if state else '{vdd}' for state in on], GATES)}",
+        lines += [f"vgatep{k} gatep{k} 0 {source(['0' if state else '{vdd}' for state in on])}",
                   f"rgatep{k} gatep{k} swp{k} 1k",
-                  f"vgaten{k} gaten{k} 0 {converter_start.stepped(['{vdd}' if state else '0' for state in on], GATES)}",
+                  f"vgaten{k} gaten{k} 0 {source(['{vdd}' if state else '0' for state in on])}",
                   f"rgaten{k} gaten{k} swn{k} 1k"]
     return "\n".join(lines)
 
@@ -125,8 +122,8 @@ def check_vres(values, labels, name):
     for label in labels:
         vres = ngspice.need(values, f"vres_{label}", name)
         if not fullscale.VRES_RANGE[0] <= vres <= fullscale.VRES_RANGE[1]:
-            raise ngspice.SimulationError(f"{name}: resistor node at {vres:.4f} V in state {label}, outside "
-                                          f"{fullscale.VRES_RANGE[0]} to {fullscale.VRES_RANGE[1]} V")
+            raise converter_start.FalsePoint(f"{name}: resistor node at {vres:.4f} V in state {label}, outside "
+                                             f"{fullscale.VRES_RANGE[0]} to {fullscale.VRES_RANGE[1]} V")
 
 
 def converter_points():
@@ -231,36 +228,37 @@ def core_run(environment, trim_code=TRIM_CODE):
 
     Every segment is measured alone on outp, less the outp current with all segments on outn, so that the
     draw of the sample is the same for all of them. Each state is an operating point, about 1 s with the drawn
-    core; where ngspice fails on one, the run is taken again from one supply ramp through all the states,
-    about 55 s."""
+    core; where ngspice's solver fails on one, or a point is false, the run is taken again from one supply
+    ramp through all the states, about 55 s."""
     labels = [label for label, _ in CORE_STATES]
     figures = [("ip", "i(voutp)", "1e6"), ("iref", "i(viref)", "1e6")]
-    steps = []
-    for label, on in CORE_STATES:
-        steps += [*switch(on, True, environment.vdd),
-                  *fullscale.operating_point(f"vres_{label}", [(f"{prefix}_{label}", vector, scale)
-                                                              for prefix, vector, scale in figures]),
-                  *switch(on, False, environment.vdd)]
-    deck = CORE_DECK.format(header=environment.header, netlist=environment.netlist, supply=supply(trim_code),
-                            gates=static_gate_lines(), options=converter_start.start(
-                                environment.netlist.read_text(), [("xconverter", trim_code)]),
-                            steps="\n".join(steps))
-    try:
-        return core_readings(ngspice.run(deck, environment.folder / "core.sp"))
-    except ngspice.SimulationError as error:
-        print(f"{fullscale.RAMPED}: core: {error}", flush=True)
 
-    # Where an operating point fails, one ramp steps through the states instead
-    steps = converter_start.window_lines(labels, [*figures, ("vres", "v(xconverter.vres)", "")],
-                                         "i(voutp)-i(voutn)", GATES)
-    deck = CORE_DECK.format(header=environment.header, netlist=environment.netlist, supply=supply(trim_code),
-                            gates=gate_lines(CORE_STATES), options=converter_start.ramp_options(),
-                            steps="\n".join(steps))
-    values = ngspice.run(converter_start.ramp_sources(deck), environment.folder / "core_ramp.sp")
-    converter_start.window_times(values, labels, "core", GATES)
-    for label in labels:
-        converter_start.settled(values, label, "core")
-    return core_readings(values)
+    def operating_points():
+        steps = []
+        for label, on in CORE_STATES:
+            steps += [*switch(on, True, environment.vdd),
+                      *fullscale.operating_point(f"vres_{label}", [(f"{prefix}_{label}", vector, scale)
+                                                                  for prefix, vector, scale in figures]),
+                      *switch(on, False, environment.vdd)]
+        deck = CORE_DECK.format(header=environment.header, netlist=environment.netlist, supply=supply(trim_code),
+                                gates=gate_lines(CORE_STATES[:1]), options=converter_start.start(
+                                    environment.netlist.read_text(), [("xconverter", trim_code)]),
+                                steps="\n".join(steps))
+        return core_readings(ngspice.run(deck, environment.folder / "core.sp"))
+
+    def ramp():
+        steps = converter_start.window_lines(labels, [*figures, ("vres", "v(xconverter.vres)", "")],
+                                             "i(voutp)-i(voutn)", GATES)
+        deck = CORE_DECK.format(header=environment.header, netlist=environment.netlist, supply=supply(trim_code),
+                                gates=gate_lines(CORE_STATES), options=converter_start.ramp_options(),
+                                steps="\n".join(steps))
+        values = ngspice.run(converter_start.ramp_sources(deck), environment.folder / "core_ramp.sp")
+        converter_start.window_times(values, labels, "core", GATES)
+        for label in labels:
+            converter_start.settled(values, label, "core")
+        return core_readings(values)
+
+    return converter_start.with_ramp_fallback("core", operating_points, ramp)
 
 
 def core_readings(values):
