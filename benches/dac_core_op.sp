@@ -43,10 +43,10 @@ xreplica_source_reference replica_mid_reference vbp vdd vdd sky130_fd_pr__pfet_0
 xreplica_cascode_reference replica_drain_reference vbc replica_mid_reference vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 ereplica_reference replica_drain_reference 0 vbp 0 1
 
-* replica switches, one finger of segment 0's (16 units) and segment 18's (1 unit), with terminals held at
+* replica switches, one finger of segment 0 (16 units) and of segment 18 (1 unit), with terminals held at
 * the nodes of the on switches
 xreplica_switch_first replica_output_first replica_gate_first replica_segment_first replica_segment_first
-+ sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94 ps=3.94
++ sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xreplica_switch_last replica_output_last replica_gate_last replica_segment_last replica_segment_last
 + sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 ereplica_output_first replica_output_first 0 outp 0 1

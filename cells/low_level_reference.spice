@@ -8,20 +8,20 @@ xfeed_cascode_0 target vbc feed_mid_0 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad
 xfeed_source_1 feed_mid_1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.6 ps=10.6
 xfeed_cascode_1 target vbc feed_mid_1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
-* replica switch, segment 18's switch with its n-well on its source, at its one unit
+* replica switch, one array switch finger with its n-well on its source, at the finger's one unit
 xreplica replica_drain vlow target target sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * replica drain, an lvt diode that holds it near the full-scale output as a segment's drain is held
 xdrain replica_drain replica_drain vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* target divider, res_high_po sections of 200, 200, 250 and 250 um, tap at 0.556
-* The loop holds the tap at vref, so segment 18's node sits at 0.9 V at every corner, the middle of its
-* window at 1.6 V: outp's highest level plus the switch's Vdsat and margin below, the unit cascode's
-* room above. Its 900 um take about 1 uA, which leaves one unit for the replica.
-xdivider_top target divider_upper vss sky130_fd_pr__res_high_po w=0.35 l=200
-xdivider_upper divider_upper tap vss sky130_fd_pr__res_high_po w=0.35 l=200
-xdivider_middle tap divider_mid vss sky130_fd_pr__res_high_po w=0.35 l=250
-xdivider_bottom divider_mid vss vss sky130_fd_pr__res_high_po w=0.35 l=250
+* target divider, res_high_po sections of 265, 265, 275 and 275 um, tap at 0.509
+* The loop holds the tap at vref, so every segment node sits at 0.98 V, the middle of its window at 1.6 V
+* and 125 C: outp's highest level plus the switch's Vdsat and margin below, the unit cascode's room above.
+* Its 1080 um take about 1 uA, which leaves one unit for the replica.
+xdivider_top target divider_upper vss sky130_fd_pr__res_high_po w=0.35 l=265
+xdivider_upper divider_upper tap vss sky130_fd_pr__res_high_po w=0.35 l=265
+xdivider_middle tap divider_mid vss sky130_fd_pr__res_high_po w=0.35 l=275
+xdivider_bottom divider_mid vss vss sky130_fd_pr__res_high_po w=0.35 l=275
 
 * error amplifier tail, one array unit source alone, as a cascode finds no room above the pair at 1.6 V
 xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.6 ps=10.6

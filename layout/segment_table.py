@@ -27,13 +27,13 @@ BINARY = [("seg18", 1), ("seg17", 2), ("seg16", 4), ("seg15", 8)]
 SEGMENTS = 19
 SPARE = "spare"
 
-# Switch: width in proportion to the segment's units, so every on switch runs at one current density
-# The 2-unit switch is the lvt device's least size, and the 1-unit segment shares it at half the density.
-# Wider switches split into equal fingers of at most FINGER_W, drawn with shared drains.
+# Switch: one lvt finger of the least size a unit, so every on switch runs at one current density
+# A 1-unit segment sharing the 2-unit size sat 0.12 V below the others at ff, 125 C, where the narrow
+# device runs near its threshold, more than the node window could spare.
 SWITCH_L = 0.35
-SWITCH_W_PER_UNIT = 0.21
+SWITCH_W_PER_UNIT = 0.42
 SWITCH_W_LEAST = 0.42
-FINGER_W = 1.68
+FINGER_W = 0.42
 
 
 def row_pair_columns(parity):

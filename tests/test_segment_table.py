@@ -68,4 +68,4 @@ def test_each_row_pair_holds_two_unary_groups(places):
 
 def test_switch_sizes_follow_the_units():
     sizes = [table.switch_fingers(units) for units in table.segment_units()]
-    assert sizes == [(2, 1.68)] * 15 + [(1, 1.68), (1, 0.84), (1, 0.42), (1, 0.42)]
+    assert sizes == [(16, 0.42)] * 15 + [(8, 0.42), (4, 0.42), (2, 0.42), (1, 0.42)]
