@@ -599,7 +599,12 @@ low level rests at a known voltage while the reference is off. en rising release
 loop as at power-up. The enable footer under the swp stage's pull-downs and the header above the swn stage's
 pull-ups, each twice the width of the device it feeds, moved the driver bench's delay at ss_cold from 0.738 to
 0.777 ns, and settling from 33.38 to 33.42 ns (row settling) and from 37.28 to 37.34 ns at 125 C (row
-settling_hot) in the CI runs of commits 2a23a11 and 09a26c4. The failures met on the way follow.
+settling_hot) in the CI runs of commits 2a23a11 and 100967b. The failures met on the way follow.
+
+The power-down work was first committed as 83268b4 to 811029a, a series that did not land; its tree landed
+unchanged as commits a38d7b0 to 100967b. The runs named below by a hash of that first series (83268b4,
+c280559, 8ad0e63, 09a26c4, 446e2c4, cf247fa, f16146a) were made on its commits, which this repository does
+not hold.
 
 Driver leakage at ff and 125 C
    The first cut (commit 83268b4) drew 3.40 uA from the supply in power-down at ff_hot, 2.0 V, and 1.96 uA at
@@ -658,7 +663,9 @@ CI with the power-down rows
    and 189 core-minutes with the same tables, past the 180 core-minutes of the budget. The same decks slowed
    from run to run on this machine (``whole`` at ss_cold: 306, 366 and 404 s in the runs of 8ad0e63, 09a26c4
    and cf247fa), so the budget now holds only on a machine as fast as the first of these runs; the wake
-   mismatch runs and the ``dac_core_op`` power-up at ff_hot are the places to save next.
+   mismatch runs and the ``dac_core_op`` power-up at ff_hot are the places to save next. The clean-clone
+   run of commit 100967b, the landed tree, took 36.1 minutes and 171 core-minutes with the same spec tables,
+   with simulations of later work running beside it at low priority.
 
 Unit spread row after the mismatch draws moved
    The new devices in the converter, the drivers and the clamp change the order in which ngspice draws each
@@ -687,7 +694,7 @@ typical alone, such as pd_supply_current_typical, is not judged there. It exits 
 misses.
 
 The table below is from ``make crossings CROSSING_JOBS=7`` on commit f16146a (2026-12-26), whose circuit is
-that of the CI run of commit 09a26c4, 91 runs: the power-down circuit, the W 0.42 L 6 start-up leg, the
+that of the CI run of commit 100967b, 91 runs: the power-down circuit, the W 0.42 L 6 start-up leg, the
 current-mirror OTA, the composite unit, the switch low level and the extracted, shielded core. Every run
 completed. Four runs miss, all dac_core_op and all at 125 C, as before the power-down mode: the switch
 saturation of segment 18 at ss, 1.6 V (-0.017 V) and at ff with res and cap high, 1.6 and 2.0 V (-0.031 and

@@ -170,7 +170,7 @@ them.
      - Mismatch rows on start-up and the OTA window, and a unit-spread bench against Pelgrom's law.
      - The rows ``startup_mismatch``, ``startup_leg_mismatch`` and ``ota_window_mismatch`` (10 samples at each
        corner) and ``unit_spread`` (30 samples at tt against the Pelgrom figure of 1.01%: the unit over the
-       mean of the other 254 units of its run spread by 1.01% in the clean-clone CI run of commit 09a26c4;
+       mean of the other 254 units of its run spread by 1.01% in the clean-clone CI run of commit 100967b;
        the unit's current alone, the row's figure before, carries the converter's common spread too and
        read 1.08% and, once the mismatch draws moved, 1.35%).
        ``doc/design_notes.rst`` explains the DNL spread (unit gm/Id 6.5 /V, not 8 /V).
@@ -296,7 +296,7 @@ Review of the power-down and margin plan
 ----------------------------------------
 
 A reading of the power-down plan against the netlists of the signed-off macro added P1 to P8. Figures below
-come from the clean-clone CI run of commit 09a26c4 unless a run is named. P4 and P7 belong to drawing the
+come from the clean-clone CI run of commit 100967b unless a run is named. P4 and P7 belong to drawing the
 converter, and P6 to drawing the whole macro, so they stand as pending in ``signoff/pending`` until then.
 
 .. list-table::

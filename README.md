@@ -16,18 +16,19 @@ from that one composite unit, so trimming leaves the temperature coefficient alo
       |                                                     |
  +----v-----------------+                       +-----------v-------------+
  | vi_converter         |<-- trim[4:0]          | thermometer_decoder     |
- | current-mirror OTA,  |                       | one 19-bit register     |
+ | current-mirror OTA,  |<-- en                 | one 19-bit register     |
  | PMOS pass, composite |                       +-----------+-------------+
  | resistor, start-up   |                                   | 15 therm + 4 bin
  +----+-----------------+   +---------------------+  vlow  +-----------v-------------+
-      | iref 16 uA          | low_level_reference |------->| switch_driver x 19      |
+      | iref 16 uA          | low_level_reference |------->| switch_driver x 19      |<-- en
  +----v-----------------+   | replica switch on   |        +-----------+-------------+
  | bias_mirror          |-->| vbp, vbc and vref   |                    | gate pairs
  +----+-----------------+   +---------------------+  +-----------------v---------+
-      | vbp, vbc                                     | cell_array                |
-      +--------------------------------------------->| 255 cascoded lvt units    |
-  dac_core = bias_mirror + cell_array                | 15 x 16 unary, 8 4 2 1    |
-                                                     +------+-------------+------+
+      | vbp, vbc     +-------------+                 | cell_array                |
+      +------------->| bias_clamp  |<-- en           | 255 cascoded lvt units    |
+      |              +-------------+                 | 15 x 16 unary, 8 4 2 1    |
+      +--------------------------------------------->|                           |
+  dac_core = bias_mirror + cell_array                +------+-------------+------+
                                                             outp          outn
                                                      +------v-------------v------+
                                                      | output_load: 2 kOhm, 2 pF |
@@ -39,11 +40,17 @@ switch's source at 0.72 V from vref, so that the on switches stay saturated at c
 the table and their nodes no longer follow outp (at the slow-hot crossing segment 18's still falls short, as
 `signoff/pending` records). The reference draws its few microamperes from the bias lines alone.
 
+The pin en turns the analog part off while it is low. The converter holds its pass gate at vdd, opens its
+OTA mirror's footer and holds its start-up leg off, bias_clamp holds vbp and vbc at vdd, so that every unit
+source and the low-level reference stop, and the drivers steer every segment to outn while their latches keep
+the code. The decoder stays powered and keeps sampling, so the output comes back at the last code sampled.
+
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 2a23a11 with an empty HOME
-(2026-12-25, 23.2 minutes on 8 cores, 146 core-minutes of CPU), which ran `signoff run` in full on both
-configurations and ended SIGNOFF PASS on each. The tables are typed out by `python3 scripts/readme_results.py
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 100967b with an empty HOME
+(2026-12-26, 36.1 minutes on 8 cores, 171 core-minutes of CPU), which ran `signoff run` in full on both
+configurations and ended SIGNOFF PASS on each. Simulations of later work ran beside it at low priority on
+the same machine, which lengthened its wall time more than its CPU time. The tables are typed out by `python3 scripts/readme_results.py
 signoff/dac_core.toml=build/signoff/dac_core signoff/nooktrim.toml=build/signoff/nooktrim` from signoff's own
 tables, with the Status column as signoff printed it. `doc/datasheet.md` gives the specification's rows with
 their source, and its curves come from the same run.
@@ -51,7 +58,7 @@ their source, and its curves come from the same run.
 The Netlist column tells what each row's runs simulated, read from the cells.spice that signoff wrote into
 each run folder: "extracted dac_core" is the Magic extraction of the drawn core with its wiring as
 capacitors, and "the rest schematic" is the hand-written netlists of the converter, low-level reference,
-switch drivers, decoder and output load. "RTL" marks the logic rows, whose benches simulate the decoder's SystemVerilog, with the
+switch drivers, bias clamp, decoder and output load. "RTL" marks the logic rows, whose benches simulate the decoder's SystemVerilog, with the
 real-number model in the logic bench, or take it through the OpenROAD flow, and read no netlist. The model's
 rows (inl, inl_stretch, model_agreement) name the netlist of their block runs. In `signoff/nooktrim.toml`
 signoff writes "on the schematic" in the Status column of every row that simulates transistors, the rows
@@ -63,57 +70,71 @@ and the planted missing via caught by lvs. Density rules are not run on it, and 
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| Magnitude of DNL at the 127-to-128 transition on the extracted core alone, fixed-seed mismatch | at most 0.5 | 0.12226 | LSB | ss_cold sample 4 | 0.00704 | 0.12226 | met | extracted dac_core, the rest schematic |
+| Magnitude of DNL at the 127-to-128 transition on the extracted core alone, fixed-seed mismatch | at most 0.5 | 0.05369 | LSB | ss_cold sample 6 | 0.00488 | 0.05369 | met | extracted dac_core, the rest schematic |
 
 The whole macro, `signoff run signoff/nooktrim.toml`, ends SIGNOFF PASS. The rows after the first nineteen,
-which are the locked limits, are the project's own, added for cases from the design review. The stretch row
-of full-scale drift misses as simulated and gates nothing, and its cause is in `signoff/pending`.
+which are the locked limits, are the project's own: the power-down and wake-up rows, and rows added for cases
+from the design review. The stretch row of full-scale drift misses as simulated and gates nothing, and its
+cause is in `signoff/pending`. The devices added for power-down change the order in which ngspice draws each
+sample's mismatch, so the mismatch rows ran on other samples than in the runs before, and dnl_mid, inl and
+trim_range moved with them (`doc/design_notes.rst`, "Unit spread row after the mismatch draws moved").
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| Full-scale error from 255 uA after one-point trim at 27 C and 1.8 V (transistors) | at least -6, at most 6 | -3.187 | % | ss_cold temp=125 vdd=1.6 | -3.187 | 2.0686 | met on the schematic | extracted dac_core, the rest schematic |
-| Trim steps to spare beyond the code that the untrimmed full scale needs, under mismatch (transistors) | at least 1 | 3.6384 | steps | ss_cold temp=27 vdd=1.8 sample 1 | 3.6384 | 14.531 | met on the schematic | extracted dac_core, the rest schematic |
-| Magnitude of DNL at the 127-to-128 transition, fixed-seed mismatch (extracted array) | at most 0.5 | 0.12226 | LSB | ss_cold sample 4 | 0.00701 | 0.12226 | met on the schematic | extracted dac_core, the rest schematic |
-| INL over all codes, endpoint line, with mismatch-derived cell currents (model) | at most 1 | 0.2389 | LSB | ss_cold sample 2 | 0.03427 | 0.2389 | met on the schematic | extracted dac_core, the rest schematic |
-| INL over all codes, stretch limit (model) | at most 0.5 | 0.2389 | LSB | ss_cold sample 2 | 0.03427 | 0.2389 | met on the schematic (stretch) | extracted dac_core, the rest schematic |
-| Full-scale step settles to 0.5 LSB at 10 MS/s (extracted transistors) | at most 50 | 33.378 | ns | ss_cold | 22.442 | 33.378 | met on the schematic | extracted dac_core, the rest schematic |
-| Converter current within 1% of its final value, from the start of a 10 us supply ramp (transistors) | at most 20 | 10.403 | us | ss_cold | 7.8881 | 10.403 | met on the schematic | extracted dac_core, the rest schematic |
-| Phase margin of the V-to-I loop, worst over trim codes (transistors) | at least 60 | 66.203 | deg | ss_cold | 66.203 | 70.256 | met on the schematic | schematic |
-| Whole circuit, decoder to load, at 10 MS/s: worst settled code error from the endpoint line (transistors) | at most 0.5 | 0.05838 | LSB | tt | 0.05838 | 0.05838 | met on the schematic | extracted dac_core, the rest schematic |
-| Whole circuit, decoder to load, at 10 MS/s: worst settled code error from the endpoint line, every corner (transistors) | at most 0.5 | 0.05838 | LSB | tt | 0.05171 | 0.05838 | met on the schematic | extracted dac_core, the rest schematic |
-| Supply current at 10 MS/s (transistors) | at most 650 | 319.31 | uA | tt | 319.31 | 319.31 | met on the schematic | extracted dac_core, the rest schematic |
-| Model full scale against the transistors at the same corner | at least -1, at most 1 | 0.0459 | % | ss_cold | 0.0354 | 0.0459 | met on the schematic | extracted dac_core, the rest schematic |
+| Full-scale error from 255 uA after one-point trim at 27 C and 1.8 V (transistors) | at least -6, at most 6 | -3.1888 | % | ss_cold temp=125 vdd=1.6 | -3.1888 | 2.0681 | met on the schematic | extracted dac_core, the rest schematic |
+| Trim steps to spare beyond the code that the untrimmed full scale needs, under mismatch (transistors) | at least 1 | 3.8599 | steps | ff_hot temp=27 vdd=1.8 sample 5 | 3.8599 | 14.488 | met on the schematic | extracted dac_core, the rest schematic |
+| Magnitude of DNL at the 127-to-128 transition, fixed-seed mismatch (extracted array) | at most 0.5 | 0.05369 | LSB | ss_cold sample 6 | 0.00489 | 0.05369 | met on the schematic | extracted dac_core, the rest schematic |
+| INL over all codes, endpoint line, with mismatch-derived cell currents (model) | at most 1 | 0.21973 | LSB | ss_cold sample 6 | 0.05599 | 0.21973 | met on the schematic | extracted dac_core, the rest schematic |
+| INL over all codes, stretch limit (model) | at most 0.5 | 0.21973 | LSB | ss_cold sample 6 | 0.05599 | 0.21973 | met on the schematic (stretch) | extracted dac_core, the rest schematic |
+| Full-scale step settles to 0.5 LSB at 10 MS/s (extracted transistors) | at most 50 | 33.421 | ns | ss_cold | 22.485 | 33.421 | met on the schematic | extracted dac_core, the rest schematic |
+| Converter current within 1% of its final value, from the start of a 10 us supply ramp (transistors) | at most 20 | 12.373 | us | ss_cold | 10.373 | 12.373 | met on the schematic | extracted dac_core, the rest schematic |
+| Phase margin of the V-to-I loop, worst over trim codes (transistors) | at least 60 | 66.203 | deg | ss_cold | 66.203 | 70.257 | met on the schematic | schematic |
+| Whole circuit, decoder to load, at 10 MS/s: worst settled code error from the endpoint line (transistors) | at most 0.5 | 0.05924 | LSB | tt | 0.05924 | 0.05924 | met on the schematic | extracted dac_core, the rest schematic |
+| Whole circuit, decoder to load, at 10 MS/s: worst settled code error from the endpoint line, every corner (transistors) | at most 0.5 | 0.05924 | LSB | tt | 0.05266 | 0.05924 | met on the schematic | extracted dac_core, the rest schematic |
+| Supply current at 10 MS/s (transistors) | at most 650 | 319.26 | uA | tt | 319.26 | 319.26 | met on the schematic | extracted dac_core, the rest schematic |
+| Model full scale against the transistors at the same corner | at least -1, at most 1 | 0.0458 | % | ss_cold | 0.0358 | 0.0458 | met on the schematic | extracted dac_core, the rest schematic |
 | Self-checking bench of the decoder around the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
-| Self-checking bench of the decoder around the model: input codes checked | at least 256 | 1457 |  | tt | 1457 | 1457 | met | RTL |
+| Self-checking bench of the decoder around the model: input codes checked | at least 256 | 1460 |  | tt | 1460 | 1460 | met | RTL |
 | Decoder outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
 | Worst setup slack of the routed decoder, slow and fast corners, 5% derate | at least 0 | 47.603 | ns | tt | 47.603 | 47.603 | met | RTL |
 | Worst hold slack of the routed decoder, slow and fast corners, 5% derate | at least 0 | 0.4192 | ns | tt | 0.4192 | 0.4192 | met | RTL |
 | Routing, DRC and antenna violations of the routed decoder | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
-| Full-scale drift after trim, box method, -40 to 125 C (transistors) | at most 150 | 264.08 | ppm/C | ss_cold | 254.4 | 264.08 | missed on the schematic (stretch) | extracted dac_core, the rest schematic |
-| Full-scale step settles to 0.5 LSB at 10 MS/s, at 125 C (extracted transistors) | at most 50 | 37.275 | ns | ss_cold temp=125 | 22.442 | 37.275 | met on the schematic | extracted dac_core, the rest schematic |
-| Least Vsd above Vdsat of an on switch, segments 0 and 18, at code 255 with the gates at the reference's low level through the drivers (transistors) | at least 0.05 | 0.067509 | V | ss_cold | 0.067509 | 0.13317 | met on the schematic | extracted dac_core, the rest schematic |
-| Phase margin of the switch low-level loop by double injection at the pair input, with the 19 drivers on vlow (transistors) | at least 60 | 77.72 | deg | ss_cold | 77.72 | 78.662 | met on the schematic | extracted dac_core, the rest schematic |
-| Full-scale error after trim with the kit's res_xhigh_po body tc1 and tc2 restored, which ngspice drops (transistors) | at least -6, at most 6 | -1.0733 | % | ss_cold temp=-40 vdd=1.6 | -1.0733 | 0.5088 | met on the schematic | extracted dac_core, the rest schematic |
-| Full-scale error after trim of the code-255 current delivered into the output load at its own voltage (transistors) | at least -6, at most 6 | -3.2259 | % | ss_cold temp=125 vdd=1.6 | -3.2259 | 2.0519 | met on the schematic | extracted dac_core, the rest schematic |
-| Full-scale error after trim on mismatch samples, each measured, trimmed and remeasured as one die (transistors) | at least -6, at most 6 | -3.6491 | % | tt temp=125 vdd=1.6 sample 3 | -3.6491 | 1.5273 | met on the schematic | extracted dac_core, the rest schematic |
-| Least margin of the pass gate to either OTA output limit, trim codes 0 and 31 (transistors) | at least 0.05 | 0.2537 | V | ss_cold | 0.2537 | 0.52806 | met on the schematic | schematic |
-| Start-up leg current once the loop runs, under 0.05% of the 16 uA reference (transistors) | at most 8 | 0.012779 | nA | ff_hot | 2.145e-08 | 0.012779 | met on the schematic | extracted dac_core, the rest schematic |
-| Unit source Vsd above its Vdsat at code 255 (transistors) | at least 0.05 | 0.08604 | V | ff_hot | 0.08604 | 0.095367 | met on the schematic | extracted dac_core, the rest schematic |
-| Least cascode Vsd above its Vdsat, array and reference units, at code 255 (transistors) | at least 0.02 | 0.050921 | V | ff_hot | 0.050921 | 0.3394 | met on the schematic | extracted dac_core, the rest schematic |
-| Full-scale drift after trim, box method, with the kit's res_xhigh_po body tc1 and tc2 restored (transistors) | at most 150 | 47.032 | ppm/C | ss_cold | 22.238 | 47.032 | met on the schematic (stretch) | extracted dac_core, the rest schematic |
-| Least Vsd above Vdsat of the converter's output copy and its cascode, into the bias mirror (transistors) | at least 0.02 | 0.056225 | V | ff_hot temp=-40 vdd=1.6 | 0.056225 | 0.34828 | met on the schematic | schematic |
-| Converter current within 1% of its final value from the start of a 10 us supply ramp, on mismatch samples (transistors) | at most 20 | 10.45 | us | ss_cold sample 1 | 7.8662 | 10.45 | met on the schematic | extracted dac_core, the rest schematic |
-| Start-up leg current once the loop runs, on mismatch samples (transistors) | at most 8 | 0.01485 | nA | ff_hot sample 6 | 1.8344e-08 | 0.01485 | met on the schematic | extracted dac_core, the rest schematic |
-| Least margin of the pass gate to either OTA output limit, trim codes 0 and 31, on mismatch samples (transistors) | at least 0.05 | 0.25334 | V | ss_cold sample 10 | 0.25334 | 0.52908 | met on the schematic | schematic |
-| Sigma over mean of one unit source's current, segment 18 alone on outp, 30 mismatch samples (transistors) | at most 0.012 | 0.01086 |  | tt, sigma/mean of 30 samples | 0.01086 | 0.01086 | met on the schematic | extracted dac_core, the rest schematic |
+| Full-scale drift after trim, box method, -40 to 125 C (transistors) | at most 150 | 264.16 | ppm/C | ss_cold | 254.47 | 264.16 | missed on the schematic (stretch) | extracted dac_core, the rest schematic |
+| Full-scale step settles to 0.5 LSB at 10 MS/s, at 125 C (extracted transistors) | at most 50 | 37.343 | ns | ss_cold temp=125 | 22.485 | 37.343 | met on the schematic | extracted dac_core, the rest schematic |
+| Supply current with en low, clk stopped low and code 255 held, from a transient (transistors) | at most 5 | 0.45536 | uA | ff_hot | 0.0098693 | 0.45536 | met on the schematic | extracted dac_core, the rest schematic |
+| Supply current with en low at typical, 1.8 V and 27 C (transistors) | at most 0.1 | 0.013273 | uA | tt | 0.013273 | 0.013273 | met on the schematic | extracted dac_core, the rest schematic |
+| outp current with en low and code 255 held (transistors) | at most 10 | 0.029146 | nA | ss_cold vdd=1.6 | 0.0062797 | 0.029146 | met on the schematic | extracted dac_core, the rest schematic |
+| outp current within 1% of its final value after en rises, trim 17 and code 255, the worse of a wake with the supply settled and a power-up with en low (transistors) | at most 20 | 7.4883 | us | ss_cold | 6.3891 | 7.4883 | met on the schematic | extracted dac_core, the rest schematic |
+| outp current within 1% of its final value after en rises, on mismatch samples (transistors) | at most 20 | 7.7187 | us | ss_cold sample 6 | 6.3147 | 7.7187 | met on the schematic | extracted dac_core, the rest schematic |
+| outp current within 1% of its final value after en rises, stretch limit (transistors) | at most 10 | 7.4883 | us | ss_cold | 6.3891 | 7.4883 | met on the schematic (stretch) | extracted dac_core, the rest schematic |
+| Self-checking bench of the decoder around the model: checks made while en was low or waking | at least 1 | 241 |  | tt | 241 | 241 | met | RTL |
+| Least Vsd above Vdsat of an on switch, segments 0 and 18, at code 255 with the gates at the reference's low level through the drivers (transistors) | at least 0.05 | 0.067526 | V | ss_cold | 0.067526 | 0.13318 | met on the schematic | extracted dac_core, the rest schematic |
+| Phase margin of the switch low-level loop by double injection at the pair input, with the 19 drivers on vlow (transistors) | at least 60 | 77.643 | deg | ss_cold | 77.643 | 78.688 | met on the schematic | extracted dac_core, the rest schematic |
+| Full-scale error after trim with the kit's res_xhigh_po body tc1 and tc2 restored, which ngspice drops (transistors) | at least -6, at most 6 | -1.0738 | % | ss_cold temp=-40 vdd=1.6 | -1.0738 | 0.5083 | met on the schematic | extracted dac_core, the rest schematic |
+| Full-scale error after trim of the code-255 current delivered into the output load at its own voltage (transistors) | at least -6, at most 6 | -3.2278 | % | ss_cold temp=125 vdd=1.6 | -3.2278 | 2.0514 | met on the schematic | extracted dac_core, the rest schematic |
+| Full-scale error after trim on mismatch samples, each measured, trimmed and remeasured as one die (transistors) | at least -6, at most 6 | -3.3544 | % | tt temp=125 vdd=1.6 sample 6 | -3.3544 | 2.1414 | met on the schematic | extracted dac_core, the rest schematic |
+| Least margin of the pass gate to either OTA output limit, trim codes 0 and 31 (transistors) | at least 0.05 | 0.25332 | V | ss_cold | 0.25332 | 0.52751 | met on the schematic | schematic |
+| Start-up leg current once the loop runs, under 0.05% of the 16 uA reference (transistors) | at most 8 | 0.0053311 | nA | ff_hot | 4.7753e-08 | 0.0053311 | met on the schematic | extracted dac_core, the rest schematic |
+| Unit source Vsd above its Vdsat at code 255 (transistors) | at least 0.05 | 0.086039 | V | ff_hot | 0.086039 | 0.095367 | met on the schematic | extracted dac_core, the rest schematic |
+| Least cascode Vsd above its Vdsat, array and reference units, at code 255 (transistors) | at least 0.02 | 0.050922 | V | ff_hot | 0.050922 | 0.3394 | met on the schematic | extracted dac_core, the rest schematic |
+| Full-scale drift after trim, box method, with the kit's res_xhigh_po body tc1 and tc2 restored (transistors) | at most 150 | 47.026 | ppm/C | ss_cold | 22.239 | 47.026 | met on the schematic (stretch) | extracted dac_core, the rest schematic |
+| Least Vsd above Vdsat of the converter's output copy and its cascode, into the bias mirror (transistors) | at least 0.02 | 0.056227 | V | ff_hot temp=-40 vdd=1.6 | 0.056227 | 0.34828 | met on the schematic | schematic |
+| Converter current within 1% of its final value from the start of a 10 us supply ramp, on mismatch samples (transistors) | at most 20 | 12.425 | us | ss_cold sample 8 | 10.308 | 12.425 | met on the schematic | extracted dac_core, the rest schematic |
+| Start-up leg current once the loop runs, on mismatch samples (transistors) | at most 8 | 0.006284 | nA | ff_hot sample 10 | 4.3467e-08 | 0.006284 | met on the schematic | extracted dac_core, the rest schematic |
+| Least margin of the pass gate to either OTA output limit, trim codes 0 and 31, on mismatch samples (transistors) | at least 0.05 | 0.25202 | V | ss_cold sample 3 | 0.25202 | 0.52841 | met on the schematic | schematic |
+| Sigma over mean of one unit source's current over the mean of the other 254 units of the same run, segment 18 alone on outp, 30 mismatch samples (transistors) | at most 0.012 | 0.010076 |  | tt, sigma/mean of 30 samples | 0.010076 | 0.010076 | met on the schematic | extracted dac_core, the rest schematic |
 
-The three planted faults of the macro's configuration were caught: the start-up leg with its gate tied off
-failed startup (60 us at all three corners), the half binary segment failed inl (3.90 to 3.96 LSB over the 30
-runs, worst at ss_cold sample 4), and the late thermometer bit failed logic_bench (200 failed checks).
+The four planted faults of the macro's configuration were caught: the start-up leg with its gate tied off
+failed startup (60 us at all three corners), the start-up leg's pull-up left on in power-down failed
+pd_supply_current_typical (0.285 uA at tt), the half binary segment failed inl (3.89 to 3.96 LSB over the 30
+runs, worst at ss_cold sample 3), and the late thermometer bit failed logic_bench (216 failed checks). In the
+drawn core's configuration the missing via failed lvs.
 
 Only a run whose last line is SIGNOFF PASS is signed off, as both runs above are. `signoff/pending`, which CI
-prints, keeps the stretch row that misses as simulated, and the switch saturation and unit cascode headroom
-that miss at four crossings outside the corner table (`make crossings`), each with its figure.
+prints, keeps the stretch row that misses as simulated, the switch saturation and unit cascode headroom
+that miss at crossings outside the corner table (`make crossings`), each with its figure, and the parts of
+the drawn converter that are not built yet: its layout and configuration, its planted via fault and the
+review cases P4, P6 and P7 that come with the drawing.
 
 ## Pins
 
@@ -127,6 +148,7 @@ that miss at four crossings outside the corner table (`make crossings`), each wi
 | code[7:0] | input | logic | input code, 255 puts full scale on outp |
 | trim[4:0] | input | logic, static | full-scale trim, code 0 lowest current and code 31 highest |
 | outp, outn | output | 0 to 0.6 V | differential current output into the on-chip 2 kOhm and 2 pF loads |
+| en | input | logic, active high | enable; low turns the analog part off, and the output comes back at the last code sampled after the wake-up time |
 
 A code sampled at a rising clock edge reaches the switches at the next falling edge, half a period later.
 
@@ -144,6 +166,15 @@ python3 -m nooktrim.trim MEASURED_UA
 It prints `trim_code`. Full scale follows the 1/R law and the resistor falls by a quarter unit a code, so one
 measurement fixes the code. The script rejects a missing or non-finite reading and any reading whose code would
 fall outside -0.5 to 31.5, such as a reading scaled by 2. It never clamps.
+
+## Power-down
+
+Take en low to turn the analog part off. outp then carries leakage alone (0.029 nA at worst, row
+pd_output_current) and the macro draws 13 nA at 1.8 V and 27 C, 0.46 uA at worst at ff and 125 C (rows
+pd_supply_current_typical and pd_supply_current), with clk stopped. The decoder and the drivers' latches keep
+loading codes from clk while en is low. When en rises, the outp current comes within 1% of its final value
+in 7.5 us at worst (row wake, 7.7 us on mismatch samples), at the level it held before en fell, and the
+output is not valid before then. `doc/datasheet.md` gives the figures at each corner and the wake-up curve.
 
 ## Set-up and use
 
@@ -166,16 +197,18 @@ Two commands do all the work on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make` | builds the decoder netlist and the drawn core from source and runs the whole macro at typical, printing its figures |
-| `make check` | the test command: the unit tests, then `signoff run` in full on `signoff/dac_core.toml` and on `signoff/nooktrim.toml`, with 10 jobs (`SIGNOFF_JOBS`), since signoff gives each planted fault an equal share of them |
+| `make check` | the test command: the unit tests, then `signoff run` in full on `signoff/dac_core.toml` and on `signoff/nooktrim.toml`, with 12 jobs (`SIGNOFF_JOBS`), since signoff gives each of the four planted faults an equal share of them |
 
 `make bench BENCH=settle CORNER=ss_cold` runs one bench at one corner, and `make generated` types out the
-generated cell array netlist and the benches' code stimulus again. `make layout` draws the core into
+generated cell array netlist, the benches' code stimulus, the converter start and the probed top level
+(`benches/macro_probed.inc`, from `python3 -m nooktrim.probed_top`) again. `make layout` draws the core into
 `build/layout/dac_core.gds`, `make plot` redraws `doc/dac_core_layout.png` from it, and `make caps` prints each
 segment net's capacitance from the last `signoff extract signoff/dac_core.toml dac_core`. `make flow` runs the
 decoder's OpenROAD flow into `build/flow` and prints its slack and violations. `make plots RUN="LABEL"` draws
 the datasheet's curves into `doc/plots/` from the run folders of the last `signoff run`, and `.ci/run` draws
 them into `build/plots/`. `make crossings`
-runs each block's shortest bench at the corner crossings, outside CI, into `build/crossings/table.md`.
+runs each block's shortest bench at the corner crossings, outside CI, into `build/crossings/table.md`,
+`CROSSING_JOBS` runs at once.
 `make stress` runs the model bench's converter deck on 100 mismatch samples at tt, ss_cold and ff_hot with
 seeds that no CI row uses (520001 to 520100), outside CI, and fails on any solver error, fallback, unsettled
 point or resistor node out of range (`STRESS_JOBS` sets its cores, 2 unless given). `make trial` draws one
@@ -194,12 +227,14 @@ composite unit from the kit's generator into `build/trial` and runs signoff's DR
 | drift | command | drift_stretch, drift_kit_tc_stretch | box drift after trim over -40 to 125 C |
 | startup | deck | startup, startup_leg, startup_mismatch, startup_leg_mismatch | converter, core at code 255 and output load powered on one 10 us supply ramp, with the 1% times of the converter's and the outp current |
 | loop | command | stability, ota_window, ota_window_mismatch | loop gain at trim codes 0 and 31 by voltage and current injection at the OTA input, the closed-loop figure beside it, the OTA output window, and the operating point checked against a supply ramp |
-| unit_spread | deck | unit_spread | one unit's current over 30 mismatch samples beside the Pelgrom figure |
+| unit_spread | deck | unit_spread | one unit's current over the mean of the other 254 units, 30 mismatch samples, beside the Pelgrom figure |
 | vi_converter_op | deck | copy_headroom | converter into the bias mirror, margins of the reference path |
 | dac_core_op | deck | unit_source_headroom, unit_cascode_headroom, switch_saturation | converter, core at code 255 trimmed to 255 uA, the low-level reference, 19 drivers and the output load; Vsd from nodes and Vdsat from replica units and switches |
 | inl_model | command | inl, inl_stretch | the converter through its 32 trim codes in windows of one supply ramp and at 7 temperatures, then converter and extracted core with each segment alone on outp as operating points, taken again from one ramp where ngspice fails on one, then the real-number model over all 256 codes, 10 samples at each corner |
-| model_fs | command | model_agreement | the model's code-255 current from converter and core runs against the transistors', and the model's INL under threshold gradients |
-| logic_bench | command, no corners | logic_bench, logic_bench_codes | self-checking bench of the decoder around the model in Icarus, 256 codes and 1,200 random ones through a reset |
+| model_fs | command | model_agreement | the wake deck at its corner for the model's wake-up time, then the model's code-255 current from converter and core runs against the transistors', and the model's INL under threshold gradients |
+| logic_bench | command, no corners | logic_bench, logic_bench_codes, logic_bench_en_checks | self-checking bench of the decoder around the model in Icarus, 256 codes and 1,200 random ones through a reset, with en dropped in mid-sequence and the outputs checked at zero while it is low and through the wake-up time |
+| power_down | deck | pd_supply_current, pd_supply_current_typical, pd_output_current | the probed macro powered up with en high, code 255 clocked in and clk stopped low, then en low for 35 us; supply, analog, logic, outp, outn and OTA-load currents averaged over its last 5 us |
+| wake | deck | wake, wake_mismatch, wake_stretch | the probed macro powered up with en low, en raised, dropped for 5 us and raised again, code 255 held; the outp and converter currents' 1% times after each rise, the worse of the two printed, and outp against the level held before en fell |
 | logic_reset | command, no corners | logic_reset | the decoder in Icarus from unknown inputs and states, outputs that stay unknown after reset |
 | decoder_flow | command, no corners | flow_setup_slack, flow_hold_slack, flow_violations | the stock OpenROAD flow on the decoder at a 100 ns clock, slack at the slow and fast corners with a 5% derate, and routing, DRC and antenna violations |
 | reference_loop | command | low_level_stability | loop gain and phase margin of the low-level reference by double injection at its pair input, with the bias mirror, vref through 10 kOhm and the 19 drivers on vlow |
@@ -222,45 +257,51 @@ from node sets along the resistor chain (`benches/start/`). ngspice drops the te
 the res_xhigh_po body, so temperature figures are reported as simulated, and the `_kit` figures add the kit's
 stated body tc1 and tc2 back in a bench-side copy of that resistor.
 
-Run times of the clean-clone `.ci/run` of commit 2a23a11 (2026-12-25, 8 cores, 23.2 minutes from the start
-of `.ci/run` to its end, and 146 core-minutes of user and system CPU time, read by GNU time around it,
-against the budget of 30 minutes and 180 core-minutes). The check times are as signoff printed them. signoff
+Run times of the clean-clone `.ci/run` of commit 100967b (2026-12-26, 8 cores, 36.1 minutes from the start
+of `.ci/run` to its end, and 171 core-minutes of user and system CPU time, read by GNU time around it,
+against the budget of 30 minutes and 180 core-minutes). Simulations of later work ran beside it at low
+priority, so its wall times, and the bench times below most of all, are longer than the machine gives a run
+alone. The check times are as signoff printed them. signoff
 runs a bench's conditions and samples in parallel, so a check takes far less than the sum of its runs.
 
 | Check | Configuration | Seconds |
 |---|---|---|
-| drc, both of the kit's decks | dac_core | 29 |
-| lvs | dac_core | 17 |
-| pex, wiring as capacitors | dac_core | 16 |
-| spec, bench dnl_core on the extracted core at three corners | dac_core | 100 |
-| faults, layout rebuilt without one via | dac_core | 14 |
-| spec, every bench at every corner | nooktrim | 877 |
-| faults, start-up leg, half binary segment and late decoder bit | nooktrim | 388 |
+| drc, both of the kit's decks | dac_core | 24 |
+| lvs | dac_core | 12 |
+| pex, wiring as capacitors | dac_core | 11 |
+| spec, bench dnl_core on the extracted core at three corners | dac_core | 76 |
+| faults, layout rebuilt without one via | dac_core | 9 |
+| spec, every bench at every corner | nooktrim | 1808 |
+| faults, start-up leg, power-down pull-up, half binary segment and late decoder bit | nooktrim | 256 |
 
 Wall time of each bench's runs at ss_cold in that run, from `make times` (`scripts/bench_times.py`, and for
 dnl_core the same script on `build/signoff/dac_core`), with unit_spread, which runs at tt alone, read at tt,
 and the three logic benches, which run once. A
 run's time is from its deck or command being written to the last file it left, with the other runs of the
-check sharing the cores.
+check sharing the cores. power_down's runs at ss_cold are its three supply points. dac_core_op took 388 s at
+ff_hot, where its operating point after the retrim was false and the point was taken again from a 30 us
+power-up.
 
 | Bench | Netlist | Runs | Median run (s) | Longest run (s) |
 |---|---|---|---|---|
-| whole | extracted dac_core, the rest schematic | 1 | 349 | 349 |
-| settle | extracted dac_core, the rest schematic | 2 | 275 | 287 |
-| dnl_mid | extracted dac_core, the rest schematic | 10 | 25 | 28 |
-| dnl_core | extracted dac_core, the rest schematic | 10 | 24 | 29 |
-| inl_model | extracted dac_core, the rest schematic | 10 | 48 | 59 |
-| model_fs | extracted dac_core, the rest schematic | 1 | 56 | 56 |
-| fs_trimmed | extracted dac_core, the rest schematic | 9 | 25 | 28 |
-| fs_untrimmed | extracted dac_core, the rest schematic | 10 | 13 | 17 |
-| drift | extracted dac_core, the rest schematic | 1 | 41 | 41 |
-| startup | extracted dac_core, the rest schematic | 11 | 36 | 40 |
+| whole | extracted dac_core, the rest schematic | 1 | 852 | 852 |
+| settle | extracted dac_core, the rest schematic | 2 | 617 | 695 |
+| dnl_mid | extracted dac_core, the rest schematic | 10 | 24 | 26 |
+| dnl_core | extracted dac_core, the rest schematic | 10 | 25 | 35 |
+| inl_model | extracted dac_core, the rest schematic | 10 | 80 | 98 |
+| model_fs | extracted dac_core, the rest schematic | 1 | 164 | 164 |
+| fs_trimmed | extracted dac_core, the rest schematic | 9 | 28 | 34 |
+| fs_untrimmed | extracted dac_core, the rest schematic | 10 | 20 | 28 |
+| drift | extracted dac_core, the rest schematic | 1 | 68 | 68 |
+| startup | extracted dac_core, the rest schematic | 11 | 53 | 63 |
+| wake | extracted dac_core, the rest schematic | 11 | 83 | 207 |
+| power_down | extracted dac_core, the rest schematic | 3 | 195 | 217 |
 | unit_spread (at tt) | extracted dac_core, the rest schematic | 30 | 3 | 5 |
-| dac_core_op | extracted dac_core, the rest schematic | 1 | 41 | 41 |
-| reference_loop | extracted dac_core, the rest schematic | 1 | 28 | 28 |
-| loop | schematic | 11 | 8 | 13 |
-| vi_converter_op | schematic | 4 | 3 | 4 |
-| decoder_flow | RTL | 1 | 107 | 107 |
+| dac_core_op | extracted dac_core, the rest schematic | 1 | 133 | 133 |
+| reference_loop | extracted dac_core, the rest schematic | 1 | 91 | 91 |
+| loop | schematic | 11 | 9 | 16 |
+| vi_converter_op | schematic | 4 | 4 | 5 |
+| decoder_flow | RTL | 1 | 159 | 159 |
 | logic_bench | RTL | 1 | 1 | 1 |
 | logic_reset | RTL | 1 | 0 | 0 |
 
@@ -277,9 +318,9 @@ them, so signoff did not run them.
 | `rtl/` | the decoder in SystemVerilog |
 | `model/` | the real-number SystemVerilog model of the macro; `doc/real_number_model.rst` is its guide |
 | `flow/` | the decoder's OpenROAD flow configuration, constraints and final checks |
-| `benches/` | ngspice decks and the SystemVerilog benches of the model and decoder; `benches/stimulus/` is typed out by `python3 -m nooktrim.stimulus` |
+| `benches/` | ngspice decks and the SystemVerilog benches of the model and decoder; `benches/stimulus/` is typed out by `python3 -m nooktrim.stimulus` and `benches/macro_probed.inc` by `python3 -m nooktrim.probed_top` |
 | `scripts/` | the composite resistor's mix, the cell-array and decoder netlist writers, the decoder's synthesis script, the crossing runs, and the run-time and results-table readers of signoff's run folders |
-| `nooktrim/` | trim script, linearity and settling extractors, the full-scale, loop-gain, model, logic and flow command benches |
+| `nooktrim/` | trim script, linearity and settling extractors, the full-scale, loop-gain, model, logic and flow command benches, and the writer of the probed top level that the power-down and wake benches use |
 | `signoff/` | the configurations of the macro (kind models) and of the drawn core (kind analog), the locked limits (copied, never edited) and the pending list |
 | `doc/` | the datasheet, design review, design notes, the drawn core, the model's guide, and `doc/plots/`, the datasheet's curves from `scripts/plots.py` |
 | `tests/` | unit tests; `tests/faults/` holds the planted faults, `tests/cases/` the test inputs the project writes |

@@ -73,8 +73,8 @@ driven from a register that holds them after trim. Tie en to vdd if you never po
 
 ## Electrical characteristics
 
-Every figure in this section comes from one run of `.ci/run` on a clean clone of commit 09a26c4
-(2026-12-26, 25.0 minutes on 8 cores), which ran `signoff run` in full on both configurations and ended
+Every figure in this section comes from one run of `.ci/run` on a clean clone of commit 100967b
+(2026-12-26, 36.1 minutes on 8 cores), which ran `signoff run` in full on both configurations and ended
 SIGNOFF PASS on each. The
 tables are typed out by `python3 scripts/readme_results.py --datasheet` from signoff's own tables of that run.
 Each row is a row of the specification, judged at the corners below and, where the row says so, at every
@@ -274,7 +274,7 @@ converter run now takes its points from a supply ramp (`nooktrim/converter_start
 ## Typical curves
 
 Each plot was drawn by `scripts/plots.py` (`make plots`) from the run folders of the same CI run of commit
-09a26c4, and its footer names the runs it used.
+100967b, and its footer names the runs it used.
 
 ![Full scale against temperature](plots/drift.png)
 
