@@ -279,6 +279,67 @@ Flip-flop slave flipped in one solver step
         - 10.26
         - 12.297
 
+Slow fall into the scaled switch gates
+   With the switches scaled to their segments, a 16-unit segment's gate is 1.18 um2 a side against 0.70 um2
+   before, and the low level's 0.9 V target lifts vlow to 0.76 V at ff, 1.6 V and 125 C. The pull-downs
+   return to vlow with their bodies on vss, so their gate drive fell with it. The driver bench now takes vlow
+   from the reference and loads one driver with a 16-unit pair and one with a 1-unit pair, each into the
+   output load. There the old driver fell from 90% to 10% of its swing into the 16-unit gate in 0.80 ns, and
+   crossed 1.30 ns after the clock edge. The data pull-downs, whose gates are held and heldb, became
+   nfet_01v8_lvt at the same width. Their gates fall to 0 V when they are off, below vlow, so they add no
+   leakage in operation. The swp stage's enable footer went from 2 to 4 um and stays standard, as it holds
+   the whole supply through power-down at code 255. The pull-ups grew by half, which gives the off gate's
+   rise into a 16-unit pair 0.48 and 0.51 ns at ss and ff, 1.6 V and 125 C, against 0.51 and 0.33 ns for the
+   old driver into one W 2 pair on the previous bench. At ff the lower pull-up's gate rests at vlow, which
+   takes much of its drive. One cell still serves all 19 segments, since the 1-unit driver is at most 0.11 ns
+   ahead of the 16-unit one.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - vlow
+        - t_fall_16_ns, old and new
+        - t_rise_16_ns, old and new
+        - t_delay_ns, old and new
+        - cross_above_low_mv, new
+      * - ss, 1.6 V, 125 C
+        - 0.447 V
+        - 0.203, 0.148
+        - 0.737, 0.479
+        - 0.723, 0.622
+        - 23.4
+      * - ff, 1.6 V, 125 C
+        - 0.762 V
+        - 0.799, 0.245
+        - 0.788, 0.508
+        - 1.298, 0.674
+        - 40.7
+      * - tt, 1.8 V, 27 C
+        - 0.450 V
+        - 0.106, 0.089
+        - 0.506, 0.346
+        - 0.484, 0.435
+        - 17.3
+      * - ss, 1.6 V, -40 C
+        - 0.198 V
+        - 0.101, 0.081
+        - 0.793, 0.540
+        - 0.723, 0.691
+        - 8.4
+      * - ff, 2.0 V, 125 C
+        - 0.762 V
+        - 0.117, 0.093
+        - 0.368, 0.262
+        - 0.412, 0.352
+        - 52.5
+
+   On the previous bench, with vlow from an ideal 0.3 V source and one W 2 pair, the new driver crosses
+   0.544 ns after the clock edge at ss, 1.6 V and 125 C, against 0.582 ns for the old one. With the schematic
+   core, ``settle`` at ss, 1.6 V and 125 C went from 34.85 to 34.70 ns and its vlow bump from 21.0 to 22.9 mV.
+   The power-down supply current at ff_hot, 2.0 V went from 0.455 to 0.476 uA, and at tt from 0.0119 to
+   0.0120 uA.
+
 Drawn core
 ----------
 

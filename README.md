@@ -204,7 +204,8 @@ composite unit from the kit's generator into `build/trial` and runs signoff's DR
 | decoder_flow | command, no corners | flow_setup_slack, flow_hold_slack, flow_violations | the stock OpenROAD flow on the decoder at a 100 ns clock, slack at the slow and fast corners with a 5% derate, and routing, DRC and antenna violations |
 | reference_loop | command | low_level_stability | loop gain and phase margin of the low-level reference by double injection at its pair input, with the bias mirror, vref through 10 kOhm and the 19 drivers on vlow |
 | converter_stress | command | none | the model bench's converter run alone, for `make stress` |
-| switch_driver, decoder_tran | deck | none | block benches for design work |
+| switch_driver | deck | none | two drivers on the low-level reference, biased from the bias mirror, one on a 16-unit and one on a 1-unit segment pair, each into its own output load, with the delay, the fall and rise into the gates, the crossing, the on level against vlow and the charge into outp at each changeover |
+| decoder_tran | deck | none | block bench for design work |
 
 Benches that hold dac_core simulate its extraction, so they probe only nodes. Extraction keeps the schematic's
 name of an inner net where that net is unique (`xcore.xarray_seg0`), and the inner nodes of alike units are
