@@ -58,10 +58,38 @@ xunit16_13 vdda vbp vbc seg16 array_unit
 xunit16_14 vdda vbp vbc seg16 array_unit
 xunit16_15 vdda vbp vbc seg16 array_unit
 cseg16 seg16 0 95f
-xswitchp16_0 pair_p16 swp16 seg16 seg16 sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xswitchp16_1 pair_p16 swp16 seg16 seg16 sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xswitchn16_0 pair_n16 swn16 seg16 seg16 sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xswitchn16_1 pair_n16 swn16 seg16 seg16 sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xswitchp16_0 pair_p16 swp16 seg16 seg16 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xswitchp16_1 pair_p16 swp16 seg16 seg16 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xswitchp16_2 pair_p16 swp16 seg16 seg16 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xswitchp16_3 pair_p16 swp16 seg16 seg16 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xswitchp16_4 pair_p16 swp16 seg16 seg16 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xswitchp16_5 pair_p16 swp16 seg16 seg16 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xswitchp16_6 pair_p16 swp16 seg16 seg16 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xswitchp16_7 pair_p16 swp16 seg16 seg16 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xswitchp16_8 pair_p16 swp16 seg16 seg16 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xswitchp16_9 pair_p16 swp16 seg16 seg16 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xswitchp16_10 pair_p16 swp16 seg16 seg16 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xswitchp16_11 pair_p16 swp16 seg16 seg16 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xswitchp16_12 pair_p16 swp16 seg16 seg16 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xswitchp16_13 pair_p16 swp16 seg16 seg16 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xswitchp16_14 pair_p16 swp16 seg16 seg16 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xswitchp16_15 pair_p16 swp16 seg16 seg16 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xswitchn16_0 pair_n16 swn16 seg16 seg16 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xswitchn16_1 pair_n16 swn16 seg16 seg16 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xswitchn16_2 pair_n16 swn16 seg16 seg16 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xswitchn16_3 pair_n16 swn16 seg16 seg16 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xswitchn16_4 pair_n16 swn16 seg16 seg16 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xswitchn16_5 pair_n16 swn16 seg16 seg16 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xswitchn16_6 pair_n16 swn16 seg16 seg16 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xswitchn16_7 pair_n16 swn16 seg16 seg16 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xswitchn16_8 pair_n16 swn16 seg16 seg16 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xswitchn16_9 pair_n16 swn16 seg16 seg16 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xswitchn16_10 pair_n16 swn16 seg16 seg16 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xswitchn16_11 pair_n16 swn16 seg16 seg16 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xswitchn16_12 pair_n16 swn16 seg16 seg16 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xswitchn16_13 pair_n16 swn16 seg16 seg16 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xswitchn16_14 pair_n16 swn16 seg16 seg16 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xswitchn16_15 pair_n16 swn16 seg16 seg16 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * 1-unit segment, 31 fF of extracted wiring on its node
 xunit1_0 vdda vbp vbc seg1 array_unit
