@@ -35,20 +35,29 @@ xloaddiode load_diode load_diode vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58
 xloadout error load_diode vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * shunt, sinks the drivers' charge with its gate free to swing up to vdd
-xshunt vlow error vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* It is twice as wide on twice the current as before the switches were scaled, so that the loop takes back
+* one changeover's bump before the next: at 4 um, 7 mV of a 19 mV bump was left 350 ns later at ff_hot.
+xshunt vlow error vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
-* low-level pull-up, two array units that bias the shunt
+* low-level pull-up, four array units that bias the shunt
 xpull_source_0 pull_mid_0 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.6 ps=10.6
 xpull_cascode_0 vlow vbc pull_mid_0 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xpull_source_1 pull_mid_1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.6 ps=10.6
 xpull_cascode_1 vlow vbc pull_mid_1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xpull_source_2 pull_mid_2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xpull_cascode_2 vlow vbc pull_mid_2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xpull_source_3 pull_mid_3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xpull_cascode_3 vlow vbc pull_mid_3 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
-* Miller capacitor across the shunt, 5 pF so the loop crosses below the output pole
-xmiller error vlow sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* Miller capacitor across the shunt, 2.5 pF so the loop crosses below the output pole
+xmiller error vlow sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
-* decoupling, 4 x 2.4 pF holds a full-scale changeover of the 19 drivers to about 30 mV
+* decoupling, 6 x 2.4 pF, since four let the gate charge of a full-scale changeover of the 255 switch
+* fingers lift vlow by 27 mV at the slow-hot crossing
 xdecouple_0 vlow vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 xdecouple_1 vlow vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 xdecouple_2 vlow vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 xdecouple_3 vlow vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xdecouple_4 vlow vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xdecouple_5 vlow vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 .ends

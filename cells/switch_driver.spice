@@ -31,7 +31,8 @@ xkeepp fb clkb held vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 * The pull-downs return to vlow, so an on switch's gate rests at the reference's low level and the switch
 * stays saturated. Their bodies stay on vss, so with vlow at up to 0.85 V they have little gate drive.
 * data pull-down, lvt for its drive above vlow
-* A standard device left 0.80 ns of fall and 1.30 ns of delay into a 16-unit gate at ff, 1.6 V and 125 C.
+* A standard device fell in 0.80 ns into half of today's 16-unit gate at ff, 1.6 V and 125 C; this one
+* falls in 0.67 ns into the whole 2.35 um2 there.
 * Its gate falls to 0 V, below vlow, when it is off.
 xswpna swp held swpfoot vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * cross pull-down, standard as its gate rests at vlow while swp is high

@@ -86,7 +86,8 @@ let gate_on = v(swp0)[last]
 let gate_off = v(swn0)[last]
 let target = v(xlow.target)[last]
 let amplifier_output = v(xlow.error)[last]
-print vres low_level gate_on gate_off target amplifier_output
+let replica_current = i(v.xlow.vreplica)[last]
+print vres low_level gate_on gate_off target amplifier_output replica_current
 setplot op1
 
 * closed loop, reference driven
@@ -116,7 +117,8 @@ DRIVER = "xdriver{index} vdd 0 vlow clk code_on swp{index} swn{index} vdd switch
 
 
 def probed_netlist(text):
-    """A copy of the reference whose tap-side pair input leaves through a port, with the tap beside it.
+    """A copy of the reference whose tap-side pair input leaves through a port, with the tap beside it, and an
+    ammeter in the replica's drain.
 
     loopgain.probed_netlist names the converter's device and nodes, so this is its twin for xintap and tap."""
     body = re.search(r"(?ms)^\.subckt\s+low_level_reference\s+([^\n]*)\n(.*?)^\.ends\b[^\n]*", text)
@@ -125,6 +127,10 @@ def probed_netlist(text):
     lines, count = re.subn(r"(?m)^(xintap\s+\S+\s+)tap(\s)", r"\1amp_input\2", body[2])
     if count != 1:
         raise ngspice.SimulationError(f"low_level_reference has {count} pair inputs on tap, where one was expected")
+    lines, count = re.subn(r"(?m)^(xreplica\s+)replica_drain(\s)", r"\1replica_sense\2", lines)
+    if count != 1:
+        raise ngspice.SimulationError(f"low_level_reference has {count} replica drains, where one was expected")
+    lines += "vreplica replica_sense replica_drain 0\n"
     ports = body[1].split()
     if "tap" in ports or "amp_input" in ports:
         raise ngspice.SimulationError("low_level_reference already has a port named tap or amp_input")
@@ -209,6 +215,7 @@ def loop(environment):
     for name in ("gate_off", "target", "amplifier_output"):
         print(f"{name}_v = {ngspice.need(values, name, 'reference_loop'):.5f}")
     print(f"vlow = {ngspice.need(values, 'low_level', 'reference_loop'):.5f}")
+    print(f"replica_ua = {ngspice.need(values, 'replica_current', 'reference_loop') * 1e6:.5f}")
 
     # form the loop gain both ways
     injected, closed = responses(folder)

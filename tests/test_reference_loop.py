@@ -138,6 +138,7 @@ def test_silent_reference_fails():
 
 NETLIST = """.subckt low_level_reference vdd vss vref vbp vbc vlow
 xdivider_top target tap vss sky130_fd_pr__res_high_po w=0.35 l=220
+xreplica replica_drain vlow target target sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
 xintap load_diode tap tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=4
 xinref error vref tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=4
 .ends
@@ -152,6 +153,14 @@ def test_probed_netlist_moves_only_the_pair_input():
     assert "xintap load_diode amp_input tail tail" in copy
     assert "xdivider_top target tap vss" in copy
     assert "xinref error vref tail tail" in copy
+
+
+def test_probed_netlist_puts_an_ammeter_in_the_replica_drain():
+    copy = reference_loop.probed_netlist(NETLIST)[len(NETLIST):]
+    assert "xreplica replica_sense vlow target target" in copy
+    assert "vreplica replica_sense replica_drain 0" in copy
+    with pytest.raises(ngspice.SimulationError):
+        reference_loop.probed_netlist(NETLIST.replace("xreplica replica_drain", "xreplica other_drain"))
 
 
 def test_probed_netlist_fails_without_one_pair_input():
