@@ -15,7 +15,7 @@ DEVICES = ROOT / "build" / "layout" / "devices"
 OUTPUT = ROOT / "build" / "layout" / "dac_core.gds"
 
 NWELL = (64, 20)
-DIFFUSION = (65, 20)
+TAP = (65, 44)
 LI = (67, 20)
 MCON = (67, 44)
 MET1 = (68, 20)
@@ -72,31 +72,34 @@ SHIELD_SPACE = 0.4
 PLATE_X = (-3.25, 5.5)
 PLATE_TOP = 2.0
 
-# Switch pair, the second device's n-well 0.27 um right of the first's so that their tap rings stay 0.63 um apart
-SWITCH_X = 1.0
-SWITCH_GAP = 0.27
+# Switch rows, at most eight fingers a device so that one device and both gate risers fit a column
+# A side of more fingers takes two equal devices, one mirrored above its output bus and one below it,
+# sharing the tap ring under the bus. The p side's rows sit above the n side's in one n-well.
+SWITCH_X = 2.215
+ROW_FINGERS = 8
 SWITCH_CELLS = {
-    (2, 1.68): "switch_two_fingers",
-    (1, 1.68): "switch_finger",
-    (1, 0.84): "switch_half_finger",
-    (1, 0.42): "switch_quarter_finger",
+    (8, 0.42): "switch_eight_fingers",
+    (4, 0.42): "switch_four_fingers",
+    (2, 0.42): "switch_two_fingers",
+    (1, 0.42): "switch_finger",
 }
 
-# Switch row lines from the devices' centre line
+# Switch row lines from the row's reference line
+ROW_PITCH = 1.73
 OUTP_Y = 0.6
-OUTN_Y = -0.4
-SOURCE_Y = -1.5
-PIN_Y = -2.1
+OUTN_Y = OUTP_Y - 2 * ROW_PITCH
+PIN_Y = OUTN_Y - ROW_PITCH - 2.0
 
-# Generated switch features
+# Generated switch features, heights from the device's ring centre towards its tap ring side without gates
+RING = 0.17
 CONTACT_PITCH = 0.64
 DRAIN_STRIP = 0.29
-GATE_PAD = 0.32
-RING_INSET = 0.425
+GATE_PAD = -0.35
+RISER_GAP = 0.5
 
-# Keep a via on a contact strip this far inside the diffusion edge, so that its metal 1 clears the
-# gate pad of a narrow device by the 0.14 um spacing.
-STRIP_VIA_INSET = 0.1
+# Land the drain via above the strip's end, so that its metal 1 keeps 0.16 um from the source comb
+# along the tap ring.
+DRAIN_VIA = 0.43
 
 # Bias mirror rows
 FINGER_PITCH = 10.23
@@ -186,9 +189,9 @@ class Drawing:
     def extent(self, name, spec):
         return self.device(name).dbbox_per_layer(self.layer(spec))
 
-    def place(self, name, x, y, cell=None, turn=0):
+    def place(self, name, x, y, cell=None, turn=0, mirror=False):
         cell = cell or self.top
-        transform = db.DTrans(turn, False, db.DVector(x, y))
+        transform = db.DTrans(turn, mirror, db.DVector(x, y))
         cell.insert(db.DCellInstArray(self.device(name).cell_index(), transform))
 
     def place_cell(self, child, x, y):
@@ -243,7 +246,7 @@ class Core:
             self.spine_x[group] = centre + offset
         self.channel_top = -PITCH_Y / 2 - 1.5
         self.switch_y = self.channel_top - 8 * CHANNEL_PITCH - 3.0
-        self.bias_y = self.switch_y - 38.0
+        self.bias_y = self.switch_y + PIN_Y - 34.0
         self.bias_x = self.x(table.CENTRE_COLUMN + 1) - 5 * FINGER_PITCH
         self.top_row_y = self.y(GRID_ROWS)
 
@@ -346,72 +349,81 @@ class Core:
 
     def draw_switches(self):
         d = self.drawing
-        ys = self.switch_y
         units = table.segment_units()
         self.drains = {"outp": [], "outn": []}
         self.taps = {}
+        buses = {"outp": self.switch_y + OUTP_Y, "outn": self.switch_y + OUTN_Y}
         for group, j in self.switch_place().items():
             index = int(group[3:])
             count, width = table.switch_fingers(units[index])
-            if (count, width) not in SWITCH_CELLS:
-                sys.exit(f"dac_core: no switch cell for {group}, {count} x W {width}; add one to layout/devices.tcl")
-            cell = SWITCH_CELLS[count, width]
-            diffusion = d.extent(cell, DIFFUSION)
-            well = d.extent(cell, NWELL).moved(-diffusion.center().to_v())
-            xp = self.x(j) + SWITCH_X
-            xn = xp + well.width() + SWITCH_GAP
-            reach = width / 2 - STRIP_VIA_INSET
+            rows = math.ceil(count / ROW_FINGERS)
+            fingers = count // rows
+            if rows > 2 or fingers * rows != count or (fingers, width) not in SWITCH_CELLS:
+                sys.exit(f"dac_core: no switch row for {group}, {count} x W {width}; add a cell to layout/devices.tcl")
+            cell = SWITCH_CELLS[fingers, width]
+            xc = self.x(j) + SWITCH_X
+            half = d.extent(cell, TAP).width() / 2 - RING / 2
+            well = d.extent(cell, NWELL)
+            sides = (1, -1)[:rows]
 
-            # Draw the pair in one n-well on the segment node
-            d.box(NWELL, xp + well.left, ys + well.bottom, xn + well.right, ys + well.top)
-            sources = []
-            for x, output, target in ((xp, "outp", OUTP_Y), (xn, "outn", OUTN_Y)):
-                d.place(cell, x - diffusion.center().x, ys - diffusion.center().y)
-                strips = [x + (i - count / 2) * CONTACT_PITCH for i in range(count + 1)]
-                pads = [x + (i - (count - 1) / 2) * CONTACT_PITCH for i in range(count)]
-                pad = ys - width / 2 - GATE_PAD
+            # Cover both sides' rows with one n-well on the segment node
+            top = buses["outp"] + ROW_PITCH / 2 + well.top
+            bottom = buses["outn"] + sides[-1] * ROW_PITCH / 2 + well.bottom
+            d.box(NWELL, xc + well.left, bottom, xc + well.right, top)
 
-                # Tie the tap ring to the first source
-                ring = x - diffusion.width() / 2 - RING_INSET
-                d.mcon(ring, ys)
-                d.box(MET1, ring - 0.145, ys - 0.16, strips[0] + 0.115, ys + 0.16)
+            strips = [xc + (i - fingers / 2) * CONTACT_PITCH for i in range(fingers + 1)]
+            sources = strips[0::2]
+            drains = strips[1::2]
+            self.taps[group] = xc - half
+            for output, outward, pin in (("outp", -1, f"swp{index}"), ("outn", 1, f"swn{index}")):
+                bus = buses[output]
+                riser = xc + outward * (half + RISER_GAP)
+                gates = []
 
-                # Drop each source onto the pair's source line
-                for strip in strips[0::2]:
-                    d.via1(strip, ys)
-                    d.wire(group, MET2, strip, ys, strip, ys + SOURCE_Y, 0.2)
-                    sources.append(strip)
+                # Place the first device mirrored above the bus and the second below it
+                for side in sides:
+                    centre = bus + side * ROW_PITCH / 2
+                    d.place(cell, xc, centre, mirror=side > 0)
+                    gates.append(centre - side * GATE_PAD)
 
-                # Lift each drain onto its output bus
-                for strip in strips[1::2]:
-                    landing = max(-reach, min(reach, target))
-                    d.via1(strip, ys + landing)
-                    if landing != target:
-                        d.wire(output, MET2, strip, ys + landing, strip, ys + target, 0.2)
-                    d.lift(strip, ys + target, MET4)
-                    self.drains[output].append((strip, width))
+                    # Join each source to the tap ring on local interconnect, since metal 1 beside the drain
+                    # vias added 3.4 fF to each output.
+                    for x in sources:
+                        d.box(LI, x - 0.085, centre, x + 0.085, bus)
 
-                # Join the gates and bring them down to the pin
-                d.box(MET1, pads[0] - 0.155, pad - 0.115, pads[-1] + 0.155, pad + 0.115)
-                d.box(MET1, x - 0.155, ys + PIN_Y, x + 0.155, pad)
-                d.via1(x, ys + PIN_Y)
+                    # Drop each drain towards the bus
+                    for x in drains:
+                        d.via1(x, bus + side * (ROW_PITCH / 2 - DRAIN_VIA))
+                        d.wire(output, MET2, x, bus, x, bus + side * (ROW_PITCH / 2 - DRAIN_VIA), 0.32)
+                        self.drains[output].append((x, width))
 
-            # Source line and its tap from the channel, midway between the devices
-            self.taps[group] = (xp + xn) / 2
-            d.wire(group, MET2, min(sources), ys + SOURCE_Y, max(sources), ys + SOURCE_Y, 0.2)
-            d.via2(self.taps[group], ys + SOURCE_Y)
+                    # Join the gate pads and take them out past the ring to the riser
+                    pads = [x + CONTACT_PITCH / 2 for x in strips[:-1]]
+                    gate = gates[-1]
+                    d.box(MET1, min(pads[0] - 0.155, riser), gate - 0.115, max(pads[-1] + 0.155, riser), gate + 0.115)
+                    d.via1(riser, gate)
 
-            # Bring the gates out as pins
-            for x, name in ((xp, f"swp{index}"), (xn, f"swn{index}")):
-                d.box(MET2, x - 0.1, ys - 4.0, x + 0.1, ys + PIN_Y)
-                d.label(MET2, name, x, ys - 3.8)
+                # Tie the sources and the tap ring together on a comb along the ring under the bus
+                d.box(MET1, xc - half, bus - 0.115, max(sources) + 0.115, bus + 0.115)
+                for x in sources:
+                    d.mcon(x, bus)
+                d.mcon(xc - half, bus)
+                d.stack(xc - half, bus, MET3)
+
+                # Lift each drain onto its bus
+                for x in drains:
+                    d.lift(x, bus, MET4)
+
+                # Bring the gates down to the pin
+                d.wire(pin, MET2, riser, max(gates), riser, self.switch_y + PIN_Y, 0.2)
+                d.label(MET2, pin, riser, self.switch_y + PIN_Y + 0.2)
 
         # Output buses
-        right = max(x for drains in self.drains.values() for x, _ in drains) + 1.0
-        d.wire("outp", MET4, self.x(0), ys + OUTP_Y, right, ys + OUTP_Y, 0.6)
-        d.wire("outn", MET4, self.x(0), ys + OUTN_Y, right, ys + OUTN_Y, 0.6)
-        d.label(MET4, "outp", self.x(0) + 0.5, ys + OUTP_Y)
-        d.label(MET4, "outn", self.x(0) + 0.5, ys + OUTN_Y)
+        left = min(x for drains in self.drains.values() for x, _ in drains) - 0.5
+        right = max(x for drains in self.drains.values() for x, _ in drains) + 0.5
+        for output, bus in buses.items():
+            d.wire(output, MET4, left, bus, right, bus, 0.6)
+            d.label(MET4, output, left + 0.5, bus)
 
     def channel_track(self, group):
         """Channel track of a segment, distinct within each of the three spine groups."""
@@ -433,7 +445,7 @@ class Core:
             d.via3(spine, track)
             d.wire(group, MET4, spine, track, tap, track, 0.3)
             d.via3(tap, track)
-            d.wire(group, MET3, tap, track, tap, self.switch_y + SOURCE_Y, 0.3)
+            d.wire(group, MET3, tap, track, tap, self.switch_y + OUTN_Y, 0.3)
 
     def draw_bias_pmos(self):
         d = self.drawing

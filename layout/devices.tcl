@@ -21,13 +21,13 @@ device unit_cascode sky130_fd_pr__pfet_01v8_lvt w 8 l 1 nf 1 m 1 guard 1 full_me
 device array_cascode sky130_fd_pr__pfet_01v8_lvt w 8 l 1 nf 1 m 1 guard 1 full_metal 1 diffcov 25 viasrc 25 viadrn 25
 device bias_top sky130_fd_pr__pfet_01v8_lvt w 2 l 2.4 nf 1 m 1 guard 1 full_metal 1
 
-# Switches, one cell for each finger count and width of the segment table
-# Contact the gates only at the bottom, where the pins leave, since an unused top contact is drawn
-# under the metal 1 minimum area.
-device switch_two_fingers sky130_fd_pr__pfet_01v8_lvt w 1.68 l 0.35 nf 2 m 1 guard 1 full_metal 1 topc 0
-device switch_finger sky130_fd_pr__pfet_01v8_lvt w 1.68 l 0.35 nf 1 m 1 guard 1 full_metal 1 topc 0
-device switch_half_finger sky130_fd_pr__pfet_01v8_lvt w 0.84 l 0.35 nf 1 m 1 guard 1 full_metal 1 topc 0
-device switch_quarter_finger sky130_fd_pr__pfet_01v8_lvt w 0.42 l 0.35 nf 1 m 1 guard 1 full_metal 1 topc 0
+# Switches, one cell for each device size of the switch row
+# Contact the gates only at the bottom, where their strap leaves for the pin riser, since an unused top
+# contact is drawn under the metal 1 minimum area.
+device switch_eight_fingers sky130_fd_pr__pfet_01v8_lvt w 0.42 l 0.35 nf 8 m 1 guard 1 full_metal 1 topc 0
+device switch_four_fingers sky130_fd_pr__pfet_01v8_lvt w 0.42 l 0.35 nf 4 m 1 guard 1 full_metal 1 topc 0
+device switch_two_fingers sky130_fd_pr__pfet_01v8_lvt w 0.42 l 0.35 nf 2 m 1 guard 1 full_metal 1 topc 0
+device switch_finger sky130_fd_pr__pfet_01v8_lvt w 0.42 l 0.35 nf 1 m 1 guard 1 full_metal 1 topc 0
 
 # Bias mirror NMOS
 device nmos_finger sky130_fd_pr__nfet_01v8 w 16 l 8 nf 1 m 1 guard 1 full_metal 1
