@@ -3,7 +3,7 @@ Drawn core
 
 .. image:: dac_core_layout.png
 
-The drawn core ``dac_core`` holds the bias mirror and the cell array in one layout of 232 x 325 um. Every
+The drawn core ``dac_core`` holds the bias mirror and the cell array in one layout of 232 x 327 um. Every
 device comes from the kit's Magic generator with its own tap ring, and ``layout/dac_core.py`` places the
 devices on a grid and draws the wiring between them with klayout.db.
 
@@ -54,33 +54,47 @@ above the array, which carries the vdd pin.
 Switches and bias
 -----------------
 
-The 19 switch pairs (pfet_01v8_lvt, L 0.35) sit in a row below the array, one pair under each column,
-each pair in its own n-well on its segment node. A switch is as wide as its segment's units ask, and the
-drawing takes each segment's finger count and width from the segment table, as the netlist writer does.
+The 19 switch pairs sit in a row below the array, one pair under each column. Every switch is built of
+pfet_01v8_lvt fingers of W 0.42, L 0.35, one finger for each unit of its segment, and the drawing takes each
+segment's finger count from the segment table, as the netlist writer does. A device has at most eight
+fingers, so that it and both gate risers fit the 10.69 um column. A side with more fingers takes two equal
+devices, one mirrored above its output bus and one below it, which share the tap ring under the bus.
 
 ====================== ============= ==================== ====================
-Device cell            Segments      Each switch          Drain strips a side
+Device cell            Segments      Devices a side       Drain strips a side
 ====================== ============= ==================== ====================
-switch_two_fingers     seg0 to seg14 two fingers, W 1.68  15
-switch_finger          seg15         W 1.68               1
-switch_half_finger     seg16         W 0.84               1
-switch_quarter_finger  seg17, seg18  W 0.42               2
+switch_eight_fingers   seg0 to seg14 two of 8 fingers     8
+switch_eight_fingers   seg15         one of 8 fingers     4
+switch_four_fingers    seg16         one of 4 fingers     2
+switch_two_fingers     seg17         one of 2 fingers     1
+switch_finger          seg18         one finger           1
 ====================== ============= ==================== ====================
 
-A two-finger switch has its drain in the middle, shared by both fingers, and its sources at the ends, so
-each switch puts one drain strip on its output. Keep the drains shared when the row changes, since every
-drain adds capacitance on outp and outn, which sets the settling time. The two devices of a pair stand
-0.27 um apart at their n-wells, the outp switch on the left.
+The devices stand in rows 1.73 um apart, their tap rings overlapping, with the outp side's rows above the
+outn side's and all of a pair's devices in one n-well on its segment node. A segment with one device a side
+leaves the lower place of each side empty. Each pair is centred 2.215 um right of the origin of the units
+above it, which keeps both gate risers clear of the vbp and vbc spines that pass the row at the two ends.
 
-outp and outn run along the row on metal 4, over the devices, and each drain rises to its bus through a via
-stack. In the narrow devices the via sits on the strip and a short metal 2 jog takes the drain to the bus
-line. The sources of a pair drop onto a metal 2 line below the devices, and the segment's metal 3 drop from
-the channel lands on that line midway between the two devices. Each device's tap ring is tied to its first
-source. The gates are contacted at the bottom only, and a metal 1 strap takes them past the source line down
-to the pin stub.
+An even-fingered device has its drains on the inner strips and its sources at both ends, so a 16-finger side
+puts 8 drain strips on its output. Keep the drains shared when the row changes, since every drain adds
+capacitance on outp and outn, which sets the settling time. Each drain strip takes a via at its end nearer
+the bus, and a metal 2 stub carries it to a via stack up to the metal 4 bus. The two devices of a side share
+these stubs and stacks, since their drains stand at the same places.
 
-A segment size with no device cell stops ``make layout`` with its size. Add a cell for it to
-``layout/devices.tcl`` and to ``SWITCH_CELLS`` in ``layout/dac_core.py``.
+The sources reach the tap ring under the bus on local interconnect. A metal 1 comb along that ring,
+contacted at every source, carries the current to the ring's left end, where the segment's metal 3 drop from
+the channel lands on both sides' combs. The gate contacts of each device are strapped in metal 1 along its
+outer edge and taken past the ring to a metal 2 riser, on the left for the outp side and on the right for the
+outn side. The risers run down below the row, and their feet carry the pin labels.
+
+The row's lines are measured from its reference line, ``switch_y`` in ``layout/dac_core.py``. outp runs
+0.6 um above it and outn 2.86 um below it, and the gate pins end 6.59 um below it. The switches' n-wells
+span 7.45 um in height against 3.52 um in the first redraw, whose outn bus ran 0.4 um and whose pins ended
+4.0 um below the line. The row reaches 1.0 um higher, into the space under the channel, and 2.59 um lower,
+and the bias mirror moved down 2.59 um with it.
+
+A segment whose fingers don't split into one or two equal devices of a listed cell stops ``make layout``
+with its size. Add a cell for it to ``layout/devices.tcl`` and to ``SWITCH_CELLS`` in ``layout/dac_core.py``.
 
 The bias mirror's NMOS fingers (W 16, L 8) sit in one row below the switches in the order dummy, input,
 sink, input, sink, bias sink, sink, input, sink, input, dummy, with their cascodes (W 8, L 1) above in the
@@ -100,8 +114,8 @@ vss                     met2   bias mirror's vss bus, left end
 iin                     met2   bias mirror's iin bus over the cascode gates
 vbp, vbc                met3   left and right bias risers, halfway up the array
 outp, outn              met4   left end of the output buses
-swp0 to swp18           met2   gate stub below each segment's first switch
-swn0 to swn18           met2   gate stub below each segment's second switch
+swp0 to swp18           met2   foot of the gate riser left of each segment's switches
+swn0 to swn18           met2   foot of the gate riser right of each segment's switches
 ======================= ====== ======================================================
 
 Building and checking

@@ -286,26 +286,41 @@ Generated gate strips under the metal 1 minimum area
    The kit's generator draws the gate contact strip of a W 2, L 0.35 um switch as 0.31 x 0.23 um of metal 1,
    which is 0.071 um2 against the 0.083 um2 minimum. Both kit decks flagged the unused top strip of all 38
    switches, and the layout script laid a 0.32 um square of metal 1 over each one. The scaled switches are
-   generated with their gates contacted at the bottom only, where the metal 1 strap down to the pin makes
-   the strip large enough.
+   generated with their gates contacted at the bottom only, where the metal 1 strap out to the pin riser
+   makes the strip large enough.
 
 Scaled switch row
-   The unary segments' switches are two fingers of W 1.68 um each, drawn as one device whose middle drain
-   both fingers share, so the 19 switches of a side still put 19 drain strips on their output. ``make caps``
-   gave these figures a side, on the W 2 row extracted against the netlist before the switches were scaled
-   and on the scaled row's extraction from ``signoff run signoff/dac_core.toml``.
+   The first redraw gave each unary switch two fingers of W 1.68 um, drawn as one device whose middle drain
+   both fingers shared, so the 19 switches of a side put 19 drain strips on their output. With one W 0.42 um
+   finger a unit, a unary side has 16 fingers. They are drawn as two 8-finger devices with their drains on
+   the inner strips, which puts 8 drain strips on the output, and 128 for a whole side of the row. ``make
+   caps`` gave these figures a side, on the W 2 row extracted against the netlist before the switches were
+   scaled, and on the first redraw and the row of one finger a unit, each extracted by ``signoff extract
+   signoff/dac_core.toml dac_core``.
 
-   ========================================= ============= =============
-   Figure, each of outp and outn             W 2 row       Scaled row
-   ========================================= ============= =============
-   Transistor terminals on the net           19            34
-   Drain diffusion                           11.02 um2     8.28 um2
-   Drain diffusion perimeter                 87.0 um       68.1 um
-   Wiring capacitance, outp and outn         45.3, 44.4 fF 43.8, 45.9 fF
-   ========================================= ============= =============
+   ========================================= ============= ============= =================
+   Figure, each of outp and outn             W 2 row       First redraw  One finger a unit
+   ========================================= ============= ============= =================
+   Transistor terminals on the net           19            34            255
+   Drain diffusion                           11.02 um2     8.28 um2      15.59 um2
+   Drain diffusion perimeter                 87.0 um       68.1 um       181.8 um
+   Wiring capacitance, outp and outn         45.3, 44.4 fF 43.8, 45.9 fF 60.8, 61.0 fF
+   ========================================= ============= ============= =================
 
-   The drawn drain area falls by a quarter, although the switches are 41% wider, and the wiring on the
-   outputs stays within 1.5 fF of the W 2 row's.
+   The drain area nearly doubles because the switches are twice as wide, 107 um of channel a side against
+   54 um, and the shared drains hold it at about 0.15 um2 for each um of width in both rows. Of the wiring
+   on outp, 35.4 fF couples to the segment nets and 10.5 fF to the swp gates, against 14.4 and 2.3 fF in
+   the first redraw, since the 128 drain strips with their vias and stubs now stand among the sources and
+   gates of 255 fingers. The coupling between outp and outn fell from
+   19.7 to 6.8 fF, since the buses now run 3.46 um apart instead of 1.0 um. Each unary segment net gained
+   about 11 fF, to 95 to 107 fF. With this row, ``signoff sim signoff/nooktrim.toml settle --corner
+   ss_cold`` settles the full-scale step in 33.0 ns, and in 37.4 ns at 125 C, against the 50 ns limit.
+
+   The sources first reached the tap ring under the bus on metal 1, beside every drain via, which cost
+   3.4 fF a side, and they now reach it on local interconnect. Leaving out the metal 1 comb along the ring
+   as well saved another 6.5 fF a side in a trial extraction. It was kept, since without it a 16-unit side's
+   current runs up to 6 um along the 0.17 um local interconnect ring, some 4 mV that the extraction, which
+   keeps the wiring as capacitors only, does not show.
 
 Metal 3 landings of the output stacks
    The drain stacks from the switches up to the metal 4 output buses left a lone 0.4 um square of metal 3,
