@@ -52,12 +52,14 @@ xpull_cascode_3 vlow vbc pull_mid_3 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2
 * Miller capacitor across the shunt, 2.5 pF so the loop crosses below the output pole
 xmiller error vlow sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
-* decoupling, 6 x 2.4 pF, since four let the gate charge of a full-scale changeover of the 255 switch
-* fingers lift vlow by 27 mV at the slow-hot crossing
+* decoupling, 8 x 2.4 pF, since six let the gate charge of a full-scale changeover of the 255 switch
+* fingers, with the extracted core's gate wiring, lift vlow by 27.5 mV at ff_hot
 xdecouple_0 vlow vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 xdecouple_1 vlow vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 xdecouple_2 vlow vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 xdecouple_3 vlow vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 xdecouple_4 vlow vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 xdecouple_5 vlow vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xdecouple_6 vlow vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xdecouple_7 vlow vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 .ends
