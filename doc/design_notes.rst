@@ -280,19 +280,20 @@ Flip-flop slave flipped in one solver step
         - 12.297
 
 Slow fall into the scaled switch gates
-   With the switches scaled to their segments, a 16-unit segment's gate is 1.18 um2 a side against 0.70 um2
-   before, and the low level's 0.9 V target lifts vlow to 0.76 V at ff, 1.6 V and 125 C. The pull-downs
-   return to vlow with their bodies on vss, so their gate drive fell with it. The driver bench now takes vlow
-   from the reference and loads one driver with a 16-unit pair and one with a 1-unit pair, each into the
-   output load. There the old driver fell from 90% to 10% of its swing into the 16-unit gate in 0.80 ns, and
-   crossed 1.30 ns after the clock edge. The data pull-downs, whose gates are held and heldb, became
-   nfet_01v8_lvt at the same width. Their gates fall to 0 V when they are off, below vlow, so they add no
-   leakage in operation. The swp stage's enable footer went from 2 to 4 um and stays standard, as it holds
-   the whole supply through power-down at code 255. The pull-ups grew by half, which gives the off gate's
-   rise into a 16-unit pair 0.48 and 0.51 ns at ss and ff, 1.6 V and 125 C, against 0.51 and 0.33 ns for the
-   old driver into one W 2 pair on the previous bench. At ff the lower pull-up's gate rests at vlow, which
-   takes much of its drive. One cell still serves all 19 segments, since the 1-unit driver is at most 0.11 ns
-   ahead of the 16-unit one.
+   The driver was resized on the first cut of the scaled switches, two W 1.68 fingers a side for a 16-unit
+   segment (1.18 um2 of gate a side against 0.70 um2 before) with the low level's target at 0.9 V, which lifts
+   vlow to 0.76 V at ff, 1.6 V and 125 C. The pull-downs return to vlow with their bodies on vss, so their
+   gate drive fell with it. The driver bench now takes vlow from the reference and loads one driver with a
+   16-unit pair and one with a 1-unit pair, each into the output load. There the old driver fell from 90% to
+   10% of its swing into the 16-unit gate in 0.80 ns, and crossed 1.30 ns after the clock edge. The data
+   pull-downs, whose gates are held and heldb, became nfet_01v8_lvt at the same width. Their gates fall to
+   0 V when they are off, below vlow, so they add no leakage in operation. The swp stage's enable footer went
+   from 2 to 4 um and stays standard, as it holds the whole supply through power-down at code 255. The
+   pull-ups grew by half, which gives the off gate's rise into a 16-unit pair 0.48 and 0.51 ns at ss and ff,
+   1.6 V and 125 C, against 0.51 and 0.33 ns for the old driver into one W 2 pair on the previous bench. At ff
+   the lower pull-up's gate rests at vlow, which takes much of its drive. Widening the data pull-downs to 2 um
+   made the delay longer, since they load held and heldb. The table gives the first cut's load, old driver
+   and new.
 
    .. list-table::
       :header-rows: 1
@@ -335,10 +336,12 @@ Slow fall into the scaled switch gates
         - 52.5
 
    On the previous bench, with vlow from an ideal 0.3 V source and one W 2 pair, the new driver crosses
-   0.544 ns after the clock edge at ss, 1.6 V and 125 C, against 0.582 ns for the old one. With the schematic
-   core, ``settle`` at ss, 1.6 V and 125 C went from 34.85 to 34.70 ns and its vlow bump from 21.0 to 22.9 mV.
-   The power-down supply current at ff_hot, 2.0 V went from 0.455 to 0.476 uA, and at tt from 0.0119 to
-   0.0120 uA.
+   0.544 ns after the clock edge at ss, 1.6 V and 125 C, against 0.582 ns for the old one. The switches then
+   became one W 0.42 finger a unit ("Scaled switches" below), which doubles the 16-unit gate to 2.35 um2 a
+   side and lifts vlow to 0.83 V at ff, 1.6 V, 125 C. On that load the same driver falls into the 16-unit gate
+   in 0.21 and 0.67 ns and crosses 0.76 and 1.19 ns after the clock edge at ss and ff, 1.6 V, 125 C, with
+   its on level within 0.06 mV of vlow (``signoff sim signoff/nooktrim.toml switch_driver --corner
+   ss_cold,ff_hot --at vdd=1.6 --at temp=125`` on commit 7c43173), so one cell still serves all 19 segments.
 
 Drawn core
 ----------
@@ -374,8 +377,9 @@ Scaled switch row
    the first redraw, since the 128 drain strips with their vias and stubs now stand among the sources and
    gates of 255 fingers. The coupling between outp and outn fell from
    19.7 to 6.8 fF, since the buses now run 3.46 um apart instead of 1.0 um. Each unary segment net gained
-   about 11 fF, to 95 to 107 fF. With this row, ``signoff sim signoff/nooktrim.toml settle --corner
-   ss_cold`` settles the full-scale step in 33.0 ns, and in 37.4 ns at 125 C, against the 50 ns limit.
+   about 11 fF, to 95 to 107 fF. With this row and the low level of commit b259b2d, ``signoff sim
+   signoff/nooktrim.toml settle --corner ss_cold,tt`` settles the full-scale step in 33.3 ns at ss_cold, and
+   in 37.1 ns at 125 C, against the 50 ns limit.
 
    The sources first reached the tap ring under the bus on metal 1, beside every drain via, which cost
    3.4 fF a side, and they now reach it on local interconnect. Leaving out the metal 1 comb along the ring
@@ -776,6 +780,143 @@ Unit spread row after the mismatch draws moved
    so its passes before were a matter of the draw. The row now takes ``unit_share``, the unit over the mean
    of the other 254 units of the same run, and ``unit_ua`` is still printed.
 
+Scaled switches
+---------------
+
+The issue on scaled switches sized every switch with its segment, moved the low level into the middle of the
+segment node's window and drew the core again, before the converter is drawn. Each switch now has one
+W 0.42 L 0.35 lvt finger for every unit of its segment, each finger a separate instance, so every on switch
+runs at 1 uA a finger. The replica in ``low_level_reference`` is one such finger at one unit, and the loop
+holds its source at 0.98 V. One side's gate area, which falls into vlow at a full-scale changeover, is
+37.5 um2 against 13.3 um2 for the 19 W 2 switches before. The failures met on the way follow.
+
+Narrow finger beside wide ones
+   The first cut followed the plan's smaller unit: the 2-unit switch at the least size, W 0.42, the 1-unit
+   segment sharing it at half the current density, and the others in proportion, 16 units as two W 1.68
+   fingers, with the target at 0.9 V. On the first redraw of the core, ``signoff sim signoff/nooktrim.toml
+   dac_core_op`` on commit ea7c690 put segment 0's node 0.156 V above segment 18's at ff, 1.6 V, 125 C
+   (1.065 against 0.909 V), which left the unary cascodes 0.014 V against the 0.02 V row, and at ff with res
+   and cap high, 1.6 V, 125 C segment 18's switch had 0.026 V against 0.05 V. A DC sweep of single devices
+   at ff and 125 C showed the cause: near its threshold a W 0.42 finger needs 0.133 V of Vsg at 1 uA and
+   0.251 V at 2 uA, and a W 1.68 finger 0.306 V at 8 uA, so equal current density did not give equal Vsg
+   across widths, and the spread of the nodes, 0.149 V at ff with res and cap high, was wider than that
+   crossing's window of 0.138 V. The switches became one W 0.42 finger a unit, so every finger of every
+   segment is the same device at the same current and the replica is that finger. The segment nodes then sit
+   within 0.02 V of one another and of the target at every crossing. The gate area doubled against the first
+   cut, which the driver and vlow's decoupling took up below.
+
+Segment node window
+   ``dac_core_op`` prints the window's two ends: outp's level plus the on switch's Vdsat and 0.05 V below,
+   and the unit cascode's source less its Vdsat and 0.02 V above. Their intersection over the crossings at
+   1.6 V runs from 0.911 V (ff with res and cap high, 125 C) to 1.056 V (ff, 125 C), and the target of
+   0.98 V sits near its middle. The divider became 1080 um of res_high_po tapped at 0.509, which keeps the
+   replica near one unit: ``reference_loop`` prints its current, 0.94 to 1.29 uA over the crossings. The
+   table is from the crossing runs below.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Crossing
+        - outp
+        - vlow
+        - Window low end
+        - Segment nodes
+        - Window high end
+        - switch_saturation
+        - unit_cascode_headroom
+      * - slow cold, 1.6 V, -40 C
+        - 0.559 V
+        - 0.278 V
+        - 0.761 V
+        - 0.965 V
+        - 1.232 V
+        - 0.254 V
+        - 0.287 V
+      * - slow hot, 1.6 V, 125 C
+        - 0.606 V
+        - 0.526 V
+        - 0.892 V
+        - 0.964 V
+        - 1.086 V
+        - 0.122 V
+        - 0.142 V
+      * - fast hot, 1.6 V, 125 C
+        - 0.465 V
+        - 0.834 V
+        - 0.746 V
+        - 0.977 V
+        - 1.056 V
+        - 0.280 V
+        - 0.051 V
+      * - fast hot, 2.0 V, 125 C
+        - 0.462 V
+        - 0.836 V
+        - 0.742 V
+        - 0.977 V
+        - 1.454 V
+        - 0.285 V
+        - 0.051 V
+      * - fast cold, 2.0 V, -40 C
+        - 0.425 V
+        - 0.569 V
+        - 0.624 V
+        - 0.978 V
+        - 1.598 V
+        - 0.403 V
+        - 0.400 V
+      * - ss, res and cap low, 1.6 V, -40 C
+        - 0.423 V
+        - 0.308 V
+        - 0.618 V
+        - 0.984 V
+        - 1.231 V
+        - 0.416 V
+        - 0.267 V
+      * - ss, res and cap low, 2.0 V, -40 C
+        - 0.421 V
+        - 0.310 V
+        - 0.615 V
+        - 0.985 V
+        - 1.629 V
+        - 0.419 V
+        - 0.572 V
+      * - ff, res and cap high, 1.6 V, 125 C
+        - 0.615 V
+        - 0.801 V
+        - 0.911 V
+        - 0.964 V
+        - 1.057 V
+        - 0.103 V
+        - 0.051 V
+      * - ff, res and cap high, 2.0 V, 125 C
+        - 0.618 V
+        - 0.799 V
+        - 0.915 V
+        - 0.964 V
+        - 1.453 V
+        - 0.099 V
+        - 0.051 V
+
+vlow's bump at a full-scale changeover
+   The gates that turn on fall from vdd to vlow, so their charge enters vlow at every changeover, and the
+   settle bench's rise and fall put two changeovers 350 ns apart. With the four 2.4 pF capacitors of the W 2
+   switches, ``settle`` on the schematic core at ss, 1.6 V, 125 C bumped vlow by 27.4 mV (commit 7012869) against the 30 mV of
+   the new rows. Six capacitors gave 26.6 mV at ff_hot, where the first step of 19.4 mV had decayed only to
+   7 mV when the second came, since the loop crossed at 0.07 MHz. A shunt twice as wide on four pull-up units
+   instead of two, with the Miller capacitor halved to 2.5 pF, doubled the crossing to 0.13 MHz at 77 degrees or
+   more and gave 21.4 mV; halving the capacitor again gave 20.4 mV at 68 degrees and was not kept. On the redrawn,
+   extracted core the first step alone was 27.5 mV at ff_hot, with the gate wiring and the fingers' overlap
+   capacitance, and the bump 29.7 mV (``signoff sim signoff/nooktrim.toml settle --corner ff_hot`` on commit
+   2203543). Eight capacitors, 19.2 pF, brought it to 24.5 mV at ff_hot and 19.4 mV at ss, 1.6 V, 125 C, with
+   the loop's phase margin at 74.1 degrees or more at the three corners (commit b259b2d). The rows ``low_level_bump`` and
+   ``low_level_bump_hot`` hold the bump at every corner and at 125 C.
+
+Settling with the scaled switches
+   The scaled row put 15.59 um2 of drain diffusion and 61 fF of wiring on each output, against 11.02 um2 and
+   45 fF for the W 2 row, and the drivers cross up to 1.17 ns after the clock edge at ff, 1.6 V, 125 C. At the
+   slow-hot crossing the full-scale step settles in 37.1 ns against 37.3 ns before, inside the 42 ns goal
+   (``make crossings`` on commit b259b2d).
+
 Crossing runs
 -------------
 
@@ -789,20 +930,20 @@ supply and temperature, and counts any non-zero error count that a bench prints 
 typical alone, such as pd_supply_current_typical, is not judged there. It exits non-zero when a run fails or
 misses.
 
-The table below is from ``make crossings CROSSING_JOBS=7`` on commit f16146a (2026-12-26), whose circuit is
-that of the CI run of commit 100967b, 91 runs: the power-down circuit, the W 0.42 L 6 start-up leg, the
-current-mirror OTA, the composite unit, the switch low level and the extracted, shielded core. Every run
-completed. Four runs miss, all dac_core_op and all at 125 C, as before the power-down mode: the switch
-saturation of segment 18 at ss, 1.6 V (-0.017 V) and at ff with res and cap high, 1.6 and 2.0 V (-0.031 and
--0.035 V), and the unit cascode headroom at ff, 1.6 V (-0.0026 V) and at ff with res and cap high, 1.6 V
-(0.0018 V); their cause is under "Margins before drawing", and ``signoff/pending`` holds them. The OTA window
-holds at least 0.229 V, at ss with res and cap low, 1.6 V, -40 C, with 58.9 to 62.3 dB of loop gain and at
-least 62.4 degrees of phase margin. The power-up start takes 14.9 us at most, at the slow-hot crossing. In
-power-down the supply current stays at 0.455 uA or less and outp at 0.029 nA or less at every crossing. The
-wake takes 11.7 us at the slow-hot crossing, inside the 20 us row and past the 10 us stretch, and 8.5 us or
-less at every other crossing, and outp rises without overshoot at each of them. ``settle`` runs at the
-slow-hot crossing alone, where the load is slowest: 37.3 ns against the 42 ns goal, with a 22.1 mV bump of
-vlow.
+The table below is from ``make crossings CROSSING_JOBS=7`` on commit b259b2d (2026-12-26), 91 runs: the
+scaled switches of one W 0.42 finger a unit on the redrawn, extracted core, the low level at 0.98 V with
+eight decoupling capacitors, the power-down circuit, the current-mirror OTA and the composite unit. Every run
+completed and none misses a row or fails its own check. The on switches keep at least 0.099 V of Vsd above
+Vdsat (ff with res and cap high, 2.0 V, 125 C) and the unit cascodes at least 0.051 V, the reference
+cascode's at ff and 125 C, the array's at least 0.099 V; every segment node sits at 0.96 to 0.98 V. The four
+misses of the single-size switches are gone ("Scaled switches"). The OTA window holds at least 0.229 V, at ss
+with res and cap low, 1.6 V, -40 C, with 58.9 to 62.3 dB of loop gain and at least 62.4 degrees of phase
+margin. The power-up start takes 14.9 us at most, at the slow-hot crossing. In power-down the supply current
+stays at 0.480 uA or less and outp at 0.021 nA or less at every crossing. The wake takes 10.1 us at the
+slow-hot crossing, inside the 20 us row and past the 10 us stretch, and 8.5 us or less at every other
+crossing. ``settle`` runs at the slow-hot crossing alone, where the load is slowest: 37.1 ns against the 42 ns
+goal, with a 19.4 mV bump of vlow. The driver crosses at most 1.17 ns after the clock edge and falls into a
+16-unit gate in at most 0.66 ns, both at ff, 1.6 V, 125 C, with its on level within 0.06 mV of vlow.
 
 .. list-table::
    :header-rows: 1
@@ -822,35 +963,35 @@ vlow.
    * - slow cold, 1.6 V, -40 C
      - startup
      - ran
-     - vres 0.49871, leg_a 4.7753e-17, entry_s 1.2373e-05, entry_outp_s 1.5032e-05, t_start_us 12.373, t_outp_us 15.032, final_ua 14.336, final_outp_ua 228.37, leg_na 4.7753e-08
+     - vres 0.49871, leg_a 4.7753e-17, entry_s 1.2373e-05, entry_outp_s 1.5033e-05, t_start_us 12.373, t_outp_us 15.033, final_ua 14.336, final_outp_ua 228.47, leg_na 4.7753e-08
    * - slow cold, 1.6 V, -40 C
      - dac_core_op
      - ran
-     - untrimmed_ua 228.27, trim_code 25, vres 0.49867, vbp_early 0.67719, vbp_drift_mv 4.2698e-05, iload_ua 254.09, ioff_na 0.023356, vout_p 0.55908, iref_v 0.95559, vbp_v 0.67719, vbc_v 0.54975, source_first 0.08769, cascode_first 0.29705, source_last 0.091402, cascode_last 0.53979, source_reference 0.09187, cascode_reference 0.5724, segment_first_v 0.95465, segment_last_v 0.71005, vlow_v 0.11696, gate_first_v 0.117, gate_off_v 1.6, target_v 0.72017, switch_first 0.15124, switch_last 0.067526, margin_source_v 0.08769, margin_cascode_v 0.29705, margin_switch_v 0.067526
+     - untrimmed_ua 228.24, trim_code 25, vres 0.49867, vbp_early 0.67719, vbp_drift_mv 4.2292e-05, iload_ua 254.07, ioff_na 0.25417, vout_p 0.55904, iref_v 0.95559, vbp_v 0.67719, vbc_v 0.54975, source_first 0.08752, cascode_first 0.28697, source_last 0.08752, cascode_last 0.28697, source_reference 0.09187, cascode_reference 0.5724, segment_first_v 0.96481, segment_last_v 0.96481, vlow_v 0.27817, gate_first_v 0.27819, gate_off_v 1.6, target_v 0.98177, switch_first 0.25393, switch_last 0.25393, window_low_v 0.76088, window_high_v 1.2318, window_centre_v 0.99634, margin_source_v 0.08752, margin_cascode_v 0.28697, margin_switch_v 0.25393
    * - slow cold, 1.6 V, -40 C
      - switch_driver
      - ran
-     - tclk_set 3e-07, tx_set 3.0077e-07, tclk_clear 4e-07, tx_clear 4.0075e-07, t_delay_ns 0.77487, vx_set 0.30173, vx_clear 0.30457, v_cross 0.30456, swp_off 1.6, swn_on 0.3, swp_on 0.3, swn_off 1.6, swing_v 1.3, level_errors 0, kick_mv 124.63, both_off_ns 0, seg_rest 1.1234, seg_rise_mv 6.3824, hold_droop_mv 4.046e-05, idd_ua 0.1735, low_charge_fc 8.6958
+     - tclk_set 3e-07, tclk_clear 4e-07, tx16_set 3.0075e-07, tx16_clear 4.0073e-07, tx1_set 3.007e-07, tx1_clear 4.0065e-07, t_delay_16_ns 0.74626, t_delay_1_ns 0.69574, t_delay_ns 0.74626, skew_ns 0.050516, vx16_set 0.28241, vx16_clear 0.28181, vx1_set 0.28385, vx1_clear 0.28475, v_cross 0.28475, vlow_v 0.27872, cross_above_low_mv 6.0345, tp16_high 3.0051e-07, tp16_low 3.0062e-07, tn16_high 4.0055e-07, tn16_low 4.0064e-07, tp1_high 3.005e-07, tp1_low 3.0057e-07, tn1_high 4.0054e-07, tn1_low 4.0059e-07, t_fall_16_ns 0.10914, t_fall_1_ns 0.069694, tn16_rise_low 3.0084e-07, tn16_rise_high 3.0173e-07, tp16_rise_low 4.0081e-07, tp16_rise_high 4.0158e-07, tn1_rise_low 3.0073e-07, tn1_rise_high 3.0112e-07, tp1_rise_low 4.0068e-07, tp1_rise_high 4.0099e-07, t_rise_16_ns 0.89503, t_rise_1_ns 0.38667, vlow_clear 0.27894, swp16_off 1.6, swn16_on 0.27872, swp16_on 0.27894, swn16_off 1.6, swp1_off 1.6, swn1_on 0.27872, swp1_on 0.27894, swn1_off 1.6, on_error_16_mv 5.26e-05, on_error_1_mv 4.666e-05, swing_v 1.3211, level_errors 0, kick_mv 186.54, both_off_ns 0, seg16_outn 0.93518, seg16_outp 0.96592, seg1_outn 0.93365, seg1_outp 0.96593, seg_rise_mv 1.4682, hold_droop_mv 0.00031744, idd_ua 0.24677, idd_1_ua 0.16481, low_charge_fc 15.748, low_charge_1_fc 7.5552, charge_on_16_lsb -0.19492, charge_off_16_lsb 0.13096, charge_on_1_lsb -0.023283, charge_off_1_lsb 0.0083073
    * - slow cold, 1.6 V, -40 C
      - decoder_tran
      - ran
-     - decoder_idd_ua 4.4516, drivers_idd_ua 3.0939, decoder_errors 0, decoder_checks 304
+     - decoder_idd_ua 4.5398, drivers_idd_ua 3.2755, decoder_errors 0, decoder_checks 304
    * - slow cold, 1.6 V, -40 C
      - dnl_mid
      - ran
-     - level_000_c000 -0.5025, level_001_c127 -0.0019574, level_002_c128 0.0019573, level_003_c255 0.50246, level_004_c000 -0.50249, vres 0.49871, zero_shift_lsb 0.00444, dnl_lsb 0.00668, lsb_mv 3.941
+     - level_000_c000 -0.50273, level_001_c127 -0.0019719, level_002_c128 0.0019717, level_003_c255 0.50268, level_004_c000 -0.5027, vres 0.49871, zero_shift_lsb 0.00652, dnl_lsb 0.0002, lsb_mv 3.9428
    * - slow cold, 1.6 V, -40 C
      - reference_loop
      - ran
-     - vres 0.49871, gate_off_v 1.6, target_v 0.72017, amplifier_output_v 0.68494, vlow 0.13423, phase_margin_deg 77.643, loop_gain_db 66.421, ugf_mhz 0.08518, phase_margin_closed_deg 77.814, ugf_closed_mhz 0.084952, loop_gain_closed_db 67.062, reference_gain 0.99956
+     - vres 0.49871, gate_off_v 1.6, target_v 0.98178, amplifier_output_v 0.67486, vlow 0.30045, replica_ua 0.93915, phase_margin_deg 74.102, loop_gain_db 71.243, ugf_mhz 0.14436, phase_margin_closed_deg 74.547, ugf_closed_mhz 0.14336, loop_gain_closed_db 73.907, reference_gain 0.9998
    * - slow cold, 1.6 V, -40 C
      - power_down
      - ran
-     - vres 0.49871, iref_ua 14.336, active_ua 282.67, supply_ua 0.0098693, analog_ua 0.0092256, logic_ua 0.00064368, outp_na 0.029146, outn_na 2.1976, ota_load_na 8.7261e-07
+     - vres 0.49871, iref_ua 14.336, active_ua 284.43, supply_ua 0.0099709, analog_ua 0.0093286, logic_ua 0.0006423, outp_na 0.02064, outn_na 2.3689, ota_load_na 8.7259e-07
    * - slow cold, 1.6 V, -40 C
      - wake
      - ran
-     - vres_first 0.49871, vres_second 0.49871, rise_first 1.2001e-05, rise_second 3.8001e-05, entry_first_outp 1.9489e-05, end_first_outp -2.2827e-06, entry_first_iref 1.6085e-05, end_first_iref -1.4336e-07, entry_second_outp 4.5128e-05, end_second_outp -2.2826e-06, entry_second_iref 4.1918e-05, end_second_iref -1.4336e-07, vres 0.49871, t_first_us 7.4883, t_second_us 7.1278, t_wake_us 7.4883, t_first_converter_us 4.0841, t_second_converter_us 3.917, t_converter_us 4.0841, outp_ua 228.26, converter_ua 14.336, en_first_us 12.001, en_second_us 38.001, wake_error_pct 0
+     - vres_first 0.49871, vres_second 0.49871, rise_first 1.2001e-05, rise_second 3.8001e-05, entry_first_outp 1.9e-05, end_first_outp -2.2824e-06, entry_first_iref 1.609e-05, end_first_iref -1.4336e-07, entry_second_outp 4.534e-05, end_second_outp -2.2824e-06, entry_second_iref 4.1916e-05, end_second_iref -1.4336e-07, vres 0.49871, t_first_us 6.9996, t_second_us 7.3395, t_wake_us 7.3395, t_first_converter_us 4.0891, t_second_converter_us 3.9151, t_converter_us 4.0891, outp_ua 228.24, converter_ua 14.336, en_first_us 12.001, en_second_us 38.001, wake_error_pct 0
    * - slow hot, 1.6 V, 125 C
      - vi_converter_op
      - ran
@@ -862,39 +1003,39 @@ vlow.
    * - slow hot, 1.6 V, 125 C
      - startup
      - ran
-     - vres 0.50021, leg_a 1.847e-12, entry_s 1.4921e-05, entry_outp_s 1.5934e-05, t_start_us 14.921, t_outp_us 15.934, final_ua 13.714, final_outp_ua 218.76, leg_na 0.0018469
+     - vres 0.50021, leg_a 1.847e-12, entry_s 1.4921e-05, entry_outp_s 1.5936e-05, t_start_us 14.921, t_outp_us 15.936, final_ua 13.714, final_outp_ua 218.82, leg_na 0.0018469
    * - slow hot, 1.6 V, 125 C
      - dac_core_op
-     - ran; misses switch_saturation (-0.016723 against at least 0.05)
-     - untrimmed_ua 218.49, trim_code 28, vres 0.50013, vbp_early 0.88627, vbp_drift_mv 2.7209e-05, iload_ua 253.67, ioff_na 0.11434, vout_p 0.60564, iref_v 0.9012, vbp_v 0.88627, vbc_v 0.71095, source_first 0.090936, cascode_first 0.051248, source_last 0.099863, cascode_last 0.37178, source_reference 0.097255, cascode_reference 0.21876, segment_first_v 1.0567, segment_last_v 0.73198, vlow_v 0.4248, gate_first_v 0.42479, gate_off_v 1.6, target_v 0.7197, switch_first 0.073024, switch_last -0.016723, margin_source_v 0.090936, margin_cascode_v 0.051248, margin_switch_v -0.016723
+     - ran
+     - untrimmed_ua 218.58, trim_code 28, vres 0.50013, vbp_early 0.88627, vbp_drift_mv 2.7325e-05, iload_ua 253.85, ioff_na 0.32482, vout_p 0.60607, iref_v 0.9012, vbp_v 0.88627, vbc_v 0.71095, source_first 0.095405, cascode_first 0.14193, source_last 0.095405, cascode_last 0.14193, source_reference 0.097255, cascode_reference 0.21876, segment_first_v 0.96398, segment_last_v 0.96398, vlow_v 0.52599, gate_first_v 0.526, gate_off_v 1.6, target_v 0.98121, switch_first 0.12176, switch_last 0.12174, window_low_v 0.89224, window_high_v 1.0859, window_centre_v 0.98908, margin_source_v 0.095405, margin_cascode_v 0.14193, margin_switch_v 0.12174
    * - slow hot, 1.6 V, 125 C
      - switch_driver
      - ran
-     - tclk_set 3e-07, tx_set 3.0058e-07, tclk_clear 4e-07, tx_clear 4.0051e-07, t_delay_ns 0.58197, vx_set 0.31734, vx_clear 0.31097, v_cross 0.31734, swp_off 1.6, swn_on 0.3, swp_on 0.3, swn_off 1.6, swing_v 1.3, level_errors 0, kick_mv 103.75, both_off_ns 0, seg_rest 0.95648, seg_rise_mv 1.9561, hold_droop_mv 3.2262e-06, idd_ua 0.20505, low_charge_fc 9.6812
+     - tclk_set 3e-07, tclk_clear 4e-07, tx16_set 3.0076e-07, tx16_clear 4.0066e-07, tx1_set 3.0062e-07, tx1_clear 4.0054e-07, t_delay_16_ns 0.75934, t_delay_1_ns 0.61432, t_delay_ns 0.75934, skew_ns 0.14502, vx16_set 0.54979, vx16_clear 0.54572, vx1_set 0.54569, vx1_clear 0.54367, v_cross 0.54979, vlow_v 0.52594, cross_above_low_mv 23.847, tp16_high 3.0045e-07, tp16_low 3.0066e-07, tn16_high 4.0041e-07, tn16_low 4.0057e-07, tp1_high 3.0042e-07, tp1_low 3.0056e-07, tn1_high 4.0039e-07, tn1_low 4.0049e-07, t_fall_16_ns 0.21224, t_fall_1_ns 0.13059, tn16_rise_low 3.0083e-07, tn16_rise_high 3.0159e-07, tp16_rise_low 4.0073e-07, tp16_rise_high 4.0139e-07, tn1_rise_low 3.0064e-07, tn1_rise_high 3.0098e-07, tp1_rise_low 4.0056e-07, tp1_rise_high 4.0083e-07, t_rise_16_ns 0.75376, t_rise_1_ns 0.33419, vlow_clear 0.52628, swp16_off 1.6, swn16_on 0.52594, swp16_on 0.52628, swn16_off 1.6, swp1_off 1.6, swn1_on 0.52594, swp1_on 0.52628, swn1_off 1.6, on_error_16_mv 1.0874e-05, on_error_1_mv 1.529e-05, swing_v 1.0737, level_errors 0, kick_mv 176.09, both_off_ns 0, seg16_outn 0.92359, seg16_outp 0.96517, seg1_outn 0.92179, seg1_outp 0.96518, seg_rise_mv 0.82656, hold_droop_mv 0.00028059, idd_ua 0.2463, idd_1_ua 0.17573, low_charge_fc 13.595, low_charge_1_fc 6.5396, charge_on_16_lsb -0.22651, charge_off_16_lsb 0.12794, charge_on_1_lsb -0.024694, charge_off_1_lsb 0.0073444
    * - slow hot, 1.6 V, 125 C
      - decoder_tran
      - ran
-     - decoder_idd_ua 4.904, drivers_idd_ua 3.7115, decoder_errors 0, decoder_checks 304
+     - decoder_idd_ua 4.9832, drivers_idd_ua 4.0454, decoder_errors 0, decoder_checks 304
    * - slow hot, 1.6 V, 125 C
      - dnl_mid
      - ran
-     - level_000_c000 -0.52231, level_001_c127 -0.0020382, level_002_c128 0.0020379, level_003_c255 0.52215, level_004_c000 -0.52223, vres 0.50021, zero_shift_lsb 0.01865, dnl_lsb 0.00484, lsb_mv 4.0959
+     - level_000_c000 -0.52244, level_001_c127 -0.0020501, level_002_c128 0.0020496, level_003_c255 0.52224, level_004_c000 -0.52233, vres 0.50021, zero_shift_lsb 0.02729, dnl_lsb 0.00071, lsb_mv 4.0968
    * - slow hot, 1.6 V, 125 C
      - reference_loop
      - ran
-     - vres 0.50021, gate_off_v 1.6, target_v 0.71974, amplifier_output_v 0.56326, vlow 0.45295, phase_margin_deg 76.3, loop_gain_db 72.796, ugf_mhz 0.063345, phase_margin_closed_deg 76.405, ugf_closed_mhz 0.063225, loop_gain_closed_db 64.445, reference_gain 1.0006
+     - vres 0.50021, gate_off_v 1.6, target_v 0.98125, amplifier_output_v 0.55838, vlow 0.56699, replica_ua 0.93581, phase_margin_deg 73.797, loop_gain_db 70.247, ugf_mhz 0.097994, phase_margin_closed_deg 74.109, ugf_closed_mhz 0.097485, loop_gain_closed_db 63.24, reference_gain 1.0007
    * - slow hot, 1.6 V, 125 C
      - power_down
      - ran
-     - vres 0.50021, iref_ua 13.714, active_ua 269.97, supply_ua 0.041132, analog_ua 0.039508, logic_ua 0.0016235, outp_na 0.0073425, outn_na 22.381, ota_load_na 0.074752
+     - vres 0.50021, iref_ua 13.714, active_ua 271.79, supply_ua 0.044146, analog_ua 0.042522, logic_ua 0.0016235, outp_na 0.0045697, outn_na 22.381, ota_load_na 0.074749
    * - slow hot, 1.6 V, 125 C
      - wake
      - ran
-     - vres_first 0.50021, vres_second 0.50021, rise_first 1.2001e-05, rise_second 3.8001e-05, entry_first_outp 2.2727e-05, end_first_outp -2.1849e-06, entry_first_iref 1.9173e-05, end_first_iref -1.3714e-07, entry_second_outp 4.97e-05, end_second_outp -2.1849e-06, entry_second_iref 4.5328e-05, end_second_iref -1.3714e-07, vres 0.50021, t_first_us 10.727, t_second_us 11.7, t_wake_us 11.7, t_first_converter_us 7.1726, t_second_converter_us 7.3271, t_converter_us 7.3271, outp_ua 218.49, converter_ua 13.714, en_first_us 12.001, en_second_us 38.001, wake_error_pct 4.5768e-05
+     - vres_first 0.50021, vres_second 0.50021, rise_first 1.2001e-05, rise_second 3.8001e-05, entry_first_outp 2.0426e-05, end_first_outp -2.1858e-06, entry_first_iref 1.9164e-05, end_first_iref -1.3714e-07, entry_second_outp 4.8111e-05, end_second_outp -2.1858e-06, entry_second_iref 4.5317e-05, end_second_iref -1.3714e-07, vres 0.50021, t_first_us 8.4249, t_second_us 10.11, t_wake_us 10.11, t_first_converter_us 7.1631, t_second_converter_us 7.3167, t_converter_us 7.3167, outp_ua 218.58, converter_ua 13.714, en_first_us 12.001, en_second_us 38.001, wake_error_pct 4.5749e-05
    * - slow hot, 1.6 V, 125 C
      - settle
      - ran
-     - level_000_c000 -0.52166, level_001_c000 -0.52166, level_002_c255 0.52173, level_003_c255 0.52174, level_004_c255 0.52174, level_005_c000 -0.52183, level_006_c000 -0.52182, level_007_c000 -0.52181, vres 0.50021, t_rise_ns 37.343, t_fall_ns 37.27, t_settle_ns 37.343, vlow_bump_mv 22.072
+     - level_000_c000 -0.52187, level_001_c000 -0.52187, level_002_c255 0.52199, level_003_c255 0.52198, level_004_c255 0.52197, level_005_c000 -0.52209, level_006_c000 -0.52206, level_007_c000 -0.52204, vres 0.50021, t_rise_ns 37.087, t_fall_ns 36.794, t_settle_ns 37.087, vlow_bump_mv 19.42
    * - fast hot, 1.6 V, 125 C
      - vi_converter_op
      - ran
@@ -906,35 +1047,35 @@ vlow.
    * - fast hot, 1.6 V, 125 C
      - startup
      - ran
-     - vres 0.50017, leg_a 4.549e-12, entry_s 1.2106e-05, entry_outp_s 1.4626e-05, t_start_us 12.106, t_outp_us 14.627, final_ua 17.899, final_outp_ua 285.8, leg_na 0.004549
+     - vres 0.50017, leg_a 4.549e-12, entry_s 1.2106e-05, entry_outp_s 1.4628e-05, t_start_us 12.106, t_outp_us 14.628, final_ua 17.899, final_outp_ua 285.87, leg_na 0.004549
    * - fast hot, 1.6 V, 125 C
      - dac_core_op
-     - ran; misses unit_cascode_headroom (-0.0025898 against at least 0.02)
-     - untrimmed_ua 284.75, trim_code 8, vres 0.50023, vbp_early 1.0262, vbp_drift_mv 0.00014088, iload_ua 256.1, ioff_na 4.6096, vout_p 0.46416, iref_v 0.80933, vbp_v 1.0262, vbc_v 0.85437, source_first 0.079003, cascode_first -0.0025898, source_last 0.094801, cascode_last 0.34742, source_reference 0.086186, cascode_reference 0.050907, segment_first_v 1.0825, segment_last_v 0.72594, vlow_v 0.66685, gate_first_v 0.66683, gate_off_v 1.6, target_v 0.71909, switch_first 0.23043, switch_last 0.12979, margin_source_v 0.079003, margin_cascode_v -0.0025898, margin_switch_v 0.12979
+     - ran
+     - untrimmed_ua 285.52, trim_code 8, vres 0.50023, vbp_early 1.0262, vbp_drift_mv 0.00014079, iload_ua 256.54, ioff_na 3.6558, vout_p 0.46494, iref_v 0.80933, vbp_v 1.0262, vbc_v 0.85437, source_first 0.089135, cascode_first 0.099251, source_last 0.089135, cascode_last 0.099252, source_reference 0.086186, cascode_reference 0.050907, segment_first_v 0.97657, segment_last_v 0.97657, vlow_v 0.83369, gate_first_v 0.83375, gate_off_v 1.6, target_v 0.9803, switch_first 0.2802, switch_last 0.2802, window_low_v 0.74637, window_high_v 1.0558, window_centre_v 0.9011, margin_source_v 0.086186, margin_cascode_v 0.050907, margin_switch_v 0.2802
    * - fast hot, 1.6 V, 125 C
      - switch_driver
      - ran
-     - tclk_set 3e-07, tx_set 3.0039e-07, tclk_clear 4e-07, tx_clear 4.0032e-07, t_delay_ns 0.38985, vx_set 0.3572, vx_clear 0.31663, v_cross 0.3572, swp_off 1.6, swn_on 0.3, swp_on 0.30001, swn_off 1.6, swing_v 1.3, level_errors 0, kick_mv 87.688, both_off_ns 0, seg_rest 0.84023, seg_rise_mv 2.6122, hold_droop_mv 1.814e-05, idd_ua 0.30984, low_charge_fc 10.043
+     - tclk_set 3e-07, tclk_clear 4e-07, tx16_set 3.0117e-07, tx16_clear 4.0074e-07, tx1_set 3.0077e-07, tx1_clear 4.0053e-07, t_delay_16_ns 1.1738, t_delay_1_ns 0.76598, t_delay_ns 1.1738, skew_ns 0.40778, vx16_set 0.89418, vx16_clear 0.85968, vx1_set 0.89288, vx1_clear 0.85746, v_cross 0.89418, vlow_v 0.83598, cross_above_low_mv 58.198, tp16_high 3.0046e-07, tp16_low 3.0112e-07, tn16_high 4.0034e-07, tn16_low 4.0063e-07, tp1_high 3.0041e-07, tp1_low 3.0073e-07, tn1_high 4.0032e-07, tn1_low 4.0046e-07, t_fall_16_ns 0.65545, t_fall_1_ns 0.3211, tn16_rise_low 3.012e-07, tn16_rise_high 3.0208e-07, tp16_rise_low 4.0081e-07, tp16_rise_high 4.0157e-07, tn1_rise_low 3.0078e-07, tn1_rise_high 3.0115e-07, tp1_rise_low 4.0055e-07, tp1_rise_high 4.0084e-07, t_rise_16_ns 0.8752, t_rise_1_ns 0.37243, vlow_clear 0.8362, swp16_off 1.6, swn16_on 0.836, swp16_on 0.83626, swn16_off 1.6, swp1_off 1.6, swn1_on 0.836, swp1_on 0.83626, swn1_off 1.6, on_error_16_mv 0.055429, on_error_1_mv 0.055397, swing_v 0.76374, level_errors 0, kick_mv 169, both_off_ns 0, seg16_outn 0.94107, seg16_outp 0.97791, seg1_outn 0.93905, seg1_outp 0.97792, seg_rise_mv 0.33687, hold_droop_mv 8.1252e-06, idd_ua 0.3115, idd_1_ua 0.26037, low_charge_fc 10.051, low_charge_1_fc 4.9395, charge_on_16_lsb -0.28847, charge_off_16_lsb 0.15077, charge_on_1_lsb -0.025169, charge_off_1_lsb 0.0082945
    * - fast hot, 1.6 V, 125 C
      - decoder_tran
      - ran
-     - decoder_idd_ua 6.0179, drivers_idd_ua 5.7683, decoder_errors 0, decoder_checks 304
+     - decoder_idd_ua 6.136, drivers_idd_ua 6.2863, decoder_errors 0, decoder_checks 304
    * - fast hot, 1.6 V, 125 C
      - dnl_mid
      - ran
-     - level_000_c000 -0.51799, level_001_c127 -0.0020235, level_002_c128 0.0020231, level_003_c255 0.51781, level_004_c000 -0.51791, vres 0.50017, zero_shift_lsb 0.01903, dnl_lsb 0.00376, lsb_mv 4.0619
+     - level_000_c000 -0.51811, level_001_c127 -0.0020335, level_002_c128 0.0020325, level_003_c255 0.51786, level_004_c000 -0.518, vres 0.50017, zero_shift_lsb 0.02722, dnl_lsb 0.00081, lsb_mv 4.0626
    * - fast hot, 1.6 V, 125 C
      - reference_loop
      - ran
-     - vres 0.50017, gate_off_v 1.6, target_v 0.71898, amplifier_output_v 0.54207, vlow 0.64434, phase_margin_deg 78.575, loop_gain_db 64.612, ugf_mhz 0.086844, phase_margin_closed_deg 78.258, ugf_closed_mhz 0.087118, loop_gain_closed_db 42.752, reference_gain 1.0073
+     - vres 0.50017, gate_off_v 1.6, target_v 0.98016, amplifier_output_v 0.53889, vlow 0.8008, replica_ua 1.2683, phase_margin_deg 76.53, loop_gain_db 62.683, ugf_mhz 0.13208, phase_margin_closed_deg 76.413, ugf_closed_mhz 0.13199, loop_gain_closed_db 41.953, reference_gain 1.0081
    * - fast hot, 1.6 V, 125 C
      - power_down
      - ran
-     - vres 0.50017, iref_ua 17.899, active_ua 352.45, supply_ua 0.43458, analog_ua 0.40718, logic_ua 0.027405, outp_na 0.0062797, outn_na 364.49, ota_load_na 0.15259
+     - vres 0.50017, iref_ua 17.899, active_ua 355.5, supply_ua 0.45251, analog_ua 0.4251, logic_ua 0.027405, outp_na 0.0032173, outn_na 364.5, ota_load_na 0.15259
    * - fast hot, 1.6 V, 125 C
      - wake
      - ran
-     - vres_first 0.50017, vres_second 0.50017, rise_first 1.2001e-05, rise_second 3.8001e-05, entry_first_outp 1.9897e-05, end_first_outp -2.8474e-06, entry_first_iref 1.6115e-05, end_first_iref -1.7899e-07, entry_second_outp 4.6293e-05, end_second_outp -2.8474e-06, entry_second_iref 4.1966e-05, end_second_iref -1.7899e-07, vres 0.50017, t_first_us 7.8962, t_second_us 8.2924, t_wake_us 8.2924, t_first_converter_us 4.1147, t_second_converter_us 3.9649, t_converter_us 4.1147, outp_ua 284.75, converter_ua 17.899, en_first_us 12.001, en_second_us 38.001, wake_error_pct 0
+     - vres_first 0.50017, vres_second 0.50017, rise_first 1.2001e-05, rise_second 3.8001e-05, entry_first_outp 1.9769e-05, end_first_outp -2.8551e-06, entry_first_iref 1.6115e-05, end_first_iref -1.7899e-07, entry_second_outp 4.6107e-05, end_second_outp -2.8551e-06, entry_second_iref 4.1975e-05, end_second_iref -1.7899e-07, vres 0.50017, t_first_us 7.7683, t_second_us 8.1061, t_wake_us 8.1061, t_first_converter_us 4.1142, t_second_converter_us 3.9743, t_converter_us 4.1142, outp_ua 285.52, converter_ua 17.899, en_first_us 12.001, en_second_us 38.001, wake_error_pct 0
    * - fast hot, 2.0 V, 125 C
      - vi_converter_op
      - ran
@@ -946,35 +1087,35 @@ vlow.
    * - fast hot, 2.0 V, 125 C
      - startup
      - ran
-     - vres 0.5015, leg_a 5.3311e-12, entry_s 1.0373e-05, entry_outp_s 1.3132e-05, t_start_us 10.373, t_outp_us 13.132, final_ua 17.957, final_outp_ua 287.04, leg_na 0.0053311
+     - vres 0.5015, leg_a 5.3311e-12, entry_s 1.0373e-05, entry_outp_s 1.3133e-05, t_start_us 10.373, t_outp_us 13.133, final_ua 17.957, final_outp_ua 287.1, leg_na 0.0053311
    * - fast hot, 2.0 V, 125 C
      - dac_core_op
      - ran
-     - untrimmed_ua 286.82, trim_code 7, vres 0.50157, vbp_early 1.4276, vbp_drift_mv 0.00035446, iload_ua 254.81, ioff_na 0.081077, vout_p 0.46181, iref_v 0.80684, vbp_v 1.4276, vbc_v 1.2564, source_first 0.095337, cascode_first 0.39191, source_last 0.10024, cascode_last 0.74587, source_reference 0.086039, cascode_reference 0.050922, segment_first_v 1.0826, segment_last_v 0.72638, vlow_v 0.66837, gate_first_v 0.66827, gate_off_v 2, target_v 0.7191, switch_first 0.23385, switch_last 0.13318, margin_source_v 0.086039, margin_cascode_v 0.050922, margin_switch_v 0.13318
+     - untrimmed_ua 286.89, trim_code 7, vres 0.50157, vbp_early 1.4276, vbp_drift_mv 0.00035489, iload_ua 254.86, ioff_na 0.32671, vout_p 0.46191, iref_v 0.80684, vbp_v 1.4276, vbc_v 1.2564, source_first 0.096858, cascode_first 0.49663, source_last 0.096858, cascode_last 0.49663, source_reference 0.086039, cascode_reference 0.050922, segment_first_v 0.97718, segment_last_v 0.97718, vlow_v 0.83572, gate_first_v 0.8357, gate_off_v 2, target_v 0.98031, switch_first 0.2848, switch_last 0.28477, window_low_v 0.74241, window_high_v 1.4538, window_centre_v 1.0981, margin_source_v 0.086039, margin_cascode_v 0.050922, margin_switch_v 0.28477
    * - fast hot, 2.0 V, 125 C
      - switch_driver
      - ran
-     - tclk_set 3e-07, tx_set 3.0028e-07, tclk_clear 4e-07, tx_clear 4.0025e-07, t_delay_ns 0.28333, vx_set 0.38295, vx_clear 0.41054, v_cross 0.41054, swp_off 2, swn_on 0.3, swp_on 0.30001, swn_off 2, swing_v 1.7, level_errors 0, kick_mv 63.84, both_off_ns 0, seg_rest 0.84023, seg_rise_mv 7.1949, hold_droop_mv 4.888e-05, idd_ua 0.56534, low_charge_fc 13.559
+     - tclk_set 3e-07, tclk_clear 4e-07, tx16_set 3.0041e-07, tx16_clear 4.0034e-07, tx1_set 3.0034e-07, tx1_clear 4.0028e-07, t_delay_16_ns 0.4096, t_delay_1_ns 0.33628, t_delay_ns 0.4096, skew_ns 0.073328, vx16_set 0.87687, vx16_clear 0.86543, vx1_set 0.88044, vx1_clear 0.86372, v_cross 0.88044, vlow_v 0.83587, cross_above_low_mv 44.573, tp16_high 3.0026e-07, tp16_low 3.0038e-07, tn16_high 4.0022e-07, tn16_low 4.003e-07, tp1_high 3.0024e-07, tp1_low 3.0032e-07, tn1_high 4.0021e-07, tn1_low 4.0026e-07, t_fall_16_ns 0.11631, t_fall_1_ns 0.078706, tn16_rise_low 3.0044e-07, tn16_rise_high 3.0083e-07, tp16_rise_low 4.0037e-07, tp16_rise_high 4.0071e-07, tn1_rise_low 3.0034e-07, tn1_rise_high 3.0052e-07, tp1_rise_low 4.0029e-07, tp1_rise_high 4.0043e-07, t_rise_16_ns 0.39626, t_rise_1_ns 0.1691, vlow_clear 0.83618, swp16_off 2, swn16_on 0.83587, swp16_on 0.83619, swn16_off 2, swp1_off 2, swn1_on 0.83587, swp1_on 0.83619, swn1_off 2, on_error_16_mv 0.010427, on_error_1_mv 0.010433, swing_v 1.1638, level_errors 0, kick_mv 187.06, both_off_ns 0, seg16_outn 0.94117, seg16_outp 0.97809, seg1_outn 0.93915, seg1_outp 0.97811, seg_rise_mv 1.3952, hold_droop_mv 1.2233e-05, idd_ua 0.58198, idd_1_ua 0.50499, low_charge_fc 14.956, low_charge_1_fc 7.2562, charge_on_16_lsb -0.14413, charge_off_16_lsb 0.069021, charge_on_1_lsb -0.018738, charge_off_1_lsb 0.0040614
    * - fast hot, 2.0 V, 125 C
      - decoder_tran
      - ran
-     - decoder_idd_ua 10.37, drivers_idd_ua 10.734, decoder_errors 0, decoder_checks 304
+     - decoder_idd_ua 10.317, drivers_idd_ua 11.518, decoder_errors 0, decoder_checks 304
    * - fast hot, 2.0 V, 125 C
      - dnl_mid
      - ran
-     - level_000_c000 -0.52023, level_001_c127 -0.0020334, level_002_c128 0.002033, level_003_c255 0.52006, level_004_c000 -0.52016, vres 0.5015, zero_shift_lsb 0.01782, dnl_lsb 0.00324, lsb_mv 4.0796
+     - level_000_c000 -0.52033, level_001_c127 -0.0020421, level_002_c128 0.0020411, level_003_c255 0.5201, level_004_c000 -0.52022, vres 0.5015, zero_shift_lsb 0.02598, dnl_lsb 0.00077, lsb_mv 4.0801
    * - fast hot, 2.0 V, 125 C
      - reference_loop
      - ran
-     - vres 0.5015, gate_off_v 2, target_v 0.71899, amplifier_output_v 0.54278, vlow 0.64346, phase_margin_deg 78.688, loop_gain_db 64.625, ugf_mhz 0.087283, phase_margin_closed_deg 78.373, ugf_closed_mhz 0.087555, loop_gain_closed_db 42.783, reference_gain 1.0073
+     - vres 0.5015, gate_off_v 2, target_v 0.98016, amplifier_output_v 0.53953, vlow 0.79931, replica_ua 1.2792, phase_margin_deg 76.563, loop_gain_db 63, ugf_mhz 0.13305, phase_margin_closed_deg 76.451, ugf_closed_mhz 0.13295, loop_gain_closed_db 41.926, reference_gain 1.0081
    * - fast hot, 2.0 V, 125 C
      - power_down
      - ran
-     - vres 0.5015, iref_ua 17.957, active_ua 355.08, supply_ua 0.45536, analog_ua 0.41723, logic_ua 0.038129, outp_na 0.0062915, outn_na 365.05, ota_load_na 0.15119
+     - vres 0.5015, iref_ua 17.957, active_ua 357.45, supply_ua 0.47964, analog_ua 0.44151, logic_ua 0.038129, outp_na 0.003224, outn_na 365.06, ota_load_na 0.15119
    * - fast hot, 2.0 V, 125 C
      - wake
      - ran
-     - vres_first 0.5015, vres_second 0.5015, rise_first 1.2001e-05, rise_second 3.8001e-05, entry_first_outp 1.8178e-05, end_first_outp -2.8682e-06, entry_first_iref 1.4763e-05, end_first_iref -1.7956e-07, entry_second_outp 4.439e-05, end_second_outp -2.8682e-06, entry_second_iref 4.0454e-05, end_second_iref -1.7956e-07, vres 0.5015, t_first_us 6.1772, t_second_us 6.3891, t_wake_us 6.3891, t_first_converter_us 2.762, t_second_converter_us 2.4531, t_converter_us 2.762, outp_ua 286.82, converter_ua 17.957, en_first_us 12.001, en_second_us 38.001, wake_error_pct 0
+     - vres_first 0.5015, vres_second 0.5015, rise_first 1.2001e-05, rise_second 3.8001e-05, entry_first_outp 1.8362e-05, end_first_outp -2.8689e-06, entry_first_iref 1.476e-05, end_first_iref -1.7956e-07, entry_second_outp 4.4582e-05, end_second_outp -2.8689e-06, entry_second_iref 4.0466e-05, end_second_iref -1.7956e-07, vres 0.5015, t_first_us 6.361, t_second_us 6.581, t_wake_us 6.581, t_first_converter_us 2.7587, t_second_converter_us 2.4653, t_converter_us 2.7587, outp_ua 286.89, converter_ua 17.957, en_first_us 12.001, en_second_us 38.001, wake_error_pct 0
    * - fast cold, 2.0 V, -40 C
      - vi_converter_op
      - ran
@@ -986,35 +1127,35 @@ vlow.
    * - fast cold, 2.0 V, -40 C
      - startup
      - ran
-     - vres 0.50037, leg_a 2.5833e-16, entry_s 8.9909e-06, entry_outp_s 1.2091e-05, t_start_us 8.9909, t_outp_us 12.091, final_ua 18.785, final_outp_ua 299.84, leg_na 2.5833e-07
+     - vres 0.50037, leg_a 2.5833e-16, entry_s 8.9909e-06, entry_outp_s 1.2092e-05, t_start_us 8.9909, t_outp_us 12.092, final_ua 18.785, final_outp_ua 299.94, leg_na 2.5833e-07
    * - fast cold, 2.0 V, -40 C
      - dac_core_op
      - ran
-     - untrimmed_ua 299.65, trim_code 3, vres 0.50043, vbp_early 1.2195, vbp_drift_mv 0.00045993, iload_ua 254.42, ioff_na 0.010356, vout_p 0.42507, iref_v 0.86564, vbp_v 1.2195, vbc_v 1.0931, source_first 0.092054, cascode_first 0.63374, source_last 0.095592, cascode_last 0.8994, source_reference 0.088728, cascode_reference 0.40038, segment_first_v 0.98462, segment_last_v 0.7173, vlow_v 0.3623, gate_first_v 0.36225, gate_off_v 2, target_v 0.72011, switch_first 0.30281, switch_last 0.21195, margin_source_v 0.088728, margin_cascode_v 0.40038, margin_switch_v 0.21195
+     - untrimmed_ua 299.67, trim_code 3, vres 0.50043, vbp_early 1.2195, vbp_drift_mv 0.00046076, iload_ua 254.42, ioff_na 0.23312, vout_p 0.42506, iref_v 0.86564, vbp_v 1.2195, vbc_v 1.0931, source_first 0.092149, cascode_first 0.64066, source_last 0.092149, cascode_last 0.64066, source_reference 0.088728, cascode_reference 0.40038, segment_first_v 0.97766, segment_last_v 0.97766, vlow_v 0.56932, gate_first_v 0.56929, gate_off_v 2, target_v 0.98171, switch_first 0.4034, switch_last 0.4034, window_low_v 0.62426, window_high_v 1.5983, window_centre_v 1.1113, margin_source_v 0.088728, margin_cascode_v 0.40038, margin_switch_v 0.4034
    * - fast cold, 2.0 V, -40 C
      - switch_driver
      - ran
-     - tclk_set 3e-07, tx_set 3.0031e-07, tclk_clear 4e-07, tx_clear 4.0028e-07, t_delay_ns 0.30608, vx_set 0.38211, vx_clear 0.36408, v_cross 0.38211, swp_off 2, swn_on 0.3, swp_on 0.3, swn_off 2, swing_v 1.7, level_errors 0, kick_mv 37.565, both_off_ns 0, seg_rest 0.95178, seg_rise_mv 10.259, hold_droop_mv 1.0713e-05, idd_ua 0.3026, low_charge_fc 11.605
+     - tclk_set 3e-07, tclk_clear 4e-07, tx16_set 3.0036e-07, tx16_clear 4.0032e-07, tx1_set 3.0031e-07, tx1_clear 4.0028e-07, t_delay_16_ns 0.36097, t_delay_1_ns 0.31382, t_delay_ns 0.36097, skew_ns 0.047151, vx16_set 0.58315, vx16_clear 0.57433, vx1_set 0.57619, vx1_clear 0.58436, v_cross 0.58436, vlow_v 0.56971, cross_above_low_mv 14.659, tp16_high 3.0025e-07, tp16_low 3.0033e-07, tn16_high 4.0024e-07, tn16_low 4.0029e-07, tp1_high 3.0024e-07, tp1_low 3.0029e-07, tn1_high 4.0022e-07, tn1_low 4.0026e-07, t_fall_16_ns 0.077766, t_fall_1_ns 0.059856, tn16_rise_low 3.0039e-07, tn16_rise_high 3.008e-07, tp16_rise_low 4.0035e-07, tp16_rise_high 4.0069e-07, tn1_rise_low 3.0033e-07, tn1_rise_high 3.0049e-07, tp1_rise_low 4.0029e-07, tp1_rise_high 4.0042e-07, t_rise_16_ns 0.4093, t_rise_1_ns 0.16445, vlow_clear 0.56984, swp16_off 2, swn16_on 0.56971, swp16_on 0.56984, swn16_off 2, swp1_off 2, swn1_on 0.56971, swp1_on 0.56984, swn1_off 2, on_error_16_mv 4.2574e-05, on_error_1_mv 3.7061e-05, swing_v 1.4302, level_errors 0, kick_mv 183.88, both_off_ns 0, seg16_outn 0.94818, seg16_outp 0.97856, seg1_outn 0.94654, seg1_outp 0.97858, seg_rise_mv 1.9591, hold_droop_mv 0.00023721, idd_ua 0.36523, idd_1_ua 0.27082, low_charge_fc 17.342, low_charge_1_fc 7.904, charge_on_16_lsb -0.11945, charge_off_16_lsb 0.060821, charge_on_1_lsb -0.016262, charge_off_1_lsb 0.0036671
    * - fast cold, 2.0 V, -40 C
      - decoder_tran
      - ran
-     - decoder_idd_ua 6.8455, drivers_idd_ua 5.566, decoder_errors 0, decoder_checks 304
+     - decoder_idd_ua 6.9414, drivers_idd_ua 5.9121, decoder_errors 0, decoder_checks 304
    * - fast cold, 2.0 V, -40 C
      - dnl_mid
      - ran
-     - level_000_c000 -0.50095, level_001_c127 -0.0019553, level_002_c128 0.0019552, level_003_c255 0.50088, level_004_c000 -0.50092, vres 0.50037, zero_shift_lsb 0.00631, dnl_lsb 0.00466, lsb_mv 3.9287
+     - level_000_c000 -0.5011, level_001_c127 -0.0019661, level_002_c128 0.0019656, level_003_c255 0.50099, level_004_c000 -0.50105, vres 0.50037, zero_shift_lsb 0.01295, dnl_lsb 0.00049, lsb_mv 3.9298
    * - fast cold, 2.0 V, -40 C
      - reference_loop
      - ran
-     - vres 0.50037, gate_off_v 2, target_v 0.72009, amplifier_output_v 0.65764, vlow 0.33335, phase_margin_deg 78.803, loop_gain_db 72.22, ugf_mhz 0.12221, phase_margin_closed_deg 79.042, ugf_closed_mhz 0.12175, loop_gain_closed_db 73.397, reference_gain 0.99979
+     - vres 0.50037, gate_off_v 2, target_v 0.98168, amplifier_output_v 0.6497, vlow 0.53, replica_ua 1.288, phase_margin_deg 76.092, loop_gain_db 71.69, ugf_mhz 0.19747, phase_margin_closed_deg 76.686, ugf_closed_mhz 0.19564, loop_gain_closed_db 79.019, reference_gain 0.99989
    * - fast cold, 2.0 V, -40 C
      - power_down
      - ran
-     - vres 0.50037, iref_ua 18.785, active_ua 372.44, supply_ua 0.01223, analog_ua 0.010792, logic_ua 0.0014378, outp_na 0.017999, outn_na 3.3208, ota_load_na 2.7774e-06
+     - vres 0.50037, iref_ua 18.785, active_ua 374.81, supply_ua 0.011594, analog_ua 0.010157, logic_ua 0.0014367, outp_na 0.0050747, outn_na 2.4642, ota_load_na 2.7771e-06
    * - fast cold, 2.0 V, -40 C
      - wake
      - ran
-     - vres_first 0.50037, vres_second 0.50037, rise_first 1.2001e-05, rise_second 3.8001e-05, entry_first_outp 1.6336e-05, end_first_outp -2.9965e-06, entry_first_iref 1.4003e-05, end_first_iref -1.8784e-07, entry_second_outp 4.2795e-05, end_second_outp -2.9965e-06, entry_second_iref 3.9541e-05, end_second_iref -1.8784e-07, vres 0.50037, t_first_us 4.3356, t_second_us 4.794, t_wake_us 4.794, t_first_converter_us 2.0022, t_second_converter_us 1.5404, t_converter_us 2.0022, outp_ua 299.65, converter_ua 18.785, en_first_us 12.001, en_second_us 38.001, wake_error_pct 0
+     - vres_first 0.50037, vres_second 0.50037, rise_first 1.2001e-05, rise_second 3.8001e-05, entry_first_outp 1.6475e-05, end_first_outp -2.9967e-06, entry_first_iref 1.4005e-05, end_first_iref -1.8784e-07, entry_second_outp 4.3041e-05, end_second_outp -2.9967e-06, entry_second_iref 3.9527e-05, end_second_iref -1.8784e-07, vres 0.50037, t_first_us 4.4747, t_second_us 5.04, t_wake_us 5.04, t_first_converter_us 2.0047, t_second_converter_us 1.5264, t_converter_us 2.0047, outp_ua 299.67, converter_ua 18.785, en_first_us 12.001, en_second_us 38.001, wake_error_pct 0
    * - ss, res and cap low, 1.6 V, -40 C
      - vi_converter_op
      - ran
@@ -1026,35 +1167,35 @@ vlow.
    * - ss, res and cap low, 1.6 V, -40 C
      - startup
      - ran
-     - vres 0.49861, leg_a 4.7037e-17, entry_s 1.2128e-05, entry_outp_s 1.4068e-05, t_start_us 12.128, t_outp_us 14.068, final_ua 18.936, final_outp_ua 301.59, leg_na 4.7037e-08
+     - vres 0.49861, leg_a 4.7037e-17, entry_s 1.2128e-05, entry_outp_s 1.4068e-05, t_start_us 12.128, t_outp_us 14.068, final_ua 18.936, final_outp_ua 301.71, leg_na 4.7037e-08
    * - ss, res and cap low, 1.6 V, -40 C
      - dac_core_op
      - ran
-     - untrimmed_ua 301.49, trim_code 3, vres 0.49867, vbp_early 0.67622, vbp_drift_mv 3.8822e-05, iload_ua 256.13, ioff_na 0.023855, vout_p 0.42326, iref_v 0.89388, vbp_v 0.67622, vbc_v 0.5483, source_first 0.087673, cascode_first 0.2853, source_last 0.091479, cascode_last 0.53286, source_reference 0.092046, cascode_reference 0.57237, segment_first_v 0.96548, segment_last_v 0.71602, vlow_v 0.14322, gate_first_v 0.14326, gate_off_v 1.6, target_v 0.72016, switch_first 0.30861, switch_last 0.21926, margin_source_v 0.087673, margin_cascode_v 0.2853, margin_switch_v 0.21926
+     - untrimmed_ua 301.48, trim_code 3, vres 0.49867, vbp_early 0.67622, vbp_drift_mv 3.8434e-05, iload_ua 256.1, ioff_na 0.25866, vout_p 0.42322, iref_v 0.89388, vbp_v 0.67622, vbc_v 0.5483, source_first 0.087351, cascode_first 0.26663, source_last 0.087351, cascode_last 0.26663, source_reference 0.092046, cascode_reference 0.57237, segment_first_v 0.9843, segment_last_v 0.9843, vlow_v 0.30838, gate_first_v 0.3084, gate_off_v 1.6, target_v 0.98176, switch_first 0.41617, switch_last 0.41618, window_low_v 0.61813, window_high_v 1.2309, window_centre_v 0.92453, margin_source_v 0.087351, margin_cascode_v 0.26663, margin_switch_v 0.41617
    * - ss, res and cap low, 1.6 V, -40 C
      - switch_driver
      - ran
-     - tclk_set 3e-07, tx_set 3.0077e-07, tclk_clear 4e-07, tx_clear 4.0075e-07, t_delay_ns 0.77487, vx_set 0.30173, vx_clear 0.30457, v_cross 0.30456, swp_off 1.6, swn_on 0.3, swp_on 0.3, swn_off 1.6, swing_v 1.3, level_errors 0, kick_mv 124.63, both_off_ns 0, seg_rest 1.1234, seg_rise_mv 6.3824, hold_droop_mv 4.046e-05, idd_ua 0.1735, low_charge_fc 8.6958
+     - tclk_set 3e-07, tclk_clear 4e-07, tx16_set 3.0077e-07, tx16_clear 4.0075e-07, tx1_set 3.0071e-07, tx1_clear 4.0067e-07, t_delay_16_ns 0.76651, t_delay_1_ns 0.70479, t_delay_ns 0.76651, skew_ns 0.061719, vx16_set 0.31442, vx16_clear 0.31387, vx1_set 0.31588, vx1_clear 0.31638, v_cross 0.31638, vlow_v 0.31082, cross_above_low_mv 5.5535, tp16_high 3.0052e-07, tp16_low 3.0063e-07, tn16_high 4.0056e-07, tn16_low 4.0065e-07, tp1_high 3.005e-07, tp1_low 3.0057e-07, tn1_high 4.0054e-07, tn1_low 4.006e-07, t_fall_16_ns 0.1138, t_fall_1_ns 0.071288, tn16_rise_low 3.0086e-07, tn16_rise_high 3.0183e-07, tp16_rise_low 4.0084e-07, tp16_rise_high 4.0167e-07, tn1_rise_low 3.0074e-07, tn1_rise_high 3.0116e-07, tp1_rise_low 4.007e-07, tp1_rise_high 4.0103e-07, t_rise_16_ns 0.96785, t_rise_1_ns 0.4175, vlow_clear 0.31095, swp16_off 1.6, swn16_on 0.31082, swp16_on 0.31095, swn16_off 1.6, swp1_off 1.6, swn1_on 0.31082, swp1_on 0.31095, swn1_off 1.6, on_error_16_mv 7.0484e-05, on_error_1_mv 6.4368e-05, swing_v 1.2891, level_errors 0, kick_mv 189.44, both_off_ns 0, seg16_outn 0.96536, seg16_outp 0.98604, seg1_outn 0.96423, seg1_outp 0.98607, seg_rise_mv 1.4208, hold_droop_mv 0.00048892, idd_ua 0.24127, idd_1_ua 0.16257, low_charge_fc 15.216, low_charge_1_fc 7.3486, charge_on_16_lsb -0.18075, charge_off_16_lsb 0.13491, charge_on_1_lsb -0.019625, charge_off_1_lsb 0.0088291
    * - ss, res and cap low, 1.6 V, -40 C
      - decoder_tran
      - ran
-     - decoder_idd_ua 4.4749, drivers_idd_ua 3.0785, decoder_errors 0, decoder_checks 304
+     - decoder_idd_ua 4.5335, drivers_idd_ua 3.2829, decoder_errors 0, decoder_checks 304
    * - ss, res and cap low, 1.6 V, -40 C
      - dnl_mid
      - ran
-     - level_000_c000 -0.49839, level_001_c127 -0.0019421, level_002_c128 0.0019421, level_003_c255 0.49835, level_004_c000 -0.49838, vres 0.49861, zero_shift_lsb 0.00266, dnl_lsb 0.00629, lsb_mv 3.9088
+     - level_000_c000 -0.49859, level_001_c127 -0.0019555, level_002_c128 0.0019554, level_003_c255 0.49856, level_004_c000 -0.49857, vres 0.49861, zero_shift_lsb 0.00435, dnl_lsb 0.00013, lsb_mv 3.9104
    * - ss, res and cap low, 1.6 V, -40 C
      - reference_loop
      - ran
-     - vres 0.4986, gate_off_v 1.6, target_v 0.72016, amplifier_output_v 0.69747, vlow 0.11236, phase_margin_deg 79.006, loop_gain_db 62.23, ugf_mhz 0.12073, phase_margin_closed_deg 79.206, ugf_closed_mhz 0.12036, loop_gain_closed_db 63.188, reference_gain 0.99931
+     - vres 0.4986, gate_off_v 1.6, target_v 0.98175, amplifier_output_v 0.68673, vlow 0.26933, replica_ua 1.2281, phase_margin_deg 74.971, loop_gain_db 70.282, ugf_mhz 0.21549, phase_margin_closed_deg 75.52, ugf_closed_mhz 0.2137, loop_gain_closed_db 74.917, reference_gain 0.99982
    * - ss, res and cap low, 1.6 V, -40 C
      - power_down
      - ran
-     - vres 0.49861, iref_ua 18.936, active_ua 372.76, supply_ua 0.0098746, analog_ua 0.0092307, logic_ua 0.00064386, outp_na 0.029203, outn_na 2.2001, ota_load_na 8.7088e-07
+     - vres 0.49861, iref_ua 18.936, active_ua 375.12, supply_ua 0.0099747, analog_ua 0.009332, logic_ua 0.00064262, outp_na 0.020721, outn_na 2.371, ota_load_na 8.7089e-07
    * - ss, res and cap low, 1.6 V, -40 C
      - wake
      - ran
-     - vres_first 0.4986, vres_second 0.4986, rise_first 1.2001e-05, rise_second 3.8001e-05, entry_first_outp 1.7906e-05, end_first_outp -3.0148e-06, entry_first_iref 1.5816e-05, end_first_iref -1.8936e-07, entry_second_outp 4.4166e-05, end_second_outp -3.0148e-06, entry_second_iref 4.1595e-05, end_second_iref -1.8936e-07, vres 0.49861, t_first_us 5.9054, t_second_us 6.1654, t_wake_us 6.1654, t_first_converter_us 3.8158, t_second_converter_us 3.5948, t_converter_us 3.8158, outp_ua 301.49, converter_ua 18.936, en_first_us 12.001, en_second_us 38.001, wake_error_pct 0
+     - vres_first 0.4986, vres_second 0.4986, rise_first 1.2001e-05, rise_second 3.8001e-05, entry_first_outp 1.7997e-05, end_first_outp -3.0147e-06, entry_first_iref 1.5843e-05, end_first_iref -1.8936e-07, entry_second_outp 4.4171e-05, end_second_outp -3.0147e-06, entry_second_iref 4.1594e-05, end_second_iref -1.8936e-07, vres 0.49861, t_first_us 5.9962, t_second_us 6.17, t_wake_us 6.17, t_first_converter_us 3.8425, t_second_converter_us 3.5934, t_converter_us 3.8425, outp_ua 301.48, converter_ua 18.936, en_first_us 12.001, en_second_us 38.001, wake_error_pct 0
    * - ss, res and cap low, 2.0 V, -40 C
      - vi_converter_op
      - ran
@@ -1066,35 +1207,35 @@ vlow.
    * - ss, res and cap low, 2.0 V, -40 C
      - startup
      - ran
-     - vres 0.50027, leg_a 5.7946e-17, entry_s 1.0008e-05, entry_outp_s 1.2415e-05, t_start_us 10.008, t_outp_us 12.415, final_ua 19.009, final_outp_ua 303.19, leg_na 5.7946e-08
+     - vres 0.50027, leg_a 5.7946e-17, entry_s 1.0008e-05, entry_outp_s 1.2415e-05, t_start_us 10.008, t_outp_us 12.415, final_ua 19.009, final_outp_ua 303.29, leg_na 5.7946e-08
    * - ss, res and cap low, 2.0 V, -40 C
      - dac_core_op
      - ran
-     - untrimmed_ua 303.11, trim_code 2, vres 0.50033, vbp_early 1.077, vbp_drift_mv 0.00044883, iload_ua 254.73, ioff_na 0.012925, vout_p 0.42095, iref_v 0.89204, vbp_v 1.077, vbc_v 0.94954, source_first 0.093446, cascode_first 0.68314, source_last 0.096779, cascode_last 0.93041, source_reference 0.09189, cascode_reference 0.5724, segment_first_v 0.9655, segment_last_v 0.71645, vlow_v 0.14433, gate_first_v 0.14428, gate_off_v 2, target_v 0.72015, switch_first 0.31163, switch_last 0.22228, margin_source_v 0.09189, margin_cascode_v 0.5724, margin_switch_v 0.22228
+     - untrimmed_ua 303.1, trim_code 2, vres 0.50033, vbp_early 1.077, vbp_drift_mv 0.00044946, iload_ua 254.71, ioff_na 0.23999, vout_p 0.42092, iref_v 0.89204, vbp_v 1.077, vbc_v 0.94954, source_first 0.09318, cascode_first 0.66392, source_last 0.09318, cascode_last 0.66392, source_reference 0.09189, cascode_reference 0.5724, segment_first_v 0.98486, segment_last_v 0.98486, vlow_v 0.30969, gate_first_v 0.30967, gate_off_v 2, target_v 0.98175, switch_first 0.41949, switch_last 0.41949, window_low_v 0.61537, window_high_v 1.6288, window_centre_v 1.1221, margin_source_v 0.09189, margin_cascode_v 0.5724, margin_switch_v 0.41949
    * - ss, res and cap low, 2.0 V, -40 C
      - switch_driver
      - ran
-     - tclk_set 3e-07, tx_set 3.0044e-07, tclk_clear 4e-07, tx_clear 4.0039e-07, t_delay_ns 0.43687, vx_set 0.2867, vx_clear 0.33424, v_cross 0.33424, swp_off 2, swn_on 0.3, swp_on 0.3, swn_off 2, swing_v 1.7, level_errors 0, kick_mv 62.209, both_off_ns 0, seg_rest 1.1234, seg_rise_mv 10.466, hold_droop_mv 2.3574e-05, idd_ua 0.23748, low_charge_fc 11.851
+     - tclk_set 3e-07, tclk_clear 4e-07, tx16_set 3.0045e-07, tx16_clear 4.0042e-07, tx1_set 3.0041e-07, tx1_clear 4.0037e-07, t_delay_16_ns 0.4507, t_delay_1_ns 0.41353, t_delay_ns 0.4507, skew_ns 0.037164, vx16_set 0.32158, vx16_clear 0.31787, vx1_set 0.32353, vx1_clear 0.30586, v_cross 0.32353, vlow_v 0.31083, cross_above_low_mv 12.692, tp16_high 3.0032e-07, tp16_low 3.0041e-07, tn16_high 4.0032e-07, tn16_low 4.0038e-07, tp1_high 3.0029e-07, tp1_low 3.0036e-07, tn1_high 4.003e-07, tn1_low 4.0035e-07, t_fall_16_ns 0.090154, t_fall_1_ns 0.067165, tn16_rise_low 3.0049e-07, tn16_rise_high 3.01e-07, tp16_rise_low 4.0045e-07, tp16_rise_high 4.0088e-07, tn1_rise_low 3.0043e-07, tn1_rise_high 3.0063e-07, tp1_rise_low 4.0038e-07, tp1_rise_high 4.0054e-07, t_rise_16_ns 0.51435, t_rise_1_ns 0.20138, vlow_clear 0.31099, swp16_off 2, swn16_on 0.31083, swp16_on 0.31099, swn16_off 2, swp1_off 2, swn1_on 0.31083, swp1_on 0.31099, swn1_off 2, on_error_16_mv 6.5037e-05, on_error_1_mv 5.9457e-05, swing_v 1.689, level_errors 0, kick_mv 200.29, both_off_ns 0, seg16_outn 0.96554, seg16_outp 0.98626, seg1_outn 0.96442, seg1_outp 0.98629, seg_rise_mv 2.0133, hold_droop_mv 0.00050207, idd_ua 0.34779, idd_1_ua 0.22301, low_charge_fc 22.463, low_charge_1_fc 9.9912, charge_on_16_lsb -0.11992, charge_off_16_lsb 0.074384, charge_on_1_lsb -0.014567, charge_off_1_lsb 0.005284
    * - ss, res and cap low, 2.0 V, -40 C
      - decoder_tran
      - ran
-     - decoder_idd_ua 5.832, drivers_idd_ua 4.222, decoder_errors 0, decoder_checks 304
+     - decoder_idd_ua 5.8523, drivers_idd_ua 4.492, decoder_errors 0, decoder_checks 304
    * - ss, res and cap low, 2.0 V, -40 C
      - dnl_mid
      - ran
-     - level_000_c000 -0.50102, level_001_c127 -0.0019546, level_002_c128 0.0019545, level_003_c255 0.50099, level_004_c000 -0.50101, vres 0.50027, zero_shift_lsb 0.00257, dnl_lsb 0.00519, lsb_mv 3.9295
+     - level_000_c000 -0.50119, level_001_c127 -0.0019655, level_002_c128 0.0019656, level_003_c255 0.50116, level_004_c000 -0.50117, vres 0.50027, zero_shift_lsb 0.00455, dnl_lsb 8e-05, lsb_mv 3.9308
    * - ss, res and cap low, 2.0 V, -40 C
      - reference_loop
      - ran
-     - vres 0.50027, gate_off_v 2, target_v 0.72015, amplifier_output_v 0.69773, vlow 0.11137, phase_margin_deg 78.923, loop_gain_db 62.031, ugf_mhz 0.12227, phase_margin_closed_deg 79.132, ugf_closed_mhz 0.12186, loop_gain_closed_db 62.015, reference_gain 0.99921
+     - vres 0.50027, gate_off_v 2, target_v 0.98173, amplifier_output_v 0.68696, vlow 0.26803, replica_ua 1.2408, phase_margin_deg 74.831, loop_gain_db 70.258, ugf_mhz 0.21879, phase_margin_closed_deg 75.401, ugf_closed_mhz 0.21687, loop_gain_closed_db 71.631, reference_gain 0.99974
    * - ss, res and cap low, 2.0 V, -40 C
      - power_down
      - ran
-     - vres 0.50027, iref_ua 19.009, active_ua 375.32, supply_ua 0.011322, analog_ua 0.009748, logic_ua 0.0015742, outp_na 0.02691, outn_na 2.2553, ota_load_na 8.3647e-07
+     - vres 0.50027, iref_ua 19.009, active_ua 377.69, supply_ua 0.011379, analog_ua 0.0098063, logic_ua 0.001573, outp_na 0.016872, outn_na 2.4295, ota_load_na 8.3626e-07
    * - ss, res and cap low, 2.0 V, -40 C
      - wake
      - ran
-     - vres_first 0.50027, vres_second 0.50027, rise_first 1.2001e-05, rise_second 3.8001e-05, entry_first_outp 1.657e-05, end_first_outp -3.031e-06, entry_first_iref 1.4311e-05, end_first_iref -1.9009e-07, entry_second_outp 4.2989e-05, end_second_outp -3.031e-06, entry_second_iref 3.9799e-05, end_second_iref -1.9009e-07, vres 0.50027, t_first_us 4.569, t_second_us 4.988, t_wake_us 4.988, t_first_converter_us 2.31, t_second_converter_us 1.7987, t_converter_us 2.31, outp_ua 303.11, converter_ua 19.009, en_first_us 12.001, en_second_us 38.001, wake_error_pct 0
+     - vres_first 0.50027, vres_second 0.50027, rise_first 1.2001e-05, rise_second 3.8001e-05, entry_first_outp 1.6676e-05, end_first_outp -3.031e-06, entry_first_iref 1.4304e-05, end_first_iref -1.9009e-07, entry_second_outp 4.2963e-05, end_second_outp -3.031e-06, entry_second_iref 3.9807e-05, end_second_iref -1.9009e-07, vres 0.50027, t_first_us 4.6753, t_second_us 4.9627, t_wake_us 4.9627, t_first_converter_us 2.3034, t_second_converter_us 1.8059, t_converter_us 2.3034, outp_ua 303.1, converter_ua 19.009, en_first_us 12.001, en_second_us 38.001, wake_error_pct 0
    * - ff, res and cap high, 1.6 V, 125 C
      - vi_converter_op
      - ran
@@ -1106,35 +1247,35 @@ vlow.
    * - ff, res and cap high, 1.6 V, 125 C
      - startup
      - ran
-     - vres 0.50031, leg_a 4.6385e-12, entry_s 1.2469e-05, entry_outp_s 1.5682e-05, t_start_us 12.469, t_outp_us 15.682, final_ua 13.546, final_outp_ua 216.39, leg_na 0.0046385
+     - vres 0.50031, leg_a 4.6385e-12, entry_s 1.2469e-05, entry_outp_s 1.5683e-05, t_start_us 12.469, t_outp_us 15.683, final_ua 13.546, final_outp_ua 216.43, leg_na 0.0046385
    * - ff, res and cap high, 1.6 V, 125 C
      - dac_core_op
-     - ran; misses unit_cascode_headroom (0.0017682 against at least 0.02); misses switch_saturation (-0.030776 against at least 0.05)
-     - untrimmed_ua 216, trim_code 29, vres 0.50023, vbp_early 1.0274, vbp_drift_mv 0.0003779, iload_ua 254.38, ioff_na 4.3317, vout_p 0.61403, iref_v 0.87815, vbp_v 1.0274, vbc_v 0.85611, source_first 0.079754, cascode_first 0.0017682, source_last 0.094537, cascode_last 0.33698, source_reference 0.086083, cascode_reference 0.050892, segment_first_v 1.0791, segment_last_v 0.7377, vlow_v 0.64203, gate_first_v 0.642, gate_off_v 1.6, target_v 0.7191, switch_first 0.061415, switch_last -0.030776, margin_source_v 0.079754, margin_cascode_v 0.0017682, margin_switch_v -0.030776
+     - ran
+     - untrimmed_ua 216.16, trim_code 29, vres 0.50023, vbp_early 1.0274, vbp_drift_mv 0.00037778, iload_ua 254.8, ioff_na 2.8693, vout_p 0.61504, iref_v 0.87815, vbp_v 1.0274, vbc_v 0.85611, source_first 0.089597, cascode_first 0.11283, source_last 0.089597, cascode_last 0.11283, source_reference 0.086083, cascode_reference 0.050892, segment_first_v 0.96402, segment_last_v 0.96401, vlow_v 0.80058, gate_first_v 0.80063, gate_off_v 1.6, target_v 0.98032, switch_first 0.10282, switch_last 0.10278, window_low_v 0.91123, window_high_v 1.0568, window_centre_v 0.98404, margin_source_v 0.086083, margin_cascode_v 0.050892, margin_switch_v 0.10278
    * - ff, res and cap high, 1.6 V, 125 C
      - switch_driver
      - ran
-     - tclk_set 3e-07, tx_set 3.0039e-07, tclk_clear 4e-07, tx_clear 4.0032e-07, t_delay_ns 0.38985, vx_set 0.3572, vx_clear 0.31663, v_cross 0.3572, swp_off 1.6, swn_on 0.3, swp_on 0.30001, swn_off 1.6, swing_v 1.3, level_errors 0, kick_mv 87.688, both_off_ns 0, seg_rest 0.84023, seg_rise_mv 2.6122, hold_droop_mv 1.814e-05, idd_ua 0.30984, low_charge_fc 10.043
+     - tclk_set 3e-07, tclk_clear 4e-07, tx16_set 3.0093e-07, tx16_clear 4.0065e-07, tx1_set 3.0065e-07, tx1_clear 4.0048e-07, t_delay_16_ns 0.92692, t_delay_1_ns 0.64513, t_delay_ns 0.92692, skew_ns 0.28179, vx16_set 0.8487, vx16_clear 0.82296, vx1_set 0.84554, vx1_clear 0.82037, v_cross 0.8487, vlow_v 0.80088, cross_above_low_mv 47.821, tp16_high 3.0042e-07, tp16_low 3.0085e-07, tn16_high 4.0032e-07, tn16_low 4.0055e-07, tp1_high 3.0038e-07, tp1_low 3.0061e-07, tn1_high 4.003e-07, tn1_low 4.0042e-07, t_fall_16_ns 0.43678, t_fall_1_ns 0.22123, tn16_rise_low 3.0097e-07, tn16_rise_high 3.0174e-07, tp16_rise_low 4.0071e-07, tp16_rise_high 4.0141e-07, tn1_rise_low 3.0066e-07, tn1_rise_high 3.0099e-07, tp1_rise_low 4.0049e-07, tp1_rise_high 4.0076e-07, t_rise_16_ns 0.77449, t_rise_1_ns 0.33024, vlow_clear 0.80114, swp16_off 1.6, swn16_on 0.8009, swp16_on 0.80118, swn16_off 1.6, swp1_off 1.6, swn1_on 0.8009, swp1_on 0.80118, swn1_off 1.6, on_error_16_mv 0.039932, on_error_1_mv 0.039907, swing_v 0.79882, level_errors 0, kick_mv 172.35, both_off_ns 0, seg16_outn 0.90932, seg16_outp 0.96478, seg1_outn 0.90658, seg1_outp 0.96478, seg_rise_mv 0.24539, hold_droop_mv 1.0261e-05, idd_ua 0.31623, idd_1_ua 0.26253, low_charge_fc 10.509, low_charge_1_fc 5.1392, charge_on_16_lsb -0.27894, charge_off_16_lsb 0.13153, charge_on_1_lsb -0.030398, charge_off_1_lsb 0.0072243
    * - ff, res and cap high, 1.6 V, 125 C
      - decoder_tran
      - ran
-     - decoder_idd_ua 6.1064, drivers_idd_ua 5.766, decoder_errors 0, decoder_checks 304
+     - decoder_idd_ua 6.1332, drivers_idd_ua 6.3051, decoder_errors 0, decoder_checks 304
    * - ff, res and cap high, 1.6 V, 125 C
      - dnl_mid
      - ran
-     - level_000_c000 -0.52232, level_001_c127 -0.0020411, level_002_c128 0.0020406, level_003_c255 0.52208, level_004_c000 -0.5222, vres 0.50031, zero_shift_lsb 0.0302, dnl_lsb 0.00339, lsb_mv 4.0957
+     - level_000_c000 -0.52243, level_001_c127 -0.0020506, level_002_c128 0.0020497, level_003_c255 0.52211, level_004_c000 -0.52226, vres 0.50031, zero_shift_lsb 0.04138, dnl_lsb 0.001, lsb_mv 4.0962
    * - ff, res and cap high, 1.6 V, 125 C
      - reference_loop
      - ran
-     - vres 0.50031, gate_off_v 1.6, target_v 0.71923, amplifier_output_v 0.52575, vlow 0.6723, phase_margin_deg 77.692, loop_gain_db 65.43, ugf_mhz 0.058896, phase_margin_closed_deg 77.465, ugf_closed_mhz 0.059014, loop_gain_closed_db 45.35, reference_gain 1.0054
+     - vres 0.50031, gate_off_v 1.6, target_v 0.9805, amplifier_output_v 0.52225, vlow 0.84529, replica_ua 0.96814, phase_margin_deg 75.632, loop_gain_db 63.405, ugf_mhz 0.088649, phase_margin_closed_deg 75.564, ugf_closed_mhz 0.088554, loop_gain_closed_db 44.301, reference_gain 1.0061
    * - ff, res and cap high, 1.6 V, 125 C
      - power_down
      - ran
-     - vres 0.50031, iref_ua 13.546, active_ua 267.65, supply_ua 0.43459, analog_ua 0.40719, logic_ua 0.027405, outp_na 0.0065514, outn_na 364.49, ota_load_na 0.15275
+     - vres 0.50031, iref_ua 13.546, active_ua 269.57, supply_ua 0.45252, analog_ua 0.42511, logic_ua 0.027405, outp_na 0.0037259, outn_na 364.5, ota_load_na 0.15273
    * - ff, res and cap high, 1.6 V, 125 C
      - wake
      - ran
-     - vres_first 0.50031, vres_second 0.50031, rise_first 1.2001e-05, rise_second 3.8001e-05, entry_first_outp 2.0044e-05, end_first_outp -2.1597e-06, entry_first_iref 1.6487e-05, end_first_iref -1.3546e-07, entry_second_outp 4.6479e-05, end_second_outp -2.1595e-06, entry_second_iref 4.2312e-05, end_second_iref -1.3546e-07, vres 0.50031, t_first_us 8.0432, t_second_us 8.4779, t_wake_us 8.4779, t_first_converter_us 4.486, t_second_converter_us 4.3114, t_converter_us 4.486, outp_ua 215.99, converter_ua 13.546, en_first_us 12.001, en_second_us 38.001, wake_error_pct 0.00023149
+     - vres_first 0.50031, vres_second 0.50031, rise_first 1.2001e-05, rise_second 3.8001e-05, entry_first_outp 2.0125e-05, end_first_outp -2.1616e-06, entry_first_iref 1.6508e-05, end_first_iref -1.3546e-07, entry_second_outp 4.6543e-05, end_second_outp -2.1616e-06, entry_second_iref 4.2312e-05, end_second_iref -1.3546e-07, vres 0.50031, t_first_us 8.1245, t_second_us 8.542, t_wake_us 8.542, t_first_converter_us 4.5077, t_second_converter_us 4.3108, t_converter_us 4.5077, outp_ua 216.16, converter_ua 13.546, en_first_us 12.001, en_second_us 38.001, wake_error_pct 0
    * - ff, res and cap high, 2.0 V, 125 C
      - vi_converter_op
      - ran
@@ -1146,32 +1287,32 @@ vlow.
    * - ff, res and cap high, 2.0 V, 125 C
      - startup
      - ran
-     - vres 0.50165, leg_a 5.5474e-12, entry_s 1.0666e-05, entry_outp_s 1.4141e-05, t_start_us 10.666, t_outp_us 14.141, final_ua 13.588, final_outp_ua 217.31, leg_na 0.0055474
+     - vres 0.50165, leg_a 5.5474e-12, entry_s 1.0666e-05, entry_outp_s 1.4142e-05, t_start_us 10.666, t_outp_us 14.142, final_ua 13.588, final_outp_ua 217.34, leg_na 0.0055474
    * - ff, res and cap high, 2.0 V, 125 C
      - dac_core_op
-     - ran; misses switch_saturation (-0.034683 against at least 0.05)
-     - untrimmed_ua 217.12, trim_code 29, vres 0.50156, vbp_early 1.4268, vbp_drift_mv 0.00023111, iload_ua 255.95, ioff_na 0.076234, vout_p 0.61781, iref_v 0.87938, vbp_v 1.4268, vbc_v 1.2552, source_first 0.095475, cascode_first 0.39327, source_last 0.10018, cascode_last 0.73266, source_reference 0.086155, cascode_reference 0.05088, segment_first_v 1.0804, segment_last_v 0.73881, vlow_v 0.64125, gate_first_v 0.64116, gate_off_v 2, target_v 0.71911, switch_first 0.057377, switch_last -0.034683, margin_source_v 0.086155, margin_cascode_v 0.05088, margin_switch_v -0.034683
+     - ran
+     - untrimmed_ua 217.16, trim_code 29, vres 0.50156, vbp_early 1.4268, vbp_drift_mv 0.00023055, iload_ua 256.01, ioff_na 0.32322, vout_p 0.61795, iref_v 0.87938, vbp_v 1.4268, vbc_v 1.2552, source_first 0.097148, cascode_first 0.50894, source_last 0.097148, cascode_last 0.50894, source_reference 0.086155, cascode_reference 0.05088, segment_first_v 0.96393, segment_last_v 0.96393, vlow_v 0.79928, gate_first_v 0.79926, gate_off_v 2, target_v 0.98032, switch_first 0.098899, switch_last 0.09887, window_low_v 0.91506, window_high_v 1.4529, window_centre_v 1.184, margin_source_v 0.086155, margin_cascode_v 0.05088, margin_switch_v 0.09887
    * - ff, res and cap high, 2.0 V, 125 C
      - switch_driver
      - ran
-     - tclk_set 3e-07, tx_set 3.0028e-07, tclk_clear 4e-07, tx_clear 4.0025e-07, t_delay_ns 0.28333, vx_set 0.38295, vx_clear 0.41054, v_cross 0.41054, swp_off 2, swn_on 0.3, swp_on 0.30001, swn_off 2, swing_v 1.7, level_errors 0, kick_mv 63.84, both_off_ns 0, seg_rest 0.84023, seg_rise_mv 7.1949, hold_droop_mv 4.888e-05, idd_ua 0.56534, low_charge_fc 13.559
+     - tclk_set 3e-07, tclk_clear 4e-07, tx16_set 3.004e-07, tx16_clear 4.0033e-07, tx1_set 3.0033e-07, tx1_clear 4.0027e-07, t_delay_16_ns 0.39687, t_delay_1_ns 0.32671, t_delay_ns 0.39687, skew_ns 0.070157, vx16_set 0.84505, vx16_clear 0.83017, vx1_set 0.84826, vx1_clear 0.82434, v_cross 0.84826, vlow_v 0.80088, cross_above_low_mv 47.376, tp16_high 3.0025e-07, tp16_low 3.0037e-07, tn16_high 4.0021e-07, tn16_low 4.003e-07, tp1_high 3.0024e-07, tp1_low 3.0031e-07, tn1_high 4.002e-07, tn1_low 4.0026e-07, t_fall_16_ns 0.11234, t_fall_1_ns 0.075193, tn16_rise_low 3.0042e-07, tn16_rise_high 3.0081e-07, tp16_rise_low 4.0036e-07, tp16_rise_high 4.0069e-07, tn1_rise_low 3.0034e-07, tn1_rise_high 3.005e-07, tp1_rise_low 4.0028e-07, tp1_rise_high 4.0041e-07, t_rise_16_ns 0.38316, t_rise_1_ns 0.16382, vlow_clear 0.80125, swp16_off 2, swn16_on 0.80089, swp16_on 0.80126, swn16_off 2, swp1_off 2, swn1_on 0.80089, swp1_on 0.80126, swn1_off 2, on_error_16_mv 0.0098393, on_error_1_mv 0.0098466, swing_v 1.1987, level_errors 0, kick_mv 169.34, both_off_ns 0, seg16_outn 0.90947, seg16_outp 0.96503, seg1_outn 0.90673, seg1_outp 0.96504, seg_rise_mv 1.5487, hold_droop_mv 1.5505e-05, idd_ua 0.58753, idd_1_ua 0.50742, low_charge_fc 15.491, low_charge_1_fc 7.4784, charge_on_16_lsb -0.17365, charge_off_16_lsb 0.067227, charge_on_1_lsb -0.025521, charge_off_1_lsb 0.0038807
    * - ff, res and cap high, 2.0 V, 125 C
      - decoder_tran
      - ran
-     - decoder_idd_ua 10.472, drivers_idd_ua 10.8, decoder_errors 0, decoder_checks 304
+     - decoder_idd_ua 10.261, drivers_idd_ua 11.48, decoder_errors 0, decoder_checks 304
    * - ff, res and cap high, 2.0 V, 125 C
      - dnl_mid
      - ran
-     - level_000_c000 -0.52453, level_001_c127 -0.0020507, level_002_c128 0.0020503, level_003_c255 0.52431, level_004_c000 -0.52442, vres 0.50165, zero_shift_lsb 0.0283, dnl_lsb 0.00293, lsb_mv 4.1131
+     - level_000_c000 -0.52463, level_001_c127 -0.0020593, level_002_c128 0.0020583, level_003_c255 0.52433, level_004_c000 -0.52446, vres 0.50165, zero_shift_lsb 0.03938, dnl_lsb 0.00097, lsb_mv 4.1135
    * - ff, res and cap high, 2.0 V, 125 C
      - reference_loop
      - ran
-     - vres 0.50165, gate_off_v 2, target_v 0.71924, amplifier_output_v 0.52658, vlow 0.67152, phase_margin_deg 77.785, loop_gain_db 65.449, ugf_mhz 0.059213, phase_margin_closed_deg 77.564, ugf_closed_mhz 0.059328, loop_gain_closed_db 45.456, reference_gain 1.0054
+     - vres 0.50165, gate_off_v 2, target_v 0.98051, amplifier_output_v 0.52301, vlow 0.84405, replica_ua 0.97598, phase_margin_deg 75.685, loop_gain_db 63.776, ugf_mhz 0.089242, phase_margin_closed_deg 75.623, ugf_closed_mhz 0.089139, loop_gain_closed_db 44.319, reference_gain 1.0061
    * - ff, res and cap high, 2.0 V, 125 C
      - power_down
      - ran
-     - vres 0.50165, iref_ua 13.588, active_ua 269.27, supply_ua 0.45536, analog_ua 0.41723, logic_ua 0.038129, outp_na 0.0065638, outn_na 365.05, ota_load_na 0.15123
+     - vres 0.50165, iref_ua 13.588, active_ua 271.06, supply_ua 0.47966, analog_ua 0.44153, logic_ua 0.038129, outp_na 0.0037336, outn_na 365.06, ota_load_na 0.15122
    * - ff, res and cap high, 2.0 V, 125 C
      - wake
      - ran
-     - vres_first 0.50165, vres_second 0.50165, rise_first 1.2001e-05, rise_second 3.8001e-05, entry_first_outp 1.913e-05, end_first_outp -2.1711e-06, entry_first_iref 1.5052e-05, end_first_iref -1.3587e-07, entry_second_outp 4.5395e-05, end_second_outp -2.1711e-06, entry_second_iref 4.0646e-05, end_second_iref -1.3588e-07, vres 0.50165, t_first_us 7.1296, t_second_us 7.3938, t_wake_us 7.3938, t_first_converter_us 3.0509, t_second_converter_us 2.6453, t_converter_us 3.0509, outp_ua 217.12, converter_ua 13.588, en_first_us 12.001, en_second_us 38.001, wake_error_pct 4.6058e-05
+     - vres_first 0.50165, vres_second 0.50165, rise_first 1.2001e-05, rise_second 3.8001e-05, entry_first_outp 1.9165e-05, end_first_outp -2.1716e-06, entry_first_iref 1.505e-05, end_first_iref -1.3587e-07, entry_second_outp 4.5418e-05, end_second_outp -2.1716e-06, entry_second_iref 4.0634e-05, end_second_iref -1.3587e-07, vres 0.50165, t_first_us 7.1643, t_second_us 7.4168, t_wake_us 7.4168, t_first_converter_us 3.0495, t_second_converter_us 2.6334, t_converter_us 3.0495, outp_ua 217.16, converter_ua 13.588, en_first_us 12.001, en_second_us 38.001, wake_error_pct 0

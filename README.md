@@ -35,10 +35,12 @@ from that one composite unit, so trimming leaves the temperature coefficient alo
                                                      +---------------------------+
 ```
 
-The switch drivers pull the on switch's gate down to vlow, not to vss. low_level_reference holds a replica
-switch's source at 0.72 V from vref, so that the on switches stay saturated at code 255 at every corner of
-the table and their nodes no longer follow outp (at the slow-hot crossing segment 18's still falls short, as
-`signoff/pending` records). The reference draws its few microamperes from the bias lines alone.
+Each switch has one least-size lvt finger (W 0.42 L 0.35) for every unit of its segment, so every on switch
+runs at 1 uA a finger and every segment node sits at one level. The switch drivers pull the on switch's gate
+down to vlow, not to vss. low_level_reference holds the source of a replica finger at 1 uA at 0.98 V from
+vref, the middle of the segment node's window at 1.6 V, so that the on switches stay saturated and the unit
+cascodes keep their headroom at code 255 at every corner and crossing, and the nodes no longer follow outp.
+The reference draws its few microamperes from the bias lines alone.
 
 The pin en turns the analog part off while it is low. The converter holds its pass gate at vdd, opens its
 OTA mirror's footer and holds its start-up leg off, bias_clamp holds vbp and vbc at vdd, so that every unit
@@ -219,7 +221,7 @@ composite unit from the kit's generator into `build/trial` and runs signoff's DR
 | Bench | Kind | Rows | What it runs |
 |---|---|---|---|
 | whole | deck | function_typical, function, supply_current | whole macro at 10 MS/s through 32 codes that light every segment, each code compared with the endpoint line one switch period after its sampling edge |
-| settle | deck | settling, settling_hot | steps 0 to 255 and back, time from the falling clock edge to the last exit from a 0.5 LSB band, and the largest excursion of the low level |
+| settle | deck | settling, settling_hot, low_level_bump, low_level_bump_hot | steps 0 to 255 and back, time from the falling clock edge to the last exit from a 0.5 LSB band, and the largest excursion of the low level over both steps |
 | dnl_mid | deck | dnl_mid | converter and core with codes 0, 127, 128, 255 and 0 stepped in one transient, failing when the two code-0 levels differ by more than 0.05 LSB |
 | dnl_core (`signoff/dac_core.toml`) | deck | dnl_mid of the drawn core | the same codes on the converter's schematic and the extracted core, switch gates through 1 kOhm |
 | fs_trimmed | command | fs_trimmed, fs_trimmed_kit_tc, fs_trimmed_loaded, fs_trimmed_mismatch | measures at 27 C and 1.8 V, trims, and measures at the row's supply and temperature into the ammeter and into the load, as simulated and with the kit's res_xhigh_po body coefficients restored; each deck's points are operating points, taken again from supply ramps where ngspice's solver fails on one or a point is false |
@@ -229,7 +231,7 @@ composite unit from the kit's generator into `build/trial` and runs signoff's DR
 | loop | command | stability, ota_window, ota_window_mismatch | loop gain at trim codes 0 and 31 by voltage and current injection at the OTA input, the closed-loop figure beside it, the OTA output window, and the operating point checked against a supply ramp |
 | unit_spread | deck | unit_spread | one unit's current over the mean of the other 254 units, 30 mismatch samples, beside the Pelgrom figure |
 | vi_converter_op | deck | copy_headroom | converter into the bias mirror, margins of the reference path |
-| dac_core_op | deck | unit_source_headroom, unit_cascode_headroom, switch_saturation | converter, core at code 255 trimmed to 255 uA, the low-level reference, 19 drivers and the output load; Vsd from nodes and Vdsat from replica units and switches |
+| dac_core_op | deck | unit_source_headroom, unit_cascode_headroom, switch_saturation | converter, core at code 255 trimmed to 255 uA, the low-level reference, 19 drivers and the output load; Vsd from nodes and Vdsat from replica units and switch fingers, and the segment node's window, from outp plus the switch's Vdsat and 0.05 V to the unit cascode's source less its Vdsat and 0.02 V |
 | inl_model | command | inl, inl_stretch | the converter through its 32 trim codes in windows of one supply ramp and at 7 temperatures, then converter and extracted core with each segment alone on outp as operating points, taken again from one ramp where ngspice's solver fails on one or a point is false, then the real-number model over all 256 codes, 10 samples at each corner |
 | model_fs | command | model_agreement | the wake deck at its corner for the model's wake-up time, then the model's code-255 current from converter and core runs against the transistors', and the model's INL under threshold gradients |
 | logic_bench | command, no corners | logic_bench, logic_bench_codes, logic_bench_en_checks | self-checking bench of the decoder around the model in Icarus, 256 codes and 1,200 random ones through a reset, with en dropped in mid-sequence and the outputs checked at zero while it is low and through the wake-up time |
@@ -237,7 +239,7 @@ composite unit from the kit's generator into `build/trial` and runs signoff's DR
 | wake | deck | wake, wake_mismatch, wake_stretch | the probed macro powered up with en low, en raised, dropped for 5 us and raised again, code 255 held; the outp and converter currents' 1% times after each rise, the worse of the two printed, and outp against the level held before en fell |
 | logic_reset | command, no corners | logic_reset | the decoder in Icarus from unknown inputs and states, outputs that stay unknown after reset |
 | decoder_flow | command, no corners | flow_setup_slack, flow_hold_slack, flow_violations | the stock OpenROAD flow on the decoder at a 100 ns clock, slack at the slow and fast corners with a 5% derate, and routing, DRC and antenna violations |
-| reference_loop | command | low_level_stability | loop gain and phase margin of the low-level reference by double injection at its pair input, with the bias mirror, vref through 10 kOhm and the 19 drivers on vlow |
+| reference_loop | command | low_level_stability | loop gain and phase margin of the low-level reference by double injection at its pair input, with the bias mirror, vref through 10 kOhm and the 19 drivers on vlow, and the replica's current through an ammeter in its drain |
 | converter_stress | command | none | the model bench's converter run alone, for `make stress` |
 | switch_driver | deck | none | two drivers on the low-level reference, biased from the bias mirror, one on a 16-unit and one on a 1-unit segment pair, each into its own output load, with the delay, the fall and rise into the gates, the crossing, the on level against vlow and the charge into outp at each changeover |
 | decoder_tran | deck | none | block bench for design work |

@@ -38,9 +38,10 @@ cascoded pull-up, so the pass gate swings between the pull-down's Vdsat and the 
 its Vdsat. The mirror sets the gate voltages vbp and vbc of 255 cascoded pfet_01v8_lvt unit sources. The upper
 four bits of the code drive 15 unary segments of 16 units through a thermometer decoder, and the lower four
 bits drive binary segments of 8, 4, 2 and 1 units. Each segment steers its current to outp or outn through an
-lvt switch pair. The switch drivers pull the on switch's gate down to a low level, vlow, that the
-low-level reference sets from a replica switch whose source a loop on vref holds at 0.72 V, so that the on
-switches stay saturated at code 255 at every corner; the reference takes its current from the bias lines.
+lvt switch pair with one W 0.42 L 0.35 finger a unit. The switch drivers pull the on switch's gate down to
+a low level, vlow, that the low-level reference sets from a replica finger whose source a loop on vref holds
+at 0.98 V, so that the on switches stay saturated and the unit cascodes keep their headroom at code 255 at
+every corner. The reference takes its current from the bias lines.
 A start-up leg pulls the pass gate down at power-up and at each rise of en, until a small copy of the pass
 current releases it. The bias clamp, outside the drawn core, holds vbp and vbc at vdd while en is low.
 
