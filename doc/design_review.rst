@@ -366,3 +366,58 @@ converter, and P6 to drawing the whole macro, so they stand as pending in ``sign
 A wake-up with the signed-off start-up leg overshot to about four times the converter's current and two and a
 half times full scale at outp, which no review case had named. The leg is now W 0.42 L 6, and the case is
 in ``doc/design_notes.rst`` under "Power-down".
+
+Review of the scaled-switch and drawing plan
+--------------------------------------------
+
+A reading of the plans for scaled switches, the drawn converter and the assembled macro against the
+netlists, benches and crossing table added S1 to S5. S1, S2 and S4 belong to the scaled switches and are
+closed below. S3 belongs to the assembled macro and S5 to the drawn converter, so they stand as pending in
+``signoff/pending`` until then. Crossing figures are from ``make crossings`` on commit b259b2d (2026-12-26),
+and row figures from the clean-clone CI run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - Switches scaled at W 2 a unit would put about 1.7 pC into vlow at each full-scale changeover, and at a
+       0.9 V target the old divider would take most of the replica's feed.
+     - serious
+     - One W 0.42 finger a unit, 37.5 um2 of gate a side. Eight 2.4 pF capacitors on vlow, a shunt twice as
+       wide on four pull-up units and a 2.5 pF Miller capacitor. The divider grew to 1080 um for the 0.98 V
+       target.
+     - Rows ``low_level_bump`` and ``low_level_bump_hot`` (settle's ``vlow_bump_mv``, at most 30 mV).
+       ``reference_loop`` prints the replica's current, 0.94 to 1.29 uA over the crossings.
+   * - S2
+     - The settling budget counted neither the scaled switches' drains nor the drivers' longer delay.
+     - serious
+     - Shared drains, 15.59 um2 of diffusion and 61 fF of wiring a side on the redrawn core. The driver was
+       resized for the larger gate.
+     - ``settle`` at the slow-hot crossing, 37.1 ns against the 42 ns goal, and row ``settling_hot``. The
+       extracted outp and outn wiring of the assembled macro is S3's.
+   * - S3
+     - The drawn macro's settling row ran at the corners' own temperatures, while the slowest case is ss at
+       125 C.
+     - serious
+     - The locked settle_macro row at -40 and 125 C at every corner.
+     - Pending, with the assembled macro.
+   * - S4
+     - The driver bench held vlow with an ideal 0.3 V source and loaded one W 2 pair.
+     - serious
+     - vlow from ``low_level_reference`` biased from the bias mirror, a 16-unit and a 1-unit pair, each into
+       ``output_load``, the on level judged against vlow and the charge into outp printed in LSB.
+     - ``switch_driver`` at every crossing. At ss and ff, 1.6 V, 125 C the driver crosses 0.76 and 1.17 ns
+       after the clock edge, falls into the 16-unit gate in 0.21 and 0.66 ns, holds the on level within
+       0.06 mV of vlow, and puts -0.23 and -0.29 LSB into outp as a 16-unit segment turns on.
+   * - S5
+     - Extraction renames the converter's resistors and devices, which the chain reader and the
+       kit-coefficient decks rely on.
+     - serious
+     - Labelled chain nodes, a reader that counts 29 units, a check on node sets, a rename count.
+     - Pending, with the drawn converter.
