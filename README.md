@@ -27,7 +27,7 @@ from that one composite unit, so trimming leaves the temperature coefficient alo
       | vbp, vbc     +-------------+                 | cell_array                |
       +------------->| bias_clamp  |<-- en           | 255 cascoded lvt units    |
       |              +-------------+                 | 15 x 16 unary, 8 4 2 1    |
-      +--------------------------------------------->|                           |
+      +--------------------------------------------->| one switch finger a unit  |
   dac_core = bias_mirror + cell_array                +------+-------------+------+
                                                             outp          outn
                                                      +------v-------------v------+
