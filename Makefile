@@ -79,10 +79,11 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # Tests, the pending list, then the whole sign-off run of the drawn core and of the macro.
-# signoff gives each planted fault an equal share of its -j, so with three faults and -j 8 the 30 inl runs of
-# one fault ran two at a time, 11 minutes of a 30-minute CI. With four faults, 12 jobs on 8 cores keep them at
-# three at a time; 16 jobs ran them faster but slowed the spec check and took 20% more CPU time.
-SIGNOFF_JOBS ?= 12
+# One job a core: with the 510 switch fingers in the extracted core, 12 jobs on 8 cores took 215 core-minutes
+# (commit 90636c6), since a deck run among more processes than cores costs more CPU time: twelve wake runs
+# at once took 47 s of CPU each, eight took 43 s and one alone 41 s. signoff gives each planted fault an
+# equal share, so the inl fault's 30 runs go two at a time.
+SIGNOFF_JOBS ?= 8
 check: build test
 	@echo "signoff/pending:"
 	@cat signoff/pending

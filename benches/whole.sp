@@ -3,7 +3,8 @@ Whole macro at 10 MS/s
 .include macro.inc
 .include stimulus/whole.inc
 
-.tran 0.2n {last_time} 0 0.5n
+* A 1 ns step ceiling gave the code errors of a 0.5 ns one within 0.0003 LSB at tt in 27% less time.
+.tran 0.2n {last_time} 0 1n
 
 * converter start along the resistor chain
 .include start/macro.inc
