@@ -3,7 +3,9 @@ Full-scale settling at 10 MS/s
 .include macro.inc
 .include stimulus/settle.inc
 
-.tran 0.1n {last_time} 0 0.2n
+* A 0.3 ns step ceiling settled within 0.08 ns of a 0.1 ns one at ff_hot and ss_cold, with vlow's bump up to
+* 0.9 mV higher, in half the time of the 0.2 ns ceiling before.
+.tran 0.1n {last_time} 0 0.3n
 
 * converter start along the resistor chain
 .include start/macro.inc

@@ -10,6 +10,7 @@ from pathlib import Path
 from . import converter_start, design, ngspice, trim
 
 VRES_RANGE = (0.4, 0.6)
+RAMPED_POINT = "fullscale: false operating point, that point taken again from a supply ramp"
 SAME_DIE_TOLERANCE = 1e-6
 UNTRIMMED_RUNS = 4
 AMMETER_OHMS = 1e-3
@@ -173,17 +174,46 @@ def readings(values, name, points, loaded=False, ramp=False):
 def measure(environment, name, points, kit_tc=False, loaded=False):
     """Full scale in uA at each point, and the load current too when loaded, after checking the resistor node.
 
-    Every point is first an operating point. Where ngspice's solver fails on any of them, as when
-    res_xhigh_po's voltage coefficient overflows during gmin stepping, or a point is false, the deck runs
-    again with every point the end of a supply ramp, which costs about 16 s a point with the drawn core
-    against 1 s. Any other failure, a missing figure among them, stops the bench."""
+    Every point is first an operating point. Where ngspice's solver fails on the deck, as when res_xhigh_po's
+    voltage coefficient overflows during gmin stepping, the deck runs again with every point the end of a
+    supply ramp, which costs about 16 s a point with the drawn core against 1 s. A false point is taken
+    again from a ramp alone, and the other points keep their operating points. Any other failure, a missing
+    figure among them, stops the bench."""
 
-    def run(ramp):
-        deck_text = deck(environment, step_lines(points, loaded, ramp=ramp), kit_tc, ramp=ramp)
+    def run(subset, ramp):
+        deck_text = deck(environment, step_lines(subset, loaded, ramp=ramp), kit_tc, ramp=ramp)
         values = ngspice.run(deck_text, environment.folder / f"{name}{'_ramp' if ramp else ''}.sp")
-        return readings(values, name, points, loaded, ramp=ramp)
+        return values, subset
 
-    found, into_load = converter_start.with_ramp_fallback(name, lambda: run(False), lambda: run(True))
+    def operating_points():
+        values, _ = run(points, False)
+        found, into_load, false = {}, {}, []
+
+        # Read each point, setting aside the false ones
+        for point in points:
+            try:
+                one, load = readings(values, name, [point], loaded)
+            except converter_start.FalsePoint as error:
+                print(f"{RAMPED_POINT}: {name}: {error}", flush=True)
+                false.append(point)
+                continue
+            found.update(one)
+            into_load.update(load)
+
+        return found, into_load, false
+
+    def ramps():
+        values, _ = run(points, True)
+        return (*readings(values, name, points, loaded, ramp=True), [])
+
+    found, into_load, false = converter_start.with_ramp_fallback(name, operating_points, ramps)
+
+    # Take the false points again from ramps
+    if false:
+        values, _ = run(false, True)
+        one, load = readings(values, name, false, loaded, ramp=True)
+        found.update(one)
+        into_load.update(load)
     return (found, into_load) if loaded else found
 
 

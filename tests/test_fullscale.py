@@ -154,6 +154,25 @@ def test_a_failed_operating_point_runs_the_deck_again_from_ramps(environment, mo
     assert ".nodeset" in decks["fs_trimmed_check.sp"]
 
 
+def test_a_false_point_alone_is_taken_again_from_a_ramp(environment, monkeypatch, capsys):
+    decks = {}
+    points = [("a", 1.6, -40.0, 17), ("b", 2.0, 125.0, 17)]
+
+    def run(deck_text, path, minutes=20):
+        decks[path.name] = deck_text
+        if path.stem == "drift":
+            return {"ifs_a": 255.0, "vres_a": 0.5, "ifs_b": 250.0, "vres_b": 5.3}
+        return {"ifs_b": 251.0, "vres_b": 0.5, "m_b_early": 1e-4, "m_b_late": 1e-4}
+
+    monkeypatch.setattr(fullscale.ngspice, "run", run)
+    found = fullscale.measure(environment, "drift", points)
+    out = capsys.readouterr().out
+    assert found == {"a": 255.0, "b": 251.0}
+    assert out.count(fullscale.RAMPED_POINT) == 1 and converter_start.RAMPED not in out
+    assert sorted(decks) == ["drift.sp", "drift_ramp.sp"]
+    assert "alterparam vdd=2.0" in decks["drift_ramp.sp"] and "alterparam vdd=1.6" not in decks["drift_ramp.sp"]
+
+
 @pytest.mark.parametrize("failure", ["missing_figure", "deck_error"])
 def test_a_run_that_no_ramp_cures_stops_without_one(environment, monkeypatch, capsys, failure):
     print(f"check run with a {failure.replace('_', ' ')}")

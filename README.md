@@ -224,7 +224,7 @@ composite unit from the kit's generator into `build/trial` and runs signoff's DR
 | settle | deck | settling, settling_hot, low_level_bump, low_level_bump_hot | steps 0 to 255 and back, time from the falling clock edge to the last exit from a 0.5 LSB band, and the largest excursion of the low level over both steps |
 | dnl_mid | deck | dnl_mid | converter and core with codes 0, 127, 128, 255 and 0 stepped in one transient, failing when the two code-0 levels differ by more than 0.05 LSB |
 | dnl_core (`signoff/dac_core.toml`) | deck | dnl_mid of the drawn core | the same codes on the converter's schematic and the extracted core, switch gates through 1 kOhm |
-| fs_trimmed | command | fs_trimmed, fs_trimmed_kit_tc, fs_trimmed_loaded, fs_trimmed_mismatch | measures at 27 C and 1.8 V, trims, and measures at the row's supply and temperature into the ammeter and into the load, as simulated and with the kit's res_xhigh_po body coefficients restored; each deck's points are operating points, taken again from supply ramps where ngspice's solver fails on one or a point is false |
+| fs_trimmed | command | fs_trimmed, fs_trimmed_kit_tc, fs_trimmed_loaded, fs_trimmed_mismatch | measures at 27 C and 1.8 V, trims, and measures at the row's supply and temperature into the ammeter and into the load, as simulated and with the kit's res_xhigh_po body coefficients restored; each deck's points are operating points, a false one taken again from a supply ramp alone and the whole deck where ngspice's solver fails |
 | fs_untrimmed | command | trim_range | every trim code, and the real-valued code that gives 255 uA |
 | drift | command | drift_stretch, drift_kit_tc_stretch | box drift after trim over -40 to 125 C |
 | startup | deck | startup, startup_leg, startup_mismatch, startup_leg_mismatch | converter, core at code 255 and output load powered on one 10 us supply ramp, with the 1% times of the converter's and the outp current |
@@ -254,9 +254,10 @@ ngspice during gmin stepping, so the command benches take their converter points
 (`nooktrim/converter_start.py`): the supply and every pin tied to it rise from 0 in 10 us, at reltol 1e-5 and
 by Gear's method, and a point counts only where its output reads the same to 1e-5 a window earlier. The
 decks that hold the drawn core, those of the full-scale benches and the model bench's core run, take
-operating points first, since a ramp costs about 16 s a point there. They run the deck again from ramps where
-ngspice's solver overflows or does not converge, or where a point is false or unsettled, and fail at once on any
-other error, such as a missing figure. `make stress` runs the converter deck on 300 samples. The plain decks' transients start
+operating points first, since a ramp costs about 16 s a point there. Where ngspice's solver overflows or does
+not converge they run the whole deck again from ramps. A false point is taken again from a ramp alone in the
+full-scale benches, and with the whole deck in the model bench's core run. Any other error, such as a missing
+figure or a ramp that has not settled, fails the bench at once. `make stress` runs the converter deck on 300 samples. The plain decks' transients start
 from node sets along the resistor chain (`benches/start/`). ngspice drops the temperature coefficient of
 the res_xhigh_po body, so temperature figures are reported as simulated, and the `_kit` figures add the kit's
 stated body tc1 and tc2 back in a bench-side copy of that resistor.
