@@ -316,8 +316,8 @@ least 58.9 dB.
 
 ![Drawn core](dac_core_layout.png)
 
-The drawn core, `dac_core`, holds the bias mirror and the 16 by 17 cell array with a ring of dummies, in
-232 x 325 um (75,150 um2). Every unary segment and the reference group are placed point-symmetric about the
+The drawn core, `dac_core`, holds the bias mirror, the 16 by 17 cell array with a ring of dummies and the
+row of 255 switch finger pairs below it, in 232 x 327 um (75,750 um2). Every unary segment and the reference group are placed point-symmetric about the
 array's centre, so a linear gradient of threshold cancels in each of them, and the thermometer order keeps
 the INL from a bowl-shaped gradient small. `doc/dac_core_layout.rst` describes the drawing. The converter,
 switch drivers, low-level reference, bias clamp, decoder and output load are not drawn yet and are simulated from their schematics, with
@@ -331,10 +331,8 @@ configurations. These items stay open in `signoff/pending`, which CI prints.
 | Item | State |
 |---|---|
 | Full-scale drift after trim (stretch) | 254 to 264 ppm/C as simulated against 150, because ngspice drops the res_xhigh_po body coefficient; 22 to 47 ppm/C with the kit's coefficients |
-| On-switch saturation at four crossings outside the corner table | segment 18's on switch has -0.017 V of Vsd above Vdsat at ss, 1.6 V, 125 C and down to -0.035 V at ff with res and cap high, 125 C, against 0.05 V (`make crossings`); settling there is 37.3 ns |
-| Unit cascode headroom at two crossings | -0.0026 V at ff, 1.6 V, 125 C and 0.0018 V at ff with res and cap high, 1.6 V, 125 C, against 0.02 V; the unary segments' nodes sit higher than segment 18's, since all 19 switches have one size and one low level |
 | The converter drawn | not drawn yet: its layout, its own configuration with the locked start-up row on the extracted converter, and its planted via fault come with it |
-| Review cases P4, P6 and P7 | pending with the drawn converter (P4, P7) and the drawn macro (P6) |
+| Review cases P4, P6, P7, S3 and S5 | pending with the drawn converter (P4, P7, S5) and the drawn macro (P6, S3) |
 
 The converter's loop gain of 58.9 to 62.3 dB (`loop.loop_gain_db`, least over trim codes 0 and 31 at each corner)
 leaves an OTA error of up to 0.32% of full scale at the corners, which the trim absorbs at 27 C. Only
