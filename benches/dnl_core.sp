@@ -32,7 +32,9 @@ xcore vdd 0 iref swp0 swp1 swp2 swp3 swp4 swp5 swp6 swp7 swp8 swp9 swp10 swp11 s
 xclamp vdd vbp vbc vdd bias_clamp
 xload outp outn 0 output_load
 
-.tran 0.2n {last_time} 0 1n
+* Each code holds for 250 ns. A 3 ns step ceiling gave the levels of a 1 ns one within 0.01 mV at tt, the
+* 127-to-128 step within 0.0001 LSB, in half the time.
+.tran 0.2n {last_time} 0 3n
 
 * converter start along the resistor chain
 .include start/converter.inc

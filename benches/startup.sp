@@ -79,7 +79,9 @@ xload loadp outn 0 output_load
 .save @m.xdut.xkick.msky130_fd_pr__nfet_01v8[id]
 
 .control
-tran 20n 60u
+* A 100 ns step ceiling, as in the wake deck, gave the 1% times of a 20 ns one within 0.07 us at tt and ss_cold
+* and the final currents to six digits, in a quarter of the time.
+tran 20n 60u 0 100n
 
 * write the supply and both currents for the datasheet
 set wr_singlescale
