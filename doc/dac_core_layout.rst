@@ -141,35 +141,37 @@ Results
 =============================================================== ===================== ==================
 Figure                                                          Value                 Budget
 =============================================================== ===================== ==================
-Area                                                            75,150 um2
+Area                                                            75,750 um2
 DRC, KLayout and Magic decks                                    0 errors              0
 LVS against cells/dac_core.spice                                match                 match
-Extracted capacitance of a unary segment net                    83 to 95 fF           near 50 fF
-Extracted capacitance of the 8, 4, 2 and 1-unit segment nets    68, 47, 37 and 31 fF  near 50 fF
-Coupling of all segment nets to vbp                             32.2 fF               under 40 fF
-Coupling of all segment nets to vbc                             49.5 fF               under 60 fF
-Drawn wiring of a unary segment net                             530 to 650 um
+Extracted capacitance of a unary segment net                    95 to 107 fF          near 50 fF
+Extracted capacitance of the 8, 4, 2 and 1-unit segment nets    74, 49, 37 and 30 fF  near 50 fF
+Coupling of all segment nets to vbp                             33.1 fF               under 40 fF
+Coupling of all segment nets to vbc                             49.6 fF               under 60 fF
+Drawn wiring of a unary segment net                             534 to 652 um
+Wiring and drain diffusion on outp and on outn                  61 fF, 15.59 um2
 vdd drop, estimated from sheet resistance                       0.056 mV              under 0.1 mV
-dnl_mid on the extracted core, tt, 10 samples                   0.089 LSB             at most 0.5 LSB
+dnl_mid on the extracted core, tt, 10 samples                   0.072 LSB             at most 0.5 LSB
 =============================================================== ===================== ==================
 
-Every figure in the table comes from the clean-clone run of ``.ci/run`` on commit ad0c126 (2026-12-25): the
+Every figure in the table comes from the clean-clone run of ``.ci/run`` on commit 9754cee (2026-12-26): the
 area, wiring lengths and vdd drop as ``make layout`` printed them there, DRC, LVS and dnl_mid from its
 ``signoff run signoff/dac_core.toml``, and the capacitances from ``python3 layout/segment_caps.py`` on that
 run's extraction, ``build/signoff/dac_core/netlists/dac_core.spice``.
 
-The unary segment nets are over their budget because each one runs two full rows of the array. The vdd
+The unary segment nets are over their budget because each one runs two full rows of the array. They read
+83 to 95 fF in the drawing with 19 switches of one size (commit ad0c126). The vdd
 drop is worked out from the strap and bus widths with 0.047 ohm per square on metal 3 and 0.125 on metal 2,
 and was not extracted.
 
-``signoff sim signoff/dac_core.toml dnl_core --samples 0`` gave these figures on the extracted core without
-mismatch. The code-0 shift is the difference between the first code-0 level and the one after codes 127, 128
+``signoff sim signoff/dac_core.toml dnl_core --samples 0`` on commit 9754cee gave these figures on the
+extracted core without mismatch. The code-0 shift is the difference between the first code-0 level and the one after codes 127, 128
 and 255.
 
 ========== ================ ========== ====================
 Corner     zero_shift_lsb   dnl_lsb    Limit on the shift
 ========== ================ ========== ====================
-ff_hot     0.018            0.0032     under 0.05 LSB
-tt         0.010            0.0049     under 0.05 LSB
-ss_cold    0.004            0.0067     under 0.05 LSB
+ff_hot     0.026            0.0009     under 0.05 LSB
+tt         0.018            0.0006     under 0.05 LSB
+ss_cold    0.005            0.0001     under 0.05 LSB
 ========== ================ ========== ====================

@@ -917,6 +917,36 @@ Settling with the scaled switches
    slow-hot crossing the full-scale step settles in 37.1 ns against 37.3 ns before, inside the 42 ns goal
    (``make crossings`` on commit b259b2d).
 
+CI with the scaled switches
+   The 510 switch fingers in the extracted core slowed every deck that holds it. The first clean-clone CI
+   run of the scaled switches (commit 90636c6) took 30.7 minutes and 215 core-minutes with 12 jobs on 8
+   cores. A deck run among more processes than cores costs more CPU time (twelve wake runs at once took 47 s
+   of CPU each, eight 43 s, one alone 41 s), so ``make check`` gives signoff one job a core, and the whole
+   deck's step ceiling went from 0.5 to 1 ns (function 0.06314 to 0.06345 LSB, supply 321.67 to 321.80 uA,
+   27% less time): 30.4 minutes and 187 core-minutes (commit eace2bc). Settle's step ceiling then went from
+   0.2 to 0.3 ns (within 0.08 ns of a 0.1 ns ceiling at ff_hot and ss_cold, vlow's bump up to 0.9 mV
+   higher), the full-scale benches took a false point alone again from a ramp in place of the whole deck,
+   and the two rows at 125 C left ff_hot, which is at 125 C already (commit ba12307). Its CI run was cut off
+   when the machine restarted. The next, of commit a0436a8 (ba12307 and a datasheet edit), took 37.3 minutes
+   and 222 core-minutes: after the restart the same wake deck took 56 to 60 s alone against 41 s before, and
+   the CPU sums of decks that had not changed rose by 16 to 71% (wake 26 to 30 core-minutes, inl_model 16 to
+   27). Three more step ceilings followed, each set against a run at the finer one on that machine:
+   start-up's 100 ns, as in the wake deck, where its 20 ns print step had capped every step (the 1% times
+   within 0.07 us at tt and ss_cold, a quarter of the time); the mid-scale DNL decks'
+   3 ns (levels within 0.01 mV at tt, half the time); the whole deck's 2 ns (code error within 0.0001 LSB,
+   supply within 0.05 uA, a third less time). The clean-clone CI run of commit 9754cee then took 30.9
+   minutes and 175.6 core-minutes, within the 180 core-minutes of the budget and 0.9 minutes over its wall
+   time: in the fault check, 640 s, the half binary segment's 30 inl runs go two at a time while the other
+   faults' jobs stand idle. wake (30 core-minutes), inl_model (26), fs_trimmed (22) and the inl fault (20)
+   now take the most.
+
+Unit spread after the switch fingers
+   In the CI run of commit 9754cee the row ``unit_spread`` read 0.69% against the 1.01% of the Pelgrom figure,
+   where the run of commit 100967b read 1.01%. The 510 switch fingers replaced 38 switches, which changes the
+   order of every sample's draws, as the power-down devices did; the unit's current alone spread by 1.13% over the same 30 samples. A sigma from 30 samples
+   spreads by about 13%, so 0.69% lies about 2.4 of those below the Pelgrom figure. The cause was not looked
+   into further; the row holds 1.2%, which the unit meets either way.
+
 Crossing runs
 -------------
 

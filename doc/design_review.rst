@@ -170,7 +170,8 @@ them.
      - Mismatch rows on start-up and the OTA window, and a unit-spread bench against Pelgrom's law.
      - The rows ``startup_mismatch``, ``startup_leg_mismatch`` and ``ota_window_mismatch`` (10 samples at each
        corner) and ``unit_spread`` (30 samples at tt against the Pelgrom figure of 1.01%: the unit over the
-       mean of the other 254 units of its run spread by 1.01% in the clean-clone CI run of commit 100967b;
+       mean of the other 254 units of its run spread by 1.01% in the clean-clone CI run of commit 100967b
+       and by 0.69% in that of commit 9754cee, whose 510 switch fingers moved the draws;
        the unit's current alone, the row's figure before, carries the converter's common spread too and
        read 1.08% and, once the mismatch draws moved, 1.35%).
        ``doc/design_notes.rst`` explains the DNL spread (unit gm/Id 6.5 /V, not 8 /V).
@@ -296,7 +297,7 @@ Review of the power-down and margin plan
 ----------------------------------------
 
 A reading of the power-down plan against the netlists of the signed-off macro added P1 to P8. Figures below
-come from the clean-clone CI run of commit 100967b unless a run is named. P4 and P7 belong to drawing the
+come from the clean-clone CI run of commit 9754cee unless a run is named. P4 and P7 belong to drawing the
 converter, and P6 to drawing the whole macro, so they stand as pending in ``signoff/pending`` until then.
 
 .. list-table::
@@ -317,7 +318,7 @@ converter, and P6 to drawing the whole macro, so they stand as pending in ``sign
        tail is a device on the pass gate and is off with it, so the path carries leakage alone: with the
        footer held on, a design-work copy of ``power_down`` at tt drew 0.0138 uA with 1.17 nA into the OTA
        load.
-     - Row ``pd_supply_current``, 0.455 uA worst (ff_hot), and ``pd_supply_current_typical``, 0.0133 uA; the
+     - Row ``pd_supply_current``, 0.480 uA worst (ff_hot), and ``pd_supply_current_typical``, 0.0130 uA; the
        OTA load's current is printed (``power_down.ota_load_na``), 0.15 nA at ff_hot. The window at the
        passive crossing is in the crossing table of ``doc/design_notes.rst``.
    * - P2
@@ -325,9 +326,9 @@ converter, and P6 to drawing the whole macro, so they stand as pending in ``sign
      - serious
      - The drivers hold swp high and pull swn to vss while en is low, so every segment steers to outn, and the
        latch keeps its bit.
-     - Row ``pd_output_current`` at 1.6 and 2.0 V at every corner: 0.029 nA worst (ss_cold, 1.6 V) against
+     - Row ``pd_output_current`` at 1.6 and 2.0 V at every corner: 0.021 nA worst (ss_cold, 1.6 V) against
        10 nA, with outn beside it (365 nA at ff_hot). Mismatch samples were not run on this row; the outp
-       current of 6 pA at ff_hot is more than three decades under the limit.
+       current of 3 pA at ff_hot is more than three decades under the limit.
    * - P3
      - A wake-up inside ``whole`` costs about 100 s of run time a microsecond.
      - serious
@@ -343,7 +344,7 @@ converter, and P6 to drawing the whole macro, so they stand as pending in ``sign
      - The wake-up row timed the converter, while the output trails it by the vbp slew.
      - serious
      - The row holds the outp current's 1% time, and the model takes that figure.
-     - Rows ``wake`` (7.49 us worst, ss_cold) and ``wake_mismatch`` (7.72 us, ss_cold sample 6); the
+     - Rows ``wake`` (7.34 us worst, ss_cold) and ``wake_mismatch`` (7.38 us, ss_cold sample 1); the
        converter's 1% time is printed beside them; ``model_fs`` writes the outp figure into the model's file.
    * - P6
      - 0.8 pF a side of output wiring gives 49.8 ns of settling from the load alone.
@@ -392,14 +393,16 @@ and row figures from the clean-clone CI run named in the README.
      - One W 0.42 finger a unit, 37.5 um2 of gate a side. Eight 2.4 pF capacitors on vlow, a shunt twice as
        wide on four pull-up units and a 2.5 pF Miller capacitor. The divider grew to 1080 um for the 0.98 V
        target.
-     - Rows ``low_level_bump`` and ``low_level_bump_hot`` (settle's ``vlow_bump_mv``, at most 30 mV).
+     - Rows ``low_level_bump`` and ``low_level_bump_hot`` (settle's ``vlow_bump_mv``, at most 30 mV): 25.2 mV
+       worst at ff_hot and 21.9 mV at 125 C.
        ``reference_loop`` prints the replica's current, 0.94 to 1.29 uA over the crossings.
    * - S2
      - The settling budget counted neither the scaled switches' drains nor the drivers' longer delay.
      - serious
      - Shared drains, 15.59 um2 of diffusion and 61 fF of wiring a side on the redrawn core. The driver was
        resized for the larger gate.
-     - ``settle`` at the slow-hot crossing, 37.1 ns against the 42 ns goal, and row ``settling_hot``. The
+     - ``settle`` at the slow-hot crossing, 37.1 ns against the 42 ns goal, and row ``settling_hot``, 37.1 ns
+       at ss_cold, 125 C. The
        extracted outp and outn wiring of the assembled macro is S3's.
    * - S3
      - The drawn macro's settling row ran at the corners' own temperatures, while the slowest case is ss at

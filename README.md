@@ -49,10 +49,9 @@ the code. The decoder stays powered and keeps sampling, so the output comes back
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 100967b with an empty HOME
-(2026-12-26, 36.1 minutes on 8 cores, 171 core-minutes of CPU), which ran `signoff run` in full on both
-configurations and ended SIGNOFF PASS on each. Simulations of later work ran beside it at low priority on
-the same machine, which lengthened its wall time more than its CPU time. The tables are typed out by `python3 scripts/readme_results.py
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 9754cee with an empty HOME
+(2026-12-26, 30.9 minutes on 8 cores, 175.6 core-minutes of CPU), which ran `signoff run` in full on both
+configurations and ended SIGNOFF PASS on each. Nothing else ran on the machine during it. The tables are typed out by `python3 scripts/readme_results.py
 signoff/dac_core.toml=build/signoff/dac_core signoff/nooktrim.toml=build/signoff/nooktrim` from signoff's own
 tables, with the Status column as signoff printed it. `doc/datasheet.md` gives the specification's rows with
 their source, and its curves come from the same run.
@@ -72,71 +71,74 @@ and the planted missing via caught by lvs. Density rules are not run on it, and 
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| Magnitude of DNL at the 127-to-128 transition on the extracted core alone, fixed-seed mismatch | at most 0.5 | 0.05369 | LSB | ss_cold sample 6 | 0.00488 | 0.05369 | met | extracted dac_core, the rest schematic |
+| Magnitude of DNL at the 127-to-128 transition on the extracted core alone, fixed-seed mismatch | at most 0.5 | 0.09627 | LSB | ss_cold sample 10 | 0.00415 | 0.09627 | met | extracted dac_core, the rest schematic |
 
 The whole macro, `signoff run signoff/nooktrim.toml`, ends SIGNOFF PASS. The rows after the first nineteen,
 which are the locked limits, are the project's own: the power-down and wake-up rows, and rows added for cases
 from the design review. The stretch row of full-scale drift misses as simulated and gates nothing, and its
-cause is in `signoff/pending`. The devices added for power-down change the order in which ngspice draws each
-sample's mismatch, so the mismatch rows ran on other samples than in the runs before, and dnl_mid, inl and
-trim_range moved with them (`doc/design_notes.rst`, "Unit spread row after the mismatch draws moved").
+cause is in `signoff/pending`. Devices added or removed change the order in which ngspice draws each
+sample's mismatch: the power-down devices did so before (`doc/design_notes.rst`, "Unit spread row after the
+mismatch draws moved"), and the 510 switch fingers that replaced the 38 switches of one size did so again,
+so the mismatch rows ran on other samples than in the runs before, and dnl_mid, inl and trim_range moved
+with them.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| Full-scale error from 255 uA after one-point trim at 27 C and 1.8 V (transistors) | at least -6, at most 6 | -3.1888 | % | ss_cold temp=125 vdd=1.6 | -3.1888 | 2.0681 | met on the schematic | extracted dac_core, the rest schematic |
-| Trim steps to spare beyond the code that the untrimmed full scale needs, under mismatch (transistors) | at least 1 | 3.8599 | steps | ff_hot temp=27 vdd=1.8 sample 5 | 3.8599 | 14.488 | met on the schematic | extracted dac_core, the rest schematic |
-| Magnitude of DNL at the 127-to-128 transition, fixed-seed mismatch (extracted array) | at most 0.5 | 0.05369 | LSB | ss_cold sample 6 | 0.00489 | 0.05369 | met on the schematic | extracted dac_core, the rest schematic |
-| INL over all codes, endpoint line, with mismatch-derived cell currents (model) | at most 1 | 0.21973 | LSB | ss_cold sample 6 | 0.05599 | 0.21973 | met on the schematic | extracted dac_core, the rest schematic |
-| INL over all codes, stretch limit (model) | at most 0.5 | 0.21973 | LSB | ss_cold sample 6 | 0.05599 | 0.21973 | met on the schematic (stretch) | extracted dac_core, the rest schematic |
-| Full-scale step settles to 0.5 LSB at 10 MS/s (extracted transistors) | at most 50 | 33.421 | ns | ss_cold | 22.485 | 33.421 | met on the schematic | extracted dac_core, the rest schematic |
-| Converter current within 1% of its final value, from the start of a 10 us supply ramp (transistors) | at most 20 | 12.373 | us | ss_cold | 10.373 | 12.373 | met on the schematic | extracted dac_core, the rest schematic |
+| Full-scale error from 255 uA after one-point trim at 27 C and 1.8 V (transistors) | at least -6, at most 6 | -3.1544 | % | ss_cold temp=125 vdd=1.6 | -3.1544 | 2.1127 | met on the schematic | extracted dac_core, the rest schematic |
+| Trim steps to spare beyond the code that the untrimmed full scale needs, under mismatch (transistors) | at least 1 | 3.5052 | steps | ff_hot temp=27 vdd=1.8 sample 5 | 3.5052 | 14.842 | met on the schematic | extracted dac_core, the rest schematic |
+| Magnitude of DNL at the 127-to-128 transition, fixed-seed mismatch (extracted array) | at most 0.5 | 0.09606 | LSB | ss_cold sample 10 | 0.00491 | 0.09606 | met on the schematic | extracted dac_core, the rest schematic |
+| INL over all codes, endpoint line, with mismatch-derived cell currents (model) | at most 1 | 0.28084 | LSB | ss_cold sample 5 | 0.05083 | 0.28084 | met on the schematic | extracted dac_core, the rest schematic |
+| INL over all codes, stretch limit (model) | at most 0.5 | 0.28084 | LSB | ss_cold sample 5 | 0.05083 | 0.28084 | met on the schematic (stretch) | extracted dac_core, the rest schematic |
+| Full-scale step settles to 0.5 LSB at 10 MS/s (extracted transistors) | at most 50 | 33.343 | ns | ss_cold | 22.741 | 33.343 | met on the schematic | extracted dac_core, the rest schematic |
+| Converter current within 1% of its final value, from the start of a 10 us supply ramp (transistors) | at most 20 | 12.444 | us | ss_cold | 10.463 | 12.444 | met on the schematic | extracted dac_core, the rest schematic |
 | Phase margin of the V-to-I loop, worst over trim codes (transistors) | at least 60 | 66.203 | deg | ss_cold | 66.203 | 70.257 | met on the schematic | schematic |
-| Whole circuit, decoder to load, at 10 MS/s: worst settled code error from the endpoint line (transistors) | at most 0.5 | 0.05924 | LSB | tt | 0.05924 | 0.05924 | met on the schematic | extracted dac_core, the rest schematic |
-| Whole circuit, decoder to load, at 10 MS/s: worst settled code error from the endpoint line, every corner (transistors) | at most 0.5 | 0.05924 | LSB | tt | 0.05266 | 0.05924 | met on the schematic | extracted dac_core, the rest schematic |
-| Supply current at 10 MS/s (transistors) | at most 650 | 319.26 | uA | tt | 319.26 | 319.26 | met on the schematic | extracted dac_core, the rest schematic |
-| Model full scale against the transistors at the same corner | at least -1, at most 1 | 0.0458 | % | ss_cold | 0.0358 | 0.0458 | met on the schematic | extracted dac_core, the rest schematic |
+| Whole circuit, decoder to load, at 10 MS/s: worst settled code error from the endpoint line (transistors) | at most 0.5 | 0.06343 | LSB | tt | 0.06343 | 0.06343 | met on the schematic | extracted dac_core, the rest schematic |
+| Whole circuit, decoder to load, at 10 MS/s: worst settled code error from the endpoint line, every corner (transistors) | at most 0.5 | 0.06529 | LSB | ss_cold | 0.05555 | 0.06529 | met on the schematic | extracted dac_core, the rest schematic |
+| Supply current at 10 MS/s (transistors) | at most 650 | 321.85 | uA | tt | 321.85 | 321.85 | met on the schematic | extracted dac_core, the rest schematic |
+| Model full scale against the transistors at the same corner | at least -1, at most 1 | 0.0457 | % | ss_cold | 0.0357 | 0.0457 | met on the schematic | extracted dac_core, the rest schematic |
 | Self-checking bench of the decoder around the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
 | Self-checking bench of the decoder around the model: input codes checked | at least 256 | 1460 |  | tt | 1460 | 1460 | met | RTL |
 | Decoder outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
 | Worst setup slack of the routed decoder, slow and fast corners, 5% derate | at least 0 | 47.603 | ns | tt | 47.603 | 47.603 | met | RTL |
 | Worst hold slack of the routed decoder, slow and fast corners, 5% derate | at least 0 | 0.4192 | ns | tt | 0.4192 | 0.4192 | met | RTL |
 | Routing, DRC and antenna violations of the routed decoder | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
-| Full-scale drift after trim, box method, -40 to 125 C (transistors) | at most 150 | 264.16 | ppm/C | ss_cold | 254.47 | 264.16 | missed on the schematic (stretch) | extracted dac_core, the rest schematic |
-| Full-scale step settles to 0.5 LSB at 10 MS/s, at 125 C (extracted transistors) | at most 50 | 37.343 | ns | ss_cold temp=125 | 22.485 | 37.343 | met on the schematic | extracted dac_core, the rest schematic |
-| Supply current with en low, clk stopped low and code 255 held, from a transient (transistors) | at most 5 | 0.45536 | uA | ff_hot | 0.0098693 | 0.45536 | met on the schematic | extracted dac_core, the rest schematic |
-| Supply current with en low at typical, 1.8 V and 27 C (transistors) | at most 0.1 | 0.013273 | uA | tt | 0.013273 | 0.013273 | met on the schematic | extracted dac_core, the rest schematic |
-| outp current with en low and code 255 held (transistors) | at most 10 | 0.029146 | nA | ss_cold vdd=1.6 | 0.0062797 | 0.029146 | met on the schematic | extracted dac_core, the rest schematic |
-| outp current within 1% of its final value after en rises, trim 17 and code 255, the worse of a wake with the supply settled and a power-up with en low (transistors) | at most 20 | 7.4883 | us | ss_cold | 6.3891 | 7.4883 | met on the schematic | extracted dac_core, the rest schematic |
-| outp current within 1% of its final value after en rises, on mismatch samples (transistors) | at most 20 | 7.7187 | us | ss_cold sample 6 | 6.3147 | 7.7187 | met on the schematic | extracted dac_core, the rest schematic |
-| outp current within 1% of its final value after en rises, stretch limit (transistors) | at most 10 | 7.4883 | us | ss_cold | 6.3891 | 7.4883 | met on the schematic (stretch) | extracted dac_core, the rest schematic |
+| Full-scale drift after trim, box method, -40 to 125 C (transistors) | at most 150 | 264.52 | ppm/C | ss_cold | 254.83 | 264.52 | missed on the schematic (stretch) | extracted dac_core, the rest schematic |
+| Full-scale step settles to 0.5 LSB at 10 MS/s, at 125 C (extracted transistors) | at most 50 | 37.134 | ns | ss_cold temp=125 | 29.598 | 37.134 | met on the schematic | extracted dac_core, the rest schematic |
+| Largest excursion of the switch low level through the full-scale rise and fall at 10 MS/s (extracted transistors) | at most 30 | 25.175 | mV | ff_hot | 20.006 | 25.175 | met on the schematic | extracted dac_core, the rest schematic |
+| Largest excursion of the switch low level through the full-scale rise and fall at 10 MS/s, at 125 C (extracted transistors) | at most 30 | 21.948 | mV | tt temp=125 | 19.119 | 21.948 | met on the schematic | extracted dac_core, the rest schematic |
+| Supply current with en low, clk stopped low and code 255 held, from a transient (transistors) | at most 5 | 0.47964 | uA | ff_hot | 0.0099709 | 0.47964 | met on the schematic | extracted dac_core, the rest schematic |
+| Supply current with en low at typical, 1.8 V and 27 C (transistors) | at most 0.1 | 0.012991 | uA | tt | 0.012991 | 0.012991 | met on the schematic | extracted dac_core, the rest schematic |
+| outp current with en low and code 255 held (transistors) | at most 10 | 0.02064 | nA | ss_cold vdd=1.6 | 0.0031062 | 0.02064 | met on the schematic | extracted dac_core, the rest schematic |
+| outp current within 1% of its final value after en rises, trim 17 and code 255, the worse of a wake with the supply settled and a power-up with en low (transistors) | at most 20 | 7.3395 | us | ss_cold | 6.581 | 7.3395 | met on the schematic | extracted dac_core, the rest schematic |
+| outp current within 1% of its final value after en rises, on mismatch samples (transistors) | at most 20 | 7.3772 | us | ss_cold sample 1 | 6.5339 | 7.3772 | met on the schematic | extracted dac_core, the rest schematic |
+| outp current within 1% of its final value after en rises, stretch limit (transistors) | at most 10 | 7.3395 | us | ss_cold | 6.581 | 7.3395 | met on the schematic (stretch) | extracted dac_core, the rest schematic |
 | Self-checking bench of the decoder around the model: checks made while en was low or waking | at least 1 | 241 |  | tt | 241 | 241 | met | RTL |
-| Least Vsd above Vdsat of an on switch, segments 0 and 18, at code 255 with the gates at the reference's low level through the drivers (transistors) | at least 0.05 | 0.067526 | V | ss_cold | 0.067526 | 0.13318 | met on the schematic | extracted dac_core, the rest schematic |
-| Phase margin of the switch low-level loop by double injection at the pair input, with the 19 drivers on vlow (transistors) | at least 60 | 77.643 | deg | ss_cold | 77.643 | 78.688 | met on the schematic | extracted dac_core, the rest schematic |
-| Full-scale error after trim with the kit's res_xhigh_po body tc1 and tc2 restored, which ngspice drops (transistors) | at least -6, at most 6 | -1.0738 | % | ss_cold temp=-40 vdd=1.6 | -1.0738 | 0.5083 | met on the schematic | extracted dac_core, the rest schematic |
-| Full-scale error after trim of the code-255 current delivered into the output load at its own voltage (transistors) | at least -6, at most 6 | -3.2278 | % | ss_cold temp=125 vdd=1.6 | -3.2278 | 2.0514 | met on the schematic | extracted dac_core, the rest schematic |
-| Full-scale error after trim on mismatch samples, each measured, trimmed and remeasured as one die (transistors) | at least -6, at most 6 | -3.3544 | % | tt temp=125 vdd=1.6 sample 6 | -3.3544 | 2.1414 | met on the schematic | extracted dac_core, the rest schematic |
+| Least Vsd above Vdsat of an on switch, segments 0 and 18, at code 255 with the gates at the reference's low level through the drivers (transistors) | at least 0.05 | 0.25393 | V | ss_cold | 0.25393 | 0.28477 | met on the schematic | extracted dac_core, the rest schematic |
+| Phase margin of the switch low-level loop by double injection at the pair input, with the 19 drivers on vlow (transistors) | at least 60 | 74.102 | deg | ss_cold | 74.102 | 76.563 | met on the schematic | extracted dac_core, the rest schematic |
+| Full-scale error after trim with the kit's res_xhigh_po body tc1 and tc2 restored, which ngspice drops (transistors) | at least -6, at most 6 | -1.0326 | % | ss_cold temp=-40 vdd=1.6 | -1.0326 | 0.5493 | met on the schematic | extracted dac_core, the rest schematic |
+| Full-scale error after trim of the code-255 current delivered into the output load at its own voltage (transistors) | at least -6, at most 6 | -3.2038 | % | ss_cold temp=125 vdd=1.6 | -3.2038 | 2.0875 | met on the schematic | extracted dac_core, the rest schematic |
+| Full-scale error after trim on mismatch samples, each measured, trimmed and remeasured as one die (transistors) | at least -6, at most 6 | -3.4631 | % | tt temp=125 vdd=1.6 sample 8 | -3.4631 | 1.7704 | met on the schematic | extracted dac_core, the rest schematic |
 | Least margin of the pass gate to either OTA output limit, trim codes 0 and 31 (transistors) | at least 0.05 | 0.25332 | V | ss_cold | 0.25332 | 0.52751 | met on the schematic | schematic |
 | Start-up leg current once the loop runs, under 0.05% of the 16 uA reference (transistors) | at most 8 | 0.0053311 | nA | ff_hot | 4.7753e-08 | 0.0053311 | met on the schematic | extracted dac_core, the rest schematic |
 | Unit source Vsd above its Vdsat at code 255 (transistors) | at least 0.05 | 0.086039 | V | ff_hot | 0.086039 | 0.095367 | met on the schematic | extracted dac_core, the rest schematic |
 | Least cascode Vsd above its Vdsat, array and reference units, at code 255 (transistors) | at least 0.02 | 0.050922 | V | ff_hot | 0.050922 | 0.3394 | met on the schematic | extracted dac_core, the rest schematic |
-| Full-scale drift after trim, box method, with the kit's res_xhigh_po body tc1 and tc2 restored (transistors) | at most 150 | 47.026 | ppm/C | ss_cold | 22.239 | 47.026 | met on the schematic (stretch) | extracted dac_core, the rest schematic |
+| Full-scale drift after trim, box method, with the kit's res_xhigh_po body tc1 and tc2 restored (transistors) | at most 150 | 46.667 | ppm/C | ss_cold | 21.994 | 46.667 | met on the schematic (stretch) | extracted dac_core, the rest schematic |
 | Least Vsd above Vdsat of the converter's output copy and its cascode, into the bias mirror (transistors) | at least 0.02 | 0.056227 | V | ff_hot temp=-40 vdd=1.6 | 0.056227 | 0.34828 | met on the schematic | schematic |
-| Converter current within 1% of its final value from the start of a 10 us supply ramp, on mismatch samples (transistors) | at most 20 | 12.425 | us | ss_cold sample 8 | 10.308 | 12.425 | met on the schematic | extracted dac_core, the rest schematic |
-| Start-up leg current once the loop runs, on mismatch samples (transistors) | at most 8 | 0.006284 | nA | ff_hot sample 10 | 4.3467e-08 | 0.006284 | met on the schematic | extracted dac_core, the rest schematic |
+| Converter current within 1% of its final value from the start of a 10 us supply ramp, on mismatch samples (transistors) | at most 20 | 12.481 | us | ss_cold sample 2 | 10.398 | 12.481 | met on the schematic | extracted dac_core, the rest schematic |
+| Start-up leg current once the loop runs, on mismatch samples (transistors) | at most 8 | 0.0062842 | nA | ff_hot sample 10 | 4.3469e-08 | 0.0062842 | met on the schematic | extracted dac_core, the rest schematic |
 | Least margin of the pass gate to either OTA output limit, trim codes 0 and 31, on mismatch samples (transistors) | at least 0.05 | 0.25202 | V | ss_cold sample 3 | 0.25202 | 0.52841 | met on the schematic | schematic |
-| Sigma over mean of one unit source's current over the mean of the other 254 units of the same run, segment 18 alone on outp, 30 mismatch samples (transistors) | at most 0.012 | 0.010076 |  | tt, sigma/mean of 30 samples | 0.010076 | 0.010076 | met on the schematic | extracted dac_core, the rest schematic |
+| Sigma over mean of one unit source's current over the mean of the other 254 units of the same run, segment 18 alone on outp, 30 mismatch samples (transistors) | at most 0.012 | 0.0068552 |  | tt, sigma/mean of 30 samples | 0.0068552 | 0.0068552 | met on the schematic | extracted dac_core, the rest schematic |
 
 The four planted faults of the macro's configuration were caught: the start-up leg with its gate tied off
 failed startup (60 us at all three corners), the start-up leg's pull-up left on in power-down failed
-pd_supply_current_typical (0.285 uA at tt), the half binary segment failed inl (3.89 to 3.96 LSB over the 30
-runs, worst at ss_cold sample 3), and the late thermometer bit failed logic_bench (216 failed checks). In the
+pd_supply_current_typical (0.285 uA at tt), the half binary segment failed inl (3.89 to 3.95 LSB over the 30
+runs, worst at ss_cold sample 9), and the late thermometer bit failed logic_bench (216 failed checks). In the
 drawn core's configuration the missing via failed lvs.
 
 Only a run whose last line is SIGNOFF PASS is signed off, as both runs above are. `signoff/pending`, which CI
-prints, keeps the stretch row that misses as simulated, the switch saturation and unit cascode headroom
-that miss at crossings outside the corner table (`make crossings`), each with its figure, and the parts of
-the drawn converter that are not built yet: its layout and configuration, its planted via fault and the
-review cases P4, P6 and P7 that come with the drawing.
+prints, keeps the stretch row that misses as simulated, with its figure, and the parts that are not built
+yet: the drawn converter's layout and configuration, its planted via fault, and the review cases P4, P7
+and S5 that come with the drawn converter and P6 and S3 that come with the assembled macro.
 
 ## Pins
 
@@ -171,11 +173,11 @@ fall outside -0.5 to 31.5, such as a reading scaled by 2. It never clamps.
 
 ## Power-down
 
-Take en low to turn the analog part off. outp then carries leakage alone (0.029 nA at worst, row
-pd_output_current) and the macro draws 13 nA at 1.8 V and 27 C, 0.46 uA at worst at ff and 125 C (rows
+Take en low to turn the analog part off. outp then carries leakage alone (0.021 nA at worst, row
+pd_output_current) and the macro draws 13 nA at 1.8 V and 27 C, 0.48 uA at worst at ff and 125 C (rows
 pd_supply_current_typical and pd_supply_current), with clk stopped. The decoder and the drivers' latches keep
 loading codes from clk while en is low. When en rises, the outp current comes within 1% of its final value
-in 7.5 us at worst (row wake, 7.7 us on mismatch samples), at the level it held before en fell, and the
+in 7.3 us at worst (row wake, 7.4 us on mismatch samples), at the level it held before en fell, and the
 output is not valid before then. `doc/datasheet.md` gives the figures at each corner and the wake-up curve.
 
 ## Set-up and use
@@ -199,7 +201,7 @@ Two commands do all the work on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make` | builds the decoder netlist and the drawn core from source and runs the whole macro at typical, printing its figures |
-| `make check` | the test command: the unit tests, then `signoff run` in full on `signoff/dac_core.toml` and on `signoff/nooktrim.toml`, with 12 jobs (`SIGNOFF_JOBS`), since signoff gives each of the four planted faults an equal share of them |
+| `make check` | the test command: the unit tests, then `signoff run` in full on `signoff/dac_core.toml` and on `signoff/nooktrim.toml`, with 8 jobs (`SIGNOFF_JOBS`), one a core, of which signoff gives each of the four planted faults an equal share |
 
 `make bench BENCH=settle CORNER=ss_cold` runs one bench at one corner, and `make generated` types out the
 generated cell array netlist, the benches' code stimulus, the converter start and the probed top level
@@ -262,51 +264,49 @@ from node sets along the resistor chain (`benches/start/`). ngspice drops the te
 the res_xhigh_po body, so temperature figures are reported as simulated, and the `_kit` figures add the kit's
 stated body tc1 and tc2 back in a bench-side copy of that resistor.
 
-Run times of the clean-clone `.ci/run` of commit 100967b (2026-12-26, 8 cores, 36.1 minutes from the start
-of `.ci/run` to its end, and 171 core-minutes of user and system CPU time, read by GNU time around it,
-against the budget of 30 minutes and 180 core-minutes). Simulations of later work ran beside it at low
-priority, so its wall times, and the bench times below most of all, are longer than the machine gives a run
-alone. The check times are as signoff printed them. signoff
+Run times of the clean-clone `.ci/run` of commit 9754cee (2026-12-26, 8 cores, 30.9 minutes from the start
+of `.ci/run` to its end, and 175.6 core-minutes of user and system CPU time, read by GNU time around it,
+against the budget of 30 minutes and 180 core-minutes). The CPU time is within the budget and the wall time
+0.9 minutes over it: in the fault check the half binary segment's 30 inl runs go two at a time while the
+other faults' shares stand idle. The check times are as signoff printed them. signoff
 runs a bench's conditions and samples in parallel, so a check takes far less than the sum of its runs.
 
 | Check | Configuration | Seconds |
 |---|---|---|
-| drc, both of the kit's decks | dac_core | 24 |
-| lvs | dac_core | 12 |
-| pex, wiring as capacitors | dac_core | 11 |
-| spec, bench dnl_core on the extracted core at three corners | dac_core | 76 |
-| faults, layout rebuilt without one via | dac_core | 9 |
-| spec, every bench at every corner | nooktrim | 1808 |
-| faults, start-up leg, power-down pull-up, half binary segment and late decoder bit | nooktrim | 256 |
+| drc, both of the kit's decks | dac_core | 25 |
+| lvs | dac_core | 16 |
+| pex, wiring as capacitors | dac_core | 14 |
+| spec, bench dnl_core on the extracted core at three corners | dac_core | 71 |
+| faults, layout rebuilt without one via | dac_core | 12 |
+| spec, every bench at every corner | nooktrim | 1113 |
+| faults, start-up leg, power-down pull-up, half binary segment and late decoder bit | nooktrim | 640 |
 
 Wall time of each bench's runs at ss_cold in that run, from `make times` (`scripts/bench_times.py`, and for
 dnl_core the same script on `build/signoff/dac_core`), with unit_spread, which runs at tt alone, read at tt,
 and the three logic benches, which run once. A
 run's time is from its deck or command being written to the last file it left, with the other runs of the
-check sharing the cores. power_down's runs at ss_cold are its three supply points. dac_core_op took 388 s at
-ff_hot, where its operating point after the retrim was false and the point was taken again from a 30 us
-power-up.
+check sharing the cores. power_down's runs at ss_cold are its three supply points.
 
 | Bench | Netlist | Runs | Median run (s) | Longest run (s) |
 |---|---|---|---|---|
-| whole | extracted dac_core, the rest schematic | 1 | 852 | 852 |
-| settle | extracted dac_core, the rest schematic | 2 | 617 | 695 |
-| dnl_mid | extracted dac_core, the rest schematic | 10 | 24 | 26 |
-| dnl_core | extracted dac_core, the rest schematic | 10 | 25 | 35 |
-| inl_model | extracted dac_core, the rest schematic | 10 | 80 | 98 |
-| model_fs | extracted dac_core, the rest schematic | 1 | 164 | 164 |
-| fs_trimmed | extracted dac_core, the rest schematic | 9 | 28 | 34 |
-| fs_untrimmed | extracted dac_core, the rest schematic | 10 | 20 | 28 |
-| drift | extracted dac_core, the rest schematic | 1 | 68 | 68 |
-| startup | extracted dac_core, the rest schematic | 11 | 53 | 63 |
-| wake | extracted dac_core, the rest schematic | 11 | 83 | 207 |
-| power_down | extracted dac_core, the rest schematic | 3 | 195 | 217 |
-| unit_spread (at tt) | extracted dac_core, the rest schematic | 30 | 3 | 5 |
-| dac_core_op | extracted dac_core, the rest schematic | 1 | 133 | 133 |
-| reference_loop | extracted dac_core, the rest schematic | 1 | 91 | 91 |
-| loop | schematic | 11 | 9 | 16 |
-| vi_converter_op | schematic | 4 | 4 | 5 |
-| decoder_flow | RTL | 1 | 159 | 159 |
+| whole | extracted dac_core, the rest schematic | 1 | 164 | 164 |
+| settle | extracted dac_core, the rest schematic | 2 | 174 | 189 |
+| dnl_mid | extracted dac_core, the rest schematic | 10 | 14 | 15 |
+| dnl_core | extracted dac_core, the rest schematic | 10 | 14 | 14 |
+| inl_model | extracted dac_core, the rest schematic | 10 | 53 | 70 |
+| model_fs | extracted dac_core, the rest schematic | 1 | 112 | 112 |
+| fs_trimmed | extracted dac_core, the rest schematic | 9 | 25 | 27 |
+| fs_untrimmed | extracted dac_core, the rest schematic | 10 | 17 | 26 |
+| drift | extracted dac_core, the rest schematic | 1 | 42 | 42 |
+| startup | extracted dac_core, the rest schematic | 11 | 13 | 14 |
+| wake | extracted dac_core, the rest schematic | 11 | 60 | 64 |
+| power_down | extracted dac_core, the rest schematic | 3 | 42 | 42 |
+| unit_spread (at tt) | extracted dac_core, the rest schematic | 30 | 4 | 5 |
+| dac_core_op | extracted dac_core, the rest schematic | 1 | 43 | 43 |
+| reference_loop | extracted dac_core, the rest schematic | 1 | 34 | 34 |
+| loop | schematic | 11 | 5 | 6 |
+| vi_converter_op | schematic | 4 | 2 | 2 |
+| decoder_flow | RTL | 1 | 67 | 67 |
 | logic_bench | RTL | 1 | 1 | 1 |
 | logic_reset | RTL | 1 | 0 | 0 |
 

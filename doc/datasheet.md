@@ -74,8 +74,8 @@ driven from a register that holds them after trim. Tie en to vdd if you never po
 
 ## Electrical characteristics
 
-Every figure in this section comes from one run of `.ci/run` on a clean clone of commit 100967b
-(2026-12-26, 36.1 minutes on 8 cores), which ran `signoff run` in full on both configurations and ended
+Every figure in this section comes from one run of `.ci/run` on a clean clone of commit 9754cee
+(2026-12-26, 30.9 minutes on 8 cores), which ran `signoff run` in full on both configurations and ended
 SIGNOFF PASS on each. The
 tables are typed out by `python3 scripts/readme_results.py --datasheet` from signoff's own tables of that run.
 Each row is a row of the specification, judged at the corners below and, where the row says so, at every
@@ -97,70 +97,71 @@ it through the place-and-route flow, on which no transistor corner bears, so sig
 
 | Row | Parameter | Limit | Worst | Unit | Where | Status | From | Bench folder |
 |---|---|---|---|---|---|---|---|---|
-| fs_trimmed | Full-scale error from 255 uA after one-point trim at 27 C and 1.8 V (transistors) | at least -6, at most 6 | -3.1888 | % | ss_cold temp=125 vdd=1.6 | met | extracted dac_core, the rest schematic | `spec/fs_trimmed` |
-| trim_range | Trim steps to spare beyond the code that the untrimmed full scale needs, under mismatch (transistors) | at least 1 | 3.8599 | steps | ff_hot temp=27 vdd=1.8 sample 5 | met | extracted dac_core, the rest schematic | `spec/fs_untrimmed` |
-| dnl_mid | Magnitude of DNL at the 127-to-128 transition, fixed-seed mismatch (extracted array) | at most 0.5 | 0.05369 | LSB | ss_cold sample 6 | met | extracted dac_core, the rest schematic | `spec/dnl_mid` |
-| inl | INL over all codes, endpoint line, with mismatch-derived cell currents (model) | at most 1 | 0.21973 | LSB | ss_cold sample 6 | met | model, block runs on extracted dac_core, the rest schematic | `spec/inl_model` |
-| inl_stretch | INL over all codes, stretch limit (model) | at most 0.5 | 0.21973 | LSB | ss_cold sample 6 | met (stretch) | model, block runs on extracted dac_core, the rest schematic | `spec/inl_model` |
-| settling | Full-scale step settles to 0.5 LSB at 10 MS/s (extracted transistors) | at most 50 | 33.421 | ns | ss_cold | met | extracted dac_core, the rest schematic | `spec/settle` |
-| startup | Converter current within 1% of its final value, from the start of a 10 us supply ramp (transistors) | at most 20 | 12.373 | us | ss_cold | met | extracted dac_core, the rest schematic | `spec/startup` |
+| fs_trimmed | Full-scale error from 255 uA after one-point trim at 27 C and 1.8 V (transistors) | at least -6, at most 6 | -3.1544 | % | ss_cold temp=125 vdd=1.6 | met | extracted dac_core, the rest schematic | `spec/fs_trimmed` |
+| trim_range | Trim steps to spare beyond the code that the untrimmed full scale needs, under mismatch (transistors) | at least 1 | 3.5052 | steps | ff_hot temp=27 vdd=1.8 sample 5 | met | extracted dac_core, the rest schematic | `spec/fs_untrimmed` |
+| dnl_mid | Magnitude of DNL at the 127-to-128 transition, fixed-seed mismatch (extracted array) | at most 0.5 | 0.09606 | LSB | ss_cold sample 10 | met | extracted dac_core, the rest schematic | `spec/dnl_mid` |
+| inl | INL over all codes, endpoint line, with mismatch-derived cell currents (model) | at most 1 | 0.28084 | LSB | ss_cold sample 5 | met | model, block runs on extracted dac_core, the rest schematic | `spec/inl_model` |
+| inl_stretch | INL over all codes, stretch limit (model) | at most 0.5 | 0.28084 | LSB | ss_cold sample 5 | met (stretch) | model, block runs on extracted dac_core, the rest schematic | `spec/inl_model` |
+| settling | Full-scale step settles to 0.5 LSB at 10 MS/s (extracted transistors) | at most 50 | 33.343 | ns | ss_cold | met | extracted dac_core, the rest schematic | `spec/settle` |
+| startup | Converter current within 1% of its final value, from the start of a 10 us supply ramp (transistors) | at most 20 | 12.444 | us | ss_cold | met | extracted dac_core, the rest schematic | `spec/startup` |
 | stability | Phase margin of the V-to-I loop, worst over trim codes (transistors) | at least 60 | 66.203 | deg | ss_cold | met | schematic | `spec/loop` |
-| function_typical | Whole circuit, decoder to load, at 10 MS/s: worst settled code error from the endpoint line (transistors) | at most 0.5 | 0.05924 | LSB | tt | met | extracted dac_core, the rest schematic | `spec/whole` |
-| function | Whole circuit, decoder to load, at 10 MS/s: worst settled code error from the endpoint line, every corner (transistors) | at most 0.5 | 0.05924 | LSB | tt | met | extracted dac_core, the rest schematic | `spec/whole` |
-| supply_current | Supply current at 10 MS/s (transistors) | at most 650 | 319.26 | uA | tt | met | extracted dac_core, the rest schematic | `spec/whole` |
-| model_agreement | Model full scale against the transistors at the same corner | at least -1, at most 1 | 0.0458 | % | ss_cold | met | model against extracted dac_core, the rest schematic | `spec/model_fs` |
+| function_typical | Whole circuit, decoder to load, at 10 MS/s: worst settled code error from the endpoint line (transistors) | at most 0.5 | 0.06343 | LSB | tt | met | extracted dac_core, the rest schematic | `spec/whole` |
+| function | Whole circuit, decoder to load, at 10 MS/s: worst settled code error from the endpoint line, every corner (transistors) | at most 0.5 | 0.06529 | LSB | ss_cold | met | extracted dac_core, the rest schematic | `spec/whole` |
+| supply_current | Supply current at 10 MS/s (transistors) | at most 650 | 321.85 | uA | tt | met | extracted dac_core, the rest schematic | `spec/whole` |
+| model_agreement | Model full scale against the transistors at the same corner | at least -1, at most 1 | 0.0457 | % | ss_cold | met | model against extracted dac_core, the rest schematic | `spec/model_fs` |
 | logic_bench | Self-checking bench of the decoder around the model: failed checks | at most 0 | 0 |  | tt | met | RTL and model | `spec/logic_bench` |
 | logic_bench_codes | Self-checking bench of the decoder around the model: input codes checked | at least 256 | 1460 |  | tt | met | RTL and model | `spec/logic_bench` |
 | logic_reset | Decoder outputs unknown after reset | at most 0 | 0 |  | tt | met | RTL | `spec/logic_reset` |
 | flow_setup_slack | Worst setup slack of the routed decoder, slow and fast corners, 5% derate | at least 0 | 47.603 | ns | tt | met | RTL | `spec/decoder_flow` |
 | flow_hold_slack | Worst hold slack of the routed decoder, slow and fast corners, 5% derate | at least 0 | 0.4192 | ns | tt | met | RTL | `spec/decoder_flow` |
 | flow_violations | Routing, DRC and antenna violations of the routed decoder | at most 0 | 0 |  | tt | met | RTL | `spec/decoder_flow` |
-| drift_stretch | Full-scale drift after trim, box method, -40 to 125 C (transistors) | at most 150 | 264.16 | ppm/C | ss_cold | missed (stretch) | extracted dac_core, the rest schematic | `spec/drift` |
+| drift_stretch | Full-scale drift after trim, box method, -40 to 125 C (transistors) | at most 150 | 264.52 | ppm/C | ss_cold | missed (stretch) | extracted dac_core, the rest schematic | `spec/drift` |
 
 The drawn core alone, with the converter's schematic and the output load, switch gates driven through
 1 kOhm:
 
 | Row | Parameter | Limit | Worst | Unit | Where | Status | From | Bench folder |
 |---|---|---|---|---|---|---|---|---|
-| dnl_mid | Magnitude of DNL at the 127-to-128 transition on the extracted core alone, fixed-seed mismatch | at most 0.5 | 0.05369 | LSB | ss_cold sample 6 | met | extracted dac_core, the rest schematic | `spec/dnl_core` |
+| dnl_mid | Magnitude of DNL at the 127-to-128 transition on the extracted core alone, fixed-seed mismatch | at most 0.5 | 0.09627 | LSB | ss_cold sample 10 | met | extracted dac_core, the rest schematic | `spec/dnl_core` |
 
 The flow rows time the routed decoder at the kit's sky130hd Liberty corners ss_n40C_1v60 and ff_n40C_1v95,
 which bound 1.6 to 2.0 V and -40 to 125 C among the corners that the kit provides, with a 5% derate and a
 100 ns clock. The worst setup slack, 47.6 ns, is at the slow corner, and the worst hold slack, 0.42 ns, at the
 fast one.
 
-The drift row is a stretch goal. It misses as simulated, 254.5 to 264.2 ppm/C over the three corners, because
+The drift row is a stretch goal. It misses as simulated, 254.8 to 264.5 ppm/C over the three corners, because
 ngspice drops the res_xhigh_po body coefficient. With the kit's coefficients restored the same bench gives
-22.2 to 47.0 ppm/C (`drift.ppm_per_c_kit`), and full scale after trim stays within -1.07% to +0.51% over
+22.0 to 46.7 ppm/C (`drift.ppm_per_c_kit`), and full scale after trim stays within -1.03% to +0.55% over
 supply and temperature (`fs_trimmed.error_kit_pct`).
 
 | Further figure, same run | Worst | Where |
 |---|---|---|
-| Full-scale error after trim into the load at its own voltage | -3.23% | ss_cold, 1.6 V, 125 C |
-| Full-scale error after trim, 10 mismatch samples | -3.35% | tt, 1.6 V, 125 C, sample 6 |
-| DNL over all codes (model, 10 samples at each corner) | 0.133 LSB | ss_cold, sample 8 |
+| Full-scale error after trim into the load at its own voltage | -3.20% | ss_cold, 1.6 V, 125 C |
+| Full-scale error after trim, 10 mismatch samples | -3.46% | tt, 1.6 V, 125 C, sample 8 |
+| DNL over all codes (model, 10 samples at each corner) | 0.127 LSB | ss_cold, sample 3 |
 | Start-up leg current once running | 0.0063 nA | ff_hot, sample 10 |
 | OTA output window margin at trim codes 0 and 31 | 0.252 V | ss_cold, sample 3 |
 | Converter loop gain, least over trim codes 0 and 31 | 58.9 dB | ff_hot |
 | Unit source Vsd above Vdsat at code 255 | 0.086 V | ff_hot |
 | Cascode Vsd above Vdsat at code 255 | 0.051 V | ff_hot |
-| On switch Vsd above Vdsat at code 255, gates at the low level (row switch_saturation) | 0.068 V | ss_cold |
-| Full-scale settling at 125 C (row settling_hot) | 37.3 ns | ss_cold, 125 C |
-| Phase margin of the low-level loop (row low_level_stability) | 77.6 deg | ss_cold |
-| Switch low level vlow | 0.12 to 0.67 V | ss_cold to ff_hot |
+| On switch Vsd above Vdsat at code 255, gates at the low level (row switch_saturation) | 0.254 V | ss_cold |
+| Full-scale settling at 125 C (row settling_hot) | 37.1 ns | ss_cold, 125 C |
+| Largest excursion of vlow through a full-scale step (rows low_level_bump, low_level_bump_hot) | 25.2 mV | ff_hot |
+| Phase margin of the low-level loop (row low_level_stability) | 74.1 deg | ss_cold |
+| Switch low level vlow at code 255 (`dac_core_op`) | 0.28 to 0.84 V | ss_cold to ff_hot |
 | Outp current within 1% after the supply ramp | 15.0 us | ss_cold |
-| Outp current within 1% after en rises (row wake) | 7.49 us | ss_cold |
+| Outp current within 1% after en rises (row wake) | 7.34 us | ss_cold |
 
 ## Operation
 
 Drive code[7:0] from a register clocked by clk, so that the code settles away from the rising edge. The
 decoder samples the code at a rising edge, and the switch drivers pass it to the current switches at the
 next falling edge, half a period later. At 10 MS/s the output therefore moves 50 ns after the sampling edge,
-and a full-scale step settles to 0.5 LSB within 33.4 ns of that at worst (row settling), and within 37.3 ns at 125 C (row settling_hot). Code 255 puts 255 LSB on outp and none on
+and a full-scale step settles to 0.5 LSB within 33.3 ns of that at worst (row settling), and within 37.1 ns at 125 C (row settling_hot). Code 255 puts 255 LSB on outp and none on
 outn, and code 0 does the reverse, so outp plus outn is always full scale. With rst_n low the register holds
 code 0, and the output reaches code 0 by the next falling edge of clk.
 
-The macro draws 319.3 uA at 1.8 V and 27 C while the code changes at 10 MS/s (row supply_current), of
+The macro draws 321.8 uA at 1.8 V and 27 C while the code changes at 10 MS/s (row supply_current), of
 which about 255 uA is the full scale itself.
 
 ## Power-down and wake-up
@@ -181,12 +182,12 @@ the same time.
 
 | Row | Figure | Limit | Worst | Where |
 |---|---|---|---|---|
-| pd_supply_current | Supply current with en low, clk stopped low, code 255 held | at most 5 uA | 0.455 uA | ff_hot |
-| pd_supply_current_typical | The same at 1.8 V and 27 C | at most 0.1 uA | 0.0133 uA | tt |
-| pd_output_current | outp current with en low, at 1.6 and 2.0 V | at most 10 nA | 0.029 nA | ss_cold, 1.6 V |
-| wake | outp current within 1% after en rises, trim 17, code 255 | at most 20 us | 7.49 us | ss_cold |
-| wake_mismatch | The same on 10 mismatch samples at each corner | at most 20 us | 7.72 us | ss_cold, sample 6 |
-| wake_stretch | The same against the stretch limit | at most 10 us | 7.49 us | ss_cold |
+| pd_supply_current | Supply current with en low, clk stopped low, code 255 held | at most 5 uA | 0.480 uA | ff_hot |
+| pd_supply_current_typical | The same at 1.8 V and 27 C | at most 0.1 uA | 0.0130 uA | tt |
+| pd_output_current | outp current with en low, at 1.6 and 2.0 V | at most 10 nA | 0.021 nA | ss_cold, 1.6 V |
+| wake | outp current within 1% after en rises, trim 17, code 255 | at most 20 us | 7.34 us | ss_cold |
+| wake_mismatch | The same on 10 mismatch samples at each corner | at most 20 us | 7.38 us | ss_cold, sample 1 |
+| wake_stretch | The same against the stretch limit | at most 10 us | 7.34 us | ss_cold |
 
 The figures come from the CI run named under "Electrical characteristics". Each power-down figure is an
 average over 5 us, 30 us after en fell, in a transient from power-up, so the latches hold the state that
@@ -194,9 +195,9 @@ the clock left in them. The analog blocks draw all of the power-down current but
 
 | Corner | Supply | Analog blocks | Decoder | outn | Converter within 1% after en |
 |---|---|---|---|---|---|
-| tt | 0.0133 uA | 0.0124 uA | 0.0009 uA | 3.6 nA | 2.91 us |
-| ss_cold | 0.0099 uA | 0.0092 uA | 0.0006 uA | 2.2 nA | 4.08 us |
-| ff_hot | 0.455 uA | 0.417 uA | 0.038 uA | 365 nA | 2.76 us |
+| tt | 0.0130 uA | 0.0121 uA | 0.0009 uA | 3.2 nA | 2.91 us |
+| ss_cold | 0.0100 uA | 0.0093 uA | 0.0006 uA | 2.4 nA | 4.09 us |
+| ff_hot | 0.480 uA | 0.442 uA | 0.038 uA | 365 nA | 2.76 us |
 
 Outside the corner table, at ss, 1.6 V and 125 C, the wake takes 11.7 us, past the 10 us stretch limit, and
 at most 8.5 us at the other crossings that `make crossings` runs (`doc/design_notes.rst`).
@@ -264,9 +265,9 @@ can't be point-symmetric, keeps an error. A bowl of 1 mV from the centre to a co
 
 | Corner | Model, code 255, trim 17 | Transistors | Error | Converter fit within |
 |---|---|---|---|---|
-| tt | 254.57 uA | 254.47 uA | +0.039% | 0.26% |
-| ss_cold | 228.52 uA | 228.41 uA | +0.046% | 0.28% |
-| ff_hot | 287.26 uA | 287.16 uA | +0.035% | 0.27% |
+| tt | 254.67 uA | 254.57 uA | +0.039% | 0.26% |
+| ss_cold | 228.62 uA | 228.51 uA | +0.046% | 0.28% |
+| ff_hot | 287.36 uA | 287.26 uA | +0.036% | 0.27% |
 
 Full scale in this table is untrimmed, at trim 17. The fit column is the worst error of the model's
 reference current over the converter run's 32 trim codes at 27 C and 8 temperatures at trim 17. The
@@ -275,7 +276,7 @@ converter run now takes its points from a supply ramp (`nooktrim/converter_start
 ## Typical curves
 
 Each plot was drawn by `scripts/plots.py` (`make plots`) from the run folders of the same CI run of commit
-100967b, and its footer names the runs it used.
+9754cee, and its footer names the runs it used.
 
 ![Full scale against temperature](plots/drift.png)
 
@@ -284,7 +285,7 @@ res_xhigh_po coefficients restored. The simulated slope comes from the coefficie
 
 ![Transfer curve, INL and DNL](plots/inl.png)
 
-The transfer curve, INL and DNL of the worst of the 30 model runs (ss_cold, sample 2). The steps of INL at the
+The transfer curve, INL and DNL of the worst of the 30 model runs (ss_cold, sample 5). The steps of INL at the
 major transitions come from the unary segments' mismatch, and the small ripple within each 16 codes from the
 binary segments'.
 
@@ -302,7 +303,7 @@ reaches 1% of its final value by 12.4 us at ss_cold, and the outp current by 15.
 
 The same circuit with the whole macro's decoder, drivers, clamp and low-level reference, powered up with en
 low, en raised at 12 us, taken low at 33 us and raised again at 38 us, code 255 held. The outp current comes
-within 1% of its final value 6.2 to 7.5 us after each rise, and rises without overshoot. The brief spike of the converter's current as en
+within 1% of its final value 6.4 to 7.3 us after each rise, and rises without overshoot. The brief spike of the converter's current as en
 falls is the en edge coupled into the pass gate through the gate hold's own capacitance, before the hold
 pulls the gate to vdd.
 
