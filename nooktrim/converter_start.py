@@ -8,9 +8,10 @@ so the converter-alone decks take every point as the end of a short transient in
 every pin tied to it rise from 0 in RAMP_US, the output is read at CHECK_US and STOP_US, and the point
 counts only if the two readings agree within SETTLED. The decks that also hold the drawn core take operating
 points first, since a ramp costs them about 16 s a point, and go to the ramps through with_ramp_fallback
-only where the solver failed or a point is false; the full-scale benches take a false point alone again. The transient runs at RELTOL, since ngspice's
-default tolerance leaves a steady current wandering by about 1e-4 of itself, and by Gear's method, since
-the trapezoidal rule can leave a capacitive current ringing in an ammeter without decay.
+only where the solver failed or a point is false; the full-scale benches take a false point alone again.
+The transient runs at RELTOL, since ngspice's default tolerance leaves a steady current wandering by about
+1e-4 of itself, and by Gear's method, since the trapezoidal rule can leave a capacitive current ringing in
+an ammeter without decay.
 
 The plain benches, whose own transients start from an operating point, keep the chain node sets.
 """

@@ -182,11 +182,10 @@ def measure(environment, name, points, kit_tc=False, loaded=False):
 
     def run(subset, ramp):
         deck_text = deck(environment, step_lines(subset, loaded, ramp=ramp), kit_tc, ramp=ramp)
-        values = ngspice.run(deck_text, environment.folder / f"{name}{'_ramp' if ramp else ''}.sp")
-        return values, subset
+        return ngspice.run(deck_text, environment.folder / f"{name}{'_ramp' if ramp else ''}.sp")
 
     def operating_points():
-        values, _ = run(points, False)
+        values = run(points, False)
         found, into_load, false = {}, {}, []
 
         # Read each point, setting aside the false ones
@@ -203,15 +202,13 @@ def measure(environment, name, points, kit_tc=False, loaded=False):
         return found, into_load, false
 
     def ramps():
-        values, _ = run(points, True)
-        return (*readings(values, name, points, loaded, ramp=True), [])
+        return (*readings(run(points, True), name, points, loaded, ramp=True), [])
 
     found, into_load, false = converter_start.with_ramp_fallback(name, operating_points, ramps)
 
     # Take the false points again from ramps
     if false:
-        values, _ = run(false, True)
-        one, load = readings(values, name, false, loaded, ramp=True)
+        one, load = readings(run(false, True), name, false, loaded, ramp=True)
         found.update(one)
         into_load.update(load)
     return (found, into_load) if loaded else found
