@@ -938,7 +938,15 @@ CI with the scaled switches
    minutes and 175.6 core-minutes, within the 180 core-minutes of the budget and 0.9 minutes over its wall
    time: in the fault check, 640 s, the half binary segment's 30 inl runs go two at a time while the other
    faults' jobs stand idle. wake (30 core-minutes), inl_model (26), fs_trimmed (22) and the inl fault (20)
-   now take the most.
+   now take the most. The next clean-clone run, of commit 1172735, which changed only a helper's return
+   value in ``nooktrim/fullscale.py``, gave the same signoff tables to the last digit but took 39.5 minutes
+   and 214.4 core-minutes, with nothing else running on the machine: its decks took 10 to 90% longer than
+   the same decks in the run before (wake 35 core-minutes, inl_model 34, fs_trimmed 33, startup 13.5 against
+   7.6). On this machine the budget holds in one run and misses in the next. The places to save next are the
+   inl core run's 21 operating points, each from full gmin stepping (about 515 Newton iterations each, 35 s
+   of a run; a DC sweep through the same gate states was tried and took longer, since ngspice stepped gmin
+   at every sweep point), and fs_trimmed's measurement at 27 C and 1.8 V, which each of a corner's nine
+   supply and temperature runs repeats.
 
 Unit spread after the switch fingers
    In the CI run of commit 9754cee the row ``unit_spread`` read 0.69% against the 1.01% of the Pelgrom figure,

@@ -49,9 +49,10 @@ the code. The decoder stays powered and keeps sampling, so the output comes back
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 9754cee with an empty HOME
-(2026-12-26, 30.9 minutes on 8 cores, 175.6 core-minutes of CPU), which ran `signoff run` in full on both
-configurations and ended SIGNOFF PASS on each. Nothing else ran on the machine during it. The tables are typed out by `python3 scripts/readme_results.py
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 1172735 with an empty HOME
+(2026-12-26, 39.5 minutes on 8 cores, 214.4 core-minutes of CPU), which ran `signoff run` in full on both
+configurations and ended SIGNOFF PASS on each. Nothing else ran on the machine during it. The run before it,
+of commit 9754cee, whose benches and circuits are the same, gave the same signoff tables to the last digit. The tables are typed out by `python3 scripts/readme_results.py
 signoff/dac_core.toml=build/signoff/dac_core signoff/nooktrim.toml=build/signoff/nooktrim` from signoff's own
 tables, with the Status column as signoff printed it. `doc/datasheet.md` gives the specification's rows with
 their source, and its curves come from the same run.
@@ -264,22 +265,25 @@ from node sets along the resistor chain (`benches/start/`). ngspice drops the te
 the res_xhigh_po body, so temperature figures are reported as simulated, and the `_kit` figures add the kit's
 stated body tc1 and tc2 back in a bench-side copy of that resistor.
 
-Run times of the clean-clone `.ci/run` of commit 9754cee (2026-12-26, 8 cores, 30.9 minutes from the start
-of `.ci/run` to its end, and 175.6 core-minutes of user and system CPU time, read by GNU time around it,
-against the budget of 30 minutes and 180 core-minutes). The CPU time is within the budget and the wall time
-0.9 minutes over it: in the fault check the half binary segment's 30 inl runs go two at a time while the
-other faults' shares stand idle. The check times are as signoff printed them. signoff
+Run times of the clean-clone `.ci/run` of commit 1172735 (2026-12-26, 8 cores, 39.5 minutes from the start
+of `.ci/run` to its end, and 214.4 core-minutes of user and system CPU time, read by GNU time around it,
+against the budget of 30 minutes and 180 core-minutes). This run missed both budgets. The run of commit
+9754cee just before it, with the same benches and circuits and nothing else running beside it, took 30.9
+minutes and 175.6 core-minutes: the same decks take 10 to 90% longer from one run to the next on this
+machine (`doc/design_notes.rst`, "CI with the scaled switches"). In the fault check the half binary
+segment's 30 inl runs go two at a time while the other faults' shares stand idle. The check times are as
+signoff printed them. signoff
 runs a bench's conditions and samples in parallel, so a check takes far less than the sum of its runs.
 
 | Check | Configuration | Seconds |
 |---|---|---|
-| drc, both of the kit's decks | dac_core | 25 |
-| lvs | dac_core | 16 |
-| pex, wiring as capacitors | dac_core | 14 |
-| spec, bench dnl_core on the extracted core at three corners | dac_core | 71 |
-| faults, layout rebuilt without one via | dac_core | 12 |
-| spec, every bench at every corner | nooktrim | 1113 |
-| faults, start-up leg, power-down pull-up, half binary segment and late decoder bit | nooktrim | 640 |
+| drc, both of the kit's decks | dac_core | 26 |
+| lvs | dac_core | 17 |
+| pex, wiring as capacitors | dac_core | 16 |
+| spec, bench dnl_core on the extracted core at three corners | dac_core | 87 |
+| faults, layout rebuilt without one via | dac_core | 15 |
+| spec, every bench at every corner | nooktrim | 1454 |
+| faults, start-up leg, power-down pull-up, half binary segment and late decoder bit | nooktrim | 795 |
 
 Wall time of each bench's runs at ss_cold in that run, from `make times` (`scripts/bench_times.py`, and for
 dnl_core the same script on `build/signoff/dac_core`), with unit_spread, which runs at tt alone, read at tt,
@@ -289,24 +293,24 @@ check sharing the cores. power_down's runs at ss_cold are its three supply point
 
 | Bench | Netlist | Runs | Median run (s) | Longest run (s) |
 |---|---|---|---|---|
-| whole | extracted dac_core, the rest schematic | 1 | 164 | 164 |
-| settle | extracted dac_core, the rest schematic | 2 | 174 | 189 |
-| dnl_mid | extracted dac_core, the rest schematic | 10 | 14 | 15 |
-| dnl_core | extracted dac_core, the rest schematic | 10 | 14 | 14 |
-| inl_model | extracted dac_core, the rest schematic | 10 | 53 | 70 |
-| model_fs | extracted dac_core, the rest schematic | 1 | 112 | 112 |
-| fs_trimmed | extracted dac_core, the rest schematic | 9 | 25 | 27 |
-| fs_untrimmed | extracted dac_core, the rest schematic | 10 | 17 | 26 |
-| drift | extracted dac_core, the rest schematic | 1 | 42 | 42 |
-| startup | extracted dac_core, the rest schematic | 11 | 13 | 14 |
-| wake | extracted dac_core, the rest schematic | 11 | 60 | 64 |
-| power_down | extracted dac_core, the rest schematic | 3 | 42 | 42 |
+| whole | extracted dac_core, the rest schematic | 1 | 185 | 185 |
+| settle | extracted dac_core, the rest schematic | 2 | 200 | 209 |
+| dnl_mid | extracted dac_core, the rest schematic | 10 | 16 | 17 |
+| dnl_core | extracted dac_core, the rest schematic | 10 | 17 | 19 |
+| inl_model | extracted dac_core, the rest schematic | 10 | 67 | 89 |
+| model_fs | extracted dac_core, the rest schematic | 1 | 130 | 130 |
+| fs_trimmed | extracted dac_core, the rest schematic | 9 | 44 | 46 |
+| fs_untrimmed | extracted dac_core, the rest schematic | 10 | 26 | 36 |
+| drift | extracted dac_core, the rest schematic | 1 | 53 | 53 |
+| startup | extracted dac_core, the rest schematic | 11 | 25 | 30 |
+| wake | extracted dac_core, the rest schematic | 11 | 67 | 69 |
+| power_down | extracted dac_core, the rest schematic | 3 | 51 | 54 |
 | unit_spread (at tt) | extracted dac_core, the rest schematic | 30 | 4 | 5 |
-| dac_core_op | extracted dac_core, the rest schematic | 1 | 43 | 43 |
-| reference_loop | extracted dac_core, the rest schematic | 1 | 34 | 34 |
-| loop | schematic | 11 | 5 | 6 |
-| vi_converter_op | schematic | 4 | 2 | 2 |
-| decoder_flow | RTL | 1 | 67 | 67 |
+| dac_core_op | extracted dac_core, the rest schematic | 1 | 54 | 54 |
+| reference_loop | extracted dac_core, the rest schematic | 1 | 48 | 48 |
+| loop | schematic | 11 | 7 | 7 |
+| vi_converter_op | schematic | 4 | 3 | 4 |
+| decoder_flow | RTL | 1 | 68 | 68 |
 | logic_bench | RTL | 1 | 1 | 1 |
 | logic_reset | RTL | 1 | 0 | 0 |
 
