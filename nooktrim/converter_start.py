@@ -9,6 +9,9 @@ every pin tied to it rise from 0 in RAMP_US, the output is read at CHECK_US and 
 counts only if the two readings agree within SETTLED. The decks that also hold the drawn core take operating
 points first, since a ramp costs them about 16 s a point, and go to the ramps through with_ramp_fallback
 only where the solver failed or a point is false; the full-scale benches take a false point alone again.
+Their first deck finds its point by gmin stepping from the chain node sets and writes every node voltage
+(point_lines); their later decks of the same circuit text hold every node there (held_start), which cuts an
+operating point with the drawn core from about 450 Newton steps to about ten.
 The transient runs at RELTOL, since ngspice's default tolerance leaves a steady current wandering by about
 1e-4 of itself, and by Gear's method, since the trapezoidal rule can leave a capacitive current ringing in
 an ammeter without decay.
@@ -47,6 +50,10 @@ METHOD = "gear"
 SETTLED = 1e-5
 UNSETTLED = "converter_start: unsettled point"
 RAMPED = "fullscale: operating point failed, every point taken again from a supply ramp"
+
+# Tolerance of the operating points that start from an earlier run's point (held_start)
+HELD_RELTOL = 1e-5
+NODE_LINE = re.compile(r"\.ic\s+v\(([^()\s]+)\)\s*=\s*([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)")
 
 # Windows of one ramp that holds several states, such as the converter's trim codes or the core's gate
 # settings: the first state is read at STOP_US, each later one a window after the one before, and each is
@@ -207,6 +214,37 @@ def start(text, instances):
     for path, code, *outer in instances:
         lines += nodeset_lines(text, path, code, *outer)
     return "\n".join(lines)
+
+
+def point_lines(file_name):
+    """Control lines that write every node voltage of the last operating point to file_name in the run folder,
+    as .ic lines, for held_start() to read. ngspice lowercases the name, so it must be lowercase."""
+    if file_name != file_name.lower():
+        raise StartError(f"{file_name} is not lowercase, and ngspice writes node files under lowercase names")
+    return [f"wrnodev {file_name}"]
+
+
+def held_start(path, skip=()):
+    """The start of a deck that holds every node at the point that an earlier run of the same circuit text wrote
+    through point_lines(), with the tolerance at HELD_RELTOL. Nodes named in skip are left free: ngspice's KLU
+    solver can set no node that only a voltage source drives, such as a bench's probe, and aborts the run.
+
+    Each operating point still starts afresh in ngspice, but from node sets at that point, so the Newton
+    iteration converges in about ten steps, where gmin stepping from zero takes about 450; ngspice falls back
+    to gmin stepping by itself where it does not. The tighter tolerance keeps a point started near, rather
+    than at, its solution to 1e-7 of the gmin-stepped one, where the default left 6e-5 (converter, 5% off)."""
+    path = Path(path)
+    if not path.is_file():
+        raise ngspice.SimulationError(f"{path} is missing, so the deck has no point to start from")
+    text = path.read_text()
+    lines = [line for line in text.split("\n") if line.strip() and not line.startswith("*")]
+    nodes = [NODE_LINE.fullmatch(line.strip()) for line in lines]
+    if not lines or not all(nodes):
+        raise ngspice.SimulationError(f"{path} holds no node voltage or a line that is no finite one")
+    nodes = [(found[1], found[2]) for found in nodes if found[1].lower() not in {name.lower() for name in skip}]
+    lines = [f"* Every node held at the point of {path.name}, written by an earlier run of the same circuit",
+             f".option reltol={HELD_RELTOL:g}"]
+    return "\n".join(lines + [f".nodeset v({node})={volts}" for node, volts in nodes])
 
 
 def ramped(level):

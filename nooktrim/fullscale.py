@@ -20,6 +20,8 @@ KIT_TC_NAME = "kit_tc_res_xhigh_po"
 DRIFT_TABLE = "drift.csv"
 
 CORE = ngspice.ROOT / "benches" / "core.inc"
+# Nodes of benches/core.inc that only a voltage source drives, its differential output probe
+PROBES = ("outdiff",)
 
 DECK = """* Full-scale measurement of the converter and core
 .include {header}
@@ -55,12 +57,13 @@ def trim_bits(code):
     return [(code >> bit) & 1 for bit in range(design.TRIM_BITS)]
 
 
-def deck(environment, steps, kit_tc=False, first_code=design.TRIM_MEASURE_CODE, ramp=False):
+def deck(environment, steps, kit_tc=False, first_code=design.TRIM_MEASURE_CODE, ramp=False, held=None):
     """A deck whose circuit text does not depend on the steps, so a seed draws the same sample in every run.
 
     With ramp set, the supply, trim pins and off gates rise together and every point is the end of a supply
     ramp (nooktrim/converter_start.py); without it, every point is an operating point started from the
-    chain node sets."""
+    chain node sets by gmin stepping, or, where held names the node file of an earlier deck of the same
+    circuit text, from every node held at that deck's point."""
     drive = "\n".join([f"rgate_p{k} gate_on swp{k} 1k" for k in range(19)] + [f"rgate_n{k} gate_off swn{k} 1k" for k in range(19)])
     params = " ".join(f"t{bit}={value}" for bit, value in enumerate(trim_bits(first_code)))
     netlist = environment.netlist
@@ -74,7 +77,8 @@ def deck(environment, steps, kit_tc=False, first_code=design.TRIM_MEASURE_CODE, 
                            trim_params=params, meter_ohms=AMMETER_OHMS, gate_drive=drive,
                            start=converter_start.ramp_options(), steps=steps)
         return converter_start.ramp_sources(text)
-    start = converter_start.start(environment.netlist.read_text(), [("xconverter", first_code)])
+    start = (converter_start.held_start(held, skip=PROBES) if held
+             else converter_start.start(environment.netlist.read_text(), [("xconverter", first_code)]))
     return DECK.format(header=environment.header, netlist=netlist, kit_tc=kit_text, core=f".include {CORE}",
                        trim_params=params, meter_ohms=AMMETER_OHMS, gate_drive=drive, start=start, steps=steps)
 
@@ -114,27 +118,52 @@ def kit_tc_resistor(header):
     return "* kit res_xhigh_po with its body temperature coefficients restored\n" + sub
 
 
+# Every element of the deck and of benches/core.inc whose value follows a parameter that a point sets, with
+# that value, so that an operating point can alter each one where a reset would parse the whole deck again
+PARAMETER_ELEMENTS = {"vsupply": "{vdd}", "vgate_off": "{vdd}", "rammeter": "{meter_ohms}",
+                      **{f"vtrim{bit}": f"{{t{bit}*vdd}}" for bit in range(design.TRIM_BITS)}}
+
+
+def parameter_lines(vdd, code, ohms):
+    """alter lines that set every element of PARAMETER_ELEMENTS to its value at vdd, trim code and ammeter
+    shunt, as alterparam and a reset would."""
+    bits = trim_bits(code)
+    values = {"vsupply": vdd, "vgate_off": vdd, "rammeter": ohms, **{f"vtrim{bit}": bits[bit] * vdd for bit in range(len(bits))}}
+    if sorted(values) != sorted(PARAMETER_ELEMENTS):
+        raise ngspice.SimulationError("the altered elements are not those that follow the point's parameters")
+    return [f"alter {name} = {value:g}" if name.startswith("r") else f"alter {name} dc = {value:g}"
+            for name, value in values.items()]
+
+
 def step_lines(points, loaded=False, ramp=False):
     """Control lines that measure full scale at (label, vdd, temp, trim code) points in one run, each an
     operating point, or the end of a supply ramp where ramp is set.
 
-    With loaded set, each point is measured a second time with the ammeter open, as the current that the
-    output load takes at its own voltage."""
+    An operating point alters the sources and the ammeter's shunt and sets the temperature, which ngspice
+    applies to the next analysis, temperature expressions included; a ramp sets the parameters and parses
+    the deck again, since its sources rise from zero as expressions of them. With loaded set, each point is
+    measured a second time with the ammeter open, as the current that the output load takes at its own
+    voltage."""
     lines = []
     for label, vdd, temp, code in points:
-        params = " ".join(f"t{bit}={value}" for bit, value in enumerate(trim_bits(code)))
         figures = [(f"ifs_{label}", "i(vammeter)", "1e6")]
-        lines += [f"alterparam vdd={vdd}", *(f"alterparam {part}" for part in params.split()),
-                  f"alterparam meter_ohms={AMMETER_OHMS:g}", "reset", f"option temp={temp}"]
-        lines += (converter_start.ramp_lines([*figures, (f"vres_{label}", "v(xconverter.vres)", "")],
-                                             [(f"m_{label}", "i(vammeter)")])
-                  if ramp else operating_point(f"vres_{label}", figures))
+        if ramp:
+            lines += [f"alterparam vdd={vdd}", *(f"alterparam t{bit}={value}" for bit, value in enumerate(trim_bits(code))),
+                      f"alterparam meter_ohms={AMMETER_OHMS:g}", "reset", f"option temp={temp}"]
+            lines += converter_start.ramp_lines([*figures, (f"vres_{label}", "v(xconverter.vres)", "")],
+                                                [(f"m_{label}", "i(vammeter)")])
+        else:
+            lines += [*parameter_lines(vdd, code, AMMETER_OHMS), f"option temp={temp}"]
+            lines += operating_point(f"vres_{label}", figures)
         if loaded:
             figures = [(f"iload_{label}", "i(vload_p)", "1e6"), (f"vout_{label}", "v(outp)", "")]
-            lines += [f"alterparam meter_ohms={OPEN_OHMS:g}", "reset", f"option temp={temp}"]
-            lines += (converter_start.ramp_lines([*figures, (f"vresload_{label}", "v(xconverter.vres)", "")],
-                                                 [(f"l_{label}", "i(vload_p)")])
-                      if ramp else operating_point(f"vresload_{label}", figures))
+            if ramp:
+                lines += [f"alterparam meter_ohms={OPEN_OHMS:g}", "reset", f"option temp={temp}"]
+                lines += converter_start.ramp_lines([*figures, (f"vresload_{label}", "v(xconverter.vres)", "")],
+                                                    [(f"l_{label}", "i(vload_p)")])
+            else:
+                lines += parameter_lines(vdd, code, OPEN_OHMS)
+                lines += operating_point(f"vresload_{label}", figures)
     return "\n".join(lines)
 
 
@@ -171,17 +200,25 @@ def readings(values, name, points, loaded=False, ramp=False):
     return found, into_load
 
 
-def measure(environment, name, points, kit_tc=False, loaded=False):
+def measure(environment, name, points, kit_tc=False, loaded=False, start=None, keep=None):
     """Full scale in uA at each point, and the load current too when loaded, after checking the resistor node.
 
-    Every point is first an operating point. Where ngspice's solver fails on the deck, as when res_xhigh_po's
-    voltage coefficient overflows during gmin stepping, the deck runs again with every point the end of a
-    supply ramp, which costs about 16 s a point with the drawn core against 1 s. A false point is taken
-    again from a ramp alone, and the other points keep their operating points. Any other failure, a missing
-    figure among them, stops the bench."""
+    Every point is first an operating point, found by gmin stepping from the chain node sets, or, where start
+    names the node file of an earlier deck of the same circuit text, from every node held at its point. With
+    keep, a lowercase file name, the deck writes its last point's node voltages there for a later deck.
+    Where ngspice's solver fails on the deck, as when res_xhigh_po's voltage coefficient overflows during
+    gmin stepping, the deck runs again with every point the end of a supply ramp, which costs about 16 s a
+    point with the drawn core against 1 s, and writes no node file. A false point is taken again from a ramp
+    alone, and the other points keep their operating points. Any other failure, a missing figure among
+    them, stops the bench."""
+    if keep:
+        (environment.folder / keep).unlink(missing_ok=True)
 
     def run(subset, ramp):
-        deck_text = deck(environment, step_lines(subset, loaded, ramp=ramp), kit_tc, ramp=ramp)
+        steps = step_lines(subset, loaded, ramp=ramp)
+        if keep and not ramp:
+            steps += "\n" + "\n".join(converter_start.point_lines(keep))
+        deck_text = deck(environment, steps, kit_tc, ramp=ramp, held=None if ramp else start)
         return ngspice.run(deck_text, environment.folder / f"{name}{'_ramp' if ramp else ''}.sp")
 
     def operating_points():
@@ -202,9 +239,16 @@ def measure(environment, name, points, kit_tc=False, loaded=False):
         return found, into_load, false
 
     def ramps():
+        # The failed deck may have written its node file, which no later deck may start from
+        if keep:
+            (environment.folder / keep).unlink(missing_ok=True)
         return (*readings(run(points, True), name, points, loaded, ramp=True), [])
 
     found, into_load, false = converter_start.with_ramp_fallback(name, operating_points, ramps)
+
+    # Nor from a deck with a false point
+    if keep and false:
+        (environment.folder / keep).unlink(missing_ok=True)
 
     # Take the false points again from ramps
     if false:
@@ -212,6 +256,13 @@ def measure(environment, name, points, kit_tc=False, loaded=False):
         found.update(one)
         into_load.update(load)
     return (found, into_load) if loaded else found
+
+
+def kept(environment, name):
+    """The node file that an earlier measure() of the run kept under name, or None where it kept none because it
+    fell back to a ramp or met a false point; a later deck then starts by gmin stepping as the first did."""
+    path = environment.folder / name
+    return path if path.is_file() else None
 
 
 def error_pct(current_ua):
@@ -228,10 +279,12 @@ def trimmed(environment, name, kit_tc):
     The check run repeats the trim point first. Both decks have the same circuit text, so a seed draws the
     same die in both, and the repeat must equal the first reading, or the run is void."""
     trim_point = (design.TRIM_MEASURE_VDD, design.TRIM_MEASURE_TEMP, design.TRIM_MEASURE_CODE)
-    first = measure(environment, f"{name}_measure", [("m", *trim_point)], kit_tc)["m"]
+    nodes = f"{name}_nodes.txt"
+    first = measure(environment, f"{name}_measure", [("m", *trim_point)], kit_tc, keep=nodes)["m"]
     code = trim.trim_code(first)
     found, into_load = measure(environment, f"{name}_check",
-                               [("r", *trim_point), ("c", environment.vdd, environment.temp, code)], kit_tc, loaded=True)
+                               [("r", *trim_point), ("c", environment.vdd, environment.temp, code)], kit_tc, loaded=True,
+                               start=kept(environment, nodes))
     same_die(first, found["r"], name)
     return first, code, found["c"], into_load["c"]
 
@@ -259,8 +312,9 @@ def fs_untrimmed(environment):
 
     The 1/R law from the code-17 reading predicts the code, and each further run measures the two codes on
     either side of the estimate until a pair of neighbouring codes brackets the target."""
+    nodes = "fs_untrimmed_nodes.txt"
     first = measure(environment, "fs_untrimmed_measure",
-                    [("m", environment.vdd, environment.temp, design.TRIM_MEASURE_CODE)])["m"]
+                    [("m", environment.vdd, environment.temp, design.TRIM_MEASURE_CODE)], keep=nodes)["m"]
     currents = {design.TRIM_MEASURE_CODE: first}
     estimate = trim.real_code(first)
     for attempt in range(1, UNTRIMMED_RUNS + 1):
@@ -268,7 +322,7 @@ def fs_untrimmed(environment):
         wanted = sorted({0, design.TRIM_CODES - 1, low, low + 1} - set(currents))
         points = [("r", environment.vdd, environment.temp, design.TRIM_MEASURE_CODE),
                   *((f"k{code}", environment.vdd, environment.temp, code) for code in wanted)]
-        found = measure(environment, f"fs_untrimmed_{attempt}", points)
+        found = measure(environment, f"fs_untrimmed_{attempt}", points, start=kept(environment, nodes))
         same_die(first, found["r"], "fs_untrimmed")
         currents.update({code: found[f"k{code}"] for code in wanted})
         code, estimate = real_code_from_points(currents)
@@ -315,11 +369,13 @@ def real_code_from_points(currents, target=design.FULL_SCALE_UA):
 def drift(environment):
     curves = []
     for kit_tc, suffix in ((False, ""), (True, "_kit")):
+        nodes = f"drift{suffix}_nodes.txt"
         first = measure(environment, f"drift{suffix}_measure",
-                        [("m", design.TRIM_MEASURE_VDD, design.TRIM_MEASURE_TEMP, design.TRIM_MEASURE_CODE)], kit_tc)["m"]
+                        [("m", design.TRIM_MEASURE_VDD, design.TRIM_MEASURE_TEMP, design.TRIM_MEASURE_CODE)], kit_tc,
+                        keep=nodes)["m"]
         code = trim.trim_code(first)
         points = [(f"t{index}", environment.vdd, temp, code) for index, temp in enumerate(DRIFT_TEMPS)]
-        found = measure(environment, f"drift{suffix}", points, kit_tc)
+        found = measure(environment, f"drift{suffix}", points, kit_tc, start=kept(environment, nodes))
         currents = [found[f"t{index}"] for index in range(len(DRIFT_TEMPS))]
         mean = sum(currents) / len(currents)
         ppm = (max(currents) - min(currents)) / mean / (max(DRIFT_TEMPS) - min(DRIFT_TEMPS)) * 1e6

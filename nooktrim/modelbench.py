@@ -16,6 +16,8 @@ GATES = converter_start.GATE_WINDOW
 TRIMS = converter_start.TRIM_WINDOW
 FALLBACK = re.compile(r"(?im)^warning: .*stepping failed|^note: transient op started")
 WAKE = ngspice.ROOT / "benches" / "wake.sp"
+CORE_POINT = "core_start_nodes.txt"
+GMIN_START = "Starting dynamic gmin stepping"
 NOMINAL = ngspice.ROOT / "tests" / "cases" / "nominal.params"
 
 SUPPLY = """* supply, and the reference through its 10 kOhm source
@@ -227,24 +229,37 @@ def core_run(environment, trim_code=TRIM_CODE):
     """(iref in uA, [19 segment currents in uA], code-255 full scale in uA) of converter and core in one run.
 
     Every segment is measured alone on outp, less the outp current with all segments on outn, so that the
-    draw of the sample is the same for all of them. Each state is an operating point, about 1 s with the drawn
-    core; where ngspice's solver fails on one, or a point is false, the run is taken again from one supply
-    ramp through all the states, about 55 s."""
+    draw of the sample is the same for all of them. Each state is an operating point. A first run finds the
+    state with every segment off by gmin stepping, about 2 s with the drawn core, and writes its node
+    voltages; the run of all the states holds every node there (converter_start.held_start), about 0.3 s a
+    state where gmin stepping took 1.8 s. Where ngspice's solver fails on either, or a point is false, the run
+    is taken again from one supply ramp through all the states, about 55 s."""
     labels = [label for label, _ in CORE_STATES]
     figures = [("ip", "i(voutp)", "1e6"), ("iref", "i(viref)", "1e6")]
 
+    def core_deck(options, steps):
+        return CORE_DECK.format(header=environment.header, netlist=environment.netlist, supply=supply(trim_code),
+                                gates=gate_lines(CORE_STATES[:1]), options=options, steps="\n".join(steps))
+
     def operating_points():
+        # Find the first state from zero, then hold every node there for all of them
+        start = converter_start.start(environment.netlist.read_text(), [("xconverter", trim_code)])
+        first = ngspice.run(core_deck(start, [*fullscale.operating_point("vres_start", []),
+                                              *converter_start.point_lines(CORE_POINT)]),
+                            environment.folder / "core_start.sp")
+        check_vres(first, ["start"], "core_start")
         steps = []
         for label, on in CORE_STATES:
             steps += [*switch(on, True, environment.vdd),
                       *fullscale.operating_point(f"vres_{label}", [(f"{prefix}_{label}", vector, scale)
                                                                   for prefix, vector, scale in figures]),
                       *switch(on, False, environment.vdd)]
-        deck = CORE_DECK.format(header=environment.header, netlist=environment.netlist, supply=supply(trim_code),
-                                gates=gate_lines(CORE_STATES[:1]), options=converter_start.start(
-                                    environment.netlist.read_text(), [("xconverter", trim_code)]),
-                                steps="\n".join(steps))
-        return core_readings(ngspice.run(deck, environment.folder / "core.sp"))
+        path = environment.folder / "core.sp"
+        values = ngspice.run(core_deck(converter_start.held_start(environment.folder / CORE_POINT), steps), path)
+        stepped = path.with_suffix(".log").read_text().count(GMIN_START)
+        print(f"core: {len(CORE_STATES)} states from the first state's point, {stepped} of them by gmin stepping",
+              flush=True)
+        return core_readings(values)
 
     def ramp():
         steps = converter_start.window_lines(labels, [*figures, ("vres", "v(xconverter.vres)", "")],

@@ -281,3 +281,52 @@ def test_a_crash_without_a_message_is_no_solver_failure():
     print("ngspice exits 139 with nothing in its log")
     error = ngspice.failure("", 139, "ngspice failed on bench.sp", "bench.log")
     assert type(error) is ngspice.SimulationError and "exit code 139" in str(error)
+
+
+# A node file in the form that ngspice's wrnodev writes, as read from a run of the core deck
+WRNODEV = """* Intermediate Transient Solution
+* Circuit: * Segment currents of the converter and the core
+* Recorded at simulation time: 0
+.ic v(vdd) = 1.8
+.ic v(xconverter.enb) = 2.75035e-08
+.ic v(xconverter.vres) = 0.504203
+.ic v(xcore.net_125_6_163_99) = -1.2e-05
+"""
+
+
+def test_held_start_holds_every_node_of_the_file_at_the_tight_tolerance(tmp_path):
+    path = tmp_path / "nodes.txt"
+    path.write_text(WRNODEV)
+    lines = converter_start.held_start(path).split("\n")
+    assert f".option reltol={converter_start.HELD_RELTOL:g}" in lines and ".option noopiter" not in lines
+    assert [line for line in lines if line.startswith(".nodeset")] == [
+        ".nodeset v(vdd)=1.8", ".nodeset v(xconverter.enb)=2.75035e-08", ".nodeset v(xconverter.vres)=0.504203",
+        ".nodeset v(xcore.net_125_6_163_99)=-1.2e-05"]
+
+
+@pytest.mark.parametrize("text", ["", "* only comments\n", WRNODEV + ".ic v(xconverter.gate) = nan\n",
+                                  WRNODEV + ".ic v(xconverter.gate) = \n", WRNODEV + "v(xconverter.gate) 0.6\n"],
+                         ids=["empty", "comments", "nan", "no_value", "garbled"])
+def test_held_start_refuses_a_file_without_a_finite_node_on_every_line(tmp_path, text):
+    path = tmp_path / "nodes.txt"
+    path.write_text(text)
+    with pytest.raises(ngspice.SimulationError, match="no node voltage"):
+        converter_start.held_start(path)
+
+
+def test_held_start_leaves_the_skipped_nodes_free(tmp_path):
+    path = tmp_path / "nodes.txt"
+    path.write_text(WRNODEV + ".ic v(outdiff) = 2.851e-08\n")
+    lines = converter_start.held_start(path, skip=("OUTDIFF",)).split("\n")
+    assert ".nodeset v(vdd)=1.8" in lines and not any("outdiff" in line for line in lines)
+
+
+def test_held_start_refuses_a_missing_file(tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="missing"):
+        converter_start.held_start(tmp_path / "nodes.txt")
+
+
+def test_point_lines_need_a_lowercase_name_as_ngspice_writes_it():
+    assert converter_start.point_lines("core_start_nodes.txt") == ["wrnodev core_start_nodes.txt"]
+    with pytest.raises(converter_start.StartError, match="lowercase"):
+        converter_start.point_lines("Core_nodes.txt")

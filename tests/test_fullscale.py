@@ -59,12 +59,26 @@ def test_false_operating_point_in_the_loaded_run_fails(vresload):
 
 def test_loaded_steps_open_the_ammeter_and_close_it_again_at_the_next_point():
     lines = fullscale.step_lines([("a", 1.8, 27.0, 17), ("b", 1.6, 125.0, 20)], loaded=True).split("\n")
-    opens = [index for index, line in enumerate(lines) if line == f"alterparam meter_ohms={fullscale.OPEN_OHMS:g}"]
-    closes = [index for index, line in enumerate(lines) if line == f"alterparam meter_ohms={fullscale.AMMETER_OHMS:g}"]
+    opens = [index for index, line in enumerate(lines) if line == f"alter rammeter = {fullscale.OPEN_OHMS:g}"]
+    closes = [index for index, line in enumerate(lines) if line == f"alter rammeter = {fullscale.AMMETER_OHMS:g}"]
     assert len(opens) == 2 and len(closes) == 2
     assert closes[0] < opens[0] < closes[1] < opens[1]
     assert lines.index("let iload_a = i(vload_p)*1e6") > opens[0]
     assert "let iload_a" not in fullscale.step_lines([("a", 1.8, 27.0, 17)])
+
+
+def test_a_point_alters_every_element_that_follows_its_parameters():
+    print("elements of the deck and of benches/core.inc whose values are expressions of vdd, t0 to t4 or meter_ohms")
+    text = fullscale.DECK + fullscale.CORE.read_text()
+    found = {}
+    for line in text.replace("\n+", " ").split("\n"):
+        words = line.split()
+        if words and words[0][0].lower() in "vrbei" and re.search(r"\{\{?[^}]*\b(vdd|t\d|meter_ohms)\b", line):
+            found[words[0].lower()] = words[-1].replace("{{", "{").replace("}}", "}")
+    assert found == fullscale.PARAMETER_ELEMENTS
+    lines = fullscale.parameter_lines(1.6, 17, 0.001)
+    assert lines == ["alter vsupply dc = 1.6", "alter vgate_off dc = 1.6", "alter rammeter = 0.001", "alter vtrim0 dc = 1.6",
+                     "alter vtrim1 dc = 0", "alter vtrim2 dc = 0", "alter vtrim3 dc = 0", "alter vtrim4 dc = 1.6"]
 
 
 def test_each_point_is_one_operating_point():
@@ -203,11 +217,70 @@ def test_check_run_repeats_the_trim_point_before_the_trimmed_code(environment, m
 
     monkeypatch.setattr(fullscale.ngspice, "run", run)
     fullscale.fs_trimmed(environment)
-    circuit = [text.split(".control")[0] for text in decks]
+    circuit = [circuit_text(text) for text in decks]
     assert len(decks) == 4 and circuit[0] == circuit[1] and circuit[2] == circuit[3]
     check = decks[1].split(".control")[1]
     assert check.index("let ifs_r") < check.index("let ifs_c")
-    assert check.count("alterparam vdd=1.8") == 1 and check.count("alterparam vdd=1.6") == 1
+    assert check.count("alter vsupply dc = 1.8") == 2 and check.count("alter vsupply dc = 1.6") == 2
+    assert "reset" not in check.split("\n") and "alterparam" not in check
+
+
+def circuit_text(deck_text):
+    """A deck's text before its control block, less the start's options, node sets and comments, which draw no
+    sample."""
+    lines = deck_text.split(".control")[0].replace("\n+", " ").split("\n")
+    return [line for line in lines if not line.startswith((".option", ".nodeset", "*"))]
+
+
+def test_the_check_run_starts_from_the_point_that_the_measurement_kept(environment, monkeypatch, capsys):
+    decks = {}
+
+    def run(deck_text, path, minutes=20):
+        decks[path.name] = deck_text
+        if path.stem.endswith("_measure"):
+            (path.parent / f"{path.stem[:-len('_measure')]}_nodes.txt").write_text(".ic v(xconverter.vres) = 0.500123\n")
+        return fake_runs(printed())(deck_text, path, minutes)
+
+    monkeypatch.setattr(fullscale.ngspice, "run", run)
+    fullscale.fs_trimmed(environment)
+    for kind in ("fs_trimmed", "fs_trimmed_kit"):
+        measure, check = decks[f"{kind}_measure.sp"], decks[f"{kind}_check.sp"]
+        assert f"wrnodev {kind}_nodes.txt" in measure and ".option noopiter" in measure
+        assert ".nodeset v(xconverter.vres)=0.500123" in check and ".option noopiter" not in check
+        assert f".option reltol={converter_start.HELD_RELTOL:g}" in check and "wrnodev" not in check
+        assert circuit_text(measure) == circuit_text(check)
+
+
+def test_a_measurement_taken_from_a_ramp_leaves_no_point_to_start_from(environment, monkeypatch, capsys):
+    decks = {}
+
+    def run(deck_text, path, minutes=20):
+        decks[path.name] = deck_text
+        if path.stem == "fs_trimmed_measure":
+            (path.parent / "fs_trimmed_nodes.txt").write_text(".ic v(xconverter.vres) = 0.9\n")
+            raise fullscale.ngspice.SolverFailure("ngspice failed on fs_trimmed_measure.sp: gmin stepping failed")
+        if path.stem == "fs_trimmed_measure_ramp":
+            return {"ifs_m": 255.0, "vres_m": 0.5, "m_m_early": 1e-4, "m_m_late": 1e-4}
+        values = fake_runs(printed())(deck_text, path, minutes)
+        values.update({"m_m_early": 1e-4, "m_m_late": 1e-4})
+        return values
+
+    monkeypatch.setattr(fullscale.ngspice, "run", run)
+    fullscale.fs_trimmed(environment)
+    assert not (environment.folder / "fs_trimmed_nodes.txt").exists()
+    assert ".option noopiter" in decks["fs_trimmed_check.sp"] and "0.9" not in decks["fs_trimmed_check.sp"]
+
+
+def test_a_false_point_leaves_no_point_to_start_from(environment, monkeypatch, capsys):
+    def run(deck_text, path, minutes=20):
+        if path.stem == "drift":
+            (path.parent / "drift_nodes.txt").write_text(".ic v(xconverter.vres) = 5.3\n")
+            return {"ifs_a": 255.0, "vres_a": 5.3}
+        return {"ifs_a": 251.0, "vres_a": 0.5, "m_a_early": 1e-4, "m_a_late": 1e-4}
+
+    monkeypatch.setattr(fullscale.ngspice, "run", run)
+    assert fullscale.measure(environment, "drift", [("a", 1.6, -40.0, 17)], keep="drift_nodes.txt") == {"a": 251.0}
+    assert fullscale.kept(environment, "drift_nodes.txt") is None
 
 
 def law(scale):
@@ -260,10 +333,10 @@ def untrimmed_runs(currents, asked):
         codes = []
         values = {}
         labels = re.findall(r"(?m)^let ifs_(\w+) = ", control)
-        params = re.findall(r"alterparam t0=(\d)\nalterparam t1=(\d)\nalterparam t2=(\d)\nalterparam t3=(\d)\nalterparam t4=(\d)",
-                            control)
+        params = re.findall(r"alter vtrim0 dc = (\S+)\nalter vtrim1 dc = (\S+)\nalter vtrim2 dc = (\S+)\n"
+                            r"alter vtrim3 dc = (\S+)\nalter vtrim4 dc = (\S+)\noption temp", control)
         for label, bits in zip(labels, params):
-            code = sum(int(bit) << index for index, bit in enumerate(bits))
+            code = sum((float(bit) > 0) << index for index, bit in enumerate(bits))
             codes.append(code)
             values[f"ifs_{label}"] = currents[code]
             values[f"vres_{label}"] = 0.5
@@ -317,3 +390,15 @@ def test_drift_writes_both_curves(environment, monkeypatch, capsys):
     assert lines[0] == "temp_c,fs_ua,fs_kit_ua"
     assert lines[1:] == [f"{temp:g},{250.0 + index:.4f},{251.0 + index:.4f}"
                          for index, temp in enumerate(fullscale.DRIFT_TEMPS)]
+
+
+def test_the_probes_are_the_nodes_of_core_inc_that_only_a_voltage_source_drives():
+    lines = [line.split() for line in fullscale.CORE.read_text().replace("\n+", " ").split("\n")
+             if line.strip() and line.strip()[0] not in "*."]
+    touched = {}
+    for words in lines:
+        nodes = words[1:3] if words[0][0].lower() in "vbe" else [word for word in words[1:] if "=" not in word]
+        for node in nodes:
+            touched.setdefault(node.lower(), set()).add(words[0][0].lower())
+    driven = {node for node, kinds in touched.items() if kinds <= set("vbe") and node != "0"}
+    assert driven == set(fullscale.PROBES)

@@ -114,6 +114,27 @@ def core_values(offset=0.01, reference=16.0, vres=0.5):
     return values
 
 
+NODE_FILE = """* Intermediate Transient Solution
+* Circuit: * Segment currents of the converter and the core
+* Recorded at simulation time: 0
+.ic v(vdd) = 1.8
+.ic v(xconverter.vres) = 0.500123
+.ic v(xcore.net_40_08_29_46) = -2.75035e-08
+"""
+
+
+def core_start(path):
+    """What the first-state run leaves: its node file and its resistor node."""
+    (path.parent / modelbench.CORE_POINT).write_text(NODE_FILE)
+    return {"vres_start": 0.5}
+
+
+def core_states(path, values):
+    """What the run of all the states leaves: its log, with no gmin stepping, and its values."""
+    path.with_suffix(".log").write_text("")
+    return values
+
+
 def test_segment_errors_come_from_currents_less_the_off_current():
     reference, currents, full = modelbench.core_readings(core_values())
     errors = modelbench.segment_errors(reference, currents)
@@ -135,8 +156,10 @@ def test_core_run_takes_a_failed_deck_again_from_one_ramp(tmp_path, monkeypatch,
 
     def run(deck, path):
         decks[path.name] = deck
+        if path.name == "core_start.sp":
+            return core_start(path)
         if path.name == "core.sp":
-            return core_values(vres=3.2)
+            return core_states(path, core_values(vres=3.2))
         values = core_values()
         for label in labels:
             values.update({f"{label}_time": ends[label] * 1e-6, f"{label}_early": 2e-4, f"{label}_late": 2e-4})
@@ -146,10 +169,33 @@ def test_core_run_takes_a_failed_deck_again_from_one_ramp(tmp_path, monkeypatch,
     reference, currents, full = modelbench.core_run(stress_environment(tmp_path))
     assert full == 255.0 and reference == 16.0
     assert converter_start.RAMPED in capsys.readouterr().out
-    assert ".nodeset" in decks["core.sp"] and "alter vgatep3 dc = 0" in decks["core.sp"]
+    assert ".nodeset v(xconverter.f1)" in decks["core_start.sp"] and "wrnodev core_start_nodes.txt" in decks["core_start.sp"]
+    assert ".nodeset v(xcore.net_40_08_29_46)=-2.75035e-08" in decks["core.sp"] and "alter vgatep3 dc = 0" in decks["core.sp"]
+    assert ".option noopiter" not in decks["core.sp"]
     ramp = decks["core_ramp.sp"]
     assert "vsupply vdd 0 dc {vdd} pwl(0 0 10u {vdd})" in ramp and ".nodeset" not in ramp
     assert ramp.count("\ntran ") == 1
+
+
+def test_core_run_takes_a_false_first_state_again_from_one_ramp(tmp_path, monkeypatch, capsys):
+    runs = []
+    labels = [label for label, _ in modelbench.CORE_STATES]
+    ends = dict(zip(labels, converter_start.window_ends(len(labels), modelbench.GATES)))
+
+    def run(deck, path):
+        runs.append(path.name)
+        if path.name == "core_start.sp":
+            core_start(path)
+            return {"vres_start": 1.7}
+        values = core_values()
+        for label in labels:
+            values.update({f"{label}_time": ends[label] * 1e-6, f"{label}_early": 2e-4, f"{label}_late": 2e-4})
+        return values
+
+    monkeypatch.setattr(modelbench.ngspice, "run", run)
+    modelbench.core_run(stress_environment(tmp_path))
+    assert runs == ["core_start.sp", "core_ramp.sp"]
+    assert converter_start.RAMPED in capsys.readouterr().out
 
 
 def test_core_run_stops_without_a_ramp_on_a_missing_reading(tmp_path, monkeypatch, capsys):
@@ -158,14 +204,16 @@ def test_core_run_stops_without_a_ramp_on_a_missing_reading(tmp_path, monkeypatc
 
     def run(deck, path):
         runs.append(path.name)
+        if path.name == "core_start.sp":
+            return core_start(path)
         values = core_values()
         del values["ip_s7"]
-        return values
+        return core_states(path, values)
 
     monkeypatch.setattr(modelbench.ngspice, "run", run)
     with pytest.raises(ngspice.SimulationError, match="ip_s7"):
         modelbench.core_run(stress_environment(tmp_path))
-    assert runs == ["core.sp"]
+    assert runs == ["core_start.sp", "core.sp"]
     assert converter_start.RAMPED not in capsys.readouterr().out
 
 
@@ -394,8 +442,10 @@ def test_model_fs_writes_the_wake_time_into_every_parameter_file(tmp_path, monke
         runs.append(path.name)
         if path.name == "wake.sp":
             return {"t_wake_us": 13.25}
+        if path.name == "core_start.sp":
+            return core_start(path)
         if path.name == "core.sp":
-            return core_values()
+            return core_states(path, core_values())
         return converter(deck, path)
 
     monkeypatch.setattr(modelbench.ngspice, "run", run)
