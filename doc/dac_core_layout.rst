@@ -154,7 +154,7 @@ vdd drop, estimated from sheet resistance                       0.056 mV        
 dnl_mid on the extracted core, tt, 10 samples                   0.072 LSB             at most 0.5 LSB
 =============================================================== ===================== ==================
 
-Every figure in the table comes from the clean-clone run of ``.ci/run`` on commit 1172735 (2026-12-26): the
+Every figure in the table comes from the clean-clone run of ``.ci/run`` on commit aa24b1a (2026-12-26): the
 area, wiring lengths and vdd drop as ``make layout`` printed them there, DRC, LVS and dnl_mid from its
 ``signoff run signoff/dac_core.toml``, and the capacitances from ``python3 layout/segment_caps.py`` on that
 run's extraction, ``build/signoff/dac_core/netlists/dac_core.spice``.

@@ -948,11 +948,43 @@ CI with the scaled switches
    at every sweep point), and fs_trimmed's measurement at 27 C and 1.8 V, which each of a corner's nine
    supply and temperature runs repeats.
 
+Operating points held at a first deck's point
+   Every ``op`` of ngspice starts afresh from the devices' default junction voltages, and plain Newton
+   iteration does not converge on the converter from there: on the converter alone, its composite units
+   as plain resistors, it ran out of 2,000 iterations, and gmin stepping, from zero each time, took about
+   450 iterations a point with the core. A DC sweep did no better, because ngspice's step from one sweep
+   point to the next failed even with the circuit unchanged (a sweep of a source wired to nothing), and
+   every point fell back to gmin stepping. On that converter, node sets at the solution make Newton
+   converge in 7 to 10 iterations, and a start 5% off the solution stops within 2e-8 of it at reltol 1e-5,
+   against 6e-5 at the default 1e-3; node sets on the converter's nodes alone left every core state to
+   gmin stepping. So the decks that hold the drawn core now
+   take their first point by gmin stepping as before, write every node voltage with ``wrnodev``, and run
+   their other points from node sets on every node at reltol 1e-5 (``converter_start.held_start``). The
+   core run's 21 states then took 9 s where they took 42 s, none by gmin stepping at tt, ss_cold and ff_hot,
+   and the INL and DNL of ten samples at tt and two at each other corner equal the earlier runs' to five
+   digits. ngspice's KLU solver can set no node that only a voltage source drives and aborts the run, so
+   the full-scale decks leave core.inc's probe ``outdiff`` free. Their points also alter the supply, trim
+   and gate sources and the ammeter's shunt in place of ``alterparam`` and ``reset``, which parsed the whole
+   deck again for every point; ngspice re-evaluates temperature expressions when ``option temp`` changes, so
+   the kit-coefficient copy of res_xhigh_po follows each point's temperature as before. The measurement
+   and check decks of a fs_trimmed run at tt, 1.6 V and 125 C took 7.4 s of CPU where they took 14.7, with
+   every figure of the 29 runs at tt equal to four decimals, and fs_untrimmed and drift gave the same
+   figures. A point at another supply or temperature than the first deck's still falls back to gmin
+   stepping at times (in the CI run below, 28 of the 47 fs_trimmed check decks of each kind stepped gmin on
+   one or two of their four points), and three decks went to ramps, where four did in the run of
+   1172735. ``make check`` also runs the core's configuration beside
+   the macro's, with 2 jobs. The clean-clone CI run of commit aa24b1a took 23.2 minutes and 147.2
+   core-minutes, with the signoff tables of the run of 1172735 to the last digit: the macro's spec check
+   1020 s against 1454, its fault check 356 s against 795 (the inl fault 11.4 core-minutes against 25.7),
+   inl_model 14.9 core-minutes against 34, fs_trimmed 19.2 against 33. wake (29.9 core-minutes) now takes
+   the most; its runs are bound by iterations on the whole macro, and a 300 ns step ceiling moved its
+   figure by 3% for 14% less time, so it stays.
+
 Unit spread after the switch fingers
    In the CI run of commit 9754cee the row ``unit_spread`` read 0.69% against the 1.01% of the Pelgrom figure,
    where the run of commit 100967b read 1.01%. The 510 switch fingers replaced 38 switches, which changes the
-   order of every sample's draws, as the power-down devices did; the unit's current alone spread by 1.13% over the same 30 samples. A sigma from 30 samples
-   spreads by about 13%, so 0.69% lies about 2.4 of those below the Pelgrom figure. The cause was not looked
+   order of every sample's draws, as the power-down devices did; the unit's current alone spread by 1.13%
+   over the same 30 samples. A sigma from 30 samples spreads by about 13%, so 0.69% lies about 2.4 of those below the Pelgrom figure. The cause was not looked
    into further; the row holds 1.2%, which the unit meets either way.
 
 Crossing runs

@@ -171,7 +171,7 @@ them.
      - The rows ``startup_mismatch``, ``startup_leg_mismatch`` and ``ota_window_mismatch`` (10 samples at each
        corner) and ``unit_spread`` (30 samples at tt against the Pelgrom figure of 1.01%: the unit over the
        mean of the other 254 units of its run spread by 1.01% in the clean-clone CI run of commit 100967b
-       and by 0.69% in those of commits 9754cee and 1172735, whose 510 switch fingers moved the draws;
+       and by 0.69% in those of commits 9754cee, 1172735 and aa24b1a, whose 510 switch fingers moved the draws;
        the unit's current alone, the row's figure before, carries the converter's common spread too and
        read 1.08% and, once the mismatch draws moved, 1.35%).
        ``doc/design_notes.rst`` explains the DNL spread (unit gm/Id 6.5 /V, not 8 /V).
@@ -297,7 +297,7 @@ Review of the power-down and margin plan
 ----------------------------------------
 
 A reading of the power-down plan against the netlists of the signed-off macro added P1 to P8. Figures below
-come from the clean-clone CI run of commit 1172735 unless a run is named. P4 and P7 belong to drawing the
+come from the clean-clone CI run of commit aa24b1a unless a run is named. P4 and P7 belong to drawing the
 converter, and P6 to drawing the whole macro, so they stand as pending in ``signoff/pending`` until then.
 
 .. list-table::

@@ -49,10 +49,11 @@ the code. The decoder stays powered and keeps sampling, so the output comes back
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 1172735 with an empty HOME
-(2026-12-26, 39.5 minutes on 8 cores, 214.4 core-minutes of CPU), which ran `signoff run` in full on both
-configurations and ended SIGNOFF PASS on each. Nothing else ran on the machine during it. The run before it,
-of commit 9754cee, whose benches and circuits are the same, gave the same signoff tables to the last digit. The tables are typed out by `python3 scripts/readme_results.py
+Every figure below comes from one run of `.ci/run` on a clean clone of commit aa24b1a with an empty HOME
+(2026-12-26, 23.2 minutes on 8 cores, 147.2 core-minutes of CPU), which ran `signoff run` in full on both
+configurations and ended SIGNOFF PASS on each. Nothing else ran on the machine during it. Its signoff tables
+equal, to the last digit, those of the run of commit 1172735, whose benches took their operating points by
+gmin stepping from zero. The tables are typed out by `python3 scripts/readme_results.py
 signoff/dac_core.toml=build/signoff/dac_core signoff/nooktrim.toml=build/signoff/nooktrim` from signoff's own
 tables, with the Status column as signoff printed it. `doc/datasheet.md` gives the specification's rows with
 their source, and its curves come from the same run.
@@ -202,7 +203,7 @@ Two commands do all the work on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make` | builds the decoder netlist and the drawn core from source and runs the whole macro at typical, printing its figures |
-| `make check` | the test command: the unit tests, then `signoff run` in full on `signoff/dac_core.toml` and on `signoff/nooktrim.toml`, with 8 jobs (`SIGNOFF_JOBS`), one a core, of which signoff gives each of the four planted faults an equal share |
+| `make check` | the test command: the unit tests, then `signoff run` in full on `signoff/dac_core.toml` with 2 jobs (`CORE_JOBS`) and on `signoff/nooktrim.toml` with 8 (`SIGNOFF_JOBS`), one a core, side by side, of which signoff gives each of the macro's four planted faults an equal share; the core's lines are printed from `build/check_dac_core.log` once both have ended |
 
 `make bench BENCH=settle CORNER=ss_cold` runs one bench at one corner, and `make generated` types out the
 generated cell array netlist, the benches' code stimulus, the converter start and the probed top level
@@ -257,33 +258,36 @@ ngspice during gmin stepping, so the command benches take their converter points
 (`nooktrim/converter_start.py`): the supply and every pin tied to it rise from 0 in 10 us, at reltol 1e-5 and
 by Gear's method, and a point counts only where its output reads the same to 1e-5 a window earlier. The
 decks that hold the drawn core, those of the full-scale benches and the model bench's core run, take
-operating points first, since a ramp costs about 16 s a point there. Where ngspice's solver overflows or does
-not converge they run the whole deck again from ramps. A false point is taken again from a ramp alone in the
-full-scale benches, and with the whole deck in the model bench's core run. Any other error, such as a missing
-figure or a ramp that has not settled, fails the bench at once. `make stress` runs the converter deck on 300 samples. The plain decks' transients start
-from node sets along the resistor chain (`benches/start/`). ngspice drops the temperature coefficient of
+operating points first, since a ramp costs about 16 s a point there. Their first deck finds its point by gmin
+stepping from node sets along the chain and writes every node voltage, and their later decks of the same
+circuit hold every node at that point at reltol 1e-5, so a point takes about ten Newton steps where gmin
+stepping from zero took about 450. Each point sets its supply, trim pins and ammeter by altering the sources,
+with no reset that would parse the deck again. Where ngspice's solver overflows or does not converge they
+run the whole deck again from ramps. A false point is taken again from a ramp alone in the full-scale
+benches, and with the whole deck in the model bench's core run. Any other error, such as a missing figure or
+a ramp that has not settled, fails the bench at once. `make stress` runs the converter deck on 300 samples.
+The plain decks' transients start from node sets along the resistor chain (`benches/start/`). ngspice drops the temperature coefficient of
 the res_xhigh_po body, so temperature figures are reported as simulated, and the `_kit` figures add the kit's
 stated body tc1 and tc2 back in a bench-side copy of that resistor.
 
-Run times of the clean-clone `.ci/run` of commit 1172735 (2026-12-26, 8 cores, 39.5 minutes from the start
-of `.ci/run` to its end, and 214.4 core-minutes of user and system CPU time, read by GNU time around it,
-against the budget of 30 minutes and 180 core-minutes). This run missed both budgets. The run of commit
-9754cee just before it, with the same benches and circuits and nothing else running beside it, took 30.9
-minutes and 175.6 core-minutes: the same decks take 10 to 90% longer from one run to the next on this
-machine (`doc/design_notes.rst`, "CI with the scaled switches"). In the fault check the half binary
-segment's 30 inl runs go two at a time while the other faults' shares stand idle. The check times are as
-signoff printed them. signoff
-runs a bench's conditions and samples in parallel, so a check takes far less than the sum of its runs.
+Run times of the clean-clone `.ci/run` of commit aa24b1a (2026-12-26, 8 cores, 23.2 minutes from the start
+of `.ci/run` to its end, and 147.2 core-minutes of user and system CPU time, read by GNU time around it,
+against the budget of 30 minutes and 180 core-minutes). `make check` runs the two configurations side by side,
+the core's with 2 jobs and the macro's with 8. The same decks take 10 to 90% longer from one run to the next
+on this machine (`doc/design_notes.rst`, "CI with the scaled switches"): the run of commit 1172735, before
+the operating points were held at a first deck's point, took 39.5 minutes and 214.4 core-minutes, and the
+run before it 30.9 minutes and 175.6. The check times are as signoff printed them. signoff runs a bench's
+conditions and samples in parallel, so a check takes far less than the sum of its runs.
 
 | Check | Configuration | Seconds |
 |---|---|---|
-| drc, both of the kit's decks | dac_core | 26 |
+| drc, both of the kit's decks | dac_core | 44 |
 | lvs | dac_core | 17 |
-| pex, wiring as capacitors | dac_core | 16 |
-| spec, bench dnl_core on the extracted core at three corners | dac_core | 87 |
-| faults, layout rebuilt without one via | dac_core | 15 |
-| spec, every bench at every corner | nooktrim | 1454 |
-| faults, start-up leg, power-down pull-up, half binary segment and late decoder bit | nooktrim | 795 |
+| pex, wiring as capacitors | dac_core | 15 |
+| spec, bench dnl_core on the extracted core at three corners | dac_core | 290 |
+| faults, layout rebuilt without one via | dac_core | 17 |
+| spec, every bench at every corner | nooktrim | 1020 |
+| faults, start-up leg, power-down pull-up, half binary segment and late decoder bit | nooktrim | 356 |
 
 Wall time of each bench's runs at ss_cold in that run, from `make times` (`scripts/bench_times.py`, and for
 dnl_core the same script on `build/signoff/dac_core`), with unit_spread, which runs at tt alone, read at tt,
@@ -293,24 +297,24 @@ check sharing the cores. power_down's runs at ss_cold are its three supply point
 
 | Bench | Netlist | Runs | Median run (s) | Longest run (s) |
 |---|---|---|---|---|
-| whole | extracted dac_core, the rest schematic | 1 | 185 | 185 |
-| settle | extracted dac_core, the rest schematic | 2 | 200 | 209 |
-| dnl_mid | extracted dac_core, the rest schematic | 10 | 16 | 17 |
-| dnl_core | extracted dac_core, the rest schematic | 10 | 17 | 19 |
-| inl_model | extracted dac_core, the rest schematic | 10 | 67 | 89 |
-| model_fs | extracted dac_core, the rest schematic | 1 | 130 | 130 |
-| fs_trimmed | extracted dac_core, the rest schematic | 9 | 44 | 46 |
-| fs_untrimmed | extracted dac_core, the rest schematic | 10 | 26 | 36 |
-| drift | extracted dac_core, the rest schematic | 1 | 53 | 53 |
-| startup | extracted dac_core, the rest schematic | 11 | 25 | 30 |
-| wake | extracted dac_core, the rest schematic | 11 | 67 | 69 |
-| power_down | extracted dac_core, the rest schematic | 3 | 51 | 54 |
+| whole | extracted dac_core, the rest schematic | 1 | 151 | 151 |
+| settle | extracted dac_core, the rest schematic | 2 | 176 | 183 |
+| dnl_mid | extracted dac_core, the rest schematic | 10 | 18 | 21 |
+| dnl_core | extracted dac_core, the rest schematic | 10 | 18 | 19 |
+| inl_model | extracted dac_core, the rest schematic | 10 | 31 | 33 |
+| model_fs | extracted dac_core, the rest schematic | 1 | 76 | 76 |
+| fs_trimmed | extracted dac_core, the rest schematic | 9 | 32 | 36 |
+| fs_untrimmed | extracted dac_core, the rest schematic | 10 | 19 | 29 |
+| drift | extracted dac_core, the rest schematic | 1 | 46 | 46 |
+| startup | extracted dac_core, the rest schematic | 11 | 13 | 16 |
+| wake | extracted dac_core, the rest schematic | 11 | 59 | 63 |
+| power_down | extracted dac_core, the rest schematic | 3 | 45 | 46 |
 | unit_spread (at tt) | extracted dac_core, the rest schematic | 30 | 4 | 5 |
-| dac_core_op | extracted dac_core, the rest schematic | 1 | 54 | 54 |
-| reference_loop | extracted dac_core, the rest schematic | 1 | 48 | 48 |
-| loop | schematic | 11 | 7 | 7 |
-| vi_converter_op | schematic | 4 | 3 | 4 |
-| decoder_flow | RTL | 1 | 68 | 68 |
+| dac_core_op | extracted dac_core, the rest schematic | 1 | 43 | 43 |
+| reference_loop | extracted dac_core, the rest schematic | 1 | 35 | 35 |
+| loop | schematic | 11 | 5 | 6 |
+| vi_converter_op | schematic | 4 | 2 | 2 |
+| decoder_flow | RTL | 1 | 66 | 66 |
 | logic_bench | RTL | 1 | 1 | 1 |
 | logic_reset | RTL | 1 | 0 | 0 |
 

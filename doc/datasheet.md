@@ -74,8 +74,8 @@ driven from a register that holds them after trim. Tie en to vdd if you never po
 
 ## Electrical characteristics
 
-Every figure in this section comes from one run of `.ci/run` on a clean clone of commit 1172735
-(2026-12-26, 39.5 minutes on 8 cores), which ran `signoff run` in full on both configurations and ended
+Every figure in this section comes from one run of `.ci/run` on a clean clone of commit aa24b1a
+(2026-12-26, 23.2 minutes on 8 cores), which ran `signoff run` in full on both configurations and ended
 SIGNOFF PASS on each. The
 tables are typed out by `python3 scripts/readme_results.py --datasheet` from signoff's own tables of that run.
 Each row is a row of the specification, judged at the corners below and, where the row says so, at every
@@ -276,7 +276,7 @@ converter run now takes its points from a supply ramp (`nooktrim/converter_start
 ## Typical curves
 
 Each plot was drawn by `scripts/plots.py` (`make plots`) from the run folders of the same CI run of commit
-1172735, and its footer names the runs it used.
+aa24b1a, and its footer names the runs it used.
 
 ![Full scale against temperature](plots/drift.png)
 
