@@ -13,23 +13,40 @@ xhigh2 a b sub sky130_fd_pr__res_high_po w=1.41 l=1.75
 xxhigh b r1 sub sky130_fd_pr__res_xhigh_po w=5.73 l=0.60
 .ends composite_unit
 
-.subckt vi_converter vdd vss vref trim0 trim1 trim2 trim3 trim4 iout en
+.subckt vi_converter vdd vss vref trim0 trim1 trim2 trim3 trim4 iout en vres fb
 * enable inverter, long devices for little leakage, since en is static
 xenablen enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xenablep enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * input pair, lvt with n-well on vdd, 64 um2 each for 1.3% 3-sigma offset, wide for weak inversion
 * vres drives the side that mirrors straight to the pull-down, so the PMOS pass stage closes a negative loop.
-xinres nres vres tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xinref nref vref tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* That side's gate is the port fb, which the level above ties to vres.
+* Each side is drawn as four W 4 quarters, the two sides as a common-centroid quad with a dummy at each row end.
+xinres1 nres fb tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xinres2 nres fb tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xinres3 nres fb tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xinres4 nres fb tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xinref1 nref vref tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xinref2 nref vref tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xinref3 nref vref tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xinref4 nref vref tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xinputdummy1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xinputdummy2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xinputdummy3 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xinputdummy4 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * NMOS diode loads, two units a side against one unit in each copy, so the output carries half the input current
 xloadres1 nres nres foot vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xloadres2 nres nres foot vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xloadref1 refmid nref foot vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xloadref2 refmid nref foot vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* dummies at the ends of the drawn row of the six W 6 L 8 devices
+xloaddummy1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xloaddummy2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * cascode at the turn cascode's current density, so the loads and the turn see equal drains
-xloadrefcasc nref nref refmid vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* Drawn as two W 6 halves, one above each nref load.
+xloadrefcasc1 nref nref refmid vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xloadrefcasc2 nref nref refmid vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * power-down footer under the mirror's sources, off while en is low
 * It opens every path from the held pass gate through the OTA to vss, whatever the pair and tail do. Wide and
@@ -65,14 +82,28 @@ xtail tail gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=
 xgatehold gate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pass device, W/L 20 keeps the gate near 0.3 V at ss, 1.6 V, -40 C with res low at code 31
-xpass pdrain gate vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* Drawn as four W 20 fingers interleaved with the copy's, since the pass-to-copy ratio sets the reference current.
+xpass1 pdrain gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpass2 pdrain gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpass3 pdrain gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpass4 pdrain gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * pass cascode, gate on vcasc like the copy's, so pass and copy see equal Vsd
-xpasscasc vres vcasc pdrain pdrain sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* four W 5 fingers, each above a pass finger in its own n-well on pdrain
+xpasscasc1 vres vcasc pdrain pdrain sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpasscasc2 vres vcasc pdrain pdrain sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpasscasc3 vres vcasc pdrain pdrain sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpasscasc4 vres vcasc pdrain pdrain sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* output copy and its cascode, matched to the pass pair
-xcopy cdrain gate vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xcopycasc iout vcasc cdrain cdrain sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* output copy and its cascode, matched to the pass pair and drawn the same way
+xcopy1 cdrain gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcopy2 cdrain gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcopy3 cdrain gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcopy4 cdrain gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcopycasc1 iout vcasc cdrain cdrain sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcopycasc2 iout vcasc cdrain cdrain sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcopycasc3 iout vcasc cdrain cdrain sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcopycasc4 iout vcasc cdrain cdrain sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * cascode bias, referred to vdd
 * The copy's drain sits the top device's Vth less the lvt diode's Vsg under vdd. Both fall together with
