@@ -36,9 +36,11 @@ $(DECODER)/thermometer_decoder.spice: $(DECODER)/thermometer_decoder.v scripts/d
 	$(PYTHON) scripts/decoder_to_spice.py $< $@
 
 # Draw the core from the kit's generated devices; the GDS is always redrawn, since a fault
-# patch may change the script without changing its time stamp. The converter is drawn after it the same way.
-layout: $(DEVICES)/unit_source.gds $(DEVICES)/ota_input.gds
+# patch may change the script without changing its time stamp. The converter is drawn after it the same way,
+# its resistor block first, since the converter's script copies that block in.
+layout: $(DEVICES)/unit_source.gds $(DEVICES)/ota_input.gds $(DEVICES)/chain_high.gds
 	$(PYTHON_EXE) layout/dac_core.py
+	$(PYTHON_EXE) layout/converter_resistor.py
 	$(PYTHON_EXE) layout/vi_converter.py
 
 $(DEVICES)/unit_source.gds: layout/devices.tcl
@@ -48,6 +50,10 @@ $(DEVICES)/unit_source.gds: layout/devices.tcl
 $(DEVICES)/ota_input.gds: layout/converter_devices.tcl
 	@mkdir -p $(DEVICES)
 	cd $(DEVICES) && $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../../layout/converter_devices.tcl </dev/null
+
+$(DEVICES)/chain_high.gds: layout/resistor_devices.tcl
+	@mkdir -p $(DEVICES)
+	cd $(DEVICES) && $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../../layout/resistor_devices.tcl </dev/null
 
 # Draw one composite unit from the kit's generator and run DRC in both decks and LVS on it, outside CI.
 TRIAL = build/trial

@@ -188,4 +188,19 @@ xswitch3 top3 trim3 top2 vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 p
 xswitch2 top2 trim2 top1 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xswitch1 top1 trim1 top0 vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 ad=34.8 as=34.8 pd=240.58 ps=240.58
 xswitch0 top0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 ad=69.6 as=69.6 pd=480.58 ps=480.58
+
+* dummy sections at both ends of every row of the two resistor arrays, so that the end units etch like the
+* inner ones; every terminal on vss
+xdummyhigh1 vss vss vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xdummyhigh2 vss vss vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xdummyhigh3 vss vss vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xdummyhigh4 vss vss vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xdummyhigh5 vss vss vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xdummyhigh6 vss vss vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xdummyxhigh1 vss vss vss sky130_fd_pr__res_xhigh_po w=5.73 l=0.60
+xdummyxhigh2 vss vss vss sky130_fd_pr__res_xhigh_po w=5.73 l=0.60
+xdummyxhigh3 vss vss vss sky130_fd_pr__res_xhigh_po w=5.73 l=0.60
+xdummyxhigh4 vss vss vss sky130_fd_pr__res_xhigh_po w=5.73 l=0.60
+xdummyxhigh5 vss vss vss sky130_fd_pr__res_xhigh_po w=5.73 l=0.60
+xdummyxhigh6 vss vss vss sky130_fd_pr__res_xhigh_po w=5.73 l=0.60
 .ends vi_converter

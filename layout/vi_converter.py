@@ -14,14 +14,10 @@ OUTPUT = ROOT / "build" / "layout" / "vi_converter.gds"
 RESISTOR = ROOT / "build" / "layout" / "converter_resistor.gds"
 
 DIFF = (65, 20)
-BOUNDARY = (235, 4)
 
 PORTS = ["vdd", "vss", "vref", "trim0", "trim1", "trim2", "trim3", "trim4", "iout", "en", "vres", "fb"]
 TRIMS = ["trim0", "trim1", "trim2", "trim3", "trim4"]
 RESISTOR_PINS = ["vres"] + TRIMS + ["vss"]
-
-# Resistor stand-in, used while build/layout/converter_resistor.gds is missing
-STAND_IN = (120.0, 60.0)
 
 # Wiring: metal 2 tracks along the rows, metal 3 spines across them
 TRACK = 0.3
@@ -183,10 +179,10 @@ class Converter:
             self.drawing.label(spec, net, x, y)
             self.labelled.add(net)
 
-    def well(self, parts, margin=0.0):
+    def well(self, parts):
         wells = [p.well for p in parts]
-        self.drawing.box(NWELL, min(w.left for w in wells) - margin, min(w.bottom for w in wells) - margin,
-                         max(w.right for w in wells) + margin, max(w.top for w in wells) + margin)
+        self.drawing.box(NWELL, min(w.left for w in wells), min(w.bottom for w in wells),
+                         max(w.right for w in wells), max(w.top for w in wells))
 
     # Groups
 
@@ -206,18 +202,11 @@ class Converter:
         return self.drawing
 
     def draw_resistor(self):
-        """Copy the resistor block flat into the top cell, or mark its place while it is missing."""
+        """Copy the resistor block flat into the top cell, so that its labels name the converter's nets."""
         d = self.drawing
         self.pins = {}
         if not RESISTOR.exists():
-            width, height = STAND_IN
-            d.box(BOUNDARY, 0, 0, width, height)
-            for index, net in enumerate(RESISTOR_PINS):
-                self.pins[net] = (width * (index + 1) / (len(RESISTOR_PINS) + 1), height - 0.2)
-            self.resistor_top = height
-            print(f"vi_converter: {RESISTOR.relative_to(ROOT)} missing, stand-in box {width:.1f} x {height:.1f} um")
-            return
-
+            sys.exit(f"vi_converter: {RESISTOR.relative_to(ROOT)} missing; run layout/converter_resistor.py first")
         source = db.Layout()
         source.read(str(RESISTOR))
         block = source.top_cell()
@@ -239,7 +228,6 @@ class Converter:
         if missing:
             sys.exit(f"vi_converter: resistor block has no pin {', '.join(missing)}")
         self.resistor_top = box.height()
-        self.labelled.update(RESISTOR_PINS)
         print(f"vi_converter: resistor block {box.width():.1f} x {box.height():.1f} um copied flat")
 
     def draw_channel(self):
@@ -399,7 +387,8 @@ class Converter:
         self.gate_bridge = max(b.top for b in metal4) + 1.0
         for plate in tops:
             d.box(MET4, plate.left, plate.top - 0.1, plate.right, self.gate_bridge)
-        d.box(MET4, min(b.left for b in tops), self.gate_bridge - 0.4, max(b.right for b in tops), self.gate_bridge + 0.4)
+        d.box(MET4, min(b.left for b in tops), self.gate_bridge - 0.4, max(b.right for b in tops),
+              self.gate_bridge + 0.4)
         self.gate_bridge_left = min(b.left for b in tops)
 
         # Join the bottom plates' strips on vdd, below the block
@@ -467,8 +456,9 @@ class Converter:
                     self.tie_gates(part)
                     self.strip_via("vdd", part, "left", band["vdd"])
                     continue
+                drain = "nres" if kind == "A" else "nref"
                 self.strip_via("tail", part, "left", band["tail"])
-                self.strip_via("nres" if kind == "A" else "nref", part, "right", band["nres" if kind == "A" else "nref"])
+                self.strip_via(drain, part, "right", band[drain])
                 if kind == "A":
                     self.gate_via("fb", part, top=True)
                 else:
