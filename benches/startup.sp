@@ -1,6 +1,10 @@
 * Converter and core power-up at trim code 17 and code 255
 
+* Blocks around the converter as schematics, for the converter's own configuration; where a configuration
+* lists a block, signoff's netlist of it comes first and ngspice ignores the copy here.
 .include cells/dac_core.spice
+.include cells/bias_clamp.spice
+.include cells/output_load.spice
 
 * supply, 0 to vdd in 10 us from t = 0
 vsupply vdd 0 pwl(0 0 10u {vdd})
