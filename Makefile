@@ -89,24 +89,29 @@ generated:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Tests, the pending list, then the whole sign-off runs of the drawn core and of the macro, side by side, each
-# into its own build folder, so that the core's short run does not hold up the macro's. The core's run prints
-# its lines into build/check_dac_core.log, typed out once both have ended.
+# Tests, the pending list, then the whole sign-off runs of the drawn core, the drawn converter and the macro,
+# side by side, each into its own build folder, so that the blocks' short runs do not hold up the macro's. The
+# blocks' runs print their lines into build/check_NAME.log, typed out once all three have ended.
 # One job a core for the macro: with the 510 switch fingers in the extracted core, 12 jobs on 8 cores took 215
 # core-minutes (commit 90636c6), since a deck run among more processes than cores costs more CPU time: twelve
 # wake runs at once took 47 s of CPU each, eight took 43 s and one alone 41 s. signoff gives each planted fault
 # an equal share, so the inl fault's 30 runs go two at a time.
 SIGNOFF_JOBS ?= 8
 CORE_JOBS ?= 2
+CONVERTER_JOBS ?= 2
+CONVERTER_CONFIG = signoff/vi_converter.toml
 check: build test
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	@mkdir -p build
 	@status=0; \
 	$(SIGNOFF) run $(CORE_CONFIG) -j $(CORE_JOBS) > build/check_dac_core.log 2>&1 & core=$$!; \
+	$(SIGNOFF) run $(CONVERTER_CONFIG) -j $(CONVERTER_JOBS) > build/check_vi_converter.log 2>&1 & converter=$$!; \
 	$(SIGNOFF) run $(CONFIG) -j $(SIGNOFF_JOBS) || status=1; \
 	wait $$core || status=1; \
+	wait $$converter || status=1; \
 	echo "signoff run $(CORE_CONFIG):"; cat build/check_dac_core.log || status=1; \
+	echo "signoff run $(CONVERTER_CONFIG):"; cat build/check_vi_converter.log || status=1; \
 	exit $$status
 
 # One bench at one corner, as in: make bench BENCH=settle CORNER=ss_cold
