@@ -1,12 +1,15 @@
-"""Layout plot of the drawn core"""
+"""Layout plots of the drawn blocks"""
 
 import pathlib
 
 import pya
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-LAYOUT = ROOT / "build" / "layout" / "dac_core.gds"
-PLOT = ROOT / "doc" / "dac_core_layout.png"
+LAYOUTS = ROOT / "build" / "layout"
+
+# Each block's plot and its size in pixels
+PLOTS = [("dac_core", ROOT / "doc" / "dac_core_layout.png", 900, 820),
+         ("vi_converter", ROOT / "doc" / "vi_converter_layout.png", 640, 900)]
 
 # Layers drawn, bottom up, with their fill colours
 LAYERS = [
@@ -21,9 +24,9 @@ LAYERS = [
 ]
 
 
-def main():
+def plot(cell, path, width, height):
     view = pya.LayoutView()
-    view.load_layout(str(LAYOUT), False)
+    view.load_layout(str(LAYOUTS / f"{cell}.gds"), False)
     view.max_hier()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -42,9 +45,14 @@ def main():
         view.insert_layer(view.end_layers(), entry)
 
     view.zoom_fit()
-    PLOT.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(PLOT), 900, 820)
-    print(f"plot: wrote {PLOT.relative_to(ROOT)}, {PLOT.stat().st_size // 1024} kB")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    view.save_image(str(path), width, height)
+    print(f"plot: wrote {path.relative_to(ROOT)}, {path.stat().st_size // 1024} kB")
+
+
+def main():
+    for cell, path, width, height in PLOTS:
+        plot(cell, path, width, height)
 
 
 main()
