@@ -68,12 +68,15 @@ plots:
 caps:
 	$(PYTHON) layout/segment_caps.py
 
-# Type out the committed generated netlist, stimulus, converter start and probed top level again.
+# Type out the committed generated netlist, stimulus, converter start, replicas, probed top level and the
+# tests' extracted-style converter again.
 generated:
 	$(PYTHON) scripts/write_cell_array.py
 	$(PYTHON) -m nooktrim.stimulus
 	$(PYTHON) -m nooktrim.converter_start
+	$(PYTHON) -m nooktrim.replica
 	$(PYTHON) -m nooktrim.probed_top
+	$(PYTHON) scripts/extracted_case.py
 
 test:
 	$(PYTHON) -m pytest -q tests

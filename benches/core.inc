@@ -23,7 +23,7 @@ rtrim4 trim4_source trim4 1k
 * differential output, a probe of the bench only
 boutdiff outdiff 0 v=v(outp)-v(outn)
 
-xconverter vdd 0 vref trim0 trim1 trim2 trim3 trim4 iref vdd vi_converter
+xconverter vdd 0 vref trim0 trim1 trim2 trim3 trim4 iref vdd resistor_node resistor_node vi_converter
 xcore vdd 0 iref swp0 swp1 swp2 swp3 swp4 swp5 swp6 swp7 swp8 swp9 swp10 swp11 swp12 swp13 swp14 swp15 swp16 swp17 swp18
 + swn0 swn1 swn2 swn3 swn4 swn5 swn6 swn7 swn8 swn9 swn10 swn11 swn12 swn13 swn14 swn15 swn16 swn17 swn18
 + outp outn vbp vbc dac_core

@@ -63,7 +63,7 @@ ereplica_segment_first replica_segment_first 0 xcore.xarray_seg0 0 1
 ereplica_segment_last replica_segment_last 0 xcore.xarray_seg18 0 1
 .save v(replica_mid_first) v(xcore.xarray_seg0) v(xcore.xarray_mid_18_0) v(xcore.xarray_seg18) v(replica_mid_reference)
 
-.save v(vdd) v(vbp) v(vbc) v(outp) v(outn) v(iref) v(xconverter.vres) i(vload_p) i(vload_n)
+.save v(vdd) v(vbp) v(vbc) v(outp) v(outn) v(iref) v(resistor_node) i(vload_p) i(vload_n)
 .save v(vlow) v(swp0) v(swp18) v(swn0) v(xlow.target)
 .save @m.xreplica_switch_first.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xreplica_switch_last.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 .save @m.xreplica_source_first.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xreplica_cascode_first.msky130_fd_pr__pfet_01v8_lvt[vdsat]
@@ -108,7 +108,7 @@ let t_end = 3e-6
 * trim the operating point can land on a res_xhigh_po false point (vres 5.65 V at ff_hot after a change of
 * the start-up leg). From every node at 0 V with the supply at its level the leg starts the converter, and
 * 30 us holds the start and vbp's settling.
-let vres = v(xconverter.vres)[length(time) - 1]
+let vres = v(resistor_node)[length(time) - 1]
 if vres < 0.4 or vres > 0.6
   echo "dac_core_op: false operating point after the trim, taken again from a 30 us power-up"
   tran 10n 30u uic
@@ -119,7 +119,7 @@ let t_early = t_end - 1e-6
 let t_window = t_end - 0.5e-6
 
 * check the resistor node
-let vres = v(xconverter.vres)[last]
+let vres = v(resistor_node)[last]
 echo "vres = $&vres"
 if vres < 0.4 or vres > 0.6
   echo "Error: resistor node out of range"

@@ -9,11 +9,11 @@ Mid-scale DNL of the core
 
 * converter start along the resistor chain
 .include start/converter.inc
-.save v(outdiff) v(xconverter.vres)
+.save v(outdiff) v(resistor_node)
 
 .control
 run
-let vres = v(xconverter.vres)[length(v(xconverter.vres)) - 1]
+let vres = v(resistor_node)[length(v(resistor_node)) - 1]
 echo "vres = $&vres"
 if vres < 0.4 or vres > 0.6
   echo "Error: resistor node out of range"

@@ -2,11 +2,16 @@ Power-down current with code 255 held
 
 .include power_down.inc
 
+* The OTA load's current comes from a replica of the footer under it, since extraction renumbers the
+* converter's devices. On a mismatch sample the replica's Vth differs from the footer's, which can move this
+* subthreshold leakage by tens of percent, and no row judges it.
+.include replicas/power_down.inc
+
 * en high with the supply, low from 25 us
 ven en_source 0 pwl(0 0 10u {vdd} 25u {vdd} 25.001u 0)
 
-.save i(vsupply) i(vlogic) i(voutp) i(voutn) i(viref) v(xdut.xconverter.vres)
-.save @m.xdut.xconverter.xfooter.msky130_fd_pr__nfet_01v8[id]
+.save i(vsupply) i(vlogic) i(voutp) i(voutn) i(viref) v(xdut.vres)
+.save @m.xreplica_footer.msky130_fd_pr__nfet_01v8[id]
 
 .control
 tran 10n 60u 0 100n
@@ -14,7 +19,7 @@ tran 10n 60u 0 100n
 * active current with the clock stopped, and the converter's point before en falls
 meas tran active_a avg i(vsupply) from=23u to=25u
 meas tran active_logic_a avg i(vlogic) from=23u to=25u
-meas tran vres find v(xdut.xconverter.vres) at=25u
+meas tran vres find v(xdut.vres) at=25u
 meas tran iref_a avg i(viref) from=23u to=25u
 let active_ua = -(active_a + active_logic_a) * 1e6
 let iref_ua = abs(iref_a) * 1e6
@@ -24,7 +29,7 @@ meas tran analog_a avg i(vsupply) from=55u to=60u
 meas tran logic_a avg i(vlogic) from=55u to=60u
 meas tran outp_a avg i(voutp) from=55u to=60u
 meas tran outn_a avg i(voutn) from=55u to=60u
-meas tran ota_load_a avg @m.xdut.xconverter.xfooter.msky130_fd_pr__nfet_01v8[id] from=55u to=60u
+meas tran ota_load_a avg @m.xreplica_footer.msky130_fd_pr__nfet_01v8[id] from=55u to=60u
 let supply_ua = abs(analog_a + logic_a) * 1e6
 let analog_ua = abs(analog_a) * 1e6
 let logic_ua = abs(logic_a) * 1e6

@@ -10,11 +10,11 @@ Full-scale settling at 10 MS/s
 * converter start along the resistor chain
 .include start/macro.inc
 
-.save v(outdiff) v(xdut.xconverter.vres) v(xdut.vlow)
+.save v(outdiff) v(xdut.vres) v(xdut.vlow)
 
 .control
 run
-let vres = v(xdut.xconverter.vres)[length(v(xdut.xconverter.vres)) - 1]
+let vres = v(xdut.vres)[length(v(xdut.vres)) - 1]
 echo "vres = $&vres"
 if vres < 0.4 or vres > 0.6
   echo "Error: resistor node out of range"

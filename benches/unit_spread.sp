@@ -56,7 +56,7 @@ rswn16 swn16 0 1k
 rswn17 swn17 0 1k
 rswn18 swn18 vdd 1k
 
-xconverter vdd 0 vref trim0 trim1 trim2 trim3 trim4 iref vdd vi_converter
+xconverter vdd 0 vref trim0 trim1 trim2 trim3 trim4 iref vdd resistor_node resistor_node vi_converter
 xcore vdd 0 iref
 + swp0 swp1 swp2 swp3 swp4 swp5 swp6 swp7 swp8 swp9 swp10 swp11 swp12 swp13 swp14 swp15 swp16 swp17 swp18
 + swn0 swn1 swn2 swn3 swn4 swn5 swn6 swn7 swn8 swn9 swn10 swn11 swn12 swn13 swn14 swn15 swn16 swn17 swn18
@@ -79,12 +79,12 @@ vreplica replica_drain 0 dc 0
 .include start/converter.inc
 
 .option method=gear
-.save v(xconverter.vres) v(vbp) i(voutp) i(voutn) i(vreplica)
+.save v(resistor_node) v(vbp) i(voutp) i(voutn) i(vreplica)
 .save @m.xreplica_source.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xreplica_source.msky130_fd_pr__pfet_01v8_lvt[id]
 
 .control
 op
-let vres = v(xconverter.vres)
+let vres = v(resistor_node)
 let unit_a = i(voutp)
 let rest_a = i(voutn)
 let gm = @m.xreplica_source.msky130_fd_pr__pfet_01v8_lvt[gm]
@@ -95,7 +95,7 @@ let id = @m.xreplica_source.msky130_fd_pr__pfet_01v8_lvt[id]
 if vres < 0.4 or vres > 0.6
   echo "unit_spread: false operating point, taken from a 10 us transient"
   tran 10n 10u uic
-  meas tran vres_late find v(xconverter.vres) at=10u
+  meas tran vres_late find v(resistor_node) at=10u
   meas tran unit_late avg i(voutp) from=9.5u to=10u
   meas tran rest_late avg i(voutn) from=9.5u to=10u
   let last = length(time) - 1

@@ -6,7 +6,7 @@ Wake-up from power-down at code 255
 * the second, with the supply long settled
 ven en_source 0 pwl(0 0 12u 0 12.001u {vdd} 33u {vdd} 33.001u 0 38u 0 38.001u {vdd})
 
-.save v(en) i(voutp) i(viref) v(xdut.xconverter.vres)
+.save v(en) i(voutp) i(viref) v(xdut.vres)
 
 .control
 tran 10n 59u 0 100n
@@ -16,8 +16,8 @@ meas tran first_a avg i(voutp) from=32u to=33u
 meas tran second_a avg i(voutp) from=58u to=59u
 meas tran first_iref_a avg i(viref) from=32u to=33u
 meas tran second_iref_a avg i(viref) from=58u to=59u
-meas tran vres_first find v(xdut.xconverter.vres) at=33u
-meas tran vres_second find v(xdut.xconverter.vres) at=59u
+meas tran vres_first find v(xdut.vres) at=33u
+meas tran vres_second find v(xdut.vres) at=59u
 
 * en rising edges at half its high level
 let half = 0.5 * v(en)[length(v(en)) - 1]

@@ -10,7 +10,7 @@ Whole macro at 10 MS/s
 * converter start along the resistor chain
 .include start/macro.inc
 
-.save v(outdiff) v(xdut.xconverter.vres) i(vsupply)
+.save v(outdiff) v(xdut.vres) i(vsupply)
 
 * supply current over the code sequence
 .meas tran idd_avg avg i(vsupply) from={first_edge} to={last_time}
@@ -18,7 +18,7 @@ Whole macro at 10 MS/s
 
 .control
 run
-let vres = v(xdut.xconverter.vres)[length(v(xdut.xconverter.vres)) - 1]
+let vres = v(xdut.vres)[length(v(xdut.vres)) - 1]
 echo "vres = $&vres"
 if vres < 0.4 or vres > 0.6
   echo "Error: resistor node out of range"

@@ -3,8 +3,8 @@
 .subckt nooktrim_idac vdd vss vref clk rst_n code0 code1 code2 code3 code4 code5 code6 code7
 + trim0 trim1 trim2 trim3 trim4 outp outn en
 
-* reference current and core
-xconverter vdd vss vref trim0 trim1 trim2 trim3 trim4 iref en vi_converter
+* reference current and core, the converter's resistor node tied to its OTA input here
+xconverter vdd vss vref trim0 trim1 trim2 trim3 trim4 iref en vres vres vi_converter
 xcore vdd vss iref swp0 swp1 swp2 swp3 swp4 swp5 swp6 swp7 swp8 swp9 swp10 swp11 swp12 swp13 swp14 swp15 swp16 swp17 swp18
 + swn0 swn1 swn2 swn3 swn4 swn5 swn6 swn7 swn8 swn9 swn10 swn11 swn12 swn13 swn14 swn15 swn16 swn17 swn18
 + outp outn vbp vbc dac_core

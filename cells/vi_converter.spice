@@ -1,26 +1,13 @@
 * V-to-I converter
 
-* Composite resistor unit, 1605 Ohm at 27 C
-* Mix from scripts/composite_mix.py for least box drift with the kit's coefficients, among sections
-* that the kit's generator draws clean (res_xhigh_po fails Magic's P+ poly.1a below l 0.6):
-* 2 x res_high_po w=1.41 l=1.75 (921 Ohm body, 442 Ohm TC-free heads) in series with
-* res_xhigh_po w=5.73 l=0.60 (191 Ohm body, 53 Ohm heads). Kit box drift 25 ppm/C
-* (35 ppm/C at res high). ngspice drops the res_xhigh_po body TC, so it simulates
-* near +283 ppm/C.
-.subckt composite_unit r0 r1 sub
-xhigh1 r0 a sub sky130_fd_pr__res_high_po w=1.41 l=1.75
-xhigh2 a b sub sky130_fd_pr__res_high_po w=1.41 l=1.75
-xxhigh b r1 sub sky130_fd_pr__res_xhigh_po w=5.73 l=0.60
-.ends composite_unit
-
-.subckt vi_converter vdd vss vref trim0 trim1 trim2 trim3 trim4 iout en
+.subckt vi_converter vdd vss vref trim0 trim1 trim2 trim3 trim4 iout en vres fb
 * enable inverter, long devices for little leakage, since en is static
 xenablen enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xenablep enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * input pair, lvt with n-well on vdd, 64 um2 each for 1.3% 3-sigma offset, wide for weak inversion
 * vres drives the side that mirrors straight to the pull-down, so the PMOS pass stage closes a negative loop.
-xinres nres vres tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xinres nres fb tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xinref nref vref tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * NMOS diode loads, two units a side against one unit in each copy, so the output carries half the input current
@@ -110,46 +97,114 @@ xkickhold kick enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd
 * without overshoot at every crossing run, and the start at ss, 1.6 V, 125 C keeps 5 us of the 20.
 xkick gate kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* Resistor chain of 29 composite units, 1605 Ohm each at 27 C
+* Mix from scripts/composite_mix.py for least box drift with the kit's coefficients, among sections
+* that the kit's generator draws clean (res_xhigh_po fails Magic's P+ poly.1a below l 0.6):
+* 2 x res_high_po w=1.41 l=1.75 (921 Ohm body, 442 Ohm TC-free heads) in series with
+* res_xhigh_po w=5.73 l=0.60 (191 Ohm body, 53 Ohm heads). Kit box drift 25 ppm/C
+* (35 ppm/C at res high). ngspice drops the res_xhigh_po body TC, so it simulates
+* near +283 ppm/C.
+* The sections are written flat, with each unit's inner nodes named UNIT_a and UNIT_b as the layout labels
+* them, so that the chain's node sets name the same nodes in the schematic and in the extraction.
+
 * fixed part, 16 units from vres
-xfixed1 vres f1 vss composite_unit
-xfixed2 f1 f2 vss composite_unit
-xfixed3 f2 f3 vss composite_unit
-xfixed4 f3 f4 vss composite_unit
-xfixed5 f4 f5 vss composite_unit
-xfixed6 f5 f6 vss composite_unit
-xfixed7 f6 f7 vss composite_unit
-xfixed8 f7 f8 vss composite_unit
-xfixed9 f8 f9 vss composite_unit
-xfixed10 f9 f10 vss composite_unit
-xfixed11 f10 f11 vss composite_unit
-xfixed12 f11 f12 vss composite_unit
-xfixed13 f12 f13 vss composite_unit
-xfixed14 f13 f14 vss composite_unit
-xfixed15 f14 f15 vss composite_unit
-xfixed16 f15 top4 vss composite_unit
+xfixed1_high1 vres fixed1_a vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xfixed1_high2 fixed1_a fixed1_b vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xfixed1_xhigh fixed1_b f1 vss sky130_fd_pr__res_xhigh_po w=5.73 l=0.60
+xfixed2_high1 f1 fixed2_a vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xfixed2_high2 fixed2_a fixed2_b vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xfixed2_xhigh fixed2_b f2 vss sky130_fd_pr__res_xhigh_po w=5.73 l=0.60
+xfixed3_high1 f2 fixed3_a vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xfixed3_high2 fixed3_a fixed3_b vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xfixed3_xhigh fixed3_b f3 vss sky130_fd_pr__res_xhigh_po w=5.73 l=0.60
+xfixed4_high1 f3 fixed4_a vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xfixed4_high2 fixed4_a fixed4_b vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xfixed4_xhigh fixed4_b f4 vss sky130_fd_pr__res_xhigh_po w=5.73 l=0.60
+xfixed5_high1 f4 fixed5_a vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xfixed5_high2 fixed5_a fixed5_b vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xfixed5_xhigh fixed5_b f5 vss sky130_fd_pr__res_xhigh_po w=5.73 l=0.60
+xfixed6_high1 f5 fixed6_a vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xfixed6_high2 fixed6_a fixed6_b vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xfixed6_xhigh fixed6_b f6 vss sky130_fd_pr__res_xhigh_po w=5.73 l=0.60
+xfixed7_high1 f6 fixed7_a vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xfixed7_high2 fixed7_a fixed7_b vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xfixed7_xhigh fixed7_b f7 vss sky130_fd_pr__res_xhigh_po w=5.73 l=0.60
+xfixed8_high1 f7 fixed8_a vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xfixed8_high2 fixed8_a fixed8_b vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xfixed8_xhigh fixed8_b f8 vss sky130_fd_pr__res_xhigh_po w=5.73 l=0.60
+xfixed9_high1 f8 fixed9_a vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xfixed9_high2 fixed9_a fixed9_b vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xfixed9_xhigh fixed9_b f9 vss sky130_fd_pr__res_xhigh_po w=5.73 l=0.60
+xfixed10_high1 f9 fixed10_a vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xfixed10_high2 fixed10_a fixed10_b vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xfixed10_xhigh fixed10_b f10 vss sky130_fd_pr__res_xhigh_po w=5.73 l=0.60
+xfixed11_high1 f10 fixed11_a vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xfixed11_high2 fixed11_a fixed11_b vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xfixed11_xhigh fixed11_b f11 vss sky130_fd_pr__res_xhigh_po w=5.73 l=0.60
+xfixed12_high1 f11 fixed12_a vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xfixed12_high2 fixed12_a fixed12_b vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xfixed12_xhigh fixed12_b f12 vss sky130_fd_pr__res_xhigh_po w=5.73 l=0.60
+xfixed13_high1 f12 fixed13_a vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xfixed13_high2 fixed13_a fixed13_b vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xfixed13_xhigh fixed13_b f13 vss sky130_fd_pr__res_xhigh_po w=5.73 l=0.60
+xfixed14_high1 f13 fixed14_a vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xfixed14_high2 fixed14_a fixed14_b vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xfixed14_xhigh fixed14_b f14 vss sky130_fd_pr__res_xhigh_po w=5.73 l=0.60
+xfixed15_high1 f14 fixed15_a vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xfixed15_high2 fixed15_a fixed15_b vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xfixed15_xhigh fixed15_b f15 vss sky130_fd_pr__res_xhigh_po w=5.73 l=0.60
+xfixed16_high1 f15 fixed16_a vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xfixed16_high2 fixed16_a fixed16_b vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xfixed16_xhigh fixed16_b top4 vss sky130_fd_pr__res_xhigh_po w=5.73 l=0.60
 
 * segment 4, 4 units in series
-xseg4a top4 s4a vss composite_unit
-xseg4b s4a s4b vss composite_unit
-xseg4c s4b s4c vss composite_unit
-xseg4d s4c top3 vss composite_unit
+xseg4a_high1 top4 seg4a_a vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xseg4a_high2 seg4a_a seg4a_b vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xseg4a_xhigh seg4a_b s4a vss sky130_fd_pr__res_xhigh_po w=5.73 l=0.60
+xseg4b_high1 s4a seg4b_a vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xseg4b_high2 seg4b_a seg4b_b vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xseg4b_xhigh seg4b_b s4b vss sky130_fd_pr__res_xhigh_po w=5.73 l=0.60
+xseg4c_high1 s4b seg4c_a vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xseg4c_high2 seg4c_a seg4c_b vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xseg4c_xhigh seg4c_b s4c vss sky130_fd_pr__res_xhigh_po w=5.73 l=0.60
+xseg4d_high1 s4c seg4d_a vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xseg4d_high2 seg4d_a seg4d_b vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xseg4d_xhigh seg4d_b top3 vss sky130_fd_pr__res_xhigh_po w=5.73 l=0.60
 
 * segment 3, 2 units in series
-xseg3a top3 s3a vss composite_unit
-xseg3b s3a top2 vss composite_unit
+xseg3a_high1 top3 seg3a_a vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xseg3a_high2 seg3a_a seg3a_b vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xseg3a_xhigh seg3a_b s3a vss sky130_fd_pr__res_xhigh_po w=5.73 l=0.60
+xseg3b_high1 s3a seg3b_a vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xseg3b_high2 seg3b_a seg3b_b vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xseg3b_xhigh seg3b_b top2 vss sky130_fd_pr__res_xhigh_po w=5.73 l=0.60
 
 * segment 2, 1 unit
-xseg2 top2 top1 vss composite_unit
+xseg2_high1 top2 seg2_a vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xseg2_high2 seg2_a seg2_b vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xseg2_xhigh seg2_b top1 vss sky130_fd_pr__res_xhigh_po w=5.73 l=0.60
 
 * segment 1, 2 units in parallel
-xseg1a top1 top0 vss composite_unit
-xseg1b top1 top0 vss composite_unit
+xseg1a_high1 top1 seg1a_a vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xseg1a_high2 seg1a_a seg1a_b vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xseg1a_xhigh seg1a_b top0 vss sky130_fd_pr__res_xhigh_po w=5.73 l=0.60
+xseg1b_high1 top1 seg1b_a vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xseg1b_high2 seg1b_a seg1b_b vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xseg1b_xhigh seg1b_b top0 vss sky130_fd_pr__res_xhigh_po w=5.73 l=0.60
 
 * segment 0, 4 units in parallel, next to vss where its switch has the most gate drive
-xseg0a top0 vss vss composite_unit
-xseg0b top0 vss vss composite_unit
-xseg0c top0 vss vss composite_unit
-xseg0d top0 vss vss composite_unit
+xseg0a_high1 top0 seg0a_a vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xseg0a_high2 seg0a_a seg0a_b vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xseg0a_xhigh seg0a_b vss vss sky130_fd_pr__res_xhigh_po w=5.73 l=0.60
+xseg0b_high1 top0 seg0b_a vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xseg0b_high2 seg0b_a seg0b_b vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xseg0b_xhigh seg0b_b vss vss sky130_fd_pr__res_xhigh_po w=5.73 l=0.60
+xseg0c_high1 top0 seg0c_a vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xseg0c_high2 seg0c_a seg0c_b vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xseg0c_xhigh seg0c_b vss vss sky130_fd_pr__res_xhigh_po w=5.73 l=0.60
+xseg0d_high1 top0 seg0d_a vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xseg0d_high2 seg0d_a seg0d_b vss sky130_fd_pr__res_high_po w=1.41 l=1.75
+xseg0d_xhigh seg0d_b vss vss sky130_fd_pr__res_xhigh_po w=5.73 l=0.60
 
 * trim switches, on-resistance under 1% of each segment
 xswitch4 top4 trim4 top3 vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58

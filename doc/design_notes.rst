@@ -445,7 +445,22 @@ Measure results read in a control block
 Kit-coefficient copy of res_xhigh_po
    The first bench-side copy renamed every occurrence of the kit's subcircuit name, which also renamed the
    sheet-resistance parameter ``sw_sky130_fd_pr__res_xhigh_po_rs`` inside it, so ngspice stopped on an
-   undefined parameter. Only the ``.subckt`` and ``.ends`` lines are renamed now.
+   undefined parameter. Only the name standing as a word of its own is renamed now, on the ``.subckt`` and
+   ``.ends`` lines and in the instance line of the kit's fixed-width wrapper ``_5p73``, which the decks copy
+   for the extracted converter's sections.
+
+Converter benches for the extraction
+   Extraction renumbers the converter's devices, so the benches that read a device's current or Vdsat read
+   a replica in the deck on copies of its node voltages (``nooktrim/replica.py``). At tt every nominal figure
+   came out as before. On ten tt samples the replicas' own draws moved the OTA window's margins by up to
+   6 mV and the model bench's r_unit and k_copy by -1.3 to +1.3% together, their ratio, on which the model's
+   iref rests, by under 0.07%. A replica also moves a sample's other figures. On startup's sample 10, a leg
+   replica put ahead of the converter moved every draw of the converter, and put last it left the resistor
+   node as it was, while the deck with the replica's copy sources alone was unchanged. Put last on all ten
+   samples, it moved the converter's final current by up to 0.13% and its 1% time by up to 9 ns.
+   The plain decks' replicas are typed out from the schematic by ``make generated``, so a planted fault that
+   rewires a device leaves its replica as drawn. With the start-up leg's gate tied to vss, startup read a
+   leg current of 9.3 uA from the replica, and its start-up row failed as it should.
 
 Settling bench run time
    The first settle deck spent 600 ns before its first clock edge at a 0.1 ns step and had not finished after

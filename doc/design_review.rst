@@ -160,8 +160,8 @@ them.
      - ``loop`` took the loop gain as H / (1 - H) of the closed-loop response, which assumes one unity-feedback
        loop, while the tail is self-biased from the pass gate.
      - minor
-     - ``nooktrim.loopgain`` breaks the loop at the OTA input that vres drives, in a copy of the product
-       netlist, with Middlebrook's voltage and current injection.
+     - ``nooktrim.loopgain`` breaks the loop at the converter's fb port, the OTA input that vres drives one
+       level up, with Middlebrook's voltage and current injection.
      - The row stability on the injected figure; the closed-loop figure is printed beside it and read the
        loop gain 8 dB low at ff_hot, code 0.
    * - C6
@@ -338,8 +338,11 @@ converter, and P6 to drawing the whole macro, so they stand as pending in ``sign
    * - P4
      - The converter's benches read devices that extraction renames.
      - serious
-     - Ports and replicas, with the drawn converter.
-     - Pending, with the drawn converter.
+     - The OTA input on the fb port, ammeters at ports, replicas for Vdsat and the currents that no port
+       carries.
+     - On the schematic at tt every nominal figure is unchanged. On mismatch samples the figures read from a
+       replica move by its own draw (the window by up to 6 mV), and the start-up deck's other figures by up
+       to 0.13%. The run on the extracted converter is pending with its layout.
    * - P5
      - The wake-up row timed the converter, while the output trails it by the vbp slew.
      - serious
@@ -423,4 +426,5 @@ and row figures from the clean-clone CI run named in the README.
        kit-coefficient decks rely on.
      - serious
      - Labelled chain nodes, a reader that counts 29 units, a check on node sets, a rename count.
-     - Pending, with the drawn converter.
+     - Unit tests on an extracted-style netlist (``tests/cases/vi_converter_extracted.spice``); the run on
+       the extracted converter is pending with its layout.

@@ -147,7 +147,7 @@ converter's schematic, and the core run holds the extracted core.
    * - ``converter.sp``
      - the converter into the bias mirror's schematic, every trim code at 27 C, then code 17 at -40, -15, 0,
        50, 85, 105 and 125 C
-     - r_unit, the slope of vref over the pass cascode's current against units(trim) through zero at 27 C;
+     - r_unit, the slope of vref over the resistor's current, read from a replica of the pass device, against units(trim) through zero at 27 C;
        k_copy, the mean ratio of the output current to that current at 27 C; a1 and a2, a least-squares fit
        of the output current's change over temperature at code 17
    * - ``core.sp``

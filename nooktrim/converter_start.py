@@ -21,19 +21,27 @@ The plain benches, whose own transients start from an operating point, keep the 
 
 import argparse
 import re
+import sys
 from pathlib import Path
 
 from . import design, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 CONVERTER = ROOT / "cells" / "vi_converter.spice"
+SUBCIRCUIT = "vi_converter"
 VRES = 0.5
 TOP = "vres"
 GROUND = ("vss", "0")
-UNIT = "composite_unit"
+RAILS = ("vdd", "vss", "0")
+
+# Poly resistor sections under the kit's generic names or the fixed-width names that Magic extracts, such as
+# sky130_fd_pr__res_xhigh_po_5p73, whose width the name gives
+SECTION = re.compile(r"(sky130_fd_pr__res_x?high_po)(?:_(\d+)p(\d+))?")
 
 # Sheet and end resistance of each poly kind, as the kit's Magic generator sizes them
 SECTION_OHMS = {"sky130_fd_pr__res_high_po": (319.8, 194.82), "sky130_fd_pr__res_xhigh_po": (2000.0, 188.2)}
+MOSFET = re.compile(r"sky130_fd_pr__[np]fet_\w+")
+TRIM_GATE = re.compile(r"trim(\d+)")
 
 # A closed trim switch is a conductance far above a unit's
 CLOSED_SWITCH = 1e6
@@ -64,8 +72,8 @@ TRIM_WINDOW = (8.0, 2.0)
 GATE_WINDOW = (2.0, 1.0)
 EDGE_NS = 10.0
 
-# Plain benches that take an operating point, and the instance path of their converter
-INCLUDES = {"converter": "xconverter", "macro": "xdut.xconverter"}
+# Plain benches that take an operating point, the instance path of their converter and the net of its vres port
+INCLUDES = {"converter": ("xconverter", "resistor_node"), "macro": ("xdut.xconverter", "xdut.vres")}
 INCLUDE_FOLDER = ROOT / "benches" / "start"
 
 
@@ -81,64 +89,120 @@ class UnsettledPoint(ngspice.SimulationError):
     """A ramp point read differently at its check time and at its reading."""
 
 
-def subcircuit(text, name):
-    """(ports, [instance lines as word lists]) of a subcircuit, continuation lines joined."""
+def subcircuit(text, name=SUBCIRCUIT):
+    """(ports, [instance lines as lowercase word lists]) of a subcircuit, continuation lines joined."""
     text = re.sub(r"\n\+", " ", text)
     found = re.search(rf"(?ims)^\.subckt\s+{name}\s+([^\n]*)\n(.*?)^\.ends\b", text)
     if not found:
         raise StartError(f"the netlist holds no {name} subcircuit")
-    lines = [line.split() for line in found[2].split("\n") if line.strip() and line.strip()[0] not in "*.$"]
-    return found[1].split(), lines
+    lines = [line.lower().split() for line in found[2].split("\n") if line.strip() and line.strip()[0] not in "*.$"]
+    return found[1].lower().split(), lines
 
 
-def unit_taps(text):
-    """[(inner node, share of the unit's resistance between it and r1)] of the composite unit."""
-    ports, lines = subcircuit(text, UNIT)
-    if len(ports) < 2:
-        raise StartError(f"{UNIT} has no r0 and r1")
-    top, bottom = ports[0], ports[1]
-    sections = {}
-    for words in lines:
-        if len(words) < 5 or words[4].lower() not in SECTION_OHMS:
-            raise StartError(f"{UNIT} holds {' '.join(words)!r}, which is no kit poly resistor")
-        sizes = dict(word.lower().split("=", 1) for word in words[5:] if "=" in word)
-        try:
-            width, length = float(sizes["w"]), float(sizes["l"])
-        except (KeyError, ValueError):
-            raise StartError(f"{UNIT}: {words[0]} has no numeric w and l") from None
-        sheet, end = SECTION_OHMS[words[4].lower()]
-        sections[words[1]] = (words[2], (2 * end + length * sheet) / width)
+def element(words):
+    """(name, nodes, model, {parameter: value}) of an instance line; the model is the last word before the
+    parameters."""
+    positional = [word for word in words if "=" not in word]
+    parameters = dict(word.split("=", 1) for word in words if "=" in word)
+    return positional[0], positional[1:-1], positional[-1], parameters
 
-    # Walk from r0 to r1
-    walk, node = [], top
-    while node != bottom:
-        if node not in sections or len(walk) > len(sections):
-            raise StartError(f"{UNIT} is no single series chain from {top} to {bottom}")
-        following, ohms = sections[node]
-        walk.append((following, ohms))
-        node = following
-    total = sum(ohms for _, ohms in walk)
-    taps, above = [], 0.0
-    for following, ohms in walk[:-1]:
-        above += ohms
-        taps.append((following, 1 - above / total))
-    return taps
+
+def unit_names():
+    """The composite units as the layout labels them: fixed1 to fixed16, then each trim segment from bit 4 down,
+    with a letter for each unit of a segment of more than one."""
+    names = [f"fixed{index}" for index in range(1, design.FIXED_UNITS + 1)]
+    for bit in reversed(range(design.TRIM_BITS)):
+        weight = design.TRIM_WEIGHTS[bit]
+        count = round(max(weight, 1 / weight))
+        names += [f"seg{bit}"] if count == 1 else [f"seg{bit}{chr(ord('a') + index)}" for index in range(count)]
+    return names
+
+
+def inner_nodes(unit):
+    return (f"{unit}_a", f"{unit}_b")
+
+
+def section(words):
+    """(name, r0, r1, ohms) of a kit poly resistor section, or None for any other element."""
+    name, nodes, model, parameters = element(words)
+    kind = SECTION.fullmatch(model)
+    if not kind:
+        return None
+    try:
+        width = float(parameters["w"] if "w" in parameters else f"{kind[2]}.{kind[3]}")
+        length = float(parameters["l"])
+    except (KeyError, ValueError):
+        raise StartError(f"{SUBCIRCUIT}: {name} has no numeric w and l") from None
+    if len(nodes) < 2 or not width > 0 or not length > 0:
+        raise StartError(f"{SUBCIRCUIT}: {name} is no two-terminal section of positive size")
+    sheet, end = SECTION_OHMS[kind[1]]
+    return name, nodes[0], nodes[1], (2 * end + length * sheet) / width
+
+
+def live(first, second):
+    """Whether a section reaches a node other than a rail, as no dummy does."""
+    return not (first in RAILS and second in RAILS)
+
+
+def unit_path(unit, sections):
+    """(end node, end node, ohms, [(inner node, share of ohms from the first end)]) of one unit, walked along its
+    sections from one end through its two inner nodes to the other."""
+    inner = inner_nodes(unit)
+    touching = [found for found in sections if found[1] in inner or found[2] in inner]
+    entries = [found for found in touching if not (found[1] in inner and found[2] in inner)]
+    if len(touching) != 3 or len(entries) != 2:
+        raise StartError(f"{SUBCIRCUIT}: unit {unit} is no series chain of sections through {inner[0]} and {inner[1]}")
+
+    # Walk from the first end to the other
+    name, first, second, ohms = entries[0]
+    start, node = (first, second) if second in inner else (second, first)
+    walk, used, total = [], {name}, ohms
+    while node in inner:
+        walk.append((node, total))
+        step = [found for found in touching if found[0] not in used and node in found[1:3]]
+        if len(step) != 1:
+            raise StartError(f"{SUBCIRCUIT}: unit {unit} branches at {node}")
+        name, first, second, ohms = step[0]
+        used.add(name)
+        total += ohms
+        node = second if first == node else first
+    if len(used) != 3 or node == start or sorted(inner) != sorted(inner_node for inner_node, _ in walk):
+        raise StartError(f"{SUBCIRCUIT}: unit {unit} is no series chain of sections through {inner[0]} and {inner[1]}")
+    return start, node, total, [(inner_node, above / total) for inner_node, above in walk]
 
 
 def chain(text):
-    """([(instance, r0 node, r1 node)] of the composite units, {trim bit: (node, node)} of its switches)."""
-    _, lines = subcircuit(text, "vi_converter")
-    units = [(words[0], words[1], words[2]) for words in lines if words[-1].lower() == UNIT]
-    switches = {}
+    """(ports, {unit: unit_path()}, {trim bit: (node, node)} of its switches) of the converter in text, schematic
+    or extraction, found by the labelled node names. Stops unless every composite unit is found and every live
+    resistor section belongs to one."""
+    ports, lines = subcircuit(text)
+    sections = [found for found in map(section, lines) if found]
+    names = unit_names()
+    missing = [unit for unit in names if not all(any(node in found[1:3] for found in sections)
+                                                  for node in inner_nodes(unit))]
+    if missing:
+        raise StartError(f"{SUBCIRCUIT} holds {len(names) - len(missing)} of the {len(names)} composite units by "
+                         f"their labelled inner nodes; missing {', '.join(missing)}")
+    units = {unit: unit_path(unit, sections) for unit in names}
+    inner = {node for unit in names for node in inner_nodes(unit)}
+    stray = [name for name, first, second, _ in sections
+             if live(first, second) and first not in inner and second not in inner]
+    if stray:
+        raise StartError(f"{SUBCIRCUIT} has live resistor sections outside the {len(names)} units: {', '.join(stray)}")
+
+    # Switches by their gates on the trim pins, one drain and source pair a bit over all its fingers
+    pairs = {}
     for words in lines:
-        gate = re.fullmatch(r"trim(\d+)", words[2]) if len(words) > 2 else None
-        if gate and words[0].lower().startswith("x"):
-            switches[int(gate[1])] = (words[1], words[3])
-    if not units:
-        raise StartError("vi_converter holds no composite unit")
-    if sorted(switches) != list(range(design.TRIM_BITS)):
-        raise StartError(f"vi_converter has trim switches on bits {sorted(switches)}, not 0 to {design.TRIM_BITS - 1}")
-    return units, switches
+        _, nodes, model, _ = element(words)
+        gate = TRIM_GATE.fullmatch(nodes[1]) if len(nodes) == 4 and MOSFET.fullmatch(model) else None
+        if gate:
+            pairs.setdefault(int(gate[1]), set()).add(frozenset((nodes[0], nodes[2])))
+    if sorted(pairs) != list(range(design.TRIM_BITS)) or any(len(found) != 1 or len(next(iter(found))) != 2
+                                                            for found in pairs.values()):
+        raise StartError(f"{SUBCIRCUIT} has trim switches on bits {sorted(pairs)}, not one pair of nodes on each of "
+                         f"bits 0 to {design.TRIM_BITS - 1}")
+    switches = {bit: tuple(sorted(next(iter(found)))) for bit, found in sorted(pairs.items())}
+    return ports, units, switches
 
 
 def solve(matrix, vector):
@@ -164,10 +228,10 @@ def solve(matrix, vector):
 def node_voltages(text, trim_code, vres=VRES):
     """{node inside the converter: volts} along the resistor chain at the current that vres over the chain sets."""
     design.resistor_units(trim_code)
-    units, switches = chain(text)
-    taps = unit_taps(text)
-    branches = [(top, bottom, 1.0) for _, top, bottom in units]
-    branches += [(*switches[bit], CLOSED_SWITCH) for bit in switches if (trim_code >> bit) & 1]
+    _, units, switches = chain(text)
+    branches = [(first, second, 1 / ohms) for first, second, ohms, _ in units.values()]
+    closed = CLOSED_SWITCH * max(conductance for _, _, conductance in branches)
+    branches += [(*switches[bit], closed) for bit in switches if (trim_code >> bit) & 1]
 
     # Nodal equations of the chain, vres and vss held
     fixed = {TOP: vres, **{name: 0.0 for name in GROUND}}
@@ -188,31 +252,37 @@ def node_voltages(text, trim_code, vres=VRES):
     voltages.update(fixed)
 
     # Inner nodes of each unit
-    for name, top, bottom in units:
+    for first, second, _, taps in units.values():
         for inner, share in taps:
-            voltages[f"{name}.{inner}"] = voltages[bottom] + share * (voltages[top] - voltages[bottom])
+            voltages[inner] = voltages[first] + share * (voltages[second] - voltages[first])
     return {node: volts for node, volts in voltages.items() if node not in GROUND}
 
 
 def nodeset_lines(text, path, trim_code, outer=None, vres=VRES):
-    """.nodeset lines for one converter instance, with its ports named as the deck outside names them."""
-    outer = outer or {}
+    """.nodeset lines for one converter instance, its inner nodes under the instance path and its ports, vres
+    among them, under the nets that outer names for them in the deck."""
+    outer = {port.lower(): net for port, net in (outer or {}).items()}
+    ports, _ = subcircuit(text)
     voltages = node_voltages(text, trim_code, vres)
-    pairs = [f"v({outer.get(node, f'{path}.{node}')})={volts:.5f}" for node, volts in sorted(voltages.items())]
+    unnamed = sorted(node for node in voltages if node in ports and node not in outer)
+    if unnamed:
+        raise StartError(f"the ports {', '.join(unnamed)} of {SUBCIRCUIT} at {path} have no net named in the deck")
+    pairs = [f"v({outer[node] if node in ports else f'{path}.{node}'})={volts:.5f}"
+             for node, volts in sorted(voltages.items())]
     lines = [".nodeset " + " ".join(pairs[:PER_LINE])]
     lines += ["+ " + " ".join(pairs[start:start + PER_LINE]) for start in range(PER_LINE, len(pairs), PER_LINE)]
     return lines
 
 
 def start(text, instances):
-    """The start of a converter deck for [(instance path, trim code)] or [(path, code, {port: outer net})]."""
+    """The start of a converter deck for [(instance path, trim code, {port: outer net})]."""
     lines = ["* Start from gmin stepping with every node of the resistor chain set near its point at the",
              "* intended current, because res_xhigh_po's voltage coefficient overflows in a start far from it.",
              "* Source stepping was tried and is worse: adaptive steps overflowed more often, and fixed steps",
              "* failed into ngspice's transient operating point, which left the output copy unsettled.",
              ".option noopiter"]
-    for path, code, *outer in instances:
-        lines += nodeset_lines(text, path, code, *outer)
+    for path, code, outer in instances:
+        lines += nodeset_lines(text, path, code, outer)
     return "\n".join(lines)
 
 
@@ -376,27 +446,43 @@ def with_ramp_fallback(name, operating_points, ramps):
 
 
 def write_includes(folder=INCLUDE_FOLDER, netlist=CONVERTER):
-    """Type out the start of the plain benches, at trim code 17."""
+    """Type out the start of the plain benches, at trim code 17. The chain's nodes carry the same names in the
+    schematic and in the extraction, so that one start serves both."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     text = Path(netlist).read_text()
     written = []
-    for name, path in INCLUDES.items():
+    for name, (path, resistor_node) in INCLUDES.items():
         target = folder / f"{name}.inc"
         target.write_text(f"* Converter start for {path} at trim code {design.TRIM_MEASURE_CODE}, "
                           f"typed out by python3 -m nooktrim.converter_start\n"
-                          + start(text, [(path, design.TRIM_MEASURE_CODE)]) + "\n")
+                          + start(text, [(path, design.TRIM_MEASURE_CODE, {TOP: resistor_node})]) + "\n")
         print(f"converter_start: wrote {target}", flush=True)
         written.append(target)
     return written
+
+
+def check(netlist):
+    """Read the chain of a netlist, such as an extraction of the converter, and print what was found."""
+    ports, units, switches = chain(Path(netlist).read_text())
+    print(f"converter_start: {netlist}: {len(units)} composite units, trim switches on bits "
+          f"{', '.join(str(bit) for bit in switches)}, ports {' '.join(ports)}", flush=True)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m nooktrim.converter_start",
                                      description="Type out the converter start of the plain benches.")
     parser.add_argument("--out", default=str(INCLUDE_FOLDER))
+    parser.add_argument("--check", metavar="NETLIST", help="only read the chain of NETLIST and print what was found")
     args = parser.parse_args(argv)
-    write_includes(args.out)
+    try:
+        if args.check:
+            check(args.check)
+        else:
+            write_includes(args.out)
+    except (OSError, StartError) as error:
+        print(f"converter_start: failed: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -17,9 +17,14 @@ AMMETER_OHMS = 1e-3
 OPEN_OHMS = 1e12
 DRIFT_TEMPS = (-40.0, -15.0, 0.0, 27.0, 50.0, 85.0, 105.0, 125.0)
 KIT_TC_NAME = "kit_tc_res_xhigh_po"
+# res_xhigh_po under its generic name or a fixed-width name that Magic extracts, such as _5p73
+XHIGH = re.compile(r"(?i)\bsky130_fd_pr__res_xhigh_po(_\d+p\d+)?(?=\s|$)")
 DRIFT_TABLE = "drift.csv"
 
 CORE = ngspice.ROOT / "benches" / "core.inc"
+# Net of benches/core.inc on the converter's vres and fb ports
+RESISTOR_NODE = "resistor_node"
+RESISTOR_VECTOR = f"v({RESISTOR_NODE})"
 # Nodes of benches/core.inc that only a voltage source drives, its differential output probe
 PROBES = ("outdiff",)
 
@@ -70,15 +75,17 @@ def deck(environment, steps, kit_tc=False, first_code=design.TRIM_MEASURE_CODE, 
     kit_text = ""
     if kit_tc:
         netlist = environment.folder / "cells_kit_tc.spice"
-        netlist.write_text(re.sub(r"(?i)\bsky130_fd_pr__res_xhigh_po\b", KIT_TC_NAME, environment.netlist.read_text()))
-        kit_text = kit_tc_resistor(environment.header)
+        renamed, widths = kit_tc_netlist(environment.netlist.read_text())
+        netlist.write_text(renamed)
+        kit_text = kit_tc_resistor(environment.header, widths)
     if ramp:
         text = DECK.format(header=environment.header, netlist=netlist, kit_tc=kit_text, core=core_text(),
                            trim_params=params, meter_ohms=AMMETER_OHMS, gate_drive=drive,
                            start=converter_start.ramp_options(), steps=steps)
         return converter_start.ramp_sources(text)
     start = (converter_start.held_start(held, skip=PROBES) if held
-             else converter_start.start(environment.netlist.read_text(), [("xconverter", first_code)]))
+             else converter_start.start(environment.netlist.read_text(),
+                                        [("xconverter", first_code, {"vres": RESISTOR_NODE})]))
     return DECK.format(header=environment.header, netlist=netlist, kit_tc=kit_text, core=f".include {CORE}",
                        trim_params=params, meter_ohms=AMMETER_OHMS, gate_drive=drive, start=start, steps=steps)
 
@@ -95,17 +102,60 @@ def absolute_includes(text, folder):
                   lambda found: found[1] + str((Path(folder) / found[2].strip("\"'")).resolve()), text)
 
 
-def kit_tc_resistor(header):
-    """The kit's res_xhigh_po with its body's tc1 and tc2 applied in the expression, which ngspice otherwise drops."""
-    text = Path(header).read_text()
-    found = re.findall(r"(?m)^\.include\s+(\S*models_resistors\.spice)", text)
-    if not found:
-        raise ngspice.SimulationError(f"{header} includes no models_resistors.spice to take res_xhigh_po from")
-    models = Path(found[0].strip("\"'")).read_text()
-    body = re.search(r"(?ms)^\.subckt\s+sky130_fd_pr__res_xhigh_po\b.*?^\.ends sky130_fd_pr__res_xhigh_po", models)
-    if not body:
-        raise ngspice.SimulationError(f"{found[0]} has no res_xhigh_po")
-    sub = body[0]
+def kit_tc_netlist(text):
+    """(the netlist with every res_xhigh_po section under its kit-coefficient name, [fixed-width suffixes renamed]).
+
+    The schematic names the generic res_xhigh_po, and Magic's extraction the fixed-width
+    sky130_fd_pr__res_xhigh_po_5p73, so both are renamed. The run stops unless exactly one live section of each
+    composite unit was renamed in the converter, and no section of it is left under a kit name, since a section
+    missed would report the simulator's resistor as the kit's. Dummy sections, every terminal on a rail, are
+    renamed and not counted."""
+    suffixes = sorted({(found[1] or "").lower() for found in XHIGH.finditer(text)})
+    renamed = XHIGH.sub(lambda found: KIT_TC_NAME + (found[1] or "").lower(), text)
+
+    # Count the converter's renamed sections
+    live, left = [], []
+    for words in converter_start.subcircuit(renamed)[1]:
+        name, nodes, model, _ = converter_start.element(words)
+        if model.startswith(KIT_TC_NAME) and len(nodes) >= 2 and converter_start.live(*nodes[:2]):
+            live.append(name)
+        elif "res_xhigh_po" in model and not model.startswith(KIT_TC_NAME):
+            left.append(name)
+    units = len(converter_start.unit_names())
+    if len(live) != units or left:
+        raise ngspice.SimulationError(f"the kit-coefficient netlist renamed {len(live)} live res_xhigh_po sections "
+                                      f"of {converter_start.SUBCIRCUIT}, where {units} were expected"
+                                      + (f", and left {', '.join(left)}" if left else ""))
+    print(f"kit_tc: renamed {len(live)} live res_xhigh_po sections of {converter_start.SUBCIRCUIT}", flush=True)
+    return renamed, [suffix for suffix in suffixes if suffix]
+
+
+def included_files(header):
+    """The header's included files and the files that they include in turn, in order."""
+    found, pending = [], [Path(header)]
+    while pending:
+        path = pending.pop(0)
+        for name in re.findall(r"(?im)^\.include\s+(\S+)", path.read_text()):
+            included = path.parent / name.strip("\"'")
+            if included.is_file() and included not in found:
+                found.append(included)
+                pending.append(included)
+    return found
+
+
+def kit_subcircuit(header, name):
+    """The text of the kit's subcircuit name, from the first of the header's included files that defines it."""
+    for path in included_files(header):
+        body = re.search(rf"(?ms)^\.subckt\s+{name}\s.*?^\.ends {name}\b", path.read_text())
+        if body:
+            return body[0]
+    raise ngspice.SimulationError(f"{header} includes no file that defines {name}")
+
+
+def kit_tc_resistor(header, widths=()):
+    """The kit's res_xhigh_po with its body's tc1 and tc2 applied in the expression, which ngspice otherwise drops,
+    and the kit's fixed-width wrapper of each suffix in widths, such as _5p73, on it."""
+    sub = kit_subcircuit(header, "sky130_fd_pr__res_xhigh_po")
     model = re.search(r"\.model resbody r tc1 = \{([^}]*)\} tc2 = (\S+) tnom = (\S+)", sub)
     if not model:
         raise ngspice.SimulationError("the kit's res_xhigh_po body model is not in the expected form")
@@ -114,8 +164,10 @@ def kit_tc_resistor(header):
     sub, count = re.subn(r"(?m)^(rbody t1 t2 resbody r = \{)rbody\*", rf"\1rbody*{factor}*", sub)
     if count != 1:
         raise ngspice.SimulationError("the kit's res_xhigh_po body line is not in the expected form")
-    sub = re.sub(r"(?m)^(\.subckt\s+|\.ends\s+)sky130_fd_pr__res_xhigh_po\b", rf"\g<1>{KIT_TC_NAME}", sub)
-    return "* kit res_xhigh_po with its body temperature coefficients restored\n" + sub
+    parts = ["* kit res_xhigh_po with its body temperature coefficients restored", sub]
+    for suffix in widths:
+        parts += [f"* the kit's fixed-width res_xhigh_po{suffix} on it", kit_subcircuit(header, f"sky130_fd_pr__res_xhigh_po{suffix}")]
+    return XHIGH.sub(lambda found: KIT_TC_NAME + (found[1] or "").lower(), "\n".join(parts))
 
 
 # Every element of the deck and of benches/core.inc whose value follows a parameter that a point sets, with
@@ -150,7 +202,7 @@ def step_lines(points, loaded=False, ramp=False):
         if ramp:
             lines += [f"alterparam vdd={vdd}", *(f"alterparam t{bit}={value}" for bit, value in enumerate(trim_bits(code))),
                       f"alterparam meter_ohms={AMMETER_OHMS:g}", "reset", f"option temp={temp}"]
-            lines += converter_start.ramp_lines([*figures, (f"vres_{label}", "v(xconverter.vres)", "")],
+            lines += converter_start.ramp_lines([*figures, (f"vres_{label}", RESISTOR_VECTOR, "")],
                                                 [(f"m_{label}", "i(vammeter)")])
         else:
             lines += [*parameter_lines(vdd, code, AMMETER_OHMS), f"option temp={temp}"]
@@ -159,7 +211,7 @@ def step_lines(points, loaded=False, ramp=False):
             figures = [(f"iload_{label}", "i(vload_p)", "1e6"), (f"vout_{label}", "v(outp)", "")]
             if ramp:
                 lines += [f"alterparam meter_ohms={OPEN_OHMS:g}", "reset", f"option temp={temp}"]
-                lines += converter_start.ramp_lines([*figures, (f"vresload_{label}", "v(xconverter.vres)", "")],
+                lines += converter_start.ramp_lines([*figures, (f"vresload_{label}", RESISTOR_VECTOR, "")],
                                                     [(f"l_{label}", "i(vload_p)")])
             else:
                 lines += parameter_lines(vdd, code, OPEN_OHMS)
@@ -169,7 +221,7 @@ def step_lines(points, loaded=False, ramp=False):
 
 def operating_point(vres_name, figures):
     """Control lines that take one operating point and print its figures and resistor node."""
-    figures = [*figures, (vres_name, "v(xconverter.vres)", "")]
+    figures = [*figures, (vres_name, RESISTOR_VECTOR, "")]
     return ["op", *converter_start.let_lines(figures), f"print {' '.join(name for name, _, _ in figures)}"]
 
 
@@ -399,7 +451,7 @@ def main(argv=None):
     try:
         environment = ngspice.Environment()
         {"fs_trimmed": fs_trimmed, "fs_untrimmed": fs_untrimmed, "drift": drift}[args.bench](environment)
-    except (ngspice.SimulationError, trim.TrimError) as error:
+    except (ngspice.SimulationError, trim.TrimError, converter_start.StartError) as error:
         print(f"{args.bench}: failed: {error}", file=sys.stderr)
         return 1
     return 0

@@ -4,14 +4,12 @@ import argparse
 import cmath
 import csv
 import math
-import re
 import sys
 
-from . import converter_start, ngspice
+from . import converter_start, ngspice, replica
 
 VRES_RANGE = (0.4, 0.6)
 CODES = (0, 31)
-PROBED = "vi_converter_probed"
 LOOP_TABLE = "loop.csv"
 
 DECK = """* Converter loop gain at trim codes 0 and 31
@@ -22,6 +20,11 @@ DECK = """* Converter loop gain at trim codes 0 and 31
 
 vsupply vdd 0 dc {{vdd}}
 {converters}
+
+* The output window's Vdsat figures come from replicas of the pull-down and the pull-up cascode, since
+* extraction renumbers the converter's devices. On a mismatch sample a replica's Vth differs from its
+* device's: on ten tt samples the margins moved by up to 6 mV, small against the 0.05 V limit.
+{replicas}
 {start_lines}
 {options}
 
@@ -57,9 +60,9 @@ CONVERTER = """
 vreference{code} refsrc{code} 0 dc 0.5 ac 0
 rreference{code} refsrc{code} vref{code} 10k
 rtrim{code} {pin} trim{code} 1k
-xdut{code} vdd 0 vref{code} trim{code} trim{code} trim{code} trim{code} trim{code} iout{code} vdd vres{code} input{code} {probed}
+xdut{code} vdd 0 vref{code} trim{code} trim{code} trim{code} trim{code} trim{code} iout{code} vdd vres{code} input{code} vi_converter
 
-* probe between the resistor node and the OTA input, both off for the operating point
+* probe between the resistor node and the OTA input at the fb port, both off for the operating point
 vinject{code} input{code} vres{code} dc 0 ac 0
 iinject{code} 0 input{code} dc 0 ac 0
 
@@ -69,6 +72,8 @@ xmirror{code} vdd 0 iout{code} vbp{code} vbc{code} bias_mirror
 
 # Figures of the operating point that must equal the supply ramp's end
 RAMP_FIGURES = (("vres", "v(vres{code})"), ("gate", "v(xdut{code}.gate)"))
+# Pull-down and pull-up cascode of the output stage, whose Vdsat bound the pass gate's window
+WINDOW_DEVICES = ("drivedown", "driveupcasc")
 POINTS_PER_DECADE = 50
 START_HZ = 0.1
 STOP_HZ = 1e9
@@ -76,23 +81,6 @@ STOP_HZ = 1e9
 
 class LoopError(ValueError):
     """The response can't give a loop gain or a phase margin."""
-
-
-def probed_netlist(text):
-    """A copy of the converter whose OTA input leaves through a port, with the resistor node beside it.
-
-    Only the input device on the resistor side is rewired, so the loop breaks at that gate alone."""
-    body = re.search(r"(?ms)^\.subckt\s+vi_converter\s+([^\n]*)\n(.*?)^\.ends\b[^\n]*", text)
-    if not body:
-        raise ngspice.SimulationError("the netlist holds no vi_converter subcircuit")
-    lines, count = re.subn(r"(?m)^(xinres\s+\S+\s+)vres(\s)", r"\1ota_input\2", body[2])
-    if count != 1:
-        raise ngspice.SimulationError(f"vi_converter has {count} OTA input devices on vres, where one was expected")
-    ports = body[1].split()
-    if "vres" in ports or "ota_input" in ports:
-        raise ngspice.SimulationError("vi_converter already has a port named vres or ota_input")
-    copy = f".subckt {PROBED} {' '.join(ports)} vres ota_input\n{lines}.ends {PROBED}\n"
-    return text + "\n* converter with its OTA input on a port\n" + copy
 
 
 def window_margins(gate, floor, ceiling):
@@ -106,16 +94,19 @@ def window_margins(gate, floor, ceiling):
     return gate - floor, ceiling - gate
 
 
-def deck(environment, netlist):
-    converters = "".join(CONVERTER.format(code=code, pin="0" if code == 0 else "vdd", probed=PROBED) for code in CODES)
+def deck(environment):
+    converters = "".join(CONVERTER.format(code=code, pin="0" if code == 0 else "vdd") for code in CODES)
+    replicas = [line for code in CODES
+                for line in replica.lines(f"xdut{code}", WINDOW_DEVICES, {"vdd": "vdd", "vss": "0"}, tag=code)]
     op_lines = []
     for code in CODES:
+        down, up = (replica.vector(name, "vdsat", tag=code) for name in WINDOW_DEVICES)
         op_lines += [
             f"let vres_{code} = v(vres{code})",
             f"let vref_{code} = v(vref{code})",
             f"let gate_{code} = v(xdut{code}.gate)",
-            f"let floor_{code} = v(xdut{code}.foot) + abs(@m.xdut{code}.xdrivedown.msky130_fd_pr__nfet_01v8[vdsat])",
-            f"let ceiling_{code} = v(xdut{code}.upmid) - abs(@m.xdut{code}.xdriveupcasc.msky130_fd_pr__pfet_01v8_lvt[vdsat])",
+            f"let floor_{code} = v(xdut{code}.foot) + abs({down})",
+            f"let ceiling_{code} = v(xdut{code}.upmid) - abs({up})",
             f"print vres_{code} vref_{code} gate_{code} floor_{code} ceiling_{code}",
         ]
 
@@ -130,9 +121,11 @@ def deck(environment, netlist):
         [(f"ramp{code}", f"v(xdut{code}.gate)") for code in CODES])
     text = DECK.format(
         options=converter_start.ramp_options(), ramp_lines="\n".join(ramp),
-        header=environment.header, netlist=netlist, mirror=ngspice.ROOT / "cells" / "bias_mirror.spice", converters=converters, op_lines="\n".join(op_lines),
+        header=environment.header, netlist=environment.netlist, mirror=ngspice.ROOT / "cells" / "bias_mirror.spice",
+        converters=converters, replicas="\n".join(replicas), op_lines="\n".join(op_lines),
         start_lines=converter_start.start(environment.netlist.read_text(),
-                                          [(f"xdut{code}", code, {"vres": f"vres{code}"}) for code in CODES]),
+                                          [(f"xdut{code}", code, {"vres": f"vres{code}", "fb": f"input{code}"})
+                                           for code in CODES]),
         points=POINTS_PER_DECADE, start=START_HZ, stop=STOP_HZ,
         closed_on="\n".join(f"alter vreference{code} acmag=1" for code in CODES),
         closed_off="\n".join(f"alter vreference{code} acmag=0" for code in CODES),
@@ -259,9 +252,7 @@ def same_frequencies(*sweeps):
 
 
 def loop(environment):
-    netlist = environment.folder / "cells_probed.spice"
-    netlist.write_text(probed_netlist(environment.netlist.read_text()))
-    values = ngspice.run(deck(environment, netlist), environment.folder / "loop.sp")
+    values = ngspice.run(deck(environment), environment.folder / "loop.sp")
     folder = environment.folder
 
     # check the operating point against the supply ramp, the resistor nodes and the OTA window
@@ -323,7 +314,7 @@ def main(argv=None):
     parser.parse_args(argv)
     try:
         loop(ngspice.Environment())
-    except (ngspice.SimulationError, LoopError) as error:
+    except (ngspice.SimulationError, LoopError, converter_start.StartError, replica.ReplicaError) as error:
         print(f"loop: failed: {error}", file=sys.stderr)
         return 1
     return 0

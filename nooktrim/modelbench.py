@@ -5,12 +5,15 @@ import math
 import re
 import sys
 
-from . import converter_start, design, fullscale, icarus, layout_gradient, linearity, logic, ngspice, parameters, trim
+from . import converter_start, design, fullscale, icarus, layout_gradient, linearity, logic, ngspice, parameters, replica, trim
 
 VREF = 0.5
 TRIM_CODE = design.TRIM_MEASURE_CODE
 FIT_TEMPS = (-40.0, -15.0, 0.0, 50.0, 85.0, 105.0, 125.0)
-PASS_CURRENT = "@m.xconverter.xpasscasc.msky130_fd_pr__pfet_01v8_lvt[id]"
+# The resistor's current, which no port carries, read from a replica of the pass device (replica_lines)
+PASS_DEVICE = "pass"
+PASS_CURRENT = replica.vector(PASS_DEVICE, "id")
+RESISTOR_NODE = "resistor_node"
 SUPERPOSITION_LIMIT_PCT = 0.1
 GATES = converter_start.GATE_WINDOW
 TRIMS = converter_start.TRIM_WINDOW
@@ -34,12 +37,14 @@ CONVERTER_DECK = """* Converter alone into the bias mirror
 
 {supply}
 
-xconverter vdd 0 vref trim0 trim1 trim2 trim3 trim4 iout vdd vi_converter
+xconverter vdd 0 vref trim0 trim1 trim2 trim3 trim4 iout vdd resistor_node resistor_node vi_converter
 viout iout iin 0
 xmirror vdd 0 iin vbp vbc bias_mirror
 
+{replicas}
+
 {options}
-.save i(viout) v(xconverter.vres) {pass_current}
+.save i(viout) v(resistor_node) {pass_current}
 
 .control
 {steps}
@@ -55,7 +60,7 @@ CORE_DECK = """* Segment currents of the converter and the core
 {supply}
 
 * converter into the core through an ammeter
-xconverter vdd 0 vref trim0 trim1 trim2 trim3 trim4 iref vdd vi_converter
+xconverter vdd 0 vref trim0 trim1 trim2 trim3 trim4 iref vdd resistor_node resistor_node vi_converter
 viref iref iin 0
 xcore vdd 0 iin
 + swp0 swp1 swp2 swp3 swp4 swp5 swp6 swp7 swp8 swp9 swp10 swp11 swp12 swp13 swp14 swp15 swp16 swp17 swp18
@@ -73,7 +78,7 @@ voutn outn 0 0
 {gates}
 
 {options}
-.save i(viref) i(voutp) i(voutn) v(xconverter.vres)
+.save i(viref) i(voutp) i(voutn) v(resistor_node)
 
 .control
 {steps}
@@ -145,12 +150,27 @@ def swept_trim_pins():
     return "\n".join(lines)
 
 
+def replica_lines():
+    """The pass device's replica in the converter deck.
+
+    On a mismatch sample the replica's current differs from the pass device's by its own draw. r_unit, the
+    resistor's slope, and k_copy, the output over the resistor current, both carry that error, but the model's
+    iref rests on k_copy over r_unit alone, where it cancels as far as the error is the same at every trim
+    code. On ten tt samples the replica moved r_unit and k_copy by -1.3 to +1.3%, their ratio by under 0.07%
+    and the fit error by under 0.04 points, and left inl_lsb and dnl_lsb unchanged. a1 and a2 come from the
+    output current alone. The pass device is replicated rather than its cascode, whose lvt device's Vth spread is seven times
+    the pass device's by the kit's Avt (2.4 against 0.33 mV)."""
+    return "\n".join(["* The resistor's current comes from a replica of the pass device, since extraction renumbers the",
+                      "* converter's devices and no port carries it.",
+                      *replica.lines("xconverter", [PASS_DEVICE], {"vdd": "vdd", "vss": "0"})])
+
+
 def converter_run(environment):
     """{label: (iout in uA, resistor current in uA)} of the converter alone into the bias mirror.
 
     One ramp at 27 C steps the trim pins through every code, a window each; one ramp at each temperature of
     the fit holds code 17."""
-    figures = [("iout", "i(viout)", "1e6"), ("ipass", PASS_CURRENT, "1e6"), ("vres", "v(xconverter.vres)", "")]
+    figures = [("iout", "i(viout)", "1e6"), ("ipass", PASS_CURRENT, "1e6"), ("vres", f"v({RESISTOR_NODE})", "")]
     points = converter_points()
     codes = [label for label, temp, _ in points if temp == parameters.TEMP_REF]
     temps = [(label, temp) for label, temp, _ in points if label not in codes]
@@ -164,6 +184,7 @@ def converter_run(environment):
     supply_lines = SUPPLY.format(vref=VREF, trim_pins=swept_trim_pins())
     deck = CONVERTER_DECK.format(header=environment.header, netlist=environment.netlist, supply=supply_lines,
                                  mirror=ngspice.ROOT / "cells" / "bias_mirror.spice", pass_current=PASS_CURRENT,
+                                 replicas=replica_lines(),
                                  options=converter_start.ramp_options(), steps="\n".join(steps))
     values = ngspice.run(converter_start.ramp_sources(deck), environment.folder / "converter.sp")
     labels = [label for label, _, _ in points]
@@ -243,7 +264,8 @@ def core_run(environment, trim_code=TRIM_CODE):
 
     def operating_points():
         # Find the first state from zero, then hold every node there for all of them
-        start = converter_start.start(environment.netlist.read_text(), [("xconverter", trim_code)])
+        start = converter_start.start(environment.netlist.read_text(),
+                                      [("xconverter", trim_code, {"vres": RESISTOR_NODE})])
         first = ngspice.run(core_deck(start, [*fullscale.operating_point("vres_start", []),
                                               *converter_start.point_lines(CORE_POINT)]),
                             environment.folder / "core_start.sp")
@@ -262,7 +284,7 @@ def core_run(environment, trim_code=TRIM_CODE):
         return core_readings(values)
 
     def ramp():
-        steps = converter_start.window_lines(labels, [*figures, ("vres", "v(xconverter.vres)", "")],
+        steps = converter_start.window_lines(labels, [*figures, ("vres", f"v({RESISTOR_NODE})", "")],
                                              "i(voutp)-i(voutn)", GATES)
         deck = CORE_DECK.format(header=environment.header, netlist=environment.netlist, supply=supply(trim_code),
                                 gates=gate_lines(CORE_STATES), options=converter_start.ramp_options(),
@@ -419,7 +441,7 @@ def main(argv=None):
         environment = ngspice.Environment()
         {"inl_model": inl_model, "model_fs": model_fs, "converter_stress": converter_stress}[args.bench](environment)
     except (ngspice.SimulationError, parameters.ParameterError, icarus.SimulationError, linearity.LevelError,
-            trim.TrimError) as error:
+            trim.TrimError, converter_start.StartError, replica.ReplicaError) as error:
         print(f"{args.bench}: failed: {error}", file=sys.stderr)
         return 1
     return 0

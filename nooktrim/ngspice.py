@@ -9,8 +9,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 # A transient operating point, ngspice's last resort, can leave slow nodes unsettled without an error.
+# ngspice drops a node set or initial condition on a node that the circuit lacks with a warning alone, which
+# would let a converter start on names that an extraction does not carry go unseen.
+MISSING_NODE = re.compile(r"^Warning\s*:\s*(?:Nodeset|IC) on non-existent node - (\S+?),? ignored", re.M)
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small|no such vector|Unable to open"
-                   r"|^Note: Transient op started", re.M)
+                   r"|^Note: Transient op started|" + MISSING_NODE.pattern, re.M)
 # Failures of ngspice's solver on a converter point, which a start from a supply ramp can cure
 NUMBER = r"[-+]?(?:inf|nan|\d[\d.]*(?:e[-+]?\d+)?)"
 SOLVER = re.compile(r"timestep too small|iteration limit reached|stepping failed|transient op started|singular matrix"

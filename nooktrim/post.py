@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import design, linearity, stimulus, waveform
+from . import design, linearity, ngspice, stimulus, waveform
 
 LEVEL = re.compile(r"^level_(\d{3})_c(\d{3})\s*=\s*(\S+)", re.M)
 ZERO_AGREEMENT_LSB = 0.05
@@ -100,16 +100,31 @@ def settle(text, folder):
     print(f"vlow_bump_mv = {bump * 1e3:.4f}")
 
 
+def every_node_set(text, folder):
+    """Fail a run whose node sets or initial conditions name a node that the circuit lacks, which ngspice drops
+    with a warning alone, as when a converter start names nodes that the simulated netlist does not carry."""
+    missing = sorted(set(ngspice.MISSING_NODE.findall(text)))
+    if missing:
+        raise PostError(f"the deck sets {len(missing)} nodes that the circuit lacks: {', '.join(missing[:8])}"
+                        f"{' and more' if len(missing) > 8 else ''}")
+    print("every node set of the deck exists in the circuit", flush=True)
+
+
+# Benches, and the checks only of the decks that print their figures themselves
+BENCHES = {"whole": whole, "dnl_mid": dnl_mid, "settle": settle, "nodes": lambda text, folder: None}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m nooktrim.post")
-    parser.add_argument("bench", choices=["whole", "dnl_mid", "settle"])
+    parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", ""))
     args = parser.parse_args(argv)
     try:
         if not args.folder:
             raise PostError("no run folder: give --folder or run under signoff")
         text = (Path(args.folder) / "run.log").read_text(errors="replace")
-        {"whole": whole, "dnl_mid": dnl_mid, "settle": settle}[args.bench](text, args.folder)
+        every_node_set(text, args.folder)
+        BENCHES[args.bench](text, args.folder)
     except (OSError, PostError, linearity.LevelError, waveform.WaveformError) as error:
         print(f"{args.bench}: failed: {error}", file=sys.stderr)
         return 1

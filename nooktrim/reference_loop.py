@@ -44,7 +44,7 @@ rtrim3 trim_low trim3 1k
 rtrim4 trim_high trim4 1k
 
 * converter, core and output load, as in the macro
-xconverter vdd 0 vref_converter trim0 trim1 trim2 trim3 trim4 iref vdd vi_converter
+xconverter vdd 0 vref_converter trim0 trim1 trim2 trim3 trim4 iref vdd resistor_node resistor_node vi_converter
 xcore vdd 0 iref {swp} {swn} outp outn vbp vbc dac_core
 xclamp vdd vbp vbc vdd bias_clamp
 xload outp outn 0 output_load
@@ -69,7 +69,7 @@ rclock clock_source clk 50
 * Start from gmin stepping near the resistor's operating point, because res_xhigh_po's voltage
 * coefficient can overflow in a plain Newton start from zero.
 .option noopiter
-.nodeset v(xconverter.vres)=0.5
+.nodeset v(resistor_node)=0.5
 
 .control
 op
@@ -80,7 +80,7 @@ print op_vlow op_gate
 * hold the operating point in a transient, whose end must agree with it
 tran 10n {settle}
 let last = length(time) - 1
-let vres = v(xconverter.vres)[last]
+let vres = v(resistor_node)[last]
 let low_level = v(vlow)[last]
 let gate_on = v(swp0)[last]
 let gate_off = v(swn0)[last]

@@ -1,28 +1,33 @@
-"""Converter start: resistor-chain node sets against hand-worked chains."""
+"""Converter start: resistor-chain node sets against hand-worked chains, on the schematic and on an
+extracted-style netlist."""
 
 import re
+import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
 from nooktrim import converter_start, design, ngspice
 
+ROOT = Path(__file__).resolve().parent.parent
 NETLIST = converter_start.CONVERTER.read_text()
-
-
-def unit(first, second):
-    return (f".subckt composite_unit r0 r1 sub\n"
-            f"xone r0 a sub {first}\n"
-            f"xtwo a r1 sub {second}\n"
-            f".ends composite_unit\n")
-
-
-HIGH = "sky130_fd_pr__res_high_po w=1.41 l=1.75"
-XHIGH = "sky130_fd_pr__res_xhigh_po w=5.73 l=0.60"
+EXTRACTED_PATH = ROOT / "tests" / "cases" / "vi_converter_extracted.spice"
+EXTRACTED = EXTRACTED_PATH.read_text()
 
 
 def ohms(kind, width, length):
     sheet, end = converter_start.SECTION_OHMS[kind]
     return (2 * end + length * sheet) / width
+
+
+def without_unit(text, unit):
+    """The netlist with every section of one unit left out, as a layout that lost a unit."""
+    return "\n".join(line for line in text.split("\n") if not re.search(rf"\b{unit}_[ab]\b", line))
+
+
+HIGH = ohms("sky130_fd_pr__res_high_po", 1.41, 1.75)
+XHIGH = ohms("sky130_fd_pr__res_xhigh_po", 5.73, 0.60)
 
 
 def test_chain_nodes_follow_the_unit_counts_at_code_17():
@@ -49,23 +54,35 @@ def test_end_codes_place_the_fixed_part(code):
         assert voltages["top0"] == pytest.approx(0.5 * 0.25 / total, rel=1e-6)
 
 
+def test_unit_names_are_the_29_labelled_units():
+    names = converter_start.unit_names()
+    print(f"{len(names)} units: {' '.join(names)}")
+    assert len(names) == 29 == design.FIXED_UNITS + 4 + 2 + 1 + 2 + 4
+    assert names[:2] == ["fixed1", "fixed2"] and names[15] == "fixed16"
+    assert names[16:] == ["seg4a", "seg4b", "seg4c", "seg4d", "seg3a", "seg3b", "seg2", "seg1a", "seg1b",
+                          "seg0a", "seg0b", "seg0c", "seg0d"]
+
+
 def test_inner_nodes_sit_by_section_resistance_in_both_orders():
-    print("inner node of a two-section unit, both orders")
-    high = ohms("sky130_fd_pr__res_high_po", 1.41, 1.75)
-    xhigh = ohms("sky130_fd_pr__res_xhigh_po", 5.73, 0.60)
-    assert high != pytest.approx(xhigh, rel=0.1)
-    forward = dict(converter_start.unit_taps(unit(HIGH, XHIGH)))
-    backward = dict(converter_start.unit_taps(unit(XHIGH, HIGH)))
-    assert forward["a"] == pytest.approx(xhigh / (high + xhigh))
-    assert backward["a"] == pytest.approx(high / (high + xhigh))
+    print("inner nodes of a three-section unit, both orders")
+    assert HIGH != pytest.approx(XHIGH, rel=0.1)
+    forward = [("x1", "vres", "fixed1_a", HIGH), ("x2", "fixed1_a", "fixed1_b", HIGH), ("x3", "fixed1_b", "f1", XHIGH)]
+    backward = [("x1", "fixed1_a", "vres", XHIGH), ("x2", "fixed1_b", "fixed1_a", HIGH), ("x3", "f1", "fixed1_b", HIGH)]
+    first, second, total, taps = converter_start.unit_path("fixed1", forward)
+    assert {first, second} == {"vres", "f1"} and total == pytest.approx(2 * HIGH + XHIGH)
+    from_vres = {node: share if first == "vres" else 1 - share for node, share in taps}
+    assert from_vres["fixed1_a"] == pytest.approx(HIGH / total)
+    assert from_vres["fixed1_b"] == pytest.approx(2 * HIGH / total)
+    first, _, _, taps = converter_start.unit_path("fixed1", backward)
+    from_vres = {node: share if first == "vres" else 1 - share for node, share in taps}
+    assert from_vres["fixed1_a"] == pytest.approx(XHIGH / total)
+    assert from_vres["fixed1_b"] == pytest.approx((XHIGH + HIGH) / total)
 
 
 def test_inner_nodes_of_the_netlist_lie_inside_their_unit():
     print("inner nodes of the first fixed unit at code 17")
     voltages = converter_start.node_voltages(NETLIST, 17)
-    inner = [voltages[name] for name in voltages if name.startswith("xfixed1.")]
-    assert inner
-    assert all(voltages["f1"] < volts < voltages["vres"] for volts in inner)
+    assert voltages["f1"] < voltages["fixed1_b"] < voltages["fixed1_a"] < voltages["vres"]
 
 
 def test_nodeset_lines_use_the_instance_path_and_outer_port_names():
@@ -75,12 +92,18 @@ def test_nodeset_lines_use_the_instance_path_and_outer_port_names():
     assert all(line.startswith("+ ") for line in lines[1:])
     text = " ".join(lines)
     assert "v(vres31)=0.50000" in text
-    assert "v(xdut31.f1)=" in text
+    assert "v(xdut31.f1)=" in text and "v(xdut31.fixed1_a)=" in text
     assert "v(xdut31.vres)" not in text
     assert not re.search(r"v\(xdut31\.(vss|0)\)", text)
-    block = converter_start.start(NETLIST, [("xconverter", 17)])
+    block = converter_start.start(NETLIST, [("xconverter", 17, {"vres": "resistor_node"})])
     assert ".option noopiter\n" in block
     assert "gminsteps" not in block
+
+
+def test_nodeset_lines_need_a_net_for_the_vres_port():
+    print("nodeset lines without the deck's net on vres")
+    with pytest.raises(converter_start.StartError, match="ports vres of vi_converter at xdut"):
+        converter_start.nodeset_lines(NETLIST, "xdut", 17)
 
 
 @pytest.mark.parametrize("code", [-1, 32, 1.5, None])
@@ -93,15 +116,67 @@ def test_a_trim_code_outside_the_range_fails(code):
 def test_garbled_netlists_fail():
     print("netlists without a usable chain")
     with pytest.raises(converter_start.StartError, match="no vi_converter"):
-        converter_start.node_voltages(unit(HIGH, XHIGH), 17)
-    with pytest.raises(converter_start.StartError, match="no kit poly resistor"):
-        converter_start.unit_taps(unit(HIGH, "sky130_fd_pr__res_generic_po w=1 l=1"))
-    with pytest.raises(converter_start.StartError, match="single series chain"):
-        converter_start.unit_taps(unit(HIGH, XHIGH).replace("xtwo a r1", "xtwo c r1"))
+        converter_start.node_voltages(NETLIST.replace("vi_converter", "other"), 17)
+    with pytest.raises(converter_start.StartError, match="numeric w and l"):
+        converter_start.node_voltages(NETLIST.replace("xfixed3_xhigh fixed3_b f3 vss sky130_fd_pr__res_xhigh_po w=5.73 l=0.60",
+                                                      "xfixed3_xhigh fixed3_b f3 vss sky130_fd_pr__res_xhigh_po w=5.73"), 17)
+    with pytest.raises(converter_start.StartError, match="unit fixed3 is no series chain"):
+        converter_start.node_voltages(NETLIST.replace("xfixed3_high2 fixed3_a fixed3_b", "xfixed3_high2 fixed3_a f9"), 17)
     with pytest.raises(converter_start.StartError, match="trim switches"):
         converter_start.node_voltages(NETLIST.replace(" trim2 top1 ", " other top1 "), 17)
-    with pytest.raises(converter_start.StartError, match="numeric w and l"):
-        converter_start.unit_taps(unit(HIGH, "sky130_fd_pr__res_xhigh_po w=5.73"))
+    with pytest.raises(converter_start.StartError, match="live resistor sections outside the 29 units: xstray"):
+        converter_start.node_voltages(NETLIST.replace(".ends vi_converter",
+                                                      "xstray f3 f4 vss sky130_fd_pr__res_high_po w=1.41 l=1.75\n"
+                                                      ".ends vi_converter"), 17)
+
+
+# Extraction: devices X0, X1 and so on, the kit generator's fixed-width resistors, labelled nets
+
+def test_the_extracted_chain_gives_the_schematic_node_sets():
+    print(f"node sets of {EXTRACTED_PATH.name} against the schematic's, trim codes 0, 17 and 31")
+    for code in (0, 17, 31):
+        extracted = converter_start.node_voltages(EXTRACTED, code)
+        schematic = converter_start.node_voltages(NETLIST, code)
+        assert sorted(extracted) == sorted(schematic)
+        assert all(extracted[node] == pytest.approx(schematic[node], abs=1e-9) for node in schematic)
+    assert (converter_start.start(EXTRACTED, [("xconverter", 17, {"vres": "resistor_node"})])
+            == converter_start.start(NETLIST, [("xconverter", 17, {"vres": "resistor_node"})]))
+
+
+def test_a_fixed_width_section_takes_its_width_from_its_name():
+    print("fixed-width sections with and without w")
+    _, _, _, ohms_named = converter_start.section("x5 a b vss sky130_fd_pr__res_xhigh_po_5p73 l=0.6".split())
+    assert ohms_named == pytest.approx(XHIGH)
+    _, _, _, ohms_given = converter_start.section("x5 a b vss sky130_fd_pr__res_high_po_1p41 l=1.75 w=1.41".split())
+    assert ohms_given == pytest.approx(HIGH)
+    assert converter_start.section("c3 a b 1e-15".split()) is None
+
+
+@pytest.mark.parametrize("netlist", ["schematic", "extracted"])
+def test_a_netlist_with_28_units_is_refused(netlist):
+    print(f"{netlist} netlist without unit seg2")
+    text = without_unit(NETLIST if netlist == "schematic" else EXTRACTED, "seg2")
+    with pytest.raises(converter_start.StartError, match="holds 28 of the 29 composite units.*missing seg2"):
+        converter_start.node_voltages(text, 17)
+
+
+def test_an_unlabelled_unit_is_refused():
+    print("extracted netlist whose unit fixed9 lost its labels")
+    text = EXTRACTED.replace("fixed9_a", "net_41_2_88_07").replace("fixed9_b", "net_41_2_90_31")
+    with pytest.raises(converter_start.StartError, match="missing fixed9"):
+        converter_start.node_voltages(text, 17)
+
+
+def test_the_extracted_case_matches_its_generator(tmp_path):
+    print(f"{EXTRACTED_PATH.name} against a fresh copy")
+    fresh = tmp_path / EXTRACTED_PATH.name
+    subprocess.run([sys.executable, str(ROOT / "scripts" / "extracted_case.py"), "--out", str(fresh)], check=True)
+    assert fresh.read_text() == EXTRACTED
+
+
+def test_the_check_command_reads_an_extraction(capsys):
+    assert converter_start.main(["--check", str(EXTRACTED_PATH)]) == 0
+    assert "29 composite units" in capsys.readouterr().out
 
 
 def test_committed_includes_match_the_generator(tmp_path):
@@ -258,6 +333,8 @@ OTHER_LOGS = [
     "Error: Could not find include file /absent.spice\nUnable to open /absent.spice\n",
     "Error on line 12 :\nError: unknown subckt: xcore\nop simulation(s) aborted\n",
     "ERROR: N_SUBCKT_W_PARMS overflow, more than 256 subcircuits\n",
+    "Warning : Nodeset on non-existent node - xconverter.xfixed1.a, ignored\n"
+    "   Please check line .nodeset v(xconverter.xfixed1.a)=0.48935\n",
 ]
 
 

@@ -2,6 +2,7 @@
 
 import math
 import re
+from pathlib import Path
 
 import pytest
 
@@ -83,7 +84,7 @@ def test_a_point_alters_every_element_that_follows_its_parameters():
 
 def test_each_point_is_one_operating_point():
     lines = fullscale.step_lines([("a", 1.8, 27.0, 17)]).split("\n")
-    assert lines[-4:] == ["op", "let ifs_a = i(vammeter)*1e6", "let vres_a = v(xconverter.vres)", "print ifs_a vres_a"]
+    assert lines[-4:] == ["op", "let ifs_a = i(vammeter)*1e6", "let vres_a = v(resistor_node)", "print ifs_a vres_a"]
     assert not any(line.startswith("tran") for line in lines)
 
 
@@ -99,7 +100,7 @@ def test_ramp_steps_read_each_point_at_the_end_of_a_ramp():
 def environment(tmp_path, monkeypatch):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(converter_start.CONVERTER.read_text())
-    monkeypatch.setattr(fullscale, "kit_tc_resistor", lambda header: "* kit copy\n")
+    monkeypatch.setattr(fullscale, "kit_tc_resistor", lambda header, widths=(): "* kit copy\n")
     return ngspice.Environment({"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(netlist),
                                 "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.6", "SIGNOFF_TEMP": "125"})
 
@@ -402,3 +403,73 @@ def test_the_probes_are_the_nodes_of_core_inc_that_only_a_voltage_source_drives(
             touched.setdefault(node.lower(), set()).add(words[0][0].lower())
     driven = {node for node, kinds in touched.items() if kinds <= set("vbe") and node != "0"}
     assert driven == set(fullscale.PROBES)
+
+
+# Kit coefficients of res_xhigh_po, on the schematic and on an extracted-style netlist
+
+EXTRACTED = (Path(__file__).resolve().parent / "cases" / "vi_converter_extracted.spice").read_text()
+
+
+def test_the_schematic_renames_one_section_of_each_unit(capsys):
+    print("kit-coefficient rename of the schematic")
+    renamed, widths = fullscale.kit_tc_netlist(converter_start.CONVERTER.read_text())
+    assert widths == []
+    assert renamed.count(f" {fullscale.KIT_TC_NAME} w=5.73 l=0.60") == 29
+    assert "sky130_fd_pr__res_xhigh_po" not in renamed
+    assert "renamed 29 live res_xhigh_po sections" in capsys.readouterr().out
+
+
+def test_the_extraction_renames_the_fixed_width_name_and_its_dummy():
+    print("kit-coefficient rename of the extracted-style netlist")
+    renamed, widths = fullscale.kit_tc_netlist(EXTRACTED)
+    assert widths == ["_5p73"]
+    assert "sky130_fd_pr__res_xhigh_po" not in renamed
+    assert renamed.count(f" {fullscale.KIT_TC_NAME}_5p73 l=0.6") == 30
+    assert renamed.count("sky130_fd_pr__res_high_po_1p41") == EXTRACTED.count("sky130_fd_pr__res_high_po_1p41")
+
+
+@pytest.mark.parametrize("netlist", ["schematic", "extracted"])
+def test_a_netlist_with_28_units_stops_the_kit_coefficient_decks(netlist):
+    print(f"{netlist} netlist without unit seg1b")
+    text = converter_start.CONVERTER.read_text() if netlist == "schematic" else EXTRACTED
+    text = "\n".join(line for line in text.split("\n") if not re.search(r"\bseg1b_[ab]\b", line))
+    with pytest.raises(ngspice.SimulationError, match="renamed 28 live res_xhigh_po sections"):
+        fullscale.kit_tc_netlist(text)
+
+
+def test_a_section_left_under_another_name_stops_the_kit_coefficient_decks():
+    print("extracted-style netlist with one section under a name that the rename misses")
+    text = EXTRACTED.replace("sky130_fd_pr__res_xhigh_po_5p73 l=0.6", "sky130_fd_pr__res_xhigh_po_5p73_x l=0.6", 1)
+    with pytest.raises(ngspice.SimulationError, match="renamed 28 live .* and left x9"):
+        fullscale.kit_tc_netlist(text)
+
+
+KIT_MODELS = """.subckt  sky130_fd_pr__res_xhigh_po r0 r1 sub mult=1
++ w=1 l=1
++ rbody0 = {sw_sky130_fd_pr__res_xhigh_po_rs*l/w}
+rbody t1 t2 resbody r = {rbody*(1-bp2)}
+.model resbody r tc1 = {-1.47e-3-5e-7*sw_sky130_fd_pr__res_xhigh_po_rs} tc2 = 2.7e-6 tnom = 25
+.ends sky130_fd_pr__res_xhigh_po
+"""
+KIT_WIDTHS = """.subckt sky130_fd_pr__res_xhigh_po_5p73 r0 r1 sub mult=1 l=1
+x0 r0 r1 sub sky130_fd_pr__res_xhigh_po l=l w=5.73 mult=mult
+.ends sky130_fd_pr__res_xhigh_po_5p73
+"""
+
+
+def test_the_kit_copy_restores_the_body_coefficients_and_the_fixed_width_wrapper(tmp_path):
+    print("kit res_xhigh_po and its _5p73 wrapper from a header's nested includes")
+    (tmp_path / "models_resistors.spice").write_text(KIT_MODELS)
+    (tmp_path / "rescap").mkdir()
+    (tmp_path / "rescap" / "widths.spice").write_text(KIT_WIDTHS)
+    (tmp_path / "rescap" / "corner.spice").write_text('.include "widths.spice"\n')
+    header = tmp_path / "header.spice"
+    header.write_text(f".include {tmp_path / 'models_resistors.spice'}\n.include {tmp_path / 'rescap' / 'corner.spice'}\n")
+    text = fullscale.kit_tc_resistor(header, ["_5p73"])
+    name = fullscale.KIT_TC_NAME
+    assert f".subckt  {name} r0 r1 sub mult=1" in text and f".ends {name}\n" in text
+    assert "rbody t1 t2 resbody r = {rbody*(1+(-1.47e-3-5e-7*sw_sky130_fd_pr__res_xhigh_po_rs)*(temper-25)" in text
+    assert f".subckt {name}_5p73 r0 r1 sub mult=1 l=1\nx0 r0 r1 sub {name} l=l w=5.73 mult=mult" in text
+    assert " sky130_fd_pr__res_xhigh_po " not in text
+    with pytest.raises(ngspice.SimulationError, match="defines sky130_fd_pr__res_xhigh_po_0p69"):
+        fullscale.kit_tc_resistor(header, ["_0p69"])

@@ -7,7 +7,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from nooktrim import loopgain, ngspice
+from nooktrim import loopgain
 
 FREQUENCIES = [10 ** (exponent / 50) for exponent in range(-50, 451)]
 
@@ -132,39 +132,6 @@ def test_read_complex_rejects_a_missing_file(tmp_path):
         loopgain.read_complex(tmp_path / "absent.txt")
 
 
-NETLIST = """.subckt composite_unit r0 r1 sub
-xhigh1 r0 r1 sub sky130_fd_pr__res_high_po w=1.41 l=1.75
-.ends composite_unit
-.subckt vi_converter vdd vss vref iout
-xinres nres vres tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4
-xinref nref vref tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4
-xdrivedown gate nres vss vss sky130_fd_pr__nfet_01v8 w=6 l=8
-xpasscasc vres vcasc pdrain pdrain sky130_fd_pr__pfet_01v8_lvt w=20 l=1
-.ends vi_converter
-"""
-
-
-def test_probed_netlist_moves_only_the_ota_input():
-    text = loopgain.probed_netlist(NETLIST)
-    assert text.startswith(NETLIST)
-    copy = text[len(NETLIST):]
-    assert f".subckt {loopgain.PROBED} vdd vss vref iout vres ota_input" in copy
-    assert "xinres nres ota_input tail vdd" in copy
-    assert "xpasscasc vres vcasc pdrain pdrain" in copy
-    assert "xinref nref vref tail vdd" in copy
-    assert "xdrivedown gate nres vss vss" in copy
-
-
-def test_probed_netlist_fails_without_one_input_device():
-    with pytest.raises(ngspice.SimulationError):
-        loopgain.probed_netlist(NETLIST.replace("vi_converter", "other"))
-    with pytest.raises(ngspice.SimulationError):
-        loopgain.probed_netlist(NETLIST.replace("xinres nres vres", "xinres nres vref"))
-    doubled = NETLIST.replace("xinref nref vref", "xinres nref vres")
-    with pytest.raises(ngspice.SimulationError):
-        loopgain.probed_netlist(doubled)
-
-
 def test_window_margins_against_known_values():
     low, high = loopgain.window_margins(0.30, 0.07, 1.25)
     assert low == pytest.approx(0.23, abs=1e-12)
@@ -185,19 +152,39 @@ def test_window_margins_reject_a_garbled_window(floor, ceiling):
         loopgain.window_margins(0.3, floor, ceiling)
 
 
-def test_deck_reads_the_window_from_the_output_stage():
+def test_deck_breaks_the_loop_at_the_fb_port():
     netlist = Path(__file__).resolve().parent.parent / "cells" / "vi_converter.spice"
-    text = loopgain.deck(SimpleNamespace(header="header.spice", netlist=netlist), "cells_probed.spice")
+    text = loopgain.deck(SimpleNamespace(header="header.spice", netlist=netlist))
+    assert f".include {netlist}\n" in text
     for code in loopgain.CODES:
-        assert f"let floor_{code} = v(xdut{code}.foot) + abs(@m.xdut{code}.xdrivedown.msky130_fd_pr__nfet_01v8[vdsat])" in text
+        assert (f"xdut{code} vdd 0 vref{code} {' '.join([f'trim{code}'] * 5)} iout{code} vdd vres{code} input{code} "
+                "vi_converter\n") in text
+        assert f"vinject{code} input{code} vres{code} dc 0 ac 0\n" in text
+        assert f"v(vres{code})=0.50000" in text
+    assert "xinres" not in text and "xinref" not in text
+
+
+def test_deck_reads_the_window_from_replicas_of_the_output_stage():
+    netlist = Path(__file__).resolve().parent.parent / "cells" / "vi_converter.spice"
+    text = loopgain.deck(SimpleNamespace(header="header.spice", netlist=netlist))
+    for code in loopgain.CODES:
+        assert (f"let floor_{code} = v(xdut{code}.foot) + "
+                f"abs(@m.xreplica{code}_drivedown.msky130_fd_pr__nfet_01v8[vdsat])") in text
         assert (f"let ceiling_{code} = v(xdut{code}.upmid) - "
-                f"abs(@m.xdut{code}.xdriveupcasc.msky130_fd_pr__pfet_01v8_lvt[vdsat])") in text
-    assert "xinref" not in text
+                f"abs(@m.xreplica{code}_driveupcasc.msky130_fd_pr__pfet_01v8_lvt[vdsat])") in text
+        assert (f"xreplica{code}_drivedown replica{code}_gate replica{code}_nres replica{code}_foot 0 "
+                "sky130_fd_pr__nfet_01v8 w=6 l=8") in text
+        assert f"ereplica{code}_upmid replica{code}_upmid 0 xdut{code}.upmid 0 1\n" in text
+        assert "@m.xdut" not in text
+
+    # Replicas after every converter, so that the converters keep their mismatch draws
+    circuit = text[:text.index(".control")]
+    assert circuit.index("xreplica0_") > circuit.index("xmirror31 ")
 
 
 def test_deck_checks_its_operating_point_against_a_supply_ramp():
     netlist = Path(__file__).resolve().parent.parent / "cells" / "vi_converter.spice"
-    text = loopgain.deck(SimpleNamespace(header="header.spice", netlist=netlist), "cells_probed.spice")
+    text = loopgain.deck(SimpleNamespace(header="header.spice", netlist=netlist))
     assert "vsupply vdd 0 dc {vdd} pwl(0 0 10u {vdd})" in text
     control = text[text.index(".control"):]
     assert control.index("\ntran ") < control.index("\nop\n") < control.index("\nac ")

@@ -297,6 +297,21 @@ def test_converter_stress_passes_a_clean_run_and_takes_it_from_a_ramp(tmp_path, 
     assert "vtrim4 trim4_source 0 pwl(0 0 10u {vdd*(sweep*0+(1-sweep)*t4)}" in deck
 
 
+def test_converter_deck_reads_the_resistor_current_from_a_pass_replica(tmp_path, monkeypatch):
+    print("converter deck's resistor current")
+    decks = fake_converter(monkeypatch)
+    modelbench.converter_stress(stress_environment(tmp_path))
+    deck = decks[0]
+    assert modelbench.PASS_CURRENT == "@m.xreplica_pass.msky130_fd_pr__pfet_01v8[id]"
+    assert f".save i(viout) v(resistor_node) {modelbench.PASS_CURRENT}" in deck
+    assert "xconverter vdd 0 vref trim0 trim1 trim2 trim3 trim4 iout vdd resistor_node resistor_node vi_converter" in deck
+    assert ("xreplica_pass replica_pdrain replica_gate replica_vdd replica_vdd sky130_fd_pr__pfet_01v8 w=80 l=4 "
+            "ad=23.2 as=23.2 pd=160.58 ps=160.58") in deck
+    assert "ereplica_gate replica_gate 0 xconverter.gate 0 1" in deck
+    assert "@m.xconverter" not in deck and "xconverter.vres" not in deck
+    assert deck.index("xreplica_pass ") > deck.index("xmirror ")
+
+
 def test_swept_trim_pins_step_through_every_code_in_its_window():
     lines = modelbench.swept_trim_pins().split("\n")
     trim0 = next(line for line in lines if line.startswith("vtrim0 "))

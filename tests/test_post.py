@@ -107,3 +107,31 @@ def test_settle_fails_without_a_readable_low_level(tmp_path):
     (tmp_path / "settle_vlow.txt").unlink()
     with pytest.raises(OSError):
         post.settle(log([0, 0, 255, 255, 255, 0, 0, 0]), tmp_path)
+
+
+# Node sets on nodes that the circuit lacks, as ngspice reports them
+
+MISSING = """Warning : Nodeset on non-existent node - xconverter.xfixed1.a, ignored
+   Please check line .nodeset v(xconverter.xfixed1.a)=0.48935 v(xconverter.f1)=0.47436
+
+Warning : IC on non-existent node - xdut.xconverter.vres, ignored
+   Please check line .ic v(xdut.xconverter.vres)=0.5
+"""
+
+
+def test_a_node_set_on_a_missing_node_fails_the_run(capsys):
+    print("log with node sets on missing nodes")
+    with pytest.raises(post.PostError, match="sets 2 nodes that the circuit lacks: xconverter.xfixed1.a, xdut.xconverter.vres"):
+        post.every_node_set(MISSING + log([0, 255]), ".")
+    post.every_node_set(log([0, 255]), ".")
+    assert "every node set of the deck exists" in capsys.readouterr().out
+
+
+def test_the_node_check_runs_before_every_post_step(tmp_path, capsys):
+    print("post nodes and post whole on a run folder with a missing node")
+    (tmp_path / "run.log").write_text(MISSING)
+    assert post.main(["nodes", "--folder", str(tmp_path)]) == 1
+    assert post.main(["whole", "--folder", str(tmp_path)]) == 1
+    assert "circuit lacks" in capsys.readouterr().err
+    (tmp_path / "run.log").write_text("ngspice-45 done\n")
+    assert post.main(["nodes", "--folder", str(tmp_path)]) == 0

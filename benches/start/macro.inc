@@ -7,21 +7,21 @@
 .nodeset v(xdut.xconverter.f1)=0.47436 v(xdut.xconverter.f10)=0.24359 v(xdut.xconverter.f11)=0.21795 v(xdut.xconverter.f12)=0.19231
 + v(xdut.xconverter.f13)=0.16667 v(xdut.xconverter.f14)=0.14103 v(xdut.xconverter.f15)=0.11538 v(xdut.xconverter.f2)=0.44872
 + v(xdut.xconverter.f3)=0.42308 v(xdut.xconverter.f4)=0.39744 v(xdut.xconverter.f5)=0.37179 v(xdut.xconverter.f6)=0.34615
-+ v(xdut.xconverter.f7)=0.32051 v(xdut.xconverter.f8)=0.29487 v(xdut.xconverter.f9)=0.26923 v(xdut.xconverter.s3a)=0.06410
-+ v(xdut.xconverter.s4a)=0.08974 v(xdut.xconverter.s4b)=0.08974 v(xdut.xconverter.s4c)=0.08974 v(xdut.xconverter.top0)=0.00000
-+ v(xdut.xconverter.top1)=0.01282 v(xdut.xconverter.top2)=0.03846 v(xdut.xconverter.top3)=0.08974 v(xdut.xconverter.top4)=0.08974
-+ v(xdut.xconverter.vres)=0.50000 v(xdut.xconverter.xfixed1.a)=0.48935 v(xdut.xconverter.xfixed1.b)=0.47871 v(xdut.xconverter.xfixed10.a)=0.25859
-+ v(xdut.xconverter.xfixed10.b)=0.24794 v(xdut.xconverter.xfixed11.a)=0.23294 v(xdut.xconverter.xfixed11.b)=0.22230 v(xdut.xconverter.xfixed12.a)=0.20730
-+ v(xdut.xconverter.xfixed12.b)=0.19666 v(xdut.xconverter.xfixed13.a)=0.18166 v(xdut.xconverter.xfixed13.b)=0.17102 v(xdut.xconverter.xfixed14.a)=0.15602
-+ v(xdut.xconverter.xfixed14.b)=0.14538 v(xdut.xconverter.xfixed15.a)=0.13038 v(xdut.xconverter.xfixed15.b)=0.11973 v(xdut.xconverter.xfixed16.a)=0.10474
-+ v(xdut.xconverter.xfixed16.b)=0.09409 v(xdut.xconverter.xfixed2.a)=0.46371 v(xdut.xconverter.xfixed2.b)=0.45307 v(xdut.xconverter.xfixed3.a)=0.43807
-+ v(xdut.xconverter.xfixed3.b)=0.42743 v(xdut.xconverter.xfixed4.a)=0.41243 v(xdut.xconverter.xfixed4.b)=0.40179 v(xdut.xconverter.xfixed5.a)=0.38679
-+ v(xdut.xconverter.xfixed5.b)=0.37614 v(xdut.xconverter.xfixed6.a)=0.36115 v(xdut.xconverter.xfixed6.b)=0.35050 v(xdut.xconverter.xfixed7.a)=0.33551
-+ v(xdut.xconverter.xfixed7.b)=0.32486 v(xdut.xconverter.xfixed8.a)=0.30987 v(xdut.xconverter.xfixed8.b)=0.29922 v(xdut.xconverter.xfixed9.a)=0.28423
-+ v(xdut.xconverter.xfixed9.b)=0.27358 v(xdut.xconverter.xseg0a.a)=0.00000 v(xdut.xconverter.xseg0a.b)=0.00000 v(xdut.xconverter.xseg0b.a)=0.00000
-+ v(xdut.xconverter.xseg0b.b)=0.00000 v(xdut.xconverter.xseg0c.a)=0.00000 v(xdut.xconverter.xseg0c.b)=0.00000 v(xdut.xconverter.xseg0d.a)=0.00000
-+ v(xdut.xconverter.xseg0d.b)=0.00000 v(xdut.xconverter.xseg1a.a)=0.00750 v(xdut.xconverter.xseg1a.b)=0.00218 v(xdut.xconverter.xseg1b.a)=0.00750
-+ v(xdut.xconverter.xseg1b.b)=0.00218 v(xdut.xconverter.xseg2.a)=0.02782 v(xdut.xconverter.xseg2.b)=0.01717 v(xdut.xconverter.xseg3a.a)=0.07910
-+ v(xdut.xconverter.xseg3a.b)=0.06845 v(xdut.xconverter.xseg3b.a)=0.05346 v(xdut.xconverter.xseg3b.b)=0.04281 v(xdut.xconverter.xseg4a.a)=0.08974
-+ v(xdut.xconverter.xseg4a.b)=0.08974 v(xdut.xconverter.xseg4b.a)=0.08974 v(xdut.xconverter.xseg4b.b)=0.08974 v(xdut.xconverter.xseg4c.a)=0.08974
-+ v(xdut.xconverter.xseg4c.b)=0.08974 v(xdut.xconverter.xseg4d.a)=0.08974 v(xdut.xconverter.xseg4d.b)=0.08974
++ v(xdut.xconverter.f7)=0.32051 v(xdut.xconverter.f8)=0.29487 v(xdut.xconverter.f9)=0.26923 v(xdut.xconverter.fixed10_a)=0.25859
++ v(xdut.xconverter.fixed10_b)=0.24794 v(xdut.xconverter.fixed11_a)=0.23294 v(xdut.xconverter.fixed11_b)=0.22230 v(xdut.xconverter.fixed12_a)=0.20730
++ v(xdut.xconverter.fixed12_b)=0.19666 v(xdut.xconverter.fixed13_a)=0.18166 v(xdut.xconverter.fixed13_b)=0.17102 v(xdut.xconverter.fixed14_a)=0.15602
++ v(xdut.xconverter.fixed14_b)=0.14538 v(xdut.xconverter.fixed15_a)=0.13038 v(xdut.xconverter.fixed15_b)=0.11973 v(xdut.xconverter.fixed16_a)=0.10474
++ v(xdut.xconverter.fixed16_b)=0.09409 v(xdut.xconverter.fixed1_a)=0.48935 v(xdut.xconverter.fixed1_b)=0.47871 v(xdut.xconverter.fixed2_a)=0.46371
++ v(xdut.xconverter.fixed2_b)=0.45307 v(xdut.xconverter.fixed3_a)=0.43807 v(xdut.xconverter.fixed3_b)=0.42743 v(xdut.xconverter.fixed4_a)=0.41243
++ v(xdut.xconverter.fixed4_b)=0.40179 v(xdut.xconverter.fixed5_a)=0.38679 v(xdut.xconverter.fixed5_b)=0.37614 v(xdut.xconverter.fixed6_a)=0.36115
++ v(xdut.xconverter.fixed6_b)=0.35050 v(xdut.xconverter.fixed7_a)=0.33551 v(xdut.xconverter.fixed7_b)=0.32486 v(xdut.xconverter.fixed8_a)=0.30987
++ v(xdut.xconverter.fixed8_b)=0.29922 v(xdut.xconverter.fixed9_a)=0.28423 v(xdut.xconverter.fixed9_b)=0.27358 v(xdut.xconverter.s3a)=0.06410
++ v(xdut.xconverter.s4a)=0.08974 v(xdut.xconverter.s4b)=0.08974 v(xdut.xconverter.s4c)=0.08974 v(xdut.xconverter.seg0a_a)=0.00000
++ v(xdut.xconverter.seg0a_b)=0.00000 v(xdut.xconverter.seg0b_a)=0.00000 v(xdut.xconverter.seg0b_b)=0.00000 v(xdut.xconverter.seg0c_a)=0.00000
++ v(xdut.xconverter.seg0c_b)=0.00000 v(xdut.xconverter.seg0d_a)=0.00000 v(xdut.xconverter.seg0d_b)=0.00000 v(xdut.xconverter.seg1a_a)=0.00750
++ v(xdut.xconverter.seg1a_b)=0.00218 v(xdut.xconverter.seg1b_a)=0.00750 v(xdut.xconverter.seg1b_b)=0.00218 v(xdut.xconverter.seg2_a)=0.02782
++ v(xdut.xconverter.seg2_b)=0.01717 v(xdut.xconverter.seg3a_a)=0.07910 v(xdut.xconverter.seg3a_b)=0.06845 v(xdut.xconverter.seg3b_a)=0.05346
++ v(xdut.xconverter.seg3b_b)=0.04281 v(xdut.xconverter.seg4a_a)=0.08974 v(xdut.xconverter.seg4a_b)=0.08974 v(xdut.xconverter.seg4b_a)=0.08974
++ v(xdut.xconverter.seg4b_b)=0.08974 v(xdut.xconverter.seg4c_a)=0.08974 v(xdut.xconverter.seg4c_b)=0.08974 v(xdut.xconverter.seg4d_a)=0.08974
++ v(xdut.xconverter.seg4d_b)=0.08974 v(xdut.xconverter.top0)=0.00000 v(xdut.xconverter.top1)=0.01282 v(xdut.xconverter.top2)=0.03846
++ v(xdut.xconverter.top3)=0.08974 v(xdut.xconverter.top4)=0.08974 v(xdut.vres)=0.50000

@@ -205,8 +205,9 @@ Two commands do all the work on a fresh machine:
 | `make check` | the test command: the unit tests, then `signoff run` in full on `signoff/dac_core.toml` and on `signoff/nooktrim.toml`, with 8 jobs (`SIGNOFF_JOBS`), one a core, of which signoff gives each of the four planted faults an equal share |
 
 `make bench BENCH=settle CORNER=ss_cold` runs one bench at one corner, and `make generated` types out the
-generated cell array netlist, the benches' code stimulus, the converter start and the probed top level
-(`benches/macro_probed.inc`, from `python3 -m nooktrim.probed_top`) again. `make layout` draws the core into
+generated cell array netlist, the benches' code stimulus, the converter start, the converter replicas of the
+plain decks, the probed top level (`benches/macro_probed.inc`, from `python3 -m nooktrim.probed_top`) and the
+tests' extracted-style converter again. `make layout` draws the core into
 `build/layout/dac_core.gds`, `make plot` redraws `doc/dac_core_layout.png` from it, and `make caps` prints each
 segment net's capacitance from the last `signoff extract signoff/dac_core.toml dac_core`. `make flow` runs the
 decoder's OpenROAD flow into `build/flow` and prints its slack and violations. `make plots RUN="LABEL"` draws
@@ -230,10 +231,10 @@ composite unit from the kit's generator into `build/trial` and runs signoff's DR
 | fs_trimmed | command | fs_trimmed, fs_trimmed_kit_tc, fs_trimmed_loaded, fs_trimmed_mismatch | measures at 27 C and 1.8 V, trims, and measures at the row's supply and temperature into the ammeter and into the load, as simulated and with the kit's res_xhigh_po body coefficients restored; each deck's points are operating points, a false one taken again from a supply ramp alone and the whole deck where ngspice's solver fails |
 | fs_untrimmed | command | trim_range | every trim code, and the real-valued code that gives 255 uA |
 | drift | command | drift_stretch, drift_kit_tc_stretch | box drift after trim over -40 to 125 C |
-| startup | deck | startup, startup_leg, startup_mismatch, startup_leg_mismatch | converter, core at code 255 and output load powered on one 10 us supply ramp, with the 1% times of the converter's and the outp current |
-| loop | command | stability, ota_window, ota_window_mismatch | loop gain at trim codes 0 and 31 by voltage and current injection at the OTA input, the closed-loop figure beside it, the OTA output window, and the operating point checked against a supply ramp |
+| startup | deck | startup, startup_leg, startup_mismatch, startup_leg_mismatch | converter, core at code 255 and output load powered on one 10 us supply ramp, with the 1% times of the converter's and the outp current, and the start-up leg's current from a replica |
+| loop | command | stability, ota_window, ota_window_mismatch | loop gain at trim codes 0 and 31 by voltage and current injection at the converter's fb port, the OTA input, the closed-loop figure beside it, the OTA output window from replicas of the output stage, and the operating point checked against a supply ramp |
 | unit_spread | deck | unit_spread | one unit's current over the mean of the other 254 units, 30 mismatch samples, beside the Pelgrom figure |
-| vi_converter_op | deck | copy_headroom | converter into the bias mirror, margins of the reference path |
+| vi_converter_op | deck | copy_headroom | converter into the bias mirror, margins of the reference path from replicas, and its supply current at its vdd port |
 | dac_core_op | deck | unit_source_headroom, unit_cascode_headroom, switch_saturation | converter, core at code 255 trimmed to 255 uA, the low-level reference, 19 drivers and the output load; Vsd from nodes and Vdsat from replica units and switch fingers, and the segment node's window, from outp plus the switch's Vdsat and 0.05 V to the unit cascode's source less its Vdsat and 0.02 V |
 | inl_model | command | inl, inl_stretch | the converter through its 32 trim codes in windows of one supply ramp and at 7 temperatures, then converter and extracted core with each segment alone on outp as operating points, taken again from one ramp where ngspice's solver fails on one or a point is false, then the real-number model over all 256 codes, 10 samples at each corner |
 | model_fs | command | model_agreement | the wake deck at its corner for the model's wake-up time, then the model's code-255 current from converter and core runs against the transistors', and the model's INL under threshold gradients |
@@ -251,6 +252,18 @@ Benches that hold dac_core simulate its extraction, so they probe only nodes. Ex
 name of an inner net where that net is unique (`xcore.xarray_seg0`), and the inner nodes of alike units are
 read from replica units of the bench.
 
+Benches that hold the converter read it as they will read its extraction, in which devices are renumbered and
+only the labelled nets keep their names. The resistor node leaves through the vres port and the OTA input
+through fb, tied together one level up. Currents come through ammeters at ports. A current that no port
+carries and every Vdsat come from a replica in the deck (`nooktrim/replica.py`): a kit device of the
+schematic's model and sizes, held at copies of the converter's node voltages, so that on a mismatch sample it
+differs from its device by its own draw alone. The resistor chain's sections are written flat, with the
+labelled names of the layout on every node (vres, f1 to f15, top4 to top0, s4a to s4c, s3a and UNIT_a and
+UNIT_b inside each unit), so that one set of chain node sets serves the schematic and the extraction.
+`nooktrim.converter_start` reads the chain by those names from whichever netlist is simulated and stops
+unless it finds all 29 units, and `python3 -m nooktrim.converter_start --check NETLIST` reads an extraction
+alone. A deck whose log shows a node set on a node that the circuit lacks fails.
+
 Every bench that holds the composite resistor prints the resistor node voltage (`vres`) and fails outside 0.4 to
 0.6 V, because res_xhigh_po can settle at a false operating point. Its voltage coefficient can also overflow
 ngspice during gmin stepping, so the command benches take their converter points from a supply ramp
@@ -263,7 +276,8 @@ full-scale benches, and with the whole deck in the model bench's core run. Any o
 figure or a ramp that has not settled, fails the bench at once. `make stress` runs the converter deck on 300 samples. The plain decks' transients start
 from node sets along the resistor chain (`benches/start/`). ngspice drops the temperature coefficient of
 the res_xhigh_po body, so temperature figures are reported as simulated, and the `_kit` figures add the kit's
-stated body tc1 and tc2 back in a bench-side copy of that resistor.
+stated body tc1 and tc2 back in a bench-side copy of that resistor, under the generic name and the
+fixed-width name that Magic extracts, and stop unless exactly 29 live sections were renamed.
 
 Run times of the clean-clone `.ci/run` of commit 1172735 (2026-12-26, 8 cores, 39.5 minutes from the start
 of `.ci/run` to its end, and 214.4 core-minutes of user and system CPU time, read by GNU time around it,
@@ -327,9 +341,9 @@ them, so signoff did not run them.
 | `rtl/` | the decoder in SystemVerilog |
 | `model/` | the real-number SystemVerilog model of the macro; `doc/real_number_model.rst` is its guide |
 | `flow/` | the decoder's OpenROAD flow configuration, constraints and final checks |
-| `benches/` | ngspice decks and the SystemVerilog benches of the model and decoder; `benches/stimulus/` is typed out by `python3 -m nooktrim.stimulus` and `benches/macro_probed.inc` by `python3 -m nooktrim.probed_top` |
-| `scripts/` | the composite resistor's mix, the cell-array and decoder netlist writers, the decoder's synthesis script, the crossing runs, and the run-time and results-table readers of signoff's run folders |
-| `nooktrim/` | trim script, linearity and settling extractors, the full-scale, loop-gain, model, logic and flow command benches, and the writer of the probed top level that the power-down and wake benches use |
+| `benches/` | ngspice decks and the SystemVerilog benches of the model and decoder; `benches/stimulus/` is typed out by `python3 -m nooktrim.stimulus`, `benches/start/` by `python3 -m nooktrim.converter_start`, `benches/replicas/` by `python3 -m nooktrim.replica` and `benches/macro_probed.inc` by `python3 -m nooktrim.probed_top` |
+| `scripts/` | the composite resistor's mix, the cell-array and decoder netlist writers, the decoder's synthesis script, the crossing runs, the run-time and results-table readers of signoff's run folders, and the writer of the tests' extracted-style converter |
+| `nooktrim/` | trim script, linearity and settling extractors, the full-scale, loop-gain, model, logic and flow command benches, the writer of the probed top level that the power-down and wake benches use, and the converter's start and replicas |
 | `signoff/` | the configurations of the macro (kind models) and of the drawn core (kind analog), the locked limits (copied, never edited) and the pending list |
 | `doc/` | the datasheet, design review, design notes, the drawn core, the model's guide, and `doc/plots/`, the datasheet's curves from `scripts/plots.py` |
-| `tests/` | unit tests; `tests/faults/` holds the planted faults, `tests/cases/` the test inputs the project writes |
+| `tests/` | unit tests; `tests/faults/` holds the planted faults, `tests/cases/` the test inputs the project writes, among them `vi_converter_extracted.spice`, the converter in the form of Magic's extraction, typed out by `python3 scripts/extracted_case.py` |
