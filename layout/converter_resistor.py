@@ -80,17 +80,23 @@ class GridDrawing(Drawing):
 
 
 def read_netlist():
-    """Composite units and trim switches as the converter's schematic connects them."""
-    units, switches = {}, {}
+    """Composite units and trim switches as the converter's schematic connects them, each unit from its first
+    res_high_po section's top end to its res_xhigh_po section's bottom end."""
+    tops, bottoms, switches = {}, {}, {}
     for line in NETLIST.read_text().splitlines():
-        unit = re.match(r"x(\S+) (\S+) (\S+) (\S+) composite_unit\s*$", line)
-        if unit:
-            units[unit[1]] = (unit[2], unit[3])
+        top = re.match(r"x(\S+)_high1 (\S+) \S+ \S+ sky130_fd_pr__res_high_po ", line)
+        if top:
+            tops[top[1]] = top[2]
+        bottom = re.match(r"x(\S+)_xhigh \S+ (\S+) \S+ sky130_fd_pr__res_xhigh_po ", line)
+        if bottom:
+            bottoms[bottom[1]] = bottom[2]
         switch = re.match(r"xswitch(\d) (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__nfet_01v8 w=(\S+)", line)
         if switch:
             bit = int(switch[1])
             switches[bit] = {"drain": switch[2], "gate": switch[3], "source": switch[4], "width": float(switch[6])}
-    return units, switches
+    if sorted(tops) != sorted(bottoms):
+        sys.exit(f"{CELL}: {NETLIST.name} has units with a first section and no last one, or the other way")
+    return {unit: (tops[unit], bottoms[unit]) for unit in tops}, switches
 
 
 class Resistor:
