@@ -58,6 +58,7 @@ METHOD = "gear"
 SETTLED = 1e-5
 UNSETTLED = "converter_start: unsettled point"
 RAMPED = "fullscale: operating point failed, every point taken again from a supply ramp"
+UNHELD = "converter_start: operating point held at an earlier point failed, every point taken again by gmin stepping"
 
 # Tolerance of the operating points that start from an earlier run's point (held_start)
 HELD_RELTOL = 1e-5

@@ -258,23 +258,25 @@ def measure(environment, name, points, kit_tc=False, loaded=False, start=None, k
     Every point is first an operating point, found by gmin stepping from the chain node sets, or, where start
     names the node file of an earlier deck of the same circuit text, from every node held at its point. With
     keep, a lowercase file name, the deck writes its last point's node voltages there for a later deck.
-    Where ngspice's solver fails on the deck, as when res_xhigh_po's voltage coefficient overflows during
-    gmin stepping, the deck runs again with every point the end of a supply ramp, which costs about 16 s a
-    point with the drawn core against 1 s, and writes no node file. A false point is taken again from a ramp
-    alone, and the other points keep their operating points. Any other failure, a missing figure among
-    them, stops the bench."""
+    Where ngspice's solver fails on a deck held at a node file, as when res_xhigh_po's voltage coefficient
+    overflows on the way from the held point to one far from it, the deck runs again from the chain node
+    sets by gmin stepping. Where it fails on that, the deck runs again with every point the end of a supply
+    ramp, which costs about 16 s a point with the drawn core against 1 s, and writes no node file. A false
+    point is taken again from a ramp alone, and the other points keep their operating points. Any other
+    failure, a missing figure among them, stops the bench."""
     if keep:
         (environment.folder / keep).unlink(missing_ok=True)
 
-    def run(subset, ramp):
+    def run(subset, ramp, held=None):
         steps = step_lines(subset, loaded, ramp=ramp)
         if keep and not ramp:
             steps += "\n" + "\n".join(converter_start.point_lines(keep))
-        deck_text = deck(environment, steps, kit_tc, ramp=ramp, held=None if ramp else start)
-        return ngspice.run(deck_text, environment.folder / f"{name}{'_ramp' if ramp else ''}.sp")
+        deck_text = deck(environment, steps, kit_tc, ramp=ramp, held=held)
+        suffix = "_ramp" if ramp else "_gmin" if start and not held else ""
+        return ngspice.run(deck_text, environment.folder / f"{name}{suffix}.sp")
 
-    def operating_points():
-        values = run(points, False)
+    def operating_points(held=None):
+        values = run(points, False, held)
         found, into_load, false = {}, {}, []
 
         # Read each point, setting aside the false ones
@@ -296,7 +298,17 @@ def measure(environment, name, points, kit_tc=False, loaded=False, start=None, k
             (environment.folder / keep).unlink(missing_ok=True)
         return (*readings(run(points, True), name, points, loaded, ramp=True), [])
 
-    found, into_load, false = converter_start.with_ramp_fallback(name, operating_points, ramps)
+    def from_gmin():
+        return converter_start.with_ramp_fallback(name, operating_points, ramps)
+
+    if start is None:
+        found, into_load, false = from_gmin()
+    else:
+        try:
+            found, into_load, false = operating_points(start)
+        except converter_start.RAMP_CURES as error:
+            print(f"{converter_start.UNHELD}: {name}: {error}", flush=True)
+            found, into_load, false = from_gmin()
 
     # Nor from a deck with a false point
     if keep and false:

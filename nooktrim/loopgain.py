@@ -11,6 +11,7 @@ from . import converter_start, ngspice, replica
 VRES_RANGE = (0.4, 0.6)
 CODES = (0, 31)
 LOOP_TABLE = "loop.csv"
+RAMP_POINT = "loop_ramp_nodes.txt"
 
 DECK = """* Converter loop gain at trim codes 0 and 31
 .include {header}
@@ -29,9 +30,19 @@ vsupply vdd 0 dc {{vdd}}
 {options}
 
 .control
-* the point that a supply ramp reaches, against which the operating point is checked
+{control}
+quit
+.endc
+.end
+"""
+
+# The supply ramp, whose end the operating point must equal and whose node voltages it starts from
+RAMP_CONTROL = """* the point that a supply ramp reaches, against which the operating point is checked
 {ramp_lines}
-op
+{point_lines}"""
+
+# The operating point and the three AC runs
+AC_CONTROL = """op
 {op_lines}
 
 * closed loop, reference driven
@@ -49,11 +60,7 @@ ac dec {points} {start} {stop}
 {voltage_off}
 {current_on}
 ac dec {points} {start} {stop}
-{current_write}
-quit
-.endc
-.end
-"""
+{current_write}"""
 
 CONVERTER = """
 * code {code}, reference 0.5 V through 10 kOhm, pins through 1 kOhm
@@ -94,10 +101,34 @@ def window_margins(gate, floor, ceiling):
     return gate - floor, ceiling - gate
 
 
-def deck(environment):
+def deck(environment, ramp=True, held=None):
+    """The ramp deck, or with ramp unset the deck of the operating point and the AC runs, its every node held
+    at the point in the node file held, which the ramp deck wrote. Both have the same circuit text, so that a
+    seed draws the same sample in both."""
     converters = "".join(CONVERTER.format(code=code, pin="0" if code == 0 else "vdd") for code in CODES)
     replicas = [line for code in CODES
                 for line in replica.lines(f"xdut{code}", WINDOW_DEVICES, {"vdd": "vdd", "vss": "0"}, tag=code)]
+    if ramp:
+        ramp_lines = converter_start.ramp_lines(
+            [(f"ramp_{name}_{code}", vector.format(code=code), "") for code in CODES for name, vector in RAMP_FIGURES],
+            [(f"ramp{code}", f"v(xdut{code}.gate)") for code in CODES])
+        control = RAMP_CONTROL.format(ramp_lines="\n".join(ramp_lines),
+                                      point_lines="\n".join(converter_start.point_lines(RAMP_POINT)))
+        start_lines = converter_start.start(environment.netlist.read_text(),
+                                            [(f"xdut{code}", code, {"vres": f"vres{code}", "fb": f"input{code}"})
+                                             for code in CODES])
+    else:
+        control = ac_control()
+        start_lines = converter_start.held_start(held)
+    text = DECK.format(
+        options=converter_start.ramp_options(), control=control,
+        header=environment.header, netlist=environment.netlist, mirror=ngspice.ROOT / "cells" / "bias_mirror.spice",
+        converters=converters, replicas="\n".join(replicas), start_lines=start_lines)
+    return converter_start.ramp_sources(text)
+
+
+def ac_control():
+    """Control lines of the operating point, with the OTA window read from replicas, and of the three AC runs."""
     op_lines = []
     for code in CODES:
         down, up = (replica.vector(name, "vdsat", tag=code) for name in WINDOW_DEVICES)
@@ -116,17 +147,8 @@ def deck(environment):
     closed = [(f"h{code}", f"v(vres{code})") for code in CODES]
     voltage = [item for code in CODES for item in ((f"r{code}", f"v(vres{code})"), (f"f{code}", f"v(input{code})"))]
     current = [(f"i{code}", f"i(vinject{code})") for code in CODES]
-    ramp = converter_start.ramp_lines(
-        [(f"ramp_{name}_{code}", vector.format(code=code), "") for code in CODES for name, vector in RAMP_FIGURES],
-        [(f"ramp{code}", f"v(xdut{code}.gate)") for code in CODES])
-    text = DECK.format(
-        options=converter_start.ramp_options(), ramp_lines="\n".join(ramp),
-        header=environment.header, netlist=environment.netlist, mirror=ngspice.ROOT / "cells" / "bias_mirror.spice",
-        converters=converters, replicas="\n".join(replicas), op_lines="\n".join(op_lines),
-        start_lines=converter_start.start(environment.netlist.read_text(),
-                                          [(f"xdut{code}", code, {"vres": f"vres{code}", "fb": f"input{code}"})
-                                           for code in CODES]),
-        points=POINTS_PER_DECADE, start=START_HZ, stop=STOP_HZ,
+    return AC_CONTROL.format(
+        op_lines="\n".join(op_lines), points=POINTS_PER_DECADE, start=START_HZ, stop=STOP_HZ,
         closed_on="\n".join(f"alter vreference{code} acmag=1" for code in CODES),
         closed_off="\n".join(f"alter vreference{code} acmag=0" for code in CODES),
         voltage_on="\n".join(f"alter vinject{code} acmag=1" for code in CODES),
@@ -134,7 +156,6 @@ def deck(environment):
         current_on="\n".join(f"alter iinject{code} acmag=1" for code in CODES),
         closed_write=write("closed", closed), voltage_write=write("voltage", voltage),
         current_write=write("current", current))
-    return converter_start.ramp_sources(text)
 
 
 def read_complex(path):
@@ -252,8 +273,14 @@ def same_frequencies(*sweeps):
 
 
 def loop(environment):
-    values = ngspice.run(deck(environment), environment.folder / "loop.sp")
+    """Loop gain, phase margin and OTA window of the converter at trim codes 0 and 31.
+
+    A supply ramp finds the point and writes its node voltages. The operating point and the AC runs, each of
+    which takes an operating point of its own, then start from node sets at that point, since gmin stepping
+    from the chain node sets alone failed on the extracted converter (ss_cold sample 4)."""
     folder = environment.folder
+    values = ngspice.run(deck(environment), folder / "loop_ramp.sp")
+    values.update(ngspice.run(deck(environment, ramp=False, held=folder / RAMP_POINT), folder / "loop.sp"))
 
     # check the operating point against the supply ramp, the resistor nodes and the OTA window
     for code in CODES:

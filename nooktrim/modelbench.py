@@ -254,8 +254,10 @@ def core_run(environment, trim_code=TRIM_CODE):
     draw of the sample is the same for all of them. Each state is an operating point. A first run finds the
     state with every segment off by gmin stepping, about 2 s with the drawn core, and writes its node
     voltages; the run of all the states holds every node there (converter_start.held_start), about 0.3 s a
-    state where gmin stepping took 1.8 s. Where ngspice's solver fails on either, or a point is false, the run
-    is taken again from one supply ramp through all the states, about 55 s."""
+    state where gmin stepping took 1.8 s. Where the held run fails, or a state is false, every state is taken
+    again by gmin stepping from the chain node sets. Where ngspice's solver fails on the first state or on
+    that run, or a point is false, the run is taken again from one supply ramp through all the states, about
+    55 s."""
     labels = [label for label, _ in CORE_STATES]
     figures = [("ip", "i(voutp)", "1e6"), ("iref", "i(viref)", "1e6")]
 
@@ -278,11 +280,17 @@ def core_run(environment, trim_code=TRIM_CODE):
                                                                   for prefix, vector, scale in figures]),
                       *switch(on, False, environment.vdd)]
         path = environment.folder / "core.sp"
-        values = ngspice.run(core_deck(converter_start.held_start(environment.folder / CORE_POINT), steps), path)
-        stepped = path.with_suffix(".log").read_text().count(GMIN_START)
-        print(f"core: {len(CORE_STATES)} states from the first state's point, {stepped} of them by gmin stepping",
-              flush=True)
-        return core_readings(values)
+        try:
+            values = ngspice.run(core_deck(converter_start.held_start(environment.folder / CORE_POINT), steps), path)
+            stepped = path.with_suffix(".log").read_text().count(GMIN_START)
+            print(f"core: {len(CORE_STATES)} states from the first state's point, {stepped} of them by gmin "
+                  "stepping", flush=True)
+            return core_readings(values)
+        except converter_start.RAMP_CURES as error:
+            print(f"{converter_start.UNHELD}: core: {error}", flush=True)
+
+        # Take every state again by gmin stepping from the chain node sets
+        return core_readings(ngspice.run(core_deck(start, steps), environment.folder / "core_gmin.sp"))
 
     def ramp():
         steps = converter_start.window_lines(labels, [*figures, ("vres", f"v({RESISTOR_NODE})", "")],

@@ -479,3 +479,23 @@ def test_the_kit_copy_restores_the_body_coefficients_and_the_fixed_width_wrapper
     assert " sky130_fd_pr__res_xhigh_po " not in text
     with pytest.raises(ngspice.SimulationError, match="defines sky130_fd_pr__res_xhigh_po_0p69"):
         fullscale.kit_tc_resistor(header, ["_0p69"])
+
+
+def test_a_failed_held_deck_is_taken_again_by_gmin_stepping_before_any_ramp(environment, monkeypatch, capsys):
+    print("drift deck held at the measurement's point, which overflows")
+    decks = {}
+    (environment.folder / "drift_nodes.txt").write_text(".ic v(xconverter.f1) = 0.47\n")
+
+    def run(deck_text, path, minutes=20):
+        decks[path.name] = deck_text
+        if path.stem == "drift":
+            raise fullscale.ngspice.SolverFailure("ngspice failed on drift.sp: Error: 2.1e+200, 2 out of range for ^")
+        return {"ifs_a": 251.0, "vres_a": 0.5}
+
+    monkeypatch.setattr(fullscale.ngspice, "run", run)
+    found = fullscale.measure(environment, "drift", [("a", 2.0, -40.0, 5)], start=environment.folder / "drift_nodes.txt")
+    out = capsys.readouterr().out
+    assert found == {"a": 251.0}
+    assert sorted(decks) == ["drift.sp", "drift_gmin.sp"]
+    assert ".nodeset v(xconverter.f1)=0.47" in decks["drift.sp"] and ".option noopiter" in decks["drift_gmin.sp"]
+    assert converter_start.UNHELD in out and converter_start.RAMPED not in out

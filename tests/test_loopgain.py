@@ -164,9 +164,16 @@ def test_deck_breaks_the_loop_at_the_fb_port():
     assert "xinres" not in text and "xinref" not in text
 
 
-def test_deck_reads_the_window_from_replicas_of_the_output_stage():
+def held_deck(tmp_path):
+    """The deck of the operating point and AC runs, held at a node file in the ramp deck's form."""
     netlist = Path(__file__).resolve().parent.parent / "cells" / "vi_converter.spice"
-    text = loopgain.deck(SimpleNamespace(header="header.spice", netlist=netlist))
+    nodes = tmp_path / loopgain.RAMP_POINT
+    nodes.write_text("* Intermediate Transient Solution\n.ic v(vdd) = 1.8\n.ic v(xdut0.gate) = 0.61828\n")
+    return loopgain.deck(SimpleNamespace(header="header.spice", netlist=netlist), ramp=False, held=nodes)
+
+
+def test_deck_reads_the_window_from_replicas_of_the_output_stage(tmp_path):
+    text = held_deck(tmp_path)
     for code in loopgain.CODES:
         assert (f"let floor_{code} = v(xdut{code}.foot) + "
                 f"abs(@m.xreplica{code}_drivedown.msky130_fd_pr__nfet_01v8[vdsat])") in text
@@ -182,12 +189,25 @@ def test_deck_reads_the_window_from_replicas_of_the_output_stage():
     assert circuit.index("xreplica0_") > circuit.index("xmirror31 ")
 
 
-def test_deck_checks_its_operating_point_against_a_supply_ramp():
+def test_deck_checks_its_operating_point_against_a_supply_ramp(tmp_path):
+    print("the ramp deck and the deck of the operating point held at the ramp's end")
     netlist = Path(__file__).resolve().parent.parent / "cells" / "vi_converter.spice"
     text = loopgain.deck(SimpleNamespace(header="header.spice", netlist=netlist))
     assert "vsupply vdd 0 dc {vdd} pwl(0 0 10u {vdd})" in text
     control = text[text.index(".control"):]
-    assert control.index("\ntran ") < control.index("\nop\n") < control.index("\nac ")
+    assert control.index("\ntran ") < control.index(f"\nwrnodev {loopgain.RAMP_POINT}\n")
+    assert "\nop\n" not in control and "\nac " not in control
     for code in loopgain.CODES:
         assert f"let ramp_gate_{code} = v(xdut{code}.gate)[length(time) - 1]" in control
         assert f"let ramp_vres_{code} = v(vres{code})[length(time) - 1]" in control
+    held = held_deck(tmp_path)
+    held_control = held[held.index(".control"):]
+    assert "\ntran " not in held_control and held_control.index("\nop\n") < held_control.index("\nac ")
+    assert ".nodeset v(xdut0.gate)=0.61828" in held and ".option noopiter" not in held
+
+    # Same circuit text in both, so that a seed draws the same sample
+    def circuit(deck_text):
+        lines = deck_text.split(".control")[0].replace("\n+", " ").split("\n")
+        return [line for line in lines if not line.startswith((".option", ".nodeset", "*"))]
+
+    assert circuit(text) == circuit(held)

@@ -158,7 +158,7 @@ def test_core_run_takes_a_failed_deck_again_from_one_ramp(tmp_path, monkeypatch,
         decks[path.name] = deck
         if path.name == "core_start.sp":
             return core_start(path)
-        if path.name == "core.sp":
+        if path.name in ("core.sp", "core_gmin.sp"):
             return core_states(path, core_values(vres=3.2))
         values = core_values()
         for label in labels:
@@ -175,6 +175,27 @@ def test_core_run_takes_a_failed_deck_again_from_one_ramp(tmp_path, monkeypatch,
     ramp = decks["core_ramp.sp"]
     assert "vsupply vdd 0 dc {vdd} pwl(0 0 10u {vdd})" in ramp and ".nodeset" not in ramp
     assert ramp.count("\ntran ") == 1
+
+
+def test_core_run_takes_a_failed_held_run_again_by_gmin_stepping(tmp_path, monkeypatch, capsys):
+    print("core run whose held run overflows")
+    decks = {}
+
+    def run(deck, path):
+        decks[path.name] = deck
+        if path.name == "core_start.sp":
+            return core_start(path)
+        if path.name == "core.sp":
+            raise ngspice.SolverFailure("ngspice failed on core.sp: Error: 2.1e+200, 2 out of range for ^")
+        return core_states(path, core_values())
+
+    monkeypatch.setattr(modelbench.ngspice, "run", run)
+    reference, currents, full = modelbench.core_run(stress_environment(tmp_path))
+    out = capsys.readouterr().out
+    assert sorted(decks) == ["core.sp", "core_gmin.sp", "core_start.sp"]
+    assert converter_start.UNHELD in out and converter_start.RAMPED not in out
+    assert ".option noopiter" in decks["core_gmin.sp"] and "alter vgatep3 dc = 0" in decks["core_gmin.sp"]
+    assert full == 255.0 and reference == 16.0
 
 
 def test_core_run_takes_a_false_first_state_again_from_one_ramp(tmp_path, monkeypatch, capsys):
