@@ -151,10 +151,10 @@ Coupling of all segment nets to vbc                             49.6 fF         
 Drawn wiring of a unary segment net                             534 to 652 um
 Wiring and drain diffusion on outp and on outn                  61 fF, 15.59 um2
 vdd drop, estimated from sheet resistance                       0.056 mV              under 0.1 mV
-dnl_mid on the extracted core, tt, 10 samples                   0.072 LSB             at most 0.5 LSB
+dnl_mid on the extracted core, tt, 10 samples                   0.084 LSB             at most 0.5 LSB
 =============================================================== ===================== ==================
 
-Every figure in the table comes from the clean-clone run of ``.ci/run`` on commit aa24b1a (2026-12-26): the
+Every figure in the table comes from the clean-clone run of ``.ci/run`` on commit 03b03d1 (2026-12-26): the
 area, wiring lengths and vdd drop as ``make layout`` printed them there, DRC, LVS and dnl_mid from its
 ``signoff run signoff/dac_core.toml``, and the capacitances from ``python3 layout/segment_caps.py`` on that
 run's extraction, ``build/signoff/dac_core/netlists/dac_core.spice``.

@@ -1002,6 +1002,104 @@ Unit spread after the switch fingers
    over the same 30 samples. A sigma from 30 samples spreads by about 13%, so 0.69% lies about 2.4 of those below the Pelgrom figure. The cause was not looked
    into further; the row holds 1.2%, which the unit meets either way.
 
+Drawn converter
+---------------
+
+The converter was drawn with the matching of the plan (``doc/vi_converter_layout.rst``), and every row of
+the macro now simulates its extraction with wiring as capacitors. Its own configuration,
+``signoff/vi_converter.toml``, holds DRC in both decks, LVS, extraction and the locked start-up row on the
+extracted converter alone. The schematic took the drawing's shape: the input pair as four W 4 quarters a
+side, the load cascode as two halves, the pass device, the copy and both cascodes as four fingers each, four
+input dummies, two NMOS dummies and twelve resistor dummies, each a separate instance, and the chain's 87
+sections flat, each unit's inner nodes named as the layout labels them. The failures met on the way follow.
+
+Input pair of two halves
+   The plan split each input device in two and placed them as ABBA over BAAB, which has four places a side.
+   Each side is four W 4, L 4 quarters, so the area of 64 um2 a side, on which the offset rests, is kept.
+
+Six mirroring devices in the NMOS row
+   The plan counted five W 6, L 8 devices in the row, where the netlist has six (two nres loads, two nref
+   loads, the turn and the pull-down). With single devices the turn and the pull-down can't both sit on the
+   row's centre, so each is half a pitch off it, on opposite sides. A linear gradient along the row moves
+   their currents in opposite directions, by half a pitch's worth each, which adds a small offset to the
+   OTA, which the trim at 27 C takes out with the rest of the full-scale error.
+
+Resistor as two arrays
+   Two separate arrays of res_high_po and res_xhigh_po sections can't keep every unit's inner links both
+   short and equal. The arrays alternate row by row instead, each unit's res_xhigh_po section directly over
+   its two res_high_po sections, and the fixed and trim units share one centroid in both.
+
+Node names from a hierarchical schematic
+   With the chain written as composite_unit instances, signoff named 23 units' inner b nodes xfixed1_b and so
+   on in its netlist, where Magic's own extraction kept the labels (fixed1_b). The chain's sections are now
+   written flat in ``cells/vi_converter.spice`` with the labelled names, and signoff's netlist keeps them.
+   ``layout/converter_resistor.py`` read the units from composite_unit lines and found none in the flat
+   chain, which stopped ``make layout``; it reads each unit from its first and last sections now.
+
+Replicas of a device drawn as fingers
+   ``nooktrim/replica.py`` took one schematic device a replica and found none once the pass device, the copy
+   and their cascodes were drawn as fingers. A device of equal fingers is now replicated finger for finger,
+   so that the replica spreads as the device does, its current read by an ammeter in the fingers' common
+   drain and its Vdsat from the first finger.
+
+Faults in the schematic alone
+   The start-up leg and power-down pull-up faults patched ``cells/vi_converter.spice``, which no row
+   simulates once the converter is a drawn leaf. Each patch now changes the layout script's net of that gate
+   as well, and the fault rebuilds the layout. Both patched layouts match their patched schematics in LVS.
+
+Operating points on the extraction
+   The clean-clone CI run of commit c0db94f, the first on the extracted converter, failed two runs. The loop
+   bench's operating point at ss_cold sample 4 failed dynamic and then true gmin stepping, which ended in an
+   overflow. drift's kit-coefficient deck at ff_hot overflowed on its way from the 27 C point held from the
+   measurement to -40 C at trim code 5, and its ramp then reached a false point with the resistor node at
+   4.8 V. Five fs_untrimmed decks held at code 17 overflowed, or met a singular matrix, on the way to codes 0
+   and 31 and went to ramps.
+   The loop bench now writes its ramp's end point and takes its operating point and AC runs, each of which
+   takes an operating point of its own, from node sets there, and a held deck that fails is taken again by
+   gmin stepping before any ramp. At ss_cold the loop figures without mismatch and on samples 1 and 2 equal
+   the CI run's to the last digit, sample 4 ran, drift at ff_hot went through gmin stepping to 22.298 ppm/C with the kit's coefficients, and
+   fs_untrimmed at ff_hot sample 7 went through gmin stepping to the figure the ramp had given.
+
+CI with the drawn converter
+   The run of commit c0db94f took 28.5 minutes and 175.1 core-minutes (wake 35.4 core-minutes against 29.9,
+   fs_untrimmed 15.7 against 10.0 with its five ramps, the inl fault 15.6 against 11.4). Settle's step
+   ceiling went from 0.3 to 0.5 ns, which settled within 0.11 ns of the 0.3 ns one at every corner at 27 and
+   125 C, vlow's bump within 0.4 mV, in 40% less time (``signoff sim signoff/nooktrim.toml settle --corner
+   tt,ss_cold,ff_hot`` on a copy of commit 2039545 with the ceiling changed). The clean-clone run of commit 03b03d1
+   took 27.6 minutes and 167.2 core-minutes, with all three configurations at SIGNOFF PASS: wake 31.3
+   core-minutes, fs_trimmed 22.6, inl_model 17.0, the inl fault 16.0, fs_untrimmed 12.3 and settle 10.5
+   against 16.1. Five fs_untrimmed runs and drift at ff_hot took a held deck again by gmin stepping, and no
+   run went to a ramp.
+
+Schematic against extraction
+   The schematic figures come from ``signoff sim signoff/nooktrim.toml BENCH --corner tt,ss_cold,ff_hot
+   --samples 0`` for loop, startup and fs_trimmed on a copy of commit c0db94f whose configuration lists the
+   converter without its layout, so that its schematic, in the drawing's shape, is simulated; the extraction's
+   come from the clean-clone CI run of commit 03b03d1. The trimmed full scale is the error of every
+   supply and temperature point of a corner.
+
+   ========= ==================== ==================== ================= ================ ======================
+   Corner    Phase margin (deg)   Loop gain (dB)       OTA window (V)    Start-up (us)    Trimmed error (%)
+   ========= ==================== ==================== ================= ================ ======================
+   tt        68.29 / 66.07        60.89 / 60.89        0.5297 / 0.5297   11.03 / 11.10    -3.07..1.69 / same
+   ss_cold   66.31 / 63.78        62.14 / 62.14        0.2551 / 0.2551   12.38 / 12.77    -3.15..1.70 / -3.16..1.70
+   ff_hot    70.39 / 68.54        58.89 / 58.89        0.3862 / 0.3862   10.46 / 10.47    -2.49..2.11 / same
+   ========= ==================== ==================== ================= ================ ======================
+
+   Each cell gives the schematic's figure, then the extraction's. The phase margin and loop gain are the
+   least over trim codes 0 and 31, the window is the least margin of the pass gate, and the trimmed error is
+   the range over the corner's nine supply and temperature points.
+
+   The DC figures agree to 0.004%: loop gain, OTA window and OTA error are the same to the last digit, and
+   the trimmed full scale moves by at most 0.004% at any point. The extraction adds wiring capacitance on the
+   OTA's inner nodes (nref 80 fF, nres 62 fF, pmirror 44 fF, vcasc 54 fF) and 0.40 pF on the pass gate,
+   whose compensation is 6 pF. The mirror nodes carry about 1 uA, so their poles move down and the phase
+   margin falls by 1.8 to 2.5 degrees, more than 2 degrees at tt and ss_cold; it stays above 63 degrees
+   against the limit of 60. The start-up time rises most at ss_cold, by 3.1%, where the added capacitance on
+   the pass gate and the resistor nodes is charged by the weakest start-up leg. The routing from the device
+   rows to the spine channel on the right carries most of that capacitance; a tighter drawing would win
+   some of the margin back.
+
 Crossing runs
 -------------
 

@@ -171,7 +171,8 @@ them.
      - The rows ``startup_mismatch``, ``startup_leg_mismatch`` and ``ota_window_mismatch`` (10 samples at each
        corner) and ``unit_spread`` (30 samples at tt against the Pelgrom figure of 1.01%: the unit over the
        mean of the other 254 units of its run spread by 1.01% in the clean-clone CI run of commit 100967b
-       and by 0.69% in those of commits 9754cee, 1172735 and aa24b1a, whose 510 switch fingers moved the draws;
+       and by 0.69% in those of commits 9754cee, 1172735 and aa24b1a, whose 510 switch fingers moved the draws,
+       and by 0.68% in that of 03b03d1, on the drawn converter;
        the unit's current alone, the row's figure before, carries the converter's common spread too and
        read 1.08% and, once the mismatch draws moved, 1.35%).
        ``doc/design_notes.rst`` explains the DNL spread (unit gm/Id 6.5 /V, not 8 /V).
@@ -297,8 +298,8 @@ Review of the power-down and margin plan
 ----------------------------------------
 
 A reading of the power-down plan against the netlists of the signed-off macro added P1 to P8. Figures below
-come from the clean-clone CI run of commit aa24b1a unless a run is named. P4 and P7 belong to drawing the
-converter, and P6 to drawing the whole macro, so they stand as pending in ``signoff/pending`` until then.
+come from the clean-clone CI run of commit 03b03d1 unless a run is named. P6 belongs to drawing the whole
+macro, so it stands as pending in ``signoff/pending`` until then.
 
 .. list-table::
    :header-rows: 1
@@ -318,7 +319,7 @@ converter, and P6 to drawing the whole macro, so they stand as pending in ``sign
        tail is a device on the pass gate and is off with it, so the path carries leakage alone: with the
        footer held on, a design-work copy of ``power_down`` at tt drew 0.0138 uA with 1.17 nA into the OTA
        load.
-     - Row ``pd_supply_current``, 0.480 uA worst (ff_hot), and ``pd_supply_current_typical``, 0.0130 uA; the
+     - Row ``pd_supply_current``, 0.480 uA worst (ff_hot), and ``pd_supply_current_typical``, 0.0132 uA; the
        OTA load's current is printed (``power_down.ota_load_na``), 0.15 nA at ff_hot. The window at the
        passive crossing is in the crossing table of ``doc/design_notes.rst``.
    * - P2
@@ -342,12 +343,15 @@ converter, and P6 to drawing the whole macro, so they stand as pending in ``sign
        carries.
      - On the schematic at tt every nominal figure is unchanged. On mismatch samples the figures read from a
        replica move by its own draw (the window by up to 6 mV), and the start-up deck's other figures by up
-       to 0.13%. The run on the extracted converter is pending with its layout.
+       to 0.13%. Every row of ``signoff/nooktrim.toml`` ran on the extracted converter and was met. Against
+       the schematic in the drawing's shape, the phase margin is 1.8 to 2.5 degrees lower (63.8 degrees at
+       worst, ss_cold), and the window, loop gain and trimmed full scale are the same to 0.004%
+       (``doc/design_notes.rst``, "Schematic against extraction").
    * - P5
      - The wake-up row timed the converter, while the output trails it by the vbp slew.
      - serious
      - The row holds the outp current's 1% time, and the model takes that figure.
-     - Rows ``wake`` (7.34 us worst, ss_cold) and ``wake_mismatch`` (7.38 us, ss_cold sample 1); the
+     - Rows ``wake`` (7.81 us worst, ss_cold) and ``wake_mismatch`` (7.86 us, ss_cold sample 10); the
        converter's 1% time is printed beside them; ``model_fs`` writes the outp figure into the model's file.
    * - P6
      - 0.8 pF a side of output wiring gives 49.8 ns of settling from the load alone.
@@ -358,7 +362,8 @@ converter, and P6 to drawing the whole macro, so they stand as pending in ``sign
      - The drawn-converter plan counted 32 composite units, where the netlist has 29.
      - minor
      - Draw 29.
-     - Pending, with the converter's LVS.
+     - LVS of ``signoff/vi_converter.toml`` matches the drawing's 87 sections and 12 dummies to the
+       schematic's 29 units, and the chain reader of every converter deck finds all 29 by their labels.
    * - P8
      - The low-level reference needs a bias, which draws current in power-down or collapses with vbp.
      - minor
@@ -376,8 +381,8 @@ Review of the scaled-switch and drawing plan
 
 A reading of the plans for scaled switches, the drawn converter and the assembled macro against the
 netlists, benches and crossing table added S1 to S5. S1, S2 and S4 belong to the scaled switches and are
-closed below. S3 belongs to the assembled macro and S5 to the drawn converter, so they stand as pending in
-``signoff/pending`` until then. Crossing figures are from ``make crossings`` on commit b259b2d (2026-12-26),
+closed below, and S5, which belongs to the drawn converter, with it. S3 belongs to the assembled macro, so
+it stands as pending in ``signoff/pending`` until then. Crossing figures are from ``make crossings`` on commit b259b2d (2026-12-26),
 and row figures from the clean-clone CI run named in the README.
 
 .. list-table::
@@ -396,8 +401,8 @@ and row figures from the clean-clone CI run named in the README.
      - One W 0.42 finger a unit, 37.5 um2 of gate a side. Eight 2.4 pF capacitors on vlow, a shunt twice as
        wide on four pull-up units and a 2.5 pF Miller capacitor. The divider grew to 1080 um for the 0.98 V
        target.
-     - Rows ``low_level_bump`` and ``low_level_bump_hot`` (settle's ``vlow_bump_mv``, at most 30 mV): 25.2 mV
-       worst at ff_hot and 21.9 mV at 125 C.
+     - Rows ``low_level_bump`` and ``low_level_bump_hot`` (settle's ``vlow_bump_mv``, at most 30 mV): 25.4 mV
+       worst at ff_hot and 22.3 mV at 125 C.
        ``reference_loop`` prints the replica's current, 0.94 to 1.29 uA over the crossings.
    * - S2
      - The settling budget counted neither the scaled switches' drains nor the drivers' longer delay.
@@ -426,5 +431,7 @@ and row figures from the clean-clone CI run named in the README.
        kit-coefficient decks rely on.
      - serious
      - Labelled chain nodes, a reader that counts 29 units, a check on node sets, a rename count.
-     - Unit tests on an extracted-style netlist (``tests/cases/vi_converter_extracted.spice``); the run on
-       the extracted converter is pending with its layout.
+     - Unit tests on an extracted-style netlist (``tests/cases/vi_converter_extracted.spice``), each reader
+       refusing a netlist of 28 units. Every converter deck of ``signoff/nooktrim.toml`` ran on the extracted
+       converter, its node sets on the labelled names, and the kit-coefficient decks renamed 29 live
+       sections each.
