@@ -364,7 +364,7 @@ them, so signoff did not run them.
 | Path | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block; `cell_array.spice` is typed out by `scripts/write_cell_array.py` |
-| `layout/` | the segment table, the layout scripts of the drawn core, converter and the converter's resistor block, their device generator scripts and the plot script, and in `layout/trial/` the trial cells of one composite unit for `make trial` and of the resistor block; `doc/dac_core_layout.rst` and `doc/vi_converter_layout.rst` describe the drawings |
+| `layout/` | the segment table, the layout scripts of the drawn core, converter and the converter's resistor block, their device generator scripts and the plot script, and in `layout/trial/` the trial cell of one composite unit for `make trial` and the trial configuration of the resistor block, which `signoff run layout/trial/converter_resistor.toml --only drc,lvs` checks after `make layout`; `doc/dac_core_layout.rst` and `doc/vi_converter_layout.rst` describe the drawings |
 | `crossings/` | the passive-crossing configuration that `make crossings` alone uses |
 | `rtl/` | the decoder in SystemVerilog |
 | `model/` | the real-number SystemVerilog model of the macro; `doc/real_number_model.rst` is its guide |
