@@ -43,15 +43,15 @@ layout: $(DEVICES)/unit_source.gds $(DEVICES)/ota_input.gds $(DEVICES)/chain_hig
 	$(PYTHON_EXE) layout/converter_resistor.py
 	$(PYTHON_EXE) layout/vi_converter.py
 
-$(DEVICES)/unit_source.gds: layout/devices.tcl
+$(DEVICES)/unit_source.gds: layout/devices.tcl layout/device.tcl
 	@mkdir -p $(DEVICES)
 	cd $(DEVICES) && $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../../layout/devices.tcl </dev/null
 
-$(DEVICES)/ota_input.gds: layout/converter_devices.tcl
+$(DEVICES)/ota_input.gds: layout/converter_devices.tcl layout/device.tcl
 	@mkdir -p $(DEVICES)
 	cd $(DEVICES) && $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../../layout/converter_devices.tcl </dev/null
 
-$(DEVICES)/chain_high.gds: layout/resistor_devices.tcl
+$(DEVICES)/chain_high.gds: layout/resistor_devices.tcl layout/device.tcl
 	@mkdir -p $(DEVICES)
 	cd $(DEVICES) && $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../../layout/resistor_devices.tcl </dev/null
 

@@ -1,14 +1,6 @@
 # Device cells of the drawn converter
 
-proc device {name type args} {
-    load $name -silent
-    box 0um 0um 0um 0um
-    eval magic::gencell sky130::$type device $args
-    select top cell
-    expand
-    gds write $name.gds
-    puts "converter devices: wrote $name.gds"
-}
+source [file join [file dirname [info script]] device.tcl]
 
 # Gate contacts
 # A device with a cascode above it is contacted at the bottom only and its cascode at the top only,

@@ -1,14 +1,6 @@
 # Device cells of the drawn core
 
-proc device {name type args} {
-    load $name -silent
-    box 0um 0um 0um 0um
-    eval magic::gencell sky130::$type device $args
-    select top cell
-    expand
-    gds write $name.gds
-    puts "devices: wrote $name.gds"
-}
+source [file join [file dirname [info script]] device.tcl]
 
 # Array unit and bias PMOS
 # Keep only the unit source's gate contact on the cascode side, since the other strip ran

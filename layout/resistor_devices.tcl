@@ -1,14 +1,6 @@
 # Device cells of the converter's composite resistor
 
-proc device {name type args} {
-    load $name -silent
-    box 0um 0um 0um 0um
-    eval magic::gencell sky130::$type device $args
-    select top cell
-    expand
-    gds write $name.gds
-    puts "resistor_devices: wrote $name.gds"
-}
+source [file join [file dirname [info script]] device.tcl]
 
 # Composite unit sections, each in its own guard ring
 device chain_high sky130_fd_pr__res_high_po_1p41 w 1.41 l 1.75 m 1 nx 1 guard 1

@@ -1,14 +1,6 @@
 # Composite unit sections of the trial cell
 
-proc device {name type args} {
-    load $name -silent
-    box 0um 0um 0um 0um
-    eval magic::gencell sky130::$type device $args
-    select top cell
-    expand
-    gds write $name.gds
-    puts "devices: wrote $name.gds"
-}
+source [file join [file dirname [info script]] ../device.tcl]
 
 device high_section sky130_fd_pr__res_high_po_1p41 w 1.41 l 1.75 m 1 nx 1 guard 1
 device xhigh_section sky130_fd_pr__res_xhigh_po_5p73 w 5.73 l 0.60 m 1 nx 1 guard 1
