@@ -436,6 +436,16 @@ def window_times(values, labels, name, window):
 RAMP_CURES = (ngspice.SolverFailure, FalsePoint, UnsettledPoint)
 
 
+def with_gmin_fallback(name, held, from_gmin):
+    """The result of held(), the points held at an earlier deck's node file, or of from_gmin() where they fail in
+    a way that a ramp cures, which gmin stepping from the chain node sets may cure first."""
+    try:
+        return held()
+    except RAMP_CURES as error:
+        print(f"{UNHELD}: {name}: {error}", flush=True)
+    return from_gmin()
+
+
 def with_ramp_fallback(name, operating_points, ramps):
     """The result of operating_points(), or of ramps() where the operating points fail in a way that a ramp
     cures; any other failure stops the run with its own error."""

@@ -304,11 +304,7 @@ def measure(environment, name, points, kit_tc=False, loaded=False, start=None, k
     if start is None:
         found, into_load, false = from_gmin()
     else:
-        try:
-            found, into_load, false = operating_points(start)
-        except converter_start.RAMP_CURES as error:
-            print(f"{converter_start.UNHELD}: {name}: {error}", flush=True)
-            found, into_load, false = from_gmin()
+        found, into_load, false = converter_start.with_gmin_fallback(name, lambda: operating_points(start), from_gmin)
 
     # Nor from a deck with a false point
     if keep and false:

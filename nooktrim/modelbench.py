@@ -279,18 +279,17 @@ def core_run(environment, trim_code=TRIM_CODE):
                       *fullscale.operating_point(f"vres_{label}", [(f"{prefix}_{label}", vector, scale)
                                                                   for prefix, vector, scale in figures]),
                       *switch(on, False, environment.vdd)]
-        path = environment.folder / "core.sp"
-        try:
+        def held():
+            path = environment.folder / "core.sp"
             values = ngspice.run(core_deck(converter_start.held_start(environment.folder / CORE_POINT), steps), path)
             stepped = path.with_suffix(".log").read_text().count(GMIN_START)
             print(f"core: {len(CORE_STATES)} states from the first state's point, {stepped} of them by gmin "
                   "stepping", flush=True)
             return core_readings(values)
-        except converter_start.RAMP_CURES as error:
-            print(f"{converter_start.UNHELD}: core: {error}", flush=True)
 
-        # Take every state again by gmin stepping from the chain node sets
-        return core_readings(ngspice.run(core_deck(start, steps), environment.folder / "core_gmin.sp"))
+        # Take every state again by gmin stepping from the chain node sets where the held run fails
+        return converter_start.with_gmin_fallback(
+            "core", held, lambda: core_readings(ngspice.run(core_deck(start, steps), environment.folder / "core_gmin.sp")))
 
     def ramp():
         steps = converter_start.window_lines(labels, [*figures, ("vres", f"v({RESISTOR_NODE})", "")],
