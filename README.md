@@ -51,7 +51,10 @@ the code. The decoder stays powered and keeps sampling, so the output comes back
 
 Every figure below comes from one run of `.ci/run` on a clean clone of commit 03b03d1 with an empty HOME
 (2026-12-26, 27.6 minutes on 8 cores, 167.2 core-minutes of CPU), which ran `signoff run` in full on all three
-configurations and ended SIGNOFF PASS on each. Nothing else ran on the machine during it. The tables are typed
+configurations and ended SIGNOFF PASS on each. Nothing else ran on the machine during it. The same command on
+a clean clone of commit 73673c8, which after it changed only documents and merged repeated code in the
+device generator scripts and the benches' fallback, exited 0 in 27.9 minutes and 171.8 core-minutes, with
+all three configurations at SIGNOFF PASS and the same signoff tables. The tables are typed
 out by `python3 scripts/readme_results.py signoff/dac_core.toml=build/signoff/dac_core
 signoff/vi_converter.toml=build/signoff/vi_converter signoff/nooktrim.toml=build/signoff/nooktrim` from signoff's own
 tables, with the Status column as signoff printed it. `doc/datasheet.md` gives the specification's rows with
